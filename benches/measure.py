@@ -65,3 +65,33 @@ def phase_error(ref_edges, fb_edges, period):
             raise MeasureError(f"no feedback edge within half a period of {r:g} s")
         out.append(d)
     return np.array(out)
+
+
+def correction_sign(error, vctrl, threshold):
+    """Check that vctrl moves against each phase error of the detector.
+
+    error[k] is the feedback edge minus the reference edge of cycle k. vctrl[k]
+    is sampled half a period before reference edge k, where the pump is idle,
+    and vctrl[n] half a period after the last edge, so vctrl[k + 1] - vctrl[k]
+    holds the pump pulses of cycle k. A late feedback edge must raise vctrl.
+    Returns the number of cycles whose error reaches the threshold and whether
+    every one of them moved vctrl the right way.
+    """
+    error = np.asarray(error, float)
+    vctrl = np.asarray(vctrl, float)
+    if len(vctrl) != len(error) + 1 or len(error) < 1:
+        raise MeasureError("correction check needs one more vctrl sample than errors")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(vctrl))):
+        raise MeasureError("correction check got non-finite samples")
+    step = np.diff(vctrl)
+    judged = np.abs(error) >= threshold
+    right = np.sign(step[judged]) == np.sign(error[judged])
+    return int(np.sum(judged)), bool(np.all(right)) and int(np.sum(judged)) > 0
+
+
+def count_in_window(edges, start, stop):
+    """Edges inside [start, stop)."""
+    edges = np.asarray(edges, float)
+    if stop <= start:
+        raise MeasureError("empty counting window")
+    return int(np.sum((edges >= start) & (edges < stop)))

@@ -27,8 +27,8 @@ FATAL = [
     re.compile(r"unknown subckt", re.I),
     re.compile(r"no such vector", re.I),
     re.compile(r"^\s*fatal", re.I | re.M),
-    re.compile(r"gmin stepping failed", re.I),
-    re.compile(r"source stepping failed", re.I),
+    re.compile(r"operating point could not be simulated", re.I),
+    re.compile(r"transient op failed", re.I),
 ]
 
 
@@ -105,15 +105,20 @@ def run(folder, name, deck, expect=()):
     log += proc.stdout
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exit {proc.returncode}\n{tail(log)}")
-    for pattern in FATAL:
-        m = pattern.search(log)
-        if m:
-            raise SimError(f"{name}: ngspice reported '{m.group(0).strip()}'\n{tail(log)}")
+    check_log(name, log)
     for f in expect:
         p = folder / f
         if not p.exists() or p.stat().st_size == 0:
             raise SimError(f"{name}: expected output {f} was not written\n{tail(log)}")
     return log
+
+
+def check_log(name, log):
+    """Raise on any message that voids a run, whatever ngspice's exit code was."""
+    for pattern in FATAL:
+        m = pattern.search(log)
+        if m:
+            raise SimError(f"{name}: ngspice reported '{m.group(0).strip()}'\n{tail(log)}")
 
 
 def tail(text, lines=30):

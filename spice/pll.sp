@@ -27,12 +27,13 @@ xbuf5 vddl vss p5 ck5 phase_buffer
 xbuf6 vddl vss p6 ck6 phase_buffer
 xbuf7 vddl vss p7 ck7 phase_buffer
 
-* wire load on the top-level nets
-cw_nbias nbias vss {cwire}
-cw_pbias pbias vss {cwire}
-cw_vpre vpre vss {cwire}
-cw_upb upb vss {cwire}
-cw_dnb dnb vss {cwire}
-cw_tap tap vss {cwire}
-cw_ckdiv2b ckdiv2b vss {cwire}
+* wire load on the nets between blocks
+* The bias block loads nbias, pbias and vpre itself, and the ring loads its phases and tap.
+cw_up up vss {cwire*cscale}
+cw_upb upb vss {cwire*cscale}
+cw_dn dn vss {cwire*cscale}
+cw_dnb dnb vss {cwire*cscale}
+cw_fb fb vss {cwire*cscale}
+cw_ckdiv2 ckdiv2 vss {cwire*cscale}
+cw_ckdiv2b ckdiv2b vss {cwire*cscale}
 .ends pll

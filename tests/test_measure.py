@@ -66,3 +66,36 @@ def test_single_scale_columns(tmp_path):
     assert list(b) == [0.2, 0.4, 0.6]
     with pytest.raises(measure.MeasureError):
         measure.load_wrdata(path, 2)
+
+
+def test_correction_sign_right_and_wrong():
+    error = np.array([30e-12, 20e-12, -15e-12, 1e-12])
+    good = np.array([0.300, 0.302, 0.303, 0.302, 0.305])
+    assert measure.correction_sign(error, good, 5e-12) == (3, True)
+    flipped = 0.6 - good
+    assert measure.correction_sign(error, flipped, 5e-12) == (3, False)
+    # one wrong cycle among right ones, late or first
+    one_wrong = np.array([0.300, 0.302, 0.301, 0.300, 0.300])
+    assert measure.correction_sign(error, one_wrong, 5e-12)[1] is False
+    one_wrong_first = np.array([0.300, 0.299, 0.300, 0.299, 0.299])
+    assert measure.correction_sign(error, one_wrong_first, 5e-12)[1] is False
+
+
+def test_correction_sign_needs_judged_cycles():
+    error = np.array([1e-12, -1e-12, 1e-12])
+    assert measure.correction_sign(error, [0.3, 0.31, 0.32, 0.33], 5e-12) == (0, False)
+
+
+def test_correction_sign_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign([1e-12, 2e-12], [0.3, 0.3], 5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign([np.nan, 2e-12], [0.3, 0.3, 0.3], 5e-12)
+
+
+def test_count_in_window():
+    edges = [0.0045e-9, 0.93e-9, 4.88e-9, 8.88e-9]
+    assert measure.count_in_window(edges, 0.5e-9, 9e-9) == 3
+    assert measure.count_in_window(edges, 0.0, 1e-9) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.count_in_window(edges, 1e-9, 1e-9)

@@ -1,0 +1,45 @@
+# Runner tests
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import ngspice_run as ng  # noqa: E402
+
+ABORTED = """Note: Starting dynamic gmin stepping
+doAnalyses: TRAN:  Timestep too small; time = 9.6e-10, timestep = 6.25e-24: trouble with node "vctrl"
+run simulation(s) aborted
+"""
+
+CLEAN = """Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+No. of Data Rows : 1022
+"""
+
+
+def test_abort_with_exit_zero_is_caught():
+    with pytest.raises(ng.SimError, match="Timestep too small"):
+        ng.check_log("deck", ABORTED)
+
+
+def test_recovered_operating_point_passes():
+    ng.check_log("deck", CLEAN)
+
+
+def test_failed_operating_point_is_caught():
+    with pytest.raises(ng.SimError):
+        ng.check_log("deck", "Error: The operating point could not be simulated successfully.\n")
+
+
+def test_failed_measure_is_caught():
+    with pytest.raises(ng.SimError):
+        ng.measures("tdelay = 1.2e-11\nfreq failed\n", ["tdelay", "freq"])
+    assert ng.measures("tdelay = 1.2e-11\n", ["tdelay"]) == {"tdelay": 1.2e-11}
+
+
+def test_missing_output_fails(tmp_path):
+    deck = "* rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 10p\n.control\nrun\n.endc\n.end\n"
+    with pytest.raises(ng.SimError, match="was not written"):
+        ng.run(tmp_path, "rc", deck, expect=["never.txt"])

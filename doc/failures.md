@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry is a version that did not work, with its cause and the fix. Entries are grouped by block and kept in the order they were met.
+
+## Loop bench and behavioural loop
+
+- **Behavioural divider ran at a fraction of its clock.** The XSPICE flip-flops in the behavioural divide-by-2 had their default 1 ns output delay, so the toggle could not follow a 4 GHz clock. The delays are now set to a few picoseconds.
+- **Preset slope from close points.** The vctrl preset search took Kvco from the last two secant points, 0.6 mV apart, and read 4.1 GHz/V where the ring had 1.7 GHz/V, so the pump code came out at half the gain. Kvco now comes from two points 25 mV apart, and the refinement reuses that slope.
+- **Operating point of the whole loop.** With the kit flip-flops and the dynamic divider in the deck, the DC operating point failed in gmin and source stepping. The loop decks now start from initial conditions (`uic`): C1 and C2 at the preset, one ring pair split, and every node of the bias and pump at its operating point from a separate run of those blocks alone.
+- **Bias settling inside the frequency runs.** Started from zero, the ring's 200 fF bias decoupling needed about 4 ns, which fell inside the frequency window. The bias nodes now start at their operating point.
+- **Transient aborts with 5 ps steps.** Runs that hold the ring together with a divider (TSPC or kit flip-flop), and even the divide-by-2 alone driven by a pulse, aborted with "timestep too small", naming nodes such as `vctrl` or an inner node of the divider. A reltol of 1e-4, KLU, a shunt resistance and more iterations did not cure it alone. A maximum step of 2 ps did, at 2.5 times the CPU time.
+- **Whole transistor loop too slow for its bench.** At 2 ps steps the 636-device loop costs about 10.7 s of CPU a nanosecond, so 40 settling cycles and 40 after the step (320 ns) take about 57 minutes against the 30 allowed. The bench now uses the two runs that the specification allows in that case: the settling run with a behavioural oscillator and divider fitted to the transistor ring and dividers at the corner, and ten reference cycles on transistors alone, started in lock. The whole transistor loop is a make target whose result is recorded.
+- **Divider power-up glitch.** Started from zero, the counter gave a feedback edge at 5 ps, which set the detector's down state. The bench ignores feedback edges in the first 0.5 ns when it places the first reference edge.
+
+## Charge pump and bias
+
+- **Replica amplifier offset grew with the input level.** Its mirror loads ran at another current density than the sinks, so at 0.2 V and ss the offset was 19 mV and the up/down mismatch reached 2.95 %. The amplifier now has 4.5 uA tails with one-fin mirrors, so its diode voltages match the output level, and the steering switches were doubled to 56 and 28 fins for headroom. The mismatch is now 0.44 % at most.
+- **Replica loop margin too low.** With 2 pF of compensation the margin was 59 degrees at tt, and 57.4 degrees at ff with 4 pF. 6 pF gives 64.8 degrees at ff, at the cost of 130 to 199 ns of settling after `en`.
+- **Low codes 7.5 % high at ss.** The down-side code switches were low-Vt and leaked about 0.3 uA through the legs that are off. Regular-Vt switches brought the down side to 3.2 %. The up side is still 3.8 % high at code 1 (open, listed in the pending list).
+- **Larger steering switches made the pulses worse.** 112-fin switches flattened the code slope, but doubled the pulse charge mismatch at ss to 6.6 % and raised the leakage in forced mode. The switches went back to 56 and 28 fins.
+- **Start-up deck aborted at ff.** With a maximum step of 20 to 50 ps ngspice stopped with "timestep too small" at the `en` edge. The pump checks use 5 ps, and two edges that switch independent circuits are 10 ns apart.
+- **Singular matrix in DC sweeps.** Several pumps shared vc1 tied straight to vpre. Each pump in a check now has its own filter node.
+
+## Detector and dividers
+
+- **Reset delay too long at ss.** A NOR2 followed by three inverters gave a shortest pulse of 126 ps at tt, and a NOR2 with one inverter gave 159 ps at ss against 150 ps. The kit flip-flop itself takes about 100 ps from RESETN to QN at ss. The reset is now a NAND2 of the pump drivers' outputs with no further stage, which gives 136 ps at ss and 73 ps at ff. The reset delay is this loop through the drivers and the slow clear.
+- **Counter of four flip-flops.** A four-stage shift register cannot run a nine-state cycle with a single rising edge a stage, and no feedback of one or two gates was found. The counter has five stages and one AOI332 feedback gate.
+- **Newton stall in the detector checks.** 100 ps of the detector took over 120 s at femtosecond steps, with a singular-matrix warning on an inner node of a load device. `.option rshunt=1e9` in the check decks cured it, and 1e12 was not enough.
+- **Gate loads with drain, source and body tied** gave singular-matrix warnings. The checks load the outputs with inverters instead.
+- **Operating point at ss** failed in gmin stepping. The detector and divider checks ramp the supply and start from `uic`.
+- **Open.** The multi-cycle detector check finishes in 4 minutes at ss but had not finished after 14 to 19 minutes at tt and ff. The cause is not found, so the detector's pulse widths at tt and ff come from a single aligned-edge deck.
