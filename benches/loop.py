@@ -31,7 +31,9 @@ START_IGNORE = 0.5e-9
 SPLIT_FIRST_EDGE = 1e-9
 LOCK_CYCLES = 10
 LOCK_OFFSET = 20e-12
-CORRECTION_THRESHOLD = 5e-12
+# Judge only errors above the static phase offset that pump mismatch leaves
+# (2.9 ps at tt and 4.9 ps at ss in the pump check), with margin.
+CORRECTION_THRESHOLD = 10e-12
 OSC_SETTLE = 2e-9
 
 # The transient starts from initial conditions (uic): the operating point of the

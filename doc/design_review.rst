@@ -44,7 +44,7 @@ First review
      - About 810 devices in the whole loop at 2 us an evaluation would take 34 to 46 minutes a loop run.
      - Risks the lock rows
      - Measure the cost of a device evaluation first and set ``minutes`` from it. In whole-loop decks each sampler is replaced by its clock-input transistors, and the ``ring`` bench shows that the buffer delay stays within 1 ps and its power within 5 %.
-     - The ``loop`` bench prints ``device_eval_us``, ``loop_devices`` and ``cpu_s``. The ``ring`` bench prints ``clock_load_delay_diff_ps`` and ``clock_load_power_diff_pct``. The README records the figures.
+     - The ``loop`` bench prints ``device_eval_us``, ``loop_devices`` and ``cpu_s``, and the ``ring`` bench prints ``clock_load_delay_diff_ps`` and ``clock_load_power_diff_pct``. The whole loop on transistors took 2661 s of CPU at tt, over the 30 minutes, so the ``loop`` bench uses the specification's two runs in its place (settling run with a fitted oscillator and divider, ten cycles on transistors). The README records the figures.
    * - 7
      - The plan's benches summed to about 261 core-minutes, near the CI limit.
      - Risks every landing
@@ -54,7 +54,7 @@ First review
      - Starting the model comparison at the preset measured the preset, since 3 mV of preset error moves the phase trajectory by 23 % of the step.
      - Blocks model agreement
      - The loop run settles for 40 reference cycles, then steps the reference phase by 100 ps, and the comparison starts at the step from the state the transistors reached.
-     - The ``loop`` bench steps after 40 cycles and writes ``phase_error.csv`` for the comparison. The model side is not built yet.
+     - The ``loop`` bench's settling run steps after 40 cycles and writes ``phase_error.csv`` for the comparison, and so does the whole transistor loop of ``make loop-transistor``. The model side is not built yet.
 
 Second review
 -------------
@@ -77,9 +77,9 @@ Second review
      - At ss (R 8.05 kOhm, C1 57.5 pF) the slow closed-loop time constant is 440 ns. A loop closed 2.5 % off frequency still has 64 ps of phase error at the planned 1.0 us, and total lock takes 3.16 us while the frequency-only ``locked`` rises at 2.5 us.
      - Blocks lock time
      - C1 is 30 pF and C2 0.75 pF (C1/40), which brings the slow pole to about 180 ns at typical. The linear loop then gives 9.7 MHz and 0.73 dB at typical, and 1.25 dB worst over plus or minus 20 % gain, R and C spread and every rate. Lock time is defined as the time after which the phase error stays within 10 ps, and ``locked`` asserts no earlier.
-     - C1 is changed in ``spice/lpf.sp``, and the ``loop`` bench settles within its run. The lock-time definition belongs to the model and the controller, which are not built yet, and is listed in ``signoff/pending``.
+     - C1 is changed in ``spice/lpf.sp``. The ``loop`` bench's settling run and the whole transistor loop both settle to within 10 ps after the phase step at tt. The lock-time definition belongs to the model and the controller, which are not built yet, and is listed in ``signoff/pending``.
    * - 3
      - Before ``en`` both nodes of every ring pair sit near vddq, so the four-stage ring with its latches can rest in a static 11-00-11-00 state, and every row could pass while a real ring never starts.
      - The PLL never locks
      - The ring must oscillate from equal node pairs within the bias step, at every corner and with mismatch.
-     - The ``ring`` bench runs a start-up transient with no initial condition that separates the pairs and prints ``startup_ns`` at every corner. The run with mismatch is not built yet and is listed in ``signoff/pending``.
+     - The latch is half the strength of the stage inverter, so it cannot hold the static state. The ``ring`` bench runs a start-up transient with no initial condition that separates the pairs and prints ``startup_ns`` at every corner. The run with mismatch is not built yet and is listed in ``signoff/pending``.

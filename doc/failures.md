@@ -8,9 +8,25 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Preset slope from close points.** The vctrl preset search took Kvco from the last two secant points, 0.6 mV apart, and read 4.1 GHz/V where the ring had 1.7 GHz/V, so the pump code came out at half the gain. Kvco now comes from two points 25 mV apart, and the refinement reuses that slope.
 - **Operating point of the whole loop.** With the kit flip-flops and the dynamic divider in the deck, the DC operating point failed in gmin and source stepping. The loop decks now start from initial conditions (`uic`): C1 and C2 at the preset, one ring pair split, and every node of the bias and pump at its operating point from a separate run of those blocks alone.
 - **Bias settling inside the frequency runs.** Started from zero, the ring's 200 fF bias decoupling needed about 4 ns, which fell inside the frequency window. The bias nodes now start at their operating point.
-- **Transient aborts with 5 ps steps.** Runs that hold the ring together with a divider (TSPC or kit flip-flop), and even the divide-by-2 alone driven by a pulse, aborted with "timestep too small", naming nodes such as `vctrl` or an inner node of the divider. A reltol of 1e-4, KLU, a shunt resistance and more iterations did not cure it alone. A maximum step of 2 ps did, at 2.5 times the CPU time.
-- **Whole transistor loop too slow for its bench.** At 2 ps steps the 636-device loop costs about 10.7 s of CPU a nanosecond, so 40 settling cycles and 40 after the step (320 ns) take about 57 minutes against the 30 allowed. The bench now uses the two runs that the specification allows in that case: the settling run with a behavioural oscillator and divider fitted to the transistor ring and dividers at the corner, and ten reference cycles on transistors alone, started in lock. The whole transistor loop is a make target whose result is recorded.
+- **Transient aborts with 5 ps steps.** Runs that hold the ring together with a divider (TSPC or kit flip-flop), and even the divide-by-2 alone driven by a pulse, aborted with "timestep too small", naming nodes such as `vctrl` or an inner node of the divider. Newton did not converge there even with 1000 iterations. A reltol of 1e-4, KLU, a shunt resistance, Gear integration and more iterations did not cure it. A maximum step of 2 ps did at tt but not at ff, so the runs with the transistor ring use 1.5 ps.
+- **KLU slowed the settling run.** With the behavioural oscillator in the deck, KLU took three times the Newton iterations of the default solver. The loop bench uses the default solver.
+- **Whole transistor loop too slow for its bench.** At 2 ps steps the 636-device loop took 2661 s of CPU for 40 settling cycles and 40 after the step (320 ns), against the 30 minutes allowed. The bench now uses the two runs that the specification allows in that case: the settling run with a behavioural oscillator and divider fitted to the transistor ring and dividers at the corner, and ten reference cycles on transistors alone, started in lock. The whole transistor loop is a make target whose result is recorded.
 - **Divider power-up glitch.** Started from zero, the counter gave a feedback edge at 5 ps, which set the detector's down state. The bench ignores feedback edges in the first 0.5 ns when it places the first reference edge.
+- **Correction judged inside the static offset.** In the ten cycles on transistors at ss, a cycle with a 7.8 ps phase error moved the filter charge up, because pump mismatch leaves a static phase offset of about 5 ps there. The check now judges only cycles whose error is 10 ps or more, above the offsets of 2.9 ps at tt and 4.9 ps at ss from the pump check.
+
+## Ring, phase buffer and sampler
+
+- **First sizing ran fast with almost no tuning gain.** An 8/8/4/4 regular-Vt ring ran at 5.4 GHz with a Kvco of 0.4 GHz/V, because its 0.12 V virtual ground left the degenerated fine leg in triode. The ring and the legs were resized for more virtual-ground headroom.
+- **Ring rise and fall 5 ps apart.** Equal PMOS and NMOS fins gave a 20 ps rise against a 14 ps fall. The ratio was tuned to 50 regular-Vt PMOS fins against 12 super-low-Vt NMOS fins, which leaves 0.3 ps at tt.
+- **Clock-only load drew 6 % too little buffer power.** With all its drains tied to vddl, the Miller charge of the precharge drains was missing. The inner precharge drains now share a node with the tail drain, and the difference is 1.6 %.
+- **Singular matrix with tied dummy loads.** Dummy loads whose drain and source sat on one supply made KLU report a singular matrix. They are inverters with a real output node now.
+- **Timestep too small at nbias.** Series drain switches left the band legs that are off at zero Vds. The leg gates are now switched between nbias and vss, the bench adds `rshunt=1e12`, and the step is 1.65 ps, because 3.3 ps still stalled at ff.
+- **Top band too low at ss.** The top band reached only 4.36 GHz at ss, because the virtual ground fell to 0.13 V. Super-low-Vt ring NMOS raised it to 4.72 GHz. The overlap of the top bands at ss is still short (listed in the pending list).
+- **Ring did not start within the bench window.** A 200 fF capacitor on nbias, charged by the 4.5 uA reference, delayed the start past 8 ns. It was removed.
+- **Buffers stopped switching.** Super-low-Vt PMOS in the ring raised the virtual ground to 0.37 V and shrank the ring swing to 0.35 V. The PMOS went back to regular Vt.
+- **Buffer edges 1.2 to 1.4 ps apart.** The ring's low level at the virtual ground starves the buffer's first PMOS. A first stage of 4:2 and an output stage of 7:7 fins fixed it.
+- **Too few edges to measure.** A 1.1 ns window held too few edges at 3.3 GHz. It is now 1.4 ns.
+- **Retries voided the run.** At ff the bench reran stalled bands at half the step and said so, and a run that reports an ngspice error is void. The bench now runs every deck once at the 1.65 ps step that holds at every corner.
 
 ## Charge pump and bias
 
