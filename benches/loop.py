@@ -465,7 +465,7 @@ def main():
         figures.update(settling_figures(error))
         figures["divider_delay_ps"] = delay * 1e12
         figures["settling_cpu_s"] = cpu[-1]
-        count_error, correction_ok, lock_error, lock_vctrl, deck, iterations, lock_cpu = in_lock_run(
+        count_error, correction_ok, _, _, deck, iterations, lock_cpu = in_lock_run(
             folder, files, band, code, vctrl, cpu, initial_lines(pump_state, "xpll."))
         devices = device_count(deck, netlist(folder, files, behavioural)[1])
         figures.update({"inlock_count_error": count_error, "inlock_correction_ok": correction_ok,
