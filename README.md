@@ -85,10 +85,10 @@ The `loop` bench runs at every corner at N = 16. It finds its own preset first, 
 2. The pump code holds Icp R Kvco at its nominal 64 uA x 7 kOhm x 1.6 GHz/V, from the measured Kvco and a pump step of 4.5 uA.
 3. The bias, pump and filter are solved at the preset, and every node of theirs starts the transient at that operating point.
 
-The whole loop on transistors costs about 10.7 s of CPU a nanosecond at the 2 ps steps it needs (see below), so 40 settling cycles and 40 after the phase step would take about 57 minutes a corner against the bench's 30. The bench therefore uses the two runs that the specification allows in that case, and each figure names its run:
+The whole loop on transistors took 2661 s of CPU for 40 settling cycles and 40 after the phase step at 2 ps steps, and runs with the transistor ring aborted at 2 ps at ff and take 1.5 ps now (see Simulation), so it cannot finish within the bench's 30 minutes. The bench therefore uses the two runs that the specification allows in that case, and each figure names its run:
 
 - **Settling run.** The bias, detector, pump and filter are transistors, and the oscillator and divider are a behavioural quadrature oscillator at VCO/16 (`benches/behavioural/oscdiv.sp`). It is fitted at the corner to the transistor ring's frequency, slope and curvature around the preset from step 1, and to the ring-tap to feedback delay from a run of the ring with both dividers. The loop starts at the preset with a phase error, settles for 40 reference cycles, then takes a 100 ps reference phase step. `phase_error_end_ps` is the largest phase error at the detector inputs over the last 16 of the 40 cycles after the step. The trajectory is written to `phase_error.csv` in the run folder.
-- **Ten cycles on transistors.** The whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) starts in lock with the reference 20 ps early and runs ten reference cycles. `inlock_count_error` counts feedback edges against reference edges, and `inlock_correction_ok` is 1 when the filter charge moves against the phase error in every cycle whose error is 5 ps or more.
+- **Ten cycles on transistors.** The whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) starts in lock with the reference 20 ps early and runs ten reference cycles. `inlock_count_error` counts feedback edges against reference edges, and `inlock_correction_ok` is 1 when the filter charge moves against the phase error in every cycle whose error is 10 ps or more, above the static phase offset that pump mismatch leaves.
 
 `make loop-transistor CORNER=tt` runs the whole settling sequence on transistors. It exceeds the bench's minutes and is not part of CI.
 
@@ -134,7 +134,7 @@ Every local net carries `{cwire}` of wire load. `doc/design_review.rst` holds th
 
 ## Simulation
 
-The benches are Python scripts that write plain ngspice decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, run ngspice in batch mode with one thread, and fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`), because the operating point of a deck with the kit flip-flops and the dynamic divider does not converge. Runs that hold the ring together with a divider abort with "timestep too small" at 5 ps steps, so they take 2 ps with `reltol=1e-4`. The settling run without the transistor ring tries 5 ps first.
+The benches are Python scripts that write plain ngspice decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, run ngspice in batch mode with one thread, and fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`), because the operating point of a deck with the kit flip-flops and the dynamic divider does not converge. Runs that hold the ring together with a divider abort with "timestep too small" at 5 ps steps, and at ff also at 2 ps, so they take 1.5 ps with `reltol=1e-4`, which held in every run made so far, and the ring bench takes 1.65 ps. The settling run has no transistor ring and takes 5 ps, which holds at tt and ss but aborts at ff (listed in `signoff/pending`).
 
 The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs outside sign-off. They print the pump's matching, linearity and hold path, the bias start-up, the detector's pulse widths and the dividers' ratios and delays.
 
