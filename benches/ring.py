@@ -272,6 +272,9 @@ def main():
     figures["clock_load_delay_diff_ps"] = np.abs(full["delays"] - clock["delays"]).max() * 1e12
     figures["clock_load_power_diff_pct"] = (
         100.0 * abs(full["buffer_power"] - clock["buffer_power"]) / full["buffer_power"])
+    # the sweep and the start-up run use the clock-only loads, so print what that costs in frequency
+    figures["clock_load_freq_diff_pct"] = (
+        100.0 * abs(full["frequency"] - clock["frequency"]) / full["frequency"])
     figures["power_mw"] = full["ring_power"] * 1e3
     figures["buffers_power_mw"] = full["buffer_power"] * 1e3
 

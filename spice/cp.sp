@@ -78,37 +78,37 @@ Nsdv vctrl gdv sd vss nmos_slvt nfin=28 l=20n
 Nsdd dummy gdd sd vss nmos_slvt nfin=28 l=20n
 
 * replica branch, one unit with its switches always on
-Nrp rpu pbias vddq vddq pmos_lvt nfin=2 l=40n
-Nrsp rep vss rpu vddq pmos_slvt nfin=4 l=20n
+Nrp rpu pbias vddq vddq pmos_lvt nfin=2 l=40n $ one 4.5 uA unit of the up sources
+Nrsp rep vss rpu vddq pmos_slvt nfin=4 l=20n $ switches at 1/14 of the output pair, same drop at code 14
 Nrsn rep vddq rpd vss nmos_slvt nfin=2 l=20n
-Nrn rpd ngate rcs vss nmos_lvt nfin=2 l=40n
-Nrcs rcs vddq vss vss nmos_rvt nfin=8 l=20n
+Nrn rpd ngate rcs vss nmos_lvt nfin=2 l=40n $ one unit of the down sinks, same gate as Nd0
+Nrcs rcs vddq vss vss nmos_rvt nfin=8 l=20n $ copy of the on code switch of that unit
 
 * replica amplifier, complementary input for the 0.2 to 0.45 V window
-Nant ant nbias vss vss nmos_lvt nfin=2 l=40n
-Nan1 anx rep ant vss nmos_slvt nfin=4 l=40n
+Nant ant nbias vss vss nmos_lvt nfin=2 l=40n $ 4.5 uA tail, the sinks' current density
+Nan1 anx rep ant vss nmos_slvt nfin=4 l=40n $ slvt pair keeps gain at the 0.45 V top of the window
 Nan2 ngate vctrl ant vss nmos_slvt nfin=4 l=40n
-Nan3 anx anx vddq vddq pmos_lvt nfin=1 l=40n
+Nan3 anx anx vddq vddq pmos_lvt nfin=1 l=40n $ one-fin mirror at the sinks' density keeps the offset low; the first cut had 19 mV at ss
 Nan4 ngate anx vddq vddq pmos_lvt nfin=1 l=40n
-Napt apt pbias vddq vddq pmos_lvt nfin=2 l=40n
+Napt apt pbias vddq vddq pmos_lvt nfin=2 l=40n $ 4.5 uA tail of the PMOS half for the 0.2 V bottom of the window
 Nap1 apy rep apt vddq pmos_slvt nfin=4 l=40n
 Nap2 ngate vctrl apt vddq pmos_slvt nfin=4 l=40n
-Nap3 apy apy vss vss nmos_lvt nfin=1 l=40n
+Nap3 apy apy vss vss nmos_lvt nfin=1 l=40n $ one-fin mirror, as in the NMOS half
 Nap4 ngate apy vss vss nmos_lvt nfin=1 l=40n
-Cng ngate vss {6p*cscale}
+Cng ngate vss {6p*cscale} $ 64.8 degrees of margin at ff; 2 pF gave 59 at tt and 4 pF 57.4 at ff
 
 * dummy buffer, same amplifier in unity gain
-Nbnt bnt nbias vss vss nmos_lvt nfin=2 l=40n
+Nbnt bnt nbias vss vss nmos_lvt nfin=2 l=40n $ same 4.5 uA tails as the replica amplifier
 Nbn1 bnx vctrl bnt vss nmos_slvt nfin=4 l=40n
 Nbn2 dummy dummy bnt vss nmos_slvt nfin=4 l=40n
-Nbn3 bnx bnx vddq vddq pmos_lvt nfin=2 l=40n
+Nbn3 bnx bnx vddq vddq pmos_lvt nfin=2 l=40n $ two-fin loads, the output stage drives the dummy node
 Nbn4 dummy bnx vddq vddq pmos_lvt nfin=2 l=40n
 Nbpt bpt pbias vddq vddq pmos_lvt nfin=2 l=40n
 Nbp1 bpy vctrl bpt vddq pmos_slvt nfin=4 l=40n
 Nbp2 dummy dummy bpt vddq pmos_slvt nfin=4 l=40n
 Nbp3 bpy bpy vss vss nmos_lvt nfin=2 l=40n
 Nbp4 dummy bpy vss vss nmos_lvt nfin=2 l=40n
-Cdm dummy vss {0.5p*cscale}
+Cdm dummy vss {0.5p*cscale} $ holds the dummy node through the steering edges
 
 * hold switch, 128 + 128 slvt fins give about 60 Ohm at 0.31 V and ss
 Nhn vc1 hold vpre vss nmos_slvt nfin=128 l=20n

@@ -62,6 +62,8 @@ The loop bench's ten cycles on transistors, started in lock at N = 16, gave a co
 | clock-only load against full samplers, power (%) | 1.65 | 1.64 | 1.29 |
 | start-up from equal node pairs (ns) | 3.11 | 3.39 | 2.85 |
 
+The 16-band sweep and the start-up run load the buffers with the samplers' clock-input transistors (`benches/loads/sampler_clock_load.sp`), to keep the bench within its minutes. The band nearest 4 GHz also runs with the 32 full samplers, and the bench prints the differences in buffer delay, buffer power and frequency between the two loads (`clock_load_delay_diff_ps`, `clock_load_power_diff_pct`, `clock_load_freq_diff_pct`). The asymmetry, delay and power figures come from that full-sampler run.
+
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ## Getting started
