@@ -60,6 +60,7 @@ The loop bench's ten cycles on transistors, started in lock at N = 16, gave a co
 | buffer delay, rising (ps) | 8.87 | 14.26 | 4.40 |
 | clock-only load against full samplers, delay (ps) | 0.04 | 0.04 | 0.06 |
 | clock-only load against full samplers, power (%) | 1.65 | 1.64 | 1.29 |
+| clock-only load against full samplers, frequency (%, CI run of 56fb9f5) | 0.0001 | 0.0008 | 0.0001 |
 | start-up from equal node pairs (ns) | 3.11 | 3.39 | 2.85 |
 
 The 16-band sweep and the start-up run load the buffers with the samplers' clock-input transistors (`benches/loads/sampler_clock_load.sp`), to keep the bench within its minutes. The band nearest 4 GHz also runs with the 32 full samplers, and the bench prints the differences in buffer delay, buffer power and frequency between the two loads (`clock_load_delay_diff_ps`, `clock_load_power_diff_pct`, `clock_load_freq_diff_pct`). The asymmetry, delay and power figures come from that full-sampler run.
@@ -90,7 +91,7 @@ The `loop` bench runs at every corner at N = 16. It finds its own preset first, 
 The whole loop on transistors took 2661 s of CPU for 40 settling cycles and 40 after the phase step at 2 ps steps, and runs with the transistor ring aborted at 2 ps at ff and take 1.5 ps now (see Simulation), so it cannot finish within the bench's 30 minutes. The bench therefore uses the two runs that the specification allows in that case, and each figure names its run:
 
 - **Settling run.** The bias, detector, pump and filter are transistors, and the oscillator and divider are a behavioural quadrature oscillator at VCO/16 (`benches/behavioural/oscdiv.sp`). It is fitted at the corner to the transistor ring's frequency, slope and curvature around the preset from step 1, and to the ring-tap to feedback delay from a run of the ring with both dividers. The loop starts at the preset with a phase error, settles for 40 reference cycles, then takes a 100 ps reference phase step. `phase_error_end_ps` is the largest phase error at the detector inputs over the last 16 of the 40 cycles after the step. The trajectory is written to `phase_error.csv` in the run folder.
-- **Ten cycles on transistors.** The whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) starts in lock with the reference 20 ps early and runs ten reference cycles. `inlock_count_error` counts feedback edges against reference edges, and `inlock_correction_ok` is 1 when the filter charge moves against the phase error in every cycle whose error is 10 ps or more, above the static phase offset that pump mismatch leaves.
+- **Ten cycles on transistors.** The whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) starts in lock and runs ten reference cycles. The reference is programmed 20 ps early at its source, which the driver's delay brings to about 1 ps early at the detector, so the errors that the correction check judges come from the transistor ring's start-up (the feedback edge is about 50 ps early in the second cycle at tt). `inlock_count_error` counts feedback edges against reference edges, and `inlock_correction_ok` is 1 when the filter charge moves against the phase error in every cycle whose error is 10 ps or more, above the static phase offset that pump mismatch leaves.
 
 `make loop-transistor CORNER=tt` runs the whole settling sequence on transistors. It exceeds the bench's minutes and is not part of CI.
 
