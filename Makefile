@@ -6,9 +6,12 @@ CONFIG := signoff/roavel.toml
 CORNER ?= tt
 APT_PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
-.PHONY: all setup build test lock ring loop-transistor loop-behavioural blocks signoff clean
+.PHONY: all setup build test ring blocks signoff clean
 
 all: build
+
+# Targets of the controller, the model and the loop benches
+-include rtl/rtl.mk model/model.mk benches/benches.mk
 
 # Install what the benches and tests import
 setup:
@@ -26,26 +29,12 @@ build: setup
 	@mkdir -p build/kit
 	$(PYTHON) benches/kit_cells.py build/kit/cells.sp --from-spice spice/pfd.sp spice/div79.sp
 
-test: setup
+# Each included file adds its own tests to TEST_TARGETS
+test: setup $(TEST_TARGETS)
 	$(PYTHON) -m pytest -q tests
-
-# Typical-corner lock on transistors, with the plot of its transient
-lock: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/roavel.sim.loop/spec/loop/tt doc/lock_transient.png \
-	  "Settling run at tt, N = 16: transistor detector, pump, bias and filter, fitted oscillator and divider"
 
 ring: build
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
-
-# Whole loop on transistors, longer than the bench's minutes; the result is recorded
-loop-transistor: build
-	mkdir -p build/record/loop_$(CORNER)_transistor
-	SIGNOFF_DIR=build/record/loop_$(CORNER)_transistor SIGNOFF_CORNER=$(CORNER) ROAVEL_LOOP=whole $(PYTHON) benches/loop.py
-
-# Whole loop with behavioural stand-ins, for design runs only
-loop-behavioural: build
-	SIGNOFF_CORNER=$(CORNER) ROAVEL_LOOP=whole ROAVEL_BEHAVIOURAL=bias,pfd,cp,ring,div2,div79,phase_buffer $(PYTHON) benches/loop.py
 
 blocks: build
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/blocks/cp_check.py
