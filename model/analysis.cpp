@@ -1,8 +1,10 @@
 // Loop figures from runs of the model
 #include "analysis.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace roavel {
 
@@ -91,6 +93,31 @@ StepRun run_step(const Params& params, const StepSetup& setup) {
     for (const auto& error : run.errors)
         if (std::isnan(error.error)) throw std::runtime_error("a reference edge has no feedback edge within half a cycle");
     return run;
+}
+
+Summary summarize(const std::vector<RateFigures>& rates) {
+    if (rates.empty()) throw std::runtime_error("no rate was run");
+    Summary s{1e99, -1e99, -1e99, 0.0, true};
+    for (const RateFigures& f : rates) {
+        if (!std::isfinite(f.bandwidth_hz) || !std::isfinite(f.peaking_db))
+            throw std::runtime_error("no bandwidth at N = " + std::to_string(f.divide));
+        s.bandwidth_min_hz = std::min(s.bandwidth_min_hz, f.bandwidth_hz);
+        s.bandwidth_max_hz = std::max(s.bandwidth_max_hz, f.bandwidth_hz);
+        s.peaking_db = std::max(s.peaking_db, f.peaking_db);
+        s.lock_time_s = std::max(s.lock_time_s, f.settling.time_s);
+        s.locked_after_settle = s.locked_after_settle && f.locked_after_settle;
+    }
+    return s;
+}
+
+double last_locked_rise(const std::vector<ControlChange>& changes) {
+    double rise = -1;
+    bool level = false;
+    for (const ControlChange& change : changes) {
+        if (change.controls.locked && !level) rise = change.time;
+        level = change.controls.locked;
+    }
+    return rise;
 }
 
 }  // namespace roavel

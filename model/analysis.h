@@ -51,4 +51,33 @@ struct StepSetup {
 // Controller bypassed, hold low, starting quiet at t = 0
 StepRun run_step(const Params& params, const StepSetup& setup);
 
+// Figures of one rate's lock from reset
+struct RateFigures {
+    int divide = 0;
+    int band = 0;
+    int code = 0;
+    bool cal_fail = false;
+    LockPoint point{};
+    double gain_error_pct = 0;
+    double bandwidth_hz = 0;
+    double peaking_db = 0;
+    Settling settling{};
+    bool locked_at_end = false;
+    double locked_rise_s = -1;
+    bool locked_after_settle = false;
+};
+
+// Worst of the rates
+struct Summary {
+    double bandwidth_min_hz;
+    double bandwidth_max_hz;
+    double peaking_db;
+    double lock_time_s;
+    bool locked_after_settle;
+};
+Summary summarize(const std::vector<RateFigures>& rates);
+
+// The time of the last rise of locked, or -1 when it never rose
+double last_locked_rise(const std::vector<ControlChange>& changes);
+
 }  // namespace roavel

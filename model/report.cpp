@@ -9,16 +9,6 @@
 
 namespace roavel {
 
-double last_locked_rise(const std::vector<ControlChange>& changes) {
-    double rise = -1;
-    bool level = false;
-    for (const ControlChange& change : changes) {
-        if (change.controls.locked && !level) rise = change.time;
-        level = change.controls.locked;
-    }
-    return rise;
-}
-
 RateFigures lock_from_reset(const Params& params, int divide) {
     Session session(params);
     if (divide != 16) session.write(kRate, rate_code(divide));
@@ -50,24 +40,14 @@ int print_report(const Params& params, std::ostream& out) {
     std::vector<RateFigures> rates;
     for (int divide : kDivides) rates.push_back(lock_from_reset(params, divide));
 
-    double bandwidth_min = 1e99, bandwidth_max = -1e99, peaking = -1e99, lock_time = 0;
-    bool after_settle = true;
-    for (const RateFigures& f : rates) {
-        if (!std::isfinite(f.bandwidth_hz) || !std::isfinite(f.peaking_db))
-            throw std::runtime_error("no bandwidth at N = " + std::to_string(f.divide));
-        bandwidth_min = std::min(bandwidth_min, f.bandwidth_hz);
-        bandwidth_max = std::max(bandwidth_max, f.bandwidth_hz);
-        peaking = std::max(peaking, f.peaking_db);
-        lock_time = std::max(lock_time, f.settling.time_s);
-        after_settle = after_settle && f.locked_after_settle;
-    }
+    Summary worst = summarize(rates);
 
     out << std::setprecision(6);
-    out << "bandwidth_min_mhz = " << bandwidth_min / 1e6 << "\n";
-    out << "bandwidth_max_mhz = " << bandwidth_max / 1e6 << "\n";
-    out << "peaking_db = " << peaking << "\n";
-    out << "lock_time_us = " << lock_time / 1e-6 << "\n";
-    out << "locked_after_settle = " << (after_settle ? 1 : 0) << "\n";
+    out << "bandwidth_min_mhz = " << worst.bandwidth_min_hz / 1e6 << "\n";
+    out << "bandwidth_max_mhz = " << worst.bandwidth_max_hz / 1e6 << "\n";
+    out << "peaking_db = " << worst.peaking_db << "\n";
+    out << "lock_time_us = " << worst.lock_time_s / 1e-6 << "\n";
+    out << "locked_after_settle = " << (worst.locked_after_settle ? 1 : 0) << "\n";
     for (const RateFigures& f : rates) {
         std::string n = "_n" + std::to_string(f.divide);
         out << "band" << n << " = " << f.band << "\n";
