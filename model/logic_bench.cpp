@@ -174,24 +174,30 @@ void relock(Bench& bench, const Params& p) {
     session.loop.hold_vco(16 * p.ref_hz * (1 - kOffFrequency));
 
     // Release the ring once the sequence is back at the bias step
-    double restart = -1;
-    run_observed(session, session.loop.time() + 2e-6, [&] {
+    double restart = -1, search = -1;
+    run_observed(session, session.loop.time() + 7e-6, [&] {
         if (restart < 0 && session.loop.controls().hold) {
             restart = session.loop.time();
             session.loop.hold_vco(std::nullopt);
         }
+        if (restart > 0 && search < 0 && session.controller.state() == kSearch) search = session.loop.time();
     });
-    if (restart > 0) session.run_until(restart + 5e-6);
+    double wait = std::round((search - restart) * p.ref_hz);
     const Loop& loop = session.loop;
     Settling settling = settling_since(loop, std::max(restart, 0.0));
     double rise = last_locked_rise(loop.changes());
 
     std::ostringstream detail;
-    detail << "locked before " << locked_before << ", restart " << (restart < 0 ? "never" : "at " + us(restart))
-           << ", settled " << us(settling.time_s) << " after it, locked again "
-           << (rise > restart ? us(rise - restart) : "never") << " after it";
+    detail << "locked before " << locked_before;
+    if (restart < 0)
+        detail << ", no restart";
+    else
+        detail << ", restart at " << us(restart) << ", settled " << us(settling.time_s) << " after it, locked again "
+               << (rise > restart ? us(rise - restart) : "never") << " after it, band search after "
+               << (search > 0 ? std::to_string(int(wait)) : std::string("no")) << " cycles";
     bench.expect("relock", locked_before && restart > 0 && settling.settled && settling.time_s <= kLockLimit &&
-                               loop.controls().locked && rise > restart && rise - restart >= settling.time_s,
+                               loop.controls().locked && rise > restart && rise - restart >= settling.time_s &&
+                               search > 0 && wait >= 64,
                  detail.str());
 }
 
