@@ -44,7 +44,6 @@ public:
     void clock_ref(bool) override {}
     void clock_div2(bool) override {}
     Controls controls() override { return controls_; }
-    Controls& set() { return controls_; }
 
 private:
     Controls controls_;
