@@ -1,19 +1,42 @@
 # Loop benches
 
-.PHONY: lock loop-transistor loop-behavioural
+.PHONY: lock loop-transistor loop-behavioural model-params
 
-# Typical-corner lock on transistors, with the plot of its transient
-lock: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/roavel.sim.loop/spec/loop/tt doc/lock_transient.png \
-	  "Settling run at tt, N = 16: transistor detector, pump, bias and filter, fitted oscillator and divider"
+LOCK_RUN := build/signoff/roavel.sim.loop/spec/loop/tt
+LOOP_PARAMS := tt ss ff
 
-# Whole loop on transistors, longer than the bench's minutes; the result is recorded
-loop-transistor: build
+# Typical-corner loop bench, its progress as it runs, then the plot of its run
+lock: build model
+	@rm -rf $(LOCK_RUN)
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt > build/lock_sim.log 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && [ ! -f $(LOCK_RUN)/command.log ]; do sleep 2; done; \
+	if [ -f $(LOCK_RUN)/command.log ]; then tail -n +1 --pid=$$sim -f $(LOCK_RUN)/command.log; fi; \
+	wait $$sim; status=$$?; \
+	cat build/lock_sim.log; \
+	echo "lock: signoff sim took $$(( $$(date +%s) - start )) s and exited with $$status"; \
+	if [ -f $(LOCK_RUN)/phase_error.csv ]; then \
+	  $(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_transient.png \
+	    "Whole loop at tt, N = 16, 100 ps reference step (run loop_step, schematic transistors)"; \
+	else echo "lock: the loop bench wrote no phase_error.csv, so there is no plot"; fi; \
+	exit $$status
+
+# Loop bench at one corner outside sign-off, kept in build/record
+loop-transistor: build model
 	mkdir -p build/record/loop_$(CORNER)_transistor
-	SIGNOFF_DIR=build/record/loop_$(CORNER)_transistor SIGNOFF_CORNER=$(CORNER) ROAVEL_LOOP=whole $(PYTHON) benches/loop.py
+	SIGNOFF_DIR=build/record/loop_$(CORNER)_transistor SIGNOFF_CORNER=$(CORNER) \
+	  $(PYTHON) benches/pll_bench.py loop
 
-# Whole loop with behavioural stand-ins, for design runs only
-loop-behavioural: build
-	SIGNOFF_CORNER=$(CORNER) ROAVEL_LOOP=whole ROAVEL_BEHAVIOURAL=bias,pfd,cp,ring,div2,div79,phase_buffer $(PYTHON) benches/loop.py
+# Loop bench with behavioural stand-ins, for design runs only
+loop-behavioural: build model
+	SIGNOFF_DIR=build/loop/behavioural_$(CORNER) SIGNOFF_CORNER=$(CORNER) \
+	  ROAVEL_BEHAVIOURAL=bias,pfd,cp,ring,div2,div79,phase_buffer $(PYTHON) benches/pll_bench.py loop
 
+# Model parameter files of the three corners, from the block benches
+model-params: build
+	@mkdir -p tests/cases
+	for corner in $(LOOP_PARAMS); do \
+	  mkdir -p build/loop/params_$$corner; \
+	  SIGNOFF_DIR=build/loop/params_$$corner SIGNOFF_CORNER=$$corner \
+	    $(PYTHON) benches/pll_blocks.py --out tests/cases/params_$$corner.txt || exit 1; \
+	done

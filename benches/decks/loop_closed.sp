@@ -1,0 +1,106 @@
+* Roavel closed loop on transistors
+.param tstop=120n tmax=1.5p vstart=0.325
+.param band0=0 band1=0 band2=0 band3=0
+.param code0=0 code1=1 code2=1 code3=1 code4=0
+.param sel0=1 sel1=0
+
+* supplies
+vddq vddq 0 {vdd}
+vddl vddl 0 {vdd_lane}
+
+* static controls through 1 kOhm
+ven en_src 0 {vdd}
+ren en_src en 1k
+vhold hold_src 0 0
+rhold hold_src hold 1k
+vfup fup_src 0 0
+rfup fup_src fup 1k
+vfdn fdn_src 0 0
+rfdn fdn_src fdn 1k
+vb0 b0_src 0 {band0*vdd}
+rb0 b0_src b0 1k
+vb1 b1_src 0 {band1*vdd}
+rb1 b1_src b1 1k
+vb2 b2_src 0 {band2*vdd}
+rb2 b2_src b2 1k
+vb3 b3_src 0 {band3*vdd}
+rb3 b3_src b3 1k
+vicp0 icp0_src 0 {code0*vdd}
+ricp0 icp0_src icp0 1k
+vicp1 icp1_src 0 {code1*vdd}
+ricp1 icp1_src icp1 1k
+vicp2 icp2_src 0 {code2*vdd}
+ricp2 icp2_src icp2 1k
+vicp3 icp3_src 0 {code3*vdd}
+ricp3 icp3_src icp3 1k
+vicp4 icp4_src 0 {code4*vdd}
+ricp4 icp4_src icp4 1k
+vs0 s0_src 0 {sel0*vdd}
+rs0 s0_src s0 1k
+vs1 s1_src 0 {sel1*vdd}
+rs1 s1_src s1 1k
+
+* reference: PWL source with 20 ps edges into two inverters of kit devices
+.include loop_reference.inc
+rrefsrc refsrc refin 200
+Nref1n refmid refin 0 0 nmos_lvt nfin=2 l=20n $ first inverter, light load on the source
+Nref1p refmid refin vddq vddq pmos_lvt nfin=2 l=20n $ equal to the N so both edges match
+Nref2n ref refmid 0 0 nmos_lvt nfin=4 l=20n $ twice the first, for the detector's clock input
+Nref2p ref refmid vddq vddq pmos_lvt nfin=4 l=20n $ equal to the N so both edges match
+cref ref 0 {cwire*cscale}
+cwrefmid refmid 0 {cwire*cscale}
+
+* PLL with 32 sampler clock loads
+xpll vddq vddl 0 en ref b0 b1 b2 b3 s0 s1 icp0 icp1 icp2 icp3 icp4 hold fup fdn
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb ckdiv2 vctrl vc1 up dn pll
+xload0_0 vddl 0 ck0 sampler_clock_load
+xload0_1 vddl 0 ck0 sampler_clock_load
+xload0_2 vddl 0 ck0 sampler_clock_load
+xload0_3 vddl 0 ck0 sampler_clock_load
+xload1_0 vddl 0 ck1 sampler_clock_load
+xload1_1 vddl 0 ck1 sampler_clock_load
+xload1_2 vddl 0 ck1 sampler_clock_load
+xload1_3 vddl 0 ck1 sampler_clock_load
+xload2_0 vddl 0 ck2 sampler_clock_load
+xload2_1 vddl 0 ck2 sampler_clock_load
+xload2_2 vddl 0 ck2 sampler_clock_load
+xload2_3 vddl 0 ck2 sampler_clock_load
+xload3_0 vddl 0 ck3 sampler_clock_load
+xload3_1 vddl 0 ck3 sampler_clock_load
+xload3_2 vddl 0 ck3 sampler_clock_load
+xload3_3 vddl 0 ck3 sampler_clock_load
+xload4_0 vddl 0 ck4 sampler_clock_load
+xload4_1 vddl 0 ck4 sampler_clock_load
+xload4_2 vddl 0 ck4 sampler_clock_load
+xload4_3 vddl 0 ck4 sampler_clock_load
+xload5_0 vddl 0 ck5 sampler_clock_load
+xload5_1 vddl 0 ck5 sampler_clock_load
+xload5_2 vddl 0 ck5 sampler_clock_load
+xload5_3 vddl 0 ck5 sampler_clock_load
+xload6_0 vddl 0 ck6 sampler_clock_load
+xload6_1 vddl 0 ck6 sampler_clock_load
+xload6_2 vddl 0 ck6 sampler_clock_load
+xload6_3 vddl 0 ck6 sampler_clock_load
+xload7_0 vddl 0 ck7 sampler_clock_load
+xload7_1 vddl 0 ck7 sampler_clock_load
+xload7_2 vddl 0 ck7 sampler_clock_load
+xload7_3 vddl 0 ck7 sampler_clock_load
+
+* start from the preset, with bias and pump at their operating point
+.ic v(vctrl)={vstart} v(vc1)={vstart} v(xpll.p0)=0 v(xpll.p4)={vdd}
+.include loop_initial.inc
+
+* driver delay of the first reference edge
+.meas tran driver_delay trig v(refsrc) val={vdd/2} rise=1 targ v(ref) val={vdd/2} rise=1
+
+.option method=trap reltol=1e-4
+.tran 1p {tstop} 0 {tmax} uic
+
+.control
+set wr_singlescale
+run
+rusage all
+wrdata loop.txt v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn) v(refsrc)
+quit
+.endc
+.end

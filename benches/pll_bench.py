@@ -1,0 +1,570 @@
+#!/usr/bin/python3
+# Model and loop benches
+import argparse
+import csv
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import netlist_stats  # noqa: E402
+import ngspice_run as ng  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "decks"
+MODEL = ROOT / "build" / "model" / "roavel_model"
+
+REF_PERIOD = 4e-9
+TARGET_HZ = 4.0e9
+DIVIDE = 16
+SELECT = {"sel0": 1, "sel1": 0}
+CENTRE = 0.325
+
+# Runs with the transistor ring and a divider abort with "timestep too small"
+# at 5 ps, and at ff also at 2 ps; 1.5 ps has held at every corner.
+MAX_STEP = 1.5e-12
+REF_EDGE = 20e-12
+
+# Closed-loop run: cycles before the step, after it, and judged at the end
+BEFORE_CYCLES = 4
+AFTER_CYCLES = 24
+END_CYCLES = 8
+STEP = 100e-12
+STEP_TOLERANCE = 1e-12
+START_IGNORE = 0.5e-9
+START_STOP = 3e-9
+# Judge only errors above the static phase offset that pump mismatch leaves
+CORRECTION_THRESHOLD = 10e-12
+
+# Loop gain held at the nominal Icp R Kvco of 64 uA x 7 kOhm x 1.6 GHz/V
+GAIN_PRODUCT = 64e-6 * 7e3 * 1.6e9
+R_NOMINAL = 7e3
+PUMP_LSB = 4.5e-6
+C1_OVER_C2 = 40.0
+
+BLOCKS = ["bias", "pfd", "cp", "lpf", "ring", "div2", "div79", "phase_buffer"]
+KIT_CELL_BLOCKS = ["pfd", "div79"]
+
+REPORT_FIGURES = ["bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db", "lock_time_us",
+                  "locked_after_settle"]
+RATE_FIGURES = ["band", "code", "kvco_ghz_per_v", "gain_error_pct", "bandwidth_mhz", "peaking_db",
+                "lock_time_us"]
+RATES = [14, 16, 18]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Deck templates
+
+def set_params(text, values):
+    """Give the named `.param` entries of a deck their values; every name must be in the deck."""
+    remaining = dict(values)
+
+    def replace(match):
+        name = match.group(1)
+        if name in remaining:
+            return f"{name}={format_value(remaining.pop(name))}"
+        return match.group(0)
+
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            line = re.sub(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)", replace, line)
+        lines.append(line)
+    if remaining:
+        raise BenchError(f"deck has no .param {', '.join(sorted(remaining))}")
+    return "\n".join(lines) + "\n"
+
+
+def format_value(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if not math.isfinite(value):
+        raise BenchError(f"non-finite deck parameter {value}")
+    return f"{value:.9g}"
+
+
+def bits(prefix, value, count):
+    return {f"{prefix}{k}": (value >> k) & 1 for k in range(count)}
+
+
+def block_files():
+    """Transistor views, with behavioural stand-ins named in ROAVEL_BEHAVIOURAL for design runs."""
+    behavioural = [b for b in os.environ.get("ROAVEL_BEHAVIOURAL", "").split(",") if b]
+    if behavioural and os.environ.get("SIGNOFF_NETLIST"):
+        raise BenchError("behavioural views are for design runs, never for sign-off")
+    for name in behavioural:
+        if not (ROOT / "benches" / "behavioural" / f"{name}.sp").exists():
+            raise BenchError(f"no behavioural view of {name}")
+    files = [f"benches/behavioural/{b}.sp" if b in behavioural else f"spice/{b}.sp" for b in BLOCKS]
+    return files, behavioural
+
+
+class Bench:
+    """One corner's runs, with the CPU time of each."""
+
+    def __init__(self, folder, files, behavioural):
+        self.folder = folder
+        self.files = files
+        self.behavioural = behavioural
+        self.cpu = []
+        self._includes = None
+
+    def includes(self):
+        if self._includes is None:
+            lines = ng.netlist_lines(self.files)
+            paths = [line.split(None, 1)[1] for line in lines]
+            if not os.environ.get("SIGNOFF_NETLIST"):
+                kit_users = [str(ROOT / f"spice/{b}.sp") for b in KIT_CELL_BLOCKS if b not in self.behavioural]
+                if kit_users:
+                    import kit_cells
+                    out = self.folder / "kit_cells.sp"
+                    kit_cells.kit_cells_netlist(kit_cells.cells_in_spice(kit_users), str(out))
+                    paths.append(str(out))
+            paths.append(str(ROOT / "benches" / "loads" / "sampler_clock_load.sp"))
+            paths.append(str(ROOT / "spice" / "pll.sp"))
+            self._includes = list(dict.fromkeys(paths))
+        return self._includes
+
+    def deck(self, template, values):
+        """A deck from benches/decks: its title, the corner header and blocks, then its body."""
+        text = set_params((DECKS / template).read_text(), values)
+        title, body = text.split("\n", 1)
+        lines = [title, *ng.header_lines(), *[f".include {p}" for p in self.includes()], body]
+        return "\n".join(lines)
+
+    def run(self, name, deck, expect=()):
+        """Run a deck and record its CPU time, ngspice's own and that of the whole process."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = ng.run(self.folder, name, deck, expect=expect)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu.append((name, process))
+        print(f"{name}: {process:.1f} s of CPU ({ng.cpu_seconds(log):.1f} s analysis)", flush=True)
+        return log
+
+    def cpu_total(self):
+        return sum(c for _, c in self.cpu)
+
+
+# Preset
+
+def operating_point(bench, code, vctrl):
+    """Bias, pump and filter node voltages with vctrl at the preset."""
+    deck = bench.deck("loop_op.sp", {"vstart": vctrl, **bits("code", code, 5)})
+    log = bench.run("loop_op", deck)
+    state = {}
+    for name, value in re.findall(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        name = name.lower()
+        if name in ("nbias", "pbias", "vpre") or name.startswith(("xbias.", "xcp.")):
+            state[name] = float(value)
+    for needed in ("nbias", "pbias", "vpre"):
+        if needed not in state:
+            raise BenchError(f"operating point gave no {needed}")
+    return state
+
+
+def initial_lines(state, prefix, only=None):
+    keep = sorted(k for k in state if only is None or k.startswith(only) or "." not in k)
+    return [f".ic v({prefix}{name})={state[name]:.6f}" for name in keep]
+
+
+def ring_frequency(bench, band, vctrl, initial):
+    (bench.folder / "osc_initial.inc").write_text("\n".join(initial) + "\n")
+    name = f"loop_osc_b{band}_v{int(round(vctrl * 1e4))}"
+    deck = bench.deck("loop_osc.sp", {"vtune": vctrl, "tmax": MAX_STEP, **bits("band", band, 4)})
+    log = bench.run(name, deck)
+    span = ng.measures(log, ["span"])["span"]
+    if not span > 0:
+        raise BenchError(f"{name}: no tap period measured")
+    freq = 8 / span
+    print(f"band {band} at {vctrl:.4f} V: {freq / 1e9:.4f} GHz", flush=True)
+    return freq
+
+
+def find_preset(bench, initial):
+    """Band by binary search at the window centre, then vctrl for the target by secant steps."""
+    measured = {}
+
+    def frequency_at(band, vctrl):
+        key = (band, round(vctrl, 5))
+        if key not in measured:
+            measured[key] = ring_frequency(bench, band, vctrl, initial)
+        return measured[key]
+
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        if frequency_at(trial, CENTRE) <= TARGET_HZ:
+            band = trial
+    # keep the nearer of the found band and its upper neighbour
+    low = frequency_at(band, CENTRE)
+    if band < 15:
+        high = frequency_at(band + 1, CENTRE)
+        if abs(high - TARGET_HZ) < abs(low - TARGET_HZ):
+            band, low = band + 1, high
+    v0, f0 = CENTRE, low
+    v1 = CENTRE + (0.025 if f0 < TARGET_HZ else -0.025)
+    f1 = frequency_at(band, v1)
+    kvco = (f1 - f0) / (v1 - v0)
+    if kvco <= 0:
+        raise BenchError(f"ring frequency does not rise with vctrl in band {band}")
+    # refine with the slope of the two spaced points; close points only add edge noise
+    for _ in range(2):
+        v2 = v1 + (TARGET_HZ - f1) / kvco
+        if not 0.15 < v2 < 0.50:
+            raise BenchError(f"vctrl for {TARGET_HZ / 1e9} GHz in band {band} is {v2:.3f} V, off the window")
+        v1, f1 = v2, frequency_at(band, v2)
+    return band, v1, f1, kvco
+
+
+def pump_code(kvco):
+    code = int(round(GAIN_PRODUCT / (R_NOMINAL * ng.param("rscale") * kvco * PUMP_LSB)))
+    return min(max(code, 1), 31)
+
+
+# Closed loop
+
+def loop_values(band, code, vctrl, stop):
+    return {"tstop": stop, "tmax": MAX_STEP, "vstart": vctrl, **bits("band", band, 4),
+            **bits("code", code, 5), **SELECT}
+
+
+def reference_source(edges, stop):
+    """PWL reference source with real edges, one pulse of half a period an edge."""
+    vdd = ng.param("vdd")
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + REF_PERIOD / 2
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    points.append((stop + 1e-9, 0.0))
+    text = "\n".join(f"+ {t:.6e} {v:.4f}" for t, v in points)
+    return f"vrefsrc refsrc 0 pwl(\n{text} )\n"
+
+
+def driver_delay(bench):
+    deck = bench.deck("loop_driver.sp", {"tmax": MAX_STEP})
+    log = bench.run("loop_driver", deck)
+    delay = ng.measures(log, ["driver_delay"])["driver_delay"]
+    if not 0 < delay < 100e-12:
+        raise BenchError(f"reference driver delay {delay * 1e12:.1f} ps is not plausible")
+    return delay
+
+
+def first_feedback_edge(bench, band, code, vctrl, initial):
+    """Run the loop with no reference edge and return its first feedback rising edge."""
+    (bench.folder / "loop_reference.inc").write_text(reference_source([], START_STOP))
+    (bench.folder / "loop_initial.inc").write_text("\n".join(initial) + "\n")
+    deck = bench.deck("loop_closed.sp", loop_values(band, code, vctrl, START_STOP))
+    # the driver delay measure has no edge to find in this run
+    deck = deck.replace("\n.meas tran driver_delay", "\n* .meas tran driver_delay")
+    bench.run("loop_start", deck, expect=["loop.txt"])
+    time, values = measure.load_wrdata(bench.folder / "loop.txt", 7, single_scale=True)
+    edges = measure.crossings(time, values[1], ng.param("vdd") / 2, "rise")
+    # skip the power-up glitch of the divider
+    edges = edges[edges > START_IGNORE]
+    if len(edges) == 0:
+        raise BenchError(f"the divider gave no feedback edge in {START_STOP * 1e9:.0f} ns")
+    return edges[0]
+
+
+def step_edges(first_at_detector, delay):
+    """Reference source edges: in lock at the detector, then 100 ps late from the fifth edge."""
+    total = BEFORE_CYCLES + AFTER_CYCLES
+    return [first_at_detector - delay + k * REF_PERIOD + (STEP if k >= BEFORE_CYCLES else 0.0)
+            for k in range(total)]
+
+
+def loop_trajectory(path, total):
+    """Edges, phase errors and filter state of a closed-loop run.
+
+    The filter's charge is read as the capacitance-weighted mean of vc1 and
+    vctrl, half a period before each reference edge and once half a period
+    after the last, where the pump is idle; vctrl alone still settles through
+    R C2 (5 ns) after each pulse.
+    """
+    time, (ref, fb, vctrl, vc1, _, _, src) = measure.load_wrdata(path, 7, single_scale=True)
+    half = ng.param("vdd") / 2
+    ref_edges = measure.crossings(time, ref, half, "rise")
+    src_edges = measure.crossings(time, src, half, "rise")
+    fb_edges = measure.crossings(time, fb, half, "rise")
+    if len(ref_edges) != total or len(src_edges) != total:
+        raise BenchError(f"{len(ref_edges)} reference edges at the detector, {total} driven")
+    error = measure.phase_error(ref_edges, fb_edges, REF_PERIOD)
+    quiet = np.append(ref_edges - REF_PERIOD / 2, ref_edges[-1] + REF_PERIOD / 2)
+    if quiet[-1] > time[-1]:
+        raise BenchError("the run ends before the last filter sample")
+    charge = (C1_OVER_C2 * vc1 + vctrl) / (C1_OVER_C2 + 1)
+    return {
+        "time": time, "vctrl": vctrl, "vc1": vc1,
+        "ref_edges": ref_edges, "src_edges": src_edges, "fb_edges": fb_edges, "error": error,
+        "quiet": quiet, "charge": np.interp(quiet, time, charge),
+        "vctrl_quiet": np.interp(quiet, time, vctrl), "vc1_quiet": np.interp(quiet, time, vc1),
+    }
+
+
+def loop_figures(run):
+    """Lock, count and correction figures of the run across the step."""
+    error, ref_edges, src_edges = run["error"], run["ref_edges"], run["src_edges"]
+    delays = ref_edges - src_edges
+    step_at_detector = ref_edges[BEFORE_CYCLES] - ref_edges[BEFORE_CYCLES - 1] - REF_PERIOD
+    if abs(step_at_detector - STEP) > STEP_TOLERANCE:
+        raise BenchError(f"the phase step reached the detector as {step_at_detector * 1e12:.2f} ps")
+    start = max(ref_edges[0] - REF_PERIOD / 2, START_IGNORE)
+    stop = ref_edges[-1] + REF_PERIOD / 2
+    count_error = measure.count_in_window(run["fb_edges"], start, stop) - len(ref_edges)
+    judged, right = measure.correction_sign(error[BEFORE_CYCLES:], run["charge"][BEFORE_CYCLES:],
+                                            CORRECTION_THRESHOLD)
+    print(f"correction: {judged} cycles after the step with a phase error of "
+          f"{CORRECTION_THRESHOLD * 1e12:.0f} ps or more, filter charge against the error in "
+          f"{'all' if right else 'not all'} of them", flush=True)
+    return {
+        "phase_error_start_ps": abs(error[0]) * 1e12,
+        "phase_error_before_step_ps": np.max(np.abs(error[:BEFORE_CYCLES])) * 1e12,
+        "step_at_detector_ps": step_at_detector * 1e12,
+        "driver_delay_ps": float(np.mean(delays)) * 1e12,
+        "step_peak_ps": np.max(np.abs(error[BEFORE_CYCLES:])) * 1e12,
+        "phase_error_end_ps": np.max(np.abs(error[-END_CYCLES:])) * 1e12,
+        "count_error": int(count_error),
+        "correction_ok": int(right),
+    }
+
+
+def step_state(run):
+    """Filter state and edge times for the model, from the quiet instant before the first stepped edge."""
+    k = BEFORE_CYCLES
+    quiet = run["quiet"][k]
+    later = run["fb_edges"][run["fb_edges"] > quiet]
+    if len(later) == 0:
+        raise BenchError("no feedback edge after the step's quiet instant")
+    return {"t0": quiet, "vc1": run["vc1_quiet"][k], "vctrl": run["vctrl_quiet"][k],
+            "ref_first_s": run["ref_edges"][k] - quiet, "fb_first_s": later[0] - quiet}
+
+
+def write_trajectory(path, run, model_errors=None):
+    """Per-cycle phase error and filter voltage, with the model's phase error after the step when given."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "ref_edge_s", "phase_error_ps", "filter_after_v", "model_phase_error_ps"])
+        for k, (t, e, v) in enumerate(zip(run["ref_edges"], run["error"], run["charge"][1:])):
+            model = ""
+            if model_errors is not None and k >= BEFORE_CYCLES:
+                model = f"{model_errors[k - BEFORE_CYCLES]:.3f}"
+            writer.writerow([k, f"{t:.6e}", f"{e * 1e12:.3f}", f"{v:.5f}", model])
+
+
+# Model comparison
+
+def read_step_csv(path, cycles):
+    """Reference edges and phase errors (ps) of the model's step output."""
+    try:
+        rows = list(csv.reader(open(path, newline="")))
+    except OSError as exc:
+        raise BenchError(f"{path}: unreadable ({exc})") from exc
+    if not rows or [c.strip() for c in rows[0]] != ["cycle", "ref_edge_s", "phase_error_ps"]:
+        raise BenchError(f"{path}: header is not cycle,ref_edge_s,phase_error_ps")
+    edges, errors = [], []
+    for number, row in enumerate(rows[1:], start=2):
+        try:
+            cycle, edge, error = (float(c) for c in row)
+        except ValueError as exc:
+            raise BenchError(f"{path}: line {number} is not three numbers") from exc
+        if cycle != number - 2 or not (math.isfinite(edge) and math.isfinite(error)):
+            raise BenchError(f"{path}: line {number} is out of order or not finite")
+        edges.append(edge)
+        errors.append(error)
+    if len(errors) != cycles:
+        raise BenchError(f"{path}: {len(errors)} cycles, {cycles} asked")
+    return np.array(edges), np.array(errors)
+
+
+def model_error_pct(model_ps, transistor_ps, step_ps=STEP * 1e12):
+    """Model error on the reference phase step, in per cent of the step.
+
+    model_error_pct = 100 x max over k of |e_model[k] - e_transistor[k]| / step,
+    with e[k] the feedback edge minus the reference edge at the detector for the
+    k-th reference edge after the step, both in ps, and step the 100 ps phase
+    step. The two trajectories must be of equal length and finite.
+    """
+    model_ps = np.asarray(model_ps, float)
+    transistor_ps = np.asarray(transistor_ps, float)
+    if model_ps.ndim != 1 or model_ps.shape != transistor_ps.shape or len(model_ps) == 0:
+        raise BenchError(f"trajectories of {model_ps.shape} and {transistor_ps.shape} cycles")
+    if not (np.all(np.isfinite(model_ps)) and np.all(np.isfinite(transistor_ps))):
+        raise BenchError("non-finite phase error in a trajectory")
+    if not step_ps > 0:
+        raise BenchError("the step must be positive")
+    return 100.0 * float(np.max(np.abs(model_ps - transistor_ps))) / step_ps
+
+
+def model_binary():
+    """The model, built by `make model` when it is missing."""
+    if not MODEL.exists() and (ROOT / "model" / "model.mk").exists():
+        print("building the model (make model)", flush=True)
+        subprocess.run(["make", "-s", "model"], cwd=ROOT, check=False)
+    if not os.access(MODEL, os.X_OK):
+        raise BenchError(f"the loop model {MODEL.relative_to(ROOT)} is missing; `make model` builds it")
+    return MODEL
+
+
+def model_step(params, band, code, state, folder):
+    out = folder / "model_step.csv"
+    out.unlink(missing_ok=True)
+    command = [str(model_binary()), "step", "--params", str(params), "--divide", str(DIVIDE),
+               "--band", str(band), "--code", str(code), "--vc1", f"{state['vc1']:.6f}",
+               "--vctrl", f"{state['vctrl']:.6f}", "--ref-first-s", f"{state['ref_first_s']:.6e}",
+               "--fb-first-s", f"{state['fb_first_s']:.6e}", "--cycles", str(AFTER_CYCLES),
+               "--out", str(out)]
+    print("model: " + " ".join(command[1:]), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"model step exit {result.returncode}: {result.stdout}{result.stderr}")
+    return read_step_csv(out, AFTER_CYCLES)
+
+
+def compare_with_model(run, state, model_edges, model_errors):
+    transistor = run["error"][BEFORE_CYCLES:] * 1e12
+    edges = run["ref_edges"][BEFORE_CYCLES:] - state["t0"]
+    if np.max(np.abs(model_edges - edges)) > 2e-12:
+        raise BenchError("the model's reference edges are not those of the transistor run")
+    return model_error_pct(model_errors, transistor)
+
+
+# Block parameters
+
+def block_parameters(folder):
+    """Every parameter of the model's file at the corner, from the block benches."""
+    import pll_blocks
+    return pll_blocks.measure_all(folder)
+
+
+def write_parameters(path, values):
+    import pll_blocks
+    pll_blocks.write_params(path, values)
+
+
+# Benches
+
+def print_figures(figures, runs):
+    for name, value in figures.items():
+        if name in runs:
+            print(f"{name} comes from run {runs[name]}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def bench_model(bench):
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values = block_parameters(bench.folder)
+    params = bench.folder / f"params_{ng.corner_name()}.txt"
+    write_parameters(params, values)
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    blocks_cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
+    print(f"block parameters: {blocks_cpu:.1f} s of CPU, written to {params}", flush=True)
+
+    command = [str(model_binary()), "report", "--params", str(params)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    print(result.stdout, end="", flush=True)
+    if result.returncode != 0:
+        raise BenchError(f"model report exit {result.returncode}: {result.stderr}")
+    reported = dict(re.findall(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$", result.stdout, re.M))
+    wanted = REPORT_FIGURES + [f"{f}_n{n}" for n in RATES for f in RATE_FIGURES]
+    missing = [name for name in wanted if name not in reported]
+    if missing:
+        raise BenchError(f"model report lacks {', '.join(missing)}")
+    for name in wanted:
+        try:
+            float(reported[name])
+        except ValueError as exc:
+            raise BenchError(f"model report gives {name} = {reported[name]}") from exc
+    print(f"cpu_s = {bench.cpu_total() + blocks_cpu:.1f}")
+
+
+def bench_loop(bench):
+    corner = ng.corner_name()
+    figures, runs = {}, {}
+    model_binary()
+
+    # preset
+    state = operating_point(bench, 14, CENTRE)
+    band, vctrl, freq, kvco = find_preset(bench, initial_lines(state, "", only="xbias."))
+    code = pump_code(kvco)
+    print(f"preset band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, "
+          f"Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)
+    figures.update({"preset_band": band, "preset_vctrl_v": vctrl, "pump_code": code,
+                    "kvco_ghz_per_v": kvco / 1e9})
+
+    # whole transistor loop across the phase step
+    initial = initial_lines(operating_point(bench, code, vctrl), "xpll.")
+    delay = driver_delay(bench)
+    first = first_feedback_edge(bench, band, code, vctrl, initial)
+    edges = step_edges(first, delay)
+    stop = edges[-1] + delay + 0.6 * REF_PERIOD
+    (bench.folder / "loop_reference.inc").write_text(reference_source(edges, stop))
+    deck = bench.deck("loop_closed.sp", loop_values(band, code, vctrl, stop))
+    print(f"whole transistor loop at {corner}: {BEFORE_CYCLES} cycles, a {STEP * 1e12:.0f} ps step, "
+          f"{AFTER_CYCLES} cycles, {stop * 1e9:.0f} ns at {MAX_STEP * 1e12:.1f} ps steps", flush=True)
+    log = bench.run("loop_step", deck, expect=["loop.txt"])
+    run = loop_trajectory(bench.folder / "loop.txt", len(edges))
+    write_trajectory(bench.folder / "phase_error.csv", run)
+    measured_delay = ng.measures(log, ["driver_delay"])["driver_delay"]
+    print(f"driver delay {measured_delay * 1e12:.2f} ps in the run, {delay * 1e12:.2f} ps alone", flush=True)
+    loop = loop_figures(run)
+    figures.update(loop)
+    for name in loop:
+        runs[name] = f"loop_step (whole loop, schematic transistors, {corner})"
+    devices = netlist_stats.count_in_deck(
+        "\n".join(pathlib.Path(p).read_text() for p in bench.includes()),
+        [l for l in deck.splitlines() if l[:1].lower() in ("x", "n")])
+    iterations = ng.iterations(log)
+    loop_cpu = bench.cpu[-1][1]
+    figures.update({"loop_devices": devices, "loop_step_cpu_s": loop_cpu,
+                    "device_eval_us": loop_cpu / (iterations * devices) * 1e6 if iterations else math.nan})
+
+    # model from the transistors' state at the step
+    step = step_state(run)
+    print(f"state at the step: vc1 {step['vc1']:.5f} V, vctrl {step['vctrl']:.5f} V, "
+          f"reference edge {step['ref_first_s'] * 1e9:.4f} ns, feedback edge {step['fb_first_s'] * 1e9:.4f} ns "
+          f"after the quiet instant", flush=True)
+    params = bench.folder / f"params_{corner}.txt"
+    write_parameters(params, block_parameters(bench.folder))
+    model_edges, model_errors = model_step(params, band, code, step, bench.folder)
+    figures["model_error_pct"] = compare_with_model(run, step, model_edges, model_errors)
+    write_trajectory(bench.folder / "phase_error.csv", run, model_errors)
+    runs["model_error_pct"] = f"loop_step against the model's step command ({corner})"
+    figures["cpu_s"] = bench.cpu_total()
+    print_figures(figures, runs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model and loop benches of the PLL")
+    parser.add_argument("bench", choices=["model", "loop"])
+    args = parser.parse_args(argv)
+    folder = ng.run_folder()
+    files, behavioural = block_files()
+    print(f"{args.bench} bench at {ng.corner_name()} in {folder}, behavioural views: "
+          f"{', '.join(behavioural) or 'none'}", flush=True)
+    bench = Bench(folder, files, behavioural)
+    if args.bench == "model":
+        bench_model(bench)
+    else:
+        bench_loop(bench)
+    for name, cpu in bench.cpu:
+        print(f"run {name}: {cpu:.1f} s of CPU")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ng.SimError, measure.MeasureError, netlist_stats.NetlistError, ImportError) as exc:
+        print(f"pll_bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,204 @@
+# Tests of the model and loop bench measurements
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import pll_bench as pb  # noqa: E402
+
+PERIOD = pb.REF_PERIOD
+
+
+def decaying(peak, cycles=24, ratio=0.7):
+    return peak * ratio ** np.arange(cycles)
+
+
+# Model error figure
+
+def test_model_error_known_figure():
+    print("model error of a trajectory 7 ps off in one cycle")
+    transistor = decaying(-100.0)
+    model = transistor.copy()
+    model[5] += 7.0
+    assert pb.model_error_pct(model, transistor) == pytest.approx(7.0)
+
+
+def test_model_error_scales_with_step():
+    print("model error against a 50 ps step is twice that against 100 ps")
+    transistor = decaying(-100.0)
+    model = transistor * 0.9
+    assert pb.model_error_pct(model, transistor) == pytest.approx(10.0)
+    assert pb.model_error_pct(model, transistor, step_ps=50.0) == pytest.approx(20.0)
+
+
+def test_model_error_takes_worst_cycle_in_both_orders():
+    print("worst cycle wins wherever it falls, and swapped arguments give the same figure")
+    transistor = np.zeros(24)
+    early = transistor.copy()
+    early[1], early[20] = 12.0, -3.0
+    late = transistor.copy()
+    late[1], late[20] = 3.0, -12.0
+    for model in (early, late):
+        assert pb.model_error_pct(model, transistor) == pytest.approx(12.0)
+        assert pb.model_error_pct(transistor, model) == pytest.approx(12.0)
+
+
+def test_model_error_sign_of_difference_counts():
+    print("a model with the wrong sign of correction is off by twice the error")
+    transistor = decaying(-100.0)
+    assert pb.model_error_pct(-transistor, transistor) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    (np.zeros(24), np.zeros(23)),
+    (np.zeros(0), np.zeros(0)),
+    (np.full(24, np.nan), np.zeros(24)),
+    (np.zeros(24), np.append(np.zeros(23), np.inf)),
+    (np.zeros((2, 12)), np.zeros((2, 12))),
+])
+def test_model_error_rejects_bad_trajectories(model, transistor):
+    print("unequal, empty, non-finite or two-dimensional trajectories fail")
+    with pytest.raises(pb.BenchError):
+        pb.model_error_pct(model, transistor)
+
+
+# Model output
+
+def write_csv(path, text):
+    path.write_text(text)
+    return path
+
+
+def step_csv(cycles, first=2e-9, error=-100.0):
+    lines = ["cycle,ref_edge_s,phase_error_ps"]
+    lines += [f"{k},{first + k * PERIOD:.6e},{error * 0.7 ** k:.3f}" for k in range(cycles)]
+    return "\n".join(lines) + "\n"
+
+
+def test_step_csv_reads_back(tmp_path):
+    print("model step output reads back edge times and errors")
+    edges, errors = pb.read_step_csv(write_csv(tmp_path / "s.csv", step_csv(24)), 24)
+    assert edges[3] == pytest.approx(2e-9 + 3 * PERIOD)
+    assert errors[0] == pytest.approx(-100.0)
+    assert errors[1] == pytest.approx(-70.0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "cycle,phase_error_ps,ref_edge_s\n0,-100,2e-9\n",
+    step_csv(23),
+    step_csv(24).replace("\n5,", "\n6,", 1),
+    step_csv(24).replace("-70.000", "x70"),
+    step_csv(24).replace("-70.000", "nan"),
+    step_csv(24).replace(",-70.000", ""),
+])
+def test_step_csv_rejects_garbled(tmp_path, text):
+    print("a short, reordered, garbled or non-finite model output fails")
+    with pytest.raises(pb.BenchError):
+        pb.read_step_csv(write_csv(tmp_path / "s.csv", text), 24)
+
+
+def test_step_csv_missing_file(tmp_path):
+    print("a missing model output fails")
+    with pytest.raises(pb.BenchError):
+        pb.read_step_csv(tmp_path / "none.csv", 24)
+
+
+# Closed-loop figures from a synthetic run
+
+def synthetic_run(errors_ps, charge_steps, extra_fb=()):
+    """Reference edges with a 100 ps step after four cycles, feedback edges at the given errors."""
+    total = len(errors_ps)
+    ref = np.array([1e-9 + k * PERIOD + (pb.STEP if k >= pb.BEFORE_CYCLES else 0.0) for k in range(total)])
+    error = np.asarray(errors_ps) * 1e-12
+    fb = np.sort(np.concatenate([ref + error, np.asarray(extra_fb, float)]))
+    charge = 0.325 + np.concatenate([[0.0], np.cumsum(charge_steps)])
+    quiet = np.append(ref - PERIOD / 2, ref[-1] + PERIOD / 2)
+    return {"ref_edges": ref, "src_edges": ref - 10e-12, "fb_edges": fb, "error": error,
+            "quiet": quiet, "charge": charge, "vctrl_quiet": charge + 1e-3, "vc1_quiet": charge}
+
+
+def step_errors():
+    return np.concatenate([[1.0, -2.0, 1.5, -1.0], decaying(-100.0, pb.AFTER_CYCLES, 0.8)])
+
+
+def test_loop_figures_on_a_good_run():
+    print("a run that corrects its step gives the end error, count 0 and correction 1")
+    errors = step_errors()
+    figures = pb.loop_figures(synthetic_run(errors, np.sign(errors) * 1e-3))
+    assert figures["phase_error_end_ps"] == pytest.approx(100.0 * 0.8 ** 16)
+    assert figures["phase_error_before_step_ps"] == pytest.approx(2.0)
+    assert figures["step_at_detector_ps"] == pytest.approx(100.0)
+    assert figures["driver_delay_ps"] == pytest.approx(10.0)
+    assert figures["count_error"] == 0
+    assert figures["correction_ok"] == 1
+
+
+def test_loop_figures_wrong_correction():
+    print("filter charge moving with the phase error gives correction 0")
+    errors = step_errors()
+    steps = np.sign(errors) * 1e-3
+    steps[pb.BEFORE_CYCLES + 2] *= -1
+    assert pb.loop_figures(synthetic_run(errors, steps))["correction_ok"] == 0
+
+
+def test_loop_figures_counts_an_extra_edge():
+    print("an extra feedback edge gives a count error of 1")
+    errors = step_errors()
+    run = synthetic_run(errors, np.sign(errors) * 1e-3, extra_fb=[1e-9 + 10.5 * PERIOD])
+    assert pb.loop_figures(run)["count_error"] == 1
+
+
+def test_loop_figures_reject_a_wrong_step():
+    print("a step that reaches the detector as 80 ps fails")
+    errors = step_errors()
+    run = synthetic_run(errors, np.sign(errors) * 1e-3)
+    run["ref_edges"][pb.BEFORE_CYCLES:] -= 20e-12
+    with pytest.raises(pb.BenchError):
+        pb.loop_figures(run)
+
+
+def test_step_state_times_from_quiet_instant():
+    print("the model starts half a period before the first stepped reference edge")
+    errors = step_errors()
+    run = synthetic_run(errors, np.sign(errors) * 1e-3)
+    state = pb.step_state(run)
+    assert state["ref_first_s"] == pytest.approx(PERIOD / 2)
+    assert state["fb_first_s"] == pytest.approx(PERIOD / 2 - 100e-12)
+    assert state["vc1"] == pytest.approx(run["charge"][pb.BEFORE_CYCLES])
+
+
+def test_compare_with_model_matches_edges():
+    print("the comparison takes the cycles after the step and refuses misaligned edges")
+    errors = step_errors()
+    run = synthetic_run(errors, np.sign(errors) * 1e-3)
+    state = pb.step_state(run)
+    edges = run["ref_edges"][pb.BEFORE_CYCLES:] - state["t0"]
+    model = errors[pb.BEFORE_CYCLES:].copy()
+    model[3] += 15.0
+    assert pb.compare_with_model(run, state, edges, model) == pytest.approx(15.0)
+    with pytest.raises(pb.BenchError):
+        pb.compare_with_model(run, state, edges + 5e-12, model)
+
+
+# Decks
+
+def test_set_params_sets_named_values():
+    print("deck parameters take their values, and an unknown name fails")
+    text = "* t\n.param tstop=1n tmax=2p\n.param band0=0\nr1 a b {tstop}\n"
+    out = pb.set_params(text, {"tmax": 1.5e-12, "band0": 1})
+    assert ".param tstop=1n tmax=1.5e-12" in out
+    assert ".param band0=1" in out
+    with pytest.raises(pb.BenchError):
+        pb.set_params(text, {"band9": 1})
+
+
+def test_reference_source_edges():
+    print("the reference source rises at each given edge with a 20 ps ramp")
+    text = pb.reference_source([1e-9, 5.1e-9], 10e-9)
+    assert "1.000000e-09 0.0000" in text
+    assert "1.020000e-09" in text
+    assert "5.100000e-09 0.0000" in text
+    assert "3.000000e-09" in text
