@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# Icarus runs of the controller testbenches
+
+import argparse
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+
+BENCHES = {
+    "reset": ("tb_reset", "reset_unknown_outputs"),
+    "sequence": ("tb_sequence", "failures"),
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(bench, rtl_dir, work_dir):
+    top, figure = BENCHES[bench]
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    sources = sorted(pathlib.Path(rtl_dir).glob("*.sv"))
+    if not sources:
+        raise BenchError(f"no SystemVerilog sources in {rtl_dir}")
+    work_dir = pathlib.Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    image = work_dir / f"{top}.vvp"
+    log = work_dir / f"{top}.log"
+
+    # Compile the testbench with the RTL
+    print(f"compiling {top} with {len(sources)} RTL files from {rtl_dir}", flush=True)
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", top, str(HERE / f"{top}.sv")]
+    compiled = subprocess.run(command + [str(s) for s in sources], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
+
+    # Run it and keep the log
+    print(f"running {top}", flush=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    print(result.stdout, end="", flush=True)
+    if result.returncode != 0:
+        raise BenchError(f"vvp exited with {result.returncode}:\n{result.stderr}")
+
+    # Take the figure from its one line
+    values = re.findall(rf"^{figure} = (\d+)$", result.stdout, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"expected one line '{figure} = N' in {log}, found {len(values)}")
+    return figure, int(values[0])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run a controller testbench in Icarus")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the RTL sources")
+    parser.add_argument("--work", default=str(ROOT / "build" / "rtl"), help="run folder")
+    args = parser.parse_args()
+    try:
+        figure, value = run(args.bench, args.rtl, args.work)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(f"{args.bench} bench: {figure} = {value}")
+    return 0 if value == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
