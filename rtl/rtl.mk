@@ -2,11 +2,16 @@
 
 RTL_WORK := build/rtl
 
-.PHONY: synth reset-test rtl-sequence rtl-lint rtl-check
+.PHONY: synth synth-sim reset-test rtl-sequence rtl-lint rtl-check
 
 # Synthesise to the kit's cells and refuse latches
 synth:
 	$(PYTHON) tests/rtl/synth_check.py --work $(RTL_WORK)/synth
+
+# Run the reset and sequence testbenches on the mapped netlist with the kit's cell models
+synth-sim: synth
+	$(PYTHON) tests/rtl/run_bench.py reset --netlist $(RTL_WORK)/synth/roavel_ctrl_mapped.v --work $(RTL_WORK)/gate
+	$(PYTHON) tests/rtl/run_bench.py sequence --netlist $(RTL_WORK)/synth/roavel_ctrl_mapped.v --work $(RTL_WORK)/gate
 
 # Count outputs still unknown one reference cycle after reset
 reset-test:

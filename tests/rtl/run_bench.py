@@ -2,6 +2,7 @@
 # Icarus runs of the controller testbenches
 
 import argparse
+import os
 import pathlib
 import re
 import shutil
@@ -21,12 +22,32 @@ class BenchError(Exception):
     pass
 
 
-def run(bench, rtl_dir, work_dir):
+def cell_models():
+    """Verilog models of the typical RVT cells that synthesis maps to."""
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise BenchError("FLOW_HOME is not set, so the ASAP7 cell models can't be found")
+    models = sorted((pathlib.Path(flow) / "platforms" / "asap7" / "verilog" / "stdcell").glob(
+        "asap7sc7p5t_*_RVT_TT_*.v"))
+    if len(models) != 5:
+        raise BenchError(f"expected five RVT TT cell models under {flow}, found {len(models)}")
+    return models
+
+
+def run(bench, rtl_dir, work_dir, netlist=None):
     top, figure = BENCHES[bench]
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    sources = sorted(pathlib.Path(rtl_dir).glob("*.sv"))
+    defines = []
+    if netlist:
+        if not pathlib.Path(netlist).is_file():
+            raise BenchError(f"missing netlist {netlist}")
+        sources = [pathlib.Path(netlist)] + cell_models()
+        defines = ["-DGATE_LEVEL"]
+        rtl_dir = netlist
+    else:
+        sources = sorted(pathlib.Path(rtl_dir).glob("*.sv"))
     if not sources:
         raise BenchError(f"no SystemVerilog sources in {rtl_dir}")
     work_dir = pathlib.Path(work_dir)
@@ -35,8 +56,8 @@ def run(bench, rtl_dir, work_dir):
     log = work_dir / f"{top}.log"
 
     # Compile the testbench with the RTL
-    print(f"compiling {top} with {len(sources)} RTL files from {rtl_dir}", flush=True)
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", top, str(HERE / f"{top}.sv")]
+    print(f"compiling {top} with {len(sources)} files from {rtl_dir}", flush=True)
+    command = ["iverilog", "-g2012", *defines, "-o", str(image), "-s", top, str(HERE / f"{top}.sv")]
     compiled = subprocess.run(command + [str(s) for s in sources], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
@@ -61,9 +82,10 @@ def main():
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the RTL sources")
     parser.add_argument("--work", default=str(ROOT / "build" / "rtl"), help="run folder")
+    parser.add_argument("--netlist", help="mapped netlist to run instead of the RTL, with the kit's cell models")
     args = parser.parse_args()
     try:
-        figure, value = run(args.bench, args.rtl, args.work)
+        figure, value = run(args.bench, args.rtl, args.work, args.netlist)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

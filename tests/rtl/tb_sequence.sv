@@ -20,9 +20,13 @@ module tb_sequence;
     logic [4:0] icp;
     logic [1:0] div_sel;
 
+`ifdef GATE_LEVEL
+    roavel_ctrl dut (.*);
+`else
     roavel_ctrl #(
         .SETTLE_CYCLES(SETTLE_CYCLES)
     ) dut (.*);
+`endif
 
     always #(REF_PERIOD_NS / 2) clk_ref = !clk_ref;
 
@@ -73,9 +77,11 @@ module tb_sequence;
     int     locked_rises;
     int     bias_entries;
 
+`ifndef GATE_LEVEL
     always @(dut.u_sampler.request) begin
         if (first_request_ns < 0.0 && rst_n) first_request_ns = $realtime;
     end
+`endif
     always @(posedge locked) begin
         locked_rises++;
         if (locked_rise_ns < 0.0) locked_rise_ns = $realtime;
@@ -83,10 +89,8 @@ module tb_sequence;
     always @(negedge hold) begin
         if (rst_n) hold_fall_ns = $realtime;
     end
-    always @(posedge clk_ref) begin
-        if (rst_n && dut.u_sequencer.state != 3'd0 && dut.u_sequencer.state_next == 3'd0) begin
-            bias_entries++;
-        end
+    always @(posedge hold) begin
+        if (rst_n) bias_entries++;
     end
 
     // Checks
@@ -157,6 +161,8 @@ module tb_sequence;
     // Cases
     int up, down, code_expected;
     real lock_us;
+    real shifts [4] = '{40e6, 600e6, 1.2e9, 3.0e9};
+    int codes [4] = '{31, 4, 2, 1};
 
     initial begin
         #1;
@@ -181,8 +187,10 @@ module tb_sequence;
               $sformatf("forced-down count (%0d)", down));
         code_expected = $rtoi(34.0 * 16 / (up - down) + 0.5);
         check(icp == 5'(code_expected), $sformatf("pump code %0d from D = %0d", icp, up - down));
+`ifndef GATE_LEVEL
         check(first_request_ns - reset_release_ns >= 64 * REF_PERIOD_NS,
               $sformatf("first count %0.0f ns after reset", first_request_ns - reset_release_ns));
+`endif
         check(locked && !lol && !cal_fail, "locked, no lol, no cal_fail");
         check(locked_rise_ns - hold_fall_ns >= SETTLE_CYCLES * REF_PERIOD_NS,
               $sformatf("locked %0.0f ns after hold fell", locked_rise_ns - hold_fall_ns));
@@ -193,6 +201,13 @@ module tb_sequence;
               "band and code registers");
         check(near(int'($signed(registers['hc])), 0, 1), "accumulated difference near zero");
         check(locked_rises == 1, "locked rose once");
+
+        // Rate change restarts the sequence at 14 Gb/s
+        write_register(4'h0, 8'h00);
+        #(REF_PERIOD_NS * 2);
+        check(div_sel == 2'b00 && hold && !locked, "rate write selects divide 7 and restarts");
+        #3000;
+        check(band == 4'd5 && locked && !lol, $sformatf("locked at N = 14 in band %0d", band));
 
         // VCO held 0.7 % off at 16 Gb/s
         start_case("VCO 0.7 % high, N = 16", 3.24e9, 0.1e9, 2'd1, 0.007);
@@ -211,24 +226,58 @@ module tb_sequence;
         #3500;
         check(locked && !lol, "locked after relock with the VCO on target");
 
-        // Reach at 18 Gb/s: band 15 forced up just above and just below the target
-        start_case("top reach inside, N = 18", 2.95e9, 0.1e9, 2'd2, 0.0);
+        // Reach at 18 Gb/s: band 15 forced up about one count above and below the target
+        start_case("top reach inside, N = 18", 2.859e9, 0.1e9, 2'd2, 0.0);
         #4000;
-        check(band == 4'd15 && !cal_fail && locked, $sformatf("band 15 locks (band %0d)", band));
-        start_case("top reach outside, N = 18", 2.80e9, 0.1e9, 2'd2, 0.0);
-        #4000;
-        check(cal_fail && hold && !locked && locked_rises == 0,
-              "cal_fail, hold high, locked never");
         read_registers();
+        check(band == 4'd15 && !cal_fail && locked,
+              $sformatf("band 15 locks (band %0d, up count %0d)", band, count_register('h8)));
+        start_case("top reach outside, N = 18", 2.839e9, 0.1e9, 2'd2, 0.0);
+        #4000;
+        read_registers();
+        check(cal_fail && hold && !locked && locked_rises == 0,
+              $sformatf("cal_fail, hold high, locked never (up count %0d)", count_register('h8)));
         check(registers['h4] == 8'b0100_0111, "status reads fail state and cal_fail");
 
-        // Reach at 14 Gb/s: band 0 forced down just below and just above the target
-        start_case("bottom reach inside, N = 14", 3.60e9, 0.1e9, 2'd0, 0.0);
+        // Restart after a failure
+        for (int b = 0; b < 16; b++) band_hz[b] = 2.95e9 + b * 0.1e9;
+        write_register(4'h1, 8'h02);
+        #(REF_PERIOD_NS * 2);
+        check(!cal_fail && hold, "restart clears cal_fail");
+        #3000;
+        check(locked && !cal_fail, "locked after restart");
+
+        // Reach at 14 Gb/s: band 0 forced down about one count below and above the target
+        start_case("bottom reach inside, N = 14", 3.641e9, 0.1e9, 2'd0, 0.0);
         #4000;
-        check(band == 4'd0 && !cal_fail && locked, $sformatf("band 0 locks (band %0d)", band));
-        start_case("bottom reach outside, N = 14", 3.70e9, 0.1e9, 2'd0, 0.0);
+        read_registers();
+        check(band == 4'd0 && !cal_fail && locked,
+              $sformatf("band 0 locks (band %0d, down count %0d)", band, count_register('ha)));
+        start_case("bottom reach outside, N = 14", 3.661e9, 0.1e9, 2'd0, 0.0);
         #4000;
-        check(cal_fail && hold && !locked, "cal_fail, hold high, locked never");
+        read_registers();
+        check(cal_fail && hold && !locked,
+              $sformatf("cal_fail, hold high, locked never (down count %0d)", count_register('ha)));
+
+        // Pump code over the forced shift, and a difference that is not positive
+        foreach (shifts[i]) begin
+            start_case($sformatf("gain code, forced shift %0.0f MHz", shifts[i] / 1e6),
+                       2.46e9, 0.2e9, 2'd1, 0.0);
+            force_hz = shifts[i];
+            #2000;
+            read_registers();
+            up = count_register('h8);
+            down = count_register('ha);
+            code_expected = $rtoi(34.0 * 16 / (up - down) + 0.5);
+            if (code_expected > 31) code_expected = 31;
+            check(icp == 5'(code_expected) && icp == codes[i] && !hold,
+                  $sformatf("code %0d from D = %0d", icp, up - down));
+        end
+        start_case("gain difference negative", 2.46e9, 0.2e9, 2'd1, 0.0);
+        force_hz = -50e6;
+        #2000;
+        check(cal_fail && hold, "cal_fail when the forced-up count is below the forced-down count");
+        force_hz = 151e6;
 
         // Stopped ring
         start_case("stopped ring", 3.24e9, 0.1e9, 2'd1, 0.0);
@@ -242,7 +291,9 @@ module tb_sequence;
         write_register(4'h3, 8'h94);
         #(REF_PERIOD_NS * 70);
         check(band == 4'd5 && icp == 5'd20 && !hold, "override values driven, loop closed");
+`ifndef GATE_LEVEL
         check(first_request_ns < 0.0, "no calibration count taken");
+`endif
 
         $display("failures = %0d", failures);
         $finish;
