@@ -1,23 +1,25 @@
 // Counter snapshot handshake
 
 module roavel_count_sampler #(
-    parameter int WIDTH = 11,
     parameter int TIMEOUT_CYCLES = 8
 ) (
-    input  logic             clk_ref,
-    input  logic             rst_n,
-    input  logic             sample,
-    output logic             request,
-    input  logic             acknowledge,
-    input  logic [WIDTH-1:0] snapshot,
-    output logic             done,
-    output logic             valid,
-    output logic [WIDTH-1:0] value
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        sample,
+    output logic        request,
+    input  logic        acknowledge,
+    input  logic [11:0] snapshot,
+    input  logic [1:0]  snapshot_carry,
+    output logic        done,
+    output logic        valid,
+    output logic [11:0] value
 );
 
     localparam int TIMER_WIDTH = $clog2(TIMEOUT_CYCLES + 1);
 
     logic                   acknowledge_sync;
+    logic [11:0]            stages;
+    logic [1:0]             carry;
     logic                   pending;
     logic                   busy;
     logic                   stale;
@@ -41,11 +43,16 @@ module roavel_count_sampler #(
     // time the snapshot has been stable for at least one reference cycle.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            value <= '0;
+            stages <= '0;
+            carry <= '0;
         end else begin
-            value <= snapshot;
+            stages <= snapshot;
+            carry <= snapshot_carry;
         end
     end
+
+    // Add the carries still on their way between counter stages
+    assign value = stages + {3'd0, carry[1], 3'd0, carry[0], 4'd0};
 
     // Issue requests and time them out
     // A request left unanswered by an earlier timeout is not toggled again, because a

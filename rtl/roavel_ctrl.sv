@@ -22,7 +22,7 @@ module roavel_ctrl #(
     output logic       cal_fail
 );
 
-    localparam int COUNT_WIDTH = 11;
+    localparam int COUNT_WIDTH = 12;
 
     logic [1:0]             rate;
     logic                   relock_enable;
@@ -45,6 +45,7 @@ module roavel_ctrl #(
     logic                   request;
     logic                   acknowledge;
     logic [COUNT_WIDTH-1:0] snapshot;
+    logic [1:0]             snapshot_carry;
 
     // Registers
     roavel_regs #(
@@ -113,29 +114,27 @@ module roavel_ctrl #(
     );
 
     // Snapshot handshake across the domains
-    roavel_count_sampler #(
-        .WIDTH(COUNT_WIDTH)
-    ) u_sampler (
-        .clk_ref    (clk_ref),
-        .rst_n      (rst_n),
-        .sample     (sample),
-        .request    (request),
-        .acknowledge(acknowledge),
-        .snapshot   (snapshot),
-        .done       (sample_done),
-        .valid      (sample_valid),
-        .value      (sample_value)
+    roavel_count_sampler u_sampler (
+        .clk_ref       (clk_ref),
+        .rst_n         (rst_n),
+        .sample        (sample),
+        .request       (request),
+        .acknowledge   (acknowledge),
+        .snapshot      (snapshot),
+        .snapshot_carry(snapshot_carry),
+        .done          (sample_done),
+        .valid         (sample_valid),
+        .value         (sample_value)
     );
 
     // Counter on ckdiv2
-    roavel_vco_counter #(
-        .WIDTH(COUNT_WIDTH)
-    ) u_counter (
-        .ckdiv2     (ckdiv2),
-        .rst_n      (rst_n),
-        .request    (request),
-        .acknowledge(acknowledge),
-        .snapshot   (snapshot)
+    roavel_vco_counter u_counter (
+        .ckdiv2        (ckdiv2),
+        .rst_n         (rst_n),
+        .request       (request),
+        .acknowledge   (acknowledge),
+        .snapshot      (snapshot),
+        .snapshot_carry(snapshot_carry)
     );
 
 endmodule

@@ -1,7 +1,7 @@
 // Control and status registers
 
 module roavel_regs #(
-    parameter int COUNT_WIDTH = 11
+    parameter int COUNT_WIDTH = 12
 ) (
     input  logic                   clk_ref,
     input  logic                   rst_n,

@@ -1,7 +1,7 @@
 // Start-up, calibration and lock sequencer
 
 module roavel_sequencer #(
-    parameter int COUNT_WIDTH = 11,
+    parameter int COUNT_WIDTH = 12,
     parameter int BIAS_CYCLES = 64,
     parameter int SEARCH_WAIT_CYCLES = 2,
     parameter int SEARCH_COUNT_CYCLES = 16,

@@ -77,7 +77,7 @@ With the band override enabled, `band` follows the override register and band se
 
 ## Counting across the clock domains
 
-The counter in the `ckdiv2` domain runs freely and never clears. The reference domain asks for a snapshot by toggling a request line, which is synchronised into the counter domain by two flops. The counter domain copies its count into a snapshot register and returns the toggle as an acknowledge, which passes two flops back into the reference domain. A window count is the difference of two snapshots. In the Lock step each snapshot closes one window and opens the next, so no VCO edge is lost between windows, and the snapshots' own uncertainty of one count does not add up.
+The 12-bit counter in the `ckdiv2` domain runs freely and never clears. It is built of three 4-bit stages whose carries are registered, so that its longest path is one 4-bit increment and it keeps up with `ckdiv2` well above the 2.25 GHz of the top rate. A carry still in flight is captured with the stages, and the reference domain adds it in. The reference domain asks for a snapshot by toggling a request line, which is synchronised into the counter domain by two flops. The counter domain copies its count into a snapshot register and returns the toggle as an acknowledge, which passes two flops back into the reference domain. A window count is the difference of two snapshots. In the Lock step each snapshot closes one window and opens the next, so no VCO edge is lost between windows, and the snapshots' own uncertainty of one count does not add up.
 
 The snapshot register is copied into the reference domain every cycle, but the copy is used only after the acknowledge has passed both synchroniser flops, when it has been stable for at least a whole reference cycle. Give the flow a false path, or a maximum delay of one reference period, from the snapshot flops to their copies, and treat both synchroniser inputs as asynchronous.
 
@@ -100,9 +100,9 @@ Writes take effect at the `clk_ref` edge on which `reg_write` is high. Reserved 
 | 0x6 | CODE | read | [4:0] | 3 | Pump code on the output |
 | 0x7 | SEARCH_COUNT | read | [7:0] | 0 | Count of the kept band in its fresh trial, saturating at 255. During the search it holds the last trial's count. |
 | 0x8 | UP_COUNT_LOW | read | [7:0] | 0 | Forced-up count, bits 7..0 |
-| 0x9 | UP_COUNT_HIGH | read | [2:0] | 0 | Forced-up count, bits 10..8 |
+| 0x9 | UP_COUNT_HIGH | read | [3:0] | 0 | Forced-up count, bits 11..8 |
 | 0xA | DOWN_COUNT_LOW | read | [7:0] | 0 | Forced-down count, bits 7..0 |
-| 0xB | DOWN_COUNT_HIGH | read | [2:0] | 0 | Forced-down count, bits 10..8 |
+| 0xB | DOWN_COUNT_HIGH | read | [3:0] | 0 | Forced-down count, bits 11..8 |
 | 0xC | LOCK_DIFFERENCE | read | [7:0] | 0 | Accumulated count difference of the Lock step, two's complement, saturating at ±127 |
 
 To change the rate you write RATE. The divider select changes in the next cycle and the sequence restarts with the new targets.
@@ -113,7 +113,7 @@ Run these from the project folder. Each prints its progress and its figure.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make synth` | Yosys `read_slang`, `synth`, then `dfflibmap` and `abc` to the typical RVT ASAP7 Liberty files. Fails on any latch, any unmapped cell and any error. | 1408 cells, 206 flops, 198.7 um², no latch |
+| `make synth` | Yosys `read_slang`, `synth`, then `dfflibmap` and `abc` to the typical RVT ASAP7 Liberty files. Fails on any latch, any unmapped cell and any error. | 1513 cells, 221 flops, 213.7 um², no latch |
 | `make reset-test` | Icarus testbench that holds reset with every input unknown, releases it with random inputs and gives one `clk_ref` cycle, eight times | `reset_unknown_outputs = 0` |
 | `make rtl-sequence` | Icarus testbench with a behavioural VCO: band search, forced counts, code rounding, 0.7 % off in lock, relock, reach just inside and outside at both ends, stopped ring, overrides | `failures = 0` |
 | `make rtl-lint` | `verilator --lint-only -Wall` | no warning and no lint pragma. The unused write-data bits are gathered in a signal whose name Verilator's default unused pattern skips. |
