@@ -145,7 +145,6 @@ module roavel_sequencer #(
     // Gain check and division
     logic signed [DIFF_WIDTH-1:0] gain_difference;
     logic                         gain_unreachable;
-    logic [DIVIDE_WIDTH-1:0]      divide_shifted;
     logic                         divide_fits;
     logic [5:0]                   quotient_bits;
 
@@ -153,11 +152,10 @@ module roavel_sequencer #(
     assign gain_unreachable = band == 4'd15 && up_count < gain_target
         || band == 4'd0 && window_count > gain_target
         || gain_difference <= 0;
-    assign divide_shifted = divisor << step;
-    assign divide_fits = remainder >= divide_shifted;
+    assign divide_fits = remainder >= divisor;
     logic [4:0]                   code_rounded;
 
-    assign quotient_bits = divide_fits ? quotient | 6'(1 << step) : quotient;
+    assign quotient_bits = {quotient[4:0], divide_fits};
     assign code_rounded = quotient_bits == 6'd0 ? 5'd1
         : quotient_bits > 6'd31 ? 5'd31 : quotient_bits[4:0];
 
@@ -287,7 +285,7 @@ module roavel_sequencer #(
                         state_next = FAIL;
                     end else begin
                         remainder_next = gain_numerator + DIVIDE_WIDTH'(gain_difference);
-                        divisor_next = DIVIDE_WIDTH'(gain_difference) << 1;
+                        divisor_next = DIVIDE_WIDTH'(gain_difference) << 6;
                         quotient_next = '0;
                         step_next = 3'd5;
                         state_next = DIVIDE;
@@ -298,9 +296,10 @@ module roavel_sequencer #(
             // Round GAIN_K * N / D by restoring division of (2 GAIN_K N + D) by 2 D
             DIVIDE: begin
                 if (divide_fits) begin
-                    remainder_next = remainder - divide_shifted;
+                    remainder_next = remainder - divisor;
                 end
                 quotient_next = quotient_bits;
+                divisor_next = divisor >> 1;
                 step_next = step - 1'b1;
                 if (step == 3'd0) begin
                     code_next = code_rounded;

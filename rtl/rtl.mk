@@ -17,9 +17,10 @@ synth-sim: synth
 reset-test:
 	$(PYTHON) tests/rtl/run_bench.py reset --work $(RTL_WORK)
 
-# Run the sequence cases with a behavioural VCO
+# Run the sequence cases with a behavioural VCO, and the pump code over every difference
 rtl-sequence:
 	$(PYTHON) tests/rtl/run_bench.py sequence --work $(RTL_WORK)
+	$(PYTHON) tests/rtl/run_bench.py gain --work $(RTL_WORK)
 
 # Lint for the Verilated model
 rtl-lint:

@@ -15,6 +15,7 @@ ROOT = HERE.parent.parent
 BENCHES = {
     "reset": ("tb_reset", "reset_unknown_outputs"),
     "sequence": ("tb_sequence", "failures"),
+    "gain": ("tb_gain", "failures"),
 }
 
 

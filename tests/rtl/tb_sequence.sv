@@ -217,6 +217,11 @@ module tb_sequence;
         #5000;
         check(lol && !locked && locked_rises == 0, "lol asserted, locked never");
 
+        // A smaller error also sets lol, a few windows later
+        start_case("VCO 0.3 % high, N = 16", 2.46e9, 0.2e9, 2'd1, 0.003);
+        #4000;
+        check(lol && !locked, $sformatf("lol asserted, locked low (locked rose %0d times)", locked_rises));
+
         // Relock after loss of lock
         start_case("relock, N = 16", 3.24e9, 0.1e9, 2'd1, -0.007);
         write_register(4'h1, 8'h01);

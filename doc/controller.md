@@ -71,6 +71,8 @@ You must not judge lock from a single window, because a frequency error below on
 
 A VCO 0.7 % off frequency at N = 16 adds 0.9 counts a window, so `lol` asserts within four windows. The logic bench must include such a case, where `lol` must assert and `locked` must stay low.
 
+A smaller error takes longer to show. At 0.3 % (0.4 counts a window) two exact windows can still come first, so `locked` rises for a few windows before `lol` asserts and clears it. Any steady frequency error sets `lol` in the end, because the accumulated difference grows without bound.
+
 ### Overrides
 
 With the band override enabled, `band` follows the override register and band search is skipped. With the code override enabled, `icp` follows its register and gain calibration is skipped, and with it the check for an unreachable target. An override takes effect on the output in the next cycle, but the sequencer reads the enables only when it leaves a step, so set them before a restart.
@@ -113,9 +115,9 @@ Run these from the project folder. Each prints its progress and its figure.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make synth` | Yosys `read_slang`, `synth`, then `dfflibmap` and `abc` to the typical RVT ASAP7 Liberty files. Fails on any latch, any unmapped cell and any error. | 1513 cells, 221 flops, 213.7 um², no latch |
+| `make synth` | Yosys `read_slang`, `synth`, then `dfflibmap` and `abc` to the typical RVT ASAP7 Liberty files. Fails on any latch, any unmapped cell and any error. | 1449 cells, 227 flops, 211.3 um², no latch |
 | `make reset-test` | Icarus testbench that holds reset with every input unknown, releases it with random inputs and gives one `clk_ref` cycle, eight times | `reset_unknown_outputs = 0` |
-| `make rtl-sequence` | Icarus testbench with a behavioural VCO: band search, forced counts, code rounding, 0.7 % off in lock, relock, reach just inside and outside at both ends, stopped ring, overrides | `failures = 0` |
+| `make rtl-sequence` | Icarus testbench with a behavioural VCO: band search, forced counts, code rounding, 0.7 % and 0.3 % off in lock, relock, rate change, restart, reach about one count inside and outside at both ends, stopped ring, overrides. Then the sequencer alone with every difference from −2 to 1200 at each rate, against the rounded code. | `failures = 0` in both |
 | `make rtl-lint` | `verilator --lint-only -Wall` | no warning and no lint pragma. The unused write-data bits are gathered in a signal whose name Verilator's default unused pattern skips. |
 | `make synth-sim` | The reset and sequence testbenches on the mapped netlist with the kit's cell models | `reset_unknown_outputs = 0`, `failures = 0` |
 
