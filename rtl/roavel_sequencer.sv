@@ -138,23 +138,25 @@ module roavel_sequencer #(
     assign distance_neighbour = window_count > window_target
         ? window_count - window_target : window_target - window_count;
 
-    function automatic logic [7:0] saturate_count(input logic [COUNT_WIDTH-1:0] count);
-        return count > COUNT_WIDTH'(255) ? 8'd255 : 8'(count);
-    endfunction
+    // Saturate counts for the 8-bit register
+    logic [7:0]               window_count_byte;
+    logic [7:0]               found_count_byte;
+
+    assign window_count_byte = |window_count[COUNT_WIDTH-1:8] ? 8'd255 : window_count[7:0];
+    assign found_count_byte = |found_count[COUNT_WIDTH-1:8] ? 8'd255 : found_count[7:0];
 
     // Gain check and division
     logic signed [DIFF_WIDTH-1:0] gain_difference;
     logic                         gain_unreachable;
     logic                         divide_fits;
     logic [5:0]                   quotient_bits;
+    logic [4:0]                   code_rounded;
 
     assign gain_difference = $signed({1'b0, up_count}) - $signed({1'b0, window_count});
     assign gain_unreachable = band == 4'd15 && up_count < gain_target
         || band == 4'd0 && window_count > gain_target
         || gain_difference <= 0;
     assign divide_fits = remainder >= divisor;
-    logic [4:0]                   code_rounded;
-
     assign quotient_bits = {quotient[4:0], divide_fits};
     assign code_rounded = quotient_bits == 6'd0 ? 5'd1
         : quotient_bits > 6'd31 ? 5'd31 : quotient_bits[4:0];
@@ -231,7 +233,7 @@ module roavel_sequencer #(
                 if (measure_done) begin
                     end_pending_next = 1'b0;
                     timer_next = '0;
-                    search_count_next = saturate_count(window_count);
+                    search_count_next = window_count_byte;
                     trial_next = trial + 1'b1;
                     if (trial < 3'd4) begin
                         search_band_next = search_last_trial
@@ -246,7 +248,7 @@ module roavel_sequencer #(
                     end else begin
                         if (distance_found <= distance_neighbour) begin
                             search_band_next = search_band - 1'b1;
-                            search_count_next = saturate_count(found_count);
+                            search_count_next = found_count_byte;
                         end
                         search_finish = 1'b1;
                     end
@@ -348,11 +350,6 @@ module roavel_sequencer #(
 
             FAIL: begin
                 timer_next = timer;
-            end
-
-            default: begin
-                state_next = BIAS;
-                timer_next = '0;
             end
         endcase
 

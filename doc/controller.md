@@ -26,7 +26,7 @@ Every port but `ckdiv2` and `rst_n` is synchronous to `clk_ref`.
 | `lol` | out | 1 | Loss of lock, held until a relock or a reset |
 | `cal_fail` | out | 1 | Calibration failed because the target is out of reach |
 
-Every output comes from a flop with an asynchronous reset, so all of them are known while `rst_n` is low and one cycle after its release, whatever the other inputs do. `reg_rdata` is a multiplexer of such flops and is known whenever `reg_addr` is.
+Every output comes from a flop with an asynchronous reset, so all of them are known while `rst_n` is low and one cycle after its release, whatever the other inputs do. `reg_rdata` is a multiplexer of such flops and is known whenever `reg_addr` is. In an event-driven simulator, give `rst_n` a falling edge (from 1 or from unknown) rather than a low initial value, because the counter domain sees no clock edge while the ring is stopped.
 
 The top level has one parameter, `SETTLE_CYCLES` (default 250, 1.0 us), the settle wait of the Close step. A Verilated model takes another value with `-GSETTLE_CYCLES=N`.
 
@@ -115,7 +115,7 @@ Run these from the project folder. Each prints its progress and its figure.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make synth` | Yosys `read_slang`, `synth`, then `dfflibmap` and `abc` to the typical RVT ASAP7 Liberty files. Fails on any latch, any unmapped cell and any error. | 1449 cells, 227 flops, 211.3 um², no latch |
+| `make synth` | Yosys `read_slang`, `synth`, then `dfflibmap` and `abc` to the typical RVT ASAP7 Liberty files. Fails on any latch, any unmapped cell and any error. | 1423 cells, 227 flops, 207.9 um², no latch |
 | `make reset-test` | Icarus testbench that holds reset with every input unknown, releases it with random inputs and gives one `clk_ref` cycle, eight times | `reset_unknown_outputs = 0` |
 | `make rtl-sequence` | Icarus testbench with a behavioural VCO: band search, forced counts, code rounding, 0.7 % and 0.3 % off in lock, relock, rate change, restart, reach about one count inside and outside at both ends, stopped ring, overrides. Then the sequencer alone with every difference from −2 to 1200 at each rate, against the rounded code. | `failures = 0` in both |
 | `make rtl-lint` | `verilator --lint-only -Wall` | no warning and no lint pragma. The unused write-data bits are gathered in a signal whose name Verilator's default unused pattern skips. |
