@@ -77,9 +77,20 @@ module tb_sequence;
     int     locked_rises;
     int     bias_entries;
 
+    real    controls_change_ns;
+    real    settle_shortest_ns;
+
+    always @(band, fup, fdn, hold) controls_change_ns = $realtime;
+
 `ifndef GATE_LEVEL
+    // Time from the last change of the VCO controls to each snapshot request
     always @(dut.u_sampler.request) begin
-        if (first_request_ns < 0.0 && rst_n) first_request_ns = $realtime;
+        if (rst_n) begin
+            if (first_request_ns < 0.0) first_request_ns = $realtime;
+            if (hold && $realtime - controls_change_ns < settle_shortest_ns) begin
+                settle_shortest_ns = $realtime - controls_change_ns;
+            end
+        end
     end
 `endif
     always @(posedge locked) begin
@@ -135,6 +146,7 @@ module tb_sequence;
         rst_n = 1'b0;
         reg_write = 1'b0;
         first_request_ns = -1.0;
+        settle_shortest_ns = 1e9;
         locked_rise_ns = -1.0;
         hold_fall_ns = -1.0;
         locked_rises = 0;
@@ -190,6 +202,9 @@ module tb_sequence;
 `ifndef GATE_LEVEL
         check(first_request_ns - reset_release_ns >= 64 * REF_PERIOD_NS,
               $sformatf("first count %0.0f ns after reset", first_request_ns - reset_release_ns));
+        check(settle_shortest_ns >= 2 * REF_PERIOD_NS,
+              $sformatf("every calibration snapshot at least %0.0f ns after a control change",
+                        settle_shortest_ns));
 `endif
         check(locked && !lol && !cal_fail, "locked, no lol, no cal_fail");
         check(locked_rise_ns - hold_fall_ns >= SETTLE_CYCLES * REF_PERIOD_NS,
