@@ -1,6 +1,7 @@
 // Self-checking logic bench around the model
 #include "logic_bench.h"
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <sstream>
@@ -206,6 +207,17 @@ void registers(Bench& bench, const Params& p) {
     Session session(p);
     session.run_until(20e-9);
 
+    // Read the reset values first
+    const int reset_values[][2] = {{kRate, 1}, {kControl, 0}, {kBandOverride, 0x08}, {kCodeOverride, 0x0e}};
+    std::ostringstream reset_detail;
+    bool reset_ok = true;
+    for (const auto& value : reset_values) {
+        int read = session.read(value[0]);
+        reset_ok = reset_ok && read == value[1];
+        reset_detail << "0x" << std::hex << value[0] << " reads 0x" << read << std::dec << "; ";
+    }
+    bench.expect("register_reset_values", reset_ok, reset_detail.str());
+
     struct Access {
         int address;
         int write;
@@ -261,6 +273,23 @@ void registers(Bench& bench, const Params& p) {
     bench.expect("status_registers", match, "status " + std::to_string(status) + ", band " +
                                                 std::to_string(session.read(kBand)) + ", code " +
                                                 std::to_string(session.read(kCode)));
+}
+
+// The chosen code follows the two calibration counts
+void calibration_code(Bench& bench, const Params& p) {
+    for (int divide : kDivides) {
+        Session session(p);
+        if (divide != 16) session.write(kRate, rate_code(divide));
+        session.run_until(3e-6);
+        int up = session.read(kUpCountLow) | session.read(kUpCountHigh) << 8;
+        int down = session.read(kDownCountLow) | session.read(kDownCountHigh) << 8;
+        int difference = up - down;
+        int expected = difference > 0 ? std::clamp(int(std::lround(34.0 * divide / difference)), 1, 31) : -1;
+        int code = session.loop.controls().icp;
+        bench.expect("calibration_code_n" + std::to_string(divide), code == expected && session.read(kCode) == code,
+                     "up " + std::to_string(up) + ", down " + std::to_string(down) + ", code " +
+                         std::to_string(code) + " for " + std::to_string(expected));
+    }
 }
 
 // Reset in the middle of a step; the sequence must restart and lock
@@ -323,8 +352,9 @@ int run_logic_bench(const std::string& params_dir, std::ostream& out) {
     off_frequency(bench, typical);
     relock(bench, typical);
 
-    out << "logic: registers and overrides at tt" << std::endl;
+    out << "logic: registers, calibration code and overrides at tt" << std::endl;
     registers(bench, typical);
+    calibration_code(bench, typical);
 
     out << "logic: reset in the middle of each step at tt" << std::endl;
     for (int state : {kBias, kSearch, kGainUp, kGainDown, kDivide, kClose, kLock}) reset_during(bench, typical, state);
