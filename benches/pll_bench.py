@@ -158,23 +158,31 @@ class Bench:
 
 # Preset
 
-def operating_point(bench, code, vctrl):
-    """Bias, pump and filter node voltages with vctrl at the preset."""
-    deck = bench.deck("loop_op.sp", {"vstart": vctrl, **bits("code", code, 5)})
-    log = bench.run("loop_op", deck)
+def operating_point(bench, code, vctrl, band):
+    """Bias, pump, filter and ring-leg node voltages with vctrl at the preset.
+
+    The ring's leg bias runs through a filter of a few kilohertz while hold is
+    low, so every run that starts the ring must start that filter here, or the
+    ring current drifts for microseconds.
+    """
+    values = {"vstart": vctrl, **bits("code", code, 5), **bits("band", band, 4)}
+    log = bench.run("loop_op", bench.deck("loop_op.sp", values))
     state = {}
     for name, value in re.findall(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
         name = name.lower()
-        if name in ("nbias", "pbias", "vpre") or name.startswith(("xbias.", "xcp.")):
+        if name in ("nbias", "pbias", "vpre") or name.startswith(("xbias.", "xcp.")) \
+                or re.match(r"xring\.x[^.]+\.", name):
             state[name] = float(value)
     for needed in ("nbias", "pbias", "vpre"):
         if needed not in state:
             raise BenchError(f"operating point gave no {needed}")
+    if not any(name.startswith("xring.") for name in state):
+        raise BenchError("operating point gave no node of the ring's leg bias")
     return state
 
 
-def initial_lines(state, prefix, only=None):
-    keep = sorted(k for k in state if only is None or k.startswith(only) or "." not in k)
+def initial_lines(state, prefix, skip=()):
+    keep = sorted(k for k in state if not k.startswith(tuple(skip)))
     return [f".ic v({prefix}{name})={state[name]:.6f}" for name in keep]
 
 
@@ -278,10 +286,14 @@ def first_feedback_edge(bench, band, code, vctrl, initial):
 
 
 def step_edges(first_at_detector, delay):
-    """Reference source edges: in lock at the detector, then 100 ps late from the fifth edge."""
+    """Reference source edges: in lock at the detector, then 100 ps late from the fifth edge.
+
+    The driver delay runs from the middle of the source's ramp, so each ramp
+    starts half an edge earlier.
+    """
     total = BEFORE_CYCLES + AFTER_CYCLES
-    return [first_at_detector - delay + k * REF_PERIOD + (STEP if k >= BEFORE_CYCLES else 0.0)
-            for k in range(total)]
+    start = first_at_detector - delay - REF_EDGE / 2
+    return [start + k * REF_PERIOD + (STEP if k >= BEFORE_CYCLES else 0.0) for k in range(total)]
 
 
 def loop_trajectory(path, total):
@@ -441,15 +453,69 @@ def compare_with_model(run, state, model_edges, model_errors):
 
 # Block parameters
 
-def block_parameters(folder):
-    """Every parameter of the model's file at the corner, from the block benches."""
-    import pll_blocks
-    return pll_blocks.measure_all(folder)
+REQUIRED_CODES = [1, 3, 14, 31]
+RING_LEVELS = [0.200, 0.225, 0.275, 0.325, 0.375, 0.425, 0.450]
+PUMP_LEVELS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45]
 
 
-def write_parameters(path, values):
+def all_parameters(folder, out):
+    """Every parameter of the model's file at the corner, written by the block benches' own command."""
+    command = [sys.executable, str(ROOT / "benches" / "pll_blocks.py"), "--out", str(out)]
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder / "blocks"))
+    print("block benches: " + " ".join(command[1:]), flush=True)
+    result = subprocess.run(command, env=environment, cwd=ROOT)
+    if result.returncode != 0 or not out.exists():
+        raise BenchError(f"the block benches exited with {result.returncode} and wrote no parameter file")
+
+
+def step_parameters(folder, band, vctrl, code):
+    """The model's parameters for a step run in one band, measured by the block benches.
+
+    The step command runs in one band alone, so only that band's ring row is
+    measured. The file format asks for all sixteen, and the others repeat it,
+    which the file's header says.
+    """
     import pll_blocks
-    pll_blocks.write_params(path, values)
+    runs = pll_blocks.Runs(folder / "blocks")
+    ring = pll_blocks.ring_points(runs, band, RING_LEVELS)
+    print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in ring) + " GHz", flush=True)
+    up, down = pll_blocks.pump_tables(runs, sorted(set(REQUIRED_CODES + [code])), PUMP_LEVELS)
+    preset = pll_blocks.bias_preset(runs)
+    up_at_centre = float(np.interp(CENTRE, PUMP_LEVELS, up[14]))
+    detector = pll_blocks.pfd_reset(runs, up_at_centre)
+    delay = pll_blocks.divider_delay(runs, band, vctrl)
+    values = {
+        "corner": ng.corner_name(), "ref_hz": 1 / REF_PERIOD,
+        "r_ohm": R_NOMINAL * ng.param("rscale"), "c1_f": 30e-12 * ng.param("cscale"),
+        "c2_f": 0.75e-12 * ng.param("cscale"),
+        **preset,
+        "ring_vctrl": RING_LEVELS, "ring_band": {b: ring for b in range(16)},
+        "pump_vctrl": PUMP_LEVELS, "pump_up": up, "pump_dn": down,
+        "pfd_reset_s": detector["pfd_reset_s"], "divider_delay_s": delay,
+        "loop_delay_s": detector["switching_s"] + delay,
+    }
+    return values, sum(runs.cpu.values())
+
+
+def write_model_file(path, values, header):
+    """A parameter file in the model's format, one key a line, tables a line a row."""
+    def numbers(row):
+        return " ".join(f"{v:.6g}" for v in row)
+
+    lines = [f"# {line}" for line in header]
+    for key in ("corner", "ref_hz", "r_ohm", "c1_f", "c2_f", "vpre_v", "hold_ohm", "preset_tau_s",
+                "bias_start_s"):
+        value = values[key]
+        lines.append(f"{key} {value}" if isinstance(value, str) else f"{key} {value:.6g}")
+    lines.append(f"ring_vctrl {numbers(values['ring_vctrl'])}")
+    lines += [f"ring_band {b} {numbers(values['ring_band'][b])}" for b in range(16)]
+    lines.append(f"pump_vctrl {numbers(values['pump_vctrl'])}")
+    for code in sorted(values["pump_up"]):
+        lines.append(f"pump_up {code} {numbers(values['pump_up'][code])}")
+        lines.append(f"pump_dn {code} {numbers(values['pump_dn'][code])}")
+    for key in ("pfd_reset_s", "divider_delay_s", "loop_delay_s"):
+        lines.append(f"{key} {values[key]:.6g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
 # Benches
@@ -463,19 +529,19 @@ def print_figures(figures, runs):
 
 
 def bench_model(bench):
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = block_parameters(bench.folder)
+    model = model_binary()
     params = bench.folder / f"params_{ng.corner_name()}.txt"
-    write_parameters(params, values)
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    blocks_cpu = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
-    print(f"block parameters: {blocks_cpu:.1f} s of CPU, written to {params}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    all_parameters(bench.folder, params)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    blocks_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    bench.cpu.append(("blocks", blocks_cpu))
+    print(f"block benches: {blocks_cpu:.1f} s of CPU, parameters in {params}", flush=True)
 
-    command = [str(model_binary()), "report", "--params", str(params)]
-    result = subprocess.run(command, capture_output=True, text=True)
+    result = subprocess.run([str(model), "report", "--params", str(params)], capture_output=True, text=True)
     print(result.stdout, end="", flush=True)
     if result.returncode != 0:
-        raise BenchError(f"model report exit {result.returncode}: {result.stderr}")
+        raise BenchError(f"model report exit {result.returncode}: {result.stderr.strip()}")
     reported = dict(re.findall(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$", result.stdout, re.M))
     wanted = REPORT_FIGURES + [f"{f}_n{n}" for n in RATES for f in RATE_FIGURES]
     missing = [name for name in wanted if name not in reported]
@@ -483,10 +549,14 @@ def bench_model(bench):
         raise BenchError(f"model report lacks {', '.join(missing)}")
     for name in wanted:
         try:
-            float(reported[name])
+            value = float(reported[name])
         except ValueError as exc:
             raise BenchError(f"model report gives {name} = {reported[name]}") from exc
-    print(f"cpu_s = {bench.cpu_total() + blocks_cpu:.1f}")
+        if not math.isfinite(value):
+            raise BenchError(f"model report gives {name} = {reported[name]}")
+    print(f"the figures above come from the model with parameters of the schematic block benches "
+          f"at {ng.corner_name()}")
+    print(f"cpu_s = {bench.cpu_total():.1f}")
 
 
 def bench_loop(bench):
@@ -495,8 +565,8 @@ def bench_loop(bench):
     model_binary()
 
     # preset
-    state = operating_point(bench, 14, CENTRE)
-    band, vctrl, freq, kvco = find_preset(bench, initial_lines(state, "", only="xbias."))
+    state = operating_point(bench, 14, CENTRE, 8)
+    band, vctrl, freq, kvco = find_preset(bench, initial_lines(state, "", skip=["xcp."]))
     code = pump_code(kvco)
     print(f"preset band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, "
           f"Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)
@@ -504,7 +574,7 @@ def bench_loop(bench):
                     "kvco_ghz_per_v": kvco / 1e9})
 
     # whole transistor loop across the phase step
-    initial = initial_lines(operating_point(bench, code, vctrl), "xpll.")
+    initial = initial_lines(operating_point(bench, code, vctrl, band), "xpll.")
     delay = driver_delay(bench)
     first = first_feedback_edge(bench, band, code, vctrl, initial)
     edges = step_edges(first, delay)
@@ -535,8 +605,15 @@ def bench_loop(bench):
     print(f"state at the step: vc1 {step['vc1']:.5f} V, vctrl {step['vctrl']:.5f} V, "
           f"reference edge {step['ref_first_s'] * 1e9:.4f} ns, feedback edge {step['fb_first_s'] * 1e9:.4f} ns "
           f"after the quiet instant", flush=True)
+    values, blocks_cpu = step_parameters(bench.folder, band, vctrl, code)
+    bench.cpu.append(("blocks", blocks_cpu))
+    table_hz = float(np.interp(vctrl, RING_LEVELS, values["ring_band"][band]))
+    figures["ring_table_offset_pct"] = 100 * (table_hz / freq - 1)
+    runs["ring_table_offset_pct"] = f"the block benches' ring row against loop_osc at the preset ({corner})"
     params = bench.folder / f"params_{corner}.txt"
-    write_parameters(params, block_parameters(bench.folder))
+    write_model_file(params, values, [
+        f"Generated by benches/pll_bench.py loop from the schematic block benches at {corner},",
+        f"for the model's step command in band {band} alone: every ring_band row repeats band {band}."])
     model_edges, model_errors = model_step(params, band, code, step, bench.folder)
     figures["model_error_pct"] = compare_with_model(run, step, model_edges, model_errors)
     write_trajectory(bench.folder / "phase_error.csv", run, model_errors)

@@ -15,6 +15,10 @@ vb2 b2_src 0 {band2*vdd}
 rb2 b2_src b2 1k
 vb3 b3_src 0 {band3*vdd}
 rb3 b3_src b3 1k
+* Hold is low as in the closed loop, so the legs' gate filter keeps its operating point.
+* With hold high it drifts through the bypass switch for hundreds of nanoseconds.
+vhold hold_src 0 0
+rhold hold_src hold 1k
 
 * control voltage through the filter resistor
 vtune tune 0 {vtune}
@@ -22,7 +26,7 @@ rtune tune vctrl {7e3*rscale}
 
 * ring, first divider, phase buffers and 32 sampler clock loads as in the PLL
 xbias vddq 0 en nbias pbias vpre bias
-xring vddq 0 vctrl b0 b1 b2 b3 nbias p0 p1 p2 p3 p4 p5 p6 p7 tap ring
+xring vddq 0 vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring
 xdiv2 vddq 0 tap ckdiv2 ckdiv2b div2
 xbuf0 vddl 0 p0 ck0 phase_buffer
 xbuf1 vddl 0 p1 ck1 phase_buffer
@@ -67,7 +71,7 @@ xload7_3 vddl 0 ck7 sampler_clock_load
 cw_ckdiv2 ckdiv2 0 {cwire*cscale}
 cw_ckdiv2b ckdiv2b 0 {cwire*cscale}
 
-* start from unequal node pairs, with the bias at its operating point
+* start from unequal node pairs, with the bias and ring legs at their operating point
 .ic v(vctrl)={vtune} v(p0)=0 v(p4)={vdd}
 .include osc_initial.inc
 
