@@ -76,6 +76,7 @@ int main() {
         check(exit_code("report --params " + kCases + name + ".txt") == 2, name + " exits 2");
     check(exit_code("report --params " + kCases + "model_no_such_file.txt") == 2, "a missing file exits 2");
     check(exit_code("report") == 2, "a missing option exits 2");
+    check(exit_code("logic --params-dir " + kCases + "no_such_folder") == 2, "the logic bench without its sets exits 2");
     check(exit_code("step --params " + kCases + "model_nominal.txt --divide 15 --band 8 --code 14 --vc1 0.325"
                     " --vctrl 0.325 --ref-first-s 1e-9 --fb-first-s 1e-9 --cycles 10 --out /dev/null") == 2,
           "a divide of 15 exits 2");
