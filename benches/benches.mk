@@ -1,8 +1,8 @@
 # Loop benches
 
-.PHONY: lock loop-transistor loop-behavioural model-params
+.PHONY: lock loop-transistor model-params
 
-LOCK_RUN := build/signoff/roavel.sim.loop/spec/loop/tt
+LOCK_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/tt
 LOOP_PARAMS := tt ss ff
 
 # Typical-corner loop bench, its progress as it runs, then the plot of its run
@@ -26,11 +26,6 @@ loop-transistor: build model
 	mkdir -p build/record/loop_$(CORNER)_transistor
 	SIGNOFF_DIR=build/record/loop_$(CORNER)_transistor SIGNOFF_CORNER=$(CORNER) \
 	  $(PYTHON) benches/pll_bench.py loop
-
-# Loop bench with behavioural stand-ins, for design runs only
-loop-behavioural: build model
-	SIGNOFF_DIR=build/loop/behavioural_$(CORNER) SIGNOFF_CORNER=$(CORNER) \
-	  ROAVEL_BEHAVIOURAL=bias,pfd,cp,ring,div2,div79,phase_buffer $(PYTHON) benches/pll_bench.py loop
 
 # Model parameter files of the three corners, from the block benches
 model-params: build

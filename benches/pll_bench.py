@@ -98,24 +98,15 @@ def bits(prefix, value, count):
 
 
 def block_files():
-    """Transistor views, with behavioural stand-ins named in ROAVEL_BEHAVIOURAL for design runs."""
-    behavioural = [b for b in os.environ.get("ROAVEL_BEHAVIOURAL", "").split(",") if b]
-    if behavioural and os.environ.get("SIGNOFF_NETLIST"):
-        raise BenchError("behavioural views are for design runs, never for sign-off")
-    for name in behavioural:
-        if not (ROOT / "benches" / "behavioural" / f"{name}.sp").exists():
-            raise BenchError(f"no behavioural view of {name}")
-    files = [f"benches/behavioural/{b}.sp" if b in behavioural else f"spice/{b}.sp" for b in BLOCKS]
-    return files, behavioural
+    return [f"spice/{b}.sp" for b in BLOCKS]
 
 
 class Bench:
     """One corner's runs, with the CPU time of each."""
 
-    def __init__(self, folder, files, behavioural):
+    def __init__(self, folder, files):
         self.folder = folder
         self.files = files
-        self.behavioural = behavioural
         self.cpu = []
         self._includes = None
 
@@ -124,12 +115,11 @@ class Bench:
             lines = ng.netlist_lines(self.files)
             paths = [line.split(None, 1)[1] for line in lines]
             if not os.environ.get("SIGNOFF_NETLIST"):
-                kit_users = [str(ROOT / f"spice/{b}.sp") for b in KIT_CELL_BLOCKS if b not in self.behavioural]
-                if kit_users:
-                    import kit_cells
-                    out = self.folder / "kit_cells.sp"
-                    kit_cells.kit_cells_netlist(kit_cells.cells_in_spice(kit_users), str(out))
-                    paths.append(str(out))
+                import kit_cells
+                kit_users = [str(ROOT / f"spice/{b}.sp") for b in KIT_CELL_BLOCKS]
+                out = self.folder / "kit_cells.sp"
+                kit_cells.kit_cells_netlist(kit_cells.cells_in_spice(kit_users), str(out))
+                paths.append(str(out))
             paths.append(str(ROOT / "benches" / "loads" / "sampler_clock_load.sp"))
             paths.append(str(ROOT / "spice" / "pll.sp"))
             self._includes = list(dict.fromkeys(paths))
@@ -627,10 +617,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=["model", "loop"])
     args = parser.parse_args(argv)
     folder = ng.run_folder()
-    files, behavioural = block_files()
-    print(f"{args.bench} bench at {ng.corner_name()} in {folder}, behavioural views: "
-          f"{', '.join(behavioural) or 'none'}", flush=True)
-    bench = Bench(folder, files, behavioural)
+    print(f"{args.bench} bench at {ng.corner_name()} in {folder}", flush=True)
+    bench = Bench(folder, block_files())
     if args.bench == "model":
         bench_model(bench)
     else:
