@@ -1,6 +1,7 @@
 # Ring oscillator bench
 import argparse
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,16 +12,21 @@ from measure import MeasureError, crossings, load_wrdata  # noqa: E402
 import ring_figures as rf  # noqa: E402
 
 BLOCKS = ["spice/ring.sp", "spice/phase_buffer.sp", "spice/sampler.sp"]
-CLOCK_LOAD = pathlib.Path(__file__).resolve().parent / "loads" / "sampler_clock_load.sp"
+HERE = pathlib.Path(__file__).resolve().parent
+CLOCK_LOAD = HERE / "loads" / "sampler_clock_load.sp"
+LEGS_OP = HERE / "decks" / "ring_legs_op.sp"
+NOISE = HERE / "decks" / "ring_noise.sp"
+BIAS = HERE.parent / "spice" / "bias.sp"
 
 LEVELS = [0.20, 0.225, 0.275, 0.325, 0.375, 0.425, 0.45]
 LOW, HIGH, CENTRE = 0.20, 0.45, 0.325
 REACH_LOW, REACH_HIGH = 0.225, 0.425
-START = 2.0e-9
-STEP = 2.3e-9
+START = 1.5e-9
+STEP = 2.6e-9
 SETTLE = 0.9e-9
 MAX_STEP = 1.65e-12
 BANDS = 16
+KVCO_POINTS = [0.225, 0.325, 0.425]
 
 
 def bits(band):
@@ -37,8 +43,8 @@ def staircase(levels, start, step):
     return f"pwl({text})"
 
 
-def deck(title, band, vctrl_source, load, stop, saves, enable=None, klu=True, step=MAX_STEP):
-    """Ring with taps, eight buffers and their 32 loads at one band."""
+def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu=True, step=MAX_STEP):
+    """Ring with taps, eight buffers and their 32 loads at one band, hold high."""
     lines = [f"* {title}", *ng.header_lines(), *ng.netlist_lines(BLOCKS)]
     if load == "clock":
         lines.append(f".include {CLOCK_LOAD}")
@@ -53,26 +59,27 @@ def deck(title, band, vctrl_source, load, stop, saves, enable=None, klu=True, st
     ]
 
     # bias stand-in, band bits and control
+    lines.append("ibias vddb nbias 4.5u")
     if enable is None:
-        lines.append("ibias vddb nbias 4.5u")
         levels = [f"{{{b}*vdd}}" for b in bits(band)]
         lines += [f"vbit{k} b{k} 0 {levels[k]}" for k in range(4)]
     else:
         ramp = f"{enable:.4e} 0 {enable + 300e-12:.4e}"
-        lines.append(f"ibias vddb nbias pwl(0 0 {ramp} 4.5u)")
         v = ng.param("vdd")
         lines += [f"vbit{k} b{k} 0 pwl(0 0 {ramp} {b * v:.4f})" for k, b in enumerate(bits(band))]
     lines += [
-        "Nbias nbias nbias vss vss nmos_lvt l=40n nfin=2",
+        "Nbiasa nbias nbias biasm vss nmos_lvt l=20n nfin=2",
+        "Nbiasb biasm nbias vss vss nmos_lvt l=20n nfin=2",
+        "vhold hold 0 {vdd}",
         f"vctrls vcs 0 {vctrl_source}",
         "rctrl vcs vctrl {1k*rscale}",
     ]
 
     # ring and divider input load
     lines += [
-        "xring vddq vss vctrl b0 b1 b2 b3 nbias p0 p1 p2 p3 p4 p5 p6 p7 tap ring",
-        "Ndivp div tap vddq vddq pmos_lvt l=20n nfin=1",
-        "Ndivn div tap vss vss nmos_lvt l=20n nfin=2",
+        "xring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring",
+        "Ndivp div tap vddq vddq pmos_lvt l=20n nfin=4",
+        "Ndivn div tap vss vss nmos_lvt l=20n nfin=4",
         "cwdiv div vss {cwire*cscale}",
         "cwnbias nbias vss {cwire*cscale}",
         "cwvctrl vctrl vss {cwire*cscale}",
@@ -94,11 +101,13 @@ def deck(title, band, vctrl_source, load, stop, saves, enable=None, klu=True, st
             else:
                 lines.append(f"xs{k}{j} vdds vss ck{k} dp dn op{k}{j} on{k}{j} sampler")
 
-    # The 1 Tohm shunt on every node gives the gate-only bias nodes a DC path, without
-    # which the solver stalls on nbias at some bands.
+    # The transient starts from the bias nodes' operating point instead of solving the
+    # whole ring, whose operating point fails at the cold corners. The 100 Gohm shunt
+    # on every node gives the stacks that are off a DC path.
     lines += [
-        ".option method=trap rshunt=1e12 klu" if klu else ".option method=trap rshunt=1e12",
-        f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()),
+        ".option method=trap rshunt=1e11 klu" if klu else ".option method=trap rshunt=1e11",
+        f".tran {step:.3e} {stop:.4e} 0 {step:.3e} uic",
         ".control",
         "set wr_singlescale",
         "run",
@@ -111,6 +120,70 @@ def deck(title, band, vctrl_source, load, stop, saves, enable=None, klu=True, st
     return "\n".join(lines) + "\n"
 
 
+def legs_point(folder, title, band=0, level=CENTRE):
+    """Log of the legs' operating point at one band and control level."""
+    lines = LEGS_OP.read_text().splitlines()
+    index = lines.index("* The script puts the corner header and the ring netlist here.")
+    lines[index + 1:index + 1] = [*ng.header_lines(), *ng.netlist_lines(BLOCKS)]
+    values = " ".join(f"band{k}={b}" for k, b in enumerate(bits(band)))
+    lines = [f".param {values} level={level} vground=0.3" if line.startswith(".param band0=") else line
+             for line in lines]
+    return ng.run(folder, title, "\n".join(lines) + "\n")
+
+
+def leg_current(log, title):
+    m = re.search(r"^i\(vg\) = ([-+0-9.eE]+)", log, re.M)
+    if not m:
+        raise MeasureError(f"{title} gives no leg current")
+    return -float(m.group(1))
+
+
+def fine_share_pct(folder, band=0):
+    """Share of the fine legs in the ring current at the top of the window.
+
+    Band 0 has the least current beside its fine leg, so its share is the largest. With
+    vctrl at 0 V the fine legs carry nothing.
+    """
+    total = leg_current(legs_point(folder, "legs_top", band, HIGH), "legs_top")
+    rest = leg_current(legs_point(folder, "legs_zero", band, 0.0), "legs_zero")
+    if total <= 0 or rest <= 0:
+        raise MeasureError("the legs carry no current")
+    return 100.0 * (total - rest) / total
+
+
+def bias_point(folder):
+    """Operating point of the legs' bias nodes, the transients' initial conditions."""
+    log = legs_point(folder, "legs_op")
+    names = {"nbias": "nbias", "xlegs.pcopy": "xring.xlegs.pcopy", "xlegs.nloc": "xring.xlegs.nloc",
+             "xlegs.nf": "xring.xlegs.nf"}
+    initial = {}
+    for node, target in names.items():
+        m = re.search(rf"^v\({re.escape(node)}\) = ([-+0-9.eE]+)", log, re.M)
+        if not m:
+            raise MeasureError(f"the legs' operating point gives no v({node})")
+        initial[target] = float(m.group(1))
+    return initial
+
+
+def noise(folder, band, vground, quiet_level=None):
+    """Leg current noise at 1 MHz and 100 MHz with the filter active, in A^2/Hz."""
+    title = "noise_own" if quiet_level is not None else "noise_bias"
+    lines = NOISE.read_text().splitlines()
+    index = lines.index("* chooses the gate bias: the bias block, or a noiseless source at its level.")
+    lines[index + 1:index + 1] = [*ng.header_lines(), *ng.netlist_lines(BLOCKS), f".include {BIAS}"]
+    values = " ".join(f"band{k}={b}" for k, b in enumerate(bits(band)))
+    quiet = 0 if quiet_level is None else 1
+    level = 0.33 if quiet_level is None else quiet_level
+    lines = [f".param {values} level={CENTRE} vground={vground:.4f} quiet={quiet} quiet_level={level:.6f}"
+             if line.startswith(".param band0=") else line for line in lines]
+    log = ng.run(folder, title, "\n".join(lines) + "\n")
+    spectra = [float(v) for v in re.findall(r"^onoise_spectrum = ([-+0-9.eE]+)", log, re.M)]
+    m = re.search(r"^v\(nbias\) = ([-+0-9.eE]+)", log, re.M)
+    if len(spectra) != 2 or not m:
+        raise MeasureError(f"{title}: expected two noise points and the bias level")
+    return float(m.group(1)), spectra[0] ** 2, spectra[1] ** 2
+
+
 def simulate(folder, title, build, columns):
     """Run a deck at the bench's fixed step and solver."""
     log = ng.run(folder, title, build(True, MAX_STEP), expect=[f"{title}.txt"])
@@ -118,7 +191,7 @@ def simulate(folder, title, build, columns):
     return ng.cpu_seconds(log), time, values
 
 
-def tuning(folder, bands, load):
+def tuning(folder, bands, load, initial):
     """Frequency of every band over the control staircase, and each band's vgnd response."""
     stop = START + len(LEVELS) * STEP
     steps = [(START + k * STEP, START + (k + 1) * STEP) for k in range(len(LEVELS))]
@@ -129,15 +202,17 @@ def tuning(folder, bands, load):
         title = f"tuning{band:02d}"
 
         def build(klu, step):
-            return deck(title, band, source, load, stop, ["v(p0)", "v(xring.vgnd)"], klu=klu,
-                        step=step)
+            return deck(title, band, source, load, stop, ["v(p0)", "v(xring.vgnd)"],
+                        {**initial, "p0": ng.param("vdd"), "p4": 0.3}, klu=klu, step=step)
 
         seconds, time, (p0, vgnd) = simulate(folder, title, build, 2)
         cpu += seconds
         freq = rf.staircase_frequencies(time, p0, level, steps, SETTLE)
         curves[band] = {v: f / 1e9 for v, f in zip(LEVELS, freq)}
         text = " ".join(f"{curves[band][v]:.3f}" for v in LEVELS)
-        print(f"band {band:2d}: {text} GHz", flush=True)
+        kvco = rf.kvco_at(LEVELS, [curves[band][v] for v in LEVELS], KVCO_POINTS)
+        slopes = " ".join(f"{k:.3f}" for k in kvco)
+        print(f"band {band:2d}: {text} GHz, Kvco {slopes} GHz/V at {KVCO_POINTS} V", flush=True)
 
         # virtual-ground time constant on the step into the window centre
         k = LEVELS.index(CENTRE)
@@ -155,14 +230,15 @@ def write_tuning(folder, curves):
     (folder / "tuning.csv").write_text("\n".join(rows) + "\n")
 
 
-def operating(folder, band, load, stop=6e-9, start=3e-9):
+def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9):
     """Band at the window centre: ring edges, buffer delay and edges, supply currents."""
     title = f"centre_{load}"
     saves = [f"v(p{k})" for k in range(8)] + [f"v(ck{k})" for k in range(8)]
     saves += ["i(vq)", "i(vl)", "i(vs)", "v(xring.vgnd)"]
 
     def build(klu, step):
-        return deck(title, band, f"dc {CENTRE}", load, stop, saves, klu=klu, step=step)
+        return deck(title, band, f"dc {CENTRE}", load, stop, saves,
+                    {**initial, "p0": ng.param("vdd"), "p4": 0.3}, klu=klu, step=step)
 
     cpu, time, values = simulate(folder, title, build, len(saves))
     nodes, clocks = values[:8], values[8:16]
@@ -208,14 +284,15 @@ def operating(folder, band, load, stop=6e-9, start=3e-9):
     )
 
 
-def startup(folder, band, enable=0.5e-9, stop=8e-9):
-    """Ring current ramped on from a symmetric power-up state."""
+def startup(folder, band, initial, enable=0.5e-9, stop=8e-9):
+    """Ring current ramped on from equal node pairs, with the bias running."""
     title = "startup"
     ramp = f"pwl(0 0 {enable:.4e} 0 {enable + 300e-12:.4e} {CENTRE})"
     saves = ["v(p0)", "v(p4)"]
 
     def build(klu, step):
-        return deck(title, band, ramp, "clock", stop, saves, enable=enable, klu=klu, step=step)
+        return deck(title, band, ramp, "clock", stop, saves, initial, enable=enable, klu=klu,
+                    step=step)
 
     cpu, time, (p0, p4) = simulate(folder, title, build, 2)
     tail = time >= stop - 2e-9
@@ -236,12 +313,13 @@ def main():
     folder = ng.run_folder()
     print(f"ring bench at {ng.corner_name()} in {folder}", flush=True)
     figures, cpu = {}, 0.0
+    initial = bias_point(folder)
 
     # tuning curves
     # The sweep runs with the clock-only sampler loads, which halve its time. The
     # centre runs below compare them with the full samplers, and the ring frequency
     # of the centre band is checked against its tuning run.
-    curves, poles, seconds = tuning(folder, bands, args.tuning_load)
+    curves, poles, seconds = tuning(folder, bands, args.tuning_load, initial)
     cpu += seconds
     write_tuning(folder, curves)
     if bands == list(range(BANDS)):
@@ -254,12 +332,16 @@ def main():
     slopes = rf.local_kvco(LEVELS, [curves[centre][v] for v in LEVELS])
     figures["kvco_ghz_per_v"] = float(np.mean(slopes[2:4]))
     figures["kvco_spread_pct"] = rf.kvco_spread_pct(curves, REACH_LOW, REACH_HIGH)
+    every = [k for band in bands
+             for k in rf.kvco_at(LEVELS, [curves[band][v] for v in LEVELS], KVCO_POINTS)]
+    figures["kvco_min_ghz_per_v"] = min(every)
+    figures["kvco_max_ghz_per_v"] = max(every)
     figures["vground_pole_mhz"] = min(poles.values()) / 1e6
     print(f"band {centre} is nearest 4 GHz at {CENTRE} V", flush=True)
 
     # centre band with full samplers and with clock-only loads
-    full = operating(folder, centre, "sampler")
-    clock = operating(folder, centre, "clock")
+    full = operating(folder, centre, "sampler", initial)
+    clock = operating(folder, centre, "clock", initial)
     cpu += full["cpu"] + clock["cpu"]
     print(f"centre band runs at {full['frequency'] / 1e9:.3f} GHz with full samplers against "
           f"{curves[centre][CENTRE]:.3f} GHz in its tuning run, "
@@ -279,9 +361,18 @@ def main():
     figures["buffers_power_mw"] = full["buffer_power"] * 1e3
 
     # start-up from a symmetric state
-    seconds, figures["startup_ns"] = startup(folder, centre)
+    seconds, figures["startup_ns"] = startup(folder, centre, initial)
     cpu += seconds
     figures["startup_ns"] *= 1e9
+
+    # leg current noise, filter active, with the bias block and with a quiet gate bias
+    level, bias_1m, bias_100m = noise(folder, centre, full["vgnd"])
+    _, own_1m, own_100m = noise(folder, centre, full["vgnd"], quiet_level=level)
+    figures["leg_noise_bias_1mhz_a2hz"] = bias_1m
+    figures["leg_noise_bias_100mhz_a2hz"] = bias_100m
+    figures["leg_noise_own_1mhz_a2hz"] = own_1m
+    figures["leg_noise_own_100mhz_a2hz"] = own_100m
+    figures["fine_share_pct"] = fine_share_pct(folder)
     figures["cpu_s"] = cpu
 
     for name, value in figures.items():

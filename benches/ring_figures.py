@@ -214,3 +214,32 @@ def time_constant(centres, means, step, final_points=3):
         return float(times[0] - step)
     frac = (1 - np.exp(-1) - progress[k - 1]) / (progress[k] - progress[k - 1])
     return float(times[k - 1] + frac * (times[k] - times[k - 1]) - step)
+
+
+def kvco_at(vctrl, freq, points):
+    """Slope of a tuning curve at each point, from its neighbours inside the points' span.
+
+    Inside the span the slope is the central difference, and at either end it is the
+    one-sided difference towards the inside.
+    """
+    vctrl = np.asarray(vctrl, float)
+    freq = np.asarray(freq, float)
+    if vctrl.shape != freq.shape or len(vctrl) < 2 or not np.all(np.isfinite(freq)):
+        raise MeasureError("a tuning curve needs two or more finite points")
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("control voltages must increase")
+    if len(points) < 2:
+        raise MeasureError("need two or more points")
+    low, high = min(points), max(points)
+    out = []
+    for point in points:
+        matches = np.nonzero(np.abs(vctrl - point) < 1e-9)[0]
+        if len(matches) != 1:
+            raise MeasureError(f"no tuning point at {point} V")
+        k = matches[0]
+        before = k - 1 if k > 0 and vctrl[k - 1] >= low - 1e-9 else k
+        after = k + 1 if k + 1 < len(vctrl) and vctrl[k + 1] <= high + 1e-9 else k
+        if before == after:
+            raise MeasureError(f"no neighbour of {point} V inside {low} to {high} V")
+        out.append((freq[after] - freq[before]) / (vctrl[after] - vctrl[before]))
+    return np.array(out)

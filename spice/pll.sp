@@ -11,7 +11,7 @@ xcp vddq vss up upb dn dnb fup fdn hold vctrl vc1 vpre icp0 icp1 icp2 icp3 icp4 
 xlpf vctrl vc1 vss lpf
 
 * oscillator
-xring vddq vss vctrl b0 b1 b2 b3 nbias p0 p1 p2 p3 p4 p5 p6 p7 tap ring
+xring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring
 
 * feedback divider
 xdiv2 vddq vss tap ckdiv2 ckdiv2b div2

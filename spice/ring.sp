@@ -1,129 +1,133 @@
 * Four-stage pseudo-differential ring
-.subckt ring vddq vss vctrl b0 b1 b2 b3 nbias p0 p1 p2 p3 p4 p5 p6 p7 tap
+.subckt ring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap
 
-* Each stage output lags its input by 225 degrees, so pk lags p0 by k x 45 degrees
-* and the crossed feedback of stage 4 closes the ring. Devices are at l=60n, which
-* slows the ring to 4 GHz at about 0.15 mA and lowers its flicker noise. The NMOS
-* are slvt so the virtual ground stays near 0.26 V at tt and 0.15 V at ss, which the
-* legs need for headroom. P/N is 50 rvt to 12 slvt (latch 24:6) so the 20-80 % rise
-* and fall at the ring nodes match, which keeps Gamma_dc near zero for flicker and
-* slow supply noise. The latch is half the main inverter, too weak to hold the
-* 11-00-11-00 state, so the ring starts from equal pairs.
+* Each stage output lags its input by 225 degrees, so pk lags p0 by k x 45 degrees and
+* the crossed feedback of stage 4 closes the ring. Every device is a stack of two 20 nm
+* fingers of super-low Vt, P and N alike, so their strengths move together over the
+* corners and the rise and fall at the nodes stay matched. The latch is half the main
+* inverter, too weak to hold the 11-00-11-00 state, so the ring starts from equal pairs.
 
 * stage 1
-Nmpp1 p1 p4 vddq vddq pmos_rvt l=60n nfin=50 $ rise time equal to the fall at the ring node
-Nmnp1 p1 p4 vgnd vss nmos_slvt l=60n nfin=12 $ low Vt keeps vgnd up for the legs
-Nmpp5 p5 p0 vddq vddq pmos_rvt l=60n nfin=50
-Nmnp5 p5 p0 vgnd vss nmos_slvt l=60n nfin=12
-Nlpp1 p1 p5 vddq vddq pmos_rvt l=60n nfin=24 $ latch at half strength, same P/N
-Nlnp1 p1 p5 vgnd vss nmos_slvt l=60n nfin=6
-Nlpp5 p5 p1 vddq vddq pmos_rvt l=60n nfin=24
-Nlnp5 p5 p1 vgnd vss nmos_slvt l=60n nfin=6
+Nmpp1a p1 p4 mpp1m vddq pmos_slvt l=20n nfin=318 $ P/N of 318:202 matches rise and fall at every corner
+Nmpp1b mpp1m p4 vddq vddq pmos_slvt l=20n nfin=318
+Nmnp1a p1 p4 mnp1m vss nmos_slvt l=20n nfin=202 $ vgnd 0.33 V at 4 GHz at tt, 0.19 V in the top band at ss, where the legs need it
+Nmnp1b mnp1m p4 vgnd vss nmos_slvt l=20n nfin=202
+Nlpp1a p1 p5 lpp1m vddq pmos_slvt l=20n nfin=159 $ latch at half strength, same P/N
+Nlpp1b lpp1m p5 vddq vddq pmos_slvt l=20n nfin=159
+Nlnp1a p1 p5 lnp1m vss nmos_slvt l=20n nfin=101
+Nlnp1b lnp1m p5 vgnd vss nmos_slvt l=20n nfin=101
+Nmpp5a p5 p0 mpp5m vddq pmos_slvt l=20n nfin=318
+Nmpp5b mpp5m p0 vddq vddq pmos_slvt l=20n nfin=318
+Nmnp5a p5 p0 mnp5m vss nmos_slvt l=20n nfin=202
+Nmnp5b mnp5m p0 vgnd vss nmos_slvt l=20n nfin=202
+Nlpp5a p5 p1 lpp5m vddq pmos_slvt l=20n nfin=159
+Nlpp5b lpp5m p1 vddq vddq pmos_slvt l=20n nfin=159
+Nlnp5a p5 p1 lnp5m vss nmos_slvt l=20n nfin=101
+Nlnp5b lnp5m p1 vgnd vss nmos_slvt l=20n nfin=101
 
 * stage 2
-Nmpp6 p6 p1 vddq vddq pmos_rvt l=60n nfin=50
-Nmnp6 p6 p1 vgnd vss nmos_slvt l=60n nfin=12
-Nmpp2 p2 p5 vddq vddq pmos_rvt l=60n nfin=50
-Nmnp2 p2 p5 vgnd vss nmos_slvt l=60n nfin=12
-Nlpp6 p6 p2 vddq vddq pmos_rvt l=60n nfin=24
-Nlnp6 p6 p2 vgnd vss nmos_slvt l=60n nfin=6
-Nlpp2 p2 p6 vddq vddq pmos_rvt l=60n nfin=24
-Nlnp2 p2 p6 vgnd vss nmos_slvt l=60n nfin=6
+Nmpp6a p6 p1 mpp6m vddq pmos_slvt l=20n nfin=318
+Nmpp6b mpp6m p1 vddq vddq pmos_slvt l=20n nfin=318
+Nmnp6a p6 p1 mnp6m vss nmos_slvt l=20n nfin=202
+Nmnp6b mnp6m p1 vgnd vss nmos_slvt l=20n nfin=202
+Nlpp6a p6 p2 lpp6m vddq pmos_slvt l=20n nfin=159
+Nlpp6b lpp6m p2 vddq vddq pmos_slvt l=20n nfin=159
+Nlnp6a p6 p2 lnp6m vss nmos_slvt l=20n nfin=101
+Nlnp6b lnp6m p2 vgnd vss nmos_slvt l=20n nfin=101
+Nmpp2a p2 p5 mpp2m vddq pmos_slvt l=20n nfin=318
+Nmpp2b mpp2m p5 vddq vddq pmos_slvt l=20n nfin=318
+Nmnp2a p2 p5 mnp2m vss nmos_slvt l=20n nfin=202
+Nmnp2b mnp2m p5 vgnd vss nmos_slvt l=20n nfin=202
+Nlpp2a p2 p6 lpp2m vddq pmos_slvt l=20n nfin=159
+Nlpp2b lpp2m p6 vddq vddq pmos_slvt l=20n nfin=159
+Nlnp2a p2 p6 lnp2m vss nmos_slvt l=20n nfin=101
+Nlnp2b lnp2m p6 vgnd vss nmos_slvt l=20n nfin=101
 
 * stage 3
-Nmpp3 p3 p6 vddq vddq pmos_rvt l=60n nfin=50
-Nmnp3 p3 p6 vgnd vss nmos_slvt l=60n nfin=12
-Nmpp7 p7 p2 vddq vddq pmos_rvt l=60n nfin=50
-Nmnp7 p7 p2 vgnd vss nmos_slvt l=60n nfin=12
-Nlpp3 p3 p7 vddq vddq pmos_rvt l=60n nfin=24
-Nlnp3 p3 p7 vgnd vss nmos_slvt l=60n nfin=6
-Nlpp7 p7 p3 vddq vddq pmos_rvt l=60n nfin=24
-Nlnp7 p7 p3 vgnd vss nmos_slvt l=60n nfin=6
+Nmpp3a p3 p6 mpp3m vddq pmos_slvt l=20n nfin=318
+Nmpp3b mpp3m p6 vddq vddq pmos_slvt l=20n nfin=318
+Nmnp3a p3 p6 mnp3m vss nmos_slvt l=20n nfin=202
+Nmnp3b mnp3m p6 vgnd vss nmos_slvt l=20n nfin=202
+Nlpp3a p3 p7 lpp3m vddq pmos_slvt l=20n nfin=159
+Nlpp3b lpp3m p7 vddq vddq pmos_slvt l=20n nfin=159
+Nlnp3a p3 p7 lnp3m vss nmos_slvt l=20n nfin=101
+Nlnp3b lnp3m p7 vgnd vss nmos_slvt l=20n nfin=101
+Nmpp7a p7 p2 mpp7m vddq pmos_slvt l=20n nfin=318
+Nmpp7b mpp7m p2 vddq vddq pmos_slvt l=20n nfin=318
+Nmnp7a p7 p2 mnp7m vss nmos_slvt l=20n nfin=202
+Nmnp7b mnp7m p2 vgnd vss nmos_slvt l=20n nfin=202
+Nlpp7a p7 p3 lpp7m vddq pmos_slvt l=20n nfin=159
+Nlpp7b lpp7m p3 vddq vddq pmos_slvt l=20n nfin=159
+Nlnp7a p7 p3 lnp7m vss nmos_slvt l=20n nfin=101
+Nlnp7b lnp7m p3 vgnd vss nmos_slvt l=20n nfin=101
 
 * stage 4
-Nmpp0 p0 p3 vddq vddq pmos_rvt l=60n nfin=50
-Nmnp0 p0 p3 vgnd vss nmos_slvt l=60n nfin=12
-Nmpp4 p4 p7 vddq vddq pmos_rvt l=60n nfin=50
-Nmnp4 p4 p7 vgnd vss nmos_slvt l=60n nfin=12
-Nlpp0 p0 p4 vddq vddq pmos_rvt l=60n nfin=24
-Nlnp0 p0 p4 vgnd vss nmos_slvt l=60n nfin=6
-Nlpp4 p4 p0 vddq vddq pmos_rvt l=60n nfin=24
-Nlnp4 p4 p0 vgnd vss nmos_slvt l=60n nfin=6
+Nmpp0a p0 p3 mpp0m vddq pmos_slvt l=20n nfin=318
+Nmpp0b mpp0m p3 vddq vddq pmos_slvt l=20n nfin=318
+Nmnp0a p0 p3 mnp0m vss nmos_slvt l=20n nfin=202
+Nmnp0b mnp0m p3 vgnd vss nmos_slvt l=20n nfin=202
+Nlpp0a p0 p4 lpp0m vddq pmos_slvt l=20n nfin=159
+Nlpp0b lpp0m p4 vddq vddq pmos_slvt l=20n nfin=159
+Nlnp0a p0 p4 lnp0m vss nmos_slvt l=20n nfin=101
+Nlnp0b lnp0m p4 vgnd vss nmos_slvt l=20n nfin=101
+Nmpp4a p4 p7 mpp4m vddq pmos_slvt l=20n nfin=318
+Nmpp4b mpp4m p7 vddq vddq pmos_slvt l=20n nfin=318
+Nmnp4a p4 p7 mnp4m vss nmos_slvt l=20n nfin=202
+Nmnp4b mnp4m p7 vgnd vss nmos_slvt l=20n nfin=202
+Nlpp4a p4 p0 lpp4m vddq pmos_slvt l=20n nfin=159
+Nlpp4b lpp4m p0 vddq vddq pmos_slvt l=20n nfin=159
+Nlnp4a p4 p0 lnp4m vss nmos_slvt l=20n nfin=101
+Nlnp4b lnp4m p0 vgnd vss nmos_slvt l=20n nfin=101
+
+* node load
+* The capacitors set the charge of a cycle, so that 4 GHz takes about 1.9 mA at tt.
+* Larger devices would do it too, but they would lift the virtual ground and shrink
+* the swing at ff.
+Cl0 p0 vss {24f*cscale}
+Cl1 p1 vss {24f*cscale}
+Cl2 p2 vss {24f*cscale}
+Cl3 p3 vss {24f*cscale}
+Cl4 p4 vss {24f*cscale}
+Cl5 p5 vss {24f*cscale}
+Cl6 p6 vss {24f*cscale}
+Cl7 p7 vss {24f*cscale}
 
 * tap inverters, p0 to the divider
-Ntp0 tap p0 vddq vddq pmos_lvt l=20n nfin=2 $ drives the divider clock input
-Ntn0 tap p0 vss vss nmos_lvt l=20n nfin=2
-Ntp1 t1 p1 vddq vddq pmos_lvt l=20n nfin=2
-Ntn1 t1 p1 vss vss nmos_lvt l=20n nfin=2
-Ntp2 t2 p2 vddq vddq pmos_lvt l=20n nfin=2
-Ntn2 t2 p2 vss vss nmos_lvt l=20n nfin=2
-Ntp3 t3 p3 vddq vddq pmos_lvt l=20n nfin=2
-Ntn3 t3 p3 vss vss nmos_lvt l=20n nfin=2
-Ntp4 t4 p4 vddq vddq pmos_lvt l=20n nfin=2
-Ntn4 t4 p4 vss vss nmos_lvt l=20n nfin=2
-Ntp5 t5 p5 vddq vddq pmos_lvt l=20n nfin=2
-Ntn5 t5 p5 vss vss nmos_lvt l=20n nfin=2
-Ntp6 t6 p6 vddq vddq pmos_lvt l=20n nfin=2
-Ntn6 t6 p6 vss vss nmos_lvt l=20n nfin=2
-Ntp7 t7 p7 vddq vddq pmos_lvt l=20n nfin=2
-Ntn7 t7 p7 vss vss nmos_lvt l=20n nfin=2
+Ntp0 tap p0 vddq vddq pmos_lvt l=20n nfin=4 $ drives the 8-fin clock input of the divide-by-2
+Ntn0 tap p0 vss vss nmos_lvt l=20n nfin=3
+Ntp1 t1 p1 vddq vddq pmos_lvt l=20n nfin=4
+Ntn1 t1 p1 vss vss nmos_lvt l=20n nfin=3
+Ntp2 t2 p2 vddq vddq pmos_lvt l=20n nfin=4
+Ntn2 t2 p2 vss vss nmos_lvt l=20n nfin=3
+Ntp3 t3 p3 vddq vddq pmos_lvt l=20n nfin=4
+Ntn3 t3 p3 vss vss nmos_lvt l=20n nfin=3
+Ntp4 t4 p4 vddq vddq pmos_lvt l=20n nfin=4
+Ntn4 t4 p4 vss vss nmos_lvt l=20n nfin=3
+Ntp5 t5 p5 vddq vddq pmos_lvt l=20n nfin=4
+Ntn5 t5 p5 vss vss nmos_lvt l=20n nfin=3
+Ntp6 t6 p6 vddq vddq pmos_lvt l=20n nfin=4
+Ntn6 t6 p6 vss vss nmos_lvt l=20n nfin=3
+Ntp7 t7 p7 vddq vddq pmos_lvt l=20n nfin=4
+Ntn7 t7 p7 vss vss nmos_lvt l=20n nfin=3
 
-* divider loads on the other taps
-Ndp1 d1 t1 vddq vddq pmos_lvt l=20n nfin=1 $ 3-fin gate load, the bench's divider stand-in
-Ndn1 d1 t1 vss vss nmos_lvt l=20n nfin=2
-Ndp2 d2 t2 vddq vddq pmos_lvt l=20n nfin=1
-Ndn2 d2 t2 vss vss nmos_lvt l=20n nfin=2
-Ndp3 d3 t3 vddq vddq pmos_lvt l=20n nfin=1
-Ndn3 d3 t3 vss vss nmos_lvt l=20n nfin=2
-Ndp4 d4 t4 vddq vddq pmos_lvt l=20n nfin=1
-Ndn4 d4 t4 vss vss nmos_lvt l=20n nfin=2
-Ndp5 d5 t5 vddq vddq pmos_lvt l=20n nfin=1
-Ndn5 d5 t5 vss vss nmos_lvt l=20n nfin=2
-Ndp6 d6 t6 vddq vddq pmos_lvt l=20n nfin=1
-Ndn6 d6 t6 vss vss nmos_lvt l=20n nfin=2
-Ndp7 d7 t7 vddq vddq pmos_lvt l=20n nfin=1
-Ndn7 d7 t7 vss vss nmos_lvt l=20n nfin=2
+* divider clock-input replicas on the other taps
+Ndp1 d1 t1 vddq vddq pmos_lvt l=20n nfin=4 $ 4 P and 4 N lvt fins, the divide-by-2 clock pin
+Ndn1 d1 t1 vss vss nmos_lvt l=20n nfin=4
+Ndp2 d2 t2 vddq vddq pmos_lvt l=20n nfin=4
+Ndn2 d2 t2 vss vss nmos_lvt l=20n nfin=4
+Ndp3 d3 t3 vddq vddq pmos_lvt l=20n nfin=4
+Ndn3 d3 t3 vss vss nmos_lvt l=20n nfin=4
+Ndp4 d4 t4 vddq vddq pmos_lvt l=20n nfin=4
+Ndn4 d4 t4 vss vss nmos_lvt l=20n nfin=4
+Ndp5 d5 t5 vddq vddq pmos_lvt l=20n nfin=4
+Ndn5 d5 t5 vss vss nmos_lvt l=20n nfin=4
+Ndp6 d6 t6 vddq vddq pmos_lvt l=20n nfin=4
+Ndn6 d6 t6 vss vss nmos_lvt l=20n nfin=4
+Ndp7 d7 t7 vddq vddq pmos_lvt l=20n nfin=4
+Ndn7 d7 t7 vss vss nmos_lvt l=20n nfin=4
 
-* fine leg
-* The source resistor flattens the leg's transconductance over 0.225-0.425 V, where
-* the bare slvt device would vary 2:1. The wide device keeps gm R near 2 at the bottom
-* of the window, where it runs in weak inversion. Kvco still falls at the top of the
-* window, where the leg runs short of headroom above its 0.2 V source.
-Nfine vgnd vctrl fsrc vss nmos_slvt l=40n nfin=40 $ Kvco near 1.9 GHz/V at 4 GHz, tt
-Rfine fsrc vss {5.6k*rscale} $ 10 to 36 uA over the window at tt, 0.2 V at the top
-
-* base leg
-Nbase vgnd nbias vss vss nmos_lvt l=40n nfin=45 $ 101 uA puts band 0 near 3.4 GHz at 0.225 V
-
-* band legs, binary from 9 uA
-* Each leg's gate is switched between nbias and vss. A series switch in the drain
-* would leave the off leg at zero Vds, where the source and drain swap and the
-* transient solver stalls, and it would cost headroom at the slow corner.
-Nband0 vgnd g0 vss vss nmos_lvt l=40n nfin=4 $ 2 to 4 % steps against 4 to 13 % of fine range
-Nband1 vgnd g1 vss vss nmos_lvt l=40n nfin=8
-Nband2 vgnd g2 vss vss nmos_lvt l=40n nfin=16
-Nband3 vgnd g3 vss vss nmos_lvt l=40n nfin=32
-
-* band gate switches
-Nbinvp0 bn0 b0 vddq vddq pmos_lvt l=20n nfin=1 $ static, so minimum size
-Nbinvn0 bn0 b0 vss vss nmos_lvt l=20n nfin=1
-Npass0 g0 b0 nbias vss nmos_lvt l=20n nfin=1
-Noff0 g0 bn0 vss vss nmos_lvt l=20n nfin=1
-Nbinvp1 bn1 b1 vddq vddq pmos_lvt l=20n nfin=1
-Nbinvn1 bn1 b1 vss vss nmos_lvt l=20n nfin=1
-Npass1 g1 b1 nbias vss nmos_lvt l=20n nfin=1
-Noff1 g1 bn1 vss vss nmos_lvt l=20n nfin=1
-Nbinvp2 bn2 b2 vddq vddq pmos_lvt l=20n nfin=1
-Nbinvn2 bn2 b2 vss vss nmos_lvt l=20n nfin=1
-Npass2 g2 b2 nbias vss nmos_lvt l=20n nfin=1
-Noff2 g2 bn2 vss vss nmos_lvt l=20n nfin=1
-Nbinvp3 bn3 b3 vddq vddq pmos_lvt l=20n nfin=1
-Nbinvn3 bn3 b3 vss vss nmos_lvt l=20n nfin=1
-Npass3 g3 b3 nbias vss nmos_lvt l=20n nfin=1
-Noff3 g3 bn3 vss vss nmos_lvt l=20n nfin=1
-
-* virtual ground decoupling
-Cvgnd vgnd vss {600f*cscale} $ pole near 330 MHz at tt, ripple under 1 mV
+* legs
+xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vgnd ring_legs
 
 * wire load
 Cwp0 p0 vss {cwire*cscale}
@@ -150,13 +154,92 @@ Cwd5 d5 vss {cwire*cscale}
 Cwd6 d6 vss {cwire*cscale}
 Cwd7 d7 vss {cwire*cscale}
 Cwvgnd vgnd vss {cwire*cscale}
-Cwfsrc fsrc vss {cwire*cscale}
-Cwg0 g0 vss {cwire*cscale}
-Cwg1 g1 vss {cwire*cscale}
-Cwg2 g2 vss {cwire*cscale}
-Cwg3 g3 vss {cwire*cscale}
-Cwbn0 bn0 vss {cwire*cscale}
-Cwbn1 bn1 vss {cwire*cscale}
-Cwbn2 bn2 vss {cwire*cscale}
-Cwbn3 bn3 vss {cwire*cscale}
 .ends ring
+
+* Ring current legs
+.subckt ring_legs vddq vss vctrl b0 b1 b2 b3 nbias hold vgnd
+
+* bias copy at 20 times the current
+* The filter below needs a large capacitor, which the bias block's 4.5 uA could not
+* charge within the bias step, so nbias is copied into a local diode at the same
+* current density first.
+Ncopya pcopy nbias copym vss nmos_lvt l=20n nfin=40 $ 20 times the bias diode, 2 fins of lvt at 4.5 uA
+Ncopyb copym nbias vss vss nmos_lvt l=20n nfin=40
+Npcopya pcopy pcopy pcopym vddq pmos_lvt l=20n nfin=40 $ diode of the copy
+Npcopyb pcopym pcopy vddq vddq pmos_lvt l=20n nfin=40
+Npdrva nloc pcopy pdrvm vddq pmos_lvt l=20n nfin=40 $ 1:1 into the local diode
+Npdrvb pdrvm pcopy vddq vddq pmos_lvt l=20n nfin=40
+Nloca nloc nloc locm vss nmos_lvt l=20n nfin=40 $ same density as the bias diode
+Nlocb locm nloc vss vss nmos_lvt l=20n nfin=40
+
+* gate filter
+Rf nloc nf {4meg*rscale} $ corner near 1.3 kHz; the legs' gate leakage drops under 1 mV across it
+Cf nf vss {30p*cscale} $ charges in about 110 ns from the 90 uA copy
+Nbypass nloc hold nf vss nmos_slvt l=20n nfin=16 $ bypasses the filter while hold is high
+
+* base leg
+Nbasea vgnd nf basem vss nmos_lvt l=20n nfin=380 $ band 0 at 3.43 GHz and 0.225 V at ff, 1 % under the reach
+Nbaseb basem nf vss vss nmos_lvt l=20n nfin=380
+
+* band legs, binary
+* A switch in each leg's source turns it on. Switching the gates instead put the
+* switches' channel noise on the gates after the filter, where it outgrew the legs'
+* own noise.
+Nband0a vgnd nf band0m vss nmos_lvt l=20n nfin=58 $ 132 uA steps, 2 to 6 % of frequency against 9 % of fine range
+Nband0b band0m nf s0 vss nmos_lvt l=20n nfin=58
+Nsw0 s0 b0 vss vss nmos_slvt l=20n nfin=58 $ as wide as its leg, so it drops 15 mV at tt
+Nband1a vgnd nf band1m vss nmos_lvt l=20n nfin=116
+Nband1b band1m nf s1 vss nmos_lvt l=20n nfin=116
+Nsw1 s1 b1 vss vss nmos_slvt l=20n nfin=116
+Nband2a vgnd nf band2m vss nmos_lvt l=20n nfin=232
+Nband2b band2m nf s2 vss nmos_lvt l=20n nfin=232
+Nsw2 s2 b2 vss vss nmos_slvt l=20n nfin=232
+Nband3a vgnd nf band3m vss nmos_lvt l=20n nfin=464
+Nband3b band3m nf s3 vss nmos_lvt l=20n nfin=464
+Nsw3 s3 b3 vss vss nmos_slvt l=20n nfin=464
+
+* fine leg
+* The source x follows vctrl one constant gate voltage down, because the loop of M1
+* and the P device holds M1 at its bias current. The P device then carries x/Rx less
+* that current, linear in vctrl, and the two mirrors take it to vgnd with the
+* headroom of a plain mirror.
+Rbias vddq fd {100k*rscale} $ about 3 uA for M1
+Nm1 fd vctrl x vss nmos_slvt l=20n nfin=12 $ single finger and super-low Vt for a low gate voltage
+Nm3a x fd m3m vddq pmos_slvt l=20n nfin=80 $ low source-gate voltage leaves M1 its drain headroom
+Nm3b m3m fd vddq vddq pmos_slvt l=20n nfin=80
+Rx x vss {3.0k*rscale} $ Kvco near 1.8 GHz/V at 4 GHz, tt
+Nm4a nfd fd m4m vddq pmos_slvt l=20n nfin=80 $ copy of the P device
+Nm4b m4m fd vddq vddq pmos_slvt l=20n nfin=80
+Nfda nfd nfd fdm vss nmos_lvt l=20n nfin=20
+Nfdb fdm nfd vss vss nmos_lvt l=20n nfin=20
+Nfinea vgnd nfd finem vss nmos_lvt l=20n nfin=72 $ 72:20 keeps the fine share of band 0 under 30 % at 0.45 V
+Nfineb finem nfd vss vss nmos_lvt l=20n nfin=72
+
+* fine legs of the upper bands
+* The ring's frequency rises more slowly with current in the upper bands, so b2 and b3
+* add fine legs to hold Kvco up there.
+Nfine2a vgnd nfd fine2m vss nmos_lvt l=20n nfin=18 $ Kvco of bands 4 to 15 within 20 % of band 0
+Nfine2b fine2m nfd fs2 vss nmos_lvt l=20n nfin=18
+Nfsw2 fs2 b2 vss vss nmos_slvt l=20n nfin=18
+Nfine3a vgnd nfd fine3m vss nmos_lvt l=20n nfin=36
+Nfine3b fine3m nfd fs3 vss nmos_lvt l=20n nfin=36
+Nfsw3 fs3 b3 vss vss nmos_slvt l=20n nfin=36
+
+* virtual ground decoupling
+Cvgnd vgnd vss {2p*cscale} $ pole near 450 MHz at tt and 350 MHz at ss
+
+* wire load
+Cwpcopy pcopy vss {cwire*cscale}
+Cwnloc nloc vss {cwire*cscale}
+Cwnf nf vss {cwire*cscale}
+Cwfd fd vss {cwire*cscale}
+Cwx x vss {cwire*cscale}
+Cwnfd nfd vss {cwire*cscale}
+Cwvgnd vgnd vss {cwire*cscale}
+Cws0 s0 vss {cwire*cscale}
+Cws1 s1 vss {cwire*cscale}
+Cws2 s2 vss {cwire*cscale}
+Cws3 s3 vss {cwire*cscale}
+Cwfs2 fs2 vss {cwire*cscale}
+Cwfs3 fs3 vss {cwire*cscale}
+.ends ring_legs

@@ -197,3 +197,32 @@ def test_time_constant_of_an_exponential():
         rf.time_constant(centres, np.full_like(means, 0.2), 4e-9)
     with pytest.raises(MeasureError):
         rf.cycle_means(TIME, wave, [1e-9])
+
+
+def test_kvco_at_picks_its_neighbours():
+    print("Kvco at the window ends and centre")
+    volts = [0.20, 0.225, 0.275, 0.325, 0.375, 0.425, 0.45]
+    freq = [3.0, 3.1, 3.2, 3.35, 3.45, 3.5, 3.9]  # 0.2 and 0.45 lie outside the span
+    kvco = rf.kvco_at(volts, freq, [0.225, 0.325, 0.425])
+    assert kvco[0] == pytest.approx(0.1 / 0.05)
+    assert kvco[1] == pytest.approx(0.25 / 0.1)
+    assert kvco[2] == pytest.approx(0.05 / 0.05)
+    reverse = rf.kvco_at(volts, freq[:1] + freq[1:6][::-1] + freq[6:], [0.225, 0.325, 0.425])
+    assert reverse[0] == pytest.approx(-0.05 / 0.05)
+    assert reverse[2] == pytest.approx(-0.1 / 0.05)
+
+
+def test_kvco_at_rejects_bad_input():
+    print("Kvco at points with missing or garbled input")
+    volts = [0.225, 0.275, 0.325, 0.375, 0.425]
+    freq = [3.8, 3.88, 3.96, 4.04, 4.16]
+    with pytest.raises(MeasureError):
+        rf.kvco_at(volts, freq, [0.225, 0.3, 0.425])
+    with pytest.raises(MeasureError):
+        rf.kvco_at(volts, freq[:4], [0.225, 0.425])
+    with pytest.raises(MeasureError):
+        rf.kvco_at(volts, [3.8, np.nan, 3.96, 4.04, 4.16], [0.225, 0.425])
+    with pytest.raises(MeasureError):
+        rf.kvco_at(volts[::-1], freq, [0.225, 0.425])
+    with pytest.raises(MeasureError):
+        rf.kvco_at(volts, freq, [0.325])

@@ -1,0 +1,40 @@
+* Ring leg current noise
+* The script puts the corner header, the ring netlist and the bias block here, and
+* chooses the gate bias: the bias block, or a noiseless source at its level.
+.param band0=0 band1=0 band2=0 band3=0 level=0.325 vground=0.3 quiet=0 quiet_level=0.33
+
+* supplies
+vq vddq 0 {vdd} ac 0
+vz vss 0 0
+ven en 0 {vdd}
+
+* gate bias from the bias block, or from a quiet source in its place
+xbias vddq vss en nbias_block pbias vpre bias
+cwnb nbias_block vss {cwire*cscale}
+rsel nbias_block nbias {1+1e12*quiet}
+vquiet quiet_source 0 {quiet_level}
+rquiet quiet_source nbias {1+1e12*(1-quiet)}
+
+* legs with the filter active, vgnd held through an ammeter
+vh hold 0 0
+vc vctrl 0 {level}
+vbit0 b0 0 {band0*vdd}
+vbit1 b1 0 {band1*vdd}
+vbit2 b2 0 {band2*vdd}
+vbit3 b3 0 {band3*vdd}
+vg vsource 0 {vground}
+vm vsource vgnd 0
+xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vgnd ring_legs
+hsense sense 0 vm 1
+rsense sense 0 1k
+
+.option rshunt=1e10
+.control
+op
+print v(nbias) i(vm)
+noise v(sense) vq lin 1 1e6 1e6
+print onoise_spectrum
+noise v(sense) vq lin 1 1e8 1e8
+print onoise_spectrum
+.endc
+.end
