@@ -2,157 +2,222 @@
 .subckt cp vddq vss up upb dn dnb fup fdn hold vctrl vc1 vpre icp0 icp1 icp2 icp3 icp4 nbias pbias
 
 * mode logic
-Nhbp holdb hold vddq vddq pmos_lvt nfin=2 l=20n
-Nhbn holdb hold vss vss nmos_lvt nfin=2 l=20n
-Nfbp fdnb fdn vddq vddq pmos_lvt nfin=2 l=20n
-Nfbn fdnb fdn vss vss nmos_lvt nfin=2 l=20n
+Nhbp holdb hold vddq vddq pmos_lvt nfin=2 l=20n $ logic inverter
+Nhbn holdb hold vss vss nmos_lvt nfin=2 l=20n $ logic inverter
+Nfbp fdnb fdn vddq vddq pmos_lvt nfin=2 l=20n $ logic inverter
+Nfbn fdnb fdn vss vss nmos_lvt nfin=2 l=20n $ logic inverter
 
 * up to vctrl, active low: hold ? !fup : upb
-Nuv1 uvm up vddq vddq pmos_lvt nfin=2 l=20n
-Nuv2 uvm holdb vddq vddq pmos_lvt nfin=2 l=20n
-Nuv3 guv fup uvm vddq pmos_lvt nfin=2 l=20n
-Nuv4 guv hold uvm vddq pmos_lvt nfin=2 l=20n
-Nuv5 guv up uva vss nmos_lvt nfin=2 l=20n
-Nuv6 uva holdb vss vss nmos_lvt nfin=2 l=20n
-Nuv7 guv fup uvb vss nmos_lvt nfin=2 l=20n
-Nuv8 uvb hold vss vss nmos_lvt nfin=2 l=20n
+Nuv1 uvm up vddq vddq pmos_lvt nfin=2 l=20n $ AOI gate, two fins switch the steering pair within 20 ps
+Nuv2 uvm holdb vddq vddq pmos_lvt nfin=2 l=20n $ same gate
+Nuv3 guv fup uvm vddq pmos_lvt nfin=2 l=20n $ same gate
+Nuv4 guv hold uvm vddq pmos_lvt nfin=2 l=20n $ same gate
+Nuv5 guv up uva vss nmos_lvt nfin=2 l=20n $ same gate
+Nuv6 uva holdb vss vss nmos_lvt nfin=2 l=20n $ same gate
+Nuv7 guv fup uvb vss nmos_lvt nfin=2 l=20n $ same gate
+Nuv8 uvb hold vss vss nmos_lvt nfin=2 l=20n $ same gate
 
 * up to dummy, active low: hold ? 1 : up
-Nud1 gud upb vddq vddq pmos_lvt nfin=2 l=20n
-Nud2 gud holdb vddq vddq pmos_lvt nfin=2 l=20n
-Nud3 gud upb uda vss nmos_lvt nfin=2 l=20n
-Nud4 uda holdb vss vss nmos_lvt nfin=2 l=20n
+Nud1 gud upb vddq vddq pmos_lvt nfin=2 l=20n $ same drive as the vctrl side
+Nud2 gud holdb vddq vddq pmos_lvt nfin=2 l=20n $ same gate
+Nud3 gud upb uda vss nmos_lvt nfin=2 l=20n $ same gate
+Nud4 uda holdb vss vss nmos_lvt nfin=2 l=20n $ same gate
 
 * down from vctrl, active high: hold ? fdn : dn
-Ndv1 dvm dnb vddq vddq pmos_lvt nfin=2 l=20n
-Ndv2 dvm holdb vddq vddq pmos_lvt nfin=2 l=20n
-Ndv3 gdv fdnb dvm vddq pmos_lvt nfin=2 l=20n
-Ndv4 gdv hold dvm vddq pmos_lvt nfin=2 l=20n
-Ndv5 gdv dnb dva vss nmos_lvt nfin=2 l=20n
-Ndv6 dva holdb vss vss nmos_lvt nfin=2 l=20n
-Ndv7 gdv fdnb dvb vss nmos_lvt nfin=2 l=20n
-Ndv8 dvb hold vss vss nmos_lvt nfin=2 l=20n
+Ndv1 dvm dnb vddq vddq pmos_lvt nfin=2 l=20n $ same drive as the up side
+Ndv2 dvm holdb vddq vddq pmos_lvt nfin=2 l=20n $ same gate
+Ndv3 gdv fdnb dvm vddq pmos_lvt nfin=2 l=20n $ same gate
+Ndv4 gdv hold dvm vddq pmos_lvt nfin=2 l=20n $ same gate
+Ndv5 gdv dnb dva vss nmos_lvt nfin=2 l=20n $ same gate
+Ndv6 dva holdb vss vss nmos_lvt nfin=2 l=20n $ same gate
+Ndv7 gdv fdnb dvb vss nmos_lvt nfin=2 l=20n $ same gate
+Ndv8 dvb hold vss vss nmos_lvt nfin=2 l=20n $ same gate
 
 * down from dummy, active high: hold ? 0 : dnb
-Ndd1 ddm dn vddq vddq pmos_lvt nfin=2 l=20n
-Ndd2 gdd hold ddm vddq pmos_lvt nfin=2 l=20n
-Ndd3 gdd dn vss vss nmos_lvt nfin=2 l=20n
-Ndd4 gdd hold vss vss nmos_lvt nfin=2 l=20n
+Ndd1 ddm dn vddq vddq pmos_lvt nfin=2 l=20n $ same drive as the up side
+Ndd2 gdd hold ddm vddq pmos_lvt nfin=2 l=20n $ same gate
+Ndd3 gdd dn vss vss nmos_lvt nfin=2 l=20n $ same gate
+Ndd4 gdd hold vss vss nmos_lvt nfin=2 l=20n $ same gate
 
 * up sources, 2.25 uA a fin from pbias, gates switched by the code
-Nu0 su pg0 vddq vddq pmos_lvt nfin=2 l=40n
-Nu1 su pg1 vddq vddq pmos_lvt nfin=4 l=40n
-Nu2 su pg2 vddq vddq pmos_lvt nfin=8 l=40n
-Nu3 su pg3 vddq vddq pmos_lvt nfin=16 l=40n
-Nu4 su pg4 vddq vddq pmos_lvt nfin=32 l=40n
-Nup0 pbias icp0 pg0 vss nmos_lvt nfin=1 l=20n
-Nup1 pbias icp1 pg1 vss nmos_lvt nfin=1 l=20n
-Nup2 pbias icp2 pg2 vss nmos_lvt nfin=1 l=20n
-Nup3 pbias icp3 pg3 vss nmos_lvt nfin=1 l=20n
-Nup4 pbias icp4 pg4 vss nmos_lvt nfin=1 l=20n
-Nuo0 pg0 icp0 vddq vddq pmos_lvt nfin=1 l=20n
-Nuo1 pg1 icp1 vddq vddq pmos_lvt nfin=1 l=20n
-Nuo2 pg2 icp2 vddq vddq pmos_lvt nfin=1 l=20n
-Nuo3 pg3 icp3 vddq vddq pmos_lvt nfin=1 l=20n
-Nuo4 pg4 icp4 vddq vddq pmos_lvt nfin=1 l=20n
+* rvt, because the off legs of lvt sources leaked 69 nA at ss and bent code 1 by 1.5 %.
+Nu0a su pg0 u0_mid vddq pmos_rvt nfin=2 l=20n $ two-finger rvt unit, the pbias reference stack
+Nu0b u0_mid pg0 vddq vddq pmos_rvt nfin=2 l=20n $ second finger
+Nu1a su pg1 u1_mid vddq pmos_rvt nfin=4 l=20n $ binary weight
+Nu1b u1_mid pg1 vddq vddq pmos_rvt nfin=4 l=20n $ second finger
+Nu2a su pg2 u2_mid vddq pmos_rvt nfin=8 l=20n $ binary weight
+Nu2b u2_mid pg2 vddq vddq pmos_rvt nfin=8 l=20n $ second finger
+Nu3a su pg3 u3_mid vddq pmos_rvt nfin=16 l=20n $ binary weight
+Nu3b u3_mid pg3 vddq vddq pmos_rvt nfin=16 l=20n $ second finger
+Nu4a su pg4 u4_mid vddq pmos_rvt nfin=32 l=20n $ binary weight
+Nu4b u4_mid pg4 vddq vddq pmos_rvt nfin=32 l=20n $ second finger
+Nup0 pbias icp0 pg0 vss nmos_rvt nfin=1 l=20n $ passes pbias, rvt to keep leakage off pbias
+Nup1 pbias icp1 pg1 vss nmos_rvt nfin=1 l=20n $ same pass device
+Nup2 pbias icp2 pg2 vss nmos_rvt nfin=1 l=20n $ same pass device
+Nup3 pbias icp3 pg3 vss nmos_rvt nfin=1 l=20n $ same pass device
+Nup4 pbias icp4 pg4 vss nmos_rvt nfin=1 l=20n $ same pass device
+Nuo0 pg0 icp0 vddq vddq pmos_lvt nfin=1 l=20n $ pulls an off leg's gate to vddq
+Nuo1 pg1 icp1 vddq vddq pmos_lvt nfin=1 l=20n $ same pull-up
+Nuo2 pg2 icp2 vddq vddq pmos_lvt nfin=1 l=20n $ same pull-up
+Nuo3 pg3 icp3 vddq vddq pmos_lvt nfin=1 l=20n $ same pull-up
+Nuo4 pg4 icp4 vddq vddq pmos_lvt nfin=1 l=20n $ same pull-up
 
 * down sinks from the replica amplifier
 * The code switches sit at the source and are rvt, because lvt leaked 0.3 uA
 * through the legs that are off at ss and bent the low codes by 7 %.
-Nd0 sd ngate ns0 vss nmos_lvt nfin=2 l=40n
-Nd1 sd ngate ns1 vss nmos_lvt nfin=4 l=40n
-Nd2 sd ngate ns2 vss nmos_lvt nfin=8 l=40n
-Nd3 sd ngate ns3 vss nmos_lvt nfin=16 l=40n
-Nd4 sd ngate ns4 vss nmos_lvt nfin=32 l=40n
-Nds0 ns0 icp0 vss vss nmos_rvt nfin=8 l=20n
-Nds1 ns1 icp1 vss vss nmos_rvt nfin=16 l=20n
-Nds2 ns2 icp2 vss vss nmos_rvt nfin=32 l=20n
-Nds3 ns3 icp3 vss vss nmos_rvt nfin=64 l=20n
-Nds4 ns4 icp4 vss vss nmos_rvt nfin=128 l=20n
+Nd0a sd ngate d0_mid vss nmos_lvt nfin=2 l=20n $ unit of two fins, as the replica sink
+Nd0b d0_mid ngate ns0 vss nmos_lvt nfin=2 l=20n $ second finger
+Nd1a sd ngate d1_mid vss nmos_lvt nfin=4 l=20n $ binary weight
+Nd1b d1_mid ngate ns1 vss nmos_lvt nfin=4 l=20n $ second finger
+Nd2a sd ngate d2_mid vss nmos_lvt nfin=8 l=20n $ binary weight
+Nd2b d2_mid ngate ns2 vss nmos_lvt nfin=8 l=20n $ second finger
+Nd3a sd ngate d3_mid vss nmos_lvt nfin=16 l=20n $ binary weight
+Nd3b d3_mid ngate ns3 vss nmos_lvt nfin=16 l=20n $ second finger
+Nd4a sd ngate d4_mid vss nmos_lvt nfin=32 l=20n $ binary weight
+Nd4b d4_mid ngate ns4 vss nmos_lvt nfin=32 l=20n $ second finger
+Nds0 ns0 icp0 vss vss nmos_rvt nfin=8 l=20n $ four fins a sink fin keep its drop near 10 mV
+Nds1 ns1 icp1 vss vss nmos_rvt nfin=16 l=20n $ same density as Nds0
+Nds2 ns2 icp2 vss vss nmos_rvt nfin=32 l=20n $ same density as Nds0
+Nds3 ns3 icp3 vss vss nmos_rvt nfin=64 l=20n $ same density as Nds0
+Nds4 ns4 icp4 vss vss nmos_rvt nfin=128 l=20n $ same density as Nds0
 
 * steering switches, slvt for the 0.2 V of overdrive at the window ends
 * Fin counts are 1/14 in the replica, so code 14 sees the replica's drop.
-Nsuv vctrl guv su vddq pmos_slvt nfin=56 l=20n
-Nsud dummy gud su vddq pmos_slvt nfin=56 l=20n
-Nsdv vctrl gdv sd vss nmos_slvt nfin=28 l=20n
-Nsdd dummy gdd sd vss nmos_slvt nfin=28 l=20n
+Nsuv vctrl guv su vddq pmos_slvt nfin=56 l=20n $ fourteen replica switches
+Nsud dummy gud su vddq pmos_slvt nfin=56 l=20n $ same as the vctrl side
+Nsdv vctrl gdv sd vss nmos_slvt nfin=28 l=20n $ fourteen replica switches
+Nsdd dummy gdd sd vss nmos_slvt nfin=28 l=20n $ same as the vctrl side
 
 * replica branch, one unit with its switches always on
-Nrp rpu pbias vddq vddq pmos_lvt nfin=2 l=40n $ one 4.5 uA unit of the up sources
+Nrpa rpu pbias rp_mid vddq pmos_rvt nfin=2 l=20n $ one 4.5 uA unit of the up sources
+Nrpb rp_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
 Nrsp rep vss rpu vddq pmos_slvt nfin=4 l=20n $ switches at 1/14 of the output pair, same drop at code 14
-Nrsn rep vddq rpd vss nmos_slvt nfin=2 l=20n
-Nrn rpd ngate rcs vss nmos_lvt nfin=2 l=40n $ one unit of the down sinks, same gate as Nd0
+Nrsn rep vddq rpd vss nmos_slvt nfin=2 l=20n $ same drop as the down pair at code 14
+Nrna rpd ngate rn_mid vss nmos_lvt nfin=2 l=20n $ one unit of the down sinks, same gate as Nd0
+Nrnb rn_mid ngate rcs vss nmos_lvt nfin=2 l=20n $ second finger
 Nrcs rcs vddq vss vss nmos_rvt nfin=8 l=20n $ copy of the on code switch of that unit
 
 * replica amplifier, complementary input for the 0.2 to 0.45 V window
-Nant ant nbias vss vss nmos_lvt nfin=2 l=40n $ 4.5 uA tail, the sinks' current density
-Nan1 anx rep ant vss nmos_slvt nfin=4 l=40n $ slvt pair keeps gain at the 0.45 V top of the window
-Nan2 ngate vctrl ant vss nmos_slvt nfin=4 l=40n
-Nan3 anx anx vddq vddq pmos_lvt nfin=1 l=40n $ one-fin mirror at the sinks' density keeps the offset low; the first cut had 19 mV at ss
-Nan4 ngate anx vddq vddq pmos_lvt nfin=1 l=40n
-Napt apt pbias vddq vddq pmos_lvt nfin=2 l=40n $ 4.5 uA tail of the PMOS half for the 0.2 V bottom of the window
-Nap1 apy rep apt vddq pmos_slvt nfin=4 l=40n
-Nap2 ngate vctrl apt vddq pmos_slvt nfin=4 l=40n
-Nap3 apy apy vss vss nmos_lvt nfin=1 l=40n $ one-fin mirror, as in the NMOS half
-Nap4 ngate apy vss vss nmos_lvt nfin=1 l=40n
-Cng ngate vss {6p*cscale} $ 64.8 degrees of margin at ff; 2 pF gave 59 at tt and 4 pF 57.4 at ff
+Nanta ant nbias ant_mid vss nmos_lvt nfin=2 l=20n $ 4.5 uA tail, the nbias reference stack
+Nantb ant_mid nbias vss vss nmos_lvt nfin=2 l=20n $ second finger
+Nan1a anx rep an1_mid vss nmos_slvt nfin=2 l=20n $ two fins: the drains keep 0.1 V at the window ends at ss, 4 gave 2 % mismatch
+Nan1b an1_mid rep ant vss nmos_slvt nfin=2 l=20n $ second finger
+Nan2a ngate vctrl an2_mid vss nmos_slvt nfin=2 l=20n $ pair
+Nan2b an2_mid vctrl ant vss nmos_slvt nfin=2 l=20n $ second finger
+Nan3a anx anx an3_mid vddq pmos_lvt nfin=1 l=20n $ one fin at the sinks' density keeps the offset low
+Nan3b an3_mid anx vddq vddq pmos_lvt nfin=1 l=20n $ second finger
+Nan4a ngate anx an4_mid vddq pmos_lvt nfin=1 l=20n $ mirror output
+Nan4b an4_mid anx vddq vddq pmos_lvt nfin=1 l=20n $ second finger
+Napta apt pbias apt_mid vddq pmos_rvt nfin=2 l=20n $ 4.5 uA tail of the PMOS half for the 0.2 V bottom of the window
+Naptb apt_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
+Nap1a apy rep ap1_mid vddq pmos_slvt nfin=2 l=20n $ same pair as the NMOS half
+Nap1b ap1_mid rep apt vddq pmos_slvt nfin=2 l=20n $ second finger
+Nap2a ngate vctrl ap2_mid vddq pmos_slvt nfin=2 l=20n $ pair
+Nap2b ap2_mid vctrl apt vddq pmos_slvt nfin=2 l=20n $ second finger
+Nap3a apy apy ap3_mid vss nmos_lvt nfin=1 l=20n $ mirror as in the NMOS half
+Nap3b ap3_mid apy vss vss nmos_lvt nfin=1 l=20n $ second finger
+Nap4a ngate apy ap4_mid vss nmos_lvt nfin=1 l=20n $ mirror output
+Nap4b ap4_mid apy vss vss nmos_lvt nfin=1 l=20n $ second finger
+Cng ngate vss {4p*cscale} $ dominant pole, 69 degrees at ff; 6 pF left the loop slewing for 300 ns at ss
 
 * dummy buffer, same amplifier in unity gain
-Nbnt bnt nbias vss vss nmos_lvt nfin=2 l=40n $ same 4.5 uA tails as the replica amplifier
-Nbn1 bnx vctrl bnt vss nmos_slvt nfin=4 l=40n
-Nbn2 dummy dummy bnt vss nmos_slvt nfin=4 l=40n
-Nbn3 bnx bnx vddq vddq pmos_lvt nfin=2 l=40n $ two-fin loads, the output stage drives the dummy node
-Nbn4 dummy bnx vddq vddq pmos_lvt nfin=2 l=40n
-Nbpt bpt pbias vddq vddq pmos_lvt nfin=2 l=40n
-Nbp1 bpy vctrl bpt vddq pmos_slvt nfin=4 l=40n
-Nbp2 dummy dummy bpt vddq pmos_slvt nfin=4 l=40n
-Nbp3 bpy bpy vss vss nmos_lvt nfin=2 l=40n
-Nbp4 dummy bpy vss vss nmos_lvt nfin=2 l=40n
+Nbnta bnt nbias bnt_mid vss nmos_lvt nfin=2 l=20n $ same 4.5 uA tails as the replica amplifier
+Nbntb bnt_mid nbias vss vss nmos_lvt nfin=2 l=20n $ second finger
+Nbn1a bnx vctrl bn1_mid vss nmos_slvt nfin=2 l=20n $ same pair as the replica amplifier
+Nbn1b bn1_mid vctrl bnt vss nmos_slvt nfin=2 l=20n $ second finger
+Nbn2a dummy dummy bn2_mid vss nmos_slvt nfin=2 l=20n $ pair, output fed back
+Nbn2b bn2_mid dummy bnt vss nmos_slvt nfin=2 l=20n $ second finger
+Nbn3a bnx bnx bn3_mid vddq pmos_lvt nfin=2 l=20n $ two-fin loads, the output stage drives the dummy node
+Nbn3b bn3_mid bnx vddq vddq pmos_lvt nfin=2 l=20n $ second finger
+Nbn4a dummy bnx bn4_mid vddq pmos_lvt nfin=2 l=20n $ mirror output
+Nbn4b bn4_mid bnx vddq vddq pmos_lvt nfin=2 l=20n $ second finger
+Nbpta bpt pbias bpt_mid vddq pmos_rvt nfin=2 l=20n $ same tail as the replica amplifier
+Nbptb bpt_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
+Nbp1a bpy vctrl bp1_mid vddq pmos_slvt nfin=2 l=20n $ same pair as the replica amplifier
+Nbp1b bp1_mid vctrl bpt vddq pmos_slvt nfin=2 l=20n $ second finger
+Nbp2a dummy dummy bp2_mid vddq pmos_slvt nfin=2 l=20n $ pair, output fed back
+Nbp2b bp2_mid dummy bpt vddq pmos_slvt nfin=2 l=20n $ second finger
+Nbp3a bpy bpy bp3_mid vss nmos_lvt nfin=2 l=20n $ two-fin loads, as in the NMOS half
+Nbp3b bp3_mid bpy vss vss nmos_lvt nfin=2 l=20n $ second finger
+Nbp4a dummy bpy bp4_mid vss nmos_lvt nfin=2 l=20n $ mirror output
+Nbp4b bp4_mid bpy vss vss nmos_lvt nfin=2 l=20n $ second finger
 Cdm dummy vss {0.5p*cscale} $ holds the dummy node through the steering edges
 
-* hold switch, 128 + 128 slvt fins give about 60 Ohm at 0.31 V and ss
-Nhn vc1 hold vpre vss nmos_slvt nfin=128 l=20n
-Nhp vc1 holdb vpre vddq pmos_slvt nfin=128 l=20n
+* hold switch
+Nhn vc1 hold vpre vss nmos_slvt nfin=128 l=20n $ with the PMOS, about 60 Ohm at 0.31 V and ss
+Nhp vc1 holdb vpre vddq pmos_slvt nfin=128 l=20n $ same fins as the NMOS
 
 * wire load
-Cw1 holdb vss {cwire}
-Cw2 fdnb vss {cwire}
-Cw3 uvm vss {cwire}
-Cw4 uva vss {cwire}
-Cw5 uvb vss {cwire}
-Cw6 guv vss {cwire}
-Cw7 gud vss {cwire}
-Cw8 uda vss {cwire}
-Cw9 dvm vss {cwire}
-Cw10 dva vss {cwire}
-Cw11 dvb vss {cwire}
-Cw12 gdv vss {cwire}
-Cw13 ddm vss {cwire}
-Cw14 gdd vss {cwire}
-Cw15 su vss {cwire}
-Cw16 sd vss {cwire}
-Cw17 pg0 vss {cwire}
-Cw18 pg1 vss {cwire}
-Cw19 pg2 vss {cwire}
-Cw20 pg3 vss {cwire}
-Cw21 pg4 vss {cwire}
-Cw22 ns0 vss {cwire}
-Cw23 ns1 vss {cwire}
-Cw24 ns2 vss {cwire}
-Cw25 ns3 vss {cwire}
-Cw26 ns4 vss {cwire}
-Cw27 ngate vss {cwire}
-Cw28 dummy vss {cwire}
-Cw29 rpu vss {cwire}
-Cw30 rep vss {cwire}
-Cw31 rpd vss {cwire}
-Cw32 rcs vss {cwire}
-Cw33 ant vss {cwire}
-Cw34 anx vss {cwire}
-Cw35 apt vss {cwire}
-Cw36 apy vss {cwire}
-Cw37 bnt vss {cwire}
-Cw38 bnx vss {cwire}
-Cw39 bpt vss {cwire}
-Cw40 bpy vss {cwire}
+Cw1 holdb vss {cwire*cscale}
+Cw2 fdnb vss {cwire*cscale}
+Cw3 uvm vss {cwire*cscale}
+Cw4 uva vss {cwire*cscale}
+Cw5 uvb vss {cwire*cscale}
+Cw6 guv vss {cwire*cscale}
+Cw7 gud vss {cwire*cscale}
+Cw8 uda vss {cwire*cscale}
+Cw9 dvm vss {cwire*cscale}
+Cw10 dva vss {cwire*cscale}
+Cw11 dvb vss {cwire*cscale}
+Cw12 gdv vss {cwire*cscale}
+Cw13 ddm vss {cwire*cscale}
+Cw14 gdd vss {cwire*cscale}
+Cw15 su vss {cwire*cscale}
+Cw16 sd vss {cwire*cscale}
+Cw17 pg0 vss {cwire*cscale}
+Cw18 pg1 vss {cwire*cscale}
+Cw19 pg2 vss {cwire*cscale}
+Cw20 pg3 vss {cwire*cscale}
+Cw21 pg4 vss {cwire*cscale}
+Cw22 ns0 vss {cwire*cscale}
+Cw23 ns1 vss {cwire*cscale}
+Cw24 ns2 vss {cwire*cscale}
+Cw25 ns3 vss {cwire*cscale}
+Cw26 ns4 vss {cwire*cscale}
+Cw27 ngate vss {cwire*cscale}
+Cw28 dummy vss {cwire*cscale}
+Cw29 rpu vss {cwire*cscale}
+Cw30 rep vss {cwire*cscale}
+Cw31 rpd vss {cwire*cscale}
+Cw32 rcs vss {cwire*cscale}
+Cw33 ant vss {cwire*cscale}
+Cw34 anx vss {cwire*cscale}
+Cw35 apt vss {cwire*cscale}
+Cw36 apy vss {cwire*cscale}
+Cw37 bnt vss {cwire*cscale}
+Cw38 bnx vss {cwire*cscale}
+Cw39 bpt vss {cwire*cscale}
+Cw40 bpy vss {cwire*cscale}
+Cw41 u0_mid vss {cwire*cscale}
+Cw42 u1_mid vss {cwire*cscale}
+Cw43 u2_mid vss {cwire*cscale}
+Cw44 u3_mid vss {cwire*cscale}
+Cw45 u4_mid vss {cwire*cscale}
+Cw46 d0_mid vss {cwire*cscale}
+Cw47 d1_mid vss {cwire*cscale}
+Cw48 d2_mid vss {cwire*cscale}
+Cw49 d3_mid vss {cwire*cscale}
+Cw50 d4_mid vss {cwire*cscale}
+Cw51 rp_mid vss {cwire*cscale}
+Cw52 rn_mid vss {cwire*cscale}
+Cw53 ant_mid vss {cwire*cscale}
+Cw54 an1_mid vss {cwire*cscale}
+Cw55 an2_mid vss {cwire*cscale}
+Cw56 an3_mid vss {cwire*cscale}
+Cw57 an4_mid vss {cwire*cscale}
+Cw58 apt_mid vss {cwire*cscale}
+Cw59 ap1_mid vss {cwire*cscale}
+Cw60 ap2_mid vss {cwire*cscale}
+Cw61 ap3_mid vss {cwire*cscale}
+Cw62 ap4_mid vss {cwire*cscale}
+Cw63 bnt_mid vss {cwire*cscale}
+Cw64 bn1_mid vss {cwire*cscale}
+Cw65 bn2_mid vss {cwire*cscale}
+Cw66 bn3_mid vss {cwire*cscale}
+Cw67 bn4_mid vss {cwire*cscale}
+Cw68 bpt_mid vss {cwire*cscale}
+Cw69 bp1_mid vss {cwire*cscale}
+Cw70 bp2_mid vss {cwire*cscale}
+Cw71 bp3_mid vss {cwire*cscale}
+Cw72 bp4_mid vss {cwire*cscale}
 .ends cp

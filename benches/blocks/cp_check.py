@@ -19,6 +19,7 @@ CODE = 14
 # every bit alone, their sums, and full scale
 CODES = [1, 2, 3, 4, 7, 8, 14, 16, 21, 28, 31]
 WINDOW = (0.20, 0.45)
+VPRE = 0.325
 
 # targets from the block table
 LIMITS = {
@@ -30,6 +31,7 @@ LIMITS = {
     "preset_settle_ns": 150.0,
     "hold_r_ohm": 140.0,
     "bias_power_uw": 300.0,
+    "vpre_error_mv": 5.0,
 }
 
 
@@ -43,12 +45,21 @@ def code_sources(code, prefix="vb", node="icp"):
 
 def deck(title, body, options="", control=""):
     lines = [f"* {title}"] + ng.header_lines() + ng.netlist_lines(FILES)
-    lines += [".option method=trap rshunt=1e12 " + options]
+    # Off stacks leave inner nodes held only by leakage, and at ff the operating point of
+    # several pumps together fails unless those nodes see 10 GOhm and more Newton iterations.
+    lines += [".option method=trap rshunt=1e10 itl1=1000 itl2=500 " + options]
     lines += body
     if control:
         lines += [".control", control.strip(), "rusage time", ".endc"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def copy_stack(drain, gate, rail, model):
+    """Two-finger copy of a bias reference device, as the users' mirrors draw it."""
+    mid = f"{drain}_mid"
+    return [f"N{drain}a {drain} {gate} {mid} {rail} {model} nfin=2 l=20n",
+            f"N{drain}b {mid} {gate} {rail} {rail} {model} nfin=2 l=20n"]
 
 
 def pump(name, supply, up, dn, fup, fdn, hold, vctrl, vc1, nb="nb", pb="pb", cell="cp"):
@@ -224,22 +235,29 @@ wrdata cp_pulse.txt iq
     }, ng.cpu_seconds(log)
 
 
+# Devices whose drain (replica) or gate (dummy) moves to the far side of the ac source,
+# by instance prefix, so every finger of a stack is caught
+OPENED = {"replica": (1, "ngate", ("Nan2", "Nan4", "Nap2", "Nap4", "Cng"), "ngo"),
+          "dummy": (2, "dummy", ("Nbn2", "Nbp2"), "dfb")}
+
+
 def loop_variant(text, name, amp):
     """Copy of the pump with one amplifier's loop opened by an ac source."""
-    out = []
+    pin, old, prefixes, node = OPENED[amp]
+    out, seen = [], set()
     for line in text.splitlines():
         tok = line.split()
         if tok and tok[0].lower() == ".subckt":
             line = line.replace(".subckt cp ", f".subckt {name} ", 1)
-        elif amp == "replica" and tok and tok[0] in ("Nan2", "Nan4", "Nap2", "Nap4", "Cng"):
-            tok[1] = "ngo"
-            line = " ".join(tok)
-        elif amp == "dummy" and tok and tok[0] in ("Nbn2", "Nbp2"):
-            tok[2] = "dfb"
+        elif tok and len(tok) > pin and tok[pin] == old and tok[0].startswith(prefixes):
+            seen.add(next(p for p in prefixes if tok[0].startswith(p)))
+            tok[pin] = node
             line = " ".join(tok)
         elif tok and tok[0].lower() == ".ends":
             out.append("Vinj ngate ngo dc 0 ac 1" if amp == "replica" else "Vinj dfb dummy dc 0 ac 1")
         out.append(line)
+    if seen != set(prefixes):
+        raise fig.FigureError(f"{amp} loop: {sorted(set(prefixes) - seen)} not found in the pump")
     return "\n".join(out)
 
 
@@ -307,8 +325,8 @@ def run_start(folder):
         "Xba vdda 0 en nba pba vprea bias",
         f"Xpa vdda 0 0 vdda 0 vdda 0 0 en cta c1a vprea icp0 icp1 icp2 icp3 icp4 nba pba cp",
         "Xla cta c1a 0 lpf",
-        "vsna sna 0 0.35", "Nsna sna nba 0 0 nmos_lvt nfin=2 l=40n",
-        "vspa spa 0 0.35", "Nspa spa pba vdda vdda pmos_lvt nfin=2 l=40n",
+        "vsna sna 0 0.35", *copy_stack("sna", "nba", "0", "nmos_lvt"),
+        "vspa spa 0 0.35", *copy_stack("spa", "pba", "vdda", "pmos_rvt"),
         # preset alone, bias running, C1 discharged
         "vddp vddp 0 {vdd}",
         f"vhold holdd 0 pwl(0 0 30n 0 30.1n {vdd})", "Rhold holdd hold 200",
@@ -346,6 +364,7 @@ wrdata bias_start.txt isna ispa v(c1a) v(c1p) v(vprep) v(xpa.ngate)
         "preset_settle_with_start_ns": preset_en * 1e9,
         "replica_ready_ns": ready * 1e9,
         "vpre_final_v": final(c1p),
+        "vpre_error_mv": abs(final(c1p) - VPRE) * 1e3,
     }, ng.cpu_seconds(log)
 
 
@@ -358,8 +377,8 @@ def run_ramp(folder):
         "Xbr vddr 0 vddr nbr pbr vprer bias",
         "Xpr vddr 0 0 vddr 0 vddr 0 0 vddr ctr c1r vprer icp0 icp1 icp2 icp3 icp4 nbr pbr cp",
         "Xlr ctr c1r 0 lpf",
-        "vsnr snr 0 0.35", "Nsnr snr nbr 0 0 nmos_lvt nfin=2 l=40n",
-        "vspr spr 0 0.35", "Nspr spr pbr vddr vddr pmos_lvt nfin=2 l=40n",
+        "vsnr snr 0 0.35", *copy_stack("snr", "nbr", "0", "nmos_lvt"),
+        "vspr spr 0 0.35", *copy_stack("spr", "pbr", "vddr", "pmos_rvt"),
         *[f"vb{k} icp{k} 0 pwl(0 0 {ramp} {vdd if b else 0})" for k, b in enumerate(bits(CODE))],
     ]
     stop = ramp + 300e-9
