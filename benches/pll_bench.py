@@ -14,8 +14,10 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import kit_cells  # noqa: E402
 import netlist_stats  # noqa: E402
 import ngspice_run as ng  # noqa: E402
+import pll_blocks  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
@@ -115,7 +117,6 @@ class Bench:
             lines = ng.netlist_lines(self.files)
             paths = [line.split(None, 1)[1] for line in lines]
             if not os.environ.get("SIGNOFF_NETLIST"):
-                import kit_cells
                 kit_users = [str(ROOT / f"spice/{b}.sp") for b in KIT_CELL_BLOCKS]
                 out = self.folder / "kit_cells.sp"
                 kit_cells.kit_cells_netlist(kit_cells.cells_in_spice(kit_users), str(out))
@@ -443,19 +444,8 @@ def compare_with_model(run, state, model_edges, model_errors):
 
 # Block parameters
 
-REQUIRED_CODES = [1, 3, 14, 31]
-RING_LEVELS = [0.200, 0.225, 0.275, 0.325, 0.375, 0.425, 0.450]
-PUMP_LEVELS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45]
-
-
-def all_parameters(folder, out):
-    """Every parameter of the model's file at the corner, written by the block benches' own command."""
-    command = [sys.executable, str(ROOT / "benches" / "pll_blocks.py"), "--out", str(out)]
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder / "blocks"))
-    print("block benches: " + " ".join(command[1:]), flush=True)
-    result = subprocess.run(command, env=environment, cwd=ROOT)
-    if result.returncode != 0 or not out.exists():
-        raise BenchError(f"the block benches exited with {result.returncode} and wrote no parameter file")
+RING_LEVELS = pll_blocks.RING_LEVELS
+PUMP_LEVELS = pll_blocks.PUMP_LEVELS
 
 
 def step_parameters(folder, band, vctrl, code):
@@ -465,11 +455,10 @@ def step_parameters(folder, band, vctrl, code):
     measured. The file format asks for all sixteen, and the others repeat it,
     which the file's header says.
     """
-    import pll_blocks
     runs = pll_blocks.Runs(folder / "blocks")
     ring = pll_blocks.ring_points(runs, band, RING_LEVELS)
     print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in ring) + " GHz", flush=True)
-    up, down = pll_blocks.pump_tables(runs, sorted(set(REQUIRED_CODES + [code])), PUMP_LEVELS)
+    up, down = pll_blocks.pump_tables(runs, sorted(set(pll_blocks.REQUIRED_CODES) | {code}), PUMP_LEVELS)
     preset = pll_blocks.bias_preset(runs)
     up_at_centre = float(np.interp(CENTRE, PUMP_LEVELS, up[14]))
     detector = pll_blocks.pfd_reset(runs, up_at_centre)
@@ -484,28 +473,7 @@ def step_parameters(folder, band, vctrl, code):
         "pfd_reset_s": detector["pfd_reset_s"], "divider_delay_s": delay,
         "loop_delay_s": detector["switching_s"] + delay,
     }
-    return values, sum(runs.cpu.values())
-
-
-def write_model_file(path, values, header):
-    """A parameter file in the model's format, one key a line, tables a line a row."""
-    def numbers(row):
-        return " ".join(f"{v:.6g}" for v in row)
-
-    lines = [f"# {line}" for line in header]
-    for key in ("corner", "ref_hz", "r_ohm", "c1_f", "c2_f", "vpre_v", "hold_ohm", "preset_tau_s",
-                "bias_start_s"):
-        value = values[key]
-        lines.append(f"{key} {value}" if isinstance(value, str) else f"{key} {value:.6g}")
-    lines.append(f"ring_vctrl {numbers(values['ring_vctrl'])}")
-    lines += [f"ring_band {b} {numbers(values['ring_band'][b])}" for b in range(16)]
-    lines.append(f"pump_vctrl {numbers(values['pump_vctrl'])}")
-    for code in sorted(values["pump_up"]):
-        lines.append(f"pump_up {code} {numbers(values['pump_up'][code])}")
-        lines.append(f"pump_dn {code} {numbers(values['pump_dn'][code])}")
-    for key in ("pfd_reset_s", "divider_delay_s", "loop_delay_s"):
-        lines.append(f"{key} {values[key]:.6g}")
-    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return values, runs.total()
 
 
 # Benches
@@ -521,12 +489,10 @@ def print_figures(figures, runs):
 def bench_model(bench):
     model = model_binary()
     params = bench.folder / f"params_{ng.corner_name()}.txt"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    all_parameters(bench.folder, params)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    blocks_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    bench.cpu.append(("blocks", blocks_cpu))
-    print(f"block benches: {blocks_cpu:.1f} s of CPU, parameters in {params}", flush=True)
+    runs = pll_blocks.Runs(bench.folder / "blocks")
+    pll_blocks.write_params(params, pll_blocks.measure_all(runs))
+    bench.cpu.append(("blocks", runs.total()))
+    print(f"block benches: {runs.total():.1f} s of CPU, parameters in {params}", flush=True)
 
     result = subprocess.run([str(model), "report", "--params", str(params)], capture_output=True, text=True)
     print(result.stdout, end="", flush=True)
@@ -601,9 +567,9 @@ def bench_loop(bench):
     figures["ring_table_offset_pct"] = 100 * (table_hz / freq - 1)
     runs["ring_table_offset_pct"] = f"the block benches' ring row against loop_osc at the preset ({corner})"
     params = bench.folder / f"params_{corner}.txt"
-    write_model_file(params, values, [
-        f"Generated by benches/pll_bench.py loop from the schematic block benches at {corner},",
-        f"for the model's step command in band {band} alone: every ring_band row repeats band {band}."])
+    pll_blocks.write_params(params, values, (
+        f"Generated by benches/pll_bench.py loop from the schematic block benches at {corner}, for the "
+        f"model's step command in band {band} alone: every ring_band row repeats band {band}"))
     model_edges, model_errors = model_step(params, band, code, step, bench.folder)
     figures["model_error_pct"] = compare_with_model(run, step, model_edges, model_errors)
     write_trajectory(bench.folder / "phase_error.csv", run, model_errors)
@@ -630,6 +596,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ng.SimError, measure.MeasureError, netlist_stats.NetlistError, ImportError) as exc:
+    except (BenchError, ng.SimError, measure.MeasureError, netlist_stats.NetlistError, kit_cells.KitError,
+            ValueError, OSError) as exc:
         print(f"pll_bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -213,24 +213,3 @@ def test_step_edges_place_the_step_at_the_detector():
     assert edges[4] - edges[3] == pytest.approx(PERIOD + 100e-12)
     assert edges[5] - edges[4] == pytest.approx(PERIOD)
 
-
-def test_model_file_has_every_key_once(tmp_path):
-    print("the step parameter file holds each key once, sixteen ring rows and both pump tables")
-    values = {"corner": "tt", "ref_hz": 250e6, "r_ohm": 7e3, "c1_f": 30e-12, "c2_f": 0.75e-12,
-              "vpre_v": 0.325, "hold_ohm": 60.0, "preset_tau_s": 30e-9, "bias_start_s": 80e-9,
-              "ring_vctrl": pb.RING_LEVELS, "ring_band": {b: [4e9 + b * 1e8] * 7 for b in range(16)},
-              "pump_vctrl": pb.PUMP_LEVELS,
-              "pump_up": {c: [c * 4.5e-6] * 6 for c in (1, 3, 14, 31)},
-              "pump_dn": {c: [c * 4.4e-6] * 6 for c in (1, 3, 14, 31)},
-              "pfd_reset_s": 100e-12, "divider_delay_s": 150e-12, "loop_delay_s": 250e-12}
-    path = tmp_path / "p.txt"
-    pb.write_model_file(path, values, ["made by a test"])
-    lines = [l for l in path.read_text().splitlines() if l and not l.startswith("#")]
-    keys = [l.split()[0] for l in lines]
-    assert keys.count("ring_band") == 16
-    assert keys.count("pump_up") == 4 and keys.count("pump_dn") == 4
-    singles = [k for k in keys if k not in ("ring_band", "pump_up", "pump_dn")]
-    assert len(singles) == len(set(singles)) == 14
-    assert "ring_band 15 5.5e+09" in path.read_text()
-    assert "pump_dn 14 6.16e-05" in path.read_text()
-    assert path.read_text().startswith("# made by a test\n")
