@@ -1,0 +1,75 @@
+* Bias start-up and preset settling
+
+* set by the script
+.param nfinal=4.5u pfinal=4.5u legsfinal=1m vprefinal=0.325
+.param ten=10n thold=10n tstop=400n maxstep=5p
+
+.param edge=20p
+
+* supplies
+vq vddq 0 {vdd}
+vz vss 0 0
+
+* Static pins are tied to the rails. Through 1 kOhm they stalled Newton at the en edge.
+
+* start-up copy: en and hold rise together, as after reset
+ven ens 0 pwl(0 0 {ten} 0 {ten+edge} {vdd})
+ren ens ena 1k
+xbiasa vddq vss ena nba pba vprea bias
+xcpa vddq vss vss vddq vss vddq vss vss ena vca vc1a vprea vddq vddq vss vss vss nba pba cp
+xlpfa vca vc1a vss lpf
+
+* nbias and pbias copies into held drains
+vsn sn 0 0.35
+Nsn sn nba vss vss nmos_lvt l=20n nfin=2
+vsp sp 0 0.35
+Nsp sp pba vddq vddq pmos_lvt l=20n nfin=2
+
+* the ring's current legs on nbias, their virtual ground held near its running level
+* and vctrl at the preset
+xlegs vddq vss vpa vss vss vss vddq nba ena vgnd ring_legs
+vgnd vgnd 0 0.3
+vpa vpa 0 {vprefinal}
+
+* preset copy: bias running, C1 discharged, hold rises
+vhold holds 0 pwl(0 0 {thold} 0 {thold+edge} {vdd})
+rhold holds holdp 1k
+xbiasp vddq vss vddq nbp pbp vprep bias
+xcpp vddq vss vss vddq vss vddq vss vss holdp vcp vc1p vprep vddq vddq vss vss vss nbp pbp cp
+xlpfp vcp vc1p vss lpf
+
+* distance from the final values, which the script takes from the preset level run
+bdevn devn 0 v={abs(-i(vsn)/nfinal-1)}
+bdevp devp 0 v={abs(i(vsp)/pfinal-1)}
+bdevl devl 0 v={abs(-i(vgnd)/legsfinal-1)}
+bdevc devc 0 v={abs(v(vc1p)-vprefinal)}
+
+* The filter and its start state as after reset
+.ic v(vc1a)=0 v(vca)=0 v(vc1p)=0 v(vcp)=0
+
+* Gear integration, because trap rings on the copies' currents at their held drains.
+* Every node is shunted by 1 nS, because the operating point with the bias off does
+* not converge at ff otherwise.
+.option method=gear rshunt=1e9 itl4=100
+.tran 1p {tstop} 0 {maxstep}
+
+* bias and ring legs within 1 % of their final current, from en
+.meas tran nstart when v(devn)=0.01 fall=last
+.meas tran pstart when v(devp)=0.01 fall=last
+.meas tran legsstart when v(devl)=0.01 fall=last
+.meas tran nend find v(devn) at={tstop-1p}
+.meas tran pend find v(devp) at={tstop-1p}
+.meas tran legsend find v(devl) at={tstop-1p}
+
+* preset into C1, from hold
+.meas tran c1_start find v(devc) at={thold}
+.meas tran c1_settle when v(devc)=5m fall=last
+.meas tran c1_tau when v(devc)={vprefinal*exp(-1)} fall=last
+.meas tran c1_end find v(devc) at={tstop-1p}
+
+.control
+run
+rusage all
+quit
+.endc
+.end

@@ -1,0 +1,132 @@
+* Ring tuning staircase with its loop loads
+
+* set by the script
+.param bit0=0 bit1=0 bit2=0 bit3=0
+.param level0=0.200 level1=0.225 level2=0.275 level3=0.325 level4=0.375 level5=0.425 level6=0.450
+.param start=2n step=2n settle=0.9n periods=2 maxstep=1.65p
+
+.param ramp=20p
+.param tstop={start+7*step}
+.param half={vdd/2}
+
+* supplies
+vq vddq 0 {vdd}
+vl vddl 0 {vdd_lane}
+vz vss 0 0
+
+* control inputs through 1 kOhm, bias enabled and its ring filter bypassed
+ven ens 0 {vdd}
+ren ens en 1k
+vhold holds 0 {vdd}
+rhold holds hold 1k
+vb0 b0s 0 {bit0*vdd}
+rb0 b0s b0 1k
+vb1 b1s 0 {bit1*vdd}
+rb1 b1s b1 1k
+vb2 b2s 0 {bit2*vdd}
+rb2 b2s b2 1k
+vb3 b3s 0 {bit3*vdd}
+rb3 b3s b3 1k
+
+* control staircase
+* The 100 Ohm source and the ripple capacitor hold vctrl against the ring's kickback as
+* the loop filter does, and settle within 0.1 ns of each step.
+vctrls vcs 0 pwl(0 {level0}
++ {start+step} {level0} {start+step+ramp} {level1}
++ {start+2*step} {level1} {start+2*step+ramp} {level2}
++ {start+3*step} {level2} {start+3*step+ramp} {level3}
++ {start+4*step} {level3} {start+4*step+ramp} {level4}
++ {start+5*step} {level4} {start+5*step+ramp} {level5}
++ {start+6*step} {level5} {start+6*step+ramp} {level6})
+rctrl vcs vctrl 100
+cctrl vctrl vss {0.75p*cscale}
+
+* bias, ring and divide-by-2
+xbias vddq vss en nbias pbias vpre bias
+xring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring
+xdiv2 vddq vss tap ckdiv2 ckdiv2b div2
+cwdiv ckdiv2 vss {cwire*cscale}
+cwdivb ckdiv2b vss {cwire*cscale}
+cwvc vctrl vss {cwire*cscale}
+
+* phase buffers, each with four sampler clock inputs
+xbuf0 vddl vss p0 ck0 phase_buffer
+xbuf1 vddl vss p1 ck1 phase_buffer
+xbuf2 vddl vss p2 ck2 phase_buffer
+xbuf3 vddl vss p3 ck3 phase_buffer
+xbuf4 vddl vss p4 ck4 phase_buffer
+xbuf5 vddl vss p5 ck5 phase_buffer
+xbuf6 vddl vss p6 ck6 phase_buffer
+xbuf7 vddl vss p7 ck7 phase_buffer
+xs00 vddl vss ck0 sampler_clock_load
+xs01 vddl vss ck0 sampler_clock_load
+xs02 vddl vss ck0 sampler_clock_load
+xs03 vddl vss ck0 sampler_clock_load
+xs10 vddl vss ck1 sampler_clock_load
+xs11 vddl vss ck1 sampler_clock_load
+xs12 vddl vss ck1 sampler_clock_load
+xs13 vddl vss ck1 sampler_clock_load
+xs20 vddl vss ck2 sampler_clock_load
+xs21 vddl vss ck2 sampler_clock_load
+xs22 vddl vss ck2 sampler_clock_load
+xs23 vddl vss ck2 sampler_clock_load
+xs30 vddl vss ck3 sampler_clock_load
+xs31 vddl vss ck3 sampler_clock_load
+xs32 vddl vss ck3 sampler_clock_load
+xs33 vddl vss ck3 sampler_clock_load
+xs40 vddl vss ck4 sampler_clock_load
+xs41 vddl vss ck4 sampler_clock_load
+xs42 vddl vss ck4 sampler_clock_load
+xs43 vddl vss ck4 sampler_clock_load
+xs50 vddl vss ck5 sampler_clock_load
+xs51 vddl vss ck5 sampler_clock_load
+xs52 vddl vss ck5 sampler_clock_load
+xs53 vddl vss ck5 sampler_clock_load
+xs60 vddl vss ck6 sampler_clock_load
+xs61 vddl vss ck6 sampler_clock_load
+xs62 vddl vss ck6 sampler_clock_load
+xs63 vddl vss ck6 sampler_clock_load
+xs70 vddl vss ck7 sampler_clock_load
+xs71 vddl vss ck7 sampler_clock_load
+xs72 vddl vss ck7 sampler_clock_load
+xs73 vddl vss ck7 sampler_clock_load
+cwck0 ck0 vss {cwire*cscale}
+cwck1 ck1 vss {cwire*cscale}
+cwck2 ck2 vss {cwire*cscale}
+cwck3 ck3 vss {cwire*cscale}
+cwck4 ck4 vss {cwire*cscale}
+cwck5 ck5 vss {cwire*cscale}
+cwck6 ck6 vss {cwire*cscale}
+cwck7 ck7 vss {cwire*cscale}
+
+* Hold every ring node at 0 V for the operating point only, so the bias starts
+* settled and the ring starts at once from equal pairs.
+.ic v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
+
+.option method=trap rshunt=1e12 klu
+.tran 1p {tstop} 0 {maxstep}
+
+* tap frequency on each level, from whole periods after the settling time
+.meas tran period0 trig v(tap) val={half} rise=1 td={start+settle} targ v(tap) val={half} rise={periods+1} td={start+settle}
+.meas tran period1 trig v(tap) val={half} rise=1 td={start+step+settle} targ v(tap) val={half} rise={periods+1} td={start+step+settle}
+.meas tran period2 trig v(tap) val={half} rise=1 td={start+2*step+settle} targ v(tap) val={half} rise={periods+1} td={start+2*step+settle}
+.meas tran period3 trig v(tap) val={half} rise=1 td={start+3*step+settle} targ v(tap) val={half} rise={periods+1} td={start+3*step+settle}
+.meas tran period4 trig v(tap) val={half} rise=1 td={start+4*step+settle} targ v(tap) val={half} rise={periods+1} td={start+4*step+settle}
+.meas tran period5 trig v(tap) val={half} rise=1 td={start+5*step+settle} targ v(tap) val={half} rise={periods+1} td={start+5*step+settle}
+.meas tran period6 trig v(tap) val={half} rise=1 td={start+6*step+settle} targ v(tap) val={half} rise={periods+1} td={start+6*step+settle}
+
+* last edge of each count, which must fall inside its level
+.meas tran last0 when v(tap)={half} rise={periods+1} td={start+settle}
+.meas tran last1 when v(tap)={half} rise={periods+1} td={start+step+settle}
+.meas tran last2 when v(tap)={half} rise={periods+1} td={start+2*step+settle}
+.meas tran last3 when v(tap)={half} rise={periods+1} td={start+3*step+settle}
+.meas tran last4 when v(tap)={half} rise={periods+1} td={start+4*step+settle}
+.meas tran last5 when v(tap)={half} rise={periods+1} td={start+5*step+settle}
+.meas tran last6 when v(tap)={half} rise={periods+1} td={start+6*step+settle}
+
+.control
+run
+rusage all
+quit
+.endc
+.end
