@@ -479,9 +479,13 @@ def step_parameters(folder, band, vctrl, code):
 # Benches
 
 def print_figures(figures, runs):
-    for name, value in figures.items():
-        if name in runs:
-            print(f"{name} comes from run {runs[name]}")
+    """Each figure with the run that gave it; a figure without its run is a fault."""
+    missing = [name for name in figures if name not in runs]
+    if missing:
+        raise BenchError(f"no run named for {', '.join(missing)}")
+    for label in dict.fromkeys(runs[name] for name in figures):
+        names = [name for name in figures if runs[name] == label]
+        print(f"from {label}: {', '.join(names)}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
@@ -528,6 +532,8 @@ def bench_loop(bench):
           f"Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)
     figures.update({"preset_band": band, "preset_vctrl_v": vctrl, "pump_code": code,
                     "kvco_ghz_per_v": kvco / 1e9})
+    for name in ("preset_band", "preset_vctrl_v", "pump_code", "kvco_ghz_per_v"):
+        runs[name] = f"the loop_osc runs of the preset search (ring with its loads, schematic transistors, {corner})"
 
     # model parameters for the step, before the long run so that a fault shows early
     values, blocks_cpu = step_parameters(bench.folder, band, vctrl, code)
@@ -558,8 +564,6 @@ def bench_loop(bench):
     print(f"driver delay {measured_delay * 1e12:.2f} ps in the run, {delay * 1e12:.2f} ps alone", flush=True)
     loop = loop_figures(run)
     figures.update(loop)
-    for name in loop:
-        runs[name] = f"loop_step (whole loop, schematic transistors, {corner})"
     devices = netlist_stats.count_in_deck(
         "\n".join(pathlib.Path(p).read_text() for p in bench.includes()),
         [l for l in deck.splitlines() if l[:1].lower() in ("x", "n")])
@@ -567,6 +571,8 @@ def bench_loop(bench):
     loop_cpu = bench.cpu[-1][1]
     figures.update({"loop_devices": devices, "loop_step_cpu_s": loop_cpu,
                     "device_eval_us": loop_cpu / (iterations * devices) * 1e6 if iterations else math.nan})
+    for name in [*loop, "loop_devices", "loop_step_cpu_s", "device_eval_us"]:
+        runs[name] = f"loop_step (whole loop, schematic transistors, {corner})"
 
     # model from the transistors' state at the step
     step = step_state(run)
@@ -578,6 +584,7 @@ def bench_loop(bench):
     write_trajectory(bench.folder / "phase_error.csv", run, model_errors)
     runs["model_error_pct"] = f"loop_step against the model's step command ({corner})"
     figures["cpu_s"] = bench.cpu_total()
+    runs["cpu_s"] = f"every run of this bench ({corner})"
     print_figures(figures, runs)
 
 

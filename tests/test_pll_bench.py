@@ -213,3 +213,15 @@ def test_step_edges_place_the_step_at_the_detector():
     assert edges[4] - edges[3] == pytest.approx(PERIOD + 100e-12)
     assert edges[5] - edges[4] == pytest.approx(PERIOD)
 
+
+
+def test_every_figure_names_its_run(capsys):
+    print("figures print under the run that gave them, and a figure without a run fails")
+    pb.print_figures({"phase_error_end_ps": 1.5, "count_error": 0},
+                     {"phase_error_end_ps": "loop_step", "count_error": "loop_step"})
+    out = capsys.readouterr().out
+    assert "from loop_step: phase_error_end_ps, count_error" in out
+    assert "phase_error_end_ps = 1.5000" in out
+    assert "count_error = 0" in out
+    with pytest.raises(pb.BenchError):
+        pb.print_figures({"model_error_pct": 5.0}, {})
