@@ -41,15 +41,15 @@ Ndd4 gdd hold vss vss nmos_lvt nfin=2 l=20n $ same gate
 
 * up sources, 2.25 uA a fin from pbias, gates switched by the code
 * rvt, because the off legs of lvt sources leaked 69 nA at ss and bent code 1 by 1.5 %.
-Nu0a su pg0 u0_mid vddq pmos_rvt nfin=2 l=20n $ two-finger rvt unit, the pbias reference stack
+Nu0a su0 pg0 u0_mid vddq pmos_rvt nfin=2 l=20n $ two-finger rvt unit, the pbias reference stack
 Nu0b u0_mid pg0 vddq vddq pmos_rvt nfin=2 l=20n $ second finger
-Nu1a su pg1 u1_mid vddq pmos_rvt nfin=4 l=20n $ binary weight
+Nu1a su1 pg1 u1_mid vddq pmos_rvt nfin=4 l=20n $ binary weight
 Nu1b u1_mid pg1 vddq vddq pmos_rvt nfin=4 l=20n $ second finger
-Nu2a su pg2 u2_mid vddq pmos_rvt nfin=8 l=20n $ binary weight
+Nu2a su2 pg2 u2_mid vddq pmos_rvt nfin=8 l=20n $ binary weight
 Nu2b u2_mid pg2 vddq vddq pmos_rvt nfin=8 l=20n $ second finger
-Nu3a su pg3 u3_mid vddq pmos_rvt nfin=16 l=20n $ binary weight
+Nu3a su3 pg3 u3_mid vddq pmos_rvt nfin=16 l=20n $ binary weight
 Nu3b u3_mid pg3 vddq vddq pmos_rvt nfin=16 l=20n $ second finger
-Nu4a su pg4 u4_mid vddq pmos_rvt nfin=32 l=20n $ binary weight
+Nu4a su4 pg4 u4_mid vddq pmos_rvt nfin=32 l=20n $ binary weight
 Nu4b u4_mid pg4 vddq vddq pmos_rvt nfin=32 l=20n $ second finger
 Nup0 pbias icp0 pg0 vss nmos_rvt nfin=1 l=20n $ passes pbias, rvt to keep leakage off pbias
 Nup1 pbias icp1 pg1 vss nmos_rvt nfin=1 l=20n $ same pass device
@@ -65,15 +65,15 @@ Nuo4 pg4 icp4 vddq vddq pmos_lvt nfin=1 l=20n $ same pull-up
 * down sinks from the replica amplifier
 * The code switches sit at the source and are rvt, because lvt leaked 0.3 uA
 * through the legs that are off at ss and bent the low codes by 7 %.
-Nd0a sd ngate d0_mid vss nmos_lvt nfin=2 l=20n $ unit of two fins, as the replica sink
+Nd0a sd0 ngate d0_mid vss nmos_lvt nfin=2 l=20n $ unit of two fins, as the replica sink
 Nd0b d0_mid ngate ns0 vss nmos_lvt nfin=2 l=20n $ second finger
-Nd1a sd ngate d1_mid vss nmos_lvt nfin=4 l=20n $ binary weight
+Nd1a sd1 ngate d1_mid vss nmos_lvt nfin=4 l=20n $ binary weight
 Nd1b d1_mid ngate ns1 vss nmos_lvt nfin=4 l=20n $ second finger
-Nd2a sd ngate d2_mid vss nmos_lvt nfin=8 l=20n $ binary weight
+Nd2a sd2 ngate d2_mid vss nmos_lvt nfin=8 l=20n $ binary weight
 Nd2b d2_mid ngate ns2 vss nmos_lvt nfin=8 l=20n $ second finger
-Nd3a sd ngate d3_mid vss nmos_lvt nfin=16 l=20n $ binary weight
+Nd3a sd3 ngate d3_mid vss nmos_lvt nfin=16 l=20n $ binary weight
 Nd3b d3_mid ngate ns3 vss nmos_lvt nfin=16 l=20n $ second finger
-Nd4a sd ngate d4_mid vss nmos_lvt nfin=32 l=20n $ binary weight
+Nd4a sd4 ngate d4_mid vss nmos_lvt nfin=32 l=20n $ binary weight
 Nd4b d4_mid ngate ns4 vss nmos_lvt nfin=32 l=20n $ second finger
 Nds0 ns0 icp0 vss vss nmos_rvt nfin=8 l=20n $ four fins a sink fin keep its drop near 10 mV
 Nds1 ns1 icp1 vss vss nmos_rvt nfin=16 l=20n $ same density as Nds0
@@ -81,18 +81,36 @@ Nds2 ns2 icp2 vss vss nmos_rvt nfin=32 l=20n $ same density as Nds0
 Nds3 ns3 icp3 vss vss nmos_rvt nfin=64 l=20n $ same density as Nds0
 Nds4 ns4 icp4 vss vss nmos_rvt nfin=128 l=20n $ same density as Nds0
 
-* steering switches, slvt for the 0.2 V of overdrive at the window ends
-* Fin counts are 1/14 in the replica, so code 14 sees the replica's drop.
-Nsuv vctrl guv su vddq pmos_slvt nfin=56 l=20n $ fourteen replica switches
-Nsud dummy gud su vddq pmos_slvt nfin=56 l=20n $ same as the vctrl side
-Nsdv vctrl gdv sd vss nmos_slvt nfin=28 l=20n $ fourteen replica switches
-Nsdd dummy gdd sd vss nmos_slvt nfin=28 l=20n $ same as the vctrl side
+* steering switches, one pair a code bit
+* Each bit's pair carries its own unit currents, so every code sees the replica's
+* drop. They are lvt, because slvt switches leaked from a dummy node pulled to a
+* rail into vctrl at ss and set 1.6 % of mismatch.
+Nsuv0 vctrl guv su0 vddq pmos_lvt nfin=4 l=20n $ one replica switch a unit
+Nsud0 dummy gud su0 vddq pmos_lvt nfin=4 l=20n $ same as the vctrl side
+Nsuv1 vctrl guv su1 vddq pmos_lvt nfin=8 l=20n $ binary weight
+Nsud1 dummy gud su1 vddq pmos_lvt nfin=8 l=20n $ same as the vctrl side
+Nsuv2 vctrl guv su2 vddq pmos_lvt nfin=16 l=20n $ binary weight
+Nsud2 dummy gud su2 vddq pmos_lvt nfin=16 l=20n $ same as the vctrl side
+Nsuv3 vctrl guv su3 vddq pmos_lvt nfin=32 l=20n $ binary weight
+Nsud3 dummy gud su3 vddq pmos_lvt nfin=32 l=20n $ same as the vctrl side
+Nsuv4 vctrl guv su4 vddq pmos_lvt nfin=64 l=20n $ binary weight
+Nsud4 dummy gud su4 vddq pmos_lvt nfin=64 l=20n $ same as the vctrl side
+Nsdv0 vctrl gdv sd0 vss nmos_lvt nfin=2 l=20n $ one replica switch a unit
+Nsdd0 dummy gdd sd0 vss nmos_lvt nfin=2 l=20n $ same as the vctrl side
+Nsdv1 vctrl gdv sd1 vss nmos_lvt nfin=4 l=20n $ binary weight
+Nsdd1 dummy gdd sd1 vss nmos_lvt nfin=4 l=20n $ same as the vctrl side
+Nsdv2 vctrl gdv sd2 vss nmos_lvt nfin=8 l=20n $ binary weight
+Nsdd2 dummy gdd sd2 vss nmos_lvt nfin=8 l=20n $ same as the vctrl side
+Nsdv3 vctrl gdv sd3 vss nmos_lvt nfin=16 l=20n $ binary weight
+Nsdd3 dummy gdd sd3 vss nmos_lvt nfin=16 l=20n $ same as the vctrl side
+Nsdv4 vctrl gdv sd4 vss nmos_lvt nfin=32 l=20n $ binary weight
+Nsdd4 dummy gdd sd4 vss nmos_lvt nfin=32 l=20n $ same as the vctrl side
 
 * replica branch, one unit with its switches always on
 Nrpa rpu pbias rp_mid vddq pmos_rvt nfin=2 l=20n $ one 4.5 uA unit of the up sources
 Nrpb rp_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
-Nrsp rep vss rpu vddq pmos_slvt nfin=4 l=20n $ switches at 1/14 of the output pair, same drop at code 14
-Nrsn rep vddq rpd vss nmos_slvt nfin=2 l=20n $ same drop as the down pair at code 14
+Nrsp rep vss rpu vddq pmos_lvt nfin=4 l=20n $ one unit's switch
+Nrsn rep vddq rpd vss nmos_lvt nfin=2 l=20n $ one unit's switch
 Nrna rpd ngate rn_mid vss nmos_lvt nfin=2 l=20n $ one unit of the down sinks, same gate as Nd0
 Nrnb rn_mid ngate rcs vss nmos_lvt nfin=2 l=20n $ second finger
 Nrcs rcs vddq vss vss nmos_rvt nfin=8 l=20n $ copy of the on code switch of that unit
@@ -162,62 +180,70 @@ Cw11 dvb vss {cwire*cscale}
 Cw12 gdv vss {cwire*cscale}
 Cw13 ddm vss {cwire*cscale}
 Cw14 gdd vss {cwire*cscale}
-Cw15 su vss {cwire*cscale}
-Cw16 sd vss {cwire*cscale}
-Cw17 pg0 vss {cwire*cscale}
-Cw18 pg1 vss {cwire*cscale}
-Cw19 pg2 vss {cwire*cscale}
-Cw20 pg3 vss {cwire*cscale}
-Cw21 pg4 vss {cwire*cscale}
-Cw22 ns0 vss {cwire*cscale}
-Cw23 ns1 vss {cwire*cscale}
-Cw24 ns2 vss {cwire*cscale}
-Cw25 ns3 vss {cwire*cscale}
-Cw26 ns4 vss {cwire*cscale}
-Cw27 ngate vss {cwire*cscale}
-Cw28 dummy vss {cwire*cscale}
-Cw29 rpu vss {cwire*cscale}
-Cw30 rep vss {cwire*cscale}
-Cw31 rpd vss {cwire*cscale}
-Cw32 rcs vss {cwire*cscale}
-Cw33 ant vss {cwire*cscale}
-Cw34 anx vss {cwire*cscale}
-Cw35 apt vss {cwire*cscale}
-Cw36 apy vss {cwire*cscale}
-Cw37 bnt vss {cwire*cscale}
-Cw38 bnx vss {cwire*cscale}
-Cw39 bpt vss {cwire*cscale}
-Cw40 bpy vss {cwire*cscale}
-Cw41 u0_mid vss {cwire*cscale}
-Cw42 u1_mid vss {cwire*cscale}
-Cw43 u2_mid vss {cwire*cscale}
-Cw44 u3_mid vss {cwire*cscale}
-Cw45 u4_mid vss {cwire*cscale}
-Cw46 d0_mid vss {cwire*cscale}
-Cw47 d1_mid vss {cwire*cscale}
-Cw48 d2_mid vss {cwire*cscale}
-Cw49 d3_mid vss {cwire*cscale}
-Cw50 d4_mid vss {cwire*cscale}
-Cw51 rp_mid vss {cwire*cscale}
-Cw52 rn_mid vss {cwire*cscale}
-Cw53 ant_mid vss {cwire*cscale}
-Cw54 an1_mid vss {cwire*cscale}
-Cw55 an2_mid vss {cwire*cscale}
-Cw56 an3_mid vss {cwire*cscale}
-Cw57 an4_mid vss {cwire*cscale}
-Cw58 apt_mid vss {cwire*cscale}
-Cw59 ap1_mid vss {cwire*cscale}
-Cw60 ap2_mid vss {cwire*cscale}
-Cw61 ap3_mid vss {cwire*cscale}
-Cw62 ap4_mid vss {cwire*cscale}
-Cw63 bnt_mid vss {cwire*cscale}
-Cw64 bn1_mid vss {cwire*cscale}
-Cw65 bn2_mid vss {cwire*cscale}
-Cw66 bn3_mid vss {cwire*cscale}
-Cw67 bn4_mid vss {cwire*cscale}
-Cw68 bpt_mid vss {cwire*cscale}
-Cw69 bp1_mid vss {cwire*cscale}
-Cw70 bp2_mid vss {cwire*cscale}
-Cw71 bp3_mid vss {cwire*cscale}
-Cw72 bp4_mid vss {cwire*cscale}
+Cw15 pg0 vss {cwire*cscale}
+Cw16 pg1 vss {cwire*cscale}
+Cw17 pg2 vss {cwire*cscale}
+Cw18 pg3 vss {cwire*cscale}
+Cw19 pg4 vss {cwire*cscale}
+Cw20 ns0 vss {cwire*cscale}
+Cw21 ns1 vss {cwire*cscale}
+Cw22 ns2 vss {cwire*cscale}
+Cw23 ns3 vss {cwire*cscale}
+Cw24 ns4 vss {cwire*cscale}
+Cw25 ngate vss {cwire*cscale}
+Cw26 dummy vss {cwire*cscale}
+Cw27 rpu vss {cwire*cscale}
+Cw28 rep vss {cwire*cscale}
+Cw29 rpd vss {cwire*cscale}
+Cw30 rcs vss {cwire*cscale}
+Cw31 ant vss {cwire*cscale}
+Cw32 anx vss {cwire*cscale}
+Cw33 apt vss {cwire*cscale}
+Cw34 apy vss {cwire*cscale}
+Cw35 bnt vss {cwire*cscale}
+Cw36 bnx vss {cwire*cscale}
+Cw37 bpt vss {cwire*cscale}
+Cw38 bpy vss {cwire*cscale}
+Cw39 u0_mid vss {cwire*cscale}
+Cw40 u1_mid vss {cwire*cscale}
+Cw41 u2_mid vss {cwire*cscale}
+Cw42 u3_mid vss {cwire*cscale}
+Cw43 u4_mid vss {cwire*cscale}
+Cw44 d0_mid vss {cwire*cscale}
+Cw45 d1_mid vss {cwire*cscale}
+Cw46 d2_mid vss {cwire*cscale}
+Cw47 d3_mid vss {cwire*cscale}
+Cw48 d4_mid vss {cwire*cscale}
+Cw49 su0 vss {cwire*cscale}
+Cw50 su1 vss {cwire*cscale}
+Cw51 su2 vss {cwire*cscale}
+Cw52 su3 vss {cwire*cscale}
+Cw53 su4 vss {cwire*cscale}
+Cw54 sd0 vss {cwire*cscale}
+Cw55 sd1 vss {cwire*cscale}
+Cw56 sd2 vss {cwire*cscale}
+Cw57 sd3 vss {cwire*cscale}
+Cw58 sd4 vss {cwire*cscale}
+Cw59 rp_mid vss {cwire*cscale}
+Cw60 rn_mid vss {cwire*cscale}
+Cw61 ant_mid vss {cwire*cscale}
+Cw62 an1_mid vss {cwire*cscale}
+Cw63 an2_mid vss {cwire*cscale}
+Cw64 an3_mid vss {cwire*cscale}
+Cw65 an4_mid vss {cwire*cscale}
+Cw66 apt_mid vss {cwire*cscale}
+Cw67 ap1_mid vss {cwire*cscale}
+Cw68 ap2_mid vss {cwire*cscale}
+Cw69 ap3_mid vss {cwire*cscale}
+Cw70 ap4_mid vss {cwire*cscale}
+Cw71 bnt_mid vss {cwire*cscale}
+Cw72 bn1_mid vss {cwire*cscale}
+Cw73 bn2_mid vss {cwire*cscale}
+Cw74 bn3_mid vss {cwire*cscale}
+Cw75 bn4_mid vss {cwire*cscale}
+Cw76 bpt_mid vss {cwire*cscale}
+Cw77 bp1_mid vss {cwire*cscale}
+Cw78 bp2_mid vss {cwire*cscale}
+Cw79 bp3_mid vss {cwire*cscale}
+Cw80 bp4_mid vss {cwire*cscale}
 .ends cp
