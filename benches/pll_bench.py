@@ -149,19 +149,19 @@ class Bench:
 
 # Preset
 
-def operating_point(bench, code, vctrl, band):
-    """Bias, pump, filter and ring-leg node voltages with vctrl at the preset.
+def operating_point(bench, vctrl, band):
+    """Bias and ring-leg node voltages with vctrl at the preset.
 
     The ring's leg bias runs through a filter of a few kilohertz while hold is
     low, so every run that starts the ring must start that filter here, or the
     ring current drifts for microseconds.
     """
-    values = {"vstart": vctrl, **bits("code", code, 5), **bits("band", band, 4)}
+    values = {"vstart": vctrl, **bits("band", band, 4)}
     log = bench.run("loop_op", bench.deck("loop_op.sp", values))
     state = {}
     for name, value in re.findall(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
         name = name.lower()
-        if name in ("nbias", "pbias", "vpre") or name.startswith(("xbias.", "xcp.")) \
+        if name in ("nbias", "pbias", "vpre") or name.startswith("xbias.") \
                 or re.match(r"xring\.x[^.]+\.", name):
             state[name] = float(value)
     for needed in ("nbias", "pbias", "vpre"):
@@ -172,9 +172,34 @@ def operating_point(bench, code, vctrl, band):
     return state
 
 
-def initial_lines(state, prefix, skip=()):
-    keep = sorted(k for k in state if not k.startswith(tuple(skip)))
-    return [f".ic v({prefix}{name})={state[name]:.6f}" for name in keep]
+def settled_state(bench, code, vctrl, bias):
+    """Bias and pump node voltages at the end of a settling run with vctrl held at the preset."""
+    bias = {name: value for name, value in bias.items() if not name.startswith("xring.")}
+    (bench.folder / "settle_initial.inc").write_text("\n".join(initial_lines(bias, "")) + "\n")
+    deck = bench.deck("loop_settle.sp", {"vstart": vctrl, **bits("code", code, 5)})
+    bench.run("loop_settle", deck, expect=["settle.txt"])
+    path = bench.folder / "settle.txt"
+    names = path.read_text().split("\n", 1)[0].split()
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as exc:
+        raise BenchError(f"{path}: unreadable ({exc})") from exc
+    if data.shape[1] != len(names) or len(data) < 2 or not np.all(np.isfinite(data[-1])):
+        raise BenchError(f"{path}: {data.shape} values under {len(names)} names")
+    state = {}
+    for name, column in zip(names[1:], data[:, 1:].T):
+        name = name.lower()
+        if "#" in name:
+            continue
+        if name in ("nbias", "pbias", "vpre") or name.startswith(("xbias.", "xcp.")):
+            state[name] = float(column[-1])
+    if not any(name.startswith("xcp.") for name in state):
+        raise BenchError("the settling run gave no node of the pump")
+    return state
+
+
+def initial_lines(state, prefix):
+    return [f".ic v({prefix}{name})={state[name]:.6f}" for name in sorted(state)]
 
 
 def ring_frequency(bench, band, vctrl, initial):
@@ -525,8 +550,8 @@ def bench_loop(bench):
     model_binary()
 
     # preset
-    state = operating_point(bench, 14, CENTRE, 8)
-    band, vctrl, freq, kvco = find_preset(bench, initial_lines(state, "", skip=["xcp."]))
+    bias = operating_point(bench, CENTRE, 8)
+    band, vctrl, freq, kvco = find_preset(bench, initial_lines(bias, ""))
     code = pump_code(kvco)
     print(f"preset band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, "
           f"Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)
@@ -547,7 +572,9 @@ def bench_loop(bench):
         f"model's step command in band {band} alone: every ring_band row repeats band {band}"))
 
     # whole transistor loop across the phase step
-    initial = initial_lines(operating_point(bench, code, vctrl, band), "xpll.")
+    state = operating_point(bench, vctrl, band)
+    state.update(settled_state(bench, code, vctrl, state))
+    initial = initial_lines(state, "xpll.")
     delay = driver_delay(bench)
     first = first_feedback_edge(bench, band, code, vctrl, initial)
     edges = step_edges(first, delay)
