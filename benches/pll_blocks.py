@@ -532,6 +532,7 @@ def measure_all(folder):
         print(f"{name} at {corner}", flush=True)
         result = action()
         parts[name] = runs.total() - before
+        print(f"{name}: {parts[name]:.1f} s of CPU", flush=True)
         return result
 
     values.update(part("bias and preset", lambda: bias_preset(runs)))
@@ -545,9 +546,7 @@ def measure_all(folder):
     delay = part("divider", lambda: divider_delay(runs, band, level))
     values.update(pfd_reset_s=detector["pfd_reset_s"], divider_delay_s=delay,
                   loop_delay_s=detector["switching_s"] + delay)
-    for name, seconds in parts.items():
-        print(f"cpu {name}: {seconds:.1f} s", flush=True)
-    print(f"cpu total: {runs.total():.1f} s", flush=True)
+    print(f"all parts at {corner}: {runs.total():.1f} s of CPU", flush=True)
     return values
 
 

@@ -2,7 +2,7 @@
 
 * set by the script
 .param nfinal=4.5u pfinal=4.5u legsfinal=1m vprefinal=0.325
-.param ten=10n thold=10n tstop=400n maxstep=5p
+.param ten=10n thold=10n tstop=600n maxstep=10p
 
 .param edge=20p
 
@@ -10,9 +10,9 @@
 vq vddq 0 {vdd}
 vz vss 0 0
 
-* Static pins are tied to the rails. Through 1 kOhm they stalled Newton at the en edge.
-
 * start-up copy: en and hold rise together, as after reset
+* The pump's static pins are tied to the rails, because through 1 kOhm they stalled
+* Newton at the en edge.
 ven ens 0 pwl(0 0 {ten} 0 {ten+edge} {vdd})
 ren ens ena 1k
 xbiasa vddq vss ena nba pba vprea bias
@@ -38,19 +38,19 @@ xbiasp vddq vss vddq nbp pbp vprep bias
 xcpp vddq vss vss vddq vss vddq vss vss holdp vcp vc1p vprep vddq vddq vss vss vss nbp pbp cp
 xlpfp vcp vc1p vss lpf
 
-* distance from the final values, which the script takes from the preset level run
+* distance from the final values, which the script takes from the hold path run
 bdevn devn 0 v={abs(-i(vsn)/nfinal-1)}
 bdevp devp 0 v={abs(i(vsp)/pfinal-1)}
 bdevl devl 0 v={abs(-i(vgnd)/legsfinal-1)}
 bdevc devc 0 v={abs(v(vc1p)-vprefinal)}
 
-* The filter and its start state as after reset
+* filters discharged, as after reset
 .ic v(vc1a)=0 v(vca)=0 v(vc1p)=0 v(vcp)=0
 
 * Gear integration, because trap rings on the copies' currents at their held drains.
 * Every node is shunted by 1 nS, because the operating point with the bias off does
 * not converge at ff otherwise.
-.option method=gear rshunt=1e9 itl4=100
+.option method=gear rshunt=1e9
 .tran 1p {tstop} 0 {maxstep}
 
 * bias and ring legs within 1 % of their final current, from en

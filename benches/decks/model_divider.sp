@@ -110,9 +110,11 @@ cwck5 ck5 vss {cwire*cscale}
 cwck6 ck6 vss {cwire*cscale}
 cwck7 ck7 vss {cwire*cscale}
 
-* Hold every ring node at 0 V for the operating point only, so the bias starts
-* settled and the ring starts at once from equal pairs.
-.ic v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
+* Hold the ring nodes near the middle of their swing, one pair split, for the
+* operating point only. The bias and the virtual ground then start near their running
+* levels and the ring starts at once. Started from 0 V, the virtual ground's step
+* kicked the legs' filter node, and the frequency drifted by 0.3 % over 20 ns.
+.ic v(p0)=0.5 v(p1)=0.55 v(p2)=0.55 v(p3)=0.55 v(p4)=0.6 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
 
 .option method=trap rshunt=1e12 klu
 .tran 1p {tstop} 0 {maxstep}
