@@ -31,7 +31,7 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 ## Charge pump and bias
 
 - **Replica amplifier offset grew with the input level.** Its mirror loads ran at another current density than the sinks, so at 0.2 V and ss the offset was 19 mV and the up/down mismatch reached 2.95 %. The amplifier now has 4.5 uA tails with one-fin mirrors, so its diode voltages match the output level, and the steering switches were doubled to 56 and 28 fins for headroom. The mismatch is now 0.44 % at most.
-- **Replica loop margin too low.** With 2 pF of compensation the margin was 59 degrees at tt, and 57.4 degrees at ff with 4 pF. 6 pF gives 64.8 degrees at ff, at the cost of 130 to 199 ns of settling after `en`.
+- **Replica loop margin too low.** With 2 pF of compensation the margin was 59 degrees at tt, and 57.4 degrees at ff with 4 pF. 6 pF gave 64.8 degrees at ff in the first cut, at the cost of 130 to 199 ns of settling after `en`. After the change to 20 nm stacks 4 pF gives 67.7 degrees at ff (see below).
 - **Low codes 7.5 % high at ss.** The down-side code switches were low-Vt and leaked about 0.3 uA through the legs that are off. Regular-Vt switches brought the down side to 3.2 %. The up side is still 3.8 % high at code 1 (open, listed in the pending list).
 - **Larger steering switches made the pulses worse.** 112-fin switches flattened the code slope, but doubled the pulse charge mismatch at ss to 6.6 % and raised the leakage in forced mode. The switches went back to 56 and 28 fins.
 - **Start-up deck aborted at ff.** With a maximum step of 20 to 50 ps ngspice stopped with "timestep too small" at the `en` edge. The pump checks use 5 ps, and two edges that switch independent circuits are 10 ns apart.
@@ -45,3 +45,21 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Gate loads with drain, source and body tied** gave singular-matrix warnings. The checks load the outputs with inverters instead.
 - **Operating point at ss** failed in gmin stepping. The detector and divider checks ramp the supply and start from `uic`.
 - **Open.** The multi-cycle detector check finishes in 4 minutes at ss but had not finished after 14 to 19 minutes at tt and ff. The cause is not found, so the detector's pulse widths at tt and ff come from a single aligned-edge deck.
+
+## Bias and pump at 20 nm
+
+- **Straight conversion to stacks.** Each 40 nm device became two 20 nm fingers in series, and the bias core ran at 5.3 uA, so the pump gave 75 uA at code 14. A stack of two fingers is not the device that the card gave at 40 nm. The core resistor went from 13.5 to 15.1 kOhm, which brings the core back to 4.52 uA.
+- **Amplifier check lost its loop.** The pump check opens each amplifier loop by instance name, and stacking renamed the devices, so it reported no loop gain above one. It now matches every finger of a stack and fails when a device it expects is missing.
+- **Preset buffer offset at ss.** With the new preset reference the buffer's mirror output nearly left saturation at ss, and vpre came out at 314.6 mV. A 160-fin follower and a trimmed divider give 323.1 to 325.0 mV over the corners.
+- **Operating point at ff with four pumps.** The inner nodes of stacks that are switched off are held only by leakage, and the operating point stopped with "timestep too small" at the enable inverter. The pump check decks take more Newton iterations and `rshunt=1e10`.
+- **Pump linearity and matching at ss.** With 4-fin amplifier input pairs the replica loop gain fell to 25 to 59 at the window ends, and ss gave 3.46 % linearity and 1.99 % mismatch. Pairs of 2 fins keep their drains in saturation. Three-finger stacks in the sources, the sinks or the amplifier loads all ran out of headroom (2.7 to 7.0 % mismatch at ss).
+- **Low code step with regular-Vt sources.** Regular-Vt up sources cut the leakage of the off legs, but the step fell to 4.37 uA, because the regular-Vt reference sat at 0.45 V drain to source against 0.35 V at the sources. A 27 kOhm resistor in the reference drain brings the step to 4.52 uA.
+- **Replica loop too slow with 6 pF.** At ss it was still slewing 300 ns after `en`. 4 pF gives 69 degrees and is ready in 182 ns at ss.
+- **Shared steering switches bent the code line.** Larger shared switches, stacked code switches and super-low-Vt per-bit switches each failed the linearity, the matching or the pulse charge balance. Each code bit now has its own low-Vt steering pair at the replica's density, which took the linearity at ss from 2.84 % to 1.32 %. The pulse charge mismatch at ss rose from 3.7 % to 5.5 % with it (no row covers it, listed in the pending list).
+
+## Controller
+
+- **Testbench hung with an unknown band.** Reset started low with no falling edge and `ckdiv2` was still, so the counter domain never left reset. The testbench now gives reset an edge, and the controller's guide says so.
+- **Nearer-band check tied.** Bands 3.2 counts apart sit inside the count's quantisation of one, so the check could go either way. The test table puts its bands 6 counts apart. The logic was correct.
+- **Counter too slow for the top bands.** A plain 11-bit counter had a 292 ps path at typical, which left 22 ps of slack at a 3 GHz `ckdiv2` and would fail at the slow corner. It now counts in three 4-bit stages with registered carries, and the reference domain adds the pending carries.
+- **Yosys's own reader refused a width cast** in a function. Plain assignments replace it, so both readers accept the controller.
