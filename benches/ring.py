@@ -234,7 +234,7 @@ def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9):
     """Band at the window centre: ring edges, buffer delay and edges, supply currents."""
     title = f"centre_{load}"
     saves = [f"v(p{k})" for k in range(8)] + [f"v(ck{k})" for k in range(8)]
-    saves += ["i(vq)", "i(vl)", "i(vs)", "v(xring.vgnd)"]
+    saves += ["i(vq)", "i(vl)", "i(vs)", "v(xring.vgnd)", "v(tap)"]
 
     def build(klu, step):
         return deck(title, band, f"dc {CENTRE}", load, stop, saves,
@@ -242,7 +242,7 @@ def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9):
 
     cpu, time, values = simulate(folder, title, build, len(saves))
     nodes, clocks = values[:8], values[8:16]
-    iq, il, isamp, vgnd = values[16:]
+    iq, il, isamp, vgnd, tap = values[16:]
     window = (time >= start) & (time <= stop)
     vdd, lane = ng.param("vdd"), ng.param("vdd_lane")
 
@@ -270,8 +270,15 @@ def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9):
     def mean(i):
         return -np.trapezoid(i[span], time[span]) / (up[-1] - up[0])
 
+    # the divider needs a full swing at the tap
+    low, high = rf.swing(tap[window])
+    tap_swing = (high - low) / vdd
+    if tap_swing < 0.8:
+        raise MeasureError(f"the tap swings {high - low:.3f} V of {vdd:.3f} V")
+
     return dict(
         cpu=cpu,
+        tap_swing=tap_swing,
         frequency=(len(up) - 1) / (up[-1] - up[0]),
         ring_asym=ring_asym,
         buffer_asym=buffer_asym,
@@ -357,6 +364,7 @@ def main():
     # the sweep and the start-up run use the clock-only loads, so print what that costs in frequency
     figures["clock_load_freq_diff_pct"] = (
         100.0 * abs(full["frequency"] - clock["frequency"]) / full["frequency"])
+    figures["tap_swing_pct"] = 100.0 * full["tap_swing"]
     figures["power_mw"] = full["ring_power"] * 1e3
     figures["buffers_power_mw"] = full["buffer_power"] * 1e3
 

@@ -4,17 +4,17 @@
 * input stage
 * The ring swings from its virtual ground (0.19 to 0.43 V over bands and corners) to
 * vddq. A super-low-Vt PMOS against a stack of regular-Vt NMOS puts the threshold near
-* 0.48 V at every corner, above the ring's low level at ff, where the ring swing is
+* 0.47 V at every corner, above the ring's low level at ff, where the ring swing is
 * smallest. The threshold tracks vddl, so on the rising (sampling) edge a higher vddl
 * moves the crossing later while the faster stages move the edge earlier, and the two
 * shifts oppose each other.
-Nip mid in vddl vddl pmos_slvt l=20n nfin=32 $ 32 and 8+8 fins keep the trip-point sigma near 3 mV
-Nina mid in inm vss nmos_rvt l=20n nfin=8 $ stack and regular Vt lift the threshold
-Ninb inm in vss vss nmos_rvt l=20n nfin=8
+Nip mid in vddl vddl pmos_slvt l=20n nfin=32 $ 32 and 12+12 fins keep the trip-point sigma near 3 mV
+Nina mid in inm vss nmos_rvt l=20n nfin=12 $ stack and regular Vt lift the threshold
+Ninb inm in vss vss nmos_rvt l=20n nfin=12
 
 * output stage
-Nop out mid vddl vddl pmos_lvt l=20n nfin=13 $ 13:10 matches rise and fall at the pins
-Non out mid vss vss nmos_lvt l=20n nfin=10 $ edges near 6 ps into four 8-fin clock inputs
+Nop out mid vddl vddl pmos_lvt l=20n nfin=20 $ 20:10 offsets the slower fall at mid, pin edges within 0.8 ps
+Non out mid vss vss nmos_lvt l=20n nfin=10 $ edges near 4 ps into four 8-fin clock inputs
 
 * wire load
 Cwmid mid vss {cwire*cscale}

@@ -93,22 +93,32 @@ Cl6 p6 vss {24f*cscale}
 Cl7 p7 vss {24f*cscale}
 
 * tap inverters, p0 to the divider
-Ntp0 tap p0 vddq vddq pmos_lvt l=20n nfin=4 $ drives the 8-fin clock input of the divide-by-2
-Ntn0 tap p0 vss vss nmos_lvt l=20n nfin=3
-Ntp1 t1 p1 vddq vddq pmos_lvt l=20n nfin=4
-Ntn1 t1 p1 vss vss nmos_lvt l=20n nfin=3
-Ntp2 t2 p2 vddq vddq pmos_lvt l=20n nfin=4
-Ntn2 t2 p2 vss vss nmos_lvt l=20n nfin=3
-Ntp3 t3 p3 vddq vddq pmos_lvt l=20n nfin=4
-Ntn3 t3 p3 vss vss nmos_lvt l=20n nfin=3
-Ntp4 t4 p4 vddq vddq pmos_lvt l=20n nfin=4
-Ntn4 t4 p4 vss vss nmos_lvt l=20n nfin=3
-Ntp5 t5 p5 vddq vddq pmos_lvt l=20n nfin=4
-Ntn5 t5 p5 vss vss nmos_lvt l=20n nfin=3
-Ntp6 t6 p6 vddq vddq pmos_lvt l=20n nfin=4
-Ntn6 t6 p6 vss vss nmos_lvt l=20n nfin=3
-Ntp7 t7 p7 vddq vddq pmos_lvt l=20n nfin=4
-Ntn7 t7 p7 vss vss nmos_lvt l=20n nfin=3
+* A super-low-Vt P against a stack of regular-Vt N puts the threshold near 0.46 V,
+* above the ring's low level at ff, which a plain inverter's 0.35 V is not.
+Ntp0 tap p0 vddq vddq pmos_slvt l=20n nfin=12 $ drives the 8-fin clock input of the divide-by-2
+Ntn0a tap p0 tn0m vss nmos_rvt l=20n nfin=5 $ 12:5 for the threshold
+Ntn0b tn0m p0 vss vss nmos_rvt l=20n nfin=5
+Ntp1 t1 p1 vddq vddq pmos_slvt l=20n nfin=12
+Ntn1a t1 p1 tn1m vss nmos_rvt l=20n nfin=5
+Ntn1b tn1m p1 vss vss nmos_rvt l=20n nfin=5
+Ntp2 t2 p2 vddq vddq pmos_slvt l=20n nfin=12
+Ntn2a t2 p2 tn2m vss nmos_rvt l=20n nfin=5
+Ntn2b tn2m p2 vss vss nmos_rvt l=20n nfin=5
+Ntp3 t3 p3 vddq vddq pmos_slvt l=20n nfin=12
+Ntn3a t3 p3 tn3m vss nmos_rvt l=20n nfin=5
+Ntn3b tn3m p3 vss vss nmos_rvt l=20n nfin=5
+Ntp4 t4 p4 vddq vddq pmos_slvt l=20n nfin=12
+Ntn4a t4 p4 tn4m vss nmos_rvt l=20n nfin=5
+Ntn4b tn4m p4 vss vss nmos_rvt l=20n nfin=5
+Ntp5 t5 p5 vddq vddq pmos_slvt l=20n nfin=12
+Ntn5a t5 p5 tn5m vss nmos_rvt l=20n nfin=5
+Ntn5b tn5m p5 vss vss nmos_rvt l=20n nfin=5
+Ntp6 t6 p6 vddq vddq pmos_slvt l=20n nfin=12
+Ntn6a t6 p6 tn6m vss nmos_rvt l=20n nfin=5
+Ntn6b tn6m p6 vss vss nmos_rvt l=20n nfin=5
+Ntp7 t7 p7 vddq vddq pmos_slvt l=20n nfin=12
+Ntn7a t7 p7 tn7m vss nmos_rvt l=20n nfin=5
+Ntn7b tn7m p7 vss vss nmos_rvt l=20n nfin=5
 
 * divider clock-input replicas on the other taps
 Ndp1 d1 t1 vddq vddq pmos_lvt l=20n nfin=4 $ 4 P and 4 N lvt fins, the divide-by-2 clock pin
@@ -210,7 +220,7 @@ Nm3b m3m fd vddq vddq pmos_slvt l=20n nfin=80
 Rx x vss {3.0k*rscale} $ Kvco near 1.8 GHz/V at 4 GHz, tt
 Nm4a nfd fd m4m vddq pmos_slvt l=20n nfin=80 $ copy of the P device
 Nm4b m4m fd vddq vddq pmos_slvt l=20n nfin=80
-Nfda nfd nfd fdm vss nmos_lvt l=20n nfin=20
+Nfda nfd nfd fdm vss nmos_lvt l=20n nfin=20 $ diode of the fine mirror
 Nfdb fdm nfd vss vss nmos_lvt l=20n nfin=20
 Nfinea vgnd nfd finem vss nmos_lvt l=20n nfin=72 $ 72:20 keeps the fine share of band 0 under 30 % at 0.45 V
 Nfineb finem nfd vss vss nmos_lvt l=20n nfin=72
