@@ -88,7 +88,7 @@ double pump_current(const std::map<int, std::vector<double>>& table, const std::
                     int code, double vctrl) {
     if (code <= 0) return 0.0;
 
-    // Hold the end currents outside the measured window
+    // Hold the end currents outside the measured window, before the taper to the rails
     double v = std::clamp(vctrl, levels.front(), levels.back());
     auto at = [&](const std::vector<double>& row) { return interpolate(levels, row, v); };
 
@@ -120,9 +120,18 @@ double Params::ring_slope(int band, double vctrl) const {
     return slope;
 }
 
-double Params::up_a(int code, double vctrl) const { return pump_current(pump_up, pump_vctrl, code, vctrl); }
+// Outside the table the pump loses its compliance. The down current falls linearly to zero at 0 V,
+// and the up current at the same headroom above the table, because the file gives no supply.
+double Params::up_a(int code, double vctrl) const {
+    double rail = pump_vctrl.back() + pump_vctrl.front();
+    double taper = std::clamp((rail - vctrl) / pump_vctrl.front(), 0.0, 1.0);
+    return taper * pump_current(pump_up, pump_vctrl, code, vctrl);
+}
 
-double Params::dn_a(int code, double vctrl) const { return pump_current(pump_dn, pump_vctrl, code, vctrl); }
+double Params::dn_a(int code, double vctrl) const {
+    double taper = std::clamp(vctrl / pump_vctrl.front(), 0.0, 1.0);
+    return taper * pump_current(pump_dn, pump_vctrl, code, vctrl);
+}
 
 void Params::scale_ring(double factor) {
     for (auto& row : ring_band)
@@ -202,6 +211,7 @@ Params parse_params(const std::string& text, const std::string& name) {
 
     p.ring_vctrl = reader.levels(*single["ring_vctrl"]);
     p.pump_vctrl = reader.levels(*single["pump_vctrl"]);
+    if (p.pump_vctrl.front() <= 0) reader.fail(*single["pump_vctrl"], "levels must be above 0 V");
 
     // Read the ring table, one line a band
     p.ring_band.assign(kBands, {});

@@ -55,6 +55,10 @@ int main() {
     check_near(p.up_a(7, 0.3), 32e-6, 1e-5, "up current between measured codes");
     check_near(p.dn_a(2, 0.3), 2 * 64e-6 / 14, 1e-5, "down current between codes 1 and 3");
     check(p.up_a(0, 0.3) == 0, "code 0 carries no current");
+    check_near(p.dn_a(14, 0.1), 32e-6, 1e-5, "down current halves at half the lowest level");
+    check(p.dn_a(14, -0.05) == 0, "no down current below 0 V");
+    check_near(p.up_a(14, 0.60), 16e-6, 1e-5, "up current tapers above the table");
+    check(p.up_a(14, 0.70) == 0 && p.up_a(14, 0.45) == p.up_a(14, 0.40), "up current ends at 0.65 V");
 
     std::cout << "params: bad sets are refused with the line named" << std::endl;
     refused(replace(text, "loop_delay_s 100e-12\n", ""), "missing key loop_delay_s", "missing key");
@@ -69,6 +73,7 @@ int main() {
     refused(text + "r_ohm 7000\n", "r_ohm: repeats line 4", "key repeated");
     refused(replace(text, "r_ohm 7000", "r_ohm -7000"), "r_ohm: must be positive", "negative resistor");
     refused(replace(text, "ring_vctrl 0.200 0.225", "ring_vctrl 0.225 0.200"), "levels must rise", "levels out of order");
+    refused(replace(text, "pump_vctrl 0.20", "pump_vctrl 0.00"), "pump_vctrl: levels must be above 0 V", "pump level at 0 V");
 
     std::cout << "params: the program exits 2 on a bad or missing file" << std::endl;
     for (const std::string name : {"model_bad_missing_key", "model_bad_unknown_key", "model_bad_table_length",
