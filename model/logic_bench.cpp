@@ -245,16 +245,25 @@ void registers(Bench& bench, const Params& p) {
     }
     bench.expect("register_readback", all, all ? std::to_string(accesses.size()) + " writes read back" : detail.str());
 
-    // Overrides: band 9 and code 20 from the restart on
-    session.write(kBandOverride, 0x89);
-    session.write(kCodeOverride, 0x94);
+    // Override with the band nearest 4 GHz at the preset and a code two steps above the nominal gain
+    int band = 0, code = 1;
+    for (int b = 1; b < kBands; ++b)
+        if (std::abs(p.ring_hz(b, p.vpre_v) - 16 * p.ref_hz) < std::abs(p.ring_hz(band, p.vpre_v) - 16 * p.ref_hz))
+            band = b;
+    for (int k = 2; k <= kMaxCode; ++k)
+        if (std::abs(lock_point(p, band, k, 16).loop.gain_hz() - kNominalGainHz) <
+            std::abs(lock_point(p, band, code, 16).loop.gain_hz() - kNominalGainHz))
+            code = k;
+    code = std::min(code + 2, kMaxCode);
+    session.write(kBandOverride, 0x80 | band);
+    session.write(kCodeOverride, 0x80 | code);
     session.write(kControl, 2);
     double restart = session.loop.time();
     bool obeyed = true;
     bool searched = false;
     run_observed(session, restart + 5e-6, [&] {
         const Controls& c = session.loop.controls();
-        obeyed = obeyed && c.band == 9 && c.icp == 20;
+        obeyed = obeyed && c.band == band && c.icp == code;
         int state = session.controller.state();
         searched = searched || state == kSearch || state == kGainUp || state == kGainDown;
     });
