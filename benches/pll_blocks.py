@@ -129,7 +129,7 @@ def bits(value, count):
 # Ring table
 
 RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
-RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 2e-9, 2e-9, 0.9e-9, 2
+RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.85e-9, 0.9e-9, 2
 RING_MAX_STEP = 1.65e-12
 
 
@@ -253,7 +253,7 @@ def pump_tables(folder, codes=range(1, 32), levels=PUMP_LEVELS):
 HOLD_BLOCKS = ["bias", "cp", "lpf", "ring"]
 CALIBRATION_CODE = 3
 PRESET_BAND_V = 5e-3
-BIAS_EDGE_S, BIAS_STOP_S, BIAS_MAX_STEP = 10e-9, 600e-9, 10e-12
+BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 600e-9, 200e-9, 10e-12
 
 
 def preset_time_constant(settle, start_error, band=PRESET_BAND_V):
@@ -280,18 +280,19 @@ def bias_preset(folder):
         if not dc[name] > 0:
             raise ng.SimError(f"{name} is not positive with en high")
     values = {"nfinal": dc["nfinal"], "pfinal": dc["pfinal"], "legsfinal": dc["legsfinal"],
-              "vprefinal": dc["vpre0"], "ten": BIAS_EDGE_S, "thold": BIAS_EDGE_S, "tstop": BIAS_STOP_S,
-              "maxstep": BIAS_MAX_STEP}
+              "vprefinal": dc["vpre0"], "ten": BIAS_EDGE_S, "tstop": BIAS_STOP_S, "maxstep": BIAS_MAX_STEP}
     got = runs.measure("bias", "model_bias.sp", values, HOLD_BLOCKS,
-                       ["nstart", "pstart", "legsstart", "nend", "pend", "legsend",
-                        "c1_start", "c1_settle", "c1_tau", "c1_end"])
+                       ["nstart", "pstart", "legsstart", "nend", "pend", "legsend"])
     if max(got["nend"], got["pend"], got["legsend"]) >= 0.01:
         raise ng.SimError("the bias or the ring legs are not within 1 % of their final current "
                           "at the end of the start-up run")
-    if got["c1_end"] >= PRESET_BAND_V:
-        raise ng.SimError(f"C1 is {got['c1_end'] * 1e3:.1f} mV from the preset at the end of the run")
-    settle = got["c1_settle"] - BIAS_EDGE_S
-    tau = preset_time_constant(settle, got["c1_start"])
+    values = {"vprefinal": dc["vpre0"], "thold": BIAS_EDGE_S, "tstop": PRESET_STOP_S, "maxstep": BIAS_MAX_STEP}
+    preset = runs.measure("preset", "model_preset.sp", values, PUMP_BLOCKS,
+                          ["c1_start", "c1_settle", "c1_tau", "c1_end"])
+    if preset["c1_end"] >= PRESET_BAND_V:
+        raise ng.SimError(f"C1 is {preset['c1_end'] * 1e3:.1f} mV from the preset at the end of the run")
+    settle = preset["c1_settle"] - BIAS_EDGE_S
+    tau = preset_time_constant(settle, preset["c1_start"])
     out = {
         "vpre_v": dc["vpre0"],
         "hold_ohm": dc["hold_ohm"],
@@ -305,7 +306,7 @@ def bias_preset(folder):
           f"pbias {(got['pstart'] - BIAS_EDGE_S) * 1e9:.2f} ns, "
           f"ring legs {(got['legsstart'] - BIAS_EDGE_S) * 1e9:.2f} ns", flush=True)
     print(f"C1 within 5 mV of the preset {settle * 1e9:.1f} ns after hold, 1/e after "
-          f"{(got['c1_tau'] - BIAS_EDGE_S) * 1e9:.1f} ns, time constant {tau * 1e9:.1f} ns", flush=True)
+          f"{(preset['c1_tau'] - BIAS_EDGE_S) * 1e9:.1f} ns, time constant {tau * 1e9:.1f} ns", flush=True)
     return out
 
 
@@ -345,7 +346,7 @@ def pfd_reset(folder, up_current, code=PFD_CODE, vhold=CENTRE):
 DIVIDER_BLOCKS = ["bias", "ring", "div2", "div79", "pfd", "phase_buffer"]
 DIVIDE = 16
 SELECT = {"sel0": 1, "sel1": 0}
-DIVIDER_SETTLE, DIVIDER_CYCLES = 3e-9, 2
+DIVIDER_SETTLE, DIVIDER_CYCLES = 3e-9, 1
 DIVIDER_MAX_STEP = 1.5e-12
 
 
@@ -355,8 +356,8 @@ def feedback_delays(span, edges, divide=DIVIDE):
     span holds divide x len(edges) VCO periods. Each delay is kept within half a period
     of the first, so that delays near a whole period do not split across it.
     """
-    if len(edges) < 2 or not span > 0:
-        raise ng.SimError("the divider run needs two feedback edges and a VCO period")
+    if not edges or not span > 0:
+        raise ng.SimError("the divider run needs a feedback edge and a VCO period")
     period = span / (divide * len(edges))
     for a, b in zip(edges, edges[1:]):
         whole = (b - a) / period

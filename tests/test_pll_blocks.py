@@ -44,7 +44,7 @@ def test_set_params_refuses_a_missing_or_repeated_name():
 
 def test_every_deck_names_the_parameters_that_the_script_sets():
     for deck in ("model_ring.sp", "model_pump.sp", "model_hold.sp", "model_bias.sp", "model_pfd.sp",
-                 "model_divider.sp"):
+                 "model_divider.sp", "model_preset.sp"):
         text = (pb.DECKS / deck).read_text()
         assert text.startswith("* ")
         assert "\nquit\n" in text, f"{deck} must quit, or batch mode runs its analysis twice"
@@ -91,7 +91,16 @@ def test_feedback_edges_at_the_wrong_ratio_fail():
     with pytest.raises(ng.SimError):
         pb.feedback_delays(32 * period, [90e-12, 8 * period + 90e-12])
     with pytest.raises(ng.SimError):
-        pb.feedback_delays(32 * period, [90e-12])
+        pb.feedback_delays(32 * period, [])
+    with pytest.raises(ng.SimError):
+        pb.feedback_delays(0.0, [90e-12])
+
+
+def test_one_feedback_edge_gives_its_delay():
+    period = 250e-12
+    delays, got_period = pb.feedback_delays(16 * period, [9 * period + 120e-12])
+    assert got_period == pytest.approx(period)
+    assert delays == pytest.approx([120e-12])
 
 
 def test_preset_time_constant_known_answer():

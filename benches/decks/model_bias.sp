@@ -1,8 +1,8 @@
-* Bias start-up and preset settling
+* Bias and ring leg start-up
 
 * set by the script
 .param nfinal=4.5u pfinal=4.5u legsfinal=1m vprefinal=0.325
-.param ten=10n thold=10n tstop=600n maxstep=10p
+.param ten=10n tstop=600n maxstep=10p
 
 .param edge=20p
 
@@ -31,21 +31,13 @@ xlegs vddq vss vpa vss vss vss vddq nba ena vgnd ring_legs
 vgnd vgnd 0 0.3
 vpa vpa 0 {vprefinal}
 
-* preset copy: bias running, C1 discharged, hold rises
-vhold holds 0 pwl(0 0 {thold} 0 {thold+edge} {vdd})
-rhold holds holdp 1k
-xbiasp vddq vss vddq nbp pbp vprep bias
-xcpp vddq vss vss vddq vss vddq vss vss holdp vcp vc1p vprep vddq vddq vss vss vss nbp pbp cp
-xlpfp vcp vc1p vss lpf
-
 * distance from the final values, which the script takes from the hold path run
 bdevn devn 0 v={abs(-i(vsn)/nfinal-1)}
 bdevp devp 0 v={abs(i(vsp)/pfinal-1)}
 bdevl devl 0 v={abs(-i(vgnd)/legsfinal-1)}
-bdevc devc 0 v={abs(v(vc1p)-vprefinal)}
 
 * filters discharged, as after reset
-.ic v(vc1a)=0 v(vca)=0 v(vc1p)=0 v(vcp)=0
+.ic v(vc1a)=0 v(vca)=0
 
 * Gear integration, because trap rings on the copies' currents at their held drains.
 * Every node is shunted by 1 nS, because the operating point with the bias off does
@@ -60,12 +52,6 @@ bdevc devc 0 v={abs(v(vc1p)-vprefinal)}
 .meas tran nend find v(devn) at={tstop-1p}
 .meas tran pend find v(devp) at={tstop-1p}
 .meas tran legsend find v(devl) at={tstop-1p}
-
-* preset into C1, from hold
-.meas tran c1_start find v(devc) at={thold}
-.meas tran c1_settle when v(devc)=5m fall=last
-.meas tran c1_tau when v(devc)={vprefinal*exp(-1)} fall=last
-.meas tran c1_end find v(devc) at={tstop-1p}
 
 .control
 run

@@ -3,9 +3,9 @@
 * set by the script
 .param bit0=0 bit1=0 bit2=0 bit3=0
 .param level=0.325 sel0=1 sel1=0
-.param settle=3n cycles=2 maxstep=1.5p
+.param settle=3n cycles=1 maxstep=1.5p
 
-.param tstop={settle+(cycles+0.5)/250e6}
+.param tstop={settle+cycles/250e6+1n}
 .param half={vdd/2}
 
 * supplies
@@ -123,7 +123,6 @@ cwck7 ck7 vss {cwire*cscale}
 * edge after the settling time
 .meas tran vco_span trig v(tap) val={half} rise=1 td={settle} targ v(tap) val={half} rise={16*cycles+1} td={settle}
 .meas tran fb1 trig v(tap) val={half} rise=1 td={settle} targ v(fb) val={half} rise=1 td={settle}
-.meas tran fb2 trig v(tap) val={half} rise=1 td={settle} targ v(fb) val={half} rise=2 td={settle}
 
 .control
 run

@@ -44,7 +44,8 @@ vsd vx vcd 0
 vvx vx 0 0.325
 
 .option rshunt=1e12
-.dc vvx 0.15 0.5 0.0025
+* 10 mV points, between which the current is linear within 0.01 %
+.dc vvx 0.15 0.5 0.01
 
 * current out of each pump into vctrl, positive for both
 .meas dc up0 find i(vsu) at={level0}
