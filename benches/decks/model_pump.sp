@@ -43,7 +43,9 @@ vsd vx vcd 0
 * vctrl held by a source
 vvx vx 0 0.325
 
-.option rshunt=1e12
+* Every node is shunted by 1 nS, because the pump's operating point does not converge
+* at ff otherwise. It takes 0.3 nA at most from any node.
+.option rshunt=1e9
 * 10 mV points, between which the current is linear within 0.01 %
 .dc vvx 0.15 0.5 0.01
 
