@@ -28,6 +28,17 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Too few edges to measure.** A 1.1 ns window held too few edges at 3.3 GHz. It is now 1.4 ns.
 - **Retries voided the run.** At ff the bench reran stalled bands at half the step and said so, and a run that reports an ngspice error is void. The bench now runs every deck once at the 1.65 ps step that holds at every corner.
 
+### Ring at 20 nm with eight times the current
+
+- **First 20 nm ring.** With 265:168 fins, 30 fF node loads and a 16:8 low-Vt buffer input, the virtual ground fell to 0.17 V at ss and the legs left saturation, so band 15's Kvco went from 0.94 to 0.75 GHz/V across the window (11.7 % spread). At ff the buffers never switched, because their 0.37 V threshold sat below the ring's 0.38 V low level, and at tt the buffer delay read 247 ps because the buffer crossed before the ring's mid level. The ring grew by 1.2 times with 24 fF node loads, which keeps the top band's virtual ground at 0.19 to 0.21 V at ss, and the buffer input got a raised threshold.
+- **Initial point at ff and at ss and -20 C.** The middle nodes of stacks that are off float at cold corners, and gmin stepping gave NaN ("trouble with node nbias"). The bench now solves the legs' operating point alone and starts the transients from it with `uic`.
+- **Filter straight from nbias.** The 4.5 uA reference charges only 1 to 2 pF within the bias step, and with 1 pF the noise corner needs a resistor in the gigaohm range, where 1 nA of leakage at ss gives tens of millivolts of offset. A local copy at 20 times the reference charges 30 pF through the hold switch instead.
+- **Top band short at ss.** Regular-Vt gate pass switches lost to the off device's leakage at 105 C and band 3's gate sagged about 40 mV, so the top band reached only 4.25 to 4.5 GHz. Low-Vt passes with regular-Vt off devices fixed it, and the band legs are now switched in their sources (next entry).
+- **Leg noise seven times the legs' own.** Switches in the leg gates put their channel noise on the gates behind the filter, 9.2e-21 A^2/Hz at 1 MHz. Switches in the legs' sources bring it to 1.3e-21.
+- **Too few edges at ss.** The slowest band runs at 2.6 GHz, too slow for a 1.4 ns window. The staircase steps are 2.6 ns.
+- **Divider tap stopped at ff.** The 4:3 low-Vt tap's threshold, about 0.35 V, sat below the ring's low level of 0.40 to 0.42 V, and the bench did not look at the tap. The taps are super-low-Vt 12 fins against a regular-Vt 5+5 stack, and the bench fails below 80 % tap swing.
+- **Buffer pin edges 1.0 to 2.0 ps apart.** A regular-Vt 8+8 input with a 13:10 output did not match at tt and ss. A 12+12 input and a 20:10 output match within 0.6 ps.
+
 ## Charge pump and bias
 
 - **Replica amplifier offset grew with the input level.** Its mirror loads ran at another current density than the sinks, so at 0.2 V and ss the offset was 19 mV and the up/down mismatch reached 2.95 %. The amplifier now has 4.5 uA tails with one-fin mirrors, so its diode voltages match the output level, and the steering switches were doubled to 56 and 28 fins for headroom. The mismatch is now 0.44 % at most.
