@@ -52,10 +52,13 @@ itest 0 vc1 dc 0
 .option rshunt=1e9
 .dc itest -30u 30u 0.5u
 
+* preset level and the final currents, with no forced current
 .meas dc vpre0 find v(vc1) at=0
 .meas dc nfinal find par('-i(vsn)') at=0
 .meas dc pfinal find i(vsp) at=0
 .meas dc legsfinal find par('-i(vgnd)') at=0
+
+* slope of vc1 and vpre over the forced current
 .meas dc vplus find v(vc1) at={iforce}
 .meas dc vminus find v(vc1) at={-iforce}
 .meas dc hold_ohm param='(vplus-vminus)/(2*iforce)'
