@@ -81,8 +81,9 @@ void lock_every_rate(Bench& bench, const Params& p) {
         RateFigures f = lock_from_reset(p, divide);
         std::string name = "lock_" + p.corner + "_n" + std::to_string(divide);
         std::ostringstream detail;
-        detail << "band " << f.band << ", code " << f.code << ", settled at " << us(f.settling.time_s)
-               << ", locked at " << us(f.locked_rise_s);
+        detail << "band " << f.band << ", code " << f.code << ", "
+               << (f.settling.settled ? "settled at " + us(f.settling.time_s) : std::string("not settled")) << ", "
+               << (f.locked_rise_s < 0 ? std::string("locked never") : "locked at " + us(f.locked_rise_s));
         bool ok = !f.cal_fail && f.settling.settled && f.locked_at_end && f.settling.time_s <= kLockLimit &&
                   f.locked_after_settle;
         if (f.cal_fail) detail << ", cal_fail";
