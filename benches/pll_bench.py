@@ -172,29 +172,16 @@ def operating_point(bench, vctrl, band):
     return state
 
 
-def settled_state(bench, code, vctrl, bias):
-    """Bias and pump node voltages at the end of a settling run with vctrl held at the preset."""
-    bias = {name: value for name, value in bias.items() if not name.startswith("xring.")}
-    (bench.folder / "settle_initial.inc").write_text("\n".join(initial_lines(bias, "")) + "\n")
-    deck = bench.deck("loop_settle.sp", {"vstart": vctrl, **bits("code", code, 5)})
-    bench.run("loop_settle", deck, expect=["settle.txt"])
-    path = bench.folder / "settle.txt"
-    names = path.read_text().split("\n", 1)[0].split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as exc:
-        raise BenchError(f"{path}: unreadable ({exc})") from exc
-    if data.shape[1] != len(names) or len(data) < 2 or not np.all(np.isfinite(data[-1])):
-        raise BenchError(f"{path}: {data.shape} values under {len(names)} names")
+def pump_state(bench, code, vctrl):
+    """Bias and pump node voltages with vctrl at the preset and the pump idle."""
+    log = bench.run("loop_pump", bench.deck("loop_pump.sp", {"vstart": vctrl, **bits("code", code, 5)}))
     state = {}
-    for name, column in zip(names[1:], data[:, 1:].T):
+    for name, value in re.findall(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
         name = name.lower()
-        if "#" in name:
-            continue
         if name in ("nbias", "pbias", "vpre") or name.startswith(("xbias.", "xcp.")):
-            state[name] = float(column[-1])
+            state[name] = float(value)
     if not any(name.startswith("xcp.") for name in state):
-        raise BenchError("the settling run gave no node of the pump")
+        raise BenchError("operating point gave no node of the pump")
     return state
 
 
@@ -583,7 +570,7 @@ def bench_loop(bench):
 
     # whole transistor loop across the phase step
     state = operating_point(bench, vctrl, band)
-    state.update(settled_state(bench, code, vctrl, state))
+    state.update(pump_state(bench, code, vctrl))
     initial = initial_lines(state, "xpll.")
     delay = driver_delay(bench)
     first = first_feedback_edge(bench, band, code, vctrl, initial)

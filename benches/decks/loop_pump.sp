@@ -1,5 +1,5 @@
-* Roavel bias, pump and filter settled at the preset
-.param vstart=0.325 tstop=30n
+* Roavel bias, pump and filter operating point at the preset
+.param vstart=0.325
 .param code0=0 code1=1 code2=1 code3=1 code4=0
 
 * supplies and static controls
@@ -35,20 +35,13 @@ xbias vddq 0 en nbias pbias vpre bias
 xcp vddq 0 up upb dn dnb fup fdn hold vctrl vc1 vpre icp0 icp1 icp2 icp3 icp4 nbias pbias cp
 xlpf vctrl vc1 0 lpf
 
-* The pump's operating point does not converge at ff, where several of its nodes are
-* held only by leakage, so its state comes from a settling run from the bias's operating point.
-.ic v(vc1)={vstart}
-.include settle_initial.inc
-
-.option method=trap reltol=1e-4 interp
-.tran 1n {tstop} 0 10p uic
-
+* Several pump nodes are held only by leakage while the pump is idle, and at ff the
+* operating point converges only with a 1 GOhm shunt on every node.
+.option reltol=1e-4 rshunt=1e9
 .control
-set wr_singlescale
-set wr_vecnames
-run
+op
 rusage all
-wrdata settle.txt all
+print all
 quit
 .endc
 .end
