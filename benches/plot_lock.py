@@ -3,6 +3,7 @@
 import csv
 import pathlib
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -48,7 +49,7 @@ def main(folder, out, title):
     top.axhline(10, color="grey", linewidth=0.6, linestyle="--")
     top.axhline(-10, color="grey", linewidth=0.6, linestyle="--")
     top.set_ylabel("phase error (ps)")
-    top.set_title(title, fontsize=8)
+    top.set_title("\n".join(textwrap.wrap(title, 80)), fontsize=8)
 
     # filter charge after each cycle
     bottom.plot(time, filter_mv, ".-", markersize=3, color="tab:green")
