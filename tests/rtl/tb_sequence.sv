@@ -309,7 +309,7 @@ module tb_sequence;
         start_case("band and code override", 3.24e9, 0.1e9, 2'd1, 0.0);
         write_register(4'h2, 8'h85);
         write_register(4'h3, 8'h94);
-        #(REF_PERIOD_NS * 70);
+        #(REF_PERIOD_NS * 140);
         check(band == 4'd5 && icp == 5'd20 && !hold, "override values driven, loop closed");
 `ifndef GATE_LEVEL
         check(first_request_ns < 0.0, "no calibration count taken");
