@@ -14,7 +14,7 @@ namespace roavel {
 namespace {
 
 constexpr double kLockLimit = 3e-6;
-constexpr double kCalFailLimit = 1.6e-6;
+constexpr double kCalFailLimit = 2e-6;
 constexpr double kOffFrequency = 0.007;
 
 enum State { kBias = 0, kSearch, kGainUp, kGainDown, kDivide, kClose, kLock, kFail };
@@ -93,16 +93,19 @@ void lock_every_rate(Bench& bench, const Params& p) {
     }
 }
 
+// Earliest start of a count: 64 cycles, and the bias running with C1 within 1 % of its step
+double earliest_count(const Params& p) { return std::max(64 / p.ref_hz, p.bias_start_s + 5 * p.preset_tau_s); }
+
 // The first count starts after the bias wait
 void bias_wait(Bench& bench, const Params& p) {
     Session session(p);
     double search_start = -1;
-    run_observed(session, 1e-6, [&] {
+    run_observed(session, 2e-6, [&] {
         if (search_start < 0 && session.controller.state() == kSearch) search_start = session.loop.time();
     });
-    double cycles = std::round(search_start * p.ref_hz);
-    bench.expect("bias_wait", search_start > 0 && cycles >= 64,
-                 "band search starts after " + std::to_string(int(cycles)) + " reference cycles");
+    bench.expect("bias_wait_" + p.corner, search_start >= earliest_count(p),
+                 "band search starts at " + (search_start < 0 ? std::string("never") : us(search_start)) +
+                     ", bias and preset ready at " + us(earliest_count(p)));
 }
 
 // Scale the ring so that a band's forced frequency sits at the target times (1 + offset)
@@ -184,7 +187,7 @@ void relock(Bench& bench, const Params& p) {
         }
         if (restart > 0 && search < 0 && session.controller.state() == kSearch) search = session.loop.time();
     });
-    double wait = std::round((search - restart) * p.ref_hz);
+    double wait = search - restart;
     const Loop& loop = session.loop;
     Settling settling = settling_since(loop, std::max(restart, 0.0));
     double rise = last_locked_rise(loop.changes());
@@ -195,11 +198,11 @@ void relock(Bench& bench, const Params& p) {
         detail << ", no restart";
     else
         detail << ", restart at " << us(restart) << ", settled " << us(settling.time_s) << " after it, locked again "
-               << (rise > restart ? us(rise - restart) : "never") << " after it, band search after "
-               << (search > 0 ? std::to_string(int(wait)) : std::string("no")) << " cycles";
+               << (rise > restart ? us(rise - restart) : "never") << " after it, band search "
+               << (search > 0 ? us(wait) : std::string("never")) << " after it";
     bench.expect("relock", locked_before && restart > 0 && settling.settled && settling.time_s <= kLockLimit &&
                                loop.controls().locked && rise > restart && rise - restart >= settling.time_s &&
-                               search > 0 && wait >= 64,
+                               search > 0 && wait >= earliest_count(p),
                  detail.str());
 }
 
@@ -350,8 +353,10 @@ int run_logic_bench(const std::string& params_dir, std::ostream& out) {
     out << "logic: every rate at every parameter set" << std::endl;
     for (const Params& p : sets) lock_every_rate(bench, p);
 
-    out << "logic: start-up, reach and calibration failure at tt" << std::endl;
-    bias_wait(bench, typical);
+    out << "logic: bias wait at every parameter set" << std::endl;
+    for (const Params& p : sets) bias_wait(bench, p);
+
+    out << "logic: reach and calibration failure at tt" << std::endl;
     reach_case(bench, typical, true, -0.05, false, "unreachable_top");
     reach_case(bench, typical, true, 0.005, true, "reach_top_inside");
     reach_case(bench, typical, true, -0.005, false, "reach_top_outside");
