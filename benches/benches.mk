@@ -27,7 +27,7 @@ lock: build model
 loop-transistor: build model
 	mkdir -p build/record/loop_$(CORNER)_transistor
 	SIGNOFF_DIR=build/record/loop_$(CORNER)_transistor SIGNOFF_CORNER=$(CORNER) \
-	  $(PYTHON) benches/pll_bench.py loop
+	  $(PYTHON) benches/pll_bench.py whole
 
 # Model parameter files of the three corners, from the block benches
 model-params: build

@@ -38,6 +38,14 @@ REF_EDGE = 20e-12
 BEFORE_CYCLES = 4
 AFTER_CYCLES = 24
 END_CYCLES = 8
+SHORT_AFTER_CYCLES = 6
+SETTLE_BEFORE_CYCLES = 40
+SETTLE_AFTER_CYCLES = 40
+SETTLE_END_CYCLES = 16
+SETTLE_START_ERROR = 50e-12
+SETTLE_FIRST_EDGE = 1e-9
+SETTLE_MAX_STEP = 5e-12
+OSCDIV = ROOT / "benches" / "behavioural" / "oscdiv.sp"
 STEP = 100e-12
 STEP_TOLERANCE = 1e-12
 START_IGNORE = 0.5e-9
@@ -235,7 +243,8 @@ def find_preset(bench, initial):
         if not 0.15 < v2 < 0.50:
             raise BenchError(f"vctrl for {TARGET_HZ / 1e9} GHz in band {band} is {v2:.3f} V, off the window")
         v1, f1 = v2, frequency_at(band, v2)
-    return band, v1, f1, kvco
+    points = sorted((v, f) for (b, v), f in measured.items() if b == band)
+    return band, v1, f1, kvco, points
 
 
 def pump_code(kvco):
@@ -288,15 +297,14 @@ def first_feedback_edge(bench, band, code, vctrl, initial):
     return edges[0]
 
 
-def step_edges(first_at_detector, delay):
-    """Reference source edges: in lock at the detector, then 100 ps late from the fifth edge.
+def step_edges(first_at_detector, delay, before=BEFORE_CYCLES, after=AFTER_CYCLES):
+    """Reference source edges: in lock at the detector, then 100 ps late from edge `before`.
 
     The driver delay runs from the middle of the source's ramp, so each ramp
     starts half an edge earlier.
     """
-    total = BEFORE_CYCLES + AFTER_CYCLES
     start = first_at_detector - delay - REF_EDGE / 2
-    return [start + k * REF_PERIOD + (STEP if k >= BEFORE_CYCLES else 0.0) for k in range(total)]
+    return [start + k * REF_PERIOD + (STEP if k >= before else 0.0) for k in range(before + after)]
 
 
 def loop_trajectory(path, total):
@@ -327,28 +335,27 @@ def loop_trajectory(path, total):
     }
 
 
-def loop_figures(run):
+def loop_figures(run, before=BEFORE_CYCLES, end=END_CYCLES):
     """Lock, count and correction figures of the run across the step."""
     error, ref_edges, src_edges = run["error"], run["ref_edges"], run["src_edges"]
     delays = ref_edges - src_edges
-    step_at_detector = ref_edges[BEFORE_CYCLES] - ref_edges[BEFORE_CYCLES - 1] - REF_PERIOD
+    step_at_detector = ref_edges[before] - ref_edges[before - 1] - REF_PERIOD
     if abs(step_at_detector - STEP) > STEP_TOLERANCE:
         raise BenchError(f"the phase step reached the detector as {step_at_detector * 1e12:.2f} ps")
     start = max(ref_edges[0] - REF_PERIOD / 2, START_IGNORE)
     stop = ref_edges[-1] + REF_PERIOD / 2
     count_error = measure.count_in_window(run["fb_edges"], start, stop) - len(ref_edges)
-    judged, right = measure.correction_sign(error[BEFORE_CYCLES:], run["charge"][BEFORE_CYCLES:],
-                                            CORRECTION_THRESHOLD)
+    judged, right = measure.correction_sign(error[before:], run["charge"][before:], CORRECTION_THRESHOLD)
     print(f"correction: {judged} cycles after the step with a phase error of "
           f"{CORRECTION_THRESHOLD * 1e12:.0f} ps or more, filter charge against the error in "
           f"{'all' if right else 'not all'} of them", flush=True)
     return {
         "phase_error_start_ps": abs(error[0]) * 1e12,
-        "phase_error_before_step_ps": np.max(np.abs(error[:BEFORE_CYCLES])) * 1e12,
+        "phase_error_before_step_ps": np.max(np.abs(error[:before])) * 1e12,
         "step_at_detector_ps": step_at_detector * 1e12,
         "driver_delay_ps": float(np.mean(delays)) * 1e12,
-        "step_peak_ps": np.max(np.abs(error[BEFORE_CYCLES:])) * 1e12,
-        "phase_error_end_ps": np.max(np.abs(error[-END_CYCLES:])) * 1e12,
+        "step_peak_ps": np.max(np.abs(error[before:])) * 1e12,
+        "phase_error_end_ps": np.max(np.abs(error[-end:])) * 1e12,
         "count_error": int(count_error),
         "correction_ok": int(right),
     }
@@ -531,14 +538,11 @@ def bench_model(bench):
     print(f"cpu_s = {bench.cpu_total():.1f}")
 
 
-def bench_loop(bench):
+def find_loop_preset(bench, figures, runs):
+    """Band, vctrl and pump code for 4 GHz, with the points measured in the chosen band."""
     corner = ng.corner_name()
-    figures, runs = {}, {}
-    model_binary()
-
-    # preset
     bias = operating_point(bench, CENTRE, 8)
-    band, vctrl, freq, kvco = find_preset(bench, initial_lines(bias, ""))
+    band, vctrl, freq, kvco, points = find_preset(bench, initial_lines(bias, ""))
     code = pump_code(kvco)
     print(f"preset band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, "
           f"Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)
@@ -546,6 +550,149 @@ def bench_loop(bench):
                     "kvco_ghz_per_v": kvco / 1e9})
     for name in ("preset_band", "preset_vctrl_v", "pump_code", "kvco_ghz_per_v"):
         runs[name] = f"the loop_osc runs of the preset search (ring with its loads, schematic transistors, {corner})"
+    return band, vctrl, freq, kvco, points, code
+
+
+def transistor_step_run(bench, band, code, vctrl, after):
+    """Whole transistor loop from the preset: four cycles, the 100 ps step, then `after` cycles."""
+    corner = ng.corner_name()
+    state = operating_point(bench, vctrl, band)
+    state.update(pump_state(bench, code, vctrl))
+    initial = initial_lines(state, "xpll.")
+    delay = driver_delay(bench)
+    first = first_feedback_edge(bench, band, code, vctrl, initial)
+    edges = step_edges(first, delay, BEFORE_CYCLES, after)
+    # end just after the filter sample half a period past the last edge
+    stop = edges[-1] + REF_EDGE + delay + 0.5 * REF_PERIOD + 50e-12
+    (bench.folder / "loop_reference.inc").write_text(reference_source(edges, stop))
+    deck = bench.deck("loop_closed.sp", loop_values(band, code, vctrl, stop))
+    print(f"whole transistor loop at {corner}: {BEFORE_CYCLES} cycles, a {STEP * 1e12:.0f} ps step, "
+          f"{after} cycles, {stop * 1e9:.0f} ns at {MAX_STEP * 1e12:.1f} ps steps", flush=True)
+    log = bench.run("loop_step", deck, expect=["loop.txt"])
+    run = loop_trajectory(bench.folder / "loop.txt", len(edges))
+    measured_delay = ng.measures(log, ["driver_delay"])["driver_delay"]
+    print(f"driver delay {measured_delay * 1e12:.2f} ps in the run, {delay * 1e12:.2f} ps alone", flush=True)
+    top = re.sub(r"\n\+", " ", deck).splitlines()
+    devices = netlist_stats.count_in_deck(
+        "\n".join(pathlib.Path(p).read_text() for p in bench.includes()),
+        [line for line in top if line[:1].lower() in ("x", "n")])
+    iterations = ng.iterations(log)
+    loop_cpu = bench.cpu[-1][1]
+    cost = {"loop_devices": devices, "loop_step_cpu_s": loop_cpu,
+            "device_eval_us": loop_cpu / (iterations * devices) * 1e6 if iterations else math.nan}
+    return run, cost
+
+
+# Settling run
+
+def tuning_fit(points, v0):
+    """Frequency, slope and curvature at v0 from the measured points of one band."""
+    volts = np.array([p[0] for p in points]) - v0
+    freqs = np.array([p[1] for p in points])
+    distinct = len(set(np.round(volts, 4)))
+    if distinct >= 3:
+        k2, k1, f0 = np.polyfit(volts, freqs, 2)
+    elif distinct == 2:
+        k2, (k1, f0) = 0.0, np.polyfit(volts, freqs, 1)
+    else:
+        raise BenchError("the tuning fit needs two distinct vctrl points")
+    return f0, k1, k2
+
+
+def settling_figures(run):
+    """Lock figures of the settling run: 40 cycles from the preset, the step, 40 cycles."""
+    error, ref_edges = run["error"], run["ref_edges"]
+    before = SETTLE_BEFORE_CYCLES
+    step_at_detector = ref_edges[before] - ref_edges[before - 1] - REF_PERIOD
+    if abs(step_at_detector - STEP) > STEP_TOLERANCE:
+        raise BenchError(f"the phase step reached the detector as {step_at_detector * 1e12:.2f} ps")
+    return {
+        "phase_error_start_ps": abs(error[0]) * 1e12,
+        "phase_error_before_step_ps": np.max(np.abs(error[before - SETTLE_END_CYCLES:before])) * 1e12,
+        "step_peak_ps": np.max(np.abs(error[before:])) * 1e12,
+        "phase_error_end_ps": np.max(np.abs(error[-SETTLE_END_CYCLES:])) * 1e12,
+    }
+
+
+def settling_run(bench, band, code, vctrl, fit, divider):
+    """Transistor bias, detector, pump and filter around the oscillator and divider fitted at the corner.
+
+    The oscillator starts so that its first feedback edge falls at 1 ns, and the
+    reference reaches the detector 50 ps after it, so the loop starts from the
+    preset with a phase error.
+    """
+    f0, k1, k2 = fit
+    pump = pump_state(bench, code, vctrl)
+    (bench.folder / "loop_initial.inc").write_text("\n".join(initial_lines(pump, "")) + "\n")
+    (bench.folder / "oscdiv.sp").write_text(OSCDIV.read_text())
+    delay = driver_delay(bench)
+    omega = 2 * np.pi * TARGET_HZ / DIVIDE
+    theta0 = 2 * np.pi * divider * TARGET_HZ / DIVIDE - omega * SETTLE_FIRST_EDGE
+    edges = step_edges(SETTLE_FIRST_EDGE + SETTLE_START_ERROR, delay, SETTLE_BEFORE_CYCLES, SETTLE_AFTER_CYCLES)
+    stop = edges[-1] + REF_EDGE + delay + 0.5 * REF_PERIOD + 50e-12
+    (bench.folder / "loop_reference.inc").write_text(reference_source(edges, stop))
+    values = {"tstop": stop, "tmax": SETTLE_MAX_STEP, "vstart": vctrl, **bits("code", code, 5),
+              "f0": f0, "k1": k1, "k2": k2, "divide": DIVIDE, "delay": divider, "theta0": theta0,
+              "fnom": TARGET_HZ}
+    print(f"settling run at {ng.corner_name()}: fitted oscillator {f0 / 1e9:.4f} GHz, {k1 / 1e9:.3f} GHz/V, "
+          f"{k2 / 1e9:.3f} GHz/V2, divider delay {divider * 1e12:.1f} ps; {SETTLE_BEFORE_CYCLES} cycles, "
+          f"a {STEP * 1e12:.0f} ps step, {SETTLE_AFTER_CYCLES} cycles at {SETTLE_MAX_STEP * 1e12:.1f} ps steps",
+          flush=True)
+    bench.run("loop_settling", bench.deck("loop_settling.sp", values), expect=["loop.txt"])
+    run = loop_trajectory(bench.folder / "loop.txt", len(edges))
+    write_trajectory(bench.folder / "phase_error.csv", run)
+    return run
+
+
+def bench_loop(bench):
+    """The loop at N = 16 by the two runs that stand in for the whole transistor loop.
+
+    The whole loop across the step takes about 34 minutes of CPU at tt, over the
+    bench's 30. The settling run gives the lock figure, and ten reference cycles
+    of the whole transistor loop give the count and the sign of the correction
+    on the 100 ps step at the detector. `make loop-transistor` runs the whole loop
+    with the model comparison.
+    """
+    corner = ng.corner_name()
+    figures, runs = {}, {}
+    band, vctrl, freq, kvco, points, code = find_loop_preset(bench, figures, runs)
+
+    # settling run with the fitted oscillator and divider
+    fit = tuning_fit(points, vctrl)
+    blocks = pll_blocks.Runs(bench.folder / "blocks")
+    divider = pll_blocks.divider_delay(blocks, band, vctrl)
+    bench.cpu.append(("divider", blocks.total()))
+    settled = settling_figures(settling_run(bench, band, code, vctrl, fit, divider))
+    figures.update(settled)
+    figures["divider_delay_ps"] = divider * 1e12
+    for name in [*settled, "divider_delay_ps"]:
+        runs[name] = (f"loop_settling (transistor bias, detector, pump and filter with the oscillator and "
+                      f"divider fitted to the transistor ring and dividers, {corner})")
+    runs["divider_delay_ps"] = f"the block benches' divider run (ring and both dividers, schematic transistors, {corner})"
+
+    # ten cycles of the whole transistor loop across the step
+    run, cost = transistor_step_run(bench, band, code, vctrl, SHORT_AFTER_CYCLES)
+    write_trajectory(bench.folder / "phase_error_transistor.csv", run)
+    short = loop_figures(run, BEFORE_CYCLES, SHORT_AFTER_CYCLES)
+    named = {"count_error": short["count_error"], "correction_ok": short["correction_ok"],
+             "step_at_detector_ps": short["step_at_detector_ps"], "driver_delay_ps": short["driver_delay_ps"],
+             "transistor_phase_error_before_step_ps": short["phase_error_before_step_ps"],
+             "transistor_step_peak_ps": short["step_peak_ps"], **cost}
+    figures.update(named)
+    for name in named:
+        runs[name] = f"loop_step (whole loop, schematic transistors, ten reference cycles, {corner})"
+    print("model_error_pct is not given by this bench: the model is compared with the whole transistor loop "
+          "across the step, which `make loop-transistor` runs outside sign-off", flush=True)
+    figures["cpu_s"] = bench.cpu_total()
+    runs["cpu_s"] = f"every run of this bench ({corner})"
+    print_figures(figures, runs)
+
+
+def bench_whole(bench):
+    """The whole transistor loop across the step, compared with the model."""
+    corner = ng.corner_name()
+    figures, runs = {}, {}
+    band, vctrl, freq, kvco, points, code = find_loop_preset(bench, figures, runs)
 
     # model parameters for the step, before the long run so that a fault shows early
     values, blocks_cpu = step_parameters(bench.folder, band, vctrl, code)
@@ -555,7 +702,7 @@ def bench_loop(bench):
     runs["ring_table_offset_pct"] = f"the block benches' ring row against loop_osc at the preset ({corner})"
     params = bench.folder / f"params_{corner}.txt"
     pll_blocks.write_params(params, values, (
-        f"Generated by benches/pll_bench.py loop from the schematic block benches at {corner}, for the "
+        f"Generated by benches/pll_bench.py whole from the schematic block benches at {corner}, for the "
         f"model's step command in band {band} alone: every ring_band row repeats band {band}"))
 
     # The block benches measure the ring with hold high, the loop runs with hold low.
@@ -565,38 +712,16 @@ def bench_loop(bench):
     held_low = dict(values, ring_band={b: [f * scale for f in row] for b, row in values["ring_band"].items()})
     params_low = bench.folder / f"params_{corner}_hold_low.txt"
     pll_blocks.write_params(params_low, held_low, (
-        f"Generated by benches/pll_bench.py loop at {corner}: the step file with the band {band} row scaled "
+        f"Generated by benches/pll_bench.py whole at {corner}: the step file with the band {band} row scaled "
         f"by {scale:.6f} to the hold-low ring frequency at the preset (loop_osc), for a diagnostic figure"))
 
     # whole transistor loop across the phase step
-    state = operating_point(bench, vctrl, band)
-    state.update(pump_state(bench, code, vctrl))
-    initial = initial_lines(state, "xpll.")
-    delay = driver_delay(bench)
-    first = first_feedback_edge(bench, band, code, vctrl, initial)
-    edges = step_edges(first, delay)
-    # end just after the filter sample half a period past the last edge
-    stop = edges[-1] + REF_EDGE + delay + 0.5 * REF_PERIOD + 50e-12
-    (bench.folder / "loop_reference.inc").write_text(reference_source(edges, stop))
-    deck = bench.deck("loop_closed.sp", loop_values(band, code, vctrl, stop))
-    print(f"whole transistor loop at {corner}: {BEFORE_CYCLES} cycles, a {STEP * 1e12:.0f} ps step, "
-          f"{AFTER_CYCLES} cycles, {stop * 1e9:.0f} ns at {MAX_STEP * 1e12:.1f} ps steps", flush=True)
-    log = bench.run("loop_step", deck, expect=["loop.txt"])
-    run = loop_trajectory(bench.folder / "loop.txt", len(edges))
+    run, cost = transistor_step_run(bench, band, code, vctrl, AFTER_CYCLES)
     write_trajectory(bench.folder / "phase_error.csv", run)
-    measured_delay = ng.measures(log, ["driver_delay"])["driver_delay"]
-    print(f"driver delay {measured_delay * 1e12:.2f} ps in the run, {delay * 1e12:.2f} ps alone", flush=True)
     loop = loop_figures(run)
     figures.update(loop)
-    top = re.sub(r"\n\+", " ", deck).splitlines()
-    devices = netlist_stats.count_in_deck(
-        "\n".join(pathlib.Path(p).read_text() for p in bench.includes()),
-        [line for line in top if line[:1].lower() in ("x", "n")])
-    iterations = ng.iterations(log)
-    loop_cpu = bench.cpu[-1][1]
-    figures.update({"loop_devices": devices, "loop_step_cpu_s": loop_cpu,
-                    "device_eval_us": loop_cpu / (iterations * devices) * 1e6 if iterations else math.nan})
-    for name in [*loop, "loop_devices", "loop_step_cpu_s", "device_eval_us"]:
+    figures.update(cost)
+    for name in [*loop, *cost]:
         runs[name] = f"loop_step (whole loop, schematic transistors, {corner})"
 
     # model from the transistors' state at the step
@@ -619,15 +744,17 @@ def bench_loop(bench):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model and loop benches of the PLL")
-    parser.add_argument("bench", choices=["model", "loop"])
+    parser.add_argument("bench", choices=["model", "loop", "whole"])
     args = parser.parse_args(argv)
     folder = ng.run_folder()
     print(f"{args.bench} bench at {ng.corner_name()} in {folder}", flush=True)
     bench = Bench(folder, block_files())
     if args.bench == "model":
         bench_model(bench)
-    else:
+    elif args.bench == "loop":
         bench_loop(bench)
+    else:
+        bench_whole(bench)
     for name, cpu in bench.cpu:
         print(f"run {name}: {cpu:.1f} s of CPU")
 

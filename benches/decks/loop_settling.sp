@@ -1,0 +1,70 @@
+* Roavel settling run: transistor bias, detector, pump and filter, fitted oscillator and divider
+.param tstop=330n tmax=5p vstart=0.325
+.param code0=0 code1=1 code2=1 code3=1 code4=0
+.param f0=4e9 k1=1.6e9 k2=0 divide=16 delay=100p theta0=0 fnom=4e9
+
+* supplies
+vddq vddq 0 {vdd}
+
+* static controls through 1 kOhm
+ven en_src 0 {vdd}
+ren en_src en 1k
+vhold hold_src 0 0
+rhold hold_src hold 1k
+vfup fup_src 0 0
+rfup fup_src fup 1k
+vfdn fdn_src 0 0
+rfdn fdn_src fdn 1k
+vicp0 icp0_src 0 {code0*vdd}
+ricp0 icp0_src icp0 1k
+vicp1 icp1_src 0 {code1*vdd}
+ricp1 icp1_src icp1 1k
+vicp2 icp2_src 0 {code2*vdd}
+ricp2 icp2_src icp2 1k
+vicp3 icp3_src 0 {code3*vdd}
+ricp3 icp3_src icp3 1k
+vicp4 icp4_src 0 {code4*vdd}
+ricp4 icp4_src icp4 1k
+
+* reference: PWL source with 20 ps edges into two inverters of kit devices
+.include loop_reference.inc
+rrefsrc refsrc refin 200
+Nref1n refmid refin 0 0 nmos_lvt nfin=2 l=20n $ first inverter, light load on the source
+Nref1p refmid refin vddq vddq pmos_lvt nfin=2 l=20n $ equal to the N so both edges match
+Nref2n ref refmid 0 0 nmos_lvt nfin=4 l=20n $ twice the first, for the detector's clock input
+Nref2p ref refmid vddq vddq pmos_lvt nfin=4 l=20n $ equal to the N so both edges match
+cref ref 0 {cwire*cscale}
+cwrefmid refmid 0 {cwire*cscale}
+
+* bias, detector, pump and filter as connected in the PLL
+xbias vddq 0 en nbias pbias vpre bias
+xpfd vddq 0 ref fb up upb dn dnb pfd
+xcp vddq 0 up upb dn dnb fup fdn hold vctrl vc1 vpre icp0 icp1 icp2 icp3 icp4 nbias pbias cp
+xlpf vctrl vc1 0 lpf
+cwup up 0 {cwire*cscale}
+cwupb upb 0 {cwire*cscale}
+cwdn dn 0 {cwire*cscale}
+cwdnb dnb 0 {cwire*cscale}
+cwfb fb 0 {cwire*cscale}
+
+* oscillator and divider fitted to the transistor ring and dividers at this corner
+.include oscdiv.sp
+xosc vddq 0 vctrl fb oscdiv f0={f0} k1={k1} k2={k2} v0={vstart} n={divide} delay={delay} fnom={fnom}
+
+* start from the preset, with bias and pump at their operating point
+.ic v(vctrl)={vstart} v(vc1)={vstart} v(xosc.x)={cos(theta0)} v(xosc.y)={sin(theta0)}
+.include loop_initial.inc
+
+* Every node is shunted by 1 GOhm, as in the pump's operating point, because a few
+* pump nodes are held only by leakage while it is idle.
+.option method=trap reltol=1e-4 rshunt=1e9
+.tran 1p {tstop} 0 {tmax} uic
+
+.control
+set wr_singlescale
+run
+rusage all
+wrdata loop.txt v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn) v(refsrc)
+quit
+.endc
+.end
