@@ -41,7 +41,7 @@ def main(folder, out, title):
 
     # phase error, with the model's after the step
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
-    top.plot(time, error, ".-", markersize=3, label="schematic transistors")
+    top.plot(time, error, ".-", markersize=3, label="loop run")
     if model:
         top.plot([t for t, _ in model], [e for _, e in model], "x--", markersize=3, linewidth=0.8,
                  color="tab:red", label="model, started at the step")
