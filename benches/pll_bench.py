@@ -39,12 +39,12 @@ BEFORE_CYCLES = 4
 AFTER_CYCLES = 24
 END_CYCLES = 8
 SHORT_AFTER_CYCLES = 6
-SETTLE_BEFORE_CYCLES = 40
-SETTLE_AFTER_CYCLES = 40
-SETTLE_END_CYCLES = 16
+SETTLE_BEFORE_CYCLES = 16
+SETTLE_AFTER_CYCLES = 32
+SETTLE_END_CYCLES = 8
 SETTLE_START_ERROR = 50e-12
 SETTLE_FIRST_EDGE = 1e-9
-SETTLE_MAX_STEP = 5e-12
+SETTLE_MAX_STEP = 2e-12
 OSCDIV = ROOT / "benches" / "behavioural" / "oscdiv.sp"
 STEP = 100e-12
 STEP_TOLERANCE = 1e-12
@@ -600,7 +600,7 @@ def tuning_fit(points, v0):
 
 
 def settling_figures(run):
-    """Lock figures of the settling run: 40 cycles from the preset, the step, 40 cycles."""
+    """Lock figures of the settling run: 16 cycles from the preset, the step, 32 cycles."""
     error, ref_edges = run["error"], run["ref_edges"]
     before = SETTLE_BEFORE_CYCLES
     step_at_detector = ref_edges[before] - ref_edges[before - 1] - REF_PERIOD

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was designed, by reviewers who worked concrete cases through it by hand calculation and small loop models. A second review of the plan added three cases later. Each finding below has its failing case, its severity, the fix, and the test or run that covers it now. Where nothing covers a finding yet, the entry says so, and the missing part is listed in ``signoff/pending``.
+The plan was reviewed against the specification before any circuit was designed, by reviewers who worked concrete cases through it by hand calculation and small loop models. A second review of the plan added three cases later, and a review of the first closed loop added findings 9 to 16. Each finding below has its failing case, its severity, the fix, and the test or run that covers it now. Where nothing covers a finding yet, the entry says so, and the missing part is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -19,22 +19,22 @@ First review
      - With C2 counted, the first loop (R 4.9 kOhm, C1 28 pF, Icp 100 uA) gave 1.09 dB of peaking at typical, 1.51 dB at ff with R and C at 0.85, and 16 MHz at ss with +30 % gain.
      - Blocks the peaking and bandwidth rows
      - Loop re-centred at R 7 kOhm, C1 50 pF, C2 C1/40, Icp 64 uA, later C1 30 pF (second review, case 2). Gain calibration measures Icp R Kvco by forcing the pump through R, and holds it within 20 %.
-     - Not covered yet. The model bench that computes bandwidth and peaking over rates and residual calibration error is not built.
+     - The ``model`` bench prints ``bandwidth_min_mhz``, ``bandwidth_max_mhz`` and ``peaking_db`` at every corner, worst over the three rates, at the code that the controller chose, with the residual gain error (``gain_error_pct``) of each rate.
    * - 2
      - Calibration took the slope between 0.325 and 0.425 V while the loop locks near 0.325 V, so on a convex tuning curve the local Kvco was 0.5 to 0.9 of the measured one.
      - Blocks peaking
      - The forced pump current moves vctrl equally above and below the centre. Kvco is held within 10 % either way across the window, and the model takes Kvco at the lock point.
-     - The ``ring`` bench prints ``kvco_spread_pct`` at every corner. The model part is not built yet.
+     - The ``ring`` bench prints ``kvco_spread_pct`` at every corner, and the model takes Kvco at the lock point.
    * - 3
      - At ss and 18 Gb/s a top band that passes the range row at 0.45 V counts 139 against 144 at 0.325 V, so the controller would set ``cal_fail``.
      - Blocks lock time while the range rows pass
      - A target is unreachable only when band 15's forced-up count is below it or band 0's forced-down count above it. The ring must cover 3.5 to 4.5 GHz with 1 % to spare between 0.225 and 0.425 V.
-     - The ``ring`` bench prints ``reach_low_ghz`` and ``reach_high_ghz`` at every corner. The logic cases just inside and outside the reach are not built yet.
+     - The ``ring`` bench prints ``reach_low_ghz`` and ``reach_high_ghz`` at every corner. The ``logic`` bench runs targets just inside and just outside the reach at the top and the bottom, and an unreachable target.
    * - 4
      - The first band-search count started before the bias and C1 had settled, so at ss the MSB decision was wrong.
      - Risks lock time
      - Wait 64 reference cycles at start and at every relock, count the found band and its neighbour afresh, and allow two read-back cycles a trial.
-     - Not covered yet. The controller and its logic bench are not built.
+     - The ``logic`` bench checks that the band search starts only after the Bias step, at start and after a relock. The Bias step is now 128 cycles, because the ring's filtered leg bias takes up to 335 ns at ss to settle within 1 %, and a 64-cycle wait let ss at N = 14 choose band 8 in the model.
    * - 5
      - The buffer's input threshold moves with the lane supply, which adds 1.1 ps pp to the delay term for one edge direction.
      - Risks supply jitter
@@ -54,7 +54,7 @@ First review
      - Starting the model comparison at the preset measured the preset, since 3 mV of preset error moves the phase trajectory by 23 % of the step.
      - Blocks model agreement
      - The loop run settles for 40 reference cycles, then steps the reference phase by 100 ps, and the comparison starts at the step from the state the transistors reached.
-     - The ``loop`` bench's settling run steps after 40 cycles and writes ``phase_error.csv`` for the comparison, and so does the whole transistor loop of ``make loop-transistor``. The model side is not built yet.
+     - ``make loop-transistor`` runs the whole transistor loop across the step and starts the model's ``step`` command from the transistors' state there (``model_error_pct``). It is outside CI, because the run takes about 46 minutes, and it has no valid figure with the final blocks yet, so ``model_agreement`` is pending. The ``loop`` bench's settling run steps after 40 cycles.
 
 Second review
 -------------
@@ -72,14 +72,69 @@ Second review
      - With vctrl at its limit the VCO stays 0.7 % low. Each 16-cycle window reads 127 or 128, so ``lol`` never asserts while the clock slips a VCO cycle every 36 ns. ``locked`` can also assert at 0.3 % error.
      - Lanes receive errors while ``locked`` is high
      - The lock detector counts ``ckdiv2`` without gaps between windows and accumulates the difference from the target. ``lol`` asserts, and ``locked`` is withheld, when the accumulated difference exceeds two counts.
-     - Not built yet. The rule is in the controller description (``doc/controller.md``), and the case is listed in ``signoff/pending``.
+     - The controller counts without gaps and accumulates the difference. The ``logic`` bench holds the VCO 0.7 % off after lock and requires ``lol`` and ``locked`` low (``lol`` after 0.22 us).
    * - 2
      - At ss (R 8.05 kOhm, C1 57.5 pF) the slow closed-loop time constant is 440 ns. A loop closed 2.5 % off frequency still has 64 ps of phase error at the planned 1.0 us, and total lock takes 3.16 us while the frequency-only ``locked`` rises at 2.5 us.
      - Blocks lock time
      - C1 is 30 pF and C2 0.75 pF (C1/40), which brings the slow pole to about 180 ns at typical. The linear loop then gives 9.7 MHz and 0.73 dB at typical, and 1.25 dB worst over plus or minus 20 % gain, R and C spread and every rate. Lock time is defined as the time after which the phase error stays within 10 ps, and ``locked`` asserts no earlier.
-     - C1 is changed in ``spice/lpf.sp``. The ``loop`` bench's settling run and the whole transistor loop both settle to within 10 ps after the phase step at tt. The lock-time definition belongs to the model and the controller, which are not built yet, and is listed in ``signoff/pending``.
+     - C1 is changed in ``spice/lpf.sp``. The ``loop`` bench's settling run and the whole transistor loop both settle to within 10 ps after the phase step at tt. The model measures lock time as the time after which the phase error stays within 10 ps and checks that ``locked`` rises no earlier, at every rate and corner.
    * - 3
      - Before ``en`` both nodes of every ring pair sit near vddq, so the four-stage ring with its latches can rest in a static 11-00-11-00 state, and every row could pass while a real ring never starts.
      - The PLL never locks
      - The ring must oscillate from equal node pairs within the bias step, at every corner and with mismatch.
      - The latch is half the strength of the stage inverter, so it cannot hold the static state. The ``ring`` bench runs a start-up transient with no initial condition that separates the pairs and prints ``startup_ns`` at every corner. The run with mismatch is not built yet and is listed in ``signoff/pending``.
+
+Review of the first loop
+------------------------
+
+The first closed loop, with every block as a first-cut transistor circuit and lock met at typical, was reviewed by reading its netlists, benches and waveforms, with hand calculation and a few short ngspice runs of single blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The ring's legs mirrored the 4.5 uA bias diode 1:30 with no filter, so the leg-current noise at 100 MHz was 7.8e-21 A^2/Hz with the bias block against 1.07e-22 from the legs alone, about 20 ps rms behind a 10 MHz loop.
+     - Blocks random jitter
+     - The ring's legs copy ``nbias`` 20 times into a local diode and filter it with 4 MOhm and 30 pF (a corner near 1.3 kHz). A transistor switch bypasses the filter while ``hold`` is high, so the Bias step still charges it. The band legs are switched in their sources, because switches in the gates put their own noise behind the filter.
+     - The ``ring`` bench prints the leg-current noise at 1 MHz and 100 MHz from ``.noise`` with the bias block and with a noiseless gate bias at every corner (1.284e-21 against 1.282e-21 A^2/Hz at 1 MHz at tt). The random-jitter estimate that takes it as a source is not built yet.
+   * - 10
+     - The ring drew 0.12 mW, so its thermal limit alone left about 1.9 ps rms behind the loop, and 3.75 ps with 6 dB of excess.
+     - Blocks random jitter
+     - The ring was rebuilt with about eight times the width and current, 1.4 mW at 4 GHz at tt with its taps and leg bias.
+     - The ``ring`` bench prints ``power_mw`` at every corner (1.415 mW at tt). The random-jitter estimate is not built yet.
+   * - 11
+     - Devices were drawn at 40, 60 and 500 nm, where the kit's cards carry one gate length. An NMOS at 60 nm carried 1.6 times the current of the drawable stack of three 20 nm fingers, and the unequal shift undid the ring's rise and fall balance by about 3 ps.
+     - Risks the range rows and every Gamma_dc figure
+     - Every device is at 20 nm, and a long device is a series stack of 20 nm fingers. The blocks were resized after the change.
+     - ``tests/test_gate_length.py`` refuses any transistor in ``spice/`` or in the benches' decks whose length is not 20 nm or is missing, and shows on cases in ``tests/cases/`` that it catches both.
+   * - 12
+     - At ss the fine leg's source sat at 0.125 V under a virtual ground of 0.17 to 0.21 V, so Kvco fell to 1.01 GHz/V and the top bands overlapped by 0.84 %.
+     - Fails band overlap at ss, risks the low bandwidth row
+     - The fine leg is a linear voltage-to-current converter on vctrl whose current two mirrors take to the virtual ground with the headroom of a plain mirror, and the upper bands add fine legs of their own. The ring grew by 1.2 times, which keeps the top band's virtual ground at 0.19 to 0.21 V at ss.
+     - The ``ring`` bench prints Kvco at 0.225, 0.325 and 0.425 V in every band, its spread (7.6 % at most, at ss) and the least overlap (3.46 % at ss) at every corner. The model takes Kvco at the lock point and gives the bandwidth there.
+   * - 13
+     - In the ten cycles on transistors the reference was programmed 20 ps early at its source, which reached the detector as about 1 ps, so the correction check judged the ring's start-up.
+     - Weakens the correction row
+     - The reference steps by 100 ps at the detector after four cycles at the preset. The bench measures the reference driver's delay and places the source edges from it, and checks that the step arrives as 100 ps.
+     - The ``loop`` bench's ten cycles on transistors print ``step_at_detector_ps``, ``count_error`` and ``correction_ok`` at every corner.
+   * - 14
+     - At ff the settling run aborted with "timestep too small" at its 5 ps step.
+     - Fails lock at ff
+     - The settling run's deck shunts every node by 1 GOhm, as the pump's operating point needs, and starts the pump from that operating point.
+     - The ``loop`` bench's settling run at ff in CI.
+   * - 15
+     - Ring-node rise and fall differed by 3.37 ps at ss and 3.70 ps at ff against 0.17 ps at tt, because regular-Vt PMOS and super-low-Vt NMOS move apart over corners.
+     - Risks supply jitter and the flicker share of random jitter
+     - The ring's P and N are both super-low Vt, so their strengths move together over the corners.
+     - The ``ring`` bench prints the ring-node asymmetry at every corner: 0.29, 0.05 and 0.53 ps at tt, ss and ff, and 0.63 ps at ss and -20 C.
+   * - 16
+     - The buffers' input devices of 2 and 4 fins gave a trip-point sigma of about 8.6 mV, and the worst adjacent spacing error of 80 samples came to about 2.8 to 3.0 ps by hand at ss.
+     - Risks phase spacing
+     - The buffer input is a 32-fin super-low-Vt P against a 12+12 regular-Vt N stack, which puts its trip-point sigma near 3 mV and its threshold near 0.47 V.
+     - Not covered yet. The ``spacing`` bench with the mismatch seeds is not built, and ``phase_spacing`` is pending.

@@ -1,30 +1,23 @@
 * Roavel settling run: transistor bias, detector, pump and filter, fitted oscillator and divider
-.param tstop=330n tmax=5p vstart=0.325
+.param tstop=200n tmax=2p vstart=0.325
 .param code0=0 code1=1 code2=1 code3=1 code4=0
 .param f0=4e9 k1=1.6e9 k2=0 divide=16 delay=100p theta0=0 fnom=4e9
 
 * supplies
 vddq vddq 0 {vdd}
 
-* static controls through 1 kOhm
-ven en_src 0 {vdd}
-ren en_src en 1k
-vhold hold_src 0 0
-rhold hold_src hold 1k
-vfup fup_src 0 0
-rfup fup_src fup 1k
-vfdn fdn_src 0 0
-rfdn fdn_src fdn 1k
-vicp0 icp0_src 0 {code0*vdd}
-ricp0 icp0_src icp0 1k
-vicp1 icp1_src 0 {code1*vdd}
-ricp1 icp1_src icp1 1k
-vicp2 icp2_src 0 {code2*vdd}
-ricp2 icp2_src icp2 1k
-vicp3 icp3_src 0 {code3*vdd}
-ricp3 icp3_src icp3 1k
-vicp4 icp4_src 0 {code4*vdd}
-ricp4 icp4_src icp4 1k
+* static controls
+* These pins are tied straight to their levels, because through 1 kOhm the solver
+* stalled on the en node with "timestep too small" at tt and ff.
+ven en 0 {vdd}
+vhold hold 0 0
+vfup fup 0 0
+vfdn fdn 0 0
+vicp0 icp0 0 {code0*vdd}
+vicp1 icp1 0 {code1*vdd}
+vicp2 icp2 0 {code2*vdd}
+vicp3 icp3 0 {code3*vdd}
+vicp4 icp4 0 {code4*vdd}
 
 * reference: PWL source with 20 ps edges into two inverters of kit devices
 .include loop_reference.inc

@@ -14,6 +14,21 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Divider power-up glitch.** Started from zero, the counter gave a feedback edge at 5 ps, which set the detector's down state. The bench ignores feedback edges in the first 0.5 ns when it places the first reference edge.
 - **Correction judged inside the static offset.** In the ten cycles on transistors at ss, a cycle with a 7.8 ps phase error moved the filter charge up, because pump mismatch leaves a static phase offset of about 5 ps there. The check now judges only cycles whose error is 10 ps or more, above the offsets of 2.9 ps at tt and 4.9 ps at ss from the pump check.
 
+- **Preset measured away from the closed loop's conditions.** The ring was tuned with `hold` high, where its leg bias bypasses the filter, and vctrl ended 3.3 mV off the closed loop's, which left 35 ps of phase error at tt. The preset runs now hold `hold` low with the leg filter started at its operating point, and measure after 2 ns, where the frequency is flat within 0.001 %.
+- **Reference 10 ps late at the detector.** The driver delay is measured from the middle of the source's ramp, and the edges were placed from its start. Each ramp now starts half an edge earlier.
+- **Every transient ran twice.** A deck with a `.tran` line and `run` in its `.control` block repeats the analysis in batch mode. Every deck now ends its control block with `quit`, and a test checks it.
+- **Pump started from a settling run.** The pump's operating point did not converge at ff, and a 30 ns settling transient left its replica loop far from equilibrium, so vctrl rose about 40 mV a cycle and the tt and ss loops ran away. The pump now starts from an operating point with a 1 GOhm shunt on every node, which converges at every corner.
+- **Whole transistor loop over its minutes.** With the 20 nm ring and buffers the whole loop across the step took 2054 s of CPU for its 28 cycles at tt, 18 to 24 s of CPU a nanosecond, and the bench about 46 minutes. The loop bench went back to the settling run with a fitted oscillator and divider and ten cycles on transistors, and the whole run is `make loop-transistor`.
+- **Settling run stalled on static pins and at 5 ps.** With `en` and the code pins driven through 1 kOhm the settling run stopped with "timestep too small" on `en`, and with them tied straight to their levels it stopped on the reference driver's input at a reference edge, at 17 ns at tt and 21 ns at ff, where the detector's kit flip-flops switch. The settling run takes 2 ps steps, and runs 16 cycles before the step and 32 after to stay within the bench's minutes.
+
+### Block measurements for the model
+
+- **Wrong ring start.** Without a kick the divide-by-2 could sit still and load the tap differently, and the ring read 0.4 % off. Starting every ring node at 0 V made the virtual ground jump and kick the leg filter, so the frequency drifted 0.3 % over 20 ns. The ring nodes now start near mid-swing with one pair split, and two whole periods are always counted.
+- **Too few periods at ss.** Counting rising edges needed three periods of window in band 0 at ss. The deck counts crossings in either direction, which needs 2.5.
+- **Trap ringing in the start-up deck.** The currents through the sources that hold the copy drains alternated by 3 % from step to step. The start-up deck uses Gear integration.
+- **Operating points at ff.** The bias-off start-up deck and the pump's DC sweep did not converge with a 1 TOhm shunt. Both use 1 GOhm.
+- **Slow measurement.** The pump sweep of 31 codes took 140 s, the bias run with both copies 230 s, and the divider run 165 s. Coarser sweep points, separate start-up and preset runs, and a single feedback edge bring the corner to about 21 minutes.
+
 ## Ring, phase buffer and sampler
 
 - **First sizing ran fast with almost no tuning gain.** An 8/8/4/4 regular-Vt ring ran at 5.4 GHz with a Kvco of 0.4 GHz/V, because its 0.12 V virtual ground left the degenerated fine leg in triode. The ring and the legs were resized for more virtual-ground headroom.
@@ -74,3 +89,10 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Nearer-band check tied.** Bands 3.2 counts apart sit inside the count's quantisation of one, so the check could go either way. The test table puts its bands 6 counts apart. The logic was correct.
 - **Counter too slow for the top bands.** A plain 11-bit counter had a 292 ps path at typical, which left 22 ps of slack at a 3 GHz `ckdiv2` and would fail at the slow corner. It now counts in three 4-bit stages with registered carries, and the reference domain adds the pending carries.
 - **Yosys's own reader refused a width cast** in a function. Plain assignments replace it, so both readers accept the controller.
+- **Band search on an unsettled ring at ss.** With a Bias step of 64 cycles (256 ns) the first band-search count came before the ring's filtered leg bias had settled, which takes 335 ns at ss. In the model at ss and N = 14 the search kept bit 3, chose band 8 and never locked. The Bias step is 128 cycles.
+
+## Loop model
+
+- **Override case at a fixed band.** The case forced band 9 and code 20, which cannot lock with the measured ring at every corner. It now takes the band and code from the parameter set.
+- **Pump outside its window.** The model kept the pump's end currents beyond the measured table, so vctrl ran to -0.14 V when a target was out of reach. The currents now taper to zero toward 0 V and toward 0.65 V.
+- **Bias-wait check at a fixed count.** The logic bench tested a fixed 64 cycles. It now judges the wait against each parameter set's bias start time plus five preset time constants.
