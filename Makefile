@@ -24,8 +24,9 @@ setup:
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH; the project needs it"; exit 1; }
 	@test -f $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi || { echo "ASAP7 OSDI model missing under PDK_ROOT"; exit 1; }
 
-# Kit cells for design runs outside sign-off
-build: setup
+# Kit cells for design runs outside sign-off, and the model, which the model, loop
+# and logic benches share; building it here keeps their parallel runs from racing on it
+build: setup model
 	@mkdir -p build/kit
 	$(PYTHON) benches/kit_cells.py build/kit/cells.sp --from-spice spice/pfd.sp spice/div79.sp
 
