@@ -126,8 +126,8 @@ The first closed loop, with every block as a first-cut transistor circuit and lo
    * - 14
      - At ff the settling run aborted with "timestep too small" at its 5 ps step.
      - Fails lock at ff
-     - The settling run's deck shunts every node by 1 GOhm, as the pump's operating point needs, and starts the pump from that operating point.
-     - The ``loop`` bench's settling run at ff in CI.
+     - The settling run starts the pump from its operating point with a 1 GOhm shunt on every node, ties its static pins straight to their levels and takes 2 ps steps, because at 5 ps the detector's kit flip-flops stalled it at tt and ff.
+     - The ``loop`` bench's settling run at every corner in CI: 1.44, 5.86 and 2.78 ps at tt, ss and ff.
    * - 15
      - Ring-node rise and fall differed by 3.37 ps at ss and 3.70 ps at ff against 0.17 ps at tt, because regular-Vt PMOS and super-low-Vt NMOS move apart over corners.
      - Risks supply jitter and the flicker share of random jitter

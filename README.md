@@ -3,67 +3,88 @@
 Roavel is receive-clock IP for an ASAP7 serial-link macro. An integer-N charge-pump PLL makes eight evenly spaced phases at 3.5, 4.0 or 4.5 GHz from a 250 MHz reference, and the phases clock the data and edge samplers of four quarter-rate receive lanes at 14, 16 or 18 Gb/s. The design is pre-layout, on the ASAP7 predictive FinFET models, for a supply of 0.665 to 0.735 V and -20 to 105 °C. The ring, pump and filter sit on the quiet supply `vddq`, and the phase buffers on the lane supply `vddl`.
 
 ```
- ref ─►┌─────┐ up ┌──────┐ vctrl ┌────────────────┐ p0..p7 ┌──────────────┐ ck0..ck7
-       │ pfd ├───►│  cp  ├───┬──►│ ring (4 stage) ├───────►│ phase_buffer ├──► 4 samplers each
-  fb ─►│     ├───►│      │  lpf  │ taps on p0..p7 │        │   x8, vddl   │
-       └─────┘ dn └──▲───┘       └───────┬────────┘        └──────────────┘
-          ▲          │ hold, fup, fdn,   │ tap of p0
-          │          │ icp[4:0]      ┌───▼──┐ ckdiv2 ┌────────┐
-          └──────────┴───────────────┤ div2 ├───────►│ div79  ├──► fb
-                        bias: nbias, pbias, vpre     └──────┘        └────────┘
+              ┌───────┐ up, dn ┌───────┐ vctrl  ┌──────────────┐ p0..p7 ┌──────────────┐ ck0..ck7
+  ref ───────►│  pfd  ├───────►│  cp   ├───┬───►│     ring     ├───────►│ phase_buffer ├───► 4 samplers each
+         ┌───►│       │        │       │  lpf   │   4 stages   │        │  x8, vddl    │
+         │    └───────┘        └───▲───┘        └──▲────────┬──┘        └──────────────┘
+         │                         │ nbias, pbias, │        │ tap of p0
+         │                     ┌───┴───┐ vpre      │        ▼
+         │                     │ bias  ├── nbias ──┘     ┌───────┐ ckdiv2 ┌───────┐
+         │                     └───▲───┘                 │ div2  ├───┬───►│ div79 ├──┐
+         │                         │ en                  └───────┘   │    └───▲───┘  │
+         │ fb                  ┌───┴──────────────────────────────┐  │        │      │
+         │                     │ ctrl: en, hold, fup, fdn, icp,   │◄─┘ ckdiv2 │      │
+         │                     │ band, div_sel, locked, lol       ├───────────┘      │
+         │                     └──────────────────────────────────┘ div_sel          │
+         └───────────────────────────────────────────────────────────────────────────┘
 ```
 
-The divide ratio is 2 x 7, 2 x 8 or 2 x 9. The band bits, the pump code and the divide select are static inputs in this release, set by the benches. The controller that sets them is not built yet.
+The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide select (`div_sel`, pins `s1 s0` of `div79`), `hold`, `fup` and `fdn`. `hold` also bypasses the ring's leg-bias filter. The divide ratio is 2 x 7, 2 x 8 or 2 x 9.
 
 ## Results
 
-The figures below come from `signoff sim signoff/roavel.toml BENCH --corner C` runs of this release, which run the same benches as `signoff run`. The ring figures come from the schematic (pre-layout transistors with estimated wire loads). The lock figures come from the loop bench's settling run, whose detector, pump, bias and filter are schematic transistors and whose oscillator and divider are behavioural, fitted to the transistor ring and dividers at the corner. No row comes from the model yet, because the model is not built. Rows that are not met, or whose bench is not built yet, stand in `signoff/pending`.
+Every row of the specification at every corner, with its figure, its status and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason.
 
-| Row | Limit | tt | ss | ff | Status | Run |
+| Row | Limit | tt | ss | ff | Status | Source and run |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 3.376 | 3.246 | 3.348 | met | `ring`, schematic |
-| range_high | at least 4.5 GHz | 5.338 | 4.722 | 5.632 | met | `ring`, schematic |
-| band_overlap | at least 3 % | 3.175 | 0.839 | 5.702 | not met at ss | `ring`, schematic |
-| lock_typical | at most 10 ps, tt | 3.78 | | | met | `loop` settling run, schematic with fitted oscillator and divider |
-| lock_corners | at most 10 ps | 3.78 | 4.21 | no figure | not met: the settling run aborts at ff | `loop` settling run |
-| model_agreement | at most 20 % | | | | not built (no model) | `loop` |
-| bandwidth_low | at least 5 MHz | | | | not built (no model) | `model` |
-| bandwidth_high | at most 15 MHz | | | | not built (no model) | `model` |
-| peaking | at most 1.5 dB | | | | not built (no model) | `model` |
-| lock_time | at most 3 us | | | | not built (no model, no controller) | `model` |
-| random_jitter | at most 4 ps rms, tt | | | | not built (no ISF tool, no model) | `model` |
-| random_jitter_stretch | 3 ps rms, tt, stretch | | | | not built | `model` |
-| ref_spur | at most -32 dBc | | | | not built | `inlock` |
-| ref_spur_stretch | -35 dBc, stretch | | | | not built | `inlock` |
-| power | at most 20 mW, tt | | | | not built | `inlock` |
-| lock_count | 0 | | | | not built | `inlock` |
-| lock_correction | 1 | | | | not built | `inlock` |
-| phase_spacing | at most 2.5 ps | | | | not built | `spacing` |
-| supply_jitter | at most 2 ps pp, ss | | | | not built | `psij` |
-| supply_jitter_agreement | at most 20 %, ss | | | | not built | `psij` |
-| logic_bench | 0 failures, tt | | | | not built (no controller) | `logic` |
-| logic_reset | 0 unknown outputs, tt | | | | not built (no controller) | `logic` |
-| flow_setup_slack | at least 0 ns | | | | not built (no controller) | `flow` |
-| flow_hold_slack | at least 0 ns | | | | not built (no controller) | `flow` |
-| flow_violations | 0 | | | | not built (no controller) | `flow` |
+| range_low | at most 3.5 GHz | 2.898 | 2.597 | 3.163 | met | schematic, `ring` bench |
+| range_high | at least 4.5 GHz | 5.576 | 4.713 | 6.246 | met | schematic, `ring` bench |
+| band_overlap | at least 3 % | 5.098 | 3.463 | 6.360 | met | schematic, `ring` bench |
+| bandwidth_low | at least 5 MHz | 9.45 | 10.08 | 8.81 | met | model, `model` bench (block benches at the corner, then `roavel_model report`) |
+| bandwidth_high | at most 15 MHz | 10.03 | 10.34 | 9.59 | met | model, as above |
+| peaking | at most 1.5 dB | 0.743 | 0.591 | 0.982 | met | model, as above |
+| lock_time | at most 3 us | 2.458 | 2.566 | 2.290 | met | model, lock from reset with band search and calibration, worst of the three rates |
+| lock_typical | at most 10 ps, tt | 1.44 | | | met | `loop` bench settling run (transistor bias, detector, pump and filter, fitted oscillator and divider) |
+| lock_corners | at most 10 ps | 1.44 | 5.86 | 2.78 | met | as above |
+| model_agreement | at most 20 % | | | | not met, attempt 1 | no figure in sign-off (see Loop bench) |
+| logic_bench | 0 failures, tt | 0 | | | met | `logic` bench, 33 cases around the model at the three parameter sets |
+| logic_reset | 0 unknown outputs, tt | 0 | | | met | `logic` bench, Icarus reset test |
+| random_jitter | at most 4 ps rms, tt | | | | not built | needs the ISF tool and device noise |
+| random_jitter_stretch | 3 ps rms, tt, stretch | | | | not built | |
+| ref_spur | at most -32 dBc | | | | not built | `inlock` bench |
+| ref_spur_stretch | -35 dBc, stretch | | | | not built | `inlock` bench |
+| power | at most 20 mW, tt | | | | not built | `inlock` bench |
+| lock_count | 0 | | | | not built | `inlock` bench |
+| lock_correction | 1 | | | | not built | `inlock` bench |
+| phase_spacing | at most 2.5 ps | | | | not built | `spacing` bench |
+| supply_jitter | at most 2 ps pp, ss | | | | not built | `psij` bench |
+| supply_jitter_agreement | at most 20 %, ss | | | | not built | `psij` bench |
+| flow_setup_slack | at least 0 ns | | | | not built | `flow` bench |
+| flow_hold_slack | at least 0 ns | | | | not built | `flow` bench |
+| flow_violations | 0 | | | | not built | `flow` bench |
 
-The loop bench's ten cycles on transistors, started in lock at N = 16, gave a count error of 0 and a correction of the right sign at tt and ss. These figures stand in for the `inlock` bench's rows only at one rate, so those rows stay pending. The ring bench also reports 0.12 mW for the ring with its taps and 0.07 mW for the eight buffers at tt, which is not the power row, because the `inlock` bench that measures the whole PLL in lock is not built.
+Every figure in the table comes from the CI run of this release (`signoff run signoff/roavel.toml` in `.ci/run` on a clean clone), whose verdict was `SIGNOFF OPEN` with 11 of 23 rows passed. The ring table below comes from `signoff sim` runs of the same ring. The loop bench's ten cycles on transistors, started at the preset with the 100 ps step at the detector, gave a count error of 0 and a correction of the right sign (correction_ok = 1) at tt, ss and ff. These stand in for the `inlock` rows only at N = 16, so those rows stay pending.
 
-| Ring bench figure | tt | ss | ff |
+| Ring bench figure (schematic) | tt | ss | ff | ss at -20 C |
+|---|---|---|---|---|
+| reach at 0.225 V, band 0 (GHz, at most 3.465) | 2.944 | 2.630 | 3.220 | 2.694 |
+| reach at 0.425 V, band 15 (GHz, at least 4.545) | 5.539 | 4.692 | 6.197 | 5.207 |
+| Kvco of the band nearest 4 GHz (GHz/V) | 1.717 | 1.160 | 2.041 | 1.455 |
+| Kvco over every band at 0.225, 0.325 and 0.425 V (GHz/V) | 1.51 to 1.89 | 0.92 to 1.37 | 1.97 to 2.40 | 1.38 to 1.73 |
+| Kvco spread across the window, worst band (%, at most 10) | 1.54 | 7.58 | 1.51 | 1.63 |
+| virtual-ground pole (MHz, at least 300) | 491 | 348 | 604 | 441 |
+| ring-node rise/fall asymmetry (ps, at most 1) | 0.29 | 0.05 | 0.53 | 0.63 |
+| sampler-pin rise/fall asymmetry (ps) | 0.06 | 0.59 | 0.47 | 0.20 |
+| buffer delay (ps, at most 30 at ss) | 8.2 | 15.3 | 2.9 | 13.0 |
+| buffer 20-80 % edge (ps, at most 15) | 3.8 | 4.9 | 3.7 | 3.9 |
+| ring power with taps and leg bias (mW, 1 to 1.5 at tt) | 1.415 | 1.608 | 1.381 | 1.321 |
+| eight buffers with their sampler loads (mW) | 0.123 | 0.094 | 0.212 | 0.072 |
+| fine leg's share of the ring current (%, at most 33) | 28.3 | 27.5 | 30.0 | 24.1 |
+| leg-current noise at 1 MHz, with the bias block (A^2/Hz) | 1.284e-21 | 1.794e-21 | 1.031e-21 | 8.63e-22 |
+| leg-current noise at 1 MHz, noiseless gate bias (A^2/Hz) | 1.282e-21 | 1.793e-21 | 1.029e-21 | 8.62e-22 |
+| leg-current noise at 100 MHz, with the bias block (A^2/Hz) | 1.100e-21 | 1.539e-21 | 8.652e-22 | 7.28e-22 |
+| leg-current noise at 100 MHz, noiseless gate bias (A^2/Hz) | 1.100e-21 | 1.539e-21 | 8.654e-22 | 7.28e-22 |
+| start-up from equal node pairs (ns) | 1.30 | 1.53 | 1.09 | 1.39 |
+| clock-only load against full samplers: delay (ps), power (%) | 0.009, 0.87 | 0.006, 0.87 | 0.019, 0.63 | 0.004, 1.53 |
+
+The last column is the slow and cold crossing, `signoff sim signoff/roavel.toml ring --corner ss --at temp=-20`, run once outside CI. The first-cut ring failed there at the transient's initial point, and this ring starts and meets every ring row there. The noise rows are `.noise` runs of the ring's legs at the band nearest 4 GHz (default solver). The difference between the two columns is the bias block's share, about 0.1 % of the legs' own.
+
+| Model figure at the calibrated code (model) | tt | ss | ff |
 |---|---|---|---|
-| reach at 0.225 V, band 0 (GHz, plan at most 3.465) | 3.419 | 3.268 | 3.408 |
-| reach at 0.425 V, band 15 (GHz, plan at least 4.545) | 5.329 | 4.720 | 5.601 |
-| Kvco near 4 GHz at 0.325 V (GHz/V) | 1.92 | 1.01 | 2.61 |
-| Kvco spread across the window (%, plan 10) | 17.6 | 61.6 | 4.7 |
-| ring-node rise/fall asymmetry (ps) | 0.17 | 3.37 | 3.70 |
-| sampler-pin rise/fall asymmetry (ps) | 0.30 | 1.05 | 1.56 |
-| buffer delay, rising (ps) | 8.87 | 14.26 | 4.40 |
-| clock-only load against full samplers, delay (ps) | 0.04 | 0.04 | 0.06 |
-| clock-only load against full samplers, power (%) | 1.65 | 1.64 | 1.29 |
-| clock-only load against full samplers, frequency (%, CI run of 56fb9f5) | 0.0001 | 0.0008 | 0.0001 |
-| start-up from equal node pairs (ns) | 3.11 | 3.39 | 2.85 |
-
-The 16-band sweep and the start-up run load the buffers with the samplers' clock-input transistors (`benches/loads/sampler_clock_load.sp`), to keep the bench within its minutes. The band nearest 4 GHz also runs with the 32 full samplers, and the bench prints the differences in buffer delay, buffer power and frequency between the two loads (`clock_load_delay_diff_ps`, `clock_load_power_diff_pct`, `clock_load_freq_diff_pct`). The asymmetry, delay and power figures come from that full-sampler run.
+| band at N = 14, 16, 18 | 2, 5, 8 | 4, 8, 13 | 0, 2, 5 |
+| pump code at N = 14, 16, 18 | 12, 13, 14 | 14, 16, 20 | 9, 11, 13 |
+| worst gain error after calibration (%) | +3.3 | +3.2 | -6.6 |
+| `locked` rises (us from reset) | 2.818 | 2.818 | 2.818 |
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -72,75 +93,87 @@ The 16-band sweep and the start-up run load the buffers with the samplers' clock
 Two commands do all the set-up on a fresh machine (they install the Debian packages they need) and run the work:
 
 ```
-make lock    # typical-corner lock bench, then doc/lock_transient.png
-make test    # tests of the bench measurements
+make lock    # typical-corner loop bench, then doc/lock_transient.png
+make test    # tests of the measurements, the model and the controller
 ```
 
-`make lock` runs `signoff sim signoff/roavel.toml loop --corner tt` and plots the phase error and the filter voltage of its settling run. `make ring CORNER=ss` runs the ring bench at one corner. `make signoff` runs the whole sign-off, as CI does.
+`make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error and the filter voltage of the settling run. It took 1417 s (24 minutes) on a fresh clone with an empty HOME, while CI ran beside it. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner, and `make signoff` runs the whole sign-off, as CI does.
 
-The project needs the `signoff` command on `PATH`, together with ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/roavel.toml` judges every row of the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, which CI accepts. CI fails at `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+The project needs the `signoff` command on `PATH`, together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys and g++, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. `signoff run signoff/roavel.toml` judges every row of the specification at every corner, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, which CI accepts. CI fails at `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+## Controller
+
+The controller in `rtl/` is synthesisable SystemVerilog on the reference clock, with a free-running counter in the `ckdiv2` domain that the reference domain reads through a request and acknowledge handshake. After reset it waits 128 reference cycles for the bias, C1 and the ring's filtered leg bias, searches the band by frequency count with C1 at the preset, calibrates Icp R Kvco by forcing the pump up and down, closes the loop, and asserts `locked` after two exact gapless windows. `doc/controller.md` gives its ports, registers and sequence. `make synth` maps it to the kit's cells with Yosys (`read_slang`) and refuses any latch, and `make reset-test` runs the Icarus reset test.
+
+## Loop model
+
+`model/` holds the event-driven C++17 loop model around the Verilated controller (`make model` builds `build/model/roavel_model`). Between events the filter's state is advanced in closed form, the ring's phase follows its measured table over band and vctrl, and the detector, pump, dividers, bias start and preset settling follow their block measurements. Its parameter file is written by `benches/pll_blocks.py` from the schematic block benches at a corner.
+
+| Command | Gives |
+|---|---|
+| `roavel_model report --params F` | bandwidth, peaking, lock time and `locked_after_settle` over the three rates, from a lock from reset with the controller |
+| `roavel_model step --params F ...` | the phase-error trajectory after a reference step, from a given filter and edge state |
+| `roavel_model logic --params-dir D` | the logic bench's cases |
+
+Lock time is the time from reset after which the phase error at the detector stays within 10 ps, and the model checks that `locked` rises no earlier. Bandwidth and peaking come from the linear loop at the lock point with the code that the controller chose. The model turns the bias on at once after the measured start time rather than ramping it.
+
+The `logic` bench closes the controller around the model with the parameter sets `tests/cases/params_{tt,ss,ff}.txt`, which `make model-params` generates from the block benches. Its cases are every rate at every set, an unreachable target, targets just inside and just outside the reach at the top and the bottom, a VCO held 0.7 % off frequency, relock, register access and overrides, the calibration code against the counts, and a reset in the middle of each step. It prints `failures` with each failing case, and the reset test's `reset_unknown_outputs`.
 
 ## Loop bench
 
-The `loop` bench runs at every corner at N = 16. It finds its own preset first, because benches share no results:
+The `loop` bench runs at every corner at N = 16. It finds its own preset first, because benches share no results. A binary search over the band bits at 0.325 V, followed by a fresh run of the found band and its upper neighbour, picks the band nearest 4.0 GHz. Two runs 25 mV apart give Kvco, and two secant steps give the vctrl preset. These runs hold `hold` low, with the ring's leg-bias filter started at its operating point, as in the closed loop. The pump code holds Icp R Kvco at its nominal 64 uA x 7 kOhm x 1.6 GHz/V.
 
-1. The ring with its taps, the divide-by-2, the eight buffers and their sampler clock loads runs at fixed vctrl. A binary search over the band bits at 0.325 V, followed by a fresh run of the found band and its upper neighbour, picks the band nearest 4.0 GHz. Two runs 25 mV apart give Kvco, and two secant steps give the vctrl preset.
-2. The pump code holds Icp R Kvco at its nominal 64 uA x 7 kOhm x 1.6 GHz/V, from the measured Kvco and a pump step of 4.5 uA.
-3. The bias, pump and filter are solved at the preset, and every node of theirs starts the transient at that operating point.
+The whole transistor loop across the step (four cycles, the 100 ps step at the detector, 24 cycles) took 2054 s of CPU for the loop run alone at tt, and the bench with it about 46 minutes, over its 30. The bench therefore uses the two runs that the specification allows in that case, and each figure names its run:
 
-The whole loop on transistors took 2661 s of CPU for 40 settling cycles and 40 after the phase step at 2 ps steps, and runs with the transistor ring aborted at 2 ps at ff and take 1.5 ps now (see Simulation), so it cannot finish within the bench's 30 minutes. The bench therefore uses the two runs that the specification allows in that case, and each figure names its run:
+- **Settling run** (`loop_settling`). The bias, detector, pump and filter are transistors, and the oscillator and divider are a behavioural quadrature oscillator at VCO/16 (`benches/behavioural/oscdiv.sp`), fitted at the corner to the transistor ring's frequency, slope and curvature around the preset and to the ring-tap to feedback delay of the transistor dividers. The loop starts at the preset with the reference 50 ps late at the detector, settles for 16 reference cycles, and takes a 100 ps reference phase step at the detector. `phase_error_end_ps` is the largest phase error at the detector over the last 8 of the 32 cycles after the step. The run takes 2 ps steps, because at 5 ps the detector's kit flip-flops stalled it at tt and ff.
+- **Ten cycles on transistors** (`loop_step`). The whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) starts at the preset, and the reference steps 100 ps at the detector after four cycles. The step is placed at the detector from the measured delay of the reference driver. `count_error` counts feedback edges against reference edges, and `correction_ok` is 1 when the filter charge moves against the phase error in every cycle after the step whose error is 10 ps or more.
 
-- **Settling run.** The bias, detector, pump and filter are transistors, and the oscillator and divider are a behavioural quadrature oscillator at VCO/16 (`benches/behavioural/oscdiv.sp`). It is fitted at the corner to the transistor ring's frequency, slope and curvature around the preset from step 1, and to the ring-tap to feedback delay from a run of the ring with both dividers. The loop starts at the preset with a phase error, settles for 40 reference cycles, then takes a 100 ps reference phase step. `phase_error_end_ps` is the largest phase error at the detector inputs over the last 16 of the 40 cycles after the step. The trajectory is written to `phase_error.csv` in the run folder.
-- **Ten cycles on transistors.** The whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) starts in lock and runs ten reference cycles. The reference is programmed 20 ps early at its source, which the driver's delay brings to about 1 ps early at the detector, so the errors that the correction check judges come from the transistor ring's start-up (the feedback edge is about 50 ps early in the second cycle at tt). `inlock_count_error` counts feedback edges against reference edges, and `inlock_correction_ok` is 1 when the filter charge moves against the phase error in every cycle whose error is 10 ps or more, above the static phase offset that pump mismatch leaves.
-
-`make loop-transistor CORNER=tt` runs the whole settling sequence on transistors. It exceeds the bench's minutes and is not part of CI.
-
-The whole transistor loop was run once at tt with `make loop-transistor` at an earlier step setting (2 ps steps, KLU, vctrl read at the reference edges). It settled to 3.8 ps before the step and ended at 7.67 ps over the last 16 cycles, in 2661 s of CPU for the loop run alone.
+The model is compared with the transistors on the whole transistor loop across the step, which `make loop-transistor CORNER=tt` runs outside sign-off (`benches/pll_bench.py whole`). `model_error_pct` is 100 times the largest difference between the model's and the transistors' phase error over the 24 cycles after the step, divided by the 100 ps step, with the model started from the transistors' filter state and edge times half a period before the first stepped edge. The only runs of it so far were made before the blocks took their final form and gave no valid figure, so `model_agreement` stays pending.
 
 ![Settling run at tt](doc/lock_transient.png)
 
-![Whole transistor loop at tt](doc/lock_transistor_tt.png)
-
-The reference enters through a two-inverter driver from a PWL source with 20 ps edges, so the detector sees about 19 ps of driver delay between the programmed and the measured reference edge.
+![Ten cycles of the whole transistor loop at tt](doc/lock_transistor_tt.png)
 
 ## CPU cost
 
-The cost of one BSIM-CMG device evaluation through OSDI is taken from the whole-loop run on transistors as its analysis time over its Newton iterations times its 636 transistors, so it includes the matrix work of the kit cells' parasitic networks. It came to 6.9 us at tt. The bench `minutes` are set from the CPU times below, measured on one core.
+The CPU times below come from the CI run, where each bench ran on one core. The benches' `minutes` are time-outs with a margin for the shared machine. The device-evaluation cost is the loop run's CPU time over its Newton iterations times its transistors, so it includes the matrix work of the kit cells' parasitic networks.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| `ring` bench, ngspice analysis time | 768 s | 711 s | 837 s |
-| `loop` bench, all runs | 978 s | 997 s | aborted |
-| `loop` settling run alone | 293 s | 359 s | aborted |
-| `loop` ten cycles on transistors alone | 469 s | 440 s | not reached |
-| whole transistor loop, 80 cycles at 2 ps (`make loop-transistor`) | 2661 s | not run | not run |
+| `ring` bench | 1349 s | 1232 s | 1442 s |
+| `model` bench | 1289 s | 1204 s | 1348 s |
+| `loop` bench, all runs | 1483 s | 1463 s | 1345 s |
+| `loop` settling run alone | 395 s | 414 s | 373 s |
+| `loop` ten cycles on transistors alone | 746 s | 717 s | 660 s |
+| `logic` bench | 2 s | | |
+| one device evaluation in the ten cycles (766 transistors) | 9.3 us | 9.6 us | 8.1 us |
 
-Both benches have `minutes = 30`. CI runs the six bench runs in parallel, and the whole `.ci/run` of this release took about 17 minutes on 8 cores, 992 s of it in the specification check.
+The benches summed to 203 core-minutes in the CI run, 3 over the budget of 200 (listed in `signoff/pending`). That run shared the eight cores among its ten bench runs and a `make lock` beside it, which inflates each figure, but no run without that load has been measured. The whole `.ci/run` took 2628 s (44 minutes) on 8 cores, 2592 s of it in the specification check, and `make test` about a minute.
 
 ## Design
 
-The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). An oscillator waveform with equal rise and fall has an ISF whose mean, Gamma_dc, is near zero, so flicker noise and slow supply noise are barely upconverted into phase noise. The PMOS to NMOS fin ratios of the ring stages, the tap inverters and the buffers are set so that the 20-80 % rise and fall times match, and the `ring` bench prints the remaining asymmetry at the ring nodes and at a sampler clock pin.
+The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). An oscillator waveform with equal rise and fall has an ISF whose mean, Gamma_dc, is near zero, so flicker noise and slow supply noise are barely upconverted into phase noise. The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners and the rise and fall at the ring nodes match within 0.63 ps at every corner and at the slow and cold crossing.
 
 | Block | File | Design |
 |---|---|---|
-| bias | `spice/bias.sp` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a unity-gain buffer for the 0.325 V preset `vpre` |
+| bias | `spice/bias.sp` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a buffered 0.325 V preset `vpre` from a regular-Vt diode stack run where its voltage hardly moves over the corners (323.1 to 325.0 mV) |
 | pfd | `spice/pfd.sp` | Two kit flip-flops with asynchronous clear, reset through a NAND of the pump drivers |
-| cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps, hold switch to `vpre` and forced up or down |
+| cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps with a steering pair for each bit, hold switch to `vpre` and forced up or down |
 | lpf | `spice/lpf.sp` | R 7 kOhm, C1 30 pF, C2 0.75 pF, scaled by `rscale` and `cscale` |
-| ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground, one fine leg on vctrl, a base leg and four binary band legs |
+| ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground, 1.4 mW at 4 GHz. The legs (`ring_legs`) copy `nbias` 20 times into a local diode and filter it (4 MOhm, 30 pF), bypassed while `hold` is high. A linear voltage-to-current fine leg on vctrl, a base leg and four binary band legs switched in their sources |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 |
 | div79 | `spice/div79.sp` | Five kit flip-flops in an inverting shift register with one AOI332 feedback gate, dividing by 7, 8 or 9 |
-| phase_buffer | `spice/phase_buffer.sp` | Non-inverting buffer on `vddl` |
+| phase_buffer | `spice/phase_buffer.sp` | Non-inverting buffer on `vddl` with a raised input threshold above the ring's low level |
 | sampler | `spice/sampler.sp` | StrongARM sampler, the buffers' load in the benches |
 
-Every local net carries `{cwire}` of wire load. `doc/design_review.rst` holds the review of the plan with the test or run that covers each finding, and `doc/failures.md` the versions that did not work.
+Every device is at the kit's 20 nm gate length, and a long device is a series stack of 20 nm fingers. `tests/test_gate_length.py` refuses any other length in `spice/` and in the benches' decks. Every local net carries `{cwire*cscale}` of wire load. `doc/design_review.rst` holds the reviews with the test or run that covers each finding, and `doc/failures.md` the versions that did not work.
 
 ## Simulation
 
-The benches are Python scripts that write plain ngspice decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, run ngspice in batch mode with one thread, and fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`), because the operating point of a deck with the kit flip-flops and the dynamic divider does not converge. Runs that hold the ring together with a divider abort with "timestep too small" at 5 ps steps, and at ff also at 2 ps, so they take 1.5 ps with `reltol=1e-4`, which held in every run made so far, and the ring bench takes 1.65 ps. The settling run has no transistor ring and takes 5 ps, which holds at tt and ss but aborts at ff (listed in `signoff/pending`).
+The benches are Python scripts that run plain ngspice decks from `benches/decks/` (and, for the ring bench, decks that `benches/ring.py` still writes itself) around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in batch mode with one thread. They fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`) taken from operating-point runs of the bias, the pump and the ring's legs, because the operating point of a deck with the kit flip-flops and the dynamic divider does not converge, and because the ring's leg-bias filter would otherwise drift for microseconds. Runs that hold the ring together with a divider take 1.5 ps steps with `reltol=1e-4`, the ring bench takes 1.65 ps, and the settling run takes 2 ps.
 
 The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs outside sign-off. They print the pump's matching, linearity and hold path, the bias start-up, the detector's pulse widths and the dividers' ratios and delays.
 
 ## Not built yet
 
-The controller, the loop model, the ISF tool, the `model`, `inlock`, `spacing`, `psij`, `logic` and `flow` benches, and the four planted faults are not built yet. Their rows stand in `signoff/pending` with the reason, and so does every row that is not met.
+The ISF tool, the random-jitter estimate, the `inlock`, `spacing`, `psij` and `flow` benches, the doubled-wire-load margins, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met.
