@@ -665,7 +665,7 @@ def bench_loop(bench):
     settled = settling_figures(settling_run(bench, band, code, vctrl, fit, divider))
     figures.update(settled)
     figures["divider_delay_ps"] = divider * 1e12
-    for name in [*settled, "divider_delay_ps"]:
+    for name in settled:
         runs[name] = (f"loop_settling (transistor bias, detector, pump and filter with the oscillator and "
                       f"divider fitted to the transistor ring and dividers, {corner})")
     runs["divider_delay_ps"] = f"the block benches' divider run (ring and both dividers, schematic transistors, {corner})"
