@@ -21,9 +21,15 @@ xlpfa vca vc1a vss lpf
 
 * nbias and pbias copies into held drains
 vsn sn 0 0.35
-Nsn sn nba vss vss nmos_lvt l=20n nfin=2
+* Each copy is the same stack as its reference diode in the bias block (two lvt N
+* fingers, two rvt P fingers), so that it carries the 4.5 uA that a user sees.
+Nsna sn nba snm vss nmos_lvt l=20n nfin=2
+Nsnb snm nba vss vss nmos_lvt l=20n nfin=2
 vsp sp 0 0.35
-Nsp sp pba vddq vddq pmos_lvt l=20n nfin=2
+Nspa sp pba spm vddq pmos_rvt l=20n nfin=2
+Nspb spm pba vddq vddq pmos_rvt l=20n nfin=2
+cwsnm snm 0 {cwire*cscale}
+cwspm spm 0 {cwire*cscale}
 
 * the ring's current legs on nbias, their virtual ground held near its running level
 * and vctrl at the preset

@@ -37,9 +37,15 @@ xlpf vctrl vc1 vss lpf
 
 * nbias and pbias copies into held drains
 vsn sn 0 0.35
-Nsn sn nbias vss vss nmos_lvt l=20n nfin=2
+* Each copy is the same stack as its reference diode in the bias block (two lvt N
+* fingers, two rvt P fingers), so that it carries the 4.5 uA that a user sees.
+Nsna sn nbias snm vss nmos_lvt l=20n nfin=2
+Nsnb snm nbias vss vss nmos_lvt l=20n nfin=2
 vsp sp 0 0.35
-Nsp sp pbias vddq vddq pmos_lvt l=20n nfin=2
+Nspa sp pbias spm vddq pmos_rvt l=20n nfin=2
+Nspb spm pbias vddq vddq pmos_rvt l=20n nfin=2
+cwsnm snm 0 {cwire*cscale}
+cwspm spm 0 {cwire*cscale}
 
 * the ring's current legs on nbias, their virtual ground held near its running level
 xlegs vddq vss vc1 lo lo lo hi nbias hold vgnd ring_legs
