@@ -164,6 +164,47 @@ Cwd5 d5 vss {cwire*cscale}
 Cwd6 d6 vss {cwire*cscale}
 Cwd7 d7 vss {cwire*cscale}
 Cwvgnd vgnd vss {cwire*cscale}
+* stack middle nodes
+Cwmpp0m mpp0m vss {cwire*cscale}
+Cwmpp1m mpp1m vss {cwire*cscale}
+Cwmpp2m mpp2m vss {cwire*cscale}
+Cwmpp3m mpp3m vss {cwire*cscale}
+Cwmpp4m mpp4m vss {cwire*cscale}
+Cwmpp5m mpp5m vss {cwire*cscale}
+Cwmpp6m mpp6m vss {cwire*cscale}
+Cwmpp7m mpp7m vss {cwire*cscale}
+Cwmnp0m mnp0m vss {cwire*cscale}
+Cwmnp1m mnp1m vss {cwire*cscale}
+Cwmnp2m mnp2m vss {cwire*cscale}
+Cwmnp3m mnp3m vss {cwire*cscale}
+Cwmnp4m mnp4m vss {cwire*cscale}
+Cwmnp5m mnp5m vss {cwire*cscale}
+Cwmnp6m mnp6m vss {cwire*cscale}
+Cwmnp7m mnp7m vss {cwire*cscale}
+Cwlpp0m lpp0m vss {cwire*cscale}
+Cwlpp1m lpp1m vss {cwire*cscale}
+Cwlpp2m lpp2m vss {cwire*cscale}
+Cwlpp3m lpp3m vss {cwire*cscale}
+Cwlpp4m lpp4m vss {cwire*cscale}
+Cwlpp5m lpp5m vss {cwire*cscale}
+Cwlpp6m lpp6m vss {cwire*cscale}
+Cwlpp7m lpp7m vss {cwire*cscale}
+Cwlnp0m lnp0m vss {cwire*cscale}
+Cwlnp1m lnp1m vss {cwire*cscale}
+Cwlnp2m lnp2m vss {cwire*cscale}
+Cwlnp3m lnp3m vss {cwire*cscale}
+Cwlnp4m lnp4m vss {cwire*cscale}
+Cwlnp5m lnp5m vss {cwire*cscale}
+Cwlnp6m lnp6m vss {cwire*cscale}
+Cwlnp7m lnp7m vss {cwire*cscale}
+Cwtn0m tn0m vss {cwire*cscale}
+Cwtn1m tn1m vss {cwire*cscale}
+Cwtn2m tn2m vss {cwire*cscale}
+Cwtn3m tn3m vss {cwire*cscale}
+Cwtn4m tn4m vss {cwire*cscale}
+Cwtn5m tn5m vss {cwire*cscale}
+Cwtn6m tn6m vss {cwire*cscale}
+Cwtn7m tn7m vss {cwire*cscale}
 .ends ring
 
 * Ring current legs
@@ -184,7 +225,7 @@ Nlocb locm nloc vss vss nmos_lvt l=20n nfin=40
 
 * gate filter
 Rf nloc nf {4meg*rscale} $ corner near 1.3 kHz; the legs' gate leakage drops under 1 mV across it
-Cf nf vss {30p*cscale} $ charges in about 110 ns from the 90 uA copy
+Cf nf vss {30p*cscale} $ settles within 1 % in 164 to 335 ns through the bypass (ff to ss), inside the 512 ns Bias step
 Nbypass nloc hold nf vss nmos_slvt l=20n nfin=16 $ bypasses the filter while hold is high
 
 * base leg
@@ -252,4 +293,20 @@ Cws2 s2 vss {cwire*cscale}
 Cws3 s3 vss {cwire*cscale}
 Cwfs2 fs2 vss {cwire*cscale}
 Cwfs3 fs3 vss {cwire*cscale}
+* stack middle nodes
+Cwcopym copym vss {cwire*cscale}
+Cwpcopym pcopym vss {cwire*cscale}
+Cwpdrvm pdrvm vss {cwire*cscale}
+Cwlocm locm vss {cwire*cscale}
+Cwbasem basem vss {cwire*cscale}
+Cwband0m band0m vss {cwire*cscale}
+Cwband1m band1m vss {cwire*cscale}
+Cwband2m band2m vss {cwire*cscale}
+Cwband3m band3m vss {cwire*cscale}
+Cwm3m m3m vss {cwire*cscale}
+Cwm4m m4m vss {cwire*cscale}
+Cwfdm fdm vss {cwire*cscale}
+Cwfinem finem vss {cwire*cscale}
+Cwfine2m fine2m vss {cwire*cscale}
+Cwfine3m fine3m vss {cwire*cscale}
 .ends ring_legs
