@@ -34,7 +34,7 @@ First review
      - The first band-search count started before the bias and C1 had settled, so at ss the MSB decision was wrong.
      - Risks lock time
      - Wait 64 reference cycles at start and at every relock, count the found band and its neighbour afresh, and allow two read-back cycles a trial.
-     - The ``logic`` bench checks that the band search starts only after the Bias step, at start and after a relock. The Bias step is now 128 cycles, because the ring's filtered leg bias takes up to 335 ns at ss to settle within 1 %, and a 64-cycle wait let ss at N = 14 choose band 8 in the model.
+     - The ``logic`` bench checks that the band search starts only after the Bias step, at start and after a relock. The Bias step is 64 cycles (256 ns). The ring's filtered leg bias settles within 1 % in 67, 95 and 120 ns at ff, tt and ss (the model bench's bias run), after its bypass switch grew to 64 fins and its capacitor fell to 15 pF; at 335 ns it had let ss at N = 14 choose band 8 in the model.
    * - 5
      - The buffer's input threshold moves with the lane supply, which adds 1.1 ps pp to the delay term for one edge direction.
      - Risks supply jitter

@@ -2,7 +2,7 @@
 
 module roavel_sequencer #(
     parameter int COUNT_WIDTH = 12,
-    parameter int BIAS_CYCLES = 128,
+    parameter int BIAS_CYCLES = 64,
     parameter int SEARCH_WAIT_CYCLES = 2,
     parameter int SEARCH_COUNT_CYCLES = 16,
     parameter int GAIN_WAIT_CYCLES = 12,

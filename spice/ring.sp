@@ -224,9 +224,9 @@ Nloca nloc nloc locm vss nmos_lvt l=20n nfin=40 $ same density as the bias diode
 Nlocb locm nloc vss vss nmos_lvt l=20n nfin=40
 
 * gate filter
-Rf nloc nf {4meg*rscale} $ corner near 1.3 kHz; the legs' gate leakage drops under 1 mV across it
-Cf nf vss {30p*cscale} $ settles within 1 % in 164 to 335 ns through the bypass (ff to ss), inside the 512 ns Bias step
-Nbypass nloc hold nf vss nmos_slvt l=20n nfin=16 $ bypasses the filter while hold is high
+Rf nloc nf {4meg*rscale} $ corner near 2.7 kHz with Cf; the legs' gate leakage drops under 1 mV across it
+Cf nf vss {15p*cscale} $ with the bypass, settles within 1 % inside the 64-cycle Bias step at every corner
+Nbypass nloc hold nf vss nmos_slvt l=20n nfin=64 $ bypasses the filter while hold is high; its on-resistance was half the charging time at 16 fins
 
 * base leg
 Nbasea vgnd nf basem vss nmos_lvt l=20n nfin=380 $ band 0 at 3.43 GHz and 0.225 V at ff, 1 % under the reach

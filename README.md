@@ -103,7 +103,7 @@ The project needs the `signoff` command on `PATH`, together with ngspice 45 with
 
 ## Controller
 
-The controller in `rtl/` is synthesisable SystemVerilog on the reference clock, with a free-running counter in the `ckdiv2` domain that the reference domain reads through a request and acknowledge handshake. After reset it waits 128 reference cycles for the bias, C1 and the ring's filtered leg bias, searches the band by frequency count with C1 at the preset, calibrates Icp R Kvco by forcing the pump up and down, closes the loop, and asserts `locked` after two exact gapless windows. `doc/controller.md` gives its ports, registers and sequence. `make synth` maps it to the kit's cells with Yosys (`read_slang`) and refuses any latch, and `make reset-test` runs the Icarus reset test.
+The controller in `rtl/` is synthesisable SystemVerilog on the reference clock, with a free-running counter in the `ckdiv2` domain that the reference domain reads through a request and acknowledge handshake. After reset it waits 64 reference cycles for the bias, C1 and the ring's filtered leg bias, searches the band by frequency count with C1 at the preset, calibrates Icp R Kvco by forcing the pump up and down, closes the loop, and asserts `locked` after two exact gapless windows. `doc/controller.md` gives its ports, registers and sequence. `make synth` maps it to the kit's cells with Yosys (`read_slang`) and refuses any latch, and `make reset-test` runs the Icarus reset test.
 
 ## Loop model
 

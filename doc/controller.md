@@ -36,14 +36,14 @@ The sequence starts at the release of `rst_n`, and again from the Bias step afte
 
 | Step | Action | Cycles | Time |
 |---|---|---|---|
-| Bias | `en` and `hold` high, band 8, pump code 3. The wait gives the bias, C1 and the ring's filtered leg bias time to settle. | 129 | 516 ns |
+| Bias | `en` and `hold` high, band 8, pump code 3. The wait gives the bias, C1 and the ring's filtered leg bias time to settle. | 65 | 260 ns |
 | Band search | Binary search over the four band bits with C1 at the preset, then fresh counts of the found band and of its upper neighbour. Six trials of 21 cycles. | 126 | 504 ns |
 | Gain | Pump code 3, forced up and then forced down, each for 12 cycles of settling and a 64-cycle count. Then 6 cycles of division. | 164 | 656 ns |
 | Close | `hold`, `fup` and `fdn` low with the calibrated band and code. The loop acquires during the settle wait. | 250 | 1.0 us |
 | Lock | A base snapshot, then gapless 16-cycle windows. `locked` asserts after two exact windows. | 35 | 140 ns |
-| Total | From reset release to `locked` | 704 | 2.82 us |
+| Total | From reset release to `locked` | 640 | 2.56 us |
 
-No count starts before the end of the Bias step. The first snapshot is taken 130 cycles after reset release.
+No count starts before the end of the Bias step. The first snapshot is taken 66 cycles after reset release.
 
 ### Band search
 
@@ -67,7 +67,7 @@ You must not judge lock from a single window, because a frequency error below on
 
 - `lol` asserts, and `locked` is withheld, when the magnitude of the accumulated difference exceeds two counts.
 - `locked` asserts after two consecutive windows with exactly 8N counts, and no earlier than the end of the settle wait. That wait must be long enough for the phase error to stay within 10 ps, because the lock time quoted for the product is measured to that point.
-- With relock enabled, `lol` restarts the sequence from the Bias step, which gives C1 and the ring's leg bias their 128 cycles to return to the preset. `lol` is cleared at that restart.
+- With relock enabled, `lol` restarts the sequence from the Bias step, which gives C1 and the ring's leg bias their 64 cycles to return to the preset. `lol` is cleared at that restart.
 
 A VCO 0.7 % off frequency at N = 16 adds 0.9 counts a window, so `lol` asserts within four windows. The logic bench must include such a case, where `lol` must assert and `locked` must stay low.
 

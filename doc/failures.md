@@ -53,6 +53,7 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Too few edges at ss.** The slowest band runs at 2.6 GHz, too slow for a 1.4 ns window. The staircase steps are 2.6 ns.
 - **Divider tap stopped at ff.** The 4:3 low-Vt tap's threshold, about 0.35 V, sat below the ring's low level of 0.40 to 0.42 V, and the bench did not look at the tap. The taps are super-low-Vt 12 fins against a regular-Vt 5+5 stack, and the bench fails below 80 % tap swing.
 - **Buffer pin edges 1.0 to 2.0 ps apart.** A regular-Vt 8+8 input with a 13:10 output did not match at tt and ss. A 12+12 input and a 20:10 output match within 0.6 ps.
+- **Slow leg-bias start.** Through a 16-fin bypass switch the local copy charged the 30 pF filter within 1 % in 164, 241 and 335 ns after `en` at ff, tt and ss (the model bench's bias run), past the 64-cycle (256 ns) Bias step at ss. The switch's on-resistance and the local diode's 1/gm were about equal parts of the charging resistance. The switch is now 64 fins and the capacitor 15 pF, which keeps the corner at 2.7 kHz against the 100 kHz asked, and the legs settle in 67, 95 and 120 ns with no added current. Tried at ss with the 30 pF capacitor: a 64-fin switch alone gave 240 ns, twice the copy's current alone 236 ns, and both 136 ns for another 0.13 mW.
 
 ## Charge pump and bias
 
@@ -89,7 +90,7 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Nearer-band check tied.** Bands 3.2 counts apart sit inside the count's quantisation of one, so the check could go either way. The test table puts its bands 6 counts apart. The logic was correct.
 - **Counter too slow for the top bands.** A plain 11-bit counter had a 292 ps path at typical, which left 22 ps of slack at a 3 GHz `ckdiv2` and would fail at the slow corner. It now counts in three 4-bit stages with registered carries, and the reference domain adds the pending carries.
 - **Yosys's own reader refused a width cast** in a function. Plain assignments replace it, so both readers accept the controller.
-- **Band search on an unsettled ring at ss.** With a Bias step of 64 cycles (256 ns) the first band-search count came before the ring's filtered leg bias had settled, which takes 335 ns at ss. In the model at ss and N = 14 the search kept bit 3, chose band 8 and never locked. The Bias step is 128 cycles.
+- **Band search on an unsettled ring at ss.** With a Bias step of 64 cycles (256 ns) the first band-search count came before the ring's filtered leg bias had settled, which takes 335 ns at ss. In the model at ss and N = 14 the search kept bit 3, chose band 8 and never locked. The Bias step is 128 cycles. That mended the symptom in the controller; the cause was in the ring (see Ring: slow leg-bias start), and with it fixed the Bias step is 64 cycles again.
 
 ## Loop model
 
