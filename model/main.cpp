@@ -59,7 +59,7 @@ int integer(const std::map<std::string, std::string>& given, const std::string& 
 int step(int argc, char** argv) {
     auto given = options(argc, argv, {"--params", "--divide", "--band", "--code", "--vc1", "--vctrl",
                                       "--ref-first-s", "--fb-first-s", "--cycles", "--out"});
-    roavel::Params params = roavel::read_params(given["--params"]);
+    roavel::Params params = roavel::read_params(given["--params"], roavel::Use::Step);
     roavel::StepSetup setup;
     setup.divide = integer(given, "--divide");
     setup.band = integer(given, "--band");

@@ -25,6 +25,8 @@ const std::vector<std::string> kScalarKeys = {
 const std::vector<std::string> kTableKeys = {"ring_band", "pump_up", "pump_dn"};
 const std::vector<std::string> kListKeys = {"ring_vctrl", "pump_vctrl"};
 const std::vector<int> kRequiredCodes = {1, 3, 14, 31};
+// Only the start-up uses these; a step file may leave them out
+const std::vector<std::string> kStartUpKeys = {"vpre_v", "hold_ohm", "preset_tau_s", "bias_start_s"};
 
 bool contains(const std::vector<std::string>& list, const std::string& key) {
     return std::find(list.begin(), list.end(), key) != list.end();
@@ -138,7 +140,7 @@ void Params::scale_ring(double factor) {
         for (double& hz : row) hz *= factor;
 }
 
-Params parse_params(const std::string& text, const std::string& name) {
+Params parse_params(const std::string& text, const std::string& name, Use use) {
     Reader reader(name);
     std::vector<Line> lines;
 
@@ -173,7 +175,8 @@ Params parse_params(const std::string& text, const std::string& name) {
         single[line.key] = &line;
     }
     for (const std::string& key : kScalarKeys)
-        if (!single.count(key)) reader.fail("missing key " + key);
+        if (!single.count(key) && !(use == Use::Step && contains(kStartUpKeys, key)))
+            reader.fail("missing key " + key);
     for (const std::string& key : kListKeys)
         if (!single.count(key)) reader.fail("missing key " + key);
     if (!single.count("corner")) reader.fail("missing key corner");
@@ -189,6 +192,10 @@ Params parse_params(const std::string& text, const std::string& name) {
 
     std::map<std::string, double> scalar;
     for (const std::string& key : kScalarKeys) {
+        if (!single.count(key)) {
+            scalar[key] = std::nan("");  // a start-up key of a step file
+            continue;
+        }
         const Line& line = *single[key];
         if (line.values.size() != 1) reader.fail(line, "takes one value");
         double value = reader.number(line, line.values[0]);
@@ -250,12 +257,12 @@ Params parse_params(const std::string& text, const std::string& name) {
     return p;
 }
 
-Params read_params(const std::string& path) {
+Params read_params(const std::string& path, Use use) {
     std::ifstream file(path);
     if (!file) throw ParamError(path + ": cannot be read");
     std::stringstream text;
     text << file.rdbuf();
-    return parse_params(text.str(), path);
+    return parse_params(text.str(), path, use);
 }
 
 }  // namespace roavel

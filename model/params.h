@@ -43,8 +43,12 @@ struct Params {
     void scale_ring(double factor);
 };
 
-Params read_params(const std::string& path);
-Params parse_params(const std::string& text, const std::string& name);
+// A step file may leave out the start-up keys (bias and preset), which the step command does not use;
+// they then read as NaN.
+enum class Use { Full, Step };
+
+Params read_params(const std::string& path, Use use = Use::Full);
+Params parse_params(const std::string& text, const std::string& name, Use use = Use::Full);
 
 // Table lookups shared with the tests
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);

@@ -1,4 +1,5 @@
 // Parameter file reading and the program's exit codes
+#include <cmath>
 #include <fstream>
 #include <sstream>
 #include <sys/wait.h>
@@ -74,6 +75,21 @@ int main() {
     refused(replace(text, "r_ohm 7000", "r_ohm -7000"), "r_ohm: must be positive", "negative resistor");
     refused(replace(text, "ring_vctrl 0.200 0.225", "ring_vctrl 0.225 0.200"), "levels must rise", "levels out of order");
     refused(replace(text, "pump_vctrl 0.20", "pump_vctrl 0.00"), "pump_vctrl: levels must be above 0 V", "pump level at 0 V");
+
+    std::cout << "params: a step file may leave out the start-up keys, a full file may not" << std::endl;
+    std::string step_text = text;
+    for (const std::string line : {"vpre_v 0.325\n", "bias_start_s 80e-9\n"}) step_text = replace(step_text, line, "");
+    Params s = parse_params(step_text, "step", Use::Step);
+    check(std::isnan(s.vpre_v) && std::isnan(s.bias_start_s), "the left-out start-up keys read as NaN");
+    check_near(s.ring_hz(8, 0.325), 4e9, 1e-12, "the rest of the step file reads as in the full set");
+    refused(step_text, "missing key vpre_v", "a full read of a step file");
+    try {
+        parse_params(replace(text, "loop_delay_s 100e-12\n", ""), "step", Use::Step);
+        check(false, "a step file without loop_delay_s: accepted");
+    } catch (const ParamError& error) {
+        check(std::string(error.what()).find("missing key loop_delay_s") != std::string::npos,
+              std::string("a step file without loop_delay_s: ") + error.what());
+    }
 
     std::cout << "params: the program exits 2 on a bad or missing file" << std::endl;
     for (const std::string name : {"model_bad_missing_key", "model_bad_unknown_key", "model_bad_table_length",
