@@ -28,6 +28,8 @@ TARGET_HZ = 4.0e9
 DIVIDE = 16
 SELECT = {"sel0": 1, "sel1": 0}
 CENTRE = 0.325
+# The preset search stops within 0.005 % of the target, 0.2 ps of drift a reference cycle
+PRESET_TOLERANCE = 5e-5
 
 # Runs with the transistor ring and a divider abort with "timestep too small"
 # at 5 ps, and at ff also at 2 ps; 1.5 ps has held at every corner.
@@ -130,6 +132,7 @@ class Bench:
                 kit_cells.kit_cells_netlist(kit_cells.cells_in_spice(kit_users), str(out))
                 paths.append(str(out))
             paths.append(str(ROOT / "benches" / "loads" / "sampler_clock_load.sp"))
+            paths.append(str(ROOT / "benches" / "loads" / "reference_driver.sp"))
             paths.append(str(ROOT / "spice" / "pll.sp"))
             self._includes = list(dict.fromkeys(paths))
         return self._includes
@@ -239,6 +242,8 @@ def find_preset(bench, initial):
         raise BenchError(f"ring frequency does not rise with vctrl in band {band}")
     # refine with the slope of the two spaced points; close points only add edge noise
     for _ in range(2):
+        if abs(f1 / TARGET_HZ - 1) < PRESET_TOLERANCE:
+            break
         v2 = v1 + (TARGET_HZ - f1) / kvco
         if not 0.15 < v2 < 0.50:
             raise BenchError(f"vctrl for {TARGET_HZ / 1e9} GHz in band {band} is {v2:.3f} V, off the window")
@@ -438,19 +443,19 @@ def model_binary():
     return MODEL
 
 
-def model_step(params, band, code, state, folder, name="model_step.csv"):
+def model_step(params, band, code, state, folder, cycles, name="model_step.csv"):
     out = folder / name
     out.unlink(missing_ok=True)
     command = [str(model_binary()), "step", "--params", str(params), "--divide", str(DIVIDE),
                "--band", str(band), "--code", str(code), "--vc1", f"{state['vc1']:.6f}",
                "--vctrl", f"{state['vctrl']:.6f}", "--ref-first-s", f"{state['ref_first_s']:.6e}",
-               "--fb-first-s", f"{state['fb_first_s']:.6e}", "--cycles", str(AFTER_CYCLES),
+               "--fb-first-s", f"{state['fb_first_s']:.6e}", "--cycles", str(cycles),
                "--out", str(out)]
     print("model: " + " ".join(command[1:]), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"model step exit {result.returncode}: {result.stdout}{result.stderr}")
-    return read_step_csv(out, AFTER_CYCLES)
+    return read_step_csv(out, cycles)
 
 
 def compare_with_model(run, state, model_edges, model_errors):
@@ -467,32 +472,70 @@ RING_LEVELS = pll_blocks.RING_LEVELS
 PUMP_LEVELS = pll_blocks.PUMP_LEVELS
 
 
-def step_parameters(folder, band, vctrl, code):
-    """The model's parameters for a step run in one band, measured by the block benches.
+# Ring frequency for the step: the quadratic fit of the preset search's points,
+# at these offsets from the preset's vctrl, where the step moves vctrl by about 10 mV
+FIT_OFFSETS = [-0.03, -0.015, 0.0, 0.015, 0.03]
 
-    The step command runs in one band alone, so only that band's ring row is
-    measured. The file format asks for all sixteen, and the others repeat it,
-    which the file's header says.
+
+def fitted_ring_row(fit, vctrl):
+    """Levels and frequencies of the ring row that the step's parameter file takes from the fit."""
+    f0, k1, k2 = fit
+    return [vctrl + d for d in FIT_OFFSETS], [f0 + k1 * d + k2 * d * d for d in FIT_OFFSETS]
+
+
+def step_parameters(folder, band, vctrl, code, fit, delay):
+    """The model's parameters for a step run in one band.
+
+    The ring row is the fit of the preset search's loop_osc points in that band:
+    the ring with its loads, `hold` low and the closed loop's solver settings,
+    so the model's ring runs where the transistor ring of the step run does. The
+    file format asks for sixteen rows, and the others repeat it, which the
+    file's header says. Pump and detector come from the block benches, and
+    `delay` is the divider delay that the bench measured before. The step starts
+    from a filter state with `hold` low, so the file has no bias or preset.
     """
     runs = pll_blocks.Runs(folder / "blocks")
-    ring = pll_blocks.ring_points(runs, band, RING_LEVELS)
-    print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in ring) + " GHz", flush=True)
+    levels, ring = fitted_ring_row(fit, vctrl)
+    print(f"band {band} fitted at " + " ".join(f"{v:.3f}" for v in levels) + " V: "
+          + " ".join(f"{f / 1e9:.4f}" for f in ring) + " GHz", flush=True)
     up, down = pll_blocks.pump_tables(runs, sorted(set(pll_blocks.REQUIRED_CODES) | {code}), PUMP_LEVELS)
-    preset = pll_blocks.bias_preset(runs)
     up_at_centre = float(np.interp(CENTRE, PUMP_LEVELS, up[14]))
     detector = pll_blocks.pfd_reset(runs, up_at_centre)
-    delay = pll_blocks.divider_delay(runs, band, vctrl)
     values = {
         "corner": ng.corner_name(), "ref_hz": 1 / REF_PERIOD,
         "r_ohm": R_NOMINAL * ng.param("rscale"), "c1_f": 30e-12 * ng.param("cscale"),
         "c2_f": 0.75e-12 * ng.param("cscale"),
-        **preset,
-        "ring_vctrl": RING_LEVELS, "ring_band": {b: ring for b in range(16)},
+        "ring_vctrl": levels, "ring_band": {b: ring for b in range(16)},
         "pump_vctrl": PUMP_LEVELS, "pump_up": up, "pump_dn": down,
         "pfd_reset_s": detector["pfd_reset_s"], "divider_delay_s": delay,
         "loop_delay_s": detector["switching_s"] + delay,
     }
     return values, runs.total()
+
+
+def write_step_parameters(folder, values, band, run_name):
+    params = folder / f"params_{ng.corner_name()}.txt"
+    pll_blocks.write_params(params, values, (
+        f"Generated by benches/pll_bench.py {run_name} at {ng.corner_name()}, for the model's step command in "
+        f"band {band} alone: the ring row is the quadratic fit of the preset search's runs near the preset, "
+        f"every ring_band row repeats band {band}, and the start-up keys are left out"), step=True)
+    return params
+
+
+def model_comparison(bench, params, band, code, run, cycles, figures, runs, label):
+    """The model from the transistors' state at the step, and model_error_pct over `cycles` edges."""
+    step = step_state(run)
+    print(f"state at the step: vc1 {step['vc1']:.5f} V, vctrl {step['vctrl']:.5f} V, "
+          f"reference edge {step['ref_first_s'] * 1e9:.4f} ns, feedback edge {step['fb_first_s'] * 1e9:.4f} ns "
+          f"after the quiet instant", flush=True)
+    model_edges, model_errors = model_step(params, band, code, step, bench.folder, cycles)
+    figures["model_error_pct"] = compare_with_model(run, step, model_edges, model_errors)
+    runs["model_error_pct"] = f"{label} against the model's step command from its state at the step"
+    transistor = run["error"][BEFORE_CYCLES:] * 1e12
+    print("cycle  transistor_ps  model_ps")
+    for k, (a, b) in enumerate(zip(transistor, model_errors)):
+        print(f"{k:5d}  {a:13.2f}  {b:8.2f}")
+    return model_errors
 
 
 # Benches
@@ -645,13 +688,15 @@ def settling_run(bench, band, code, vctrl, fit, divider):
 
 
 def bench_loop(bench):
-    """The loop at N = 16 by the two runs that stand in for the whole transistor loop.
+    """The loop at N = 16 by the runs that stand in for the whole transistor loop.
 
-    The whole loop across the step takes about 34 minutes of CPU at tt, over the
-    bench's 30. The settling run gives the lock figure, and ten reference cycles
-    of the whole transistor loop give the count and the sign of the correction
-    on the 100 ps step at the detector. `make loop-transistor` runs the whole loop
-    with the model comparison.
+    The whole loop across the step, four cycles, the step and 24 more, takes about
+    34 minutes of CPU at tt, over the bench's 30. The settling run gives the lock
+    figure. Ten reference cycles of the whole transistor loop, four before the
+    100 ps step at the detector and six after, give the count, the sign of the
+    correction on the step, and the model comparison over those six edges.
+    `make loop-transistor` runs the whole loop across 24 cycles with the same
+    comparison.
     """
     corner = ng.corner_name()
     figures, runs = {}, {}
@@ -670,9 +715,14 @@ def bench_loop(bench):
                       f"divider fitted to the transistor ring and dividers, {corner})")
     runs["divider_delay_ps"] = f"the block benches' divider run (ring and both dividers, schematic transistors, {corner})"
 
+    # the model's parameters for the step, before the transistor run so that a fault shows early
+    values, blocks_cpu = step_parameters(bench.folder, band, vctrl, code, fit, divider)
+    bench.cpu.append(("blocks", blocks_cpu))
+    params = write_step_parameters(bench.folder, values, band, "loop")
+
     # ten cycles of the whole transistor loop across the step
+    label = f"loop_step (whole loop, schematic transistors, ten reference cycles, {corner})"
     run, cost = transistor_step_run(bench, band, code, vctrl, SHORT_AFTER_CYCLES)
-    write_trajectory(bench.folder / "phase_error_transistor.csv", run)
     short = loop_figures(run, BEFORE_CYCLES, SHORT_AFTER_CYCLES)
     named = {"count_error": short["count_error"], "correction_ok": short["correction_ok"],
              "step_at_detector_ps": short["step_at_detector_ps"], "driver_delay_ps": short["driver_delay_ps"],
@@ -680,63 +730,50 @@ def bench_loop(bench):
              "transistor_step_peak_ps": short["step_peak_ps"], **cost}
     figures.update(named)
     for name in named:
-        runs[name] = f"loop_step (whole loop, schematic transistors, ten reference cycles, {corner})"
-    print("model_error_pct is not given by this bench: the model is compared with the whole transistor loop "
-          "across the step, which `make loop-transistor` runs outside sign-off", flush=True)
+        runs[name] = label
+    model_errors = model_comparison(bench, params, band, code, run, SHORT_AFTER_CYCLES, figures, runs, label)
+    write_trajectory(bench.folder / "phase_error_transistor.csv", run, model_errors)
+    print(f"model_error_pct covers the {SHORT_AFTER_CYCLES} reference edges after the step of this run; "
+          f"`make loop-transistor` compares {AFTER_CYCLES}", flush=True)
     figures["cpu_s"] = bench.cpu_total()
     runs["cpu_s"] = f"every run of this bench ({corner})"
     print_figures(figures, runs)
 
 
 def bench_whole(bench):
-    """The whole transistor loop across the step, compared with the model."""
+    """The whole transistor loop across the step, 24 cycles, compared with the model."""
     corner = ng.corner_name()
     figures, runs = {}, {}
     band, vctrl, freq, kvco, points, code = find_loop_preset(bench, figures, runs)
 
     # model parameters for the step, before the long run so that a fault shows early
-    values, blocks_cpu = step_parameters(bench.folder, band, vctrl, code)
+    fit = tuning_fit(points, vctrl)
+    blocks = pll_blocks.Runs(bench.folder / "blocks")
+    divider = pll_blocks.divider_delay(blocks, band, vctrl)
+    table = pll_blocks.ring_points(blocks, band, RING_LEVELS)
+    bench.cpu.append(("divider and ring row", blocks.total()))
+    values, blocks_cpu = step_parameters(bench.folder, band, vctrl, code, fit, divider)
     bench.cpu.append(("blocks", blocks_cpu))
-    table_hz = float(np.interp(vctrl, RING_LEVELS, values["ring_band"][band]))
-    figures["ring_table_offset_pct"] = 100 * (table_hz / freq - 1)
-    runs["ring_table_offset_pct"] = f"the block benches' ring row against loop_osc at the preset ({corner})"
-    params = bench.folder / f"params_{corner}.txt"
-    pll_blocks.write_params(params, values, (
-        f"Generated by benches/pll_bench.py whole from the schematic block benches at {corner}, for the "
-        f"model's step command in band {band} alone: every ring_band row repeats band {band}"))
+    params = write_step_parameters(bench.folder, values, band, "whole")
 
-    # The block benches measure the ring with hold high, the loop runs with hold low.
-    # A second file scales the row to the hold-low frequency at the preset, to show
-    # how much of the model error that difference makes.
-    scale = freq / table_hz
-    held_low = dict(values, ring_band={b: [f * scale for f in row] for b, row in values["ring_band"].items()})
-    params_low = bench.folder / f"params_{corner}_hold_low.txt"
-    pll_blocks.write_params(params_low, held_low, (
-        f"Generated by benches/pll_bench.py whole at {corner}: the step file with the band {band} row scaled "
-        f"by {scale:.6f} to the hold-low ring frequency at the preset (loop_osc), for a diagnostic figure"))
+    # how far the model bench's ring row, which the band search and the loop figures use, sits from loop_osc
+    table_hz = float(np.interp(vctrl, RING_LEVELS, table))
+    figures["ring_table_offset_pct"] = 100 * (table_hz / freq - 1)
+    runs["ring_table_offset_pct"] = f"the model bench's ring deck in band {band} against loop_osc at the preset ({corner})"
 
     # whole transistor loop across the phase step
+    label = f"loop_step (whole loop, schematic transistors, {corner})"
     run, cost = transistor_step_run(bench, band, code, vctrl, AFTER_CYCLES)
-    write_trajectory(bench.folder / "phase_error.csv", run)
     loop = loop_figures(run)
     figures.update(loop)
     figures.update(cost)
     for name in [*loop, *cost]:
-        runs[name] = f"loop_step (whole loop, schematic transistors, {corner})"
-
-    # model from the transistors' state at the step
-    step = step_state(run)
-    print(f"state at the step: vc1 {step['vc1']:.5f} V, vctrl {step['vctrl']:.5f} V, "
-          f"reference edge {step['ref_first_s'] * 1e9:.4f} ns, feedback edge {step['fb_first_s'] * 1e9:.4f} ns "
-          f"after the quiet instant", flush=True)
-    model_edges, model_errors = model_step(params, band, code, step, bench.folder)
-    figures["model_error_pct"] = compare_with_model(run, step, model_edges, model_errors)
+        runs[name] = label
+    model_errors = model_comparison(bench, params, band, code, run, AFTER_CYCLES, figures, runs, label)
     write_trajectory(bench.folder / "phase_error.csv", run, model_errors)
-    runs["model_error_pct"] = f"loop_step against the model's step command ({corner})"
-    low_edges, low_errors = model_step(params_low, band, code, step, bench.folder, "model_step_hold_low.csv")
-    figures["model_error_hold_low_pct"] = compare_with_model(run, step, low_edges, low_errors)
-    runs["model_error_hold_low_pct"] = (f"loop_step against the model's step command with the ring row "
-                                        f"scaled to hold low ({corner})")
+    six = model_error_pct(model_errors[:SHORT_AFTER_CYCLES], run["error"][BEFORE_CYCLES:][:SHORT_AFTER_CYCLES] * 1e12)
+    figures["model_error_first_six_pct"] = six
+    runs["model_error_first_six_pct"] = f"{label}, the first {SHORT_AFTER_CYCLES} edges after the step, as the loop bench judges"
     figures["cpu_s"] = bench.cpu_total()
     runs["cpu_s"] = f"every run of this bench ({corner})"
     print_figures(figures, runs)

@@ -15,6 +15,7 @@ import ngspice_run as ng  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 CLOCK_LOAD = ROOT / "benches" / "loads" / "sampler_clock_load.sp"
+REFERENCE_DRIVER = ROOT / "benches" / "loads" / "reference_driver.sp"
 
 BLOCK_FILES = {
     "bias": "spice/bias.sp",
@@ -30,7 +31,11 @@ KIT_CELL_BLOCKS = ("pfd", "div79")
 
 REF_HZ = 250e6
 BANDS = 16
-RING_LEVELS = [0.200, 0.225, 0.275, 0.325, 0.375, 0.425, 0.450]
+# Five levels across the window and beyond its ends. Between them, straight lines
+# miss the seven-level curves of bands 0 and 15 at ss by at most 0.04 % of
+# frequency (band 15, the most curved); the model extends the end segments.
+RING_LEVELS = [0.200, 0.250, 0.325, 0.400, 0.450]
+LEVELS_A_RUN = 5
 PUMP_LEVELS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45]
 CENTRE = 0.325
 TARGET_HZ = 4.0e9
@@ -59,7 +64,7 @@ def set_params(text, values):
 
 
 def netlist(folder, blocks):
-    """Include lines for the blocks, their kit cells, and the sampler clock load."""
+    """Include lines for the blocks, their kit cells, the sampler clock load and the reference driver."""
     paths = [str(ROOT / BLOCK_FILES[b]) for b in blocks]
     lines = ng.netlist_lines([BLOCK_FILES[b] for b in blocks])
     if not os.environ.get("SIGNOFF_NETLIST"):
@@ -69,6 +74,7 @@ def netlist(folder, blocks):
             kit_cells.kit_cells_netlist(kit_cells.cells_in_spice(users), str(out))
             lines.insert(0, f".include {out}")
     lines.append(f".include {CLOCK_LOAD}")
+    lines.append(f".include {REFERENCE_DRIVER}")
     return lines
 
 
@@ -129,25 +135,28 @@ def bits(value, count):
 # Ring table
 
 RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
-RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.85e-9, 0.9e-9, 2
+# After a level step the frequency follows the virtual ground's pole, and still moved
+# by 0.03 to 0.05 % between 0.9 and 1.3 ns at ss; two tap periods take at most
+# 0.85 ns in band 0 at ss
+RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.95e-9, 1.0e-9, 2
 RING_MAX_STEP = 1.65e-12
 
 
 def ring_points(folder, band, levels=RING_LEVELS):
-    """Tap frequency of one band at each control level, seven levels a staircase."""
+    """Tap frequency of one band at each control level, five levels a staircase."""
     runs = as_runs(folder)
     if not 0 <= band < BANDS:
         raise ng.SimError(f"no band {band}")
     out = []
-    for first in range(0, len(levels), 7):
-        chunk = list(levels[first:first + 7])
-        padded = chunk + [chunk[-1]] * (7 - len(chunk))
+    for first in range(0, len(levels), LEVELS_A_RUN):
+        chunk = list(levels[first:first + LEVELS_A_RUN])
+        padded = chunk + [chunk[-1]] * (LEVELS_A_RUN - len(chunk))
         values = {f"bit{k}": b for k, b in enumerate(bits(band, 4))}
         values.update({f"level{k}": float(v) for k, v in enumerate(padded)})
         values.update(start=RING_START, step=RING_STEP, settle=RING_SETTLE,
                       periods=RING_PERIODS, maxstep=RING_MAX_STEP)
-        names = [f"period{k}" for k in range(7)] + [f"last{k}" for k in range(7)]
-        got = runs.measure(f"ring_b{band:02d}_{first // 7}", "model_ring.sp", values, RING_BLOCKS, names)
+        names = [f"period{k}" for k in range(LEVELS_A_RUN)] + [f"last{k}" for k in range(LEVELS_A_RUN)]
+        got = runs.measure(f"ring_b{band:02d}_{first // LEVELS_A_RUN}", "model_ring.sp", values, RING_BLOCKS, names)
         out += staircase_frequencies(got, len(chunk), RING_START, RING_STEP, RING_PERIODS)
     return out
 
@@ -253,7 +262,8 @@ def pump_tables(folder, codes=range(1, 32), levels=PUMP_LEVELS):
 HOLD_BLOCKS = ["bias", "cp", "lpf", "ring"]
 CALIBRATION_CODE = 3
 PRESET_BAND_V = 5e-3
-BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 600e-9, 200e-9, 10e-12
+# The ring legs settle within 1 % in at most 120 ns (ss); the run goes on to three times that
+BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 400e-9, 200e-9, 10e-12
 
 
 def preset_time_constant(settle, start_error, band=PRESET_BAND_V):
@@ -395,6 +405,9 @@ SCALARS = ["corner", "ref_hz", "r_ohm", "c1_f", "c2_f", "vpre_v", "hold_ohm", "p
 LISTS = ["ring_vctrl", "pump_vctrl"]
 TABLES = {"ring_band": "ring_vctrl", "pump_up": "pump_vctrl", "pump_dn": "pump_vctrl"}
 REQUIRED_CODES = (1, 3, 14, 31)
+# The step command starts from a given filter state with hold low, so a step file
+# may leave out the bias and preset, which only the start-up uses.
+START_UP_KEYS = ["vpre_v", "hold_ohm", "preset_tau_s", "bias_start_s"]
 
 
 def _number(text, where):
@@ -413,8 +426,11 @@ def _index(text, where, low, high):
     return int(text)
 
 
-def read_params(path):
-    """Parse and check a parameter file; any fault raises ParamError naming the line."""
+def read_params(path, step=False):
+    """Parse and check a parameter file; any fault raises ParamError naming the line.
+
+    With `step`, the start-up keys may be missing, as in the files of the step command.
+    """
     try:
         text = pathlib.Path(path).read_text()
     except (OSError, UnicodeDecodeError) as exc:
@@ -460,7 +476,7 @@ def read_params(path):
 
     # every key, and tables that match their levels
     for key in SCALARS + LISTS:
-        if key not in values:
+        if key not in values and not (step and key in START_UP_KEYS):
             raise ParamError(f"{path}: {key} is missing")
     for key, levels in TABLES.items():
         for index, row in values[key].items():
@@ -486,6 +502,8 @@ def format_params(values, comment):
 
     lines = [f"# {comment}"]
     for key in SCALARS[:9]:
+        if key in START_UP_KEYS and key not in values:
+            continue
         lines.append(f"{key} {values[key] if key == 'corner' else number(values[key])}")
     lines.append("ring_vctrl " + " ".join(number(v) for v in values["ring_vctrl"]))
     for band in sorted(values["ring_band"]):
@@ -499,8 +517,11 @@ def format_params(values, comment):
     return "\n".join(lines) + "\n"
 
 
-def write_params(path, values, comment=None):
-    """Write the file, then read it back so that a file the model would refuse is never left."""
+def write_params(path, values, comment=None, step=False):
+    """Write the file, then read it back so that a file the model would refuse is never left.
+
+    With `step`, a file for the step command, which may leave out the start-up keys.
+    """
     if comment is None:
         comment = (f"Generated by benches/pll_blocks.py from the schematic block benches "
                    f"at corner {values['corner']}")
@@ -509,7 +530,7 @@ def write_params(path, values, comment=None):
     trial = path.with_name(path.name + ".new")
     trial.write_text(format_params(values, comment))
     try:
-        read_params(trial)
+        read_params(trial, step)
     except ParamError:
         trial.unlink()
         raise

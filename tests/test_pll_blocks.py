@@ -49,7 +49,7 @@ def test_every_deck_names_the_parameters_that_the_script_sets():
         assert text.startswith("* ")
         assert "\nquit\n" in text, f"{deck} must quit, or batch mode runs its analysis twice"
     ring = (pb.DECKS / "model_ring.sp").read_text()
-    names = {f"bit{k}": 0 for k in range(4)} | {f"level{k}": 0.3 for k in range(7)}
+    names = {f"bit{k}": 0 for k in range(4)} | {f"level{k}": 0.3 for k in range(pb.LEVELS_A_RUN)}
     pb.set_params(ring, names | {"start": 1e-9, "step": 1e-9, "settle": 1e-9, "periods": 2, "maxstep": 1e-12})
 
 
@@ -159,15 +159,15 @@ def good_text():
 @pytest.mark.parametrize("edit, message", [
     (lambda t: t.replace("hold_ohm 60\n", ""), "hold_ohm is missing"),
     (lambda t: t + "vpre_v 0.3\n", "given twice"),
-    (lambda t: t + "ring_band 4 " + " ".join(["3e9"] * 7) + "\n", "given twice"),
+    (lambda t: t + "ring_band 4 " + " ".join(["3e9"] * len(pb.RING_LEVELS)) + "\n", "given twice"),
     (lambda t: t + "kvco 1.6e9\n", "unknown key"),
     (lambda t: t.replace("c1_f 3e-11", "c1_f 30p"), "not a number"),
     (lambda t: t.replace("c2_f 7.5e-13", "c2_f nan"), "not finite"),
     (lambda t: t.replace("c2_f 7.5e-13", "c2_f inf"), "not finite"),
     (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("ring_band 7 ")), "bands [7]"),
     (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("pump_dn 3 ")), "codes [3]"),
-    (lambda t: t.replace("ring_band 2 ", "ring_band 2 3e9 "), "values for 7 levels"),
-    (lambda t: t.replace("ring_vctrl 0.2 0.225", "ring_vctrl 0.225 0.2"), "must increase"),
+    (lambda t: t.replace("ring_band 2 ", "ring_band 2 3e9 "), f"values for {len(pb.RING_LEVELS)} levels"),
+    (lambda t: t.replace("ring_vctrl 0.2 0.25", "ring_vctrl 0.25 0.2"), "must increase"),
     (lambda t: t.replace("ring_band 15 ", "ring_band 16 "), "integer from 0 to 15"),
     (lambda t: t.replace("corner tt", "corner tt ss"), "corner needs one name"),
 ])
@@ -212,3 +212,15 @@ def test_failed_measures_are_named(tmp_path):
     log.write_text("Total analysis time (seconds) = 1.0\n")
     assert pb.failed_measures(log) is None
     assert pb.failed_measures(tmp_path / "absent.log") is None
+
+
+def test_a_step_file_leaves_out_the_start_up_keys_and_a_full_read_refuses_it(tmp_path):
+    values = {k: v for k, v in sample_values().items() if k not in pb.START_UP_KEYS}
+    path = pb.write_params(tmp_path / "params.txt", values, "step test", step=True)
+    text = path.read_text()
+    assert not any(line.split()[0] in pb.START_UP_KEYS for line in text.splitlines()[1:])
+    assert pb.read_params(path, step=True)["r_ohm"] == pytest.approx(7000.0)
+    with pytest.raises(pb.ParamError, match="vpre_v is missing"):
+        pb.read_params(path)
+    with pytest.raises(pb.ParamError, match="loop_delay_s is missing"):
+        pb.read_params(write_text(tmp_path, text.replace("loop_delay_s", "# loop_delay_s")), step=True)

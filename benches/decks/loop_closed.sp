@@ -40,15 +40,9 @@ rs0 s0_src s0 1k
 vs1 s1_src 0 {sel1*vdd}
 rs1 s1_src s1 1k
 
-* reference: PWL source with 20 ps edges into two inverters of kit devices
+* reference: PWL source with 20 ps edges into the reference driver (two inverters of kit devices)
 .include loop_reference.inc
-rrefsrc refsrc refin 200
-Nref1n refmid refin 0 0 nmos_lvt nfin=2 l=20n $ first inverter, light load on the source
-Nref1p refmid refin vddq vddq pmos_lvt nfin=2 l=20n $ equal to the N so both edges match
-Nref2n ref refmid 0 0 nmos_lvt nfin=4 l=20n $ twice the first, for the detector's clock input
-Nref2p ref refmid vddq vddq pmos_lvt nfin=4 l=20n $ equal to the N so both edges match
-cref ref 0 {cwire*cscale}
-cwrefmid refmid 0 {cwire*cscale}
+xrefdrv vddq 0 refsrc ref reference_driver
 
 * PLL with 32 sampler clock loads
 xpll vddq vddl 0 en ref b0 b1 b2 b3 s0 s1 icp0 icp1 icp2 icp3 icp4 hold fup fdn

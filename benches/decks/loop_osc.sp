@@ -15,8 +15,9 @@ vb2 b2_src 0 {band2*vdd}
 rb2 b2_src b2 1k
 vb3 b3_src 0 {band3*vdd}
 rb3 b3_src b3 1k
-* Hold is low as in the closed loop, so the legs' gate filter keeps its operating point.
-* With hold high it drifts through the bypass switch for hundreds of nanoseconds.
+* Hold is low as in the closed loop, so the legs' gate filter keeps its operating point
+* and the step that the ring's start puts on it through the legs' gate-drain capacitance.
+* With hold high the bypass drains that step over tens of nanoseconds, and the frequency drifts.
 vhold hold_src 0 0
 rhold hold_src hold 1k
 

@@ -19,15 +19,9 @@ vicp2 icp2 0 {code2*vdd}
 vicp3 icp3 0 {code3*vdd}
 vicp4 icp4 0 {code4*vdd}
 
-* reference: PWL source with 20 ps edges into two inverters of kit devices
+* reference: PWL source with 20 ps edges into the reference driver (two inverters of kit devices)
 .include loop_reference.inc
-rrefsrc refsrc refin 200
-Nref1n refmid refin 0 0 nmos_lvt nfin=2 l=20n $ first inverter, light load on the source
-Nref1p refmid refin vddq vddq pmos_lvt nfin=2 l=20n $ equal to the N so both edges match
-Nref2n ref refmid 0 0 nmos_lvt nfin=4 l=20n $ twice the first, for the detector's clock input
-Nref2p ref refmid vddq vddq pmos_lvt nfin=4 l=20n $ equal to the N so both edges match
-cref ref 0 {cwire*cscale}
-cwrefmid refmid 0 {cwire*cscale}
+xrefdrv vddq 0 refsrc ref reference_driver
 
 * bias, detector, pump and filter as connected in the PLL
 xbias vddq 0 en nbias pbias vpre bias

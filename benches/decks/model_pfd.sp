@@ -28,22 +28,8 @@ vfbs fbs 0 pwl(0 0
 + {first} 0 {first+edge} {vdd} {first+high} {vdd} {first+high+edge} 0
 + {t2} 0 {t2+edge} {vdd} {t2+high} {vdd} {t2+high+edge} 0
 + {t3+lead} 0 {t3+lead+edge} {vdd} {t3+lead+high} {vdd} {t3+lead+high+edge} 0)
-rrefs refs refin 200
-Nref1n refmid refin vss vss nmos_lvt nfin=2 l=20n
-Nref1p refmid refin vddq vddq pmos_lvt nfin=2 l=20n
-Nref2n ref refmid vss vss nmos_lvt nfin=4 l=20n
-Nref2p ref refmid vddq vddq pmos_lvt nfin=4 l=20n
-rfbs fbs fbin 200
-Nfb1n fbmid fbin vss vss nmos_lvt nfin=2 l=20n
-Nfb1p fbmid fbin vddq vddq pmos_lvt nfin=2 l=20n
-Nfb2n fb fbmid vss vss nmos_lvt nfin=4 l=20n
-Nfb2p fb fbmid vddq vddq pmos_lvt nfin=4 l=20n
-cwrefin refin vss {cwire*cscale}
-cwrefmid refmid vss {cwire*cscale}
-cwref ref vss {cwire*cscale}
-cwfbin fbin vss {cwire*cscale}
-cwfbmid fbmid vss {cwire*cscale}
-cwfb fb vss {cwire*cscale}
+xrefdrv vddq vss refs ref reference_driver
+xfbdrv vddq vss fbs fb reference_driver
 
 * enable, pump code and mode pins through 1 kOhm
 ven ens 0 {vdd}

@@ -2,11 +2,11 @@
 
 * set by the script
 .param bit0=0 bit1=0 bit2=0 bit3=0
-.param level0=0.200 level1=0.225 level2=0.275 level3=0.325 level4=0.375 level5=0.425 level6=0.450
-.param start=1.5n step=1.85n settle=0.9n periods=2 maxstep=1.65p
+.param level0=0.200 level1=0.250 level2=0.325 level3=0.400 level4=0.450
+.param start=1.5n step=1.95n settle=1.0n periods=2 maxstep=1.65p
 
 .param ramp=20p
-.param tstop={start+7*step}
+.param tstop={start+5*step}
 .param half={vdd/2}
 
 * supplies
@@ -14,10 +14,18 @@ vq vddq 0 {vdd}
 vl vddl 0 {vdd_lane}
 vz vss 0 0
 
-* control inputs through 1 kOhm, bias enabled and its ring filter bypassed
+* control inputs through 1 kOhm, bias enabled
+* Hold is low as in the closed loop. When the ring starts, its virtual ground rises
+* about 40 mV above its operating point, and the legs' gate-drain capacitance puts
+* about 1 mV of that on the filtered gate (tt). With hold low the filter keeps it for
+* its 60 us time constant, as in the loop benches' runs, so every level sees the same
+* offset; with hold high the bypass drains it over tens of nanoseconds, and the
+* frequency would drift through the staircase.
 ven ens 0 {vdd}
 ren ens en 1k
-vhold holds 0 {vdd}
+* The operating point is solved with hold high, where the bypass ties the filtered gate
+* to the local copy, because with hold low it fails at ff; hold falls at once after it.
+vhold holds 0 pwl(0 {vdd} 20p {vdd} 40p 0)
 rhold holds hold 1k
 vb0 b0s 0 {bit0*vdd}
 rb0 b0s b0 1k
@@ -35,9 +43,7 @@ vctrls vcs 0 pwl(0 {level0}
 + {start+step} {level0} {start+step+ramp} {level1}
 + {start+2*step} {level1} {start+2*step+ramp} {level2}
 + {start+3*step} {level2} {start+3*step+ramp} {level3}
-+ {start+4*step} {level3} {start+4*step+ramp} {level4}
-+ {start+5*step} {level4} {start+5*step+ramp} {level5}
-+ {start+6*step} {level5} {start+6*step+ramp} {level6})
++ {start+4*step} {level3} {start+4*step+ramp} {level4})
 rctrl vcs vctrl 100
 cctrl vctrl vss {0.75p*cscale}
 
@@ -116,8 +122,6 @@ cwck7 ck7 vss {cwire*cscale}
 .meas tran period2 trig v(tap) val={half} cross=1 td={start+2*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+2*step+settle}
 .meas tran period3 trig v(tap) val={half} cross=1 td={start+3*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+3*step+settle}
 .meas tran period4 trig v(tap) val={half} cross=1 td={start+4*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+4*step+settle}
-.meas tran period5 trig v(tap) val={half} cross=1 td={start+5*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+5*step+settle}
-.meas tran period6 trig v(tap) val={half} cross=1 td={start+6*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+6*step+settle}
 
 * last edge of each count, which must fall inside its level
 .meas tran last0 when v(tap)={half} cross={2*periods+1} td={start+settle}
@@ -125,8 +129,6 @@ cwck7 ck7 vss {cwire*cscale}
 .meas tran last2 when v(tap)={half} cross={2*periods+1} td={start+2*step+settle}
 .meas tran last3 when v(tap)={half} cross={2*periods+1} td={start+3*step+settle}
 .meas tran last4 when v(tap)={half} cross={2*periods+1} td={start+4*step+settle}
-.meas tran last5 when v(tap)={half} cross={2*periods+1} td={start+5*step+settle}
-.meas tran last6 when v(tap)={half} cross={2*periods+1} td={start+6*step+settle}
 
 .control
 run
