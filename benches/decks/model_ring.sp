@@ -111,7 +111,8 @@ cwck7 ck7 vss {cwire*cscale}
 * kicked the legs' filter node, and the frequency drifted by 0.3 % over 20 ns.
 .ic v(p0)=0.5 v(p1)=0.55 v(p2)=0.55 v(p3)=0.55 v(p4)=0.6 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
 
-.option method=trap rshunt=1e12 klu
+* A 10 Gohm shunt on every node lets the operating point converge at ff in every band
+.option method=trap rshunt=1e10 klu
 .tran 1p {tstop} 0 {maxstep}
 
 * tap frequency on each level, from whole periods after the settling time

@@ -28,6 +28,9 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Trap ringing in the start-up deck.** The currents through the sources that hold the copy drains alternated by 3 % from step to step. The start-up deck uses Gear integration.
 - **Operating points at ff.** The bias-off start-up deck and the pump's DC sweep did not converge with a 1 TOhm shunt. Both use 1 GOhm.
 - **Slow measurement.** The pump sweep of 31 codes took 140 s, the bias run with both copies 230 s, and the divider run 165 s. Coarser sweep points, separate start-up and preset runs, and a single feedback edge bring the corner to about 21 minutes.
+- **Ring table from a staircase with hold high.** With hold high the bypass drained the step that the ring's start puts on the filtered leg gate through the legs' gate-drain capacitance, so the frequency drifted down through the staircase, and the table read 0.27 % below the loop's ring at tt, 0.04 % at ss and 0.52 % at ff (`make loop-transistor`, ring_table_offset_pct). The table is now measured with hold low, as the loop runs.
+- **Operating point with hold low at ff.** With the filter's 4 MOhm between the legs' gate and its copy, the staircase's operating point failed at ff in bands 1, 2 and 15. Hold is now high for the operating point and falls 20 ps into the run, and a 10 GOhm shunt on every node lets band 2 converge.
+- **Shorter settling on each level.** Cutting the settling from 0.9 to 0.45 ns moved the table by 0.1 to 0.27 % at ss, because after a level step the frequency follows the virtual ground's pole, and between 0.9 and 1.3 ns it still moved by 0.03 to 0.05 %. The table takes five levels with 1.0 ns of settling instead of seven with 0.9 ns, which cuts its CPU time by about a fifth.
 
 ## Ring, phase buffer and sampler
 
