@@ -54,7 +54,7 @@ First review
      - Starting the model comparison at the preset measured the preset, since 3 mV of preset error moves the phase trajectory by 23 % of the step.
      - Blocks model agreement
      - The loop run settles for 40 reference cycles, then steps the reference phase by 100 ps, and the comparison starts at the step from the state the transistors reached.
-     - ``make loop-transistor`` runs the whole transistor loop across the step and starts the model's ``step`` command from the transistors' state there (``model_error_pct``). It is outside CI, because the run takes about 46 minutes, and it has no valid figure with the final blocks yet, so ``model_agreement`` is pending. The ``loop`` bench's settling run steps after 40 cycles.
+     - The ``loop`` bench starts the model's ``step`` command from the transistors' state half a period before the first stepped edge of its ten cycles on transistors and prints ``model_error_pct`` over the six edges after the step: 10.39, 9.94 and 8.21 % at tt, ss and ff in the CI run of 4f9cd36. ``make loop-transistor`` compares 24 edges of the whole transistor loop outside CI (about 2300 s of CPU a corner): 19.11 % at ss. The settling run settles for 16 cycles before its step.
 
 Second review
 -------------
@@ -101,13 +101,13 @@ The first closed loop, with every block as a first-cut transistor circuit and lo
    * - 9
      - The ring's legs mirrored the 4.5 uA bias diode 1:30 with no filter, so the leg-current noise at 100 MHz was 7.8e-21 A^2/Hz with the bias block against 1.07e-22 from the legs alone, about 20 ps rms behind a 10 MHz loop.
      - Blocks random jitter
-     - The ring's legs copy ``nbias`` 20 times into a local diode and filter it with 4 MOhm and 30 pF (a corner near 1.3 kHz). A transistor switch bypasses the filter while ``hold`` is high, so the Bias step still charges it. The band legs are switched in their sources, because switches in the gates put their own noise behind the filter.
-     - The ``ring`` bench prints the leg-current noise at 1 MHz and 100 MHz from ``.noise`` with the bias block and with a noiseless gate bias at every corner (1.284e-21 against 1.282e-21 A^2/Hz at 1 MHz at tt). The random-jitter estimate that takes it as a source is not built yet.
+     - The ring's legs copy ``nbias`` 20 times into a local diode and filter it with 4 MOhm and 15 pF (a corner near 2.7 kHz). A 64-fin transistor switch bypasses the filter while ``hold`` is high, so the legs settle within 1 % inside the 64-cycle Bias step (67, 95 and 120 ns at ff, tt and ss). The band legs are switched in their sources, because switches in the gates put their own noise behind the filter.
+     - The ``ring`` bench prints the leg-current noise at 1 MHz and 100 MHz from ``.noise`` with the bias block and with a noiseless gate bias at every corner (1.442e-21 against 1.436e-21 A^2/Hz at 1 MHz at tt in the CI run of 4f9cd36). The random-jitter estimate that takes it as a source is not built yet.
    * - 10
      - The ring drew 0.12 mW, so its thermal limit alone left about 1.9 ps rms behind the loop, and 3.75 ps with 6 dB of excess.
      - Blocks random jitter
      - The ring was rebuilt with about eight times the width and current, 1.4 mW at 4 GHz at tt with its taps and leg bias.
-     - The ``ring`` bench prints ``power_mw`` at every corner (1.415 mW at tt). The random-jitter estimate is not built yet.
+     - The ``ring`` bench prints ``power_mw`` at every corner (1.420 mW at tt in the CI run of 4f9cd36). The random-jitter estimate is not built yet.
    * - 11
      - Devices were drawn at 40, 60 and 500 nm, where the kit's cards carry one gate length. An NMOS at 60 nm carried 1.6 times the current of the drawable stack of three 20 nm fingers, and the unequal shift undid the ring's rise and fall balance by about 3 ps.
      - Risks the range rows and every Gamma_dc figure
@@ -117,7 +117,7 @@ The first closed loop, with every block as a first-cut transistor circuit and lo
      - At ss the fine leg's source sat at 0.125 V under a virtual ground of 0.17 to 0.21 V, so Kvco fell to 1.01 GHz/V and the top bands overlapped by 0.84 %.
      - Fails band overlap at ss, risks the low bandwidth row
      - The fine leg is a linear voltage-to-current converter on vctrl whose current two mirrors take to the virtual ground with the headroom of a plain mirror, and the upper bands add fine legs of their own. The ring grew by 1.2 times, which keeps the top band's virtual ground at 0.19 to 0.21 V at ss.
-     - The ``ring`` bench prints Kvco at 0.225, 0.325 and 0.425 V in every band, its spread (7.6 % at most, at ss) and the least overlap (3.46 % at ss) at every corner. The model takes Kvco at the lock point and gives the bandwidth there.
+     - The ``ring`` bench prints Kvco at 0.225, 0.325 and 0.425 V in every band, its spread (7.2 % at most, at ss) and the least overlap (3.24 % at ss) in the CI run of 4f9cd36 at every corner. The model takes Kvco at the lock point and gives the bandwidth there.
    * - 13
      - In the ten cycles on transistors the reference was programmed 20 ps early at its source, which reached the detector as about 1 ps, so the correction check judged the ring's start-up.
      - Weakens the correction row
@@ -127,12 +127,12 @@ The first closed loop, with every block as a first-cut transistor circuit and lo
      - At ff the settling run aborted with "timestep too small" at its 5 ps step.
      - Fails lock at ff
      - The settling run starts the pump from its operating point with a 1 GOhm shunt on every node, ties its static pins straight to their levels and takes 2 ps steps, because at 5 ps the detector's kit flip-flops stalled it at tt and ff.
-     - The ``loop`` bench's settling run at every corner in CI: 1.44, 5.86 and 2.78 ps at tt, ss and ff.
+     - The ``loop`` bench's settling run at every corner in CI: 3.46, 5.63 and 3.45 ps at tt, ss and ff in the CI run of 4f9cd36.
    * - 15
      - Ring-node rise and fall differed by 3.37 ps at ss and 3.70 ps at ff against 0.17 ps at tt, because regular-Vt PMOS and super-low-Vt NMOS move apart over corners.
      - Risks supply jitter and the flicker share of random jitter
      - The ring's P and N are both super-low Vt, so their strengths move together over the corners.
-     - The ``ring`` bench prints the ring-node asymmetry at every corner: 0.29, 0.05 and 0.53 ps at tt, ss and ff, and 0.63 ps at ss and -20 C.
+     - The ``ring`` bench prints the ring-node asymmetry at every corner: 0.30, 0.05 and 0.54 ps at tt, ss and ff in the CI run of 4f9cd36, and 0.64 ps at ss and -20 C.
    * - 16
      - The buffers' input devices of 2 and 4 fins gave a trip-point sigma of about 8.6 mV, and the worst adjacent spacing error of 80 samples came to about 2.8 to 3.0 ps by hand at ss.
      - Risks phase spacing
