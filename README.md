@@ -146,11 +146,23 @@ The whole transistor loop across the step (four cycles, the 100 ps step at the d
 | 4 | -63.64 | -54.78 | -67.80 | -59.47 | -53.09 | -45.76 |
 | 5 | -52.61 | -42.22 | -56.00 | -46.07 | -42.13 | -33.92 |
 
-`make loop-transistor CORNER=ss` runs the whole transistor loop across the step outside sign-off (`benches/pll_bench.py whole`) and compares 24 edges. Its run at ss, on the circuits of this release (made before commit 4d73bba, which changed only the model bench's ring deck at ff and the parameter sets), gave 19.11 % over the 24 edges and 9.94 % over the first six, with `phase_error_end_ps` 12.41: the transistors settle to a static offset near -12 ps where the model settles near +7 ps, and that offset is most of the difference late in the run (listed in `signoff/pending` as `lock_static_offset`). RUNS_TT_FF
+`make loop-transistor CORNER=c` runs the whole transistor loop across the step outside sign-off (`benches/pll_bench.py whole`) and compares 24 edges. Its runs on the circuits of this release (tt and ff on a clean clone of 4f9cd36; ss before commit 4d73bba, which changed only the model bench's ring deck at ff and the parameter sets):
+
+| Whole transistor loop, 24 cycles after the step (schematic against model) | tt | ss | ff |
+|---|---|---|---|
+| `model_error_pct` over 24 edges (%) | 17.55 | 19.11 | 12.11 |
+| `model_error_pct` over the first six edges (%) | 10.39 | 9.94 | 8.21 |
+| transistor phase error over the last cycles (ps) | -8.3 | -11.3 to -12.4 | -1.5 |
+| model phase error over the last cycles (ps) | +9.2 | +7 | +10.5 |
+| `phase_error_end_ps`, largest over the last 8 cycles (ps) | 9.47 | 12.41 | 2.42 |
+| `count_error`, `correction_ok` | 0, 0 | 0, 0 | 0, 1 |
+| CPU of the loop run, of the whole bench (s) | 1770, 2095 | 1692, 2017 | 1825, 2156 |
+
+Late in the run the two settle to different offsets, and that is most of the difference. These are not settled static offsets: the integral path's tail decays with R C1 = 210 ns, and a ring 0.05 % away from the frequency that the loop was preset for holds about 10 ps of phase error over these 100 ns. Before the step the transistor loop already drifts 4.4 to 5.5 ps from its preset in four cycles, so the transistor ring in the whole loop runs about 0.04 % off the fitted row that the model is given. The model's positive offset comes from that row. `correction_ok` is 0 at tt and ss because a cycle with 10 to 12 ps of error late in the run sits on that tail, where the filter charge no longer moves against the error. Both are listed in `signoff/pending` (`lock_static_offset`).
 
 ![Settling run at tt](doc/lock_transient.png)
 
-![Ten cycles of the whole transistor loop at tt](doc/lock_transistor_tt.png)
+![Whole transistor loop across the step at tt, with the model](doc/lock_transistor_tt.png)
 
 ## CPU cost
 
