@@ -28,6 +28,9 @@ loop-transistor: build model
 	mkdir -p build/record/loop_$(CORNER)_transistor
 	SIGNOFF_DIR=build/record/loop_$(CORNER)_transistor SIGNOFF_CORNER=$(CORNER) \
 	  $(PYTHON) benches/pll_bench.py whole
+	$(PYTHON) benches/plot_lock.py build/record/loop_$(CORNER)_transistor \
+	  build/record/loop_$(CORNER)_transistor/lock_transistor.png \
+	  "Whole transistor loop at $(CORNER) (make loop-transistor on $$(git rev-parse --short HEAD)), N = 16, 100 ps reference step at the detector after 4 cycles, 24 cycles after it, with the model's step command started from the transistors' state at the step"
 
 # Model parameter files of the three corners, from the block benches
 model-params: build

@@ -158,7 +158,7 @@ The whole transistor loop across the step (four cycles, the 100 ps step at the d
 | `count_error`, `correction_ok` | 0, 0 | 0, 0 | 0, 1 |
 | CPU of the loop run, of the whole bench (s) | 1770, 2095 | 1692, 2017 | 1825, 2156 |
 
-Late in the run the two settle to different offsets, and that is most of the difference. These are not settled static offsets: the integral path's tail decays with R C1 = 210 ns, and a ring 0.05 % away from the frequency that the loop was preset for holds about 10 ps of phase error over these 100 ns. Before the step the transistor loop already drifts 4.4 to 5.5 ps from its preset in four cycles, so the transistor ring in the whole loop runs about 0.04 % off the fitted row that the model is given. The model's positive offset comes from that row. `correction_ok` is 0 at tt and ss because a cycle with 10 to 12 ps of error late in the run sits on that tail, where the filter charge no longer moves against the error. Both are listed in `signoff/pending` (`lock_static_offset`).
+Late in the run the two settle to different offsets, and that is most of the difference. These are not settled static offsets: the integral path's tail decays with R C1 = 210 ns, and a ring 0.05 % away from the frequency that the loop was preset for holds about 10 ps of phase error over these 100 ns. Before the step the transistor loop already drifts 4.4 to 5.5 ps from its preset in four cycles, so the transistor ring in the whole loop runs at least 0.03 % off the frequency that its preset search found (an estimate from that drift with the loop's own correction ignored), which would account for the transistors' negative offset. The model's positive offset is not traced: it starts on frequency at the transistors' vc1, and its pump's DC mismatch (under 0.5 %) over the detector's reset pulse gives well under 1 ps. Its candidates are the model's detector and pump-pulse description, which take no pulse charge from the transistors. `correction_ok` is 0 at tt and ss because a cycle with 10 to 12 ps of error late in the run sits on that tail, where the filter charge no longer moves against the error. Both are listed in `signoff/pending` (`lock_static_offset`). `make loop-transistor` also draws its run as `build/record/loop_CORNER_transistor/lock_transistor.png`, and the plot below is that of tt.
 
 ![Settling run at tt](doc/lock_transient.png)
 

@@ -22,7 +22,7 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Settling run stalled on static pins and at 5 ps.** With `en` and the code pins driven through 1 kOhm the settling run stopped with "timestep too small" on `en`, and with them tied straight to their levels it stopped on the reference driver's input at a reference edge, at 17 ns at tt and 21 ns at ff, where the detector's kit flip-flops switch. The settling run takes 2 ps steps, and runs 16 cycles before the step and 32 after to stay within the bench's minutes.
 - **Model agreement, attempt 1: no figure in CI.** The comparison lived only in `make loop-transistor`, because the whole transistor loop across the step is over the bench's minutes, and its runs were made on blocks that then changed (54.8 % at ss on stale parameters, and 64, 27 and 109 % at tt, ss and ff with the ring table measured with hold high). Cause: the model's ring row came from a staircase measured under other conditions than the loop's (see Ring table from a staircase with hold high), and 0.3 % of ring frequency is about 10 ps a cycle of phase.
 - **Model agreement, attempt 2: met.** The loop bench now starts the model's `step` command from the state of its own ten cycles on transistors and compares the six edges after the step, with the ring row fitted to the preset search's runs at the preset, in the same deck conditions as the loop (hold low). The CI run of 4f9cd36 gave 10.39, 9.94 and 8.21 % at tt, ss and ff, against 20 %. The model recovers 1.5 to 2 ps a cycle faster than the transistors, so over the 24 edges of `make loop-transistor` at ss the difference reaches 19.11 %, most of it from the static offset below.
-- **Phase offset late in the whole transistor loop.** Over the last 8 of 24 cycles after the step the transistor loop sits near -8.3, -12 and -1.5 ps at tt, ss and ff (phase_error_end_ps 9.47, 12.41 and 2.42, `make loop-transistor`), where the settling run gives 3.5, 5.6 and 3.5 ps and the model +9.2, +7 and +10.5 ps. The integral tail decays with R C1 = 210 ns, so these are not settled offsets, and the transistor loop already drifts 4.4 to 5.5 ps in its four cycles before the step: its ring runs about 0.04 % off the row fitted to the preset search. The suspected cause is the ring's start kick on the filtered leg bias, with the pump's pulse-charge mismatch as the other suspect. Not yet mended; listed in the pending list.
+- **Phase offset late in the whole transistor loop.** Over the last 8 of 24 cycles after the step the transistor loop sits near -8.3, -12 and -1.5 ps at tt, ss and ff (phase_error_end_ps 9.47, 12.41 and 2.42, `make loop-transistor`), where the settling run gives 3.5, 5.6 and 3.5 ps and the model +9.2, +7 and +10.5 ps. The integral tail decays with R C1 = 210 ns, so these are not settled offsets, and the transistor loop already drifts 4.4 to 5.5 ps in its four cycles before the step: its ring runs at least 0.03 % off the frequency that the preset search found. The suspected cause on transistors is the ring's start kick on the filtered leg bias, with the pump's pulse-charge mismatch as the other suspect. The model's positive offset is not traced: its pump's DC mismatch gives well under 1 ps, and it takes no pulse charge from the transistors. Not yet mended; listed in the pending list.
 
 ### Block measurements for the model
 
