@@ -10,8 +10,8 @@ APT_PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
 all: build
 
-# Targets of the controller, the model and the loop benches
--include rtl/rtl.mk model/model.mk benches/benches.mk
+# Targets of the controller, the model, the loop benches and the ISF tool
+-include rtl/rtl.mk model/model.mk benches/benches.mk isf/isf.mk
 
 # Install what the benches and tests import
 setup:
@@ -26,7 +26,7 @@ setup:
 
 # Kit cells for design runs outside sign-off, and the model, which the model, loop
 # and logic benches share; building it here keeps their parallel runs from racing on it
-build: setup model
+build: setup model isf
 	@mkdir -p build/kit
 	$(PYTHON) benches/kit_cells.py build/kit/cells.sp --from-spice spice/pfd.sp spice/div79.sp
 

@@ -1,0 +1,115 @@
+// Ring with its PLL loads, as a deck
+#include "oscillator.h"
+
+#include <cstdio>
+#include <regex>
+#include <sstream>
+
+#include "ngspice.h"
+
+namespace roavel::isf {
+
+namespace {
+
+std::string number(double value) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+void band_sources(std::ostringstream& out, int band) {
+    for (int bit = 0; bit < 4; ++bit) {
+        int on = (band >> bit) & 1;
+        out << "vb" << bit << " b" << bit << "_src 0 {" << on << "*vdd}\n";
+        out << "rb" << bit << " b" << bit << "_src b" << bit << " 1k\n";
+    }
+}
+
+}  // namespace
+
+std::string oscillator_deck(const std::string& title, const std::vector<std::string>& includes,
+                            const OscillatorDeck& deck) {
+    if (deck.band < 0 || deck.band > 15) throw SimError("band " + std::to_string(deck.band) + " is outside 0 to 15");
+    if (deck.buffer_supply.size() != 8) throw SimError("eight buffer supplies are needed");
+    std::ostringstream out;
+    out << "* " << title << "\n";
+    for (const auto& line : includes) out << line << "\n";
+
+    out << "\n* supplies and static controls\n";
+    out << "vddq vddq 0 {vdd}\nvddl vddl 0 {vdd_lane}\nven en_src 0 {vdd}\nren en_src en 1k\n";
+    band_sources(out, deck.band);
+    out << "vhold hold_src 0 0\nrhold hold_src hold 1k\n";
+
+    out << "\n* control voltage through the filter resistor\n";
+    out << "vtune tune 0 " << number(deck.vctrl) << "\nrtune tune vctrl {7e3*rscale}\n";
+
+    out << "\n* ring, first divider, phase buffers and sampler clock loads as in the PLL\n";
+    out << "xbias vddq 0 en nbias pbias vpre bias\n";
+    out << "xring vddq 0 vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring\n";
+    out << "xdiv2 vddq 0 tap ckdiv2 ckdiv2b div2\n";
+    for (int k = 0; k < 8; ++k) out << "xbuf" << k << " " << deck.buffer_supply[k] << " 0 p" << k << " ck" << k << " phase_buffer\n";
+    for (int k = 0; k < 8; ++k)
+        for (int j = 0; j < 4; ++j)
+            out << "xload" << k << "_" << j << " " << deck.buffer_supply[k] << " 0 ck" << k << " sampler_clock_load\n";
+    out << "cw_ckdiv2 ckdiv2 0 {cwire*cscale}\ncw_ckdiv2b ckdiv2b 0 {cwire*cscale}\n";
+
+    if (!deck.extra.empty()) {
+        out << "\n* measurement stimulus\n";
+        for (const auto& line : deck.extra) out << line << "\n";
+    }
+
+    out << "\n* start from unequal node pairs, with the bias and ring legs at their operating point\n";
+    for (const auto& line : deck.initial) out << line << "\n";
+
+    out << "\n.option method=trap reltol=1e-4\n";
+    out << ".tran 1p " << number(deck.tstop) << " 0 " << number(deck.tmax) << " uic\n";
+    out << "\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n";
+    for (const auto& line : deck.control) out << line << "\n";
+    out << "rusage all\nquit\n.endc\n.end\n";
+    return out.str();
+}
+
+std::map<std::string, double> operating_point(const std::filesystem::path& folder,
+                                              const std::vector<std::string>& includes, int band, double vctrl,
+                                              double* cpu_s) {
+    std::ostringstream out;
+    out << "* Bias and ring legs operating point\n";
+    for (const auto& line : includes) out << line << "\n";
+    out << "vddq vddq 0 {vdd}\nven en_src 0 {vdd}\nren en_src en 1k\nvhold hold_src 0 0\nrhold hold_src hold 1k\n";
+    band_sources(out, band);
+    out << "vvctrl vctrl 0 " << number(vctrl) << "\n";
+    out << "xbias vddq 0 en nbias pbias vpre bias\n";
+    out << "xring vddq 0 vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring\n";
+    out << ".option reltol=1e-4\n.control\nop\nrusage all\nprint all\nquit\n.endc\n.end\n";
+    auto result = run_deck(folder, "ring_op", out.str());
+    if (cpu_s) *cpu_s += result.cpu_s;
+
+    std::map<std::string, double> state;
+    static const std::regex line(R"((^|\n)\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*(?=\n|$))");
+    static const std::regex legs(R"(xring\.x[^.]+\..*)");
+    for (auto it = std::sregex_iterator(result.log.begin(), result.log.end(), line); it != std::sregex_iterator(); ++it) {
+        std::string name = (*it)[2];
+        for (auto& c : name) c = std::tolower(static_cast<unsigned char>(c));
+        if (name == "nbias" || name == "pbias" || name == "vpre" || name.rfind("xbias.", 0) == 0 ||
+            std::regex_match(name, legs))
+            state[name] = std::stod((*it)[3]);
+    }
+    for (const char* needed : {"nbias", "pbias", "vpre"})
+        if (!state.count(needed)) throw SimError(std::string("operating point gave no ") + needed + "\n" + tail(result.log));
+    bool legs_found = false;
+    for (const auto& [name, value] : state) legs_found |= name.rfind("xring.", 0) == 0;
+    if (!legs_found) throw SimError("operating point gave no node of the ring's leg bias\n" + tail(result.log));
+    return state;
+}
+
+std::vector<std::string> start_lines(const std::map<std::string, double>& state, double vctrl) {
+    std::vector<std::string> lines{".ic v(vctrl)=" + number(vctrl) + " v(p0)=0 v(p4)={vdd}"};
+    for (const auto& [name, value] : state) {
+        char text[160];
+        std::snprintf(text, sizeof text, ".ic v(%s)=%.6f", name.c_str(), value);
+        lines.push_back(text);
+    }
+    return lines;
+}
+
+}  // namespace roavel::isf
