@@ -44,6 +44,31 @@ int main() {
     std::string quiet = "* deck that writes no output\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n";
     check(throws_with([&] { run_deck(folder, "quiet", quiet, {"out.txt"}); }, "was not written"), "a missing output fails");
 
+    std::cout << "ngspice: garbled and cut runs from a stand-in ngspice" << std::endl;
+    auto bin = std::filesystem::absolute("build/isf/tests/fake_bin");
+    std::filesystem::create_directories(bin);
+    std::filesystem::remove(bin / "ngspice");
+    std::filesystem::create_symlink(std::filesystem::absolute(case_path("isf_fake_ngspice.sh")), bin / "ngspice");
+    std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    setenv("PATH", (bin.string() + ":" + path).c_str(), 1);
+    std::string writer = "* deck that writes a wave\nv1 a 0 1\nr1 a 0 1k\n.control\nrun\nwrdata wave.txt v(a) v(b)\nquit\n.endc\n.end\n";
+    setenv("FAKE_NGSPICE", "aborted", 1);
+    check(throws_with([&] { run_deck(folder, "fake", writer, {"wave.txt"}); }, "simulation(s) aborted"),
+          "an abort with exit 0 is caught from the log");
+    setenv("FAKE_NGSPICE", "truncated", 1);
+    check(throws_with([&] {
+              run_deck(folder, "fake", writer, {"wave.txt"});
+              read_wrdata(folder / "wave.txt", 3);
+          }, "truncated"), "a cut wrdata file is caught");
+    setenv("FAKE_NGSPICE", "garbled", 1);
+    check(throws_with([&] {
+              run_deck(folder, "fake", writer, {"wave.txt"});
+              read_wrdata(folder / "wave.txt", 3);
+          }, "not a number"), "a garbled wrdata file is caught");
+    setenv("FAKE_NGSPICE", "", 1);
+    check(throws_with([&] { run_deck(folder, "fake", writer, {"wave.txt"}); }, "exit 3"), "a non-zero exit is caught");
+    setenv("PATH", path.c_str(), 1);
+
     std::cout << "ngspice: includes" << std::endl;
     check(throws_with([] { include_lines("no_such_header.sp", {"spice/ring.sp"}); }, "missing"), "a missing header fails");
     check(throws_with([] { include_lines("spice/ring.sp", {}); }, "--netlist"), "no netlist fails");
