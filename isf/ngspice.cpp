@@ -126,7 +126,7 @@ RunResult run_deck(const fs::path& where, const std::string& name, const std::st
                         folder / (name + ".out"));
     RunResult result;
     result.cpu_s = children_cpu_s() - before;
-    result.log = read_text(log_path) + read_text(folder / (name + ".out"));
+    result.log = read_text(folder / (name + ".out")) + read_text(log_path);
     if (status == 127) throw SimError(name + ": ngspice could not be started (is it on PATH?)");
     if (status != 0) throw SimError(name + ": ngspice exit " + std::to_string(status) + "\n" + tail(result.log));
     check_log(name, result.log);

@@ -63,27 +63,39 @@ constexpr double kick_centre = kick_rise + 0.5 * kick_flat;
 constexpr double kick_charge_per_amp = kick_rise + kick_flat;
 
 // Run lengths
-constexpr double start_time = 2.0e-9;       // start-up before any edge is used
-constexpr double free_cycles = 8;           // cycles of the free run after the start-up
-constexpr double lead_cycles = 6;           // edges before the first kick
-constexpr double tail_cycles = 6;           // edges after the last kick
+// The period settles to 0.03 ps within 1.4 ns of the start at tt, which the edge fit's
+// drift terms cannot follow, so no earlier edge is used.
+constexpr double start_time = 1.4e-9;       // start-up before any edge is used
+constexpr double free_cycles = 2.3;         // cycles of the free run after the start-up, to place the kicks
+// The ring with its divider aborts on "timestep too small" at 5 ps steps, and at ff
+// also at 2 ps, so no run takes longer steps than 1.5 ps.
+constexpr double longest_step = 1.5e-12;
+constexpr double lead_cycles = 2.1;         // kick-free cycles, the reference waveform
+constexpr double tail_cycles = 1.5;         // edges after the last kick
 constexpr double linearity_bound_pct = 10;  // a kick outside the linear range fails
+
+// Settling after a kick
+// A kick's amplitude transient is gone within 0.75 cycles. The slower rest, through
+// vgnd and its 2 pF, decays by about 5 times a cycle at tt, and the edge fit takes it
+// as a tail, so kicks need not wait for it.
+constexpr double settle_cycles = 0.75;
 
 struct NodeSpec {
     std::string name;     // output name
     std::string spice;    // node in the deck
+    std::string column;   // wrdata column
     double charge;        // full kick, coulombs
     double spacing;       // cycles to the next kick
-    double settle;        // cycles of edges left out after the kick
-    int half_every;       // every n-th kick is repeated at half charge
+    int kicks;            // full-charge kicks
+    int halves;           // kicks repeated at half charge
 };
 
 struct KickPlan {
     int node;
     double charge;
     bool half;
-    int pair;      // index of the full kick a half kick repeats, else -1
-    double time;   // pulse start
+    double target;  // phase
+    double time;    // pulse start
 };
 
 struct Waveforms {
@@ -91,15 +103,23 @@ struct Waveforms {
     double period = 0;
     double reference = 0;  // a p0 rising crossing, phase 0
     double threshold = 0;
-    std::map<std::string, double> swing;
 
     double at(const std::string& column, double phase) const {
-        double t = reference + phase / two_pi * period;
+        double t = reference + std::fmod(std::fmod(phase, two_pi) + two_pi, two_pi) / two_pi * period;
         return value_at(table.columns[0], table.column(column), t);
     }
     double slope(const std::string& column, double phase) const {
         double h = period / 200;
         return (at(column, phase + two_pi * h / period) - at(column, phase - two_pi * h / period)) / (2 * h);
+    }
+    double swing(const std::string& column) const {
+        double low = 1e9, high = -1e9;
+        for (int k = 0; k < 400; ++k) {
+            double v = at(column, two_pi * k / 400);
+            low = std::min(low, v);
+            high = std::max(high, v);
+        }
+        return high - low;
     }
 };
 
@@ -121,59 +141,84 @@ std::string wrdata_line(const std::string& file) {
     return line;
 }
 
-// Free-running waveforms: period, phase reference, threshold and swings
+Table read_ring_table(const fs::path& path, double tstop) {
+    Table table = read_wrdata(path, 1 + ring_columns().size(), 100);
+    for (std::size_t k = 0; k < ring_columns().size(); ++k)
+        if (table.names[k + 1] != ring_columns()[k])
+            throw SimError(path.string() + ": column " + std::to_string(k + 2) + " is " + table.names[k + 1] + ", not " +
+                           ring_columns()[k]);
+    if (table.columns[0].back() < 0.999 * tstop)
+        throw SimError(path.string() + " ends at " + fmt(table.columns[0].back()) + " s, before the run's end " + fmt(tstop) +
+                       " s (truncated)");
+    return table;
+}
+
+// Period and phase of p0 from a run, with the cycle that follows `from`
+Waveforms cycle_of(Table table, double from, double threshold, const std::string& run) {
+    Waveforms w;
+    const auto& t = table.columns[0];
+    const auto& p0 = table.column("v(p0)");
+    w.threshold = threshold;
+    auto rising = crossings(t, p0, threshold, Edge::rising, from);
+    if (rising.size() < 2)
+        throw SimError(run + ": the ring does not oscillate (" + std::to_string(rising.size()) + " rising edges of p0 after " +
+                       fmt(from * 1e9) + " ns)");
+    w.reference = rising[0];
+    w.period = rising[1] - rising[0];
+    w.table = std::move(table);
+    return w;
+}
+
+// Free-running waveforms: period, phase reference and threshold
 Waveforms free_run(const fs::path& work, const std::vector<std::string>& includes, const OscillatorDeck& base,
                    double period_guess, double& cpu) {
     OscillatorDeck deck = base;
     deck.tstop = start_time + free_cycles * period_guess;
-    deck.tmax = period_guess / 200;
+    deck.tmax = std::min(period_guess / 200, longest_step);
     deck.control = {wrdata_line("free.txt")};
     auto run = run_deck(work, "ring_free", oscillator_deck("Ring with its loads, free-running", includes, deck), {"free.txt"});
     cpu += run.cpu_s;
 
-    Waveforms w;
-    w.table = read_wrdata(work / "free.txt", 1 + ring_columns().size(), 100);
-    const auto& t = w.table.columns[0];
-    if (t.back() < 0.999 * deck.tstop) throw SimError("free.txt ends at " + fmt(t.back()) + " s, before the run's end (truncated)");
-    const auto& p0 = w.table.column("v(p0)");
+    Table table = read_ring_table(work / "free.txt", deck.tstop);
+    const auto& t = table.columns[0];
+    const auto& p0 = table.column("v(p0)");
     double low = 1e9, high = -1e9;
     for (std::size_t k = 0; k < t.size(); ++k)
         if (t[k] > start_time) low = std::min(low, p0[k]), high = std::max(high, p0[k]);
-    w.threshold = 0.5 * (low + high);
-    auto rising = crossings(t, p0, w.threshold, Edge::rising, start_time);
-    if (rising.size() < 4 || high - low < 0.1)
-        throw SimError("the ring does not oscillate in the free run (" + std::to_string(rising.size()) +
-                       " rising edges of p0, swing " + fmt(high - low) + " V)");
-    w.period = (rising.back() - rising[rising.size() - 3]) / 2;
-    w.reference = rising[rising.size() - 2];
-    for (const auto& c : ring_columns()) {
-        const auto& v = w.table.column(c);
-        double lo = 1e9, hi = -1e9;
-        for (std::size_t k = 0; k < t.size(); ++k)
-            if (t[k] >= w.reference && t[k] <= w.reference + w.period) lo = std::min(lo, v[k]), hi = std::max(hi, v[k]);
-        w.swing[c] = hi - lo;
-    }
-    return w;
+    if (!(high - low > 0.1)) throw SimError("ring_free: the ring does not oscillate (p0 swings " + fmt(high - low) + " V)");
+    auto rising = crossings(t, p0, 0.5 * (low + high), Edge::rising, start_time);
+    if (rising.size() < 2) throw SimError("ring_free: fewer than two rising edges of p0 after the start-up");
+    return cycle_of(std::move(table), rising[rising.size() - 2] - 1e-15, 0.5 * (low + high), "ring_free");
 }
 
-// Kick times: each at its target phase, at least its spacing after the one before
-std::vector<KickPlan> plan_kicks(const std::vector<NodeSpec>& nodes, int kicks, const Waveforms& w, double scale) {
+// Kick times: greedily the pending kick that can come first after the spacing of the one before
+std::vector<KickPlan> plan_kicks(const std::vector<NodeSpec>& nodes, const Waveforms& w, double scale) {
+    std::vector<KickPlan> pending;
+    for (std::size_t n = 0; n < nodes.size(); ++n) {
+        double offset = 0.5 + 0.25 * n;
+        for (int k = 0; k < nodes[n].kicks; ++k)
+            pending.push_back({static_cast<int>(n), nodes[n].charge * scale, false, two_pi * (k + offset) / nodes[n].kicks, 0});
+        // half kicks at evenly spread full-kick phases
+        for (int h = 0; h < nodes[n].halves; ++h) {
+            int k = (2 * h + 1) * nodes[n].kicks / (2 * nodes[n].halves);
+            pending.push_back({static_cast<int>(n), 0.5 * nodes[n].charge * scale, true, two_pi * (k + offset) / nodes[n].kicks, 0});
+        }
+    }
     std::vector<KickPlan> plan;
     double earliest = start_time + lead_cycles * w.period;
-    for (int k = 0; k < kicks; ++k) {
-        double target = two_pi * (k + 0.5) / kicks;
-        for (std::size_t n = 0; n < nodes.size(); ++n) {
-            int repeats = (nodes[n].half_every > 0 && k % nodes[n].half_every == 0) ? 2 : 1;
-            for (int r = 0; r < repeats; ++r) {
-                double cycles = std::ceil((earliest - w.reference) / w.period - target / two_pi);
-                double time = w.reference + (cycles + target / two_pi) * w.period - kick_centre;
-                if (time < earliest) time += w.period;
-                KickPlan kick{static_cast<int>(n), nodes[n].charge * scale * (r ? 0.5 : 1.0), r == 1,
-                              r == 1 ? static_cast<int>(plan.size()) - 1 : -1, time};
-                plan.push_back(kick);
-                earliest = time + nodes[n].spacing * w.period;
-            }
-        }
+    auto time_for = [&](const KickPlan& kick) {
+        double cycles = std::ceil((earliest + kick_centre - w.reference) / w.period - kick.target / two_pi - 1e-9);
+        return w.reference + (cycles + kick.target / two_pi) * w.period - kick_centre;
+    };
+    while (!pending.empty()) {
+        std::size_t best = 0;
+        for (std::size_t k = 1; k < pending.size(); ++k)
+            if (time_for(pending[k]) < time_for(pending[best]) - 1e-15) best = k;
+        KickPlan kick = pending[best];
+        kick.time = time_for(kick);
+        pending.erase(pending.begin() + best);
+        plan.push_back(kick);
+        earliest = kick.time + nodes[kick.node].spacing * w.period;
     }
     return plan;
 }
@@ -200,54 +245,66 @@ std::vector<std::string> kick_sources(const std::vector<NodeSpec>& nodes, const 
 struct KickResult {
     double phase;
     double dphi;
-    double capacitance;
+    double step;
+};
+
+struct KickRun {
+    std::vector<KickResult> kicks;
+    ShiftFit fit;
+    Waveforms lead;  // the kick-free cycle before the first kick, at the run's own steps
 };
 
 // Phase shift of every kick from the edges of all eight ring nodes
-std::vector<KickResult> kick_run(const fs::path& work, const std::string& name, const std::vector<std::string>& includes,
-                                 const OscillatorDeck& base, const std::vector<NodeSpec>& nodes,
-                                 const std::vector<KickPlan>& plan, const Waveforms& w, double& cpu, ShiftFit& fit) {
+KickRun kick_run(const fs::path& work, const std::string& name, const std::vector<std::string>& includes,
+                 const OscillatorDeck& base, const std::vector<NodeSpec>& nodes, const std::vector<KickPlan>& plan,
+                 const Waveforms& w, double& cpu) {
     OscillatorDeck deck = base;
     deck.tstop = plan.back().time + tail_cycles * w.period;
-    deck.tmax = w.period / 200;
+    deck.tmax = std::min(w.period / 200, longest_step);
     deck.extra = kick_sources(nodes, plan);
     deck.control = {wrdata_line(name + ".txt")};
-    std::cerr << name << ": " << plan.size() << " kicks, " << fmt(deck.tstop * 1e9) << " ns at "
-              << fmt(deck.tmax * 1e12) << " ps steps" << std::endl;
+    std::cerr << name << ": " << plan.size() << " kicks, " << fmt(deck.tstop * 1e9) << " ns at " << fmt(deck.tmax * 1e12)
+              << " ps steps" << std::endl;
     auto run = run_deck(work, name, oscillator_deck("Ring with its loads, charge kicks", includes, deck), {name + ".txt"});
     cpu += run.cpu_s;
     std::cerr << name << ": " << fmt(run.cpu_s) << " s of CPU" << std::endl;
 
-    Table table = read_wrdata(work / (name + ".txt"), 1 + ring_columns().size(), 100);
+    KickRun out;
+    Table table = read_ring_table(work / (name + ".txt"), deck.tstop);
     const auto& t = table.columns[0];
-    if (t.back() < 0.999 * deck.tstop) throw SimError(name + ".txt ends at " + fmt(t.back()) + " s, before the run's end (truncated)");
 
     // Edge trains, p0 rising first
-    double from = plan.front().time - (lead_cycles - 1) * w.period;
     std::vector<std::vector<double>> trains;
     for (Edge edge : {Edge::rising, Edge::falling})
-        for (int j = 0; j < 8; ++j) {
-            auto train = crossings(t, table.column("v(p" + std::to_string(j) + ")"), w.threshold, edge, from);
-            trains.push_back(train);
-        }
+        for (int j = 0; j < 8; ++j) trains.push_back(crossings(t, table.column("v(p" + std::to_string(j) + ")"), w.threshold, edge, start_time));
     std::vector<Kick> kicks;
-    for (const auto& kick : plan) kicks.push_back({kick.time, nodes[kick.node].settle * w.period});
-    fit = fit_shifts(trains, kicks);
+    for (const auto& kick : plan) kicks.push_back({kick.time, settle_cycles * w.period});
+    out.fit = fit_shifts(trains, kicks, true);
+    const auto& fit = out.fit;
+    std::cerr << name << ": edge fit of " << fit.edges_used << " edges, residual " << fmt(fit.residual_rms * 1e15)
+              << " fs rms, tail " << fmt(fit.tau / fit.period) << " cycles" << std::endl;
 
-    std::vector<KickResult> results;
+    // Step of each kick against the kick-free cycle, at the kick's phase
+    Waveforms lead = cycle_of(table, start_time, w.threshold, name);
+    if (lead.reference + lead.period > plan.front().time) throw SimError(name + ": no kick-free cycle before the first kick");
+    lead.period = fit.period;
     for (std::size_t k = 0; k < plan.size(); ++k) {
         const auto& kick = plan[k];
-        const auto& v = table.column(nodes[kick.node].spice == "xring.vgnd" ? "v(xring.vgnd)" : "v(" + nodes[kick.node].spice + ")");
-        // Step of the node against the cycle before, taken back to the pulse centre
-        double ta = kick.time + kick_length, tb = ta + 1.5e-12, tc = kick.time + kick_centre;
-        double da = value_at(t, v, ta) - value_at(t, v, ta - fit.period);
-        double db = value_at(t, v, tb) - value_at(t, v, tb - fit.period);
-        double step = da + (da - db) * (ta - tc) / (tb - ta);
-        double phase = fit.phase_at(kick.time + kick_centre);
-        double dphi = -two_pi * fit.shifts[k] / fit.period;
-        results.push_back({phase, dphi, kick.charge != 0 ? kick.charge / step : NAN});
+        const auto& column = nodes[kick.node].column;
+        const auto& v = table.column(column);
+        // The kick's own shift is what the step makes, so take the phase from before it,
+        // and take the step back to the pulse centre from two times after the pulse
+        double start = fit.phase_at(kick.time);
+        auto step_at = [&](double delay) {
+            return value_at(t, v, kick.time + delay) - lead.at(column, start + two_pi * delay / fit.period);
+        };
+        double first = kick_length, second = kick_length + 1.5e-12;
+        double near = step_at(first), far = step_at(second);
+        double step = near + (near - far) * (first - kick_centre) / (second - first);
+        out.kicks.push_back({start + two_pi * kick_centre / fit.period, -two_pi * fit.shifts[k] / fit.period, step});
     }
-    return results;
+    out.lead = std::move(lead);
+    return out;
 }
 
 double median(std::vector<double> values) {
@@ -283,7 +340,9 @@ std::string noise_controls(const std::vector<std::string>& includes, int band, d
 std::string noise_sweep(const std::vector<std::string>& probes, int points,
                         const std::function<std::string(int)>& alter_lines, std::vector<std::string>& expect) {
     std::ostringstream out;
-    out << "\n.option rshunt=1e10\n.control\nset wr_singlescale\nset wr_vecnames\n";
+    // Newton from zero fails on these decks, and source stepping finds the point in a
+    // third of the iterations that gmin stepping takes
+    out << "\n.option rshunt=1e10 noopiter gminsteps=0\n.control\nset wr_singlescale\nset wr_vecnames\n";
     int analysis = 0;
     for (int m = 0; m < points; ++m) {
         out << alter_lines(m);
@@ -368,11 +427,12 @@ int ring_main(const Options& options) {
     fs::create_directories(work);
     int band = options.integer("band", -1);
     double vctrl = options.number("vctrl");
-    int kicks = options.integer("kicks", 24);
+    int kicks = options.integer("kicks", 36);
     int points = options.integer("noise-points", 16);
     double scale = options.number("charge-scale", 1.0);
     if (band < 0 || band > 15) throw std::runtime_error("--band must be 0 to 15");
-    if (kicks < 20 || kicks > 50) throw std::runtime_error("--kicks must be 20 to 50 (kicks on each node)");
+    if (!(vctrl > 0 && vctrl < 1)) throw std::runtime_error("--vctrl must be between 0 and 1 V");
+    if (kicks < 20 || kicks > 50) throw std::runtime_error("--kicks must be 20 to 50 (full-charge kicks of one transient)");
     if (points < 8) throw std::runtime_error("--noise-points must be 8 or more");
     auto includes = include_lines(options.header, options.netlists);
     double cpu = 0;
@@ -384,93 +444,107 @@ int ring_main(const Options& options) {
     base.vctrl = vctrl;
     base.initial = start_lines(state, vctrl);
     auto w = free_run(work, includes, base, 1 / options.number("f0-guess", 4e9), cpu);
-    std::cerr << "free run: period " << fmt(w.period * 1e12) << " ps, p0 swing " << fmt(w.swing["v(p0)"]) << " V" << std::endl;
+    std::cerr << "ring_free: period " << fmt(w.period * 1e12) << " ps" << std::endl;
 
-    // Kicks on p0, p4 and vgnd
-    std::vector<NodeSpec> nodes{{"p0", "p0", 0.3e-15, 4, 2.5, 4},
-                                {"p4", "p4", 0.3e-15, 4, 2.5, 4},
-                                {"vgnd", "xring.vgnd", 10e-15, 6, 4.5, 6}};
-    auto plan = plan_kicks(nodes, kicks, w, scale);
-    ShiftFit fit;
-    auto results = kick_run(work, "ring_kicks", includes, base, nodes, plan, w, cpu, fit);
-    std::cerr << "edge fit: " << fit.edges_used << " edges, residual " << fmt(fit.residual_rms * 1e15) << " fs rms" << std::endl;
-    double period = fit.period;
+    // Kicks on p0, p4 and vgnd, about 1 % of each node's q_max
+    int ground_kicks = std::max(3, static_cast<int>(std::lround(kicks / 9.0)));
+    int node_kicks = (kicks - ground_kicks) / 2;
+    std::vector<NodeSpec> nodes{{"p0", "p0", "v(p0)", 0.3e-15, 1.75, kicks - ground_kicks - node_kicks, 2},
+                                {"p4", "p4", "v(p4)", 0.3e-15, 1.75, node_kicks, 2},
+                                {"vgnd", "xring.vgnd", "v(xring.vgnd)", 10e-15, 2.25, ground_kicks, 1}};
+    auto plan = plan_kicks(nodes, w, scale);
+    auto run = kick_run(work, "ring_kicks", includes, base, nodes, plan, w, cpu);
+    const auto& lead = run.lead;
+    double period = run.fit.period;
 
     std::string run_label = "ISF tool ring, schematic transistors, band " + std::to_string(band) + ", vctrl " + fmt(vctrl) + " V";
     std::printf("# Estimates from charge kicks and .noise on the schematic ring with its PLL loads (%s).\n", run_label.c_str());
     std::printf("# p0 and p4 stand for the eight ring nodes: p1 to p3 repeat p0 and p5 to p7 repeat p4, each 45 degrees later.\n");
+    std::printf("# vgnd is the ring's virtual ground; its q_max is its capacitance times the swing of p0.\n");
+    std::fflush(stdout);
 
     // Gamma of each node
     std::vector<std::vector<IsfPoint>> g(nodes.size()), gamma(nodes.size());
     std::vector<double> qmax(nodes.size());
     double worst_linearity = 0;
+    std::string worst_node;
     for (std::size_t n = 0; n < nodes.size(); ++n) {
-        std::string column = nodes[n].spice == "xring.vgnd" ? "v(xring.vgnd)" : "v(" + nodes[n].spice + ")";
+        const auto& column = nodes[n].column;
+        bool ground = nodes[n].name == "vgnd";
         std::vector<double> caps;
         for (std::size_t k = 0; k < plan.size(); ++k)
-            if (plan[k].node == static_cast<int>(n) && !plan[k].half) caps.push_back(results[k].capacitance);
+            if (plan[k].node == static_cast<int>(n) && !plan[k].half) caps.push_back(plan[k].charge / run.kicks[k].step);
         double cap = median(caps);
-        double swing = nodes[n].spice == "xring.vgnd" ? w.swing["v(p0)"] : w.swing[column];
-        qmax[n] = cap * swing;
-        std::vector<double> full, half, slopes, values;
+        if (!(cap > 0)) throw std::runtime_error(nodes[n].name + ": the kicks' steps give a capacitance of " + fmt(cap * 1e15) +
+                                                 " fF; the kick's sign or its node is wrong");
+        qmax[n] = cap * lead.swing(ground ? "v(p0)" : column);
+        std::vector<double> slopes, values;
         for (std::size_t k = 0; k < plan.size(); ++k) {
-            if (plan[k].node != static_cast<int>(n)) continue;
-            double gk = results[k].dphi / plan[k].charge;
-            if (plan[k].half) continue;
-            g[n].push_back({results[k].phase, gk});
-            gamma[n].push_back({results[k].phase, gk * qmax[n]});
-            slopes.push_back(w.slope(column, results[k].phase));
+            if (plan[k].node != static_cast<int>(n) || plan[k].half) continue;
+            double gk = run.kicks[k].dphi / plan[k].charge;
+            g[n].push_back({run.kicks[k].phase, gk});
+            gamma[n].push_back({run.kicks[k].phase, gk * qmax[n]});
+            slopes.push_back(lead.slope(column, run.kicks[k].phase));
             values.push_back(gk * qmax[n]);
         }
         auto sorted = periodic(gamma[n]);
         double peak = 0;
         for (const auto& p : sorted) peak = std::max(peak, std::abs(p.gamma));
+        std::vector<double> full, half;
         for (std::size_t k = 0; k < plan.size(); ++k) {
             if (plan[k].node != static_cast<int>(n) || !plan[k].half) continue;
-            half.push_back(results[k].dphi / plan[k].charge * qmax[n]);
-            full.push_back(interpolate(sorted, results[k].phase));
+            half.push_back(run.kicks[k].dphi / plan[k].charge * qmax[n]);
+            full.push_back(interpolate(sorted, run.kicks[k].phase));
         }
         double lin = linearity_pct(full, half, peak);
-        worst_linearity = std::max(worst_linearity, lin);
+        if (lin > worst_linearity) worst_linearity = lin, worst_node = nodes[n].name;
         std::cerr << nodes[n].name << ": C " << fmt(cap * 1e15) << " fF, kick " << fmt(100 * nodes[n].charge * scale / qmax[n])
                   << " % of q_max, linearity " << fmt(lin) << " %" << std::endl;
-        if (nodes[n].spice != "xring.vgnd") check_isf_sign(nodes[n].name, values, slopes);
 
-        std::string source = run_label + ", " + std::to_string(kicks) + " kicks on " + nodes[n].name;
+        // A ring node's Gamma follows its slope; a charge into vgnd slows every stage
+        if (!ground) {
+            double r = check_isf_sign(nodes[n].name, values, slopes);
+            std::cerr << nodes[n].name << ": Gamma against dV/dt correlates at " << fmt(r) << std::endl;
+        } else if (!(gamma_dc(gamma[n]) < 0)) {
+            throw std::runtime_error("vgnd: Gamma_dc is " + fmt(gamma_dc(gamma[n])) +
+                                     ", but a charge into the virtual ground must delay the ring; the kick's sign is flipped");
+        }
+
+        std::string source = run_label + ", " + std::to_string(nodes[n].kicks) + " kicks on " + nodes[n].name;
         print_estimate("gamma_rms_" + nodes[n].name, gamma_rms(gamma[n]), source);
         print_estimate("gamma_dc_" + nodes[n].name, gamma_dc(gamma[n]), source);
-        print_estimate("qmax_fc_" + nodes[n].name, qmax[n] * 1e15, source + ", C from the kick's step times the " +
-                                                                          (nodes[n].spice == "xring.vgnd" ? std::string("ring node's swing") : "node's swing"));
-        write_csv(work / ("isf_" + nodes[n].name + ".csv"), gamma[n], w, column);
+        print_estimate("qmax_fc_" + nodes[n].name, qmax[n] * 1e15,
+                       source + ", C from the kicks' steps times the swing of " + (ground ? "p0" : nodes[n].name));
+        write_csv(work / ("isf_" + nodes[n].name + ".csv"), gamma[n], lead, column);
     }
-    print_estimate("linearity_pct", worst_linearity, run_label + ", half-charge kicks against full, largest of the three nodes");
+    print_estimate("linearity_pct", worst_linearity, run_label + ", half-charge kicks against full, largest on " + worst_node);
     print_estimate("f0_ghz", 1e-9 / period, run_label + ", edge fit of the kick run");
+    print_estimate("edge_residual_fs", run.fit.residual_rms * 1e15, run_label + ", rms residual of the edge fit");
     if (worst_linearity > linearity_bound_pct)
-        throw std::runtime_error("kicks are not linear: " + fmt(worst_linearity) + " % between full and half charge, bound " +
-                                 fmt(linearity_bound_pct) + " %");
+        throw std::runtime_error("kicks are not linear: " + fmt(worst_linearity) + " % between full and half charge on " +
+                                 worst_node + ", bound " + fmt(linearity_bound_pct) + " %");
 
     // Noise floor of the method
     if (options.has("zero-check")) {
         auto zero_plan = plan;
         for (auto& kick : zero_plan) kick.charge = 0;
-        ShiftFit zero_fit;
-        auto zero = kick_run(work, "ring_zero", includes, base, nodes, zero_plan, w, cpu, zero_fit);
+        auto zero = kick_run(work, "ring_zero", includes, base, nodes, zero_plan, w, cpu);
         for (std::size_t n = 0; n < nodes.size(); ++n) {
             double sum = 0;
             int count = 0;
             for (std::size_t k = 0; k < plan.size(); ++k)
                 if (plan[k].node == static_cast<int>(n) && !plan[k].half) {
-                    double floor_gamma = zero[k].dphi / plan[k].charge * qmax[n];
+                    double floor_gamma = zero.kicks[k].dphi / plan[k].charge * qmax[n];
                     sum += floor_gamma * floor_gamma;
                     ++count;
                 }
             print_estimate("floor_gamma_rms_" + nodes[n].name, std::sqrt(sum / count),
-                           run_label + ", zero-charge kicks at the same times, Gamma as if the full charge had been given");
+                           run_label + ", zero-charge kicks at the same times, read as if they had the full charge");
         }
     }
 
     // Phase noise by source
-    auto sets = noise_run(work, includes, band, vctrl, w, points, cpu);
+    auto sets = noise_run(work, includes, band, vctrl, lead, points, cpu);
     PhaseNoise ring_devices = node_phase_noise(g[0], sets.p0);
     PhaseNoise p4 = node_phase_noise(g[1], sets.p4);
     ring_devices.white = 4 * (ring_devices.white + p4.white);
@@ -504,7 +578,7 @@ int ring_main(const Options& options) {
 }
 
 const bool registered = register_command(
-    {"ring", "ring --band B --vctrl V [--kicks K (24, 20 to 50)] [--noise-points M (16)] [--charge-scale S] [--zero-check]",
+    {"ring", "ring --band B --vctrl V [--kicks K (36, 20 to 50)] [--noise-points M (16)] [--charge-scale S] [--zero-check] [--f0-guess HZ]",
      ring_main});
 
 }  // namespace

@@ -38,7 +38,110 @@ std::vector<double> solve(std::vector<std::vector<double>> a, std::vector<double
 
 }  // namespace
 
-ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks) {
+namespace {
+
+struct Used {
+    std::size_t train;
+    double n;
+    double t;
+};
+
+// One linear fit with the tail's time constant fixed (tau = 0 for no tail)
+ShiftFit solve_fixed(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, double period,
+                     double tau) {
+    const auto& reference = trains[0];
+    ShiftFit fit;
+    fit.origin = reference.front();
+    fit.scale = std::max((reference.back() - reference.front()) / period, 1.0);
+    fit.tau = tau;
+
+    // Unknowns: offsets (one a train), period, two drift terms, a shift and a tail a kick
+    std::size_t trains_count = trains.size();
+    std::size_t kick_count = kicks.size();
+    std::size_t tail_columns = tau > 0 ? kick_count : 0;
+    std::size_t columns = trains_count + 3 + kick_count + tail_columns;
+    std::vector<std::vector<double>> normal(columns, std::vector<double>(columns, 0.0));
+    std::vector<double> rhs(columns, 0.0);
+    std::vector<double> row(columns);
+    std::vector<std::size_t> nonzero;
+    std::vector<Used> used;
+
+    for (std::size_t j = 0; j < trains_count; ++j) {
+        double first = std::round((trains[j].front() - fit.origin) / period);
+        for (std::size_t i = 0; i < trains[j].size(); ++i) {
+            double t = trains[j][i];
+            bool settling = false;
+            std::size_t before = 0;
+            for (const auto& kick : kicks) {
+                if (kick.time < t) ++before;
+                if (t > kick.time && t <= kick.time + kick.settle) settling = true;
+            }
+            if (settling) continue;
+            double n = first + i;
+            std::fill(row.begin(), row.end(), 0.0);
+            row[j] = 1;
+            row[trains_count] = n;
+            double u = n / fit.scale;
+            row[trains_count + 1] = u * u;
+            row[trains_count + 2] = u * u * u;
+            for (std::size_t k = 0; k < before; ++k) {
+                row[trains_count + 3 + k] = 1;
+                if (tail_columns) {
+                    double decay = std::exp(-(t - kicks[k].time) / tau);
+                    if (decay > 1e-9) row[trains_count + 3 + kick_count + k] = decay;
+                }
+            }
+            // work in periods for conditioning
+            double y = (t - fit.origin) / period;
+            nonzero.clear();
+            for (std::size_t a = 0; a < columns; ++a)
+                if (row[a] != 0) nonzero.push_back(a);
+            for (std::size_t a : nonzero) {
+                rhs[a] += row[a] * y;
+                for (std::size_t b : nonzero) normal[a][b] += row[a] * row[b];
+            }
+            used.push_back({j, n, t});
+        }
+    }
+
+    // Every kick needs settled edges before the next one
+    for (std::size_t k = 0; k < kick_count; ++k) {
+        double end = k + 1 < kick_count ? kicks[k + 1].time : 1e300;
+        bool seen = std::any_of(used.begin(), used.end(), [&](const Used& e) { return e.t > kicks[k].time && e.t <= end; });
+        if (!seen) throw std::runtime_error("kick " + std::to_string(k) + " has no settled edge before the next kick");
+    }
+
+    auto x = solve(normal, rhs);
+    fit.offsets.assign(x.begin(), x.begin() + trains_count);
+    for (auto& o : fit.offsets) o *= period;
+    fit.period = x[trains_count] * period;
+    fit.drift2 = x[trains_count + 1] * period;
+    fit.drift3 = x[trains_count + 2] * period;
+    for (std::size_t k = 0; k < kick_count; ++k) {
+        fit.shifts.push_back(x[trains_count + 3 + k] * period);
+        fit.tails.push_back(tail_columns ? x[trains_count + 3 + kick_count + k] * period : 0.0);
+        fit.kick_times.push_back(kicks[k].time);
+    }
+
+    // Residual of the used edges
+    double sum = 0;
+    for (const auto& e : used) {
+        double u = e.n / fit.scale;
+        double model = fit.origin + fit.offsets[e.train] + e.n * fit.period + fit.drift2 * u * u + fit.drift3 * u * u * u;
+        for (std::size_t k = 0; k < kick_count && kicks[k].time < e.t; ++k) {
+            model += fit.shifts[k];
+            if (tail_columns) model += fit.tails[k] * std::exp(-(e.t - kicks[k].time) / tau);
+        }
+        sum += (e.t - model) * (e.t - model);
+    }
+    fit.edges_used = used.size();
+    fit.residual_rms = std::sqrt(sum / std::max<std::size_t>(used.size(), 1));
+    return fit;
+}
+
+}  // namespace
+
+ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, bool tail) {
     if (trains.empty() || trains[0].size() < 8) throw std::runtime_error("reference edge train has fewer than 8 edges");
     const auto& reference = trains[0];
 
@@ -63,87 +166,39 @@ ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::v
         if (!kicks.empty() && kicks.front().time < train[2])
             throw std::runtime_error("the first kick comes before three edges of every train");
 
-    ShiftFit fit;
-    fit.origin = reference.front();
-    double cycles = (reference.back() - reference.front()) / period;
-    fit.scale = std::max(cycles, 1.0);
+    if (!tail) return solve_fixed(trains, kicks, period, 0.0);
 
-    // Unknowns: offsets (one a train), period, two drift terms, one shift a kick
-    std::size_t trains_count = trains.size();
-    std::size_t columns = trains_count + 3 + kicks.size();
-    std::vector<std::vector<double>> normal(columns, std::vector<double>(columns, 0.0));
-    std::vector<double> rhs(columns, 0.0);
-    std::vector<double> row(columns);
-    struct Used {
-        std::size_t train;
-        double n;
-        double t;
-    };
-    std::vector<Used> used;
-
-    for (std::size_t j = 0; j < trains_count; ++j) {
-        double first = std::round((trains[j].front() - fit.origin) / period);
-        for (std::size_t i = 0; i < trains[j].size(); ++i) {
-            double t = trains[j][i];
-            bool settling = false;
-            std::size_t before = 0;
-            for (const auto& kick : kicks) {
-                if (kick.time < t) ++before;
-                if (t > kick.time && t <= kick.time + kick.settle) settling = true;
-            }
-            if (settling) continue;
-            double n = first + i;
-            std::fill(row.begin(), row.end(), 0.0);
-            row[j] = 1;
-            row[trains_count] = n;
-            double u = n / fit.scale;
-            row[trains_count + 1] = u * u;
-            row[trains_count + 2] = u * u * u;
-            for (std::size_t k = 0; k < before; ++k) row[trains_count + 3 + k] = 1;
-            // work in periods for conditioning
-            double y = (t - fit.origin) / period;
-            for (std::size_t a = 0; a < columns; ++a) {
-                if (row[a] == 0) continue;
-                rhs[a] += row[a] * y;
-                for (std::size_t b = 0; b < columns; ++b) normal[a][b] += row[a] * row[b];
-            }
-            used.push_back({j, n, t});
+    // Search the tail's time constant on a log scale by golden sections
+    const double golden = 0.5 * (std::sqrt(5.0) - 1);
+    double a = std::log(0.1 * period), b = std::log(4 * period);
+    double c = b - golden * (b - a), d = a + golden * (b - a);
+    ShiftFit fc = solve_fixed(trains, kicks, period, std::exp(c));
+    ShiftFit fd = solve_fixed(trains, kicks, period, std::exp(d));
+    for (int step = 0; step < 20; ++step) {
+        if (fc.residual_rms < fd.residual_rms) {
+            b = d;
+            d = c;
+            fd = fc;
+            c = b - golden * (b - a);
+            fc = solve_fixed(trains, kicks, period, std::exp(c));
+        } else {
+            a = c;
+            c = d;
+            fc = fd;
+            d = a + golden * (b - a);
+            fd = solve_fixed(trains, kicks, period, std::exp(d));
         }
     }
-    // Every kick needs settled edges before the next one
-    for (std::size_t k = 0; k < kicks.size(); ++k) {
-        double end = k + 1 < kicks.size() ? kicks[k + 1].time : 1e300;
-        bool seen = std::any_of(used.begin(), used.end(), [&](const Used& e) { return e.t > kicks[k].time && e.t <= end; });
-        if (!seen) throw std::runtime_error("kick " + std::to_string(k) + " has no settled edge before the next kick");
-    }
-
-    auto x = solve(normal, rhs);
-    fit.offsets.assign(x.begin(), x.begin() + trains_count);
-    for (auto& o : fit.offsets) o *= period;
-    fit.period = x[trains_count] * period;
-    fit.drift2 = x[trains_count + 1] * period;
-    fit.drift3 = x[trains_count + 2] * period;
-    for (std::size_t k = 0; k < kicks.size(); ++k) {
-        fit.shifts.push_back(x[trains_count + 3 + k] * period);
-        fit.kick_times.push_back(kicks[k].time);
-    }
-
-    // Residual of the used edges
-    double sum = 0;
-    for (const auto& e : used) {
-        double u = e.n / fit.scale;
-        double model = fit.origin + fit.offsets[e.train] + e.n * fit.period + fit.drift2 * u * u + fit.drift3 * u * u * u;
-        for (std::size_t k = 0; k < kicks.size() && kicks[k].time < e.t; ++k) model += fit.shifts[k];
-        sum += (e.t - model) * (e.t - model);
-    }
-    fit.edges_used = used.size();
-    fit.residual_rms = std::sqrt(sum / std::max<std::size_t>(used.size(), 1));
-    return fit;
+    return fc.residual_rms < fd.residual_rms ? fc : fd;
 }
 
 double ShiftFit::phase_at(double t) const {
     // Take out the shifts of the kicks before t
-    for (std::size_t k = 0; k < kick_times.size() && kick_times[k] < t; ++k) t -= shifts[k];
+    double original = t;
+    for (std::size_t k = 0; k < kick_times.size() && kick_times[k] < original; ++k) {
+        t -= shifts[k];
+        if (tau > 0) t -= tails[k] * std::exp(-(original - kick_times[k]) / tau);
+    }
     double n = std::floor((t - origin - offsets[0]) / period);
     double best = 0;
     for (int pass = 0; pass < 3; ++pass) {

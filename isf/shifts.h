@@ -12,13 +12,18 @@ struct Kick {
 };
 
 // Least-squares fit of every edge train of one transient to
-//   t(j, n) = offset_j + n T + drift(n) + sum of shift_k over the kicks before the edge,
+//   t(j, n) = offset_j + n T + drift(n) + sum over the kicks before the edge of
+//             shift_k + tail_k exp(-(t - t_k) / tau),
 // with drift a quadratic and cubic term in n. Edge j = 0 is the phase reference.
-// Edges within a kick's settling window are left out. shift_k > 0 means kick k delayed
+// Edges within a kick's settling window are left out. The tail, one time constant for
+// every kick, takes the slow part of the settling, so kicks can follow each other
+// before it has died; without `tail` it is left out. shift_k > 0 means kick k delayed
 // the edges, so its phase shift is -2 pi shift_k / T.
 struct ShiftFit {
     double period = 0;
     std::vector<double> shifts;   // seconds, one for each kick
+    std::vector<double> tails;    // seconds, tail amplitude of each kick
+    double tau = 0;               // seconds, tail time constant (0 without a tail)
     double residual_rms = 0;      // seconds, of the edges that were used
     std::size_t edges_used = 0;
 
@@ -34,6 +39,7 @@ struct ShiftFit {
 
 // Throws std::runtime_error when a train is too short, skips an edge (an interval outside
 // 0.5 to 1.5 periods) or the fit is singular.
-ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks);
+// With `tail`, tau is searched between 0.1 and 4 periods for the least residual.
+ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, bool tail = false);
 
 }  // namespace roavel::isf

@@ -51,6 +51,35 @@ int main() {
         if (std::abs(truth[k]) > 0.1e-12) all_flipped &= std::signbit(flipped.shifts[k]) != std::signbit(truth[k]);
     check(all_flipped, "shifts change sign");
 
+    std::cout << "shifts: kicks 1.75 to 2.15 periods apart, a settling tail of 0.65 periods, 2 fs of edge noise" << std::endl;
+    std::vector<Kick> close;
+    std::vector<double> close_truth;
+    const double tau = 0.65 * period;
+    for (int k = 0; k < 40; ++k) {
+        close.push_back({3e-9 + (4 + 1.75 * k) * period + 0.1 * period * (k % 5), 0.75 * period});
+        close_truth.push_back(60e-15 * std::cos(0.7 * k) + (k % 4 == 0 ? 3e-12 : 0));
+    }
+    std::vector<std::vector<double>> tailed(16);
+    for (int j = 0; j < 16; ++j)
+        for (int n = 0; n < 85; ++n) {
+            double t = 3e-9 + n * period + j * period / 16;
+            // the shifts come first, so that the tails decay in the edge's own time
+            for (std::size_t k = 0; k < close.size(); ++k)
+                if (close[k].time < t) t += close_truth[k];
+            for (std::size_t k = 0; k < close.size(); ++k)
+                if (close[k].time < t) t -= 0.2 * close_truth[k] * std::exp(-(t - close[k].time) / tau);
+            tailed[j].push_back(t + edge_noise(random) * 0.1);
+        }
+    auto with_tail = fit_shifts(tailed, close, true);
+    double worst_tail = 0;
+    for (std::size_t k = 0; k < close.size(); ++k) worst_tail = std::max(worst_tail, std::abs(with_tail.shifts[k] - close_truth[k]));
+    check(worst_tail < 8e-15, "every shift within 8 fs with the tail fitted (worst " + std::to_string(worst_tail * 1e15) + " fs)");
+    check_near(with_tail.tau / period, 0.65, 0.05, "tail time constant in periods");
+    auto without_tail = fit_shifts(tailed, close, false);
+    double worst_plain = 0;
+    for (std::size_t k = 0; k < close.size(); ++k) worst_plain = std::max(worst_plain, std::abs(without_tail.shifts[k] - close_truth[k]));
+    check(worst_plain > 10 * worst_tail, "the same kicks without the tail are off by " + std::to_string(worst_plain * 1e15) + " fs");
+
     std::cout << "shifts: bad trains" << std::endl;
     auto skipped = trains;
     skipped[3].erase(skipped[3].begin() + 50);
