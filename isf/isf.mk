@@ -36,4 +36,21 @@ $(ISF_BUILD)/tests/%: $(ISF_BUILD)/tests/%.o $(ISF_OBJECTS)
 isf-test: $(ISF_TESTS:%=$(ISF_BUILD)/tests/%) $(ISF_BUILD)/roavel_isf
 	@set -e; for t in $(ISF_TESTS); do echo "== $$t"; $(ISF_BUILD)/tests/$$t; done
 
+
+# Design run of the ring at tt (band 4 near 4.0 GHz) with the zero-charge check, and its plot
+ISF_RUN := build/isf/design/tt
+ISF_NETLISTS := spice/bias.sp spice/ring.sp spice/div2.sp spice/phase_buffer.sp benches/loads/sampler_clock_load.sp
+ISF_BAND ?= 4
+ISF_VCTRL ?= 0.367
+
+.PHONY: isf-tt
+isf-tt: $(ISF_BUILD)/roavel_isf
+	@mkdir -p $(ISF_RUN)
+	env -u SIGNOFF_HEADER SIGNOFF_CORNER=tt $(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); \
+	  import ngspice_run as ng; print('\n'.join(ng.header_lines()))" > $(ISF_RUN)/header.sp
+	$(ISF_BUILD)/roavel_isf ring --header $(ISF_RUN)/header.sp $(ISF_NETLISTS:%=--netlist %) \
+	  --band $(ISF_BAND) --vctrl $(ISF_VCTRL) --work $(ISF_RUN) --zero-check | tee $(ISF_RUN)/figures.txt
+	$(PYTHON) isf/plot_isf.py $(ISF_RUN) doc/isf_tt.png \
+	  "Ring ISF at tt, band $(ISF_BAND), vctrl $(ISF_VCTRL) V, schematic (make isf-tt on $$(git rev-parse --short HEAD))"
+
 -include $(wildcard $(ISF_BUILD)/core/*.d $(ISF_BUILD)/tests/*.d)

@@ -59,7 +59,11 @@ int run_in(const fs::path& folder, const std::vector<std::string>& argv, const f
     return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
 }
 
+bool reuse_runs = false;
+
 }  // namespace
+
+void set_reuse(bool reuse) { reuse_runs = reuse; }
 
 void write_spiceinit(const fs::path& folder) {
     const char* root = std::getenv("PDK_ROOT");
@@ -112,6 +116,22 @@ RunResult run_deck(const fs::path& where, const std::string& name, const std::st
     write_spiceinit(folder);
     fs::path deck_path = folder / (name + ".sp");
     fs::path log_path = folder / (name + ".log");
+
+    // Take an earlier run of the same deck
+    if (reuse_runs && fs::exists(deck_path) && read_text(deck_path) == deck && fs::exists(log_path)) {
+        bool complete = true;
+        for (const auto& file : expect) complete &= fs::exists(folder / file) && fs::file_size(folder / file) > 0;
+        RunResult result;
+        result.log = read_text(log_path);
+        std::smatch match;
+        static const std::regex analysis("Total analysis time \\(seconds\\) = ([0-9.eE+-]+)");
+        if (complete && std::regex_search(result.log, match, analysis)) {
+            check_log(name, result.log);
+            result.cpu_s = std::stod(match.str(1));
+            std::cerr << "ngspice " << name << " (earlier run reused)" << std::endl;
+            return result;
+        }
+    }
     {
         std::ofstream out(deck_path);
         out << deck;

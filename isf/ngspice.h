@@ -30,6 +30,10 @@ void write_spiceinit(const std::filesystem::path& folder);
 RunResult run_deck(const std::filesystem::path& folder, const std::string& name, const std::string& deck,
                    const std::vector<std::string>& expect = {});
 
+// With reuse on, run_deck skips a deck whose text, log and outputs are already in the
+// folder from an earlier run, and takes its CPU time from that log. For analysis reruns.
+void set_reuse(bool reuse);
+
 // Throw SimError if the log holds a message that voids the run (as benches/ngspice_run.py).
 void check_log(const std::string& name, const std::string& log);
 

@@ -94,6 +94,7 @@ struct KickPlan {
     int node;
     double charge;
     bool half;
+    bool paired;    // a full kick that a half kick follows
     double target;  // phase
     double time;    // pulse start
 };
@@ -191,17 +192,19 @@ Waveforms free_run(const fs::path& work, const std::vector<std::string>& include
     return cycle_of(std::move(table), rising[rising.size() - 2] - 1e-15, 0.5 * (low + high), "ring_free");
 }
 
-// Kick times: greedily the pending kick that can come first after the spacing of the one before
+// Kick times: greedily the pending kick that can come first after the spacing of the
+// one before. A half kick follows its full one at the same phase, so the two see the
+// same waveform.
 std::vector<KickPlan> plan_kicks(const std::vector<NodeSpec>& nodes, const Waveforms& w, double scale) {
     std::vector<KickPlan> pending;
     for (std::size_t n = 0; n < nodes.size(); ++n) {
         double offset = 0.5 + 0.25 * n;
         for (int k = 0; k < nodes[n].kicks; ++k)
-            pending.push_back({static_cast<int>(n), nodes[n].charge * scale, false, two_pi * (k + offset) / nodes[n].kicks, 0});
-        // half kicks at evenly spread full-kick phases
+            pending.push_back({static_cast<int>(n), nodes[n].charge * scale, false, false,
+                               two_pi * (k + offset) / nodes[n].kicks, 0});
         for (int h = 0; h < nodes[n].halves; ++h) {
             int k = (2 * h + 1) * nodes[n].kicks / (2 * nodes[n].halves);
-            pending.push_back({static_cast<int>(n), 0.5 * nodes[n].charge * scale, true, two_pi * (k + offset) / nodes[n].kicks, 0});
+            pending[pending.size() - nodes[n].kicks + k].paired = true;
         }
     }
     std::vector<KickPlan> plan;
@@ -210,15 +213,25 @@ std::vector<KickPlan> plan_kicks(const std::vector<NodeSpec>& nodes, const Wavef
         double cycles = std::ceil((earliest + kick_centre - w.reference) / w.period - kick.target / two_pi - 1e-9);
         return w.reference + (cycles + kick.target / two_pi) * w.period - kick_centre;
     };
+    auto place = [&](KickPlan kick) {
+        kick.time = time_for(kick);
+        plan.push_back(kick);
+        earliest = kick.time + nodes[kick.node].spacing * w.period;
+    };
     while (!pending.empty()) {
         std::size_t best = 0;
         for (std::size_t k = 1; k < pending.size(); ++k)
             if (time_for(pending[k]) < time_for(pending[best]) - 1e-15) best = k;
         KickPlan kick = pending[best];
-        kick.time = time_for(kick);
         pending.erase(pending.begin() + best);
-        plan.push_back(kick);
-        earliest = kick.time + nodes[kick.node].spacing * w.period;
+        place(kick);
+        if (kick.paired) {
+            KickPlan half = kick;
+            half.charge *= 0.5;
+            half.half = true;
+            half.paired = false;
+            place(half);
+        }
     }
     return plan;
 }
@@ -279,7 +292,9 @@ KickRun kick_run(const fs::path& work, const std::string& name, const std::vecto
         for (int j = 0; j < 8; ++j) trains.push_back(crossings(t, table.column("v(p" + std::to_string(j) + ")"), w.threshold, edge, start_time));
     std::vector<Kick> kicks;
     for (const auto& kick : plan) kicks.push_back({kick.time, settle_cycles * w.period});
-    out.fit = fit_shifts(trains, kicks, true);
+    std::vector<int> polarity(16, 1);
+    std::fill(polarity.begin() + 8, polarity.end(), -1);
+    out.fit = fit_shifts(trains, kicks, true, polarity);
     const auto& fit = out.fit;
     std::cerr << name << ": edge fit of " << fit.edges_used << " edges, residual " << fmt(fit.residual_rms * 1e15)
               << " fs rms, tail " << fmt(fit.tau / fit.period) << " cycles" << std::endl;
@@ -421,7 +436,8 @@ void write_csv(const fs::path& path, const std::vector<IsfPoint>& gamma, const W
 }
 
 int ring_main(const Options& options) {
-    options.only({"band", "vctrl", "kicks", "noise-points", "charge-scale", "zero-check", "f0-guess"});
+    options.only({"band", "vctrl", "kicks", "noise-points", "charge-scale", "zero-check", "f0-guess", "reuse"});
+    set_reuse(options.has("reuse"));
     if (options.work.empty()) throw std::runtime_error("--work is required");
     fs::path work = fs::absolute(options.work);
     fs::create_directories(work);
@@ -491,10 +507,10 @@ int ring_main(const Options& options) {
         double peak = 0;
         for (const auto& p : sorted) peak = std::max(peak, std::abs(p.gamma));
         std::vector<double> full, half;
-        for (std::size_t k = 0; k < plan.size(); ++k) {
+        for (std::size_t k = 1; k < plan.size(); ++k) {
             if (plan[k].node != static_cast<int>(n) || !plan[k].half) continue;
             half.push_back(run.kicks[k].dphi / plan[k].charge * qmax[n]);
-            full.push_back(interpolate(sorted, run.kicks[k].phase));
+            full.push_back(run.kicks[k - 1].dphi / plan[k - 1].charge * qmax[n]);
         }
         double lin = linearity_pct(full, half, peak);
         if (lin > worst_linearity) worst_linearity = lin, worst_node = nodes[n].name;
@@ -520,9 +536,6 @@ int ring_main(const Options& options) {
     print_estimate("linearity_pct", worst_linearity, run_label + ", half-charge kicks against full, largest on " + worst_node);
     print_estimate("f0_ghz", 1e-9 / period, run_label + ", edge fit of the kick run");
     print_estimate("edge_residual_fs", run.fit.residual_rms * 1e15, run_label + ", rms residual of the edge fit");
-    if (worst_linearity > linearity_bound_pct)
-        throw std::runtime_error("kicks are not linear: " + fmt(worst_linearity) + " % between full and half charge on " +
-                                 worst_node + ", bound " + fmt(linearity_bound_pct) + " %");
 
     // Noise floor of the method
     if (options.has("zero-check")) {
@@ -574,11 +587,14 @@ int ring_main(const Options& options) {
     if (!file) throw std::runtime_error("cannot write ring_phase_noise.txt");
 
     std::printf("cpu_s = %.1f  # ngspice CPU of every run of this call\n", cpu);
+    if (worst_linearity > linearity_bound_pct)
+        throw std::runtime_error("kicks are not linear: " + fmt(worst_linearity) + " % between full and half charge on " +
+                                 worst_node + ", bound " + fmt(linearity_bound_pct) + " %");
     return 0;
 }
 
 const bool registered = register_command(
-    {"ring", "ring --band B --vctrl V [--kicks K (36, 20 to 50)] [--noise-points M (16)] [--charge-scale S] [--zero-check] [--f0-guess HZ]",
+    {"ring", "ring --band B --vctrl V [--kicks K (36, 20 to 50)] [--noise-points M (16)] [--charge-scale S] [--zero-check] [--f0-guess HZ] [--reuse]",
      ring_main});
 
 }  // namespace

@@ -48,7 +48,7 @@ struct Used {
 
 // One linear fit with the tail's time constant fixed (tau = 0 for no tail)
 ShiftFit solve_fixed(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, double period,
-                     double tau) {
+                     double tau, const std::vector<int>& polarity) {
     const auto& reference = trains[0];
     ShiftFit fit;
     fit.origin = reference.front();
@@ -59,7 +59,9 @@ ShiftFit solve_fixed(const std::vector<std::vector<double>>& trains, const std::
     std::size_t trains_count = trains.size();
     std::size_t kick_count = kicks.size();
     std::size_t tail_columns = tau > 0 ? kick_count : 0;
-    std::size_t columns = trains_count + 3 + kick_count + tail_columns;
+    std::size_t duty_columns = tau > 0 && !polarity.empty() ? kick_count : 0;
+    std::size_t duty_start = trains_count + 3 + kick_count + tail_columns;
+    std::size_t columns = duty_start + duty_columns;
     std::vector<std::vector<double>> normal(columns, std::vector<double>(columns, 0.0));
     std::vector<double> rhs(columns, 0.0);
     std::vector<double> row(columns);
@@ -89,6 +91,7 @@ ShiftFit solve_fixed(const std::vector<std::vector<double>>& trains, const std::
                 if (tail_columns) {
                     double decay = std::exp(-(t - kicks[k].time) / tau);
                     if (decay > 1e-9) row[trains_count + 3 + kick_count + k] = decay;
+                    if (decay > 1e-9 && duty_columns) row[duty_start + k] = polarity[j] * decay;
                 }
             }
             // work in periods for conditioning
@@ -120,6 +123,7 @@ ShiftFit solve_fixed(const std::vector<std::vector<double>>& trains, const std::
     for (std::size_t k = 0; k < kick_count; ++k) {
         fit.shifts.push_back(x[trains_count + 3 + k] * period);
         fit.tails.push_back(tail_columns ? x[trains_count + 3 + kick_count + k] * period : 0.0);
+        fit.duty.push_back(duty_columns ? x[duty_start + k] * period : 0.0);
         fit.kick_times.push_back(kicks[k].time);
     }
 
@@ -131,6 +135,7 @@ ShiftFit solve_fixed(const std::vector<std::vector<double>>& trains, const std::
         for (std::size_t k = 0; k < kick_count && kicks[k].time < e.t; ++k) {
             model += fit.shifts[k];
             if (tail_columns) model += fit.tails[k] * std::exp(-(e.t - kicks[k].time) / tau);
+            if (duty_columns) model += polarity[e.train] * fit.duty[k] * std::exp(-(e.t - kicks[k].time) / tau);
         }
         sum += (e.t - model) * (e.t - model);
     }
@@ -141,7 +146,9 @@ ShiftFit solve_fixed(const std::vector<std::vector<double>>& trains, const std::
 
 }  // namespace
 
-ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, bool tail) {
+ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, bool tail,
+                    const std::vector<int>& polarity) {
+    if (!polarity.empty() && polarity.size() != trains.size()) throw std::runtime_error("one polarity a train is needed");
     if (trains.empty() || trains[0].size() < 8) throw std::runtime_error("reference edge train has fewer than 8 edges");
     const auto& reference = trains[0];
 
@@ -163,30 +170,30 @@ ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::v
     for (std::size_t k = 1; k < kicks.size(); ++k)
         if (kicks[k].time <= kicks[k - 1].time) throw std::runtime_error("kicks are not in time order");
     for (const auto& train : trains)
-        if (!kicks.empty() && kicks.front().time < train[2])
-            throw std::runtime_error("the first kick comes before three edges of every train");
+        if (!kicks.empty() && kicks.front().time < train[1])
+            throw std::runtime_error("the first kick comes before two edges of every train");
 
-    if (!tail) return solve_fixed(trains, kicks, period, 0.0);
+    if (!tail) return solve_fixed(trains, kicks, period, 0.0, polarity);
 
     // Search the tail's time constant on a log scale by golden sections
     const double golden = 0.5 * (std::sqrt(5.0) - 1);
     double a = std::log(0.1 * period), b = std::log(4 * period);
     double c = b - golden * (b - a), d = a + golden * (b - a);
-    ShiftFit fc = solve_fixed(trains, kicks, period, std::exp(c));
-    ShiftFit fd = solve_fixed(trains, kicks, period, std::exp(d));
+    ShiftFit fc = solve_fixed(trains, kicks, period, std::exp(c), polarity);
+    ShiftFit fd = solve_fixed(trains, kicks, period, std::exp(d), polarity);
     for (int step = 0; step < 20; ++step) {
         if (fc.residual_rms < fd.residual_rms) {
             b = d;
             d = c;
             fd = fc;
             c = b - golden * (b - a);
-            fc = solve_fixed(trains, kicks, period, std::exp(c));
+            fc = solve_fixed(trains, kicks, period, std::exp(c), polarity);
         } else {
             a = c;
             c = d;
             fc = fd;
             d = a + golden * (b - a);
-            fd = solve_fixed(trains, kicks, period, std::exp(d));
+            fd = solve_fixed(trains, kicks, period, std::exp(d), polarity);
         }
     }
     return fc.residual_rms < fd.residual_rms ? fc : fd;

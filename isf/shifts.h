@@ -23,6 +23,7 @@ struct ShiftFit {
     double period = 0;
     std::vector<double> shifts;   // seconds, one for each kick
     std::vector<double> tails;    // seconds, tail amplitude of each kick
+    std::vector<double> duty;     // seconds, polarity tail amplitude of each kick
     double tau = 0;               // seconds, tail time constant (0 without a tail)
     double residual_rms = 0;      // seconds, of the edges that were used
     std::size_t edges_used = 0;
@@ -39,7 +40,11 @@ struct ShiftFit {
 
 // Throws std::runtime_error when a train is too short, skips an edge (an interval outside
 // 0.5 to 1.5 periods) or the fit is singular.
-// With `tail`, tau is searched between 0.1 and 4 periods for the least residual.
-ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, bool tail = false);
+// With `tail`, tau is searched between 0.1 and 4 periods for the least residual. With a
+// `polarity` of +1 or -1 for each train (rising and falling edges), each kick has a
+// second tail of the same time constant whose sign follows the polarity, for the
+// change of duty cycle while the swing settles.
+ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, bool tail = false,
+                    const std::vector<int>& polarity = {});
 
 }  // namespace roavel::isf

@@ -86,7 +86,7 @@ int main() {
     check(throws_with([&] { fit_shifts(skipped, kicks); }, "skips"), "a missing edge is caught");
     check(throws_with([&] { fit_shifts({{1e-9, 2e-9}}, {}); }, "fewer than 8"), "a short train is refused");
     std::vector<Kick> early{{2e-9, 1e-9}};
-    check(throws_with([&] { fit_shifts(trains, early); }, "before three edges"), "a kick before the edges is refused");
+    check(throws_with([&] { fit_shifts(trains, early); }, "before two edges"), "a kick before the edges is refused");
     std::vector<Kick> crowded{{5e-9, 1e-9}, {5.1e-9, 1e-9}};
     check(throws_with([&] { fit_shifts(trains, crowded); }, "no settled edge"), "kicks closer than their settling are refused");
     return finish("test_shifts");
