@@ -49,7 +49,8 @@ isf-tt: $(ISF_BUILD)/roavel_isf
 	env -u SIGNOFF_HEADER SIGNOFF_CORNER=tt $(PYTHON) -c "import sys; sys.path.insert(0, 'benches'); \
 	  import ngspice_run as ng; print('\n'.join(ng.header_lines()))" > $(ISF_RUN)/header.sp
 	$(ISF_BUILD)/roavel_isf ring --header $(ISF_RUN)/header.sp $(ISF_NETLISTS:%=--netlist %) \
-	  --band $(ISF_BAND) --vctrl $(ISF_VCTRL) --work $(ISF_RUN) --zero-check | tee $(ISF_RUN)/figures.txt
+	  --band $(ISF_BAND) --vctrl $(ISF_VCTRL) --f0-guess 4e9 --work $(ISF_RUN) --zero-check > $(ISF_RUN)/figures.txt; \
+	  status=$$?; cat $(ISF_RUN)/figures.txt; exit $$status
 	$(PYTHON) isf/plot_isf.py $(ISF_RUN) doc/isf_tt.png \
 	  "Ring ISF at tt, band $(ISF_BAND), vctrl $(ISF_VCTRL) V, schematic (make isf-tt on $$(git rev-parse --short HEAD))"
 

@@ -66,7 +66,7 @@ constexpr double kick_charge_per_amp = kick_rise + kick_flat;
 // The period settles to 0.03 ps within 1.4 ns of the start at tt, which the edge fit's
 // drift terms cannot follow, so no earlier edge is used.
 constexpr double start_time = 1.4e-9;       // start-up before any edge is used
-constexpr double free_cycles = 2.3;         // cycles of the free run after the start-up, to place the kicks
+constexpr double free_cycles = 2.8;         // cycles of the free run after the start-up, to place the kicks
 // The ring with its divider aborts on "timestep too small" at 5 ps steps, and at ff
 // also at 2 ps, so no run takes longer steps than 1.5 ps.
 constexpr double longest_step = 1.5e-12;
@@ -286,10 +286,19 @@ KickRun kick_run(const fs::path& work, const std::string& name, const std::vecto
     Table table = read_ring_table(work / (name + ".txt"), deck.tstop);
     const auto& t = table.columns[0];
 
+    // Threshold in the middle of the swing of p0 before the first kick
+    const auto& p0 = table.column("v(p0)");
+    double low = 1e9, high = -1e9;
+    for (std::size_t k = 0; k < t.size() && t[k] < plan.front().time; ++k)
+        if (t[k] > start_time) low = std::min(low, p0[k]), high = std::max(high, p0[k]);
+    if (!(high - low > 0.1)) throw SimError(name + ": the ring does not oscillate (p0 swings " + fmt(high - low) + " V)");
+    double threshold = 0.5 * (low + high);
+
     // Edge trains, p0 rising first
     std::vector<std::vector<double>> trains;
     for (Edge edge : {Edge::rising, Edge::falling})
-        for (int j = 0; j < 8; ++j) trains.push_back(crossings(t, table.column("v(p" + std::to_string(j) + ")"), w.threshold, edge, start_time));
+        for (int j = 0; j < 8; ++j)
+            trains.push_back(crossings(t, table.column("v(p" + std::to_string(j) + ")"), threshold, edge, start_time));
     std::vector<Kick> kicks;
     for (const auto& kick : plan) kicks.push_back({kick.time, settle_cycles * w.period});
     std::vector<int> polarity(16, 1);
@@ -300,7 +309,7 @@ KickRun kick_run(const fs::path& work, const std::string& name, const std::vecto
               << " fs rms, tail " << fmt(fit.tau / fit.period) << " cycles" << std::endl;
 
     // Step of each kick against the kick-free cycle, at the kick's phase
-    Waveforms lead = cycle_of(table, start_time, w.threshold, name);
+    Waveforms lead = cycle_of(table, start_time, threshold, name);
     if (lead.reference + lead.period > plan.front().time) throw SimError(name + ": no kick-free cycle before the first kick");
     lead.period = fit.period;
     for (std::size_t k = 0; k < plan.size(); ++k) {
@@ -459,15 +468,26 @@ int ring_main(const Options& options) {
     base.band = band;
     base.vctrl = vctrl;
     base.initial = start_lines(state, vctrl);
-    auto w = free_run(work, includes, base, 1 / options.number("f0-guess", 4e9), cpu);
-    std::cerr << "ring_free: period " << fmt(w.period * 1e12) << " ps" << std::endl;
+    // Place the kicks from a short free run, or from the given frequency at an unknown phase
+    Waveforms w;
+    if (options.has("f0-guess")) {
+        double f0 = options.number("f0-guess");
+        if (!(f0 > 1e9 && f0 < 1e10)) throw std::runtime_error("--f0-guess must be between 1 and 10 GHz");
+        w.period = 1 / f0;
+        w.reference = start_time;
+    } else {
+        w = free_run(work, includes, base, 0.25e-9, cpu);
+        std::cerr << "ring_free: period " << fmt(w.period * 1e12) << " ps" << std::endl;
+    }
 
-    // Kicks on p0, p4 and vgnd, about 1 % of each node's q_max
+    // Kicks on p0, p4 and vgnd, about 2 % of each node's q_max
+    // Half of this left the half-charge kicks within 2 fs of the edge fit's noise, 12 %
+    // of the largest Gamma at tt.
     int ground_kicks = std::max(3, static_cast<int>(std::lround(kicks / 9.0)));
     int node_kicks = (kicks - ground_kicks) / 2;
-    std::vector<NodeSpec> nodes{{"p0", "p0", "v(p0)", 0.3e-15, 1.75, kicks - ground_kicks - node_kicks, 2},
-                                {"p4", "p4", "v(p4)", 0.3e-15, 1.75, node_kicks, 2},
-                                {"vgnd", "xring.vgnd", "v(xring.vgnd)", 10e-15, 2.25, ground_kicks, 1}};
+    std::vector<NodeSpec> nodes{{"p0", "p0", "v(p0)", 0.6e-15, 1.75, kicks - ground_kicks - node_kicks, 2},
+                                {"p4", "p4", "v(p4)", 0.6e-15, 1.75, node_kicks, 2},
+                                {"vgnd", "xring.vgnd", "v(xring.vgnd)", 20e-15, 2.25, ground_kicks, 1}};
     auto plan = plan_kicks(nodes, w, scale);
     auto run = kick_run(work, "ring_kicks", includes, base, nodes, plan, w, cpu);
     const auto& lead = run.lead;
@@ -541,7 +561,9 @@ int ring_main(const Options& options) {
     if (options.has("zero-check")) {
         auto zero_plan = plan;
         for (auto& kick : zero_plan) kick.charge = 0;
-        auto zero = kick_run(work, "ring_zero", includes, base, nodes, zero_plan, w, cpu);
+        double zero_cpu = 0;
+        auto zero = kick_run(work, "ring_zero", includes, base, nodes, zero_plan, w, zero_cpu);
+        std::printf("zero_check_cpu_s = %.1f  # ngspice CPU of the zero-charge run, not in cpu_s\n", zero_cpu);
         for (std::size_t n = 0; n < nodes.size(); ++n) {
             double sum = 0;
             int count = 0;
