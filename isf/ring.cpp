@@ -194,19 +194,10 @@ Waveforms free_run(const fs::path& work, const std::vector<std::string>& include
 
 // Kick times: greedily the pending kick that can come first after the spacing of the
 // one before. A half kick follows its full one at the same phase, so the two see the
-// same waveform.
+// same waveform. Every node's kicks alternate in sign and the vgnd kicks come last,
+// because each vgnd kick moves the ring's phase by about 0.17 rad at tt, which would
+// carry later kicks off their target phases.
 std::vector<KickPlan> plan_kicks(const std::vector<NodeSpec>& nodes, const Waveforms& w, double scale) {
-    std::vector<KickPlan> pending;
-    for (std::size_t n = 0; n < nodes.size(); ++n) {
-        double offset = 0.5 + 0.25 * n;
-        for (int k = 0; k < nodes[n].kicks; ++k)
-            pending.push_back({static_cast<int>(n), nodes[n].charge * scale, false, false,
-                               two_pi * (k + offset) / nodes[n].kicks, 0});
-        for (int h = 0; h < nodes[n].halves; ++h) {
-            int k = (2 * h + 1) * nodes[n].kicks / (2 * nodes[n].halves);
-            pending[pending.size() - nodes[n].kicks + k].paired = true;
-        }
-    }
     std::vector<KickPlan> plan;
     double earliest = start_time + lead_cycles * w.period;
     auto time_for = [&](const KickPlan& kick) {
@@ -218,19 +209,32 @@ std::vector<KickPlan> plan_kicks(const std::vector<NodeSpec>& nodes, const Wavef
         plan.push_back(kick);
         earliest = kick.time + nodes[kick.node].spacing * w.period;
     };
-    while (!pending.empty()) {
-        std::size_t best = 0;
-        for (std::size_t k = 1; k < pending.size(); ++k)
-            if (time_for(pending[k]) < time_for(pending[best]) - 1e-15) best = k;
-        KickPlan kick = pending[best];
-        pending.erase(pending.begin() + best);
-        place(kick);
-        if (kick.paired) {
-            KickPlan half = kick;
-            half.charge *= 0.5;
-            half.half = true;
-            half.paired = false;
-            place(half);
+    for (bool ground : {false, true}) {
+        std::vector<KickPlan> pending;
+        for (std::size_t n = 0; n < nodes.size(); ++n) {
+            if ((nodes[n].name == "vgnd") != ground) continue;
+            double offset = 0.5 + 0.25 * n;
+            std::size_t first = pending.size();
+            for (int k = 0; k < nodes[n].kicks; ++k)
+                pending.push_back({static_cast<int>(n), nodes[n].charge * scale * (k % 2 ? -1 : 1), false, false,
+                                   two_pi * (k + offset) / nodes[n].kicks, 0});
+            for (int h = 0; h < nodes[n].halves; ++h)
+                pending[first + (2 * h + 1) * nodes[n].kicks / (2 * nodes[n].halves)].paired = true;
+        }
+        while (!pending.empty()) {
+            std::size_t best = 0;
+            for (std::size_t k = 1; k < pending.size(); ++k)
+                if (time_for(pending[k]) < time_for(pending[best]) - 1e-15) best = k;
+            KickPlan kick = pending[best];
+            pending.erase(pending.begin() + best);
+            place(kick);
+            if (kick.paired) {
+                KickPlan half = kick;
+                half.charge *= 0.5;
+                half.half = true;
+                half.paired = false;
+                place(half);
+            }
         }
     }
     return plan;
@@ -270,7 +274,7 @@ struct KickRun {
 // Phase shift of every kick from the edges of all eight ring nodes
 KickRun kick_run(const fs::path& work, const std::string& name, const std::vector<std::string>& includes,
                  const OscillatorDeck& base, const std::vector<NodeSpec>& nodes, const std::vector<KickPlan>& plan,
-                 const Waveforms& w, double& cpu) {
+                 const Waveforms& w, double& cpu, double tau = 0) {
     OscillatorDeck deck = base;
     deck.tstop = plan.back().time + tail_cycles * w.period;
     deck.tmax = std::min(w.period / 200, longest_step);
@@ -303,7 +307,7 @@ KickRun kick_run(const fs::path& work, const std::string& name, const std::vecto
     for (const auto& kick : plan) kicks.push_back({kick.time, settle_cycles * w.period});
     std::vector<int> polarity(16, 1);
     std::fill(polarity.begin() + 8, polarity.end(), -1);
-    out.fit = fit_shifts(trains, kicks, true, polarity);
+    out.fit = fit_shifts(trains, kicks, true, polarity, tau);
     const auto& fit = out.fit;
     std::cerr << name << ": edge fit of " << fit.edges_used << " edges, residual " << fmt(fit.residual_rms * 1e15)
               << " fs rms, tail " << fmt(fit.tau / fit.period) << " cycles" << std::endl;
@@ -444,6 +448,19 @@ void write_csv(const fs::path& path, const std::vector<IsfPoint>& gamma, const W
     if (!out) throw std::runtime_error("cannot write " + path.string());
 }
 
+// One kick-free cycle of p0, p4 and vgnd, for plots
+void write_waveform(const fs::path& path, const Waveforms& w) {
+    std::ofstream out(path);
+    out << "phase_rad,p0,p4,vgnd\n";
+    for (int k = 0; k <= 200; ++k) {
+        double x = two_pi * k / 200;
+        char line[120];
+        std::snprintf(line, sizeof line, "%.6f,%.6f,%.6f,%.6f\n", x, w.at("v(p0)", x), w.at("v(p4)", x), w.at("v(xring.vgnd)", x));
+        out << line;
+    }
+    if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
 int ring_main(const Options& options) {
     options.only({"band", "vctrl", "kicks", "noise-points", "charge-scale", "zero-check", "f0-guess", "reuse"});
     set_reuse(options.has("reuse"));
@@ -452,7 +469,7 @@ int ring_main(const Options& options) {
     fs::create_directories(work);
     int band = options.integer("band", -1);
     double vctrl = options.number("vctrl");
-    int kicks = options.integer("kicks", 36);
+    int kicks = options.integer("kicks", 30);
     int points = options.integer("noise-points", 16);
     double scale = options.number("charge-scale", 1.0);
     if (band < 0 || band > 15) throw std::runtime_error("--band must be 0 to 15");
@@ -553,6 +570,7 @@ int ring_main(const Options& options) {
                        source + ", C from the kicks' steps times the swing of " + (ground ? "p0" : nodes[n].name));
         write_csv(work / ("isf_" + nodes[n].name + ".csv"), gamma[n], lead, column);
     }
+    write_waveform(work / "waveform.csv", lead);
     print_estimate("linearity_pct", worst_linearity, run_label + ", half-charge kicks against full, largest on " + worst_node);
     print_estimate("f0_ghz", 1e-9 / period, run_label + ", edge fit of the kick run");
     print_estimate("edge_residual_fs", run.fit.residual_rms * 1e15, run_label + ", rms residual of the edge fit");
@@ -562,7 +580,7 @@ int ring_main(const Options& options) {
         auto zero_plan = plan;
         for (auto& kick : zero_plan) kick.charge = 0;
         double zero_cpu = 0;
-        auto zero = kick_run(work, "ring_zero", includes, base, nodes, zero_plan, w, zero_cpu);
+        auto zero = kick_run(work, "ring_zero", includes, base, nodes, zero_plan, w, zero_cpu, run.fit.tau);
         std::printf("zero_check_cpu_s = %.1f  # ngspice CPU of the zero-charge run, not in cpu_s\n", zero_cpu);
         for (std::size_t n = 0; n < nodes.size(); ++n) {
             double sum = 0;
@@ -616,7 +634,7 @@ int ring_main(const Options& options) {
 }
 
 const bool registered = register_command(
-    {"ring", "ring --band B --vctrl V [--kicks K (36, 20 to 50)] [--noise-points M (16)] [--charge-scale S] [--zero-check] [--f0-guess HZ] [--reuse]",
+    {"ring", "ring --band B --vctrl V [--kicks K (30, 20 to 50)] [--noise-points M (16)] [--charge-scale S] [--zero-check] [--f0-guess HZ] [--reuse]",
      ring_main});
 
 }  // namespace

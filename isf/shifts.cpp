@@ -147,7 +147,7 @@ ShiftFit solve_fixed(const std::vector<std::vector<double>>& trains, const std::
 }  // namespace
 
 ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, bool tail,
-                    const std::vector<int>& polarity) {
+                    const std::vector<int>& polarity, double fixed_tau) {
     if (!polarity.empty() && polarity.size() != trains.size()) throw std::runtime_error("one polarity a train is needed");
     if (trains.empty() || trains[0].size() < 8) throw std::runtime_error("reference edge train has fewer than 8 edges");
     const auto& reference = trains[0];
@@ -174,6 +174,7 @@ ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::v
             throw std::runtime_error("the first kick comes before two edges of every train");
 
     if (!tail) return solve_fixed(trains, kicks, period, 0.0, polarity);
+    if (fixed_tau > 0) return solve_fixed(trains, kicks, period, fixed_tau, polarity);
 
     // Search the tail's time constant on a log scale by golden sections
     const double golden = 0.5 * (std::sqrt(5.0) - 1);

@@ -44,7 +44,9 @@ struct ShiftFit {
 // `polarity` of +1 or -1 for each train (rising and falling edges), each kick has a
 // second tail of the same time constant whose sign follows the polarity, for the
 // change of duty cycle while the swing settles.
+// A `fixed_tau` above zero takes that time constant instead of the search, as a
+// zero-charge run must, whose tails would otherwise take any time constant.
 ShiftFit fit_shifts(const std::vector<std::vector<double>>& trains, const std::vector<Kick>& kicks, bool tail = false,
-                    const std::vector<int>& polarity = {});
+                    const std::vector<int>& polarity = {}, double fixed_tau = 0);
 
 }  // namespace roavel::isf
