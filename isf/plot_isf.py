@@ -1,6 +1,7 @@
 #!/usr/bin/python3
 # ISF plot of the ring
-# Generates doc/isf_tt.png from the isf_*.csv files of a `roavel_isf ring` run.
+# Generates doc/isf_tt.png (make isf-tt) from the isf_*.csv and waveform.csv files of a
+# `roavel_isf ring` run.
 import csv
 import math
 import pathlib
@@ -10,41 +11,44 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-NODES = [("p0", "tab:blue"), ("p4", "tab:orange"), ("vgnd", "tab:green")]
+COLOURS = {"p0": "tab:blue", "p4": "tab:orange", "vgnd": "tab:green"}
 
 
-def read(path):
+def read(path, columns):
     if not path.exists():
         sys.exit(f"plot_isf: {path} is missing; run roavel_isf ring first")
     rows = list(csv.DictReader(path.open()))
     if len(rows) < 3:
         sys.exit(f"plot_isf: {path} holds {len(rows)} rows")
     try:
-        return [(float(r["phase_rad"]), float(r["gamma"]), float(r["node_v"])) for r in rows]
+        return [[float(row[c]) for c in columns] for row in rows]
     except (KeyError, ValueError) as error:
         sys.exit(f"plot_isf: {path} is garbled ({error})")
 
 
 def main(folder, out, title):
     folder = pathlib.Path(folder)
-    data = {name: read(folder / f"isf_{name}.csv") for name, _ in NODES}
+    isf = {name: read(folder / f"isf_{name}.csv", ["phase_rad", "gamma"]) for name in COLOURS}
+    wave = read(folder / "waveform.csv", ["phase_rad", "p0", "p4", "vgnd"])
 
-    # Draw Gamma above, node voltages below
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=100, sharex=True,
-                                         gridspec_kw={"height_ratios": [3, 2]})
-    for name, colour in NODES:
-        points = data[name]
-        cycles = [p[0] / (2 * math.pi) for p in points]
-        top.plot(cycles, [p[1] for p in points], "o-", color=colour, markersize=3, linewidth=0.9,
-                 label=f"Gamma, {name}")
-        bottom.plot(cycles, [p[2] for p in points], "-", color=colour, linewidth=0.9, label=name)
-    top.axhline(0, color="grey", linewidth=0.6)
-    top.set_ylabel("Gamma (q_max dphi/dq)")
-    top.legend(fontsize=7, loc="best")
-    top.set_title(title, fontsize=7.5)
-    bottom.set_xlabel("phase (cycles from the rising crossing of p0)")
-    bottom.set_ylabel("node voltage (V)")
-    bottom.legend(fontsize=7, loc="best")
+    # Draw the ring nodes' Gamma, the virtual ground's, then one cycle of the nodes
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.4), dpi=100, sharex=True,
+                                gridspec_kw={"height_ratios": [3, 1.4, 2]})
+    for panel, names in ((axes[0], ["p0", "p4"]), (axes[1], ["vgnd"])):
+        for name in names:
+            points = sorted(isf[name])
+            panel.plot([p[0] / (2 * math.pi) for p in points], [p[1] for p in points], "o-",
+                       color=COLOURS[name], markersize=3, linewidth=0.9, label=f"Gamma of {name}")
+        panel.axhline(0, color="grey", linewidth=0.6)
+        panel.set_ylabel("Gamma")
+        panel.legend(fontsize=7, loc="best")
+    axes[0].set_title(title, fontsize=7.5)
+    cycles = [row[0] / (2 * math.pi) for row in wave]
+    for column, name in enumerate(["p0", "p4", "vgnd"], start=1):
+        axes[2].plot(cycles, [row[column] for row in wave], color=COLOURS[name], linewidth=0.9, label=name)
+    axes[2].set_xlabel("phase (cycles from the rising crossing of p0)")
+    axes[2].set_ylabel("node voltage (V)")
+    axes[2].legend(fontsize=7, loc="best")
     figure.tight_layout()
     figure.savefig(out)
     print(f"plot_isf: wrote {out}")
