@@ -25,7 +25,7 @@ build/isf/roavel_isf ring --header FILE --netlist FILE [--netlist FILE ...] --wo
 | `--f0-guess` | none | Frequency at which to place the kicks without a free run (the model bench knows its rate); without it a short free run finds the period |
 | `--reuse` | off | Takes a deck's earlier run from the folder when the deck, its log and its outputs are unchanged, for a rerun of the analysis |
 
-The command exits with 1 and a message on any failed run or check, and with 2 on a usage error. `make isf-tt` runs it at tt with the zero-charge check and draws `doc/isf_tt.png` with `isf/plot_isf.py`.
+The command exits with 1 and a message on a failed run, a failed check or a bad option, and with 2 on an unknown command. `make isf-tt` runs it at tt with the zero-charge check and draws `doc/isf_tt.png` with `isf/plot_isf.py`.
 
 ### Output
 
