@@ -17,7 +17,8 @@ import ngspice_run as ng  # noqa: E402
 import pll_bench as pb  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TOOL = ROOT / "build" / "isf" / "isf"
+TOOL = ROOT / "build" / "isf" / "roavel_isf"
+CLOCK_LOAD = ROOT / "benches" / "loads" / "sampler_clock_load.sp"
 FILES = ["spice/bias.sp", "spice/ring.sp", "spice/div2.sp", "spice/phase_buffer.sp"]
 
 RATES = {14: 3.5e9, 16: 4.0e9, 18: 4.5e9}
@@ -36,8 +37,8 @@ QUIET = (2.0e-9, 3.5e-9)
 FAST_PERIODS = 3
 POINTS_PER_PERIOD = 64
 
-# ISF pulses on vddl
-PULSES = 40
+# ISF pulse pairs on vddl, 50 pulses in the transient
+PAIRS = 25
 PULSE_AMPLITUDE = 10e-3
 SWEEP = (10e6, 1e9)
 
@@ -92,10 +93,32 @@ def pwl_source(name, node, times, offsets, level):
 
 # Edge measurements
 
+def refined_crossings(time, value, level, edge="rise"):
+    """Crossings refined by the cubic through the two samples either side of each linear one.
+
+    A clock edge spans only a few time steps at 200 steps a cycle, and the error of the
+    linear crossing changes with where the steps fall, by tens of femtoseconds.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    out = []
+    for x in measure.crossings(time, value, level, edge):
+        k = int(np.searchsorted(time, x))
+        if k < 2 or k + 1 >= len(time):
+            out.append(x)
+            continue
+        span = time[k - 2:k + 2] - x
+        roots = np.roots(np.polyfit(span, value[k - 2:k + 2] - level, 3))
+        roots = roots[np.abs(roots.imag) < 1e-9 * (time[k] - time[k - 1])].real
+        roots = roots[(roots >= time[k - 1] - x) & (roots <= time[k] - x)]
+        out.append(x + roots[0] if len(roots) else x)
+    return np.array(out)
+
+
 def edge_delays(time, node, pin, node_level, pin_level):
     """Rising pin crossings and their delay from the ring node's rising crossing before each."""
-    node_edges = measure.crossings(time, node, node_level, "rise")
-    pin_edges = measure.crossings(time, pin, pin_level, "rise")
+    node_edges = refined_crossings(time, node, node_level, "rise")
+    pin_edges = refined_crossings(time, pin, pin_level, "rise")
     if len(node_edges) < 2 or len(pin_edges) < 2:
         raise measure.MeasureError("too few rising edges at the ring node or the pin")
     period = float(np.median(np.diff(node_edges)))
@@ -282,32 +305,28 @@ def node_level(time, node):
 
 
 def isf_run(bench, name, band, vctrl, rate):
-    """The ISF tool's supply command on the same circuit; its figures and impulse response."""
+    """The ISF tool's supply command on the same ring and loads; its figures and impulse response."""
     if not TOOL.exists():
         raise PsijError(f"{TOOL} is missing; build it with `make isf`")
-    title, body = circuit(bench, band, vctrl)
-    netlist = bench.folder / f"{name}_circuit.sp"
-    netlist.write_text("\n".join([f"* {title[2:]}", *[f".include {p}" for p in bench.includes()], body]) + "\n")
     header = os.environ.get("SIGNOFF_HEADER")
     if not header:
         header = str(bench.folder / "psij_header.sp")
         pathlib.Path(header).write_text("\n".join(ng.header_lines()) + "\n")
+    netlists = [line.split(None, 1)[1] for line in ng.netlist_lines(FILES)] + [str(CLOCK_LOAD)]
     work = bench.folder / name
     work.mkdir(exist_ok=True)
-    (work / "psij_initial.inc").write_text((bench.folder / "psij_initial.inc").read_text())
-    command = [str(TOOL), "supply", "--header", header, "--netlist", str(netlist), "--work", str(work),
-               "--supply", "vddl", "--level", f"{ng.param('vdd_lane'):.6f}", "--node", "p0", "--pin", "ck0",
-               "--frequency", f"{rate:.6e}", "--pulses", str(PULSES),
+    command = [str(TOOL), "supply", "--header", header, *sum((["--netlist", n] for n in netlists), []),
+               "--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}", "--frequency", f"{rate:.6e}",
+               "--level", f"{ng.param('vdd_lane'):.6f}", "--pairs", str(PAIRS),
                "--amplitude", f"{PULSE_AMPLITUDE:.4e}", "--ripple", f"{RIPPLE:.4e}",
-               "--tones", ",".join(f"{f:.4e}" for f in TONES),
-               "--sweep", f"{SWEEP[0]:.4e},{SWEEP[1]:.4e}"]
+               "--tones", ",".join(f"{f:.4e}" for f in TONES), "--sweep", f"{SWEEP[0]:.4e},{SWEEP[1]:.4e}"]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout, end="", flush=True)
     if result.returncode != 0:
         raise PsijError(f"isf supply exit {result.returncode}: {result.stderr.strip()[-2000:]}")
     figures = read_tool_figures(result.stdout, ["cpu_s", "worst_pp_ps", "ring_shift_s_per_vs"]
-                                + [f"pp_{int(f / 1e6)}mhz_ps" for f in TONES])
+                                + [f"pp_{int(round(f / 1e6))}mhz_ps" for f in TONES])
     bench.cpu.append((name, figures["cpu_s"]))
     taus, h = read_impulse(work / "supply_impulse.csv")
     return figures, taus, h
@@ -321,7 +340,7 @@ def judge_rate(bench, rate, band, vctrl):
     tag = f"{ghz:.1f}".replace(".", "p")
     time, p0, ck0, segments, ripple = ripple_run(bench, f"ripple_{tag}", band, vctrl, rate)
     edges, delays = edge_delays(time, p0, ck0, node_level(time, p0), ng.param("vdd_lane") / 2)
-    node_edges = measure.crossings(time, p0, node_level(time, p0), "rise")
+    node_edges = refined_crossings(time, p0, node_level(time, p0), "rise")
     running = measure.frequency(time, p0, node_level(time, p0), QUIET[0], QUIET[1])
     if abs(running / rate - 1) > RATE_TOLERANCE:
         raise PsijError(f"the ring runs at {running / 1e9:.4f} GHz for the {ghz:.1f} GHz rate")
@@ -334,7 +353,7 @@ def judge_rate(bench, rate, band, vctrl):
     out = {"quiet_fs": quiet * 1e15, "isf_worst_ps": figures["worst_pp_ps"], "frequency_ghz": running / 1e9,
            "ring_shift": figures["ring_shift_s_per_vs"], "node_edges": node_edges}
     for s in segments:
-        label = f"{int(s['tone'] / 1e6)}mhz"
+        label = f"{int(round(s['tone'] / 1e6))}mhz"
         direct = spread(edges, delays, s["start"], s["stop"]) - quiet
         at_edges = spread(edges, shifts, s["start"], s["stop"])
         envelope = figures[f"pp_{label}_ps"]
@@ -352,7 +371,7 @@ def ring_motion(bench, rate, band, vctrl, with_ripple):
     tag = f"{ghz:.1f}".replace(".", "p")
     time, p0, _, segments, _ = ripple_run(bench, f"still_{tag}", band, vctrl, rate, amplitude=0.0)
     level = node_level(time, p0)
-    still = measure.crossings(time, p0, level, "rise")
+    still = refined_crossings(time, p0, level, "rise")
     moved = with_ripple
     count = min(len(still), len(moved))
     if count < 10 or np.max(np.abs(still[:count] - moved[:count])) > 0.25 / rate:

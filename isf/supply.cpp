@@ -2,6 +2,7 @@
 #include "supply.h"
 
 #include <algorithm>
+#include <cstdio>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
@@ -10,18 +11,17 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "cli.h"
 #include "edges.h"
 #include "ngspice.h"
+#include "oscillator.h"
+#include "shifts.h"
 
 namespace roavel::isf {
 
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
-
-bool finite_all(const std::vector<double>& values) {
-    return std::all_of(values.begin(), values.end(), [](double v) { return std::isfinite(v); });
-}
 
 double median(std::vector<double> values) {
     if (values.empty()) throw std::invalid_argument("median of no values");
@@ -32,12 +32,16 @@ double median(std::vector<double> values) {
 
 }  // namespace
 
-std::vector<SupplyPulse> pulse_train(double first, double period, int count, double amplitude) {
-    if (count < 3 || !(period > 0) || !std::isfinite(first) || !std::isfinite(amplitude))
-        throw std::invalid_argument("pulse train needs three or more pulses and a positive period");
+std::vector<SupplyPulse> pulse_pairs(double first, double period, int count, double amplitude) {
+    if (count < 3 || !(period > 0) || !std::isfinite(first) || !std::isfinite(amplitude) || amplitude == 0)
+        throw std::invalid_argument("pulse pairs need three or more pairs, a period and an amplitude");
     double width = period / count;
     std::vector<SupplyPulse> pulses;
-    for (int j = 0; j < count; ++j) pulses.push_back({first + j * (period + width), width, amplitude});
+    for (int j = 0; j < count; ++j) {
+        double start = first + j * (2 * period + width);
+        pulses.push_back({start, width, amplitude});
+        pulses.push_back({start + period, width, -amplitude});
+    }
     return pulses;
 }
 
@@ -62,6 +66,46 @@ std::string pulse_source(const std::string& name, const std::string& node, doubl
     return out.str();
 }
 
+std::vector<double> refined_crossings(const std::vector<double>& t, const std::vector<double>& v, double level,
+                                      bool rising, double from) {
+    auto linear = crossings(t, v, level, rising ? Edge::rising : Edge::falling, from);
+    std::vector<double> out;
+    for (double x : linear) {
+        std::size_t k = std::upper_bound(t.begin(), t.end(), x) - t.begin();
+        if (k < 2 || k + 1 >= t.size()) {
+            out.push_back(x);
+            continue;
+        }
+
+        // Newton steps on the Lagrange cubic through samples k-2 .. k+1
+        auto cubic = [&](double y, double* slope) {
+            double value = 0, derivative = 0;
+            for (std::size_t i = k - 2; i <= k + 1; ++i) {
+                double term = v[i] - level, dterm = 0;
+                for (std::size_t j = k - 2; j <= k + 1; ++j) {
+                    if (j == i) continue;
+                    double scale = t[i] - t[j];
+                    dterm = (dterm * (y - t[j]) + term) / scale;
+                    term *= (y - t[j]) / scale;
+                }
+                value += term;
+                derivative += dterm;
+            }
+            *slope = derivative;
+            return value;
+        };
+        double y = x;
+        for (int step = 0; step < 8; ++step) {
+            double slope = 0;
+            double value = cubic(y, &slope);
+            if (!(std::abs(slope) > 0)) break;
+            y -= value / slope;
+        }
+        out.push_back(y > t[k - 1] && y < t[k] ? y : x);
+    }
+    return out;
+}
+
 EdgeDelays edge_delays(const std::vector<double>& node_edges, const std::vector<double>& pin_edges) {
     if (node_edges.size() < 2 || pin_edges.empty()) throw std::invalid_argument("too few edges for delays");
     std::vector<double> periods;
@@ -81,29 +125,31 @@ EdgeDelays edge_delays(const std::vector<double>& node_edges, const std::vector<
     return out;
 }
 
-double baseline_delay(const EdgeDelays& measured, const std::vector<std::pair<double, double>>& windows) {
-    std::vector<double> chosen;
-    for (std::size_t k = 0; k < measured.edges.size(); ++k)
-        for (const auto& w : windows)
-            if (measured.edges[k] >= w.first && measured.edges[k] < w.second) chosen.push_back(measured.delays[k]);
-    if (chosen.size() < 3) throw std::invalid_argument("fewer than three edges without a pulse");
-    return median(chosen);
-}
+std::vector<ImpulseSample> impulse_response(const std::vector<SupplyPulse>& pulses, const EdgeDelays& measured) {
+    if (pulses.size() < 6 || pulses.size() % 2) throw std::invalid_argument("impulse response needs pulse pairs");
+    for (double d : measured.delays)
+        if (!std::isfinite(d)) throw std::invalid_argument("non-finite delays");
 
-std::vector<ImpulseSample> impulse_response(const std::vector<SupplyPulse>& pulses, const EdgeDelays& measured,
-                                            double baseline) {
-    if (!finite_all(measured.delays) || !std::isfinite(baseline))
-        throw std::invalid_argument("non-finite delays");
-    std::vector<ImpulseSample> samples;
-    for (const auto& p : pulses) {
+    // Delay of the first pin edge after a pulse's centre
+    auto after = [&](const SupplyPulse& p, double* tau) {
         auto it = std::upper_bound(measured.edges.begin(), measured.edges.end(), p.centre());
         if (it == measured.edges.end()) throw std::invalid_argument("no pin edge after a pulse");
-        std::size_t k = it - measured.edges.begin();
-        double shift = measured.delays[k] - baseline;
-        if (!(p.area() != 0)) throw std::invalid_argument("a pulse has no area");
-        samples.push_back({measured.edges[k] - p.centre(), shift, shift / p.area()});
+        *tau = *it - p.centre();
+        return measured.delays[it - measured.edges.begin()];
+    };
+    std::vector<ImpulseSample> samples;
+    for (std::size_t k = 0; k < pulses.size(); k += 2) {
+        const auto& up = pulses[k];
+        const auto& down = pulses[k + 1];
+        if (!(up.amplitude > 0) || down.amplitude != -up.amplitude || down.width != up.width)
+            throw std::invalid_argument("pulses must come in + and - pairs of one width");
+        double tau = 0, tau_down = 0;
+        double shift = 0.5 * (after(up, &tau) - after(down, &tau_down));
+        if (std::abs(tau - tau_down) > up.width / 2)
+            throw std::invalid_argument("the pulses of a pair fall at different places in the cycle");
+        samples.push_back({tau, shift, shift / up.area()});
     }
-    std::sort(samples.begin(), samples.end(), [](const auto& a, const auto& b) { return a.tau < b.tau; });
+    std::sort(samples.begin(), samples.end(), [](const auto& x, const auto& y) { return x.tau < y.tau; });
     return samples;
 }
 
@@ -129,216 +175,145 @@ std::vector<double> log_sweep(double f0, double f1, int per_decade) {
     return out;
 }
 
-double lasting_shift(const std::vector<double>& node_edges, std::pair<double, double> before,
-                     std::pair<double, double> after) {
-    std::vector<double> index, times;
-    std::vector<double> later_index, later_times;
-    for (std::size_t k = 0; k < node_edges.size(); ++k) {
-        double t = node_edges[k];
-        if (t >= before.first && t < before.second) index.push_back(k), times.push_back(t);
-        if (t >= after.first && t < after.second) later_index.push_back(k), later_times.push_back(t);
-    }
-    if (index.size() < 3 || later_index.empty()) throw std::invalid_argument("too few ring edges for the lasting shift");
-
-    // Fit the edges before the pulses with a straight line over the edge count
-    double n = index.size(), sx = 0, sy = 0, sxx = 0, sxy = 0;
-    for (std::size_t k = 0; k < index.size(); ++k) {
-        sx += index[k], sy += times[k], sxx += index[k] * index[k], sxy += index[k] * times[k];
-    }
-    double slope = (n * sxy - sx * sy) / (n * sxx - sx * sx);
-    double offset = (sy - slope * sx) / n;
+double ring_sensitivity(const std::vector<SupplyPulse>& pulses, const std::vector<double>& shifts) {
+    if (pulses.size() != shifts.size() || pulses.size() < 6) throw std::invalid_argument("one shift for each pulse");
     double sum = 0;
-    for (std::size_t k = 0; k < later_index.size(); ++k) sum += later_times[k] - (offset + slope * later_index[k]);
-    return sum / later_index.size();
+    for (std::size_t k = 0; k < pulses.size(); ++k) {
+        if (!std::isfinite(shifts[k])) throw std::invalid_argument("non-finite ring shift");
+        sum += shifts[k] / pulses[k].area();
+    }
+    return sum / pulses.size();
 }
 
 // Command
 
 namespace {
 
-struct Settings {
-    std::string header;
-    std::vector<std::string> netlists;
-    std::string work = "build/isf/supply";
-    std::string supply = "vddl";
-    std::string node = "p0";
-    std::string pin = "ck0";
-    double level = 0;
-    double frequency = 0;
-    int pulses = 40;
-    double amplitude = 5e-3;
-    double ripple = 10e-3;
-    std::vector<double> tones{10e6, 100e6, 1e9};
-    double sweep_low = 10e6;
-    double sweep_high = 1e9;
-    double settle = 2e-9;
-    int quiet_cycles = 6;
-    int steps_per_cycle = 200;
-};
+int supply_run(const Options& options) {
+    options.only({"band", "vctrl", "frequency", "level", "pairs", "amplitude", "ripple", "tones", "sweep", "settle"});
+    if (options.header.empty() || options.netlists.empty() || options.work.empty())
+        throw std::runtime_error("supply needs --header, --netlist and --work");
+    int band = options.integer("band", -1);
+    double vctrl = options.number("vctrl");
+    double frequency = options.number("frequency");
+    double level = options.number("level");
+    int pairs = options.integer("pairs", 25);
+    double amplitude = options.number("amplitude", 10e-3);
+    double ripple = options.number("ripple", 10e-3);
+    double settle = options.number("settle", 2e-9);
+    if (!(frequency > 0) || !(level > 0)) throw std::runtime_error("--frequency and --level must be positive");
+    if (pairs < 10 || pairs > 25) throw std::runtime_error("--pairs must be 10 to 25, 20 to 50 pulses in the transient");
+    if (!(amplitude > 0) || amplitude > 0.05 * level) throw std::runtime_error("--amplitude must be positive and within 5 % of the supply");
+    auto list = [&](const std::string& name, const std::string& fallback) {
+        std::vector<double> out;
+        std::stringstream in(options.text(name, fallback));
+        std::string item;
+        while (std::getline(in, item, ',')) {
+            std::size_t used = 0;
+            double value = std::stod(item, &used);
+            if (used != item.size() || !(value > 0)) throw std::runtime_error("--" + name + " needs positive numbers");
+            out.push_back(value);
+        }
+        return out;
+    };
+    auto tones = list("tones", "1e7,1e8,1e9");
+    auto sweep_range = list("sweep", "1e7,1e9");
+    if (sweep_range.size() != 2) throw std::runtime_error("--sweep takes LOW,HIGH");
 
-double number(const std::string& option, const std::string& text) {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        throw std::invalid_argument(option + ": not a number: '" + text + "'");
+    // Place the pulse pairs after the start-up and a quiet stretch
+    const double period = 1 / frequency;
+    const double step = period / 200;
+    const double first = settle + 4 * period;
+    auto pulses = pulse_pairs(first, period, pairs, amplitude);
+    const double width = pulses[0].width;
+    const double stop = pulses.back().start + 4 * period;
+    const double ramp = std::min(width / 4, step);
+
+    // Run the ring with the pulses on the buffers' supply and their loads
+    std::filesystem::path work(options.work);
+    auto includes = include_lines(options.header, options.netlists);
+    double cpu = 0;
+    OscillatorDeck deck;
+    deck.band = band;
+    deck.vctrl = vctrl;
+    deck.buffer_supply.assign(8, "vddlp");
+    deck.extra = {pulse_source("vvddlp", "vddlp", level, pulses, ramp)};
+    deck.initial = start_lines(operating_point(work, includes, band, vctrl, &cpu), vctrl);
+    deck.control = {"wrdata supply.txt v(p0) v(ck0)"};
+    deck.tstop = stop;
+    deck.tmax = step;
+    auto run = run_deck(work, "supply", oscillator_deck("Roavel supply pulses on the lane supply", includes, deck),
+                        {"supply.txt"});
+    cpu += run.cpu_s;
+    auto table = read_wrdata(work / "supply.txt", 3, 100);
+    const auto& t = table.columns[0];
+    const auto& node = table.columns[1];
+    const auto& pin = table.columns[2];
+
+    // Cross the ring node at the middle of its swing and the pin at half the supply
+    double low = 1e300, high = -1e300;
+    for (std::size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= settle && t[k] < first) low = std::min(low, node[k]), high = std::max(high, node[k]);
+    if (!(high - low > 0.2)) throw SimError("supply: the ring node does not swing before the pulses");
+    double middle = 0.5 * (low + high);
+    auto rising = refined_crossings(t, node, middle, true, settle);
+    auto falling = refined_crossings(t, node, middle, false, settle);
+    auto measured = edge_delays(rising, refined_crossings(t, pin, level / 2, true, settle));
+    auto samples = impulse_response(pulses, measured);
+
+    // Lasting shift of the ring's own edges, from its rising and falling edges
+    std::vector<Kick> kicks;
+    for (const auto& p : pulses) kicks.push_back({p.start, p.width + ramp});
+    auto fit = fit_shifts({rising, falling}, kicks);
+    double ring = ring_sensitivity(pulses, fit.shifts);
+
+    // Write the impulse response
+    std::ofstream impulse(work / "supply_impulse.csv");
+    impulse << std::setprecision(10) << "tau_s,shift_s,h_s_per_vs\n";
+    for (const auto& x : samples) impulse << x.tau << "," << x.shift << "," << x.h << "\n";
+    if (!impulse) throw SimError("cannot write supply_impulse.csv");
+
+    // Predict the jitter over the sweep and at the tones
+    auto every = log_sweep(sweep_range[0], sweep_range[1], 30);
+    every.insert(every.end(), tones.begin(), tones.end());
+    std::sort(every.begin(), every.end());
+    std::ofstream isf(work / "supply_isf.csv");
+    isf << std::setprecision(10) << "f_hz,h_abs_s_per_v,h_phase_rad,pp_s,ring_pp_s\n";
+    double worst = 0, worst_at = 0;
+    for (double f : every) {
+        auto h = transfer(samples, width, f);
+        double pp = jitter_pp(samples, width, ripple, f);
+        double ring_pp = 2 * ripple * std::abs(ring) / (2 * pi * f);
+        isf << f << "," << std::abs(h) << "," << std::arg(h) << "," << pp << "," << ring_pp << "\n";
+        if (f >= sweep_range[0] && f <= sweep_range[1] && pp > worst) worst = pp, worst_at = f;
     }
-    if (used != text.size() || !std::isfinite(value)) throw std::invalid_argument(option + ": not a number: '" + text + "'");
-    return value;
+    if (!isf) throw SimError("cannot write supply_isf.csv");
+
+    // Print the figures
+    std::ostringstream about;
+    about << "ISF of " << pairs << " pulse pairs of +-" << amplitude * 1e3 << " mV, " << width * 1e12
+          << " ps, pin against ring node, " << ripple * 1e3 << " mV peak";
+    std::cout << "supply: ring edges fitted with " << fit.residual_rms * 1e15 << " fs rms residual over "
+              << fit.edges_used << " edges" << std::endl;
+    for (double f : tones)
+        print_estimate("pp_" + std::to_string(std::llround(f / 1e6)) + "mhz_ps", jitter_pp(samples, width, ripple, f) * 1e12,
+                       about.str());
+    print_estimate("worst_pp_ps", worst * 1e12, about.str() + ", worst of the log sweep");
+    print_estimate("worst_at_hz", worst_at, about.str());
+    print_estimate("dc_ps_per_mv", std::abs(transfer(samples, width, 0)) * 1e9, about.str());
+    print_estimate("ring_shift_s_per_vs", ring, "lasting shift of the ring's own edges over pulse area");
+    print_estimate("ring_pp_" + std::to_string(std::llround(sweep_range[0] / 1e6)) + "mhz_ps",
+                   2 * ripple * std::abs(ring) / (2 * pi * sweep_range[0]) * 1e12,
+                   "the ring's own edges, open loop, from the lasting shift");
+    std::printf("cpu_s = %.1f\n", cpu);
+    return 0;
 }
 
-std::vector<double> numbers(const std::string& option, const std::string& text) {
-    std::vector<double> out;
-    std::stringstream in(text);
-    std::string item;
-    while (std::getline(in, item, ',')) out.push_back(number(option, item));
-    if (out.empty()) throw std::invalid_argument(option + ": no values");
-    return out;
-}
-
-Settings parse(const std::vector<std::string>& args) {
-    Settings s;
-    bool level = false, frequency = false;
-    for (std::size_t k = 0; k < args.size(); ++k) {
-        const std::string& option = args[k];
-        auto value = [&]() -> const std::string& {
-            if (k + 1 >= args.size()) throw std::invalid_argument(option + " needs a value");
-            return args[++k];
-        };
-        if (option == "--header") s.header = value();
-        else if (option == "--netlist") {
-            s.netlists.push_back(value());
-            while (k + 1 < args.size() && args[k + 1].rfind("--", 0) != 0) s.netlists.push_back(args[++k]);
-        } else if (option == "--work") s.work = value();
-        else if (option == "--supply") s.supply = value();
-        else if (option == "--node") s.node = value();
-        else if (option == "--pin") s.pin = value();
-        else if (option == "--level") s.level = number(option, value()), level = true;
-        else if (option == "--frequency") s.frequency = number(option, value()), frequency = true;
-        else if (option == "--pulses") s.pulses = static_cast<int>(number(option, value()));
-        else if (option == "--amplitude") s.amplitude = number(option, value());
-        else if (option == "--ripple") s.ripple = number(option, value());
-        else if (option == "--tones") s.tones = numbers(option, value());
-        else if (option == "--sweep") {
-            auto range = numbers(option, value());
-            if (range.size() != 2) throw std::invalid_argument("--sweep takes LOW,HIGH");
-            s.sweep_low = range[0], s.sweep_high = range[1];
-        } else if (option == "--settle") s.settle = number(option, value());
-        else throw std::invalid_argument("supply: unknown option " + option);
-    }
-    if (s.header.empty() || s.netlists.empty()) throw std::invalid_argument("supply needs --header and --netlist");
-    if (!level || !(s.level > 0)) throw std::invalid_argument("supply needs --level, the supply's nominal voltage");
-    if (!frequency || !(s.frequency > 0)) throw std::invalid_argument("supply needs --frequency, the ring's rate");
-    if (s.pulses < 20 || s.pulses > 50) throw std::invalid_argument("--pulses must be 20 to 50");
-    if (!(std::abs(s.amplitude) > 0) || std::abs(s.amplitude) > 0.05 * s.level)
-        throw std::invalid_argument("--amplitude must be non-zero and within 5 % of the supply");
-    return s;
-}
-
-std::string figure(double value) {
-    std::ostringstream out;
-    out << std::setprecision(6) << value;
-    return out.str();
-}
+const bool registered = register_command(
+    {"supply", "supply --band B --vctrl V --frequency HZ --level V [--pairs 25 --amplitude V --ripple V "
+               "--tones F,F,F --sweep LOW,HIGH --settle S]",
+     supply_run});
 
 }  // namespace
-
-int supply_command(const std::vector<std::string>& args) {
-    Settings s;
-    try {
-        s = parse(args);
-    } catch (const std::invalid_argument& e) {
-        std::cerr << "isf supply: " << e.what() << "\n";
-        return 2;
-    }
-
-    try {
-        // Place the pulses after the start-up and a quiet stretch
-        double period = 1 / s.frequency;
-        double step = period / s.steps_per_cycle;
-        double first = s.settle + s.quiet_cycles * period;
-        auto pulses = pulse_train(first, period, s.pulses, s.amplitude);
-        double last = pulses.back().start + pulses.back().width;
-        double stop = last + (s.quiet_cycles + 2) * period;
-        double ramp = std::min(pulses[0].width / 4, step);
-
-        // Run the circuit with the pulses on the supply
-        std::ostringstream deck;
-        deck << "* Roavel supply pulses on " << s.supply << "\n";
-        for (const auto& line : include_lines(s.header, s.netlists)) deck << line << "\n";
-        deck << pulse_source("v" + s.supply, s.supply, s.level, pulses, ramp);
-        deck << std::setprecision(8) << ".tran 1p " << stop << " 0 " << step << " uic\n"
-             << ".control\nset wr_singlescale\nset wr_vecnames\nrun\nrusage all\n"
-             << "wrdata supply.txt v(" << s.node << ") v(" << s.pin << ")\nquit\n.endc\n.end\n";
-        auto run = run_deck(s.work, "supply", deck.str(), {"supply.txt"});
-        auto table = read_wrdata(std::filesystem::path(s.work) / "supply.txt", 3, 100);
-        const auto& t = table.columns[0];
-        const auto& node = table.columns[1];
-        const auto& pin = table.columns[2];
-
-        // Cross the ring node at the middle of its swing and the pin at half the supply
-        double low = 1e300, high = -1e300;
-        for (std::size_t k = 0; k < t.size(); ++k)
-            if (t[k] >= s.settle && t[k] < first) low = std::min(low, node[k]), high = std::max(high, node[k]);
-        if (!(high - low > 0.2)) throw SimError("supply: the ring node does not swing before the pulses");
-        auto node_edges = crossings(t, node, 0.5 * (low + high), Edge::rising, s.settle);
-        auto pin_edges = crossings(t, pin, s.level / 2, Edge::rising, s.settle);
-        auto measured = edge_delays(node_edges, pin_edges);
-        std::pair<double, double> before{s.settle, first}, after{last + period, stop};
-        double baseline = baseline_delay(measured, {before, after});
-        auto samples = impulse_response(pulses, measured, baseline);
-        double width = pulses[0].width;
-        double shift = lasting_shift(node_edges, before, after);
-        double area = 0;
-        for (const auto& p : pulses) area += p.area();
-        double ring_per_vs = shift / area;
-
-        // Write the impulse response
-        std::filesystem::path folder(s.work);
-        std::ofstream impulse(folder / "supply_impulse.csv");
-        impulse << std::setprecision(10) << "tau_s,shift_s,h_s_per_vs\n";
-        for (const auto& x : samples) impulse << x.tau << "," << x.shift << "," << x.h << "\n";
-        if (!impulse) throw SimError("cannot write supply_impulse.csv");
-
-        // Predict the jitter over the sweep and at the tones
-        auto sweep = log_sweep(s.sweep_low, s.sweep_high, 30);
-        std::ofstream isf(folder / "supply_isf.csv");
-        isf << std::setprecision(10) << "f_hz,h_abs_s_per_v,h_phase_rad,pp_s,ring_pp_s\n";
-        double worst = 0, worst_at = 0;
-        std::vector<double> every = sweep;
-        every.insert(every.end(), s.tones.begin(), s.tones.end());
-        std::sort(every.begin(), every.end());
-        for (double f : every) {
-            auto h = transfer(samples, width, f);
-            double pp = jitter_pp(samples, width, s.ripple, f);
-            double ring = 2 * std::abs(s.ripple * ring_per_vs) / (2 * pi * f);
-            isf << f << "," << std::abs(h) << "," << std::arg(h) << "," << pp << "," << ring << "\n";
-            if (f >= s.sweep_low && f <= s.sweep_high && pp > worst) worst = pp, worst_at = f;
-        }
-        if (!isf) throw SimError("cannot write supply_isf.csv");
-
-        // Print the figures, each an estimate from the ISF
-        std::cout << "supply impulse response of " << s.pin << " against " << s.node << ": " << s.pulses
-                  << " pulses of " << figure(s.amplitude * 1e3) << " mV and " << figure(width * 1e12)
-                  << " ps on " << s.supply << ", baseline delay " << figure(baseline * 1e12) << " ps\n";
-        std::cout << "estimates from the ISF for " << figure(s.ripple * 1e3) << " mV peak on " << s.supply << ":\n";
-        for (double f : s.tones)
-            std::cout << "pp_" << static_cast<long>(std::llround(f / 1e6)) << "mhz_ps = "
-                      << figure(jitter_pp(samples, width, s.ripple, f) * 1e12) << "\n";
-        std::cout << "worst_pp_ps = " << figure(worst * 1e12) << "\n";
-        std::cout << "worst_at_hz = " << figure(worst_at) << "\n";
-        std::cout << "dc_ps_per_mv = " << figure(std::abs(transfer(samples, width, 0)) * 1e9) << "\n";
-        std::cout << "ring_shift_s_per_vs = " << figure(ring_per_vs) << "\n";
-        std::cout << "ring_pp_" << static_cast<long>(std::llround(s.sweep_low / 1e6)) << "mhz_ps = "
-                  << figure(2 * std::abs(s.ripple * ring_per_vs) / (2 * pi * s.sweep_low) * 1e12)
-                  << " (open loop, the ring's own phase)\n";
-        std::cout << "cpu_s = " << figure(run.cpu_s) << "\n";
-        return 0;
-    } catch (const std::exception& e) {
-        std::cerr << "isf supply: " << e.what() << "\n";
-        return 1;
-    }
-}
 
 }  // namespace roavel::isf

@@ -18,13 +18,19 @@ struct SupplyPulse {
     double area() const { return amplitude * width; }
 };
 
-// `count` pulses, one a cycle, each starting one width (period / count) later in its
-// cycle than the last, so that together they tile one period.
-std::vector<SupplyPulse> pulse_train(double first, double period, int count, double amplitude);
+// `count` pairs of pulses, +amplitude in one cycle and -amplitude in the next, each pair
+// one width (period / count) later in its cycle than the last, so that the pairs tile one
+// period. The order is +, -, +, -, ...
+std::vector<SupplyPulse> pulse_pairs(double first, double period, int count, double amplitude);
 
 // PWL voltage source NAME from NODE to ground at `level` with the pulses on it.
 std::string pulse_source(const std::string& name, const std::string& node, double level,
                          const std::vector<SupplyPulse>& pulses, double ramp);
+
+// Crossing times refined by a cubic through the two samples either side of each linear
+// crossing, for edges that a few samples resolve.
+std::vector<double> refined_crossings(const std::vector<double>& t, const std::vector<double>& v, double level,
+                                      bool rising, double from);
 
 // Each rising pin edge with its delay from the ring node's last rising edge before it.
 // Throws std::invalid_argument when a delay is not within half a period.
@@ -34,18 +40,14 @@ struct EdgeDelays {
 };
 EdgeDelays edge_delays(const std::vector<double>& node_edges, const std::vector<double>& pin_edges);
 
-// Median of the delays of the edges inside any of the windows (pairs of start and stop).
-double baseline_delay(const EdgeDelays& measured, const std::vector<std::pair<double, double>>& windows);
-
-// One sample of the impulse response: the pulse's centre lies tau before the next pin
-// edge, whose delay moved by `shift` (s), so h = shift / area (s per V s).
+// One sample of the impulse response: a pair's centre lies tau before the next pin edge,
+// the delays after its + and - pulses differ by 2 shift, and h = shift / area (s per V s).
 struct ImpulseSample {
     double tau;
     double shift;
     double h;
 };
-std::vector<ImpulseSample> impulse_response(const std::vector<SupplyPulse>& pulses, const EdgeDelays& measured,
-                                            double baseline);
+std::vector<ImpulseSample> impulse_response(const std::vector<SupplyPulse>& pulses, const EdgeDelays& measured);
 
 // H(f) = sum of h(tau) exp(-i 2 pi f tau) width over the samples, in s of edge shift
 // per V of a sine's amplitude. `width` is the spacing of the samples in tau.
@@ -57,13 +59,8 @@ double jitter_pp(const std::vector<ImpulseSample>& samples, double width, double
 // Frequencies from f0 to f1 (both included), `per_decade` a decade on a log scale.
 std::vector<double> log_sweep(double f0, double f1, int per_decade);
 
-// Lasting shift of the ring node's edges: the mean offset of the edges in `after` from
-// the straight line fitted to those in `before`.
-double lasting_shift(const std::vector<double>& node_edges, std::pair<double, double> before,
-                     std::pair<double, double> after);
-
-// The `supply` command: runs ngspice, writes supply_impulse.csv and supply_isf.csv, and
-// prints its figures. Returns the exit status.
-int supply_command(const std::vector<std::string>& args);
+// Mean lasting shift of the ring's own edges per pulse area (s per V s), from the fitted
+// shift of each pulse: half the difference of + and - pulses, over their area.
+double ring_sensitivity(const std::vector<SupplyPulse>& pulses, const std::vector<double>& shifts);
 
 }  // namespace roavel::isf

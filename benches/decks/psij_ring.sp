@@ -68,14 +68,6 @@ xload7_2 vddl 0 ck7 sampler_clock_load
 xload7_3 vddl 0 ck7 sampler_clock_load
 cw_ckdiv2 ckdiv2 0 {cwire*cscale}
 cw_ckdiv2b ckdiv2b 0 {cwire*cscale}
-cw_ck0 ck0 0 {cwire*cscale}
-cw_ck1 ck1 0 {cwire*cscale}
-cw_ck2 ck2 0 {cwire*cscale}
-cw_ck3 ck3 0 {cwire*cscale}
-cw_ck4 ck4 0 {cwire*cscale}
-cw_ck5 ck5 0 {cwire*cscale}
-cw_ck6 ck6 0 {cwire*cscale}
-cw_ck7 ck7 0 {cwire*cscale}
 
 * start from unequal node pairs, with the bias and ring legs at their operating point
 .ic v(vctrl)={vtune} v(p0)=0 v(p4)={vdd}
