@@ -27,7 +27,7 @@ TONES = [10e6, 100e6, 1e9]
 STEPS_PER_CYCLE = 200
 
 # Preset search
-ANCHOR_BANDS = [2, 8, 14]
+ANCHOR_BANDS = [4, 13]
 KVCO_OFFSET = 0.05
 WINDOW = (0.225, 0.425)
 RATE_TOLERANCE = 0.01
@@ -37,8 +37,8 @@ QUIET = (2.0e-9, 3.5e-9)
 FAST_PERIODS = 3
 POINTS_PER_PERIOD = 64
 
-# ISF pulse pairs on vddl, 50 pulses in the transient
-PAIRS = 25
+# ISF pulse pairs on vddl, 40 pulses in the transient
+PAIRS = 20
 PULSE_AMPLITUDE = 10e-3
 SWEEP = (10e6, 1e9)
 
@@ -49,14 +49,14 @@ class PsijError(RuntimeError):
 
 # Ripple stimulus
 
-def ripple_segments(tones=TONES, start=QUIET[1]):
+def ripple_segments(tones=None, start=QUIET[1]):
     """Judged stretches of the ripple run: the lowest tone from trough to peak, the others whole periods.
 
     Each tone is a cosine about the nominal lane supply. The lowest starts at its trough,
     where the quiet stretch holds the supply, and every later tone starts at the peak where
     the one before ended, so the supply and its slope stay continuous.
     """
-    tones = sorted(tones)
+    tones = sorted(TONES if tones is None else tones)
     segments = []
     t = start
     for k, f in enumerate(tones):
@@ -150,10 +150,10 @@ def spread(edges, values, start, stop, minimum=4):
     return float(chosen.max() - chosen.min())
 
 
-def predicted_shifts(edges, taus, response, ripple):
-    """Edge shifts from the supply impulse response: sum of h(tau) v(t - tau) dtau at each edge.
+def predicted_shifts(edges, taus, response, width, ripple):
+    """Edge shifts from the supply impulse response: sum of h(tau) v(t - tau) width at each edge.
 
-    `taus` are the response's sample times before the edge (s), evenly spaced, and
+    `taus` are the response's sample times before the edge (s), `width` their spacing, and
     `response` its values (s of shift per V s); `ripple` gives the supply offset (V) at
     any time.
     """
@@ -163,10 +163,10 @@ def predicted_shifts(edges, taus, response, ripple):
         raise measure.MeasureError("the impulse response needs three or more samples")
     if not (np.all(np.isfinite(taus)) and np.all(np.isfinite(response))):
         raise measure.MeasureError("non-finite impulse response")
-    widths = np.diff(taus)
-    if np.any(widths <= 0):
+    if np.any(np.diff(taus) <= 0):
         raise measure.MeasureError("impulse response times must increase")
-    width = float(np.mean(widths))
+    if not width > 0:
+        raise measure.MeasureError("the impulse response needs a positive sample width")
     return np.array([np.sum(response * ripple(t - taus)) * width for t in np.asarray(edges, float)])
 
 
@@ -192,20 +192,23 @@ def worst(values):
 # Tool output
 
 def read_impulse(path):
-    """tau_s and h_s_per_vs columns of the ISF tool's impulse response file."""
+    """tau_s, h_s_per_vs and width_s columns of the ISF tool's impulse response file."""
     try:
         rows = list(csv.DictReader(open(path, newline="")))
     except OSError as exc:
         raise measure.MeasureError(f"{path}: unreadable ({exc})") from exc
-    if not rows or "tau_s" not in rows[0] or "h_s_per_vs" not in rows[0]:
-        raise measure.MeasureError(f"{path}: no tau_s and h_s_per_vs columns")
+    if not rows or any(c not in rows[0] for c in ("tau_s", "h_s_per_vs", "width_s")):
+        raise measure.MeasureError(f"{path}: no tau_s, h_s_per_vs and width_s columns")
     try:
         taus = np.array([float(r["tau_s"]) for r in rows])
         h = np.array([float(r["h_s_per_vs"]) for r in rows])
+        widths = {float(r["width_s"]) for r in rows}
     except (TypeError, ValueError) as exc:
         raise measure.MeasureError(f"{path}: garbled number ({exc})") from exc
+    if len(widths) != 1:
+        raise measure.MeasureError(f"{path}: the samples differ in width")
     order = np.argsort(taus)
-    return taus[order], h[order]
+    return taus[order], h[order], widths.pop()
 
 
 def read_tool_figures(text, names):
@@ -225,9 +228,10 @@ def read_tool_figures(text, names):
 def find_band(bench, initial, targets):
     """Band and vctrl for each target from a few loop_osc runs.
 
-    Three anchor bands at the window centre give a quadratic of frequency over band. Each
-    target takes the band nearest it on that curve, measured at the centre and once more
-    toward the target, and its vctrl comes from the slope of those two points.
+    Two anchor bands at the window centre give a straight line of frequency over band. Each
+    target takes the band nearest it on that line, measured at the centre and once more
+    toward the target, and its vctrl comes from the slope of those two points. The ripple
+    run checks the frequency that this gives.
     """
     measured = {}
 
@@ -238,7 +242,7 @@ def find_band(bench, initial, targets):
         return measured[key]
 
     anchors = [at(b, pb.CENTRE) for b in ANCHOR_BANDS]
-    fit = np.polyfit(ANCHOR_BANDS, anchors, 2)
+    fit = np.polyfit(ANCHOR_BANDS, anchors, 1)
     presets = {}
     for target in targets:
         curve = np.polyval(fit, np.arange(16))
@@ -328,8 +332,7 @@ def isf_run(bench, name, band, vctrl, rate):
     figures = read_tool_figures(result.stdout, ["cpu_s", "worst_pp_ps", "ring_shift_s_per_vs"]
                                 + [f"pp_{int(round(f / 1e6))}mhz_ps" for f in TONES])
     bench.cpu.append((name, figures["cpu_s"]))
-    taus, h = read_impulse(work / "supply_impulse.csv")
-    return figures, taus, h
+    return figures, read_impulse(work / "supply_impulse.csv")
 
 
 # Bench
@@ -348,10 +351,10 @@ def judge_rate(bench, rate, band, vctrl):
     print(f"{ghz:.1f} GHz: ring at {running / 1e9:.4f} GHz, buffer delay {np.median(delays) * 1e12:.2f} ps, "
           f"{quiet * 1e15:.1f} fs of delay spread with no ripple", flush=True)
 
-    figures, taus, h = isf_run(bench, f"isf_{tag}", band, vctrl, rate)
-    shifts = predicted_shifts(edges, taus, h, ripple)
+    figures, (taus, h, width) = isf_run(bench, f"isf_{tag}", band, vctrl, rate)
+    shifts = predicted_shifts(edges, taus, h, width, ripple)
     out = {"quiet_fs": quiet * 1e15, "isf_worst_ps": figures["worst_pp_ps"], "frequency_ghz": running / 1e9,
-           "ring_shift": figures["ring_shift_s_per_vs"], "node_edges": node_edges}
+           "ring_shift": figures["ring_shift_s_per_vs"], "node_edges": node_edges, "ripple": ripple}
     for s in segments:
         label = f"{int(round(s['tone'] / 1e6))}mhz"
         direct = spread(edges, delays, s["start"], s["stop"]) - quiet
@@ -365,23 +368,30 @@ def judge_rate(bench, rate, band, vctrl):
     return out
 
 
-def ring_motion(bench, rate, band, vctrl, with_ripple):
-    """Ring-node edge movement with the ripple against a run whose supply stays at the trough."""
+def ring_motion(bench, rate, band, vctrl, moved, shift, ripple):
+    """Ring-node edge movement with the ripple against a run at the nominal lane supply.
+
+    The ISF's lasting ring shift `shift` (s per V s) predicts the movement as the shift
+    times the integral of the supply offset.
+    """
     ghz = rate / 1e9
     tag = f"{ghz:.1f}".replace(".", "p")
     time, p0, _, segments, _ = ripple_run(bench, f"still_{tag}", band, vctrl, rate, amplitude=0.0)
-    level = node_level(time, p0)
-    still = refined_crossings(time, p0, level, "rise")
-    moved = with_ripple
+    still = refined_crossings(time, p0, node_level(time, p0), "rise")
     count = min(len(still), len(moved))
     if count < 10 or np.max(np.abs(still[:count] - moved[:count])) > 0.25 / rate:
         raise measure.MeasureError("the ring node's edges of the two runs do not pair up")
     difference = moved[:count] - still[:count]
+    grid = np.linspace(0.0, still[count - 1], 200001)
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (ripple(grid[1:]) + ripple(grid[:-1])) * np.diff(grid))])
+    predicted = shift * np.interp(still[:count], grid, integral)
     out = {}
     for s in segments:
         out[s["tone"]] = spread(still[:count], difference, s["start"], s["stop"]) * 1e12
-        print(f"{ghz:.1f} GHz, {s['tone'] / 1e6:.0f} MHz: the ring node's edges move "
-              f"{out[s['tone']]:.3f} ps pp against the run without ripple", flush=True)
+        estimate = spread(still[:count], predicted, s["start"], s["stop"]) * 1e12
+        print(f"{ghz:.1f} GHz, {s['tone'] / 1e6:.0f} MHz: the ring node's edges move {out[s['tone']]:.3f} ps pp "
+              f"against the run at the nominal lane supply (open loop); the ISF's lasting shift gives "
+              f"{estimate:.3f} ps pp (estimate)", flush=True)
     return out
 
 
@@ -406,7 +416,8 @@ def main(argv=None):
         band, vctrl, _ = presets[rate]
         results[n] = judge_rate(bench, rate, band, vctrl)
         if args.ring_motion:
-            ring_motion(bench, rate, band, vctrl, results[n]["node_edges"])
+            ring_motion(bench, rate, band, vctrl, results[n]["node_edges"], results[n]["ring_shift"],
+                        results[n]["ripple"])
 
     label = f"schematic transistors, {corner}"
     for n in divides:
@@ -414,7 +425,8 @@ def main(argv=None):
         cells = ", ".join(f"{k}: {r[k]['direct']:.3f} direct, {r[k]['edges']:.3f} ISF at the edges, "
                           f"{r[k]['agreement']:.1f} %" for k in r if k.endswith("mhz"))
         print(f"N = {n} ({RATES[n] / 1e9:.1f} GHz): {cells}")
-        print(f"N = {n}: ISF estimate of the worst over {SWEEP[0] / 1e6:.0f} MHz to {SWEEP[1] / 1e9:.0f} GHz "
+        print(f"N = {n}: ring at {r['frequency_ghz']:.4f} GHz, {r['quiet_fs']:.1f} fs of delay spread with no ripple; "
+              f"ISF estimate of the worst over {SWEEP[0] / 1e6:.0f} MHz to {SWEEP[1] / 1e9:.0f} GHz "
               f"{r['isf_worst_ps']:.3f} ps pp; lasting ring shift {r['ring_shift']:.4g} s per V s (estimate)")
     jitter = worst({n: results[n]["isf_worst_ps"] for n in divides})
     agreement = worst({(n, k): results[n][k]["agreement"] for n in divides for k in results[n]

@@ -38,9 +38,9 @@ std::vector<SupplyPulse> pulse_pairs(double first, double period, int count, dou
     double width = period / count;
     std::vector<SupplyPulse> pulses;
     for (int j = 0; j < count; ++j) {
-        double start = first + j * (2 * period + width);
+        double start = first + j * (4 * period + width);
         pulses.push_back({start, width, amplitude});
-        pulses.push_back({start + period, width, -amplitude});
+        pulses.push_back({start + 2 * period, width, -amplitude});
     }
     return pulses;
 }
@@ -130,12 +130,11 @@ std::vector<ImpulseSample> impulse_response(const std::vector<SupplyPulse>& puls
     for (double d : measured.delays)
         if (!std::isfinite(d)) throw std::invalid_argument("non-finite delays");
 
-    // Delay of the first pin edge after a pulse's centre
-    auto after = [&](const SupplyPulse& p, double* tau) {
-        auto it = std::upper_bound(measured.edges.begin(), measured.edges.end(), p.centre());
-        if (it == measured.edges.end()) throw std::invalid_argument("no pin edge after a pulse");
-        *tau = *it - p.centre();
-        return measured.delays[it - measured.edges.begin()];
+    // Delays of the first and second pin edges after a pulse's start
+    auto after = [&](const SupplyPulse& p, std::size_t* index) {
+        auto it = std::upper_bound(measured.edges.begin(), measured.edges.end(), p.start);
+        *index = it - measured.edges.begin();
+        if (*index + 1 >= measured.edges.size()) throw std::invalid_argument("no two pin edges after a pulse");
     };
     std::vector<ImpulseSample> samples;
     for (std::size_t k = 0; k < pulses.size(); k += 2) {
@@ -143,11 +142,17 @@ std::vector<ImpulseSample> impulse_response(const std::vector<SupplyPulse>& puls
         const auto& down = pulses[k + 1];
         if (!(up.amplitude > 0) || down.amplitude != -up.amplitude || down.width != up.width)
             throw std::invalid_argument("pulses must come in + and - pairs of one width");
-        double tau = 0, tau_down = 0;
-        double shift = 0.5 * (after(up, &tau) - after(down, &tau_down));
-        if (std::abs(tau - tau_down) > up.width / 2)
-            throw std::invalid_argument("the pulses of a pair fall at different places in the cycle");
-        samples.push_back({tau, shift, shift / up.area()});
+        std::size_t i = 0, j = 0;
+        after(up, &i);
+        after(down, &j);
+        for (std::size_t n = 0; n < 2; ++n) {
+            double tau = measured.edges[i + n] - up.centre();
+            double tau_down = measured.edges[j + n] - down.centre();
+            if (std::abs(tau - tau_down) > up.width / 2)
+                throw std::invalid_argument("the pulses of a pair fall at different places in the cycle");
+            double shift = 0.5 * (measured.delays[i + n] - measured.delays[j + n]);
+            samples.push_back({tau, shift, shift / up.area()});
+        }
     }
     std::sort(samples.begin(), samples.end(), [](const auto& x, const auto& y) { return x.tau < y.tau; });
     return samples;
@@ -197,7 +202,7 @@ int supply_run(const Options& options) {
     double vctrl = options.number("vctrl");
     double frequency = options.number("frequency");
     double level = options.number("level");
-    int pairs = options.integer("pairs", 25);
+    int pairs = options.integer("pairs", 20);
     double amplitude = options.number("amplitude", 10e-3);
     double ripple = options.number("ripple", 10e-3);
     double settle = options.number("settle", 2e-9);
@@ -226,7 +231,7 @@ int supply_run(const Options& options) {
     const double first = settle + 4 * period;
     auto pulses = pulse_pairs(first, period, pairs, amplitude);
     const double width = pulses[0].width;
-    const double stop = pulses.back().start + 4 * period;
+    const double stop = pulses.back().start + 5 * period;
     const double ramp = std::min(width / 4, step);
 
     // Run the ring with the pulses on the buffers' supply and their loads
@@ -269,8 +274,8 @@ int supply_run(const Options& options) {
 
     // Write the impulse response
     std::ofstream impulse(work / "supply_impulse.csv");
-    impulse << std::setprecision(10) << "tau_s,shift_s,h_s_per_vs\n";
-    for (const auto& x : samples) impulse << x.tau << "," << x.shift << "," << x.h << "\n";
+    impulse << std::setprecision(10) << "tau_s,shift_s,h_s_per_vs,width_s\n";
+    for (const auto& x : samples) impulse << x.tau << "," << x.shift << "," << x.h << "," << width << "\n";
     if (!impulse) throw SimError("cannot write supply_impulse.csv");
 
     // Predict the jitter over the sweep and at the tones
@@ -310,7 +315,7 @@ int supply_run(const Options& options) {
 }
 
 const bool registered = register_command(
-    {"supply", "supply --band B --vctrl V --frequency HZ --level V [--pairs 25 --amplitude V --ripple V "
+    {"supply", "supply --band B --vctrl V --frequency HZ --level V [--pairs 20 --amplitude V --ripple V "
                "--tones F,F,F --sweep LOW,HIGH --settle S]",
      supply_run});
 

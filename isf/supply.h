@@ -18,9 +18,9 @@ struct SupplyPulse {
     double area() const { return amplitude * width; }
 };
 
-// `count` pairs of pulses, +amplitude in one cycle and -amplitude in the next, each pair
-// one width (period / count) later in its cycle than the last, so that the pairs tile one
-// period. The order is +, -, +, -, ...
+// `count` pairs of pulses, +amplitude in one cycle and -amplitude two cycles later, each
+// pair one width (period / count) later in its cycle than the last, so that the pairs tile
+// one period. A pair takes four cycles, so the two edges after each pulse see no other.
 std::vector<SupplyPulse> pulse_pairs(double first, double period, int count, double amplitude);
 
 // PWL voltage source NAME from NODE to ground at `level` with the pulses on it.
@@ -40,8 +40,10 @@ struct EdgeDelays {
 };
 EdgeDelays edge_delays(const std::vector<double>& node_edges, const std::vector<double>& pin_edges);
 
-// One sample of the impulse response: a pair's centre lies tau before the next pin edge,
-// the delays after its + and - pulses differ by 2 shift, and h = shift / area (s per V s).
+// One sample of the impulse response: a pair's centre lies tau before a pin edge, whose
+// delays after the + and - pulses differ by 2 shift, and h = shift / area (s per V s).
+// Each pair gives two samples, for the first and the second edge after its start; a pulse
+// that starts before an edge's crossing can move it, so tau runs from -width / 2.
 struct ImpulseSample {
     double tau;
     double shift;

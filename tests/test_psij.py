@@ -72,8 +72,10 @@ def test_prediction_of_a_known_impulse_response():
     tone = 10e6
     ripple = lambda t: 10e-3 * np.sin(2 * np.pi * tone * t)  # noqa: E731
     edges = np.arange(0, 100e-9, 250e-12)
-    shifts = psij.predicted_shifts(edges, taus, response, ripple)
+    shifts = psij.predicted_shifts(edges, taus, response, 5e-12, ripple)
     assert np.ptp(shifts) == pytest.approx(1.0e-12, rel=0.01)
+    doubled = psij.predicted_shifts(edges, taus, response, 10e-12, ripple)
+    assert np.ptp(doubled) == pytest.approx(2.0e-12, rel=0.01)
 
 
 def test_prediction_sign_and_delay():
@@ -83,7 +85,7 @@ def test_prediction_sign_and_delay():
     response[20] = -1.0 / 5e-12
     ripple = lambda t: np.where(t >= 1e-9, 1e-3, 0.0)  # noqa: E731
     edges = np.array([1.0e-9 + 50e-12, 1.0e-9 + 150e-12])
-    shifts = psij.predicted_shifts(edges, taus, response, ripple)
+    shifts = psij.predicted_shifts(edges, taus, response, 5e-12, ripple)
     assert shifts[0] == pytest.approx(0.0)
     assert shifts[1] == pytest.approx(-1e-3)
 
@@ -127,9 +129,10 @@ def test_worst_in_both_orders():
 
 def test_impulse_file_reads_and_sorts():
     print("the tool's impulse response file is read in order of tau")
-    taus, h = psij.read_impulse(CASES / "supply_impulse_good.csv")
+    taus, h, width = psij.read_impulse(CASES / "supply_impulse_good.csv")
     assert list(taus) == sorted(taus)
     assert h[0] == pytest.approx(-0.8)
+    assert width == pytest.approx(10e-12)
 
 
 def test_missing_or_garbled_impulse_file_fails(tmp_path):

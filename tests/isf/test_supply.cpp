@@ -1,4 +1,5 @@
 // Supply impulse response and its jitter prediction
+#include <algorithm>
 #include <cmath>
 
 #include "cases.h"
@@ -34,8 +35,8 @@ int main() {
     check(pulses.size() == 50, "50 pulses from 25 pairs");
     check_near(pulses[0].width * 1e12, 10, 1e-9, "width of period / 25 in ps");
     check(pulses[0].amplitude > 0 && pulses[1].amplitude < 0, "each pair is + then -");
-    check_near((pulses[1].start - pulses[0].start) * 1e12, 250, 1e-9, "the - pulse one period after the + (ps)");
-    check_near((pulses[2].start - pulses[0].start) * 1e12, 510, 1e-9, "next pair one width later in its cycle (ps)");
+    check_near((pulses[1].start - pulses[0].start) * 1e12, 500, 1e-9, "the - pulse two periods after the + (ps)");
+    check_near((pulses[2].start - pulses[0].start) * 1e12, 1010, 1e-9, "next pair four periods and one width later (ps)");
     check_near(pulses[0].area() * 1e15, 100, 1e-9, "area is amplitude x width (mV fs)");
     check(throws_with([&] { pulse_pairs(0, period, 2, 1e-3); }, "three"), "two pairs are refused");
     auto source = pulse_source("vp", "vddlp", 0.665, {{1e-9, 10e-12, 1e-2}}, 1e-12);
@@ -67,24 +68,31 @@ int main() {
     std::cout << "supply: impulse response from + and - pulses, with an artefact common to both" << std::endl;
     pulses = pulse_pairs(1e-9 + 7e-12, period, 25, 10e-3);
     node.clear(), pin.clear();
-    auto truth = [](double tau) { return tau < 40e-12 ? 3.0 : -0.2; };  // s per V s
-    for (int n = 0; n < 60; ++n) node.push_back(1e-9 + n * period + 30e-12);
-    for (double edge : node) {
-        double delay = 15e-12;
-        for (const auto& p : pulses) {
-            double tau = edge + delay - p.centre();
-            if (tau > 0 && tau < period) delay += truth(tau) * p.area() + 40e-15;
-        }
-        pin.push_back(edge + delay);
+    auto first_edge = [](double tau) { return tau < 40e-12 ? 3.0 : -0.2; };  // s per V s
+    auto second_edge = [](double tau) { return tau < 300e-12 ? -0.5 : 0.1; };
+    for (int n = 0; n < 120; ++n) node.push_back(1e-9 + n * period + 30e-12);
+    for (double edge : node) pin.push_back(edge + 15e-12);
+    std::vector<double> moved(pin);
+    for (const auto& p : pulses) {
+        std::size_t k = std::upper_bound(pin.begin(), pin.end(), p.start) - pin.begin();
+        moved[k] += first_edge(pin[k] - p.centre()) * p.area() + 40e-15;
+        moved[k + 1] += second_edge(pin[k + 1] - p.centre()) * p.area() - 25e-15;
     }
-    auto samples = impulse_response(pulses, edge_delays(node, pin));
+    auto samples = impulse_response(pulses, edge_delays(node, moved));
     double worst = 0;
-    for (const auto& s : samples) worst = std::max(worst, std::abs(s.h - truth(s.tau)));
-    check(samples.size() == 25 && worst < 1e-6, "h recovered at every tau, the common 40 fs cancelled");
-    check(samples.front().tau < samples.back().tau, "samples sorted by tau");
+    for (const auto& s : samples) {
+        double truth = s.tau < period ? first_edge(s.tau) : second_edge(s.tau);
+        worst = std::max(worst, std::abs(s.h - truth));
+    }
+    check(samples.size() == 50 && worst < 1e-6, "h of the first and second edges at every tau, the common offsets cancelled");
+    check(samples.front().tau < samples.back().tau && samples.back().tau > period, "samples sorted by tau over two periods");
+    double area = 0;
+    for (const auto& s : samples) area += s.h * pulses[0].width;
+    check_near(area * 1e9, (3.0 * 40e-12 - 0.2 * 210e-12 - 0.5 * 50e-12 + 0.1 * 200e-12) * 1e9, 0.02,
+               "the samples' sum is the response's area (ps/mV)");
     std::vector<SupplyPulse> swapped(pulses);
     std::swap(swapped[0], swapped[1]);
-    check(throws_with([&] { impulse_response(swapped, edge_delays(node, pin)); }, "pairs"),
+    check(throws_with([&] { impulse_response(swapped, edge_delays(node, moved)); }, "pairs"),
           "a pair that starts with its - pulse fails");
 
     std::cout << "supply: transfer and jitter of a known box response" << std::endl;
