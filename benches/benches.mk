@@ -1,6 +1,6 @@
 # Loop benches
 
-.PHONY: lock loop-transistor model-params
+.PHONY: lock loop-transistor model-params psij-motion
 
 LOCK_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/tt
 LOOP_PARAMS := tt ss ff
@@ -40,3 +40,9 @@ model-params: build
 	  SIGNOFF_DIR=build/loop/params_$$corner SIGNOFF_CORNER=$$corner \
 	    $(PYTHON) benches/pll_blocks.py --out tests/cases/params_$$corner.txt || exit 1; \
 	done
+
+# Supply-induced jitter at one rate with the ring node's own movement, outside sign-off
+psij-motion: build
+	mkdir -p build/record/psij_$(CORNER)_motion
+	SIGNOFF_DIR=build/record/psij_$(CORNER)_motion SIGNOFF_CORNER=$(CORNER) \
+	  $(PYTHON) benches/psij.py --rates 16 --ring-motion
