@@ -1,6 +1,6 @@
 # Loop benches
 
-.PHONY: lock loop-transistor model-params psij-motion
+.PHONY: lock loop-transistor model-params psij-motion psij-rates
 
 LOCK_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/tt
 LOOP_PARAMS := tt ss ff
@@ -46,3 +46,9 @@ psij-motion: build
 	mkdir -p build/record/psij_$(CORNER)_motion
 	SIGNOFF_DIR=build/record/psij_$(CORNER)_motion SIGNOFF_CORNER=$(CORNER) \
 	  $(PYTHON) benches/psij.py --rates 16 --ring-motion
+
+# The psij bench with every tone at every rate, outside sign-off, kept in build/record
+psij-rates: build
+	mkdir -p build/record/psij_$(CORNER)_rates
+	SIGNOFF_DIR=build/record/psij_$(CORNER)_rates SIGNOFF_CORNER=$(CORNER) \
+	  $(PYTHON) benches/psij.py --all-tones

@@ -279,10 +279,10 @@ def circuit(bench, band, vctrl):
     return text.split("\n", 1)
 
 
-def ripple_run(bench, name, band, vctrl, rate, amplitude=RIPPLE):
+def ripple_run(bench, name, band, vctrl, rate, amplitude=RIPPLE, tones=None):
     """Ring node and pin waveforms with the tones on vddl."""
     title, body = circuit(bench, band, vctrl)
-    segments = ripple_segments()
+    segments = ripple_segments(tones)
     times, offsets = ripple_points(segments, amplitude)
     lane = ng.param("vdd_lane")
     step = 1.0 / (STEPS_PER_CYCLE * rate)
@@ -329,7 +329,7 @@ def isf_run(bench, name, band, vctrl, rate):
     print(result.stdout, end="", flush=True)
     if result.returncode != 0:
         raise PsijError(f"isf supply exit {result.returncode}: {result.stderr.strip()[-2000:]}")
-    figures = read_tool_figures(result.stdout, ["cpu_s", "worst_pp_ps", "ring_shift_s_per_vs"]
+    figures = read_tool_figures(result.stdout, ["cpu_s", "worst_pp_ps", "ring_shift_s_per_vs", "ring_pp_10mhz_ps"]
                                 + [f"pp_{int(round(f / 1e6))}mhz_ps" for f in TONES])
     bench.cpu.append((name, figures["cpu_s"]))
     return figures, read_impulse(work / "supply_impulse.csv")
@@ -337,11 +337,11 @@ def isf_run(bench, name, band, vctrl, rate):
 
 # Bench
 
-def judge_rate(bench, rate, band, vctrl):
-    """Direct ripple run and ISF prediction at one rate."""
+def judge_rate(bench, rate, band, vctrl, isf, tones):
+    """Direct ripple run at one rate against the ISF prediction of that rate."""
     ghz = rate / 1e9
     tag = f"{ghz:.1f}".replace(".", "p")
-    time, p0, ck0, segments, ripple = ripple_run(bench, f"ripple_{tag}", band, vctrl, rate)
+    time, p0, ck0, segments, ripple = ripple_run(bench, f"ripple_{tag}", band, vctrl, rate, tones=tones)
     edges, delays = edge_delays(time, p0, ck0, node_level(time, p0), ng.param("vdd_lane") / 2)
     node_edges = refined_crossings(time, p0, node_level(time, p0), "rise")
     running = measure.frequency(time, p0, node_level(time, p0), QUIET[0], QUIET[1])
@@ -351,7 +351,7 @@ def judge_rate(bench, rate, band, vctrl):
     print(f"{ghz:.1f} GHz: ring at {running / 1e9:.4f} GHz, buffer delay {np.median(delays) * 1e12:.2f} ps, "
           f"{quiet * 1e15:.1f} fs of delay spread with no ripple", flush=True)
 
-    figures, (taus, h, width) = isf_run(bench, f"isf_{tag}", band, vctrl, rate)
+    figures, (taus, h, width) = isf
     shifts = predicted_shifts(edges, taus, h, width, ripple)
     out = {"quiet_fs": quiet * 1e15, "isf_worst_ps": figures["worst_pp_ps"], "frequency_ghz": running / 1e9,
            "ring_shift": figures["ring_shift_s_per_vs"], "node_edges": node_edges, "ripple": ripple}
@@ -400,6 +400,8 @@ def main(argv=None):
     parser.add_argument("--rates", default="14,16,18", help="divide ratios, comma-separated")
     parser.add_argument("--ring-motion", action="store_true",
                         help="also run each rate without ripple and report how far the ring node moves")
+    parser.add_argument("--all-tones", action="store_true",
+                        help="run the 10 MHz tone at every rate, not only at the rate that the ISF finds worst")
     args = parser.parse_args(argv)
     divides = [int(n) for n in args.rates.split(",")]
     corner = ng.corner_name()
@@ -410,11 +412,26 @@ def main(argv=None):
     bias = pb.operating_point(bench, pb.CENTRE, 8)
     presets = find_band(bench, pb.initial_lines(bias, ""), [RATES[n] for n in divides])
 
+    # ISF of every rate first, to choose where the slow tone runs
+    # Half a 10 MHz period is 50 ns of transient, two thirds of a rate's CPU, and the
+    # response is flat from 10 to 100 MHz, so CI runs it at the worst rate alone.
+    isf = {}
+    for n in divides:
+        rate = RATES[n]
+        band, vctrl, _ = presets[rate]
+        tag = f"{rate / 1e9:.1f}".replace(".", "p")
+        isf[n] = isf_run(bench, f"isf_{tag}", band, vctrl, rate)
+    slowest = worst({n: isf[n][0]["worst_pp_ps"] for n in divides})[0]
+    if not args.all_tones:
+        print(f"the {TONES[0] / 1e6:.0f} MHz tone runs at N = {slowest}, where the ISF predicts the most jitter; "
+              f"the other rates run {', '.join(f'{f / 1e6:.0f} MHz' for f in TONES[1:])}", flush=True)
+
     results = {}
     for n in divides:
         rate = RATES[n]
         band, vctrl, _ = presets[rate]
-        results[n] = judge_rate(bench, rate, band, vctrl)
+        tones = TONES if args.all_tones or n == slowest else TONES[1:]
+        results[n] = judge_rate(bench, rate, band, vctrl, isf[n], tones)
         if args.ring_motion:
             ring_motion(bench, rate, band, vctrl, results[n]["node_edges"], results[n]["ring_shift"],
                         results[n]["ripple"])
@@ -433,7 +450,11 @@ def main(argv=None):
                        if k.endswith("mhz")})
     print(f"jitter_pp_ps is the ISF tool's estimate, worst at N = {jitter[0]}; agreement_pct is worst at "
           f"N = {agreement[0][0]}, {agreement[0][1]} ({label})")
+    pushing = worst({n: isf[n][0]["ring_pp_10mhz_ps"] for n in divides})
+    print(f"ring_pushing_pp_ps is the ISF tool's estimate of the ring's own edges, open loop, for a whole "
+          f"10 MHz period of the ripple through the buffers' input stage, worst at N = {pushing[0]}")
     print(f"jitter_pp_ps = {jitter[1]:.4f}")
+    print(f"ring_pushing_pp_ps = {pushing[1]:.4f}")
     print(f"agreement_pct = {agreement[1]:.4f}")
     print(f"cpu_s = {bench.cpu_total():.1f}")
     for name, cpu in bench.cpu:

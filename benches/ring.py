@@ -55,6 +55,7 @@ def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu
         "vl vddl 0 {vdd_lane}",
         "vs vdds 0 {vdd_lane}",
         "vb vddb 0 {vdd}",
+        "vi vddi 0 {vdd}",
         "vz vss 0 0",
     ]
 
@@ -93,7 +94,7 @@ def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu
         "rdn dns dn {1k*rscale}",
     ]
     for k in range(8):
-        lines.append(f"xbuf{k} vddl vss p{k} ck{k} phase_buffer")
+        lines.append(f"xbuf{k} vddi vddl vss p{k} ck{k} phase_buffer")
         lines.append(f"cwck{k} ck{k} vss {{cwire*cscale}}")
         for j in range(4):
             if load == "clock":
@@ -234,7 +235,7 @@ def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9):
     """Band at the window centre: ring edges, buffer delay and edges, supply currents."""
     title = f"centre_{load}"
     saves = [f"v(p{k})" for k in range(8)] + [f"v(ck{k})" for k in range(8)]
-    saves += ["i(vq)", "i(vl)", "i(vs)", "v(xring.vgnd)", "v(tap)"]
+    saves += ["i(vq)", "i(vl)", "i(vi)", "i(vs)", "v(xring.vgnd)", "v(tap)"]
 
     def build(klu, step):
         return deck(title, band, f"dc {CENTRE}", load, stop, saves,
@@ -242,7 +243,7 @@ def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9):
 
     cpu, time, values = simulate(folder, title, build, len(saves))
     nodes, clocks = values[:8], values[8:16]
-    iq, il, isamp, vgnd, tap = values[16:]
+    iq, il, iinput, isamp, vgnd, tap = values[16:]
     window = (time >= start) & (time <= stop)
     vdd, lane = ng.param("vdd"), ng.param("vdd_lane")
 
@@ -285,7 +286,7 @@ def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9):
         delays=np.array(delays),
         edge=float(np.max(edges)),
         ring_power=mean(iq) * vdd,
-        buffer_power=mean(il) * lane,
+        buffer_power=mean(il) * lane + mean(iinput) * vdd,
         sampler_power=mean(isamp) * lane,
         vgnd=float(np.mean(vgnd[span])),
     )

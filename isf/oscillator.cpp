@@ -47,7 +47,7 @@ std::string oscillator_deck(const std::string& title, const std::vector<std::str
     out << "xbias vddq 0 en nbias pbias vpre bias\n";
     out << "xring vddq 0 vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring\n";
     out << "xdiv2 vddq 0 tap ckdiv2 ckdiv2b div2\n";
-    for (int k = 0; k < 8; ++k) out << "xbuf" << k << " " << deck.buffer_supply[k] << " 0 p" << k << " ck" << k << " phase_buffer\n";
+    for (int k = 0; k < 8; ++k) out << "xbuf" << k << " vddq " << deck.buffer_supply[k] << " 0 p" << k << " ck" << k << " phase_buffer\n";
     for (int k = 0; k < 8; ++k)
         for (int j = 0; j < 4; ++j)
             out << "xload" << k << "_" << j << " " << deck.buffer_supply[k] << " 0 ck" << k << " sampler_clock_load\n";

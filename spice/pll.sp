@@ -18,14 +18,14 @@ xdiv2 vddq vss tap ckdiv2 ckdiv2b div2
 xdiv79 vddq vss ckdiv2 s0 s1 fb div79
 
 * phase buffers on the lane supply
-xbuf0 vddl vss p0 ck0 phase_buffer
-xbuf1 vddl vss p1 ck1 phase_buffer
-xbuf2 vddl vss p2 ck2 phase_buffer
-xbuf3 vddl vss p3 ck3 phase_buffer
-xbuf4 vddl vss p4 ck4 phase_buffer
-xbuf5 vddl vss p5 ck5 phase_buffer
-xbuf6 vddl vss p6 ck6 phase_buffer
-xbuf7 vddl vss p7 ck7 phase_buffer
+xbuf0 vddq vddl vss p0 ck0 phase_buffer
+xbuf1 vddq vddl vss p1 ck1 phase_buffer
+xbuf2 vddq vddl vss p2 ck2 phase_buffer
+xbuf3 vddq vddl vss p3 ck3 phase_buffer
+xbuf4 vddq vddl vss p4 ck4 phase_buffer
+xbuf5 vddq vddl vss p5 ck5 phase_buffer
+xbuf6 vddq vddl vss p6 ck6 phase_buffer
+xbuf7 vddq vddl vss p7 ck7 phase_buffer
 
 * wire load on the nets between blocks
 * The bias block loads nbias, pbias and vpre itself, and the ring loads its phases and tap.

@@ -61,14 +61,14 @@ cwdn dn vss {cwire*cscale}
 cwdnb dnb vss {cwire*cscale}
 
 * phase buffers, each with four sampler clock inputs
-xbuf0 vddl vss p0 ck0 phase_buffer
-xbuf1 vddl vss p1 ck1 phase_buffer
-xbuf2 vddl vss p2 ck2 phase_buffer
-xbuf3 vddl vss p3 ck3 phase_buffer
-xbuf4 vddl vss p4 ck4 phase_buffer
-xbuf5 vddl vss p5 ck5 phase_buffer
-xbuf6 vddl vss p6 ck6 phase_buffer
-xbuf7 vddl vss p7 ck7 phase_buffer
+xbuf0 vddq vddl vss p0 ck0 phase_buffer
+xbuf1 vddq vddl vss p1 ck1 phase_buffer
+xbuf2 vddq vddl vss p2 ck2 phase_buffer
+xbuf3 vddq vddl vss p3 ck3 phase_buffer
+xbuf4 vddq vddl vss p4 ck4 phase_buffer
+xbuf5 vddq vddl vss p5 ck5 phase_buffer
+xbuf6 vddq vddl vss p6 ck6 phase_buffer
+xbuf7 vddq vddl vss p7 ck7 phase_buffer
 xs00 vddl vss ck0 sampler_clock_load
 xs01 vddl vss ck0 sampler_clock_load
 xs02 vddl vss ck0 sampler_clock_load

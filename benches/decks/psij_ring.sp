@@ -26,14 +26,14 @@ rtune tune vctrl {7e3*rscale}
 xbias vddq 0 en nbias pbias vpre bias
 xring vddq 0 vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring
 xdiv2 vddq 0 tap ckdiv2 ckdiv2b div2
-xbuf0 vddl 0 p0 ck0 phase_buffer
-xbuf1 vddl 0 p1 ck1 phase_buffer
-xbuf2 vddl 0 p2 ck2 phase_buffer
-xbuf3 vddl 0 p3 ck3 phase_buffer
-xbuf4 vddl 0 p4 ck4 phase_buffer
-xbuf5 vddl 0 p5 ck5 phase_buffer
-xbuf6 vddl 0 p6 ck6 phase_buffer
-xbuf7 vddl 0 p7 ck7 phase_buffer
+xbuf0 vddq vddl 0 p0 ck0 phase_buffer
+xbuf1 vddq vddl 0 p1 ck1 phase_buffer
+xbuf2 vddq vddl 0 p2 ck2 phase_buffer
+xbuf3 vddq vddl 0 p3 ck3 phase_buffer
+xbuf4 vddq vddl 0 p4 ck4 phase_buffer
+xbuf5 vddq vddl 0 p5 ck5 phase_buffer
+xbuf6 vddq vddl 0 p6 ck6 phase_buffer
+xbuf7 vddq vddl 0 p7 ck7 phase_buffer
 xload0_0 vddl 0 ck0 sampler_clock_load
 xload0_1 vddl 0 ck0 sampler_clock_load
 xload0_2 vddl 0 ck0 sampler_clock_load
