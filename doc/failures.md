@@ -103,3 +103,19 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Override case at a fixed band.** The case forced band 9 and code 20, which cannot lock with the measured ring at every corner. It now takes the band and code from the parameter set.
 - **Pump outside its window.** The model kept the pump's end currents beyond the measured table, so vctrl ran to -0.14 V when a target was out of reach. The currents now taper to zero toward 0 V and toward 0.65 V.
 - **Bias-wait check at a fixed count.** The logic bench tested a fixed 64 cycles. It now judges the wait against each parameter set's bias start time plus five preset time constants.
+
+## ISF tool
+
+- **Free run at 5 ps steps.** The kick transient of the ring with its loads aborted with "timestep too small". Every run of the tool takes a longest step of 1.5 ps.
+- **No spectrum after `noise`.** `wrdata onoise_spectrum` after the analysis found no vector, because the current plot is the integrated one. The tool writes `noise<2k-1>.onoise_spectrum`.
+- **Slow operating points of the noise decks.** Gmin stepping took about 600 iterations at each bias point. Source stepping (`noopiter gminsteps=0`) gives the same spectra about four times faster.
+- **Kicks 1.75 cycles apart without a tail model.** The edge fit left 9.6 fs of residual, and vgnd's settling tail leaked into the next p0 shifts. One common tail and one whose sign follows the edge bring the residual to 1.3 fs.
+- **Half kicks too small.** At 0.3 fC the half-charge check read 12 % of non-linearity, set by the fit's noise and not by the ring. The kicks are now 0.6 fC, and the check reads 4.9 %.
+- **Kick phases bunched.** Each vgnd kick moves the phase by about 0.17 rad, so the following kicks landed near one phase. The kick signs now alternate and the vgnd kicks come last.
+- **False floor of the zero-charge check.** With its own free time constant, the fit of the zero-charge run read a Gamma_rms of 0.038. The check now takes the kicked run's time constant.
+
+## Supply-induced jitter
+
+- **First supply ISF read 60 % high.** It predicted 0.051 ps/mV against 0.0315 ps/mV from the direct ripple run. Linear crossings erred by tens of femtoseconds with the pulses' breakpoints, an artefact of about 40 fs stayed whatever the pulse height, and a pulse that overlapped an edge was credited to the next one. The tool now refines crossings with a cubic, takes half the difference of + and - pulse pairs, and credits each pulse to the first and second edges after its start (0.0317 against 0.0315 ps/mV).
+- **Sign-off runs of the psij bench timed out.** With the 10 MHz tone at every rate the bench took about 3100 s of CPU at ss on a loaded machine, over its 45 minutes. The 10 MHz tone, half a period of 50 ns, now runs at the rate that the ISF finds worst, and `make psij-rates` runs it at every rate.
+- **The lane supply pulled the ring.** With the buffers' input stage on vddl, the ring's own edges moved 4.81 ps pp open loop for 10 mV at 10 MHz at ss (0.98 ps at 100 MHz), through the gate charge of the input PMOS, whose source sat on vddl. The input stage now sits on vddq with the ring. The same run gives 0.071 ps pp at 10 MHz, and the buffer's own jitter falls from 0.647 to 0.326 ps pp at 4.0 GHz, because the input threshold no longer moves on the ring's slow edge (`make psij-motion CORNER=ss`).
