@@ -13,13 +13,16 @@ constexpr int kPoints = 4000;
 double grid(int k) { return kLowHz * std::pow(kHighHz / kLowHz, double(k) / kPoints); }
 }  // namespace
 
+std::complex<double> LinearLoop::impedance(double hz) const {
+    const std::complex<double> s(0.0, 2 * M_PI * hz);
+    return (1.0 + s * r_ohm * c1_f) / (s * (c1_f + c2_f) * (1.0 + s * r_ohm * c1_f * c2_f / (c1_f + c2_f)));
+}
+
 std::complex<double> LinearLoop::open_loop(double hz) const {
     const std::complex<double> s(0.0, 2 * M_PI * hz);
-    std::complex<double> impedance = (1.0 + s * r_ohm * c1_f) /
-                                     (s * (c1_f + c2_f) * (1.0 + s * r_ohm * c1_f * c2_f / (c1_f + c2_f)));
 
     // Detector Icp / 2 pi, ring 2 pi Kvco / s, so the 2 pi cancels
-    return icp_a * kvco_hz_per_v * impedance * std::exp(-s * delay_s) / (divide * s);
+    return icp_a * kvco_hz_per_v * impedance(hz) * std::exp(-s * delay_s) / (divide * s);
 }
 
 double LinearLoop::transfer(double hz) const {

@@ -14,6 +14,8 @@ struct LinearLoop {
     double divide;
     double delay_s;
 
+    // Filter impedance seen by the pump, V/A
+    std::complex<double> impedance(double hz) const;
     std::complex<double> open_loop(double hz) const;
     // Jitter transfer, normalised to 1 at low frequency
     double transfer(double hz) const;

@@ -16,7 +16,7 @@ namespace {
 using roavel::ParamError;
 
 const char* kUsage =
-    "usage: roavel_model report --params FILE\n"
+    "usage: roavel_model report --params FILE [--noise FILE [--phase-noise-csv FILE]]\n"
     "       roavel_model step --params FILE --divide N --band B --code C --vc1 V --vctrl V\n"
     "                         --ref-first-s T0 --fb-first-s T1 --cycles K --out FILE.csv\n"
     "       roavel_model logic --params-dir DIR\n";
@@ -25,12 +25,14 @@ struct Usage : std::invalid_argument {
     using std::invalid_argument::invalid_argument;
 };
 
-std::map<std::string, std::string> options(int argc, char** argv, std::initializer_list<const char*> allowed) {
+std::map<std::string, std::string> options(int argc, char** argv, std::initializer_list<const char*> allowed,
+                                           std::initializer_list<const char*> optional = {}) {
     std::map<std::string, std::string> out;
     for (int k = 2; k < argc; k += 2) {
         std::string name = argv[k];
         bool known = false;
         for (const char* option : allowed) known = known || name == option;
+        for (const char* option : optional) known = known || name == option;
         if (!known) throw Usage("unknown option " + name);
         if (k + 1 >= argc) throw Usage(name + " needs a value");
         if (out.count(name)) throw Usage(name + " is given twice");
@@ -89,8 +91,15 @@ int main(int argc, char** argv) {
     std::string command = argc > 1 ? argv[1] : "";
     try {
         if (command == "report") {
-            auto given = options(argc, argv, {"--params"});
-            return roavel::print_report(roavel::read_params(given["--params"]), std::cout);
+            auto given = options(argc, argv, {"--params"}, {"--noise", "--phase-noise-csv"});
+            roavel::Params params = roavel::read_params(given["--params"]);
+            if (!given.count("--noise")) {
+                if (given.count("--phase-noise-csv")) throw Usage("--phase-noise-csv needs --noise");
+                return roavel::print_report(params, std::cout);
+            }
+            roavel::NoiseInputs noise = roavel::read_noise(given["--noise"]);
+            std::string csv = given.count("--phase-noise-csv") ? given["--phase-noise-csv"] : "";
+            return roavel::print_report(params, noise, csv, std::cout);
         }
         if (command == "step") return step(argc, argv);
         if (command == "logic") {
