@@ -70,6 +70,20 @@ RATE_FIGURES = ["band", "code", "kvco_ghz_per_v", "gain_error_pct", "bandwidth_m
                 "lock_time_us"]
 RATES = [14, 16, 18]
 
+# Random jitter inputs, at the typical corner only
+RJ_CORNER = "tt"
+ISF = ROOT / "build" / "isf" / "roavel_isf"
+REFERENCE_FLOOR_DBC_HZ = -150
+# Edge stimuli of the edge-jitter estimate: a ring node from its low level in 25 ps,
+# slower than the ring's own edges, and a detector clock edge in 10 ps
+RING_LOW_V = 0.3
+RING_EDGE_S = 25e-12
+DETECTOR_EDGE_S = 10e-12
+# Four stages on the reference path (driver and flip-flop clock) and four on the feedback path
+DETECTOR_STAGES = 8
+NOISE_FIGURES = ["rj_rms_ps", "rj_worst_divide"] + [f"rj_rms_ps_n{n}" for n in RATES]
+NOISE_START = "rj_rms_ps is an estimate"
+
 
 class BenchError(RuntimeError):
     pass
@@ -552,6 +566,206 @@ def print_figures(figures, runs):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
+# Random jitter
+
+def read_spectrum(path):
+    """Frequency and density columns of an ngspice wrdata file."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as exc:
+        raise BenchError(f"{path.name}: {exc}") from exc
+    if data.shape[1] < 2 or len(data) < 3 or not np.all(np.isfinite(data[:, :2])):
+        raise BenchError(f"{path.name} holds no noise spectrum")
+    return data[:, 0], data[:, 1]
+
+
+def pump_noise(runs, divide, code, vctrl):
+    """Pump output current noise with up and dn on, at the rate's code and lock vctrl, in A^2/Hz."""
+    values = {**pll_blocks.code_values(code), "level": vctrl}
+    (runs.folder / "pump_noise.txt").unlink(missing_ok=True)
+    runs.measure(f"pump_noise_n{divide}", "model_pump_noise.sp", values, pll_blocks.PUMP_BLOCKS, [])
+    freqs, amplitude = read_spectrum(runs.folder / "pump_noise.txt")
+    if np.any(amplitude <= 0) or freqs[0] > 1e4 or freqs[-1] < 1e9:
+        raise BenchError(f"pump_noise_n{divide} gives no positive spectrum from 10 kHz to 1 GHz")
+    at = {hz: float(np.interp(np.log(hz), np.log(freqs), amplitude)) for hz in (1e5, 1e6, 1e8)}
+    print(f"pump noise at N = {divide}, code {code}, {vctrl:.4f} V: "
+          + ", ".join(f"{a * 1e12:.2f} pA/rtHz at {hz / 1e6:g} MHz" for hz, a in at.items()), flush=True)
+    return freqs, amplitude ** 2
+
+
+def edge_jitter_s(freqs, density, slope, edge_2080):
+    """rms jitter of one edge: input-referred noise over the input slope, up to the edge's bandwidth.
+
+    The input-referred density (V/rtHz) is integrated from 100 kHz to 1 / (2 t20-80) of the
+    input edge, as a crossing only sees the noise of the time it takes to pass.
+    """
+    top = 1 / (2 * edge_2080)
+    freqs, density = np.asarray(freqs, float), np.asarray(density, float)
+    keep = (freqs >= 1e5 * 0.999) & (freqs <= top)
+    if keep.sum() < 3 or freqs.max() < top:
+        raise BenchError(f"the noise sweep does not reach {top / 1e9:.0f} GHz")
+    f, power = freqs[keep], density[keep] ** 2
+    variance = float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f)))
+    return math.sqrt(variance) / slope
+
+
+def edge_noise(runs):
+    """Edge jitter of a phase buffer (a clock edge) and of the divider and detector (a reference cycle)."""
+    got = runs.measure("edge_trip", "model_edge_trip.sp", {"low": RING_LOW_V}, ["pfd", "phase_buffer"],
+                       ["buffer_trip", "detector_trip"])
+    for name in ("buffer_noise.txt", "detector_noise.txt"):
+        (runs.folder / name).unlink(missing_ok=True)
+    runs.measure("edge_noise", "model_edge_noise.sp", got, ["pfd", "phase_buffer"], [])
+    vdd = ng.param("vdd")
+    buffer_slope = (vdd - RING_LOW_V) / RING_EDGE_S
+    detector_slope = vdd / DETECTOR_EDGE_S
+    buffer = edge_jitter_s(*read_spectrum(runs.folder / "buffer_noise.txt"), buffer_slope, 0.6 * RING_EDGE_S)
+    stage = edge_jitter_s(*read_spectrum(runs.folder / "detector_noise.txt"), detector_slope,
+                          0.6 * DETECTOR_EDGE_S)
+    detector = math.sqrt(DETECTOR_STAGES) * stage
+    print(f"edge jitter (estimate): phase buffer {buffer * 1e15:.1f} fs from {got['buffer_trip']:.4f} V, "
+          f"detector input stage {stage * 1e15:.1f} fs from {got['detector_trip']:.4f} V, "
+          f"{DETECTOR_STAGES} such stages {detector * 1e15:.1f} fs", flush=True)
+    return buffer, detector
+
+
+def read_ring_phase_noise(path):
+    """f0 and the sources of the ISF tool's ring_phase_noise.txt."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as exc:
+        raise BenchError(f"{path}: {exc}") from exc
+    f0, sources = None, []
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            if len(words) == 3 and words[0] == "f0_hz" and words[1] == "=":
+                f0 = float(words[2])
+            elif len(words) == 4 and words[0] == "source":
+                sources.append((words[1], float(words[2]), float(words[3])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot read '{raw.strip()}'") from None
+    values = [f0] + [v for _, w, k in sources for v in (w, k)]
+    if f0 is None or not sources:
+        raise BenchError(f"{path}: needs f0_hz and one or more source lines")
+    if not all(math.isfinite(v) and v >= 0 for v in values) or not f0 > 0:
+        raise BenchError(f"{path}: a value is negative or not finite")
+    if len({name for name, _, _ in sources}) != len(sources):
+        raise BenchError(f"{path}: a source is given twice")
+    return f0, sources
+
+
+def isf_header(folder):
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        return header
+    path = folder / "corner_header.sp"
+    path.write_text("* corner header\n" + "\n".join(ng.header_lines()) + "\n")
+    return str(path)
+
+
+def ring_phase_noise(bench, divide, band, vctrl):
+    """Free-running ring phase noise from the ISF tool at the rate's band and lock vctrl."""
+    if not ISF.exists():
+        raise BenchError(f"{ISF} is missing; build it with make")
+    work = bench.folder / f"isf_n{divide}"
+    work.mkdir(exist_ok=True)
+    (work / "ring_phase_noise.txt").unlink(missing_ok=True)
+    netlists = ng.netlist_lines(block_files())
+    command = [str(ISF), "ring", "--header", isf_header(bench.folder),
+               "--netlist", *[line.split(None, 1)[1] for line in netlists],
+               "--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    bench.cpu.append((f"isf_n{divide}", cpu))
+    (work / "isf.log").write_text(result.stdout + result.stderr)
+    print(f"ISF ring at N = {divide}, band {band}, {vctrl:.4f} V: exit {result.returncode}, {cpu:.1f} s of CPU",
+          flush=True)
+    if result.returncode != 0:
+        raise BenchError(f"ISF ring at N = {divide} failed: {ng.tail(result.stdout + result.stderr, 10)}")
+    return read_ring_phase_noise(work / "ring_phase_noise.txt")
+
+
+def format_noise(corner, temperature_k, buffer_s, detector_s, rates):
+    """Text of the model's noise file; rates maps N to its lock point, ring and pump figures."""
+    lines = [f"# Generated by benches/pll_bench.py from the schematic block benches and the ISF tool at {corner}",
+             f"corner {corner}",
+             f"temperature_k {temperature_k:.2f}",
+             f"reference_floor_dbc_hz {REFERENCE_FLOOR_DBC_HZ}",
+             f"detector_jitter_s {detector_s:.6g}",
+             f"buffer_jitter_s {buffer_s:.6g}"]
+    for divide in RATES:
+        r = rates[divide]
+        lines.append(f"lock {divide} {r['band']} {r['code']} {r['vctrl']:.6g}")
+        lines.append(f"ring_f0_hz {divide} {r['f0']:.8g}")
+        for name, white, flicker in r["ring"]:
+            lines.append(f"ring {divide} {name} {white:.6g} {flicker:.6g}")
+        freqs, density = r["pump"]
+        lines.append(f"pump_hz {divide} " + " ".join(f"{f:.6g}" for f in freqs))
+        lines.append(f"pump_a2_hz {divide} " + " ".join(f"{s:.6g}" for s in density))
+    return "\n".join(lines) + "\n"
+
+
+def parse_report(text, wanted):
+    """The named figures of a model report, each a finite number."""
+    reported = dict(re.findall(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$", text, re.M))
+    missing = [name for name in wanted if name not in reported]
+    if missing:
+        raise BenchError(f"model report lacks {', '.join(missing)}")
+    values = {}
+    for name in wanted:
+        try:
+            values[name] = float(reported[name])
+        except ValueError as exc:
+            raise BenchError(f"model report gives {name} = {reported[name]}") from exc
+        if not math.isfinite(values[name]):
+            raise BenchError(f"model report gives {name} = {reported[name]}")
+    return values
+
+
+def run_report(model, arguments):
+    result = subprocess.run([str(model), "report", *arguments], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"model report exit {result.returncode}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def random_jitter(bench, model, params, lock_report):
+    """The model's random-jitter estimate from noise measured at each rate's lock point."""
+    runs = pll_blocks.Runs(bench.folder / "noise")
+    lock = parse_report(lock_report, [f"{f}_n{n}" for n in RATES for f in ("band", "code", "lock_vctrl_v")])
+    rates = {}
+    for divide in RATES:
+        band, code = int(lock[f"band_n{divide}"]), int(lock[f"code_n{divide}"])
+        vctrl = lock[f"lock_vctrl_v_n{divide}"]
+        rates[divide] = {"band": band, "code": code, "vctrl": vctrl,
+                         "pump": pump_noise(runs, divide, code, vctrl)}
+    buffer_s, detector_s = edge_noise(runs)
+    bench.cpu.append(("noise decks", runs.total()))
+    for divide in RATES:
+        r = rates[divide]
+        r["f0"], r["ring"] = ring_phase_noise(bench, divide, r["band"], r["vctrl"])
+    noise = bench.folder / f"noise_{ng.corner_name()}.txt"
+    noise.write_text(format_noise(ng.corner_name(), ng.param("temp") + 273.15, buffer_s, detector_s, rates))
+    csv_path = bench.folder / f"phase_noise_{ng.corner_name()}.csv"
+    report = run_report(model, ["--params", str(params), "--noise", str(noise), "--phase-noise-csv", str(csv_path)])
+
+    # the lock figures must not move, and only the noise part is printed again
+    if report[:report.find(NOISE_START)] != lock_report:
+        raise BenchError("the report with noise gives other lock figures than the report without")
+    parse_report(report, NOISE_FIGURES)
+    print(report[report.find(NOISE_START):], end="", flush=True)
+    print(f"the random jitter above is an estimate from the schematic block benches, .noise of the pump and "
+          f"edge stages, the ISF tool's ring phase noise and the model's linear loop at {ng.corner_name()}; "
+          f"the reference is taken at {REFERENCE_FLOOR_DBC_HZ} dBc/Hz", flush=True)
+
+
 def bench_model(bench):
     model = model_binary()
     params = bench.folder / f"params_{ng.corner_name()}.txt"
@@ -560,24 +774,18 @@ def bench_model(bench):
     bench.cpu.append(("blocks", runs.total()))
     print(f"block benches: {runs.total():.1f} s of CPU, parameters in {params}", flush=True)
 
-    result = subprocess.run([str(model), "report", "--params", str(params)], capture_output=True, text=True)
-    print(result.stdout, end="", flush=True)
-    if result.returncode != 0:
-        raise BenchError(f"model report exit {result.returncode}: {result.stderr.strip()}")
-    reported = dict(re.findall(r"^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$", result.stdout, re.M))
-    wanted = REPORT_FIGURES + [f"{f}_n{n}" for n in RATES for f in RATE_FIGURES]
-    missing = [name for name in wanted if name not in reported]
-    if missing:
-        raise BenchError(f"model report lacks {', '.join(missing)}")
-    for name in wanted:
-        try:
-            value = float(reported[name])
-        except ValueError as exc:
-            raise BenchError(f"model report gives {name} = {reported[name]}") from exc
-        if not math.isfinite(value):
-            raise BenchError(f"model report gives {name} = {reported[name]}")
+    report = run_report(model, ["--params", str(params)])
+    print(report, end="", flush=True)
+    parse_report(report, REPORT_FIGURES + [f"{f}_n{n}" for n in RATES for f in RATE_FIGURES])
     print(f"the figures above come from the model with parameters of the schematic block benches "
-          f"at {ng.corner_name()}")
+          f"at {ng.corner_name()}", flush=True)
+
+    # random jitter, whose row is at the typical corner
+    if ng.corner_name() == RJ_CORNER:
+        random_jitter(bench, model, params, report)
+    else:
+        print(f"random jitter is estimated at {RJ_CORNER} only, so this run at {ng.corner_name()} gives none",
+              flush=True)
     print(f"cpu_s = {bench.cpu_total():.1f}")
 
 

@@ -112,7 +112,7 @@ NoiseInputs parse_noise(const std::string& text, const std::string& name) {
             in.detector_jitter_s = reader.not_negative(line, 0);
         } else if (key == "buffer_jitter_s") {
             in.buffer_jitter_s = reader.not_negative(line, 0);
-        } else if (key == "lock" || key == "ring_f0_hz" || key == "pump") {
+        } else if (key == "lock" || key == "ring_f0_hz" || key == "pump_hz" || key == "pump_a2_hz") {
             RateNoise& rate = in.rates[reader.rate(line)];
             rate.divide = reader.rate(line);
             if (rate_keys[rate.divide].count(key)) reader.fail(line, "is given twice for this rate");
@@ -129,9 +129,14 @@ NoiseInputs parse_noise(const std::string& text, const std::string& name) {
                 rate.ring_f0_hz = reader.number(line, 1);
                 if (rate.ring_f0_hz < 1e9 || rate.ring_f0_hz > 1e10) reader.fail(line, "lies outside 1 to 10 GHz");
             } else {
-                reader.count(line, 3);
-                rate.pump_white = reader.not_negative(line, 1);
-                rate.pump_flicker = reader.not_negative(line, 2);
+                std::vector<double>& row = key == "pump_hz" ? rate.pump_hz : rate.pump_a2_hz;
+                if (line.values.size() < 3) reader.fail(line, "needs two or more values");
+                for (size_t k = 1; k < line.values.size(); ++k) {
+                    row.push_back(reader.number(line, k));
+                    if (row.back() <= 0) reader.fail(line, "'" + line.values[k] + "' is not positive");
+                    if (key == "pump_hz" && row.size() > 1 && row.back() <= row[row.size() - 2])
+                        reader.fail(line, "frequencies must rise strictly");
+                }
             }
         } else if (key == "ring") {
             reader.count(line, 4);
@@ -152,9 +157,12 @@ NoiseInputs parse_noise(const std::string& text, const std::string& name) {
     for (int divide : kRates) {
         std::string rate = "rate " + std::to_string(divide);
         if (!in.rates.count(divide)) reader.fail(rate + " is missing");
-        for (const char* key : {"lock", "ring_f0_hz", "pump"})
+        for (const char* key : {"lock", "ring_f0_hz", "pump_hz", "pump_a2_hz"})
             if (!rate_keys[divide].count(key)) reader.fail(rate + " has no " + key + " line");
         if (in.rates[divide].ring.empty()) reader.fail(rate + " has no ring line");
+        if (in.rates[divide].pump_hz.size() != in.rates[divide].pump_a2_hz.size())
+            reader.fail(rate + " has " + std::to_string(in.rates[divide].pump_a2_hz.size()) + " pump densities for " +
+                        std::to_string(in.rates[divide].pump_hz.size()) + " frequencies");
     }
     auto names = [](const RateNoise& rate) {
         std::vector<std::string> out;
@@ -173,6 +181,16 @@ NoiseInputs read_noise(const std::string& path) {
     std::stringstream text;
     text << file.rdbuf();
     return parse_noise(text.str(), path);
+}
+
+// Straight lines on log-log axes between the measured points, held flat beyond the ends
+double RateNoise::pump_density(double hz) const {
+    if (hz <= pump_hz.front()) return pump_a2_hz.front();
+    if (hz >= pump_hz.back()) return pump_a2_hz.back();
+    size_t k = 1;
+    while (pump_hz[k] < hz) ++k;
+    double weight = std::log(hz / pump_hz[k - 1]) / std::log(pump_hz[k] / pump_hz[k - 1]);
+    return pump_a2_hz[k - 1] * std::pow(pump_a2_hz[k] / pump_a2_hz[k - 1], weight);
 }
 
 double integrate_log(const std::function<double(double)>& density, double low_hz, double high_hz,
@@ -233,7 +251,7 @@ std::vector<double> LoopNoise::spectrum(double hz) const {
     }
 
     // Pump current noise flows only while up and dn overlap in the reset pulse
-    double pump = duty_ * (rate_.pump_white + rate_.pump_flicker * 1e6 / hz);
+    double pump = duty_ * rate_.pump_density(hz);
     out.push_back(pump * std::norm(loop_.impedance(hz) * vco));
 
     out.push_back(4 * kBoltzmann * inputs_.temperature_k * loop_.r_ohm * std::norm(resistor_to_vctrl * vco));

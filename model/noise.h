@@ -29,8 +29,11 @@ struct RateNoise {
     double vctrl = 0;
     double ring_f0_hz = 0;
     std::vector<RingSource> ring;
-    double pump_white = 0;    // A^2/Hz with up and dn both on
-    double pump_flicker = 0;  // A^2/Hz at 1 MHz, falling as 1/f
+    // Pump output current noise with up and dn both on, A^2/Hz at rising frequencies
+    std::vector<double> pump_hz;
+    std::vector<double> pump_a2_hz;
+
+    double pump_density(double hz) const;
 };
 
 struct NoiseInputs {

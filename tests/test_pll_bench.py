@@ -225,3 +225,80 @@ def test_every_figure_names_its_run(capsys):
     assert "count_error = 0" in out
     with pytest.raises(pb.BenchError):
         pb.print_figures({"model_error_pct": 5.0}, {})
+
+
+# Random-jitter inputs
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_ring_phase_noise_case_reads():
+    print("the ISF tool's ring file of the test case reads")
+    f0, sources = pb.read_ring_phase_noise(CASES / "ring_phase_noise_case.txt")
+    assert f0 == pytest.approx(4.0e9)
+    assert sources == [("ring_devices", 2e-10, 5e-11), ("legs_bias", 5e-11, 2.5e-11)]
+
+
+@pytest.mark.parametrize("text", [
+    "source ring_devices 2e-10 5e-11\n",
+    "f0_hz = 4e9\n",
+    "f0_hz = 4e9\nsource ring_devices 2e-10\n",
+    "f0_hz = 4e9\nsource ring_devices 2e-10 nan\n",
+    "f0_hz = 4e9\nsource ring_devices -2e-10 5e-11\n",
+    "f0_hz = 4e9\nsource a 1e-10 1e-11\nsource a 1e-10 1e-11\n",
+    "f0_hz: 4e9\nsource a 1e-10 1e-11\n",
+])
+def test_ring_phase_noise_rejects_garbled(tmp_path, text):
+    print("a garbled ring file fails")
+    path = tmp_path / "ring_phase_noise.txt"
+    path.write_text(text)
+    with pytest.raises(pb.BenchError):
+        pb.read_ring_phase_noise(path)
+
+
+def test_ring_phase_noise_missing_file(tmp_path):
+    print("a missing ring file fails")
+    with pytest.raises(pb.BenchError):
+        pb.read_ring_phase_noise(tmp_path / "ring_phase_noise.txt")
+
+
+def test_edge_jitter_of_white_noise():
+    print("white input noise over a known slope and edge bandwidth")
+    freqs = np.logspace(5, 12, 701)
+    density = np.full_like(freqs, 2e-9)
+    edge = 6e-12
+    expected = 2e-9 * np.sqrt(1 / (2 * edge) - 1e5) / 1e10
+    assert pb.edge_jitter_s(freqs, density, 1e10, edge) == pytest.approx(expected, rel=2e-3)
+    assert pb.edge_jitter_s(freqs, density, 2e10, edge) == pytest.approx(expected / 2, rel=2e-3)
+
+
+def test_edge_jitter_needs_the_edge_bandwidth():
+    print("a noise sweep that stops below the edge's bandwidth fails")
+    freqs = np.logspace(5, 10, 51)
+    with pytest.raises(pb.BenchError):
+        pb.edge_jitter_s(freqs, np.full_like(freqs, 2e-9), 1e10, 6e-12)
+
+
+def test_noise_file_reaches_the_model(tmp_path):
+    print("the bench's noise file reads in the model at the nominal set's lock points")
+    if not pb.MODEL.exists():
+        pytest.skip("the model is not built")
+    ring = [("ring_devices", 2e-10, 5e-11), ("legs_bias", 5e-11, 2.5e-11)]
+    pump = (np.array([1e4, 1e6, 1e9]), np.array([2e-22, 2e-23, 4e-23]))
+    lock = {14: (2, 12, 0.3125), 16: (8, 14, 0.325), 18: (14, 15, 0.3375)}
+    rates = {n: {"band": b, "code": c, "vctrl": v, "f0": n * 250e6, "ring": ring, "pump": pump}
+             for n, (b, c, v) in lock.items()}
+    path = tmp_path / "noise.txt"
+    path.write_text(pb.format_noise("tt", 300.0, 50e-15, 100e-15, rates))
+    report = pb.run_report(pb.MODEL, ["--params", str(CASES / "model_nominal.txt"), "--noise", str(path)])
+    figures = pb.parse_report(report, pb.NOISE_FIGURES)
+    assert 0 < figures["rj_rms_ps"] < 10
+    assert figures["rj_rms_ps"] == max(figures[f"rj_rms_ps_n{n}"] for n in pb.RATES)
+
+
+def test_parse_report_rejects_a_missing_or_bad_figure():
+    print("a report without a figure, or with a figure that is not a number, fails")
+    with pytest.raises(pb.BenchError):
+        pb.parse_report("rj_rms_ps = 1.0\n", ["rj_rms_ps", "rj_worst_divide"])
+    with pytest.raises(pb.BenchError):
+        pb.parse_report("rj_rms_ps = nan\n", ["rj_rms_ps"])

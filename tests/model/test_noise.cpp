@@ -39,6 +39,8 @@ NoiseInputs silent() {
     in.reference_floor_dbc_hz = -400;
     RateNoise rate;
     rate.divide = 16;
+    rate.pump_hz = {1e3, 1e9};
+    rate.pump_a2_hz = {1e-40, 1e-40};
     rate.ring_f0_hz = 4e9;
     rate.ring = {{"ring_devices", 0, 0}};
     in.rates[16] = rate;
@@ -131,7 +133,8 @@ int main() {
     std::cout << "noise: pump noise is referred through Icp / 2 pi and the reset pulse's share" << std::endl;
     {
         NoiseInputs in = silent();
-        in.rates[16].pump_white = 4e-23;
+        in.rates[16].pump_hz = {1e3, 1e9};
+        in.rates[16].pump_a2_hz = {4e-23, 4e-23};
         LinearLoop loop{64e-6, 7000, 30e-12, 0.75e-12, 1.6e9, 16, 100e-12};
         LoopNoise noise(loop, ref, duty_reset, in, in.rates[16]);
         double expected = 4e-23 * (duty_reset * ref) * std::pow(2 * M_PI * 16 / 64e-6, 2);
@@ -139,8 +142,7 @@ int main() {
         LoopNoise longer(loop, ref, 2 * duty_reset, in, in.rates[16]);
         check_near(longer.spectrum(1e4)[index_of(longer, "pump")], 2 * expected, 1e-3,
                    "twice the reset pulse, twice the power");
-        in.rates[16].pump_white = 0;
-        in.rates[16].pump_flicker = 4e-23;
+        in.rates[16].pump_a2_hz = {4e-23 * 1e3, 4e-23 * 1e-3};
         LoopNoise flicker(loop, ref, duty_reset, in, in.rates[16]);
         check_near(flicker.spectrum(1e4)[index_of(flicker, "pump")], 100 * expected, 1e-3,
                    "flicker at 10 kHz, 100 times its 1 MHz level");
@@ -179,6 +181,11 @@ int main() {
     NoiseInputs nominal = parse_noise(case_text("noise_nominal.txt"), "nominal");
     check(nominal.rates.size() == 3 && nominal.rates[16].ring.size() == 2, "three rates of two ring sources");
     check(nominal.rates[18].band == 14 && nominal.rates[18].code == 15, "lock point of N = 18");
+    const RateNoise& pump = nominal.rates[16];
+    check_near(pump.pump_density(std::sqrt(1e4 * 1e5)), std::sqrt(2.1e-22 * 3e-23), 1e-9,
+               "pump density halfway between two points on log axes");
+    check_near(pump.pump_density(1e3), 2.1e-22, 1e-12, "held below the first point");
+    check_near(pump.pump_density(1e10), 2e-23, 1e-12, "held above the last point");
     auto refused = [](const std::string& text, const std::string& expected, const std::string& label) {
         try {
             parse_noise(text, "case");
@@ -188,15 +195,21 @@ int main() {
             check(message.find(expected) != std::string::npos, label + ": " + message);
         }
     };
-    refused(case_text("noise_bad_missing_rate_key.txt"), "rate 18 has no pump line", "missing pump line");
-    refused(case_text("noise_bad_unknown_key.txt"), ":23: ring_gain: unknown key", "unknown key");
+    refused(case_text("noise_bad_missing_rate_key.txt"), "rate 18 has no pump_hz line", "missing pump frequencies");
+    refused(case_text("noise_bad_unknown_key.txt"), ":26: ring_gain: unknown key", "unknown key");
     refused(case_text("noise_bad_number.txt"), "buffer_jitter_s: '50fs' is not a number", "unit in a number");
     std::string text = case_text("noise_nominal.txt");
     refused(text + "ring 16 legs_bias 1e-11 1e-11\n", "source legs_bias is given twice", "ring source repeated");
-    refused(text + "pump 12 1e-23 1e-23\n", "rate must be 14, 16 or 18", "rate of 12");
+    refused(text + "pump_hz 12 1e4 1e5\n", "rate must be 14, 16 or 18", "rate of 12");
     std::string negative = text;
-    negative.replace(negative.find("pump 16 2e-23"), 13, "pump 16 -2e-23");
-    refused(negative, "'-2e-23' is negative", "negative pump noise");
+    negative.replace(negative.find("pump_a2_hz 16 2.1e-22"), 21, "pump_a2_hz 16 -2.1e-22");
+    refused(negative, "'-2.1e-22' is not positive", "negative pump noise");
+    std::string short_row = text;
+    short_row.replace(short_row.find("pump_a2_hz 16 2.1e-22 "), 22, "pump_a2_hz 16 ");
+    refused(short_row, "rate 16 has 5 pump densities for 6 frequencies", "pump row one short");
+    std::string falling = text;
+    falling.replace(falling.find("pump_hz 16 1e4 1e5"), 18, "pump_hz 16 1e5 1e4");
+    refused(falling, "frequencies must rise strictly", "pump frequencies out of order");
     refused(text.substr(0, text.find("reference_floor")) + text.substr(text.find("detector_jitter")),
             "missing key reference_floor_dbc_hz", "missing floor");
 
