@@ -1,9 +1,10 @@
 # Loop benches
 
-.PHONY: lock loop-transistor model-params
+.PHONY: lock loop-transistor model-params phase-noise
 
 LOCK_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/tt
 LOOP_PARAMS := tt ss ff
+MODEL_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.model/spec/model/tt
 
 # Typical-corner loop bench, its progress as it runs, then the plot of its run
 lock: build model
@@ -40,3 +41,8 @@ model-params: build
 	  SIGNOFF_DIR=build/loop/params_$$corner SIGNOFF_CORNER=$$corner \
 	    $(PYTHON) benches/pll_blocks.py --out tests/cases/params_$$corner.txt || exit 1; \
 	done
+
+# Phase noise by source from the last model bench run at tt, made on the commit checked out
+phase-noise:
+	$(PYTHON) benches/plot_phase_noise.py $(MODEL_RUN)/phase_noise_tt.csv doc/phase_noise_tt.png \
+	  --title "Closed-loop phase noise by source at tt, N = 16 (signoff sim $(CONFIG) model --corner tt on $$(git rev-parse --short HEAD)): estimate, schematic block benches and model"

@@ -675,10 +675,10 @@ def ring_phase_noise(bench, divide, band, vctrl):
     work = bench.folder / f"isf_n{divide}"
     work.mkdir(exist_ok=True)
     (work / "ring_phase_noise.txt").unlink(missing_ok=True)
-    netlists = ng.netlist_lines(block_files())
-    command = [str(ISF), "ring", "--header", isf_header(bench.folder),
-               "--netlist", *[line.split(None, 1)[1] for line in netlists],
-               "--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}"]
+    command = [str(ISF), "ring", "--header", isf_header(bench.folder)]
+    for line in ng.netlist_lines(block_files()):
+        command += ["--netlist", line.split(None, 1)[1]]
+    command += ["--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -757,6 +757,8 @@ def random_jitter(bench, model, params, lock_report):
     report = run_report(model, ["--params", str(params), "--noise", str(noise), "--phase-noise-csv", str(csv_path)])
 
     # the lock figures must not move, and only the noise part is printed again
+    if NOISE_START not in report:
+        raise BenchError("the model report with noise has no random jitter")
     if report[:report.find(NOISE_START)] != lock_report:
         raise BenchError("the report with noise gives other lock figures than the report without")
     parse_report(report, NOISE_FIGURES)
