@@ -676,9 +676,11 @@ def ring_phase_noise(bench, divide, band, vctrl):
     work.mkdir(exist_ok=True)
     (work / "ring_phase_noise.txt").unlink(missing_ok=True)
     command = [str(ISF), "ring", "--header", isf_header(bench.folder)]
-    for line in ng.netlist_lines(block_files()):
-        command += ["--netlist", line.split(None, 1)[1]]
-    command += ["--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}"]
+    netlists = [line.split(None, 1)[1] for line in ng.netlist_lines(block_files())]
+    for path in [*netlists, str(ROOT / "benches" / "loads" / "sampler_clock_load.sp")]:
+        command += ["--netlist", path]
+    command += ["--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}",
+                "--f0-guess", f"{divide * pll_blocks.REF_HZ:.6g}"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
