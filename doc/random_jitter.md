@@ -8,7 +8,7 @@ The loop gain is G(s) = Icp Kvco Z(s) e^(-s tau) / (N s), with Z(s) the filter i
 
 | Source | Input | Transfer to the clock |
 |---|---|---|
-| Ring devices, ring leg bias | Free-running S_phi = white (1 MHz/f)^2 + flicker (1 MHz/f)^3 from `roavel_isf ring` at the rate's band and control voltage, scaled to N times the reference | 1 / (1 + G) |
+| Ring devices, ring leg bias | Free-running S_phi = white (1 MHz/f)^2 + flicker (1 MHz/f)^3 from `roavel_isf ring` at the band and control voltage of N = 16, scaled to N times the reference at each rate | 1 / (1 + G) |
 | Pump | `.noise` of the output current with up and dn both on, at the rate's code and control voltage, times the share of the reference period that the reset pulse takes (`pfd_reset_s` times 250 MHz) | Z(s) 2 pi Kvco / s / (1 + G) |
 | Filter resistor | 4kTR at the corner's temperature | C1 / (C1 + C2) / (1 + s R C1 C2 / (C1 + C2)) times 2 pi Kvco / s / (1 + G) |
 | Reference | -150 dBc/Hz at 250 MHz, an assumed floor | N G / (1 + G) |
@@ -23,7 +23,7 @@ The `model` bench makes the estimate at tt only, where its row is set, and print
 
     signoff sim signoff/roavel.toml model --corner tt
 
-After the block benches and the first model report, the bench takes each rate's band, code and lock voltage, runs `.noise` of the pump (`benches/decks/model_pump_noise.sp`), finds the switching points of the edge stages (`model_edge_trip.sp`) and runs their `.noise` (`model_edge_noise.sp`), and calls `roavel_isf ring` once for each rate. It writes these into `noise_tt.txt` in its run folder and calls
+After the block benches and the first model report, the bench takes each rate's band, code and lock voltage, runs `.noise` of the pump (`benches/decks/model_pump_noise.sp`), finds the switching points of the edge stages (`model_edge_trip.sp`) and runs their `.noise` (`model_edge_noise.sp`), and calls `roavel_isf ring` once, at N = 16, because a call takes about 22 minutes of CPU. It writes these into `noise_tt.txt` in its run folder and calls
 
     build/model/roavel_model report --params params_tt.txt --noise noise_tt.txt --phase-noise-csv phase_noise_tt.csv
 
