@@ -11,7 +11,7 @@ APT_PACKAGES := python3-numpy python3-pytest python3-matplotlib
 all: build
 
 # Targets of the controller, the model and the loop benches
--include rtl/rtl.mk model/model.mk benches/benches.mk
+-include rtl/rtl.mk model/model.mk benches/benches.mk benches/wire.mk
 
 # Install what the benches and tests import
 setup:
