@@ -190,9 +190,11 @@ def check_commits(runs, same_inputs):
     for record in runs.values():
         name = f"{record['bench']} at {record['corner']}, {record['cwire_ff']} fF"
         if record["dirty_inputs"]:
-            raise WireError(f"{name} ran with {record['dirty_inputs']} changed bench inputs")
+            raise WireError(f"{name} ran with {record['dirty_inputs']} uncommitted bench inputs; "
+                            f"remove its record to run it again")
         if not same_inputs(record["commit"]):
-            raise WireError(f"{name} ran on {record['commit'][:7]}, whose bench inputs differ from HEAD")
+            raise WireError(f"{name} ran on {record['commit'][:7]}, whose bench inputs differ from HEAD; "
+                            f"remove its record to run it again")
 
 
 # Table
