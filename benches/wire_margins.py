@@ -240,6 +240,13 @@ def margin_cells(row, value):
     return [number(value), f"{margin:+.4g}", share]
 
 
+def move_share(entry):
+    row = entry["row"]
+    before, limit = row.margin(entry["nominal"])
+    after, _ = row.margin(entry["doubled"])
+    return 100 * (after - before) / abs(limit) if limit else 0.0
+
+
 def move_cells(row, entry):
     if entry["nominal"] is None or entry["doubled"] is None:
         return ["", ""]
@@ -282,6 +289,13 @@ def render(table, runs, head, date, command):
         cells = [name, row.limit_text(), entry["corner"], *margin_cells(row, entry["nominal"]),
                  *margin_cells(row, entry["doubled"]), *move_cells(row, entry)]
         lines.append("| " + " | ".join(cells) + " |")
+
+    moved = sorted((entry for entry in table if entry["nominal"] is not None and entry["doubled"] is not None),
+                   key=lambda entry: -abs(move_share(entry)))
+    if moved:
+        lines += ["", "The largest moves as a share of the limit are "
+                  + ", ".join(f"{entry['row'].name} at {entry['corner']} ({move_share(entry):+.2f} %)"
+                              for entry in moved[:3]) + "."]
 
     absent = sorted({entry["row"].name for entry in table
                      if entry["nominal"] is None or entry["doubled"] is None})

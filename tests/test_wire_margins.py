@@ -133,3 +133,11 @@ def test_locked_rows_of_ring_and_model():
         "lock_time", "random_jitter", "random_jitter_stretch"]
     assert [row.corners for row in rows if row.name == "random_jitter"] == [["tt"]]
     assert all(row.corners == ["tt", "ss", "ff"] for row in rows[:7])
+
+
+def test_largest_moves_are_named(tmp_path):
+    print("largest moves of the case runs")
+    out = tmp_path / "wire_margins.md"
+    run_main(copy_runs(tmp_path), out)
+    assert ("largest moves as a share of the limit are band_overlap at tt (-10.90 %), "
+            "band_overlap at ss (-9.60 %), bandwidth_low at ss (-6.40 %)") in out.read_text()
