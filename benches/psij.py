@@ -441,8 +441,8 @@ def main(argv=None):
         r = results[n]
         cells = ", ".join(f"{k}: {r[k]['direct']:.3f} direct, {r[k]['edges']:.3f} ISF at the edges, "
                           f"{r[k]['agreement']:.1f} %" for k in r if k.endswith("mhz"))
-        print(f"N = {n} ({RATES[n] / 1e9:.1f} GHz): {cells}")
-        print(f"N = {n}: ring at {r['frequency_ghz']:.4f} GHz, {r['quiet_fs']:.1f} fs of delay spread with no ripple; "
+        print(f"divide {n} ({RATES[n] / 1e9:.1f} GHz): {cells}")
+        print(f"divide {n}: ring at {r['frequency_ghz']:.4f} GHz, {r['quiet_fs']:.1f} fs of delay spread with no ripple; "
               f"ISF estimate of the worst over {SWEEP[0] / 1e6:.0f} MHz to {SWEEP[1] / 1e9:.0f} GHz "
               f"{r['isf_worst_ps']:.3f} ps pp; lasting ring shift {r['ring_shift']:.4g} s per V s (estimate)")
     jitter = worst({n: results[n]["isf_worst_ps"] for n in divides})

@@ -39,7 +39,7 @@ First review
      - The buffer's input threshold moves with the lane supply, which adds 1.1 ps pp to the delay term for one edge direction.
      - Risks supply jitter
      - The phase buffer is non-inverting, and on the rising edge its threshold shift opposes its delay change. The sensitivity is budgeted from ring node to sampler pin.
-     - The non-inverting buffer is in ``spice/phase_buffer.sp``. The ``psij`` bench that measures the sensitivity is not built yet.
+     - Replaced by finding 17: the buffer's input stage now sits on ``vddq``, so its threshold no longer moves with the lane supply. The ``psij`` bench measures the ring-node to sampler-pin sensitivity at every rate at ss in CI (0.014 to 0.017 ps/mV in the design runs, against the plan's 0.06).
    * - 6
      - About 810 devices in the whole loop at 2 us an evaluation would take 34 to 46 minutes a loop run.
      - Risks the lock rows
@@ -102,12 +102,12 @@ The first closed loop, with every block as a first-cut transistor circuit and lo
      - The ring's legs mirrored the 4.5 uA bias diode 1:30 with no filter, so the leg-current noise at 100 MHz was 7.8e-21 A^2/Hz with the bias block against 1.07e-22 from the legs alone, about 20 ps rms behind a 10 MHz loop.
      - Blocks random jitter
      - The ring's legs copy ``nbias`` 20 times into a local diode and filter it with 4 MOhm and 15 pF (a corner near 2.7 kHz). A 64-fin transistor switch bypasses the filter while ``hold`` is high, so the legs settle within 1 % inside the 64-cycle Bias step (67, 95 and 120 ns at ff, tt and ss). The band legs are switched in their sources, because switches in the gates put their own noise behind the filter.
-     - The ``ring`` bench prints the leg-current noise at 1 MHz and 100 MHz from ``.noise`` with the bias block and with a noiseless gate bias at every corner (1.442e-21 against 1.436e-21 A^2/Hz at 1 MHz at tt in the CI run of 4f9cd36). The random-jitter estimate that takes it as a source is not built yet.
+     - The ``ring`` bench prints the leg-current noise at 1 MHz and 100 MHz from ``.noise`` with the bias block and with a noiseless gate bias at every corner (1.442e-21 against 1.436e-21 A^2/Hz at 1 MHz at tt in the CI run of 4f9cd36). The ISF tool takes the legs' and bias's noise through the virtual ground as its own source, -87.2 dBc/Hz at 1 MHz free-running at tt (``make isf-tt``), and the ``model`` bench's random-jitter estimate carries it as ``ring leg bias``.
    * - 10
      - The ring drew 0.12 mW, so its thermal limit alone left about 1.9 ps rms behind the loop, and 3.75 ps with 6 dB of excess.
      - Blocks random jitter
      - The ring was rebuilt with about eight times the width and current, 1.4 mW at 4 GHz at tt with its taps and leg bias.
-     - The ``ring`` bench prints ``power_mw`` at every corner (1.420 mW at tt in the CI run of 4f9cd36). The random-jitter estimate is not built yet.
+     - The ``ring`` bench prints ``power_mw`` at every corner (1.420 mW at tt in the CI run of 4f9cd36). The ``model`` bench's random-jitter estimate at tt gives the ring's share (see the README's random-jitter table).
    * - 11
      - Devices were drawn at 40, 60 and 500 nm, where the kit's cards carry one gate length. An NMOS at 60 nm carried 1.6 times the current of the drawable stack of three 20 nm fingers, and the unequal shift undid the ring's rise and fall balance by about 3 ps.
      - Risks the range rows and every Gamma_dc figure
@@ -138,3 +138,29 @@ The first closed loop, with every block as a first-cut transistor circuit and lo
      - Risks phase spacing
      - The buffer input is a 32-fin super-low-Vt P against a 12+12 regular-Vt N stack, which puts its trip-point sigma near 3 mV and its threshold near 0.47 V.
      - Not covered yet. The ``spacing`` bench with the mismatch seeds is not built, and ``phase_spacing`` is pending.
+
+ISF and supply review
+---------------------
+
+The ISF tool and the ``psij`` bench were run on the first buffers and the ring at tt and ss, and two findings followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - With the buffers' input stage on ``vddl``, 10 mV of lane-supply ripple at 10 MHz moved the ring node's own edges 4.81 ps pp open loop at ss and 4.0 GHz (0.98 ps at 100 MHz), through the gate charge of the input PMOS, whose source sat on the lane supply. Near the loop bandwidth the loop does not remove this, while the rows, taken from the ring node, saw 0.65 ps.
+     - Risks supply jitter at the sampler pins
+     - The input stage sits on ``vddq`` with the ring and the output stage on ``vddl``. The ring node then moves 0.071 ps pp, and the buffer's own jitter falls to 0.326 ps pp at 4.0 GHz, because the input threshold no longer moves on the ring's slow edge.
+     - The ``psij`` bench prints ``ring_pushing_pp_ps`` (the ISF's estimate of the ring's movement) beside ``jitter_pp_ps`` at ss in CI, and ``make psij-motion`` measures the movement directly.
+   * - 18
+     - The ring nodes' Gamma_dc is -0.146 against a Gamma_rms of 0.259 at tt, because the fall ends in a slow approach to the virtual ground, so matched mid-swing edges did not make Gamma_dc small. The flicker of the legs and bias through the virtual ground is about half of the ring's phase noise at 1 MHz.
+     - Costs random-jitter margin
+     - None yet. The random-jitter row is met with the ring as it is. A ring whose low level is held by its latch rather than approached through the virtual ground would lower Gamma_dc.
+     - The ISF tool prints Gamma_rms and Gamma_dc of each node (``make isf-tt``), and ``ring_gamma_dc`` stands in ``signoff/pending``.
+

@@ -10,7 +10,7 @@ vz vss 0 0
 
 * phase buffer into four sampler clock inputs, input held quiet at its switching point
 vbin bin 0 {buffer_trip} ac 0
-xbuf vddl vss bin bout phase_buffer
+xbuf vddq vddl vss bin bout phase_buffer
 xload0 vddl vss bout sampler_clock_load
 xload1 vddl vss bout sampler_clock_load
 xload2 vddl vss bout sampler_clock_load

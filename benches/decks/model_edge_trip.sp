@@ -11,7 +11,7 @@ vz vss 0 0
 * phase buffer from the ring's low level into four sampler clock inputs
 vbin bsrc 0 {low}
 ebsweep bin bsrc din 0 1
-xbuf vddl vss bin bout phase_buffer
+xbuf vddq vddl vss bin bout phase_buffer
 xload0 vddl vss bout sampler_clock_load
 xload1 vddl vss bout sampler_clock_load
 xload2 vddl vss bout sampler_clock_load

@@ -1,6 +1,6 @@
 # Roavel
 
-Roavel is receive-clock IP for an ASAP7 serial-link macro. An integer-N charge-pump PLL makes eight evenly spaced phases at 3.5, 4.0 or 4.5 GHz from a 250 MHz reference, and the phases clock the data and edge samplers of four quarter-rate receive lanes at 14, 16 or 18 Gb/s. The design is pre-layout, on the ASAP7 predictive FinFET models, for a supply of 0.665 to 0.735 V and -20 to 105 °C. The ring, pump and filter sit on the quiet supply `vddq`, and the phase buffers on the lane supply `vddl`.
+Roavel is receive-clock IP for an ASAP7 serial-link macro. An integer-N charge-pump PLL makes eight evenly spaced phases at 3.5, 4.0 or 4.5 GHz from a 250 MHz reference, and the phases clock the data and edge samplers of four quarter-rate receive lanes at 14, 16 or 18 Gb/s. The design is pre-layout, on the ASAP7 predictive FinFET models, for a supply of 0.665 to 0.735 V and -20 to 105 °C. The ring, pump and filter and the phase buffers' input stages sit on the quiet supply `vddq`, and the buffers' output stages on the lane supply `vddl`.
 
 ```
               ┌───────┐ up, dn ┌───────┐ vctrl  ┌──────────────┐ p0..p7 ┌──────────────┐ ck0..ck7
@@ -164,6 +164,50 @@ Late in the run the two settle to different offsets, and that is most of the dif
 
 ![Whole transistor loop across the step at tt, with the model](doc/lock_transistor_tt.png)
 
+## Supply-induced jitter
+
+The `psij` bench holds the ring on its clean supply and puts 10 mV peak ripple on `vddl`, at each rate at ss, the corner of its rows. Its circuit is the ring as it sits in the PLL (`benches/decks/psij_ring.sp`: bias, ring, divide-by-2 on the tap, eight phase buffers, each with four sampler clock inputs). The jitter is the peak-to-peak delay from the ring node `p0` to the rising edge at the sampler clock pin `ck0`, less its spread with no ripple. The direct run is one transient a rate, with the tones joined at their peaks after a quiet stretch: half a 10 MHz period from trough to peak, one 100 MHz period and three 1 GHz periods, as a PWL source on `vddl`, at 200 steps a cycle.
+
+The prediction comes from the ISF tool's `supply` command on the same circuit. Twenty pairs of +10 mV and -10 mV pulses on the buffers' supply, T/20 wide and four cycles apart, give the buffer's supply impulse response h(tau), the edge shift per volt-second of supply at tau before the edge, and the lasting shift of the ring's own edges. `jitter_pp_ps` is the worst over the rates of 2 A |H(f)| over a log sweep from 10 MHz to 1 GHz (an estimate from the ISF), and `agreement_pct` the worst over rates and tones of the difference between the ISF's shifts at the run's own edges and the direct figure, over the direct figure. Half a 10 MHz period is 50 ns of transient, two thirds of a rate's CPU, so CI runs that tone at the rate where the ISF predicts the most jitter and 100 MHz and 1 GHz at every rate. `make psij-rates CORNER=ss` runs every tone at every rate.
+
+| ss, schematic (direct / ISF at the run's edges / agreement) | 10 MHz | 100 MHz | 1 GHz | ISF worst, 10 MHz to 1 GHz | ps/mV |
+|---|---|---|---|---|---|
+| 3.5 GHz, band 4 at 0.3244 V | 0.340 / 0.343 / 0.9 % | 0.334 / 0.343 / 2.6 % | 0.329 / 0.332 / 1.0 % | 0.344 ps pp | 0.0172 |
+| 4.0 GHz, band 8 at 0.3072 V | 0.326 / 0.321 / 1.5 % | 0.328 / 0.321 / 2.1 % | 0.315 / 0.314 / 0.1 % | 0.324 ps pp | 0.0161 |
+| 4.5 GHz, band 13 at 0.2894 V | 0.318 / 0.281 / 11.8 % | 0.317 / 0.280 / 11.8 % | 0.326 / 0.274 / 15.9 % | 0.281 ps pp | 0.0140 |
+
+These are design runs of `benches/psij.py` at ss, one rate a run (`--rates 14`, `--rates 18`, and `make psij-motion` for 4.0 GHz), on commit 41dda13 with the buffers' input stage on `vddq`, the circuit of this release. The CI figures are in the results table.
+
+The first buffer had its input stage on `vddl`. Its gate charge then moved with the lane supply and pulled the ring itself: at ss and 4.0 GHz the ring node's own edges moved 4.81 ps pp open loop for half a 10 MHz period of 10 mV, 0.98 ps at 100 MHz and 0.12 ps at 1 GHz (measured against a run at the nominal lane supply, `make psij-motion CORNER=ss` on 76df568), while the rows, measured from the ring node, saw 0.65 ps. Near the loop bandwidth the loop cannot remove such a movement, so the input stage now sits on `vddq` with the ring. The same run gives 0.071, 0.014 and 0.006 ps pp at the ring node, and the buffer's own jitter fell from 0.647 to 0.326 ps pp at 4.0 GHz, because the input threshold no longer moves on the ring's slow edge. The bench prints the ISF's estimate of that movement as `ring_pushing_pp_ps` (open loop, a whole 10 MHz period).
+
+## Random jitter and the ISF tool
+
+The ISF tool in `isf/` (`build/isf/roavel_isf`, C++17) runs ngspice around the project's blocks. Its `ring` command injects 30 small charge kicks (0.6 fC on the ring nodes, 1.7 % of q_max) into one transient of the ring with its PLL loads, on `p0`, `p4` and the virtual ground `vgnd`, and reads each kick's phase shift from the edges that follow. The two ring nodes of opposite polarity stand for all eight, because the stages are alike. Halved kicks check the linearity, and the sign of the ISF is checked against the node's slope. `.noise` at 16 bias points across the cycle, with the ring nodes held at their transient values, gives each node's short-circuit noise current, white and flicker, and with the ISF the ring's phase noise by source after Hajimiri and Lee. `doc/isf.md` gives the method, the formulas and the tests, and `doc/isf_tt.png` the ISF at tt.
+
+| Ring at tt, 4.0 GHz, band 4 at 0.367 V (estimate, schematic) | p0 | p4 | vgnd |
+|---|---|---|---|
+| Gamma_rms | 0.259 | 0.265 | 6.95 |
+| Gamma_dc | -0.146 | -0.149 | -6.95 |
+| q_max | 34.7 fC | 34.7 fC | 806 fC |
+
+The free-running ring gives -84.7 dBc/Hz at 1 MHz, the ring devices -88.4 dBc/Hz and the legs and bias through `vgnd` -87.2 dBc/Hz (`make isf-tt` on f9ff886). Gamma_dc is not small: the fall ends in a slow approach to the virtual ground, so matched mid-swing edges did not remove it, and the flicker of the legs and bias through `vgnd` is about half of the ring's noise at 1 MHz.
+
+The `model` bench at tt turns these into the random jitter (`doc/random_jitter.md`). Each source is shaped by the linear loop at each rate's lock point and integrated from 100 kHz to 125 MHz: the ring from the ISF tool (one call at N = 16, scaled to the other rates), the pump from `.noise` with up and dn on over the reset pulse's share of the period, the filter resistor, the reference at an assumed floor of -150 dBc/Hz, the divider and detector and the phase buffers from the edge jitter of their stages. `rj_rms_ps` is the worst rate.
+
+| Random jitter at tt (estimate, ps rms) | N = 14 | N = 16 | N = 18 |
+|---|---|---|---|
+@@RJTABLE@@
+
+@@RJSOURCE@@
+
+![Closed-loop phase noise by source at tt](doc/phase_noise_tt.png)
+
+![ISF of the ring at tt](doc/isf_tt.png)
+
+## Doubled wire loads
+
+On ASAP7 no analog block is drawn, so the layout step is the wire load doubled. `make wire-margins` reruns the `ring` and `model` benches at every corner with `cwire` at 0.15 fF and at 0.30 fF and writes `doc/wire_margins.md`, the margin of every row that the two benches give at both loads. Every row holds at 0.30 fF. The ring's frequencies drop about 0.1 %, and the least overlap (3.24 % at ss) does not move, because the ring nodes carry about 90 fF of devices against 0.15 fF of wire. The model's bandwidth moves most, by up to 14 % of its margin, because a Kvco change under 0.6 % moves the controller's pump code by one step at some rates. The runs were made on d2307f3, before the buffers' input stage moved to `vddq`, which is the same circuit at the benches' nominal supplies, and the random-jitter estimate was not yet in the model bench, so the table has no random-jitter figure.
+
 ## CPU cost
 
 The CPU times below come from the CI run, where each bench ran on one core. The benches' `minutes` are time-outs with a margin for the shared machine. The device-evaluation cost is the loop run's CPU time over its Newton iterations times its transistors, so it includes the matrix work of the kit cells' parasitic networks.
@@ -182,7 +226,7 @@ The benches summed to 178 core-minutes in the CI run of 4f9cd36 (ring 60, model 
 
 ## Design
 
-The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). An oscillator waveform with equal rise and fall has an ISF whose mean, Gamma_dc, is near zero, so flicker noise and slow supply noise are barely upconverted into phase noise. The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners and the rise and fall at the ring nodes match within 0.63 ps at every corner and at the slow and cold crossing.
+The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners and the rise and fall at the ring nodes match within 0.63 ps at every corner and at the slow and cold crossing. The measured ISF shows that this was not enough to make Gamma_dc small (-0.146 against a Gamma_rms of 0.259 at tt), because the fall ends in a slow approach to the virtual ground; see Random jitter and the ISF tool.
 
 | Block | File | Design |
 |---|---|---|
@@ -193,7 +237,7 @@ The ring and the phase buffers are sized for rise/fall symmetry from the impulse
 | ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground, 1.4 mW at 4 GHz. The legs (`ring_legs`) copy `nbias` 20 times into a local diode and filter it (4 MOhm, 15 pF, a corner near 2.7 kHz), bypassed by a 64-fin switch while `hold` is high, so the legs settle within 1 % inside the 64-cycle Bias step (67, 95 and 120 ns at ff, tt and ss in the model bench's bias run). A linear voltage-to-current fine leg on vctrl, a base leg and four binary band legs switched in their sources |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 |
 | div79 | `spice/div79.sp` | Five kit flip-flops in an inverting shift register with one AOI332 feedback gate, dividing by 7, 8 or 9 |
-| phase_buffer | `spice/phase_buffer.sp` | Non-inverting buffer on `vddl` with a raised input threshold above the ring's low level |
+| phase_buffer | `spice/phase_buffer.sp` | Non-inverting buffer, its input stage on `vddq` with a raised threshold above the ring's low level, its output stage on `vddl` |
 | sampler | `spice/sampler.sp` | StrongARM sampler, the buffers' load in the benches |
 
 Every device is at the kit's 20 nm gate length, and a long device is a series stack of 20 nm fingers. `tests/test_gate_length.py` refuses any other length in `spice/` and in the benches' decks. Every local net carries `{cwire*cscale}` of wire load. `doc/design_review.rst` holds the reviews with the test or run that covers each finding, and `doc/failures.md` the versions that did not work.
@@ -206,4 +250,4 @@ The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs 
 
 ## Not built yet
 
-The ISF tool, the random-jitter estimate, the `inlock`, `spacing`, `psij` and `flow` benches, the doubled-wire-load margins, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met.
+The `inlock`, `spacing` and `flow` benches, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
