@@ -39,16 +39,16 @@ Every row of the specification at every corner, with its figure, its status and 
 | model_agreement | at most 20 % | 10.39 | 9.94 | 8.21 | met | `loop` bench: the model's step command against the six reference edges after the step of the ten cycles on transistors (see Loop bench) |
 | logic_bench | 0 failures, tt | 0 | | | met | `logic` bench, 33 cases around the model at the three parameter sets |
 | logic_reset | 0 unknown outputs, tt | 0 | | | met | `logic` bench, Icarus reset test |
-| random_jitter | at most 4 ps rms, tt | | | | not built | needs the ISF tool and device noise |
-| random_jitter_stretch | 3 ps rms, tt, stretch | | | | not built | |
+| random_jitter | at most 4 ps rms, tt | 1.557 | | | met | estimate, `model` bench: device noise from `.noise` and the ring's ISF, shaped by the model's linear loop, worst of the three rates (see Random jitter and the ISF tool) |
+| random_jitter_stretch | 3 ps rms, tt, stretch | 1.557 | | | met | as above |
 | ref_spur | at most -32 dBc | | | | not built | `inlock` bench |
 | ref_spur_stretch | -35 dBc, stretch | | | | not built | `inlock` bench |
 | power | at most 20 mW, tt | | | | not built | `inlock` bench |
 | lock_count | 0 | | | | not built | `inlock` bench |
 | lock_correction | 1 | | | | not built | `inlock` bench |
 | phase_spacing | at most 2.5 ps | | | | not built | `spacing` bench |
-| supply_jitter | at most 2 ps pp, ss | | | | not built | `psij` bench |
-| supply_jitter_agreement | at most 20 %, ss | | | | not built | `psij` bench |
+| supply_jitter | at most 2 ps pp, ss | | 0.344 | | met | estimate from the ISF, `psij` bench: ring node to sampler pin, worst rate over 10 MHz to 1 GHz, for 10 mV peak on `vddl` (schematic) |
+| supply_jitter_agreement | at most 20 %, ss | | 11.46 | | met | `psij` bench: the ISF against the direct ripple transients (schematic), worst of the tones and rates that CI runs |
 | flow_setup_slack | at least 0 ns | | | | not built | `flow` bench |
 | flow_hold_slack | at least 0 ns | | | | not built | `flow` bench |
 | flow_violations | 0 | | | | not built | `flow` bench |
@@ -196,9 +196,16 @@ The `model` bench at tt turns these into the random jitter (`doc/random_jitter.m
 
 | Random jitter at tt (estimate, ps rms) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-@@RJTABLE@@
+| Ring devices | 0.944 | 0.954 | 0.967 |
+| Ring leg bias | 0.922 | 0.934 | 0.948 |
+| Pump | 0.722 | 0.702 | 0.684 |
+| Filter resistor | 0.386 | 0.349 | 0.320 |
+| Reference at -150 dBc/Hz (assumed) | 0.102 | 0.101 | 0.099 |
+| Divider and detector | 0.017 | 0.017 | 0.017 |
+| Phase buffers | 0.008 | 0.007 | 0.007 |
+| Total | 1.557 | 1.552 | 1.554 |
 
-@@RJSOURCE@@
+These come from the `model` bench at tt in the CI run of @@CICOMMIT@@. `rj_rms_ps` is 1.557 ps, against 4 ps and the stretch row's 3 ps, and the ring sets about 72 % of the power. The plan budgeted 2.0 ps for the ring and 1.0 ps for the pump and filter resistor, and the estimate gives 1.32 and 0.82 ps at N = 14.
 
 ![Closed-loop phase noise by source at tt](doc/phase_noise_tt.png)
 

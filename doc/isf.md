@@ -58,7 +58,7 @@ Phase is measured from the rising crossing of `p0` through the middle of its swi
 
 ### Runs
 
-The deck is the ring with its loads as in the PLL: the bias block, the ring, the divide-by-2 on the tap, and eight phase buffers on `vddl`, each driving four sampler clock loads. The control voltage comes through the loop filter's resistor (7 kOhm times `rscale`), `hold` is low, and the band bits are driven through 1 kOhm. An operating-point run of the bias and the ring's legs with vctrl held gives the initial conditions of the filtered leg bias, and the ring starts from `p0` at 0 and `p4` at vdd, as in the loop benches. Every transient uses trap integration, `reltol=1e-4`, one thread and a longest step of T/200 or 1.5 ps, whichever is shorter. The ring with its divider aborts with "timestep too small" at 5 ps steps.
+The deck is the ring with its loads as in the PLL: the bias block, the ring, the divide-by-2 on the tap, and eight phase buffers, their input stages on `vddq` and their output stages on `vddl`, each driving four sampler clock loads. The control voltage comes through the loop filter's resistor (7 kOhm times `rscale`), `hold` is low, and the band bits are driven through 1 kOhm. An operating-point run of the bias and the ring's legs with vctrl held gives the initial conditions of the filtered leg bias, and the ring starts from `p0` at 0 and `p4` at vdd, as in the loop benches. Every transient uses trap integration, `reltol=1e-4`, one thread and a longest step of T/200 or 1.5 ps, whichever is shorter. The ring with its divider aborts with "timestep too small" at 5 ps steps.
 
 1. `ring_op`: operating point of the bias and the legs.
 2. `ring_free`: a short free run (1.4 ns and 2.8 cycles) that gives the period and the phase, so the kicks can be placed. It is left out with `--f0-guess`.
@@ -120,7 +120,7 @@ The second is the flicker noise that the ISF's DC part upconverts, with the nois
 
 ## Results at tt
 
-The figures below are estimates from the schematic at tt (TT models, 25 C, vdd and vdd_lane 0.70 V, design table of `benches/ngspice_run.py`), from `make isf-tt` on commit f9ff886: band 4 and vctrl 0.367 V, which run the ring at 4.000 GHz (the 4.0 GHz rate), 30 full-charge and 5 half-charge kicks, 16 noise points and the zero-charge check.
+The figures below are estimates from the schematic at tt (TT models, 25 C, vdd and vdd_lane 0.70 V, design table of `benches/ngspice_run.py`), from `make isf-tt` on commit f9ff886: band 4 and vctrl 0.367 V, which run the ring at 4.000 GHz (the 4.0 GHz rate), 30 full-charge and 5 half-charge kicks, 16 noise points and the zero-charge check. On that commit the phase buffers' input stage still sat on `vddl`, which is the same circuit here, because the deck holds `vddl` and `vddq` at the same voltage.
 
 | Figure | p0 | p4 | vgnd |
 |---|---|---|---|

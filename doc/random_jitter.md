@@ -23,7 +23,7 @@ The `model` bench makes the estimate at tt only, where its row is set, and print
 
     signoff sim signoff/roavel.toml model --corner tt
 
-After the block benches and the first model report, the bench takes each rate's band, code and lock voltage, runs `.noise` of the pump (`benches/decks/model_pump_noise.sp`), finds the switching points of the edge stages (`model_edge_trip.sp`) and runs their `.noise` (`model_edge_noise.sp`), and calls `roavel_isf ring` once, at N = 16, because a call takes about 22 minutes of CPU. It writes these into `noise_tt.txt` in its run folder and calls
+After the block benches and the first model report, the bench takes each rate's band, code and lock voltage, runs `.noise` of the pump (`benches/decks/model_pump_noise.sp`), finds the switching points of the edge stages (`model_edge_trip.sp`) and runs their `.noise` (`model_edge_noise.sp`), and calls `roavel_isf ring` once, at N = 16, because a call takes 150 to 230 s of CPU and three would add about 8 core-minutes to CI. It writes these into `noise_tt.txt` in its run folder and calls
 
     build/model/roavel_model report --params params_tt.txt --noise noise_tt.txt --phase-noise-csv phase_noise_tt.csv
 
@@ -31,22 +31,22 @@ The model refuses a noise file whose lock points differ from its own, or that la
 
 ## Results
 
-The first sign-off run of the bench (`signoff sim signoff/roavel.toml model --corner tt` on commit f4635a7) did not finish within the bench's 75 minutes, because each `roavel_isf ring` call took about 1300 s of CPU (1306.6 s at N = 14). Its block benches gave the same lock figures as before (bandwidth 9.76 to 10.20 MHz, peaking 0.727 dB, lock time 2.218 us). The figures below are an interim estimate from `roavel_model report` on that run's parameter file and edge noise, with the ISF ring of N = 14 (band 2, f0 3.526 GHz, -84.9 dBc/Hz at 1 MHz free-running) and the pump `.noise` of N = 18, the largest of the three, used at every rate. They are not the bench's figure.
+The figures below come from the `model` bench at tt in the CI run of @@CICOMMIT@@ (`signoff run signoff/roavel.toml` in `.ci/run` on a clean clone). The ring is the ISF tool's call at N = 16 (band 5 at 0.2939 V, -85.7 dBc/Hz at 1 MHz free-running), scaled to the other rates.
 
-| Source (estimate, ps rms) | N = 14 | N = 16 | N = 18 |
+| Source (estimate, ps rms, share of the power) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| Ring devices | 1.302 | 1.315 | 1.294 |
-| Ring leg bias | 1.066 | 1.079 | 1.059 |
-| Pump | 0.874 | 0.792 | 0.702 |
-| Filter resistor | 0.386 | 0.349 | 0.310 |
-| Reference at -150 dBc/Hz | 0.102 | 0.101 | 0.103 |
+| Ring devices | 0.944, 36.8 % | 0.954, 37.8 % | 0.967, 38.7 % |
+| Ring leg bias | 0.922, 35.1 % | 0.934, 36.2 % | 0.948, 37.2 % |
+| Pump | 0.722, 21.5 % | 0.702, 20.5 % | 0.684, 19.4 % |
+| Filter resistor | 0.386, 6.2 % | 0.349, 5.1 % | 0.320, 4.3 % |
+| Reference at -150 dBc/Hz | 0.102, 0.4 % | 0.101, 0.4 % | 0.099, 0.4 % |
 | Divider and detector | 0.017 | 0.017 | 0.017 |
 | Phase buffers | 0.008 | 0.007 | 0.007 |
-| Total | 1.938 | 1.912 | 1.842 |
+| Total | 1.557 | 1.552 | 1.554 |
 
-The ring sets 75 to 82 % of the power, its devices and its leg bias about equally, and the pump most of the rest.
+`rj_rms_ps` is 1.557 ps, at N = 14, against 4 ps and the stretch row's 3 ps. The ring sets about 72 % of the power, its devices and its leg bias about equally, and the pump most of the rest. The closed-loop phase noise at 1 MHz is -103.7, -102.4 and -101.3 dBc/Hz at N = 14, 16 and 18. The ring devices' share is an upper estimate (see the ISF tool's page), and the reference floor is assumed.
 
-![Closed-loop phase noise by source at tt, N = 14, interim estimate](phase_noise_tt.png)
+![Closed-loop phase noise by source at tt, N = 16](phase_noise_tt.png)
 
 ## Limits of the estimate
 
