@@ -30,9 +30,9 @@ Every row of the specification at every corner, with its figure, its status and 
 | range_low | at most 3.5 GHz | 2.911 | 2.605 | 3.182 | met | schematic, `ring` bench |
 | range_high | at least 4.5 GHz | 5.576 | 4.714 | 6.243 | met | schematic, `ring` bench |
 | band_overlap | at least 3 % | 4.827 | 3.238 | 5.943 | met | schematic, `ring` bench |
-| bandwidth_low | at least 5 MHz | 9.76 | 9.42 | 9.23 | met | model, `model` bench (block benches at the corner, then `roavel_model report`) |
-| bandwidth_high | at most 15 MHz | 10.20 | 10.15 | 9.60 | met | model, as above |
-| peaking | at most 1.5 dB | 0.727 | 0.618 | 0.949 | met | model, as above |
+| bandwidth_low | at least 5 MHz | 9.43 | 9.42 | 9.22 | met | model, `model` bench (block benches at the corner, then `roavel_model report`) |
+| bandwidth_high | at most 15 MHz | 10.04 | 10.15 | 9.60 | met | model, as above |
+| peaking | at most 1.5 dB | 0.744 | 0.618 | 0.949 | met | model, as above |
 | lock_time | at most 3 us | 2.218 | 2.418 | 1.978 | met | model, lock from reset with band search and calibration, worst of the three rates |
 | lock_typical | at most 10 ps, tt | 3.46 | | | met | `loop` bench settling run (transistor bias, detector, pump and filter, fitted oscillator and divider) |
 | lock_corners | at most 10 ps | 3.46 | 5.63 | 3.45 | met | as above |
@@ -53,7 +53,7 @@ Every row of the specification at every corner, with its figure, its status and 
 | flow_hold_slack | at least 0 ns | | | | not built | `flow` bench |
 | flow_violations | 0 | | | | not built | `flow` bench |
 
-Every figure in the table comes from the CI run of this release (`signoff run signoff/roavel.toml` in `.ci/run` on a clean clone), whose verdict was `SIGNOFF OPEN` with 12 of 23 rows passed (CI run of commit 4f9cd36, the benches of this release). The ring table below comes from `signoff sim` runs of the same ring. The loop bench's ten cycles on transistors, started at the preset with the 100 ps step at the detector, gave a count error of 0 and a correction of the right sign (correction_ok = 1) at tt, ss and ff. These stand in for the `inlock` rows only at N = 16, so those rows stay pending.
+The model rows, the random-jitter rows and the `psij` rows come from the CI run of 028d1ac (`.ci/run` on a clean clone with an empty HOME). That run was not green: with eleven bench runs on eight shared cores every bench used about twice the CPU time of the run before (the `model` bench at ss 1904 s against 943 s), and the `ring` benches hit their 40-minute time-out in their last band, so the run was stopped before the `loop` benches ended. The ring and loop rows therefore still come from the CI run of 4f9cd36, whose verdict was `SIGNOFF OPEN` with 12 of 23 rows passed. That run had the phase buffers' input stage on `vddl`. The benches hold `vddl` and `vddq` at the same voltage, so the circuit is the same, but the new port reorders the matrix, and at tt the model's ring table moved by up to 0.005 %, which was enough for the controller to choose pump code 14 instead of 15 at N = 18 (bandwidth 9.43 against 9.76 MHz). The ring and loop benches now have 75 minutes. The ring table below comes from `signoff sim` runs of the same ring. The loop bench's ten cycles on transistors, started at the preset with the 100 ps step at the detector, gave a count error of 0 and a correction of the right sign (correction_ok = 1) at tt, ss and ff in the run of 4f9cd36. These stand in for the `inlock` rows only at N = 16, so those rows stay pending.
 
 | Ring bench figure (schematic) | tt | ss | ff | ss at -20 C |
 | --- | --- | --- | --- | --- |
@@ -86,12 +86,12 @@ The tt, ss and ff columns come from the CI run of 4f9cd36. The last column is th
 | Model figure at the calibrated code (model) | tt | ss | ff |
 |---|---|---|---|
 | band at N = 14, 16, 18 | 2, 5, 8 | 4, 8, 13 | 0, 2, 5 |
-| pump code at N = 14, 16, 18 | 12, 13, 15 | 13, 16, 20 | 9, 12, 13 |
-| worst gain error after calibration (%) | +4.9 | -5.1 | -2.2 |
-| lock time at N = 14, 16, 18 (us from reset) | 2.106, 2.218, 2.122 | 2.266, 2.418, 2.398 | 1.978, 1.766, 1.890 |
+| pump code at N = 14, 16, 18 | 12, 13, 14 | 13, 16, 20 | 9, 12, 13 |
+| worst gain error after calibration (%) | +3.4 | -5.1 | -2.2 |
+| lock time at N = 14, 16, 18 (us from reset) | 2.106, 2.218, 2.134 | 2.266, 2.418, 2.398 | 1.978, 1.766, 1.890 |
 | `locked` rises (us from reset) | 2.558 to 2.562 | 2.558 to 2.562 | 2.558 to 2.562 |
 
-These come from the `model` bench in the CI run of 4f9cd36: the model with the block measurements of the corner, locking from reset at each rate with the controller's band search and calibration.
+These come from the `model` bench in the CI run of 028d1ac: the model with the block measurements of the corner, locking from reset at each rate with the controller's band search and calibration.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -205,7 +205,7 @@ The `model` bench at tt turns these into the random jitter (`doc/random_jitter.m
 | Phase buffers | 0.008 | 0.007 | 0.007 |
 | Total | 1.557 | 1.552 | 1.554 |
 
-These come from the `model` bench at tt in the CI run of @@CICOMMIT@@. `rj_rms_ps` is 1.557 ps, against 4 ps and the stretch row's 3 ps, and the ring sets about 72 % of the power. The plan budgeted 2.0 ps for the ring and 1.0 ps for the pump and filter resistor, and the estimate gives 1.32 and 0.82 ps at N = 14.
+These come from the `model` bench at tt in the CI run of 028d1ac. `rj_rms_ps` is 1.557 ps, against 4 ps and the stretch row's 3 ps, and the ring sets about 72 % of the power. The plan budgeted 2.0 ps for the ring and 1.0 ps for the pump and filter resistor, and the estimate gives 1.32 and 0.82 ps at N = 14.
 
 ![Closed-loop phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -217,19 +217,21 @@ On ASAP7 no analog block is drawn, so the layout step is the wire load doubled. 
 
 ## CPU cost
 
-The CPU times below come from the CI run, where each bench ran on one core. The benches' `minutes` are time-outs with a margin for the shared machine. The device-evaluation cost is the loop run's CPU time over its Newton iterations times its transistors, so it includes the matrix work of the kit cells' parasitic networks.
+The CPU times below come from CI runs, where each bench ran on one core. The benches' `minutes` are time-outs with a margin for the shared machine. The device-evaluation cost is the loop run's CPU time over its Newton iterations times its transistors, so it includes the matrix work of the kit cells' parasitic networks.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| `ring` bench | 1221 s | 1084 s | 1287 s |
-| `model` bench | 1027 s | 954 s | 1077 s |
-| `loop` bench, all runs | 1333 s | 1313 s | 1363 s |
+| `ring` bench (run of 4f9cd36) | 1221 s | 1084 s | 1287 s |
+| `model` bench (run of 4f9cd36) | 1027 s | 954 s | 1077 s |
+| `model` bench (run of 028d1ac, random jitter at tt) | 2303 s | 1904 s | 2190 s |
+| `psij` bench (run of 028d1ac, ss only) | | 2022 s | |
+| `loop` bench, all runs (run of 4f9cd36) | 1333 s | 1313 s | 1363 s |
 | `loop` settling run alone | 392 s | 417 s | 374 s |
 | `loop` ten cycles on transistors alone | 657 s | 637 s | 660 s |
 | `logic` bench | 2 s | | |
 | one device evaluation in the ten cycles (766 transistors) | 8.2 us | 8.6 us | 8.1 us |
 
-The benches summed to 178 core-minutes in the CI run of 4f9cd36 (ring 60, model 51, loop 67), within the budget of 200. That run shared the eight cores among its ten bench runs with nothing else beside it. The whole `.ci/run` took 2382 s (40 minutes) on 8 cores, 2322 s of it in the specification check, and `make test` about ten seconds.
+The benches summed to 178 core-minutes in the CI run of 4f9cd36 (ring 60, model 51, loop 67), within the budget of 200, with ten bench runs on the eight cores. The CI run of 028d1ac added the `psij` bench and the random-jitter part of the `model` bench and had eleven bench runs. Every bench in it used about twice the CPU time of the run before for the same work (the `model` bench at ss 1904 s against 943 s, the same block benches), and the `ring` benches were stopped by their 40-minute time-out, so its sum is not known and was over 200 core-minutes. At the CPU cost of the run of 4f9cd36 the new parts add about 25 core-minutes (the `psij` bench about 1660 s on a loaded machine in a design run, the random jitter about 160 s of ISF and noise runs at tt), which puts CI near 200. The budget is not shown to be met, and `ci_core_minutes` stands in `signoff/pending`.
 
 ## Design
 

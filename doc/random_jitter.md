@@ -31,7 +31,7 @@ The model refuses a noise file whose lock points differ from its own, or that la
 
 ## Results
 
-The figures below come from the `model` bench at tt in the CI run of @@CICOMMIT@@ (`signoff run signoff/roavel.toml` in `.ci/run` on a clean clone). The ring is the ISF tool's call at N = 16 (band 5 at 0.2939 V, -85.7 dBc/Hz at 1 MHz free-running), scaled to the other rates.
+The figures below come from the `model` bench at tt in the CI run of 028d1ac (`signoff run signoff/roavel.toml` in `.ci/run` on a clean clone). The ring is the ISF tool's call at N = 16 (band 5 at 0.2939 V, -85.7 dBc/Hz at 1 MHz free-running), scaled to the other rates.
 
 | Source (estimate, ps rms, share of the power) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
