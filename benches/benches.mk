@@ -18,7 +18,7 @@ lock: build model
 	echo "lock: signoff sim took $$(( $$(date +%s) - start )) s and exited with $$status"; \
 	if [ -f $(LOCK_RUN)/phase_error.csv ]; then \
 	  $(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_transient.png \
-	    "Settling run of the loop bench at tt, N = 16, 100 ps reference step: schematic transistor bias, detector, pump and filter, oscillator and divider fitted to the transistor ring and dividers" || exit 1; \
+	    "Settling run of the loop bench at tt, N = 16, from the preset with the reference 50 ps late (signoff sim $(CONFIG) loop --corner tt on $$(git rev-parse --short HEAD)): schematic transistor bias, detector, pump and filter, oscillator and divider fitted to the transistor ring and dividers, with the model from the same start" || exit 1; \
 	else echo "lock: the loop bench wrote no phase_error.csv, so there is no plot"; fi; \
 	if [ $$status -eq 1 ] && grep -q "^cpu_s = " $(LOCK_RUN)/command.log; then \
 	  echo "lock: the bench ran to its end; the rows marked fail above are not met"; status=0; fi; \

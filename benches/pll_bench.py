@@ -18,6 +18,7 @@ import kit_cells  # noqa: E402
 import netlist_stats  # noqa: E402
 import ngspice_run as ng  # noqa: E402
 import pll_blocks  # noqa: E402
+import ring_figures  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
@@ -41,8 +42,9 @@ BEFORE_CYCLES = 4
 AFTER_CYCLES = 24
 END_CYCLES = 8
 SHORT_AFTER_CYCLES = 6
-SETTLE_BEFORE_CYCLES = 16
-SETTLE_AFTER_CYCLES = 32
+# Settling run: 48 cycles from the preset with no step, judged over the last 8, where an
+# ideal loop's start tail is about 3 ps
+SETTLE_CYCLES = 48
 SETTLE_END_CYCLES = 8
 SETTLE_START_ERROR = 50e-12
 SETTLE_FIRST_EDGE = 1e-9
@@ -73,7 +75,6 @@ RATES = [14, 16, 18]
 # Random jitter inputs, at the typical corner only
 RJ_CORNER = "tt"
 ISF = ROOT / "build" / "isf" / "roavel_isf"
-ISF_DIVIDE = 16
 REFERENCE_FLOOR_DBC_HZ = -150
 # Edge stimuli of the edge-jitter estimate: a ring node from its low level in 25 ps,
 # slower than the ring's own edges, and a detector clock edge in 10 ps
@@ -392,15 +393,15 @@ def step_state(run):
             "ref_first_s": run["ref_edges"][k] - quiet, "fb_first_s": later[0] - quiet}
 
 
-def write_trajectory(path, run, model_errors=None):
-    """Per-cycle phase error and filter voltage, with the model's phase error after the step when given."""
+def write_trajectory(path, run, model_errors=None, model_from=BEFORE_CYCLES):
+    """Per-cycle phase error and filter voltage, with the model's phase error from cycle `model_from` when given."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_edge_s", "phase_error_ps", "filter_after_v", "model_phase_error_ps"])
         for k, (t, e, v) in enumerate(zip(run["ref_edges"], run["error"], run["charge"][1:])):
             model = ""
-            if model_errors is not None and k >= BEFORE_CYCLES:
-                model = f"{model_errors[k - BEFORE_CYCLES]:.3f}"
+            if model_errors is not None and k >= model_from:
+                model = f"{model_errors[k - model_from]:.3f}"
             writer.writerow([k, f"{t:.6e}", f"{e * 1e12:.3f}", f"{v:.5f}", model])
 
 
@@ -485,6 +486,10 @@ def compare_with_model(run, state, model_edges, model_errors):
 
 RING_LEVELS = pll_blocks.RING_LEVELS
 PUMP_LEVELS = pll_blocks.PUMP_LEVELS
+# Ends of the control window (range and overlap) and the controller's reach
+WINDOW_LOW, WINDOW_HIGH = 0.200, 0.450
+REACH_LOW, REACH_HIGH = 0.225, 0.425
+KVCO_POINTS = [0.225, 0.325, 0.425]
 
 
 # Ring frequency for the step: the quadratic fit of the preset search's points,
@@ -751,12 +756,9 @@ def random_jitter(bench, model, params, lock_report):
                          "pump": pump_noise(runs, divide, code, vctrl)}
     buffer_s, detector_s = edge_noise(runs)
     bench.cpu.append(("noise decks", runs.total()))
-    # One ISF call costs about 22 minutes of CPU, so the ring is measured at the 4.0 GHz rate
-    # alone and the model scales its phase noise to each rate's clock.
-    r = rates[ISF_DIVIDE]
-    f0, ring = ring_phase_noise(bench, ISF_DIVIDE, r["band"], r["vctrl"])
     for divide in RATES:
-        rates[divide]["f0"], rates[divide]["ring"] = f0, ring
+        r = rates[divide]
+        r["f0"], r["ring"] = ring_phase_noise(bench, divide, r["band"], r["vctrl"])
     noise = bench.folder / f"noise_{ng.corner_name()}.txt"
     noise.write_text(format_noise(ng.corner_name(), ng.param("temp") + 273.15, buffer_s, detector_s, rates))
     csv_path = bench.folder / f"phase_noise_{ng.corner_name()}.csv"
@@ -774,13 +776,53 @@ def random_jitter(bench, model, params, lock_report):
           f"the reference is taken at {REFERENCE_FLOOR_DBC_HZ} dBc/Hz", flush=True)
 
 
+def tuning_figures(table, folder):
+    """Range, overlap, reach and Kvco figures of the ring table (band to frequencies at RING_LEVELS).
+
+    The table is also written as tuning.csv, which benches/plot_tuning.py draws.
+    """
+    curves = {band: {v: f / 1e9 for v, f in zip(RING_LEVELS, row)} for band, row in table.items()}
+    rows = ["band,vctrl,ghz"] + [f"{band},{v:.3f},{curves[band][v]:.5f}" for band in sorted(curves)
+                                 for v in RING_LEVELS]
+    (folder / "tuning.csv").write_text("\n".join(rows) + "\n")
+    last = pll_blocks.BANDS - 1
+    if sorted(curves) != list(range(pll_blocks.BANDS)):
+        raise BenchError("the ring table lacks a band")
+    centre = ring_figures.nearest_band(curves, CENTRE, TARGET_HZ / 1e9)
+    slopes = ring_figures.local_kvco(RING_LEVELS, [curves[centre][v] for v in RING_LEVELS])
+    every = [k for band in curves
+             for k in ring_figures.kvco_at(RING_LEVELS, [curves[band][v] for v in RING_LEVELS], KVCO_POINTS)]
+    figures = {
+        "f_min_ghz": curves[0][WINDOW_LOW],
+        "f_max_ghz": curves[last][WINDOW_HIGH],
+        "overlap_min_pct": ring_figures.overlap_min_pct(curves, WINDOW_LOW, WINDOW_HIGH),
+        "reach_low_ghz": curves[0][REACH_LOW],
+        "reach_high_ghz": curves[last][REACH_HIGH],
+        "kvco_ghz_per_v": float(np.mean(slopes[2:4])),
+        "kvco_spread_pct": ring_figures.kvco_spread_pct(curves, REACH_LOW, REACH_HIGH),
+        "kvco_min_ghz_per_v": min(every),
+        "kvco_max_ghz_per_v": max(every),
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+    print(f"band {centre} is nearest {TARGET_HZ / 1e9:.1f} GHz at {CENTRE} V; the tuning figures below come "
+          f"from the ring table of the block benches (schematic, {ng.corner_name()})", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}", flush=True)
+    return figures
+
+
 def bench_model(bench):
     model = model_binary()
     params = bench.folder / f"params_{ng.corner_name()}.txt"
     runs = pll_blocks.Runs(bench.folder / "blocks")
-    pll_blocks.write_params(params, pll_blocks.measure_all(runs))
+    values = pll_blocks.measure_all(runs)
+    pll_blocks.write_params(params, values)
     bench.cpu.append(("blocks", runs.total()))
     print(f"block benches: {runs.total():.1f} s of CPU, parameters in {params}", flush=True)
+
+    tuning_figures(values["ring_band"], bench.folder)
 
     report = run_report(model, ["--params", str(params)])
     print(report, end="", flush=True)
@@ -859,18 +901,24 @@ def tuning_fit(points, v0):
 
 
 def settling_figures(run):
-    """Lock figures of the settling run: 16 cycles from the preset, the step, 32 cycles."""
-    error, ref_edges = run["error"], run["ref_edges"]
-    before = SETTLE_BEFORE_CYCLES
-    step_at_detector = ref_edges[before] - ref_edges[before - 1] - REF_PERIOD
-    if abs(step_at_detector - STEP) > STEP_TOLERANCE:
-        raise BenchError(f"the phase step reached the detector as {step_at_detector * 1e12:.2f} ps")
+    """Lock figures of the settling run: 48 cycles from the preset with the reference 50 ps late."""
+    error = run["error"]
+    if len(error) != SETTLE_CYCLES:
+        raise BenchError(f"the settling run has {len(error)} reference cycles, not {SETTLE_CYCLES}")
     return {
         "phase_error_start_ps": abs(error[0]) * 1e12,
-        "phase_error_before_step_ps": np.max(np.abs(error[before - SETTLE_END_CYCLES:before])) * 1e12,
-        "step_peak_ps": np.max(np.abs(error[before:])) * 1e12,
         "phase_error_end_ps": np.max(np.abs(error[-SETTLE_END_CYCLES:])) * 1e12,
+        "phase_error_end_mean_ps": float(np.mean(error[-SETTLE_END_CYCLES:])) * 1e12,
     }
+
+
+def settling_state(run):
+    """The model's start: the preset filter state and the first reference and feedback edges."""
+    later = run["fb_edges"][run["fb_edges"] > START_IGNORE]
+    if len(later) == 0:
+        raise BenchError("the settling run has no feedback edge")
+    return {"t0": 0.0, "vc1": run["vc1"][0], "vctrl": run["vctrl"][0],
+            "ref_first_s": run["ref_edges"][0], "fb_first_s": later[0]}
 
 
 def settling_run(bench, band, code, vctrl, fit, divider):
@@ -887,70 +935,66 @@ def settling_run(bench, band, code, vctrl, fit, divider):
     delay = driver_delay(bench)
     omega = 2 * np.pi * TARGET_HZ / DIVIDE
     theta0 = 2 * np.pi * divider * TARGET_HZ / DIVIDE - omega * SETTLE_FIRST_EDGE
-    edges = step_edges(SETTLE_FIRST_EDGE + SETTLE_START_ERROR, delay, SETTLE_BEFORE_CYCLES, SETTLE_AFTER_CYCLES)
+    edges = step_edges(SETTLE_FIRST_EDGE + SETTLE_START_ERROR, delay, SETTLE_CYCLES, 0)
     stop = edges[-1] + REF_EDGE + delay + 0.5 * REF_PERIOD + 50e-12
     (bench.folder / "loop_reference.inc").write_text(reference_source(edges, stop))
     values = {"tstop": stop, "tmax": SETTLE_MAX_STEP, "vstart": vctrl, **bits("code", code, 5),
               "f0": f0, "k1": k1, "k2": k2, "divide": DIVIDE, "delay": divider, "theta0": theta0,
               "fnom": TARGET_HZ}
     print(f"settling run at {ng.corner_name()}: fitted oscillator {f0 / 1e9:.4f} GHz, {k1 / 1e9:.3f} GHz/V, "
-          f"{k2 / 1e9:.3f} GHz/V2, divider delay {divider * 1e12:.1f} ps; {SETTLE_BEFORE_CYCLES} cycles, "
-          f"a {STEP * 1e12:.0f} ps step, {SETTLE_AFTER_CYCLES} cycles at {SETTLE_MAX_STEP * 1e12:.1f} ps steps",
+          f"{k2 / 1e9:.3f} GHz/V2, divider delay {divider * 1e12:.1f} ps; {SETTLE_CYCLES} cycles from the preset "
+          f"with the reference {SETTLE_START_ERROR * 1e12:.0f} ps late, at {SETTLE_MAX_STEP * 1e12:.1f} ps steps",
           flush=True)
     bench.run("loop_settling", bench.deck("loop_settling.sp", values), expect=["loop.txt"])
-    run = loop_trajectory(bench.folder / "loop.txt", len(edges))
-    write_trajectory(bench.folder / "phase_error.csv", run)
-    return run
+    return loop_trajectory(bench.folder / "loop.txt", len(edges))
 
 
 def bench_loop(bench):
-    """The loop at N = 16 by the runs that stand in for the whole transistor loop.
+    """The settling run at N = 16, with the model's figure for the same sequence.
 
-    The whole loop across the step, four cycles, the step and 24 more, takes about
-    34 minutes of CPU at tt, over the bench's 30. The settling run gives the lock
-    figure. Ten reference cycles of the whole transistor loop, four before the
-    100 ps step at the detector and six after, give the count, the sign of the
-    correction on the step, and the model comparison over those six edges.
-    `make loop-transistor` runs the whole loop across 24 cycles with the same
-    comparison.
+    The whole transistor loop cannot settle within the bench's minutes, so the
+    bias, detector, pump and filter are transistors and the oscillator and
+    divider are fitted to the transistor ring and dividers at the corner. The
+    loop starts from the preset with the reference 50 ps late and takes no step.
+    The in-lock runs on transistors alone are the inlock bench's.
     """
     corner = ng.corner_name()
     figures, runs = {}, {}
     band, vctrl, freq, kvco, points, code = find_loop_preset(bench, figures, runs)
 
-    # settling run with the fitted oscillator and divider
+    # model parameters first, so that a fault in them shows before the long run
     fit = tuning_fit(points, vctrl)
     blocks = pll_blocks.Runs(bench.folder / "blocks")
     divider = pll_blocks.divider_delay(blocks, band, vctrl)
     bench.cpu.append(("divider", blocks.total()))
-    settled = settling_figures(settling_run(bench, band, code, vctrl, fit, divider))
-    figures.update(settled)
-    figures["divider_delay_ps"] = divider * 1e12
-    for name in settled:
-        runs[name] = (f"loop_settling (transistor bias, detector, pump and filter with the oscillator and "
-                      f"divider fitted to the transistor ring and dividers, {corner})")
-    runs["divider_delay_ps"] = f"the block benches' divider run (ring and both dividers, schematic transistors, {corner})"
-
-    # the model's parameters for the step, before the transistor run so that a fault shows early
     values, blocks_cpu = step_parameters(bench.folder, band, vctrl, code, fit, divider)
     bench.cpu.append(("blocks", blocks_cpu))
     params = write_step_parameters(bench.folder, values, band, "loop")
 
-    # ten cycles of the whole transistor loop across the step
-    label = f"loop_step (whole loop, schematic transistors, ten reference cycles, {corner})"
-    run, cost = transistor_step_run(bench, band, code, vctrl, SHORT_AFTER_CYCLES)
-    short = loop_figures(run, BEFORE_CYCLES, SHORT_AFTER_CYCLES)
-    named = {"count_error": short["count_error"], "correction_ok": short["correction_ok"],
-             "step_at_detector_ps": short["step_at_detector_ps"], "driver_delay_ps": short["driver_delay_ps"],
-             "transistor_phase_error_before_step_ps": short["phase_error_before_step_ps"],
-             "transistor_step_peak_ps": short["step_peak_ps"], **cost}
-    figures.update(named)
-    for name in named:
+    # settling run with the fitted oscillator and divider
+    run = settling_run(bench, band, code, vctrl, fit, divider)
+    settled = settling_figures(run)
+    figures.update(settled)
+    figures["divider_delay_ps"] = divider * 1e12
+    label = (f"loop_settling (transistor bias, detector, pump and filter with the oscillator and divider fitted "
+             f"to the transistor ring and dividers, {corner})")
+    for name in settled:
         runs[name] = label
-    model_errors = model_comparison(bench, params, band, code, run, SHORT_AFTER_CYCLES, figures, runs, label)
-    write_trajectory(bench.folder / "phase_error_transistor.csv", run, model_errors)
-    print(f"model_error_pct covers the {SHORT_AFTER_CYCLES} reference edges after the step of this run; "
-          f"`make loop-transistor` compares {AFTER_CYCLES}", flush=True)
+    runs["divider_delay_ps"] = f"the block benches' divider run (ring and both dividers, schematic transistors, {corner})"
+
+    # the model on the same sequence, from the same start
+    state = settling_state(run)
+    model_edges, model_errors = model_step(params, band, code, state, bench.folder, SETTLE_CYCLES,
+                                           "model_settling.csv")
+    if np.max(np.abs(model_edges - run["ref_edges"])) > 2e-12:
+        raise BenchError("the model's reference edges are not those of the settling run")
+    figures["model_phase_error_end_ps"] = float(np.max(np.abs(model_errors[-SETTLE_END_CYCLES:])))
+    runs["model_phase_error_end_ps"] = (f"the model's step command from the preset state of the settling run, "
+                                        f"{SETTLE_CYCLES} cycles ({corner})")
+    print("cycle  settling_run_ps  model_ps")
+    for k, (a, b) in enumerate(zip(run["error"] * 1e12, model_errors)):
+        print(f"{k:5d}  {a:15.2f}  {b:8.2f}")
+    write_trajectory(bench.folder / "phase_error.csv", run, model_errors, model_from=0)
     figures["cpu_s"] = bench.cpu_total()
     runs["cpu_s"] = f"every run of this bench ({corner})"
     print_figures(figures, runs)

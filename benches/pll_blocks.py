@@ -31,11 +31,10 @@ KIT_CELL_BLOCKS = ("pfd", "div79")
 
 REF_HZ = 250e6
 BANDS = 16
-# Five levels across the window and beyond its ends. Between them, straight lines
-# miss the seven-level curves of bands 0 and 15 at ss by at most 0.04 % of
-# frequency (band 15, the most curved); the model extends the end segments.
-RING_LEVELS = [0.200, 0.250, 0.325, 0.400, 0.450]
-LEVELS_A_RUN = 5
+# Seven levels: the window's ends (range and overlap), the controller's reach at
+# 0.225 and 0.425 V, and the centre; the model extends the end segments
+RING_LEVELS = [0.200, 0.225, 0.275, 0.325, 0.375, 0.425, 0.450]
+LEVELS_A_RUN = 7
 PUMP_LEVELS = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45]
 CENTRE = 0.325
 TARGET_HZ = 4.0e9

@@ -39,12 +39,12 @@ def main(folder, out, title):
     model = [(t, float(r["model_phase_error_ps"])) for t, r in zip(time, rows)
              if r.get("model_phase_error_ps", "").strip()]
 
-    # phase error, with the model's after the step
+    # phase error, with the model's from its start state
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
     top.plot(time, error, ".-", markersize=3, label="loop run")
     if model:
         top.plot([t for t, _ in model], [e for _, e in model], "x--", markersize=3, linewidth=0.8,
-                 color="tab:red", label="model, started at the step")
+                 color="tab:red", label="model, from the run's state")
         top.legend(fontsize=7)
     top.axhline(10, color="grey", linewidth=0.6, linestyle="--")
     top.axhline(-10, color="grey", linewidth=0.6, linestyle="--")

@@ -1,5 +1,4 @@
 # Ring oscillator bench
-import argparse
 import pathlib
 import re
 import sys
@@ -11,22 +10,27 @@ import ngspice_run as ng  # noqa: E402
 from measure import MeasureError, crossings, load_wrdata  # noqa: E402
 import ring_figures as rf  # noqa: E402
 
-BLOCKS = ["spice/ring.sp", "spice/phase_buffer.sp", "spice/sampler.sp"]
+BLOCKS = ["spice/bias.sp", "spice/ring.sp", "spice/phase_buffer.sp", "spice/sampler.sp"]
 HERE = pathlib.Path(__file__).resolve().parent
 CLOCK_LOAD = HERE / "loads" / "sampler_clock_load.sp"
 LEGS_OP = HERE / "decks" / "ring_legs_op.sp"
 NOISE = HERE / "decks" / "ring_noise.sp"
 BIAS = HERE.parent / "spice" / "bias.sp"
 
-LEVELS = [0.20, 0.225, 0.275, 0.325, 0.375, 0.425, 0.45]
-LOW, HIGH, CENTRE = 0.20, 0.45, 0.325
-REACH_LOW, REACH_HIGH = 0.225, 0.425
+# Band probe: a step into the window centre gives the band's frequency and the
+# virtual ground's pole. It runs at 1.65 ps, because band 15 aborted at 3.3 ps at tt
+# with this deck's KLU solver.
+PROBE_LEVELS = [0.275, 0.325]
+HIGH, CENTRE = 0.45, 0.325
 START = 1.5e-9
 STEP = 2.6e-9
 SETTLE = 0.9e-9
+PROBE_STEP = 1.65e-12
 MAX_STEP = 1.65e-12
 BANDS = 16
-KVCO_POINTS = [0.225, 0.325, 0.425]
+RATES = {14: 3.5, 16: 4.0, 18: 4.5}
+# Probes of neighbouring bands a rate, after the first guess
+SEARCH_PROBES = 4
 
 
 def bits(band):
@@ -59,8 +63,8 @@ def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu
         "vz vss 0 0",
     ]
 
-    # bias stand-in, band bits and control
-    lines.append("ibias vddb nbias 4.5u")
+    # bias block, band bits and control
+    lines += ["ven en 0 {vdd}", "xbias vddb vss en nbias pbias vpre bias"]
     if enable is None:
         levels = [f"{{{b}*vdd}}" for b in bits(band)]
         lines += [f"vbit{k} b{k} 0 {levels[k]}" for k in range(4)]
@@ -69,8 +73,6 @@ def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu
         v = ng.param("vdd")
         lines += [f"vbit{k} b{k} 0 pwl(0 0 {ramp} {b * v:.4f})" for k, b in enumerate(bits(band))]
     lines += [
-        "Nbiasa nbias nbias biasm vss nmos_lvt l=20n nfin=2",
-        "Nbiasb biasm nbias vss vss nmos_lvt l=20n nfin=2",
         "vhold hold 0 {vdd}",
         f"vctrls vcs 0 {vctrl_source}",
         "rctrl vcs vctrl {1k*rscale}",
@@ -82,7 +84,6 @@ def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu
         "Ndivp div tap vddq vddq pmos_lvt l=20n nfin=4",
         "Ndivn div tap vss vss nmos_lvt l=20n nfin=4",
         "cwdiv div vss {cwire*cscale}",
-        "cwnbias nbias vss {cwire*cscale}",
         "cwvctrl vctrl vss {cwire*cscale}",
     ]
 
@@ -153,7 +154,7 @@ def fine_share_pct(folder, band=0):
 
 
 def bias_point(folder):
-    """Operating point of the legs' bias nodes, the transients' initial conditions."""
+    """Operating point of the bias block and the legs' bias nodes, the transients' initial conditions."""
     log = legs_point(folder, "legs_op")
     names = {"nbias": "nbias", "xlegs.pcopy": "xring.xlegs.pcopy", "xlegs.nloc": "xring.xlegs.nloc",
              "xlegs.nf": "xring.xlegs.nf"}
@@ -163,6 +164,10 @@ def bias_point(folder):
         if not m:
             raise MeasureError(f"the legs' operating point gives no v({node})")
         initial[target] = float(m.group(1))
+    for node, value in re.findall(r"^(xbias\.[A-Za-z0-9_.]+|pbias|vpre) = ([-+0-9.eE]+)$", log, re.M):
+        initial[node] = float(value)
+    if not any(node.startswith("xbias.") for node in initial):
+        raise MeasureError("the legs' operating point gives no node of the bias block")
     return initial
 
 
@@ -185,55 +190,71 @@ def noise(folder, band, vground, quiet_level=None):
     return float(m.group(1)), spectra[0] ** 2, spectra[1] ** 2
 
 
-def simulate(folder, title, build, columns):
-    """Run a deck at the bench's fixed step and solver."""
-    log = ng.run(folder, title, build(True, MAX_STEP), expect=[f"{title}.txt"])
+def simulate(folder, title, build, columns, step=MAX_STEP):
+    """Run a deck at the given largest step."""
+    log = ng.run(folder, title, build(True, step), expect=[f"{title}.txt"])
     time, values = load_wrdata(folder / f"{title}.txt", columns, single_scale=True)
     return ng.cpu_seconds(log), time, values
 
 
-def tuning(folder, bands, load, initial):
-    """Frequency of every band over the control staircase, and each band's vgnd response."""
-    stop = START + len(LEVELS) * STEP
-    steps = [(START + k * STEP, START + (k + 1) * STEP) for k in range(len(LEVELS))]
-    source = staircase(LEVELS, START, STEP)
-    curves, poles, cpu = {}, {}, 0.0
+def probe(folder, band, initial):
+    """Frequency at the window centre and virtual-ground pole of one band, from a step into the centre."""
+    title = f"probe{band:02d}"
+    # run a little past the last level, so that rounding cannot end the run inside it
+    stop = START + len(PROBE_LEVELS) * STEP + 20e-12
+    steps = [(START + k * STEP, START + (k + 1) * STEP) for k in range(len(PROBE_LEVELS))]
+    source = staircase(PROBE_LEVELS, START, STEP)
     level = ng.param("vdd") / 2 + 0.1
-    for band in bands:
-        title = f"tuning{band:02d}"
 
-        def build(klu, step):
-            return deck(title, band, source, load, stop, ["v(p0)", "v(xring.vgnd)"],
-                        {**initial, "p0": ng.param("vdd"), "p4": 0.3}, klu=klu, step=step)
+    def build(klu, step):
+        return deck(title, band, source, "clock", stop, ["v(p0)", "v(xring.vgnd)"],
+                    {**initial, "p0": ng.param("vdd"), "p4": 0.3}, klu=klu, step=step)
 
-        seconds, time, (p0, vgnd) = simulate(folder, title, build, 2)
-        cpu += seconds
-        freq = rf.staircase_frequencies(time, p0, level, steps, SETTLE)
-        curves[band] = {v: f / 1e9 for v, f in zip(LEVELS, freq)}
-        text = " ".join(f"{curves[band][v]:.3f}" for v in LEVELS)
-        kvco = rf.kvco_at(LEVELS, [curves[band][v] for v in LEVELS], KVCO_POINTS)
-        slopes = " ".join(f"{k:.3f}" for k in kvco)
-        print(f"band {band:2d}: {text} GHz, Kvco {slopes} GHz/V at {KVCO_POINTS} V", flush=True)
-
-        # virtual-ground time constant on the step into the window centre
-        k = LEVELS.index(CENTRE)
-        edges = crossings(time, p0, level, "rise")
-        edges = edges[(edges >= steps[k - 1][0] + SETTLE) & (edges <= steps[k][1])]
-        centres, means = rf.cycle_means(time, vgnd, edges)
-        poles[band] = 1.0 / (2 * np.pi * rf.time_constant(centres, means, steps[k][0]))
-    return curves, poles, cpu
+    cpu, time, (p0, vgnd) = simulate(folder, title, build, 2, PROBE_STEP)
+    freq = rf.staircase_frequencies(time, p0, level, steps, SETTLE)[-1]
+    edges = crossings(time, p0, level, "rise")
+    edges = edges[(edges >= steps[0][0] + SETTLE) & (edges <= steps[1][1])]
+    centres, means = rf.cycle_means(time, vgnd, edges)
+    pole = 1.0 / (2 * np.pi * rf.time_constant(centres, means, steps[1][0]))
+    print(f"band {band:2d}: {freq / 1e9:.4f} GHz at {CENTRE} V, virtual-ground pole {pole / 1e6:.0f} MHz",
+          flush=True)
+    return {"freq": freq, "pole": pole, "cpu": cpu}
 
 
-def write_tuning(folder, curves):
-    rows = ["band,vctrl,ghz"]
-    for band in sorted(curves):
-        rows += [f"{band},{v:.3f},{curves[band][v]:.5f}" for v in LEVELS]
-    (folder / "tuning.csv").write_text("\n".join(rows) + "\n")
+def nearest_bands(folder, initial):
+    """Band nearest each rate's clock at the window centre, from probes of bands 0 and 15 and their neighbours."""
+    probes = {}
+
+    def at(band):
+        if band not in probes:
+            probes[band] = probe(folder, band, initial)
+        return probes[band]["freq"]
+
+    low, high = at(0), at(BANDS - 1)
+    if not high > low:
+        raise MeasureError("band 15 is not faster than band 0")
+    chosen = {}
+    for divide, ghz in RATES.items():
+        target = ghz * 1e9
+        band = int(round((target - low) / (high - low) * (BANDS - 1)))
+        band = min(max(band, 0), BANDS - 1)
+        for _ in range(SEARCH_PROBES):
+            step = 1 if at(band) < target else -1
+            neighbour = band + step
+            if not 0 <= neighbour < BANDS or abs(at(neighbour) - target) >= abs(at(band) - target):
+                break
+            band = neighbour
+        else:
+            raise MeasureError(f"no band nearest {ghz} GHz within {SEARCH_PROBES} probes")
+        chosen[divide] = band
+        print(f"N = {divide}: band {band} is nearest {ghz} GHz at {CENTRE} V ({at(band) / 1e9:.4f} GHz)",
+              flush=True)
+    return chosen, probes
 
 
-def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9):
+def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9, title=None):
     """Band at the window centre: ring edges, buffer delay and edges, supply currents."""
-    title = f"centre_{load}"
+    title = title or f"centre_{load}"
     saves = [f"v(p{k})" for k in range(8)] + [f"v(ck{k})" for k in range(8)]
     saves += ["i(vq)", "i(vl)", "i(vi)", "i(vs)", "v(xring.vgnd)", "v(tap)"]
 
@@ -292,9 +313,8 @@ def operating(folder, band, load, initial, stop=5.5e-9, start=2.5e-9):
     )
 
 
-def startup(folder, band, initial, enable=0.5e-9, stop=8e-9):
+def startup(folder, band, initial, enable=0.5e-9, stop=8e-9, title="startup"):
     """Ring current ramped on from equal node pairs, with the bias running."""
-    title = "startup"
     ramp = f"pwl(0 0 {enable:.4e} 0 {enable + 300e-12:.4e} {CENTRE})"
     saves = ["v(p0)", "v(p4)"]
 
@@ -312,69 +332,56 @@ def startup(folder, band, initial, enable=0.5e-9, stop=8e-9):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--bands", default=None, help="comma-separated bands, default all")
-    parser.add_argument("--tuning-load", default="clock", choices=["sampler", "clock"])
-    args = parser.parse_args()
-    bands = list(range(BANDS)) if args.bands is None else [int(b) for b in args.bands.split(",")]
-
     folder = ng.run_folder()
     print(f"ring bench at {ng.corner_name()} in {folder}", flush=True)
     figures, cpu = {}, 0.0
     initial = bias_point(folder)
 
-    # tuning curves
-    # The sweep runs with the clock-only sampler loads, which halve its time. The
-    # centre runs below compare them with the full samplers, and the ring frequency
-    # of the centre band is checked against its tuning run.
-    curves, poles, seconds = tuning(folder, bands, args.tuning_load, initial)
-    cpu += seconds
-    write_tuning(folder, curves)
-    if bands == list(range(BANDS)):
-        figures["f_min_ghz"] = curves[0][LOW]
-        figures["f_max_ghz"] = curves[BANDS - 1][HIGH]
-        figures["overlap_min_pct"] = rf.overlap_min_pct(curves, LOW, HIGH)
-        figures["reach_low_ghz"] = curves[0][REACH_LOW]
-        figures["reach_high_ghz"] = curves[BANDS - 1][REACH_HIGH]
-    centre = rf.nearest_band(curves, CENTRE, 4.0)
-    slopes = rf.local_kvco(LEVELS, [curves[centre][v] for v in LEVELS])
-    figures["kvco_ghz_per_v"] = float(np.mean(slopes[2:4]))
-    figures["kvco_spread_pct"] = rf.kvco_spread_pct(curves, REACH_LOW, REACH_HIGH)
-    every = [k for band in bands
-             for k in rf.kvco_at(LEVELS, [curves[band][v] for v in LEVELS], KVCO_POINTS)]
-    figures["kvco_min_ghz_per_v"] = min(every)
-    figures["kvco_max_ghz_per_v"] = max(every)
-    figures["vground_pole_mhz"] = min(poles.values()) / 1e6
-    print(f"band {centre} is nearest 4 GHz at {CENTRE} V", flush=True)
+    # band nearest each rate, with its virtual-ground pole
+    bands, probes = nearest_bands(folder, initial)
+    cpu += sum(p["cpu"] for p in probes.values())
+    figures["vground_pole_mhz"] = min(probes[b]["pole"] for b in bands.values()) / 1e6
 
-    # centre band with full samplers and with clock-only loads
-    full = operating(folder, centre, "sampler", initial)
-    clock = operating(folder, centre, "clock", initial)
-    cpu += full["cpu"] + clock["cpu"]
-    print(f"centre band runs at {full['frequency'] / 1e9:.3f} GHz with full samplers against "
-          f"{curves[centre][CENTRE]:.3f} GHz in its tuning run, "
-          f"virtual ground {full['vgnd']:.3f} V, samplers draw "
-          f"{full['sampler_power'] * 1e3:.3f} mW", flush=True)
-    figures["ring_edge_asymmetry_ps"] = full["ring_asym"] * 1e12
-    figures["buffer_edge_asymmetry_ps"] = full["buffer_asym"] * 1e12
-    figures["buffer_delay_ps"] = full["delays"].max() * 1e12
-    figures["buffer_edge_ps"] = full["edge"] * 1e12
+    # each rate's band with full samplers: edges, buffers, power, start-up
+    worst = {"ring_edge_asymmetry_ps": 0.0, "buffer_edge_asymmetry_ps": 0.0, "buffer_delay_ps": 0.0,
+             "buffer_edge_ps": 0.0, "startup_ns": 0.0}
+    full_at = {}
+    for divide, band in bands.items():
+        full = operating(folder, band, "sampler", initial, title=f"centre_n{divide}")
+        seconds, start = startup(folder, band, initial, title=f"startup_n{divide}")
+        cpu += full["cpu"] + seconds
+        full_at[divide] = full
+        rate = {
+            "ring_edge_asymmetry_ps": full["ring_asym"] * 1e12,
+            "buffer_edge_asymmetry_ps": full["buffer_asym"] * 1e12,
+            "buffer_delay_ps": full["delays"].max() * 1e12,
+            "buffer_edge_ps": full["edge"] * 1e12,
+            "startup_ns": start * 1e9,
+        }
+        print(f"N = {divide}, band {band}: {full['frequency'] / 1e9:.4f} GHz with full samplers, "
+              f"virtual ground {full['vgnd']:.3f} V, samplers draw {full['sampler_power'] * 1e3:.3f} mW", flush=True)
+        for name, value in rate.items():
+            figures[f"{name}_n{divide}"] = value
+            worst[name] = max(worst[name], value)
+        figures[f"power_mw_n{divide}"] = full["ring_power"] * 1e3
+        figures[f"buffers_power_mw_n{divide}"] = full["buffer_power"] * 1e3
+    figures.update(worst)
+    figures["tap_swing_pct"] = 100.0 * min(f["tap_swing"] for f in full_at.values())
+
+    # clock-only loads against full samplers at 4.0 GHz, for the decks that use them
+    centre = bands[16]
+    full = full_at[16]
+    clock = operating(folder, centre, "clock", initial, title="centre_clock")
+    cpu += clock["cpu"]
     figures["clock_load_delay_diff_ps"] = np.abs(full["delays"] - clock["delays"]).max() * 1e12
     figures["clock_load_power_diff_pct"] = (
         100.0 * abs(full["buffer_power"] - clock["buffer_power"]) / full["buffer_power"])
-    # the sweep and the start-up run use the clock-only loads, so print what that costs in frequency
     figures["clock_load_freq_diff_pct"] = (
         100.0 * abs(full["frequency"] - clock["frequency"]) / full["frequency"])
-    figures["tap_swing_pct"] = 100.0 * full["tap_swing"]
     figures["power_mw"] = full["ring_power"] * 1e3
     figures["buffers_power_mw"] = full["buffer_power"] * 1e3
 
-    # start-up from a symmetric state
-    seconds, figures["startup_ns"] = startup(folder, centre, initial)
-    cpu += seconds
-    figures["startup_ns"] *= 1e9
-
-    # leg current noise, filter active, with the bias block and with a quiet gate bias
+    # leg current noise at 4.0 GHz, filter active, with the bias block and with a quiet gate bias
     level, bias_1m, bias_100m = noise(folder, centre, full["vgnd"])
     _, own_1m, own_100m = noise(folder, centre, full["vgnd"], quiet_level=level)
     figures["leg_noise_bias_1mhz_a2hz"] = bias_1m
@@ -384,6 +391,8 @@ def main():
     figures["fine_share_pct"] = fine_share_pct(folder)
     figures["cpu_s"] = cpu
 
+    print("the figures below come from the schematic ring with the bias block, its taps, the eight phase "
+          f"buffers and their sampler loads at {ng.corner_name()}; the tuning rows come from the model bench")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")

@@ -302,3 +302,73 @@ def test_parse_report_rejects_a_missing_or_bad_figure():
         pb.parse_report("rj_rms_ps = 1.0\n", ["rj_rms_ps", "rj_worst_divide"])
     with pytest.raises(pb.BenchError):
         pb.parse_report("rj_rms_ps = nan\n", ["rj_rms_ps"])
+
+
+# Tuning figures of the model bench's ring table
+
+def linear_table(base=3.0e9, band_step=0.1e9, kvco=1.6e9):
+    levels = pb.RING_LEVELS
+    return {b: [base + band_step * b + kvco * (v - 0.2) for v in levels] for b in range(16)}
+
+
+def test_tuning_figures_of_a_linear_table(tmp_path):
+    figures = pb.tuning_figures(linear_table(), tmp_path)
+    assert figures["f_min_ghz"] == pytest.approx(3.0)
+    assert figures["f_max_ghz"] == pytest.approx(3.0 + 1.5 + 0.4)
+    # band k at 0.45 V against band k+1 at 0.20 V: (0.4 - 0.1) / (3.0 + 0.1 (k+1)), least at band 14
+    assert figures["overlap_min_pct"] == pytest.approx(100 * 0.3 / 4.5)
+    assert figures["reach_low_ghz"] == pytest.approx(3.04)
+    assert figures["reach_high_ghz"] == pytest.approx(4.5 + 0.36)
+    assert figures["kvco_ghz_per_v"] == pytest.approx(1.6)
+    assert figures["kvco_spread_pct"] == pytest.approx(0.0, abs=1e-9)
+    rows = (tmp_path / "tuning.csv").read_text().splitlines()
+    assert rows[0] == "band,vctrl,ghz" and len(rows) == 1 + 16 * len(pb.RING_LEVELS)
+
+
+def test_tuning_figures_take_the_least_overlap_in_either_order(tmp_path):
+    table = linear_table()
+    table[3] = [f - 0.25e9 for f in table[3]]
+    low_first = pb.tuning_figures(table, tmp_path)["overlap_min_pct"]
+    table = linear_table()
+    table[11] = [f - 0.25e9 for f in table[11]]
+    high_first = pb.tuning_figures(table, tmp_path)["overlap_min_pct"]
+    assert low_first < 100 * 0.3 / 4.5 and high_first < 100 * 0.3 / 4.5
+    assert low_first == pytest.approx(100 * (3.0 + 0.3 + 0.4 - 0.25 - 3.4) / 3.4)
+    assert high_first == pytest.approx(100 * (3.0 + 1.1 + 0.4 - 0.25 - 4.2) / 4.2)
+
+
+def test_tuning_figures_refuse_a_missing_band(tmp_path):
+    table = linear_table()
+    del table[7]
+    with pytest.raises(pb.BenchError):
+        pb.tuning_figures(table, tmp_path)
+
+
+# Settling run figures
+
+def settling_run(offset_ps=-3.0, cycles=pb.SETTLE_CYCLES):
+    error = np.array([-50e-12 * np.exp(-k / 3.0) + offset_ps * 1e-12 for k in range(cycles)])
+    ref = 1.05e-9 + 4e-9 * np.arange(cycles)
+    return {"error": error, "ref_edges": ref, "fb_edges": ref + error, "vc1": np.array([0.33, 0.331]),
+            "vctrl": np.array([0.33, 0.34])}
+
+
+def test_settling_figures_judge_the_last_eight_cycles():
+    figures = pb.settling_figures(settling_run(-3.0))
+    assert figures["phase_error_start_ps"] == pytest.approx(53.0)
+    assert figures["phase_error_end_ps"] == pytest.approx(3.0, abs=0.01)
+    assert figures["phase_error_end_mean_ps"] == pytest.approx(-3.0, abs=0.01)
+    late = settling_run(+12.0)
+    assert pb.settling_figures(late)["phase_error_end_ps"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_settling_figures_refuse_a_short_run():
+    with pytest.raises(pb.BenchError):
+        pb.settling_figures(settling_run(cycles=pb.SETTLE_CYCLES - 1))
+
+
+def test_settling_state_starts_at_the_preset():
+    state = pb.settling_state(settling_run())
+    assert state["vc1"] == 0.33 and state["vctrl"] == 0.33
+    assert state["ref_first_s"] == pytest.approx(1.05e-9)
+    assert state["fb_first_s"] == pytest.approx(1.05e-9 - 53e-12)

@@ -2,11 +2,11 @@
 
 * set by the script
 .param bit0=0 bit1=0 bit2=0 bit3=0
-.param level0=0.200 level1=0.250 level2=0.325 level3=0.400 level4=0.450
+.param level0=0.200 level1=0.225 level2=0.275 level3=0.325 level4=0.375 level5=0.425 level6=0.450
 .param start=1.5n step=1.95n settle=1.0n periods=2 maxstep=1.65p
 
 .param ramp=20p
-.param tstop={start+5*step}
+.param tstop={start+7*step}
 .param half={vdd/2}
 
 * supplies
@@ -43,7 +43,9 @@ vctrls vcs 0 pwl(0 {level0}
 + {start+step} {level0} {start+step+ramp} {level1}
 + {start+2*step} {level1} {start+2*step+ramp} {level2}
 + {start+3*step} {level2} {start+3*step+ramp} {level3}
-+ {start+4*step} {level3} {start+4*step+ramp} {level4})
++ {start+4*step} {level3} {start+4*step+ramp} {level4}
++ {start+5*step} {level4} {start+5*step+ramp} {level5}
++ {start+6*step} {level5} {start+6*step+ramp} {level6})
 rctrl vcs vctrl 100
 cctrl vctrl vss {0.75p*cscale}
 
@@ -123,6 +125,8 @@ cwck7 ck7 vss {cwire*cscale}
 .meas tran period2 trig v(tap) val={half} cross=1 td={start+2*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+2*step+settle}
 .meas tran period3 trig v(tap) val={half} cross=1 td={start+3*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+3*step+settle}
 .meas tran period4 trig v(tap) val={half} cross=1 td={start+4*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+4*step+settle}
+.meas tran period5 trig v(tap) val={half} cross=1 td={start+5*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+5*step+settle}
+.meas tran period6 trig v(tap) val={half} cross=1 td={start+6*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+6*step+settle}
 
 * last edge of each count, which must fall inside its level
 .meas tran last0 when v(tap)={half} cross={2*periods+1} td={start+settle}
@@ -130,6 +134,8 @@ cwck7 ck7 vss {cwire*cscale}
 .meas tran last2 when v(tap)={half} cross={2*periods+1} td={start+2*step+settle}
 .meas tran last3 when v(tap)={half} cross={2*periods+1} td={start+3*step+settle}
 .meas tran last4 when v(tap)={half} cross={2*periods+1} td={start+4*step+settle}
+.meas tran last5 when v(tap)={half} cross={2*periods+1} td={start+5*step+settle}
+.meas tran last6 when v(tap)={half} cross={2*periods+1} td={start+6*step+settle}
 
 .control
 run

@@ -2,13 +2,12 @@
 * The script puts the corner header and the ring netlist here.
 .param band0=0 band1=0 band2=0 band3=0 level=0.325 vground=0.3
 
-* supplies and bias stand-in
+* supplies and the bias block
 vq vddq 0 {vdd}
 vz vss 0 0
 vb vddb 0 {vdd}
-ibias vddb nbias 4.5u
-Nbiasa nbias nbias biasm vss nmos_lvt l=20n nfin=2
-Nbiasb biasm nbias vss vss nmos_lvt l=20n nfin=2
+ven en 0 {vdd}
+xbias vddb vss en nbias pbias vpre bias
 
 * band bits, control, and vgnd held at a typical level
 vh hold 0 {vdd}
@@ -27,5 +26,6 @@ xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vgnd ring_legs
 op
 print v(nbias) v(xlegs.pcopy) v(xlegs.nloc) v(xlegs.nf)
 print i(vg)
+print all
 .endc
 .end
