@@ -22,6 +22,17 @@ Settling find_settling(const std::vector<Loop::PhaseError>& errors, double t_end
     return {time, time <= t_end - margin_s};
 }
 
+double static_offset(const std::vector<Loop::PhaseError>& errors, double t_end, double span_s) {
+    double sum = 0;
+    int count = 0;
+    for (const Loop::PhaseError& e : errors) {
+        if (e.ref < t_end - span_s || std::isnan(e.error)) continue;
+        sum += e.error;
+        ++count;
+    }
+    return count ? sum / count : std::nan("");
+}
+
 LockPoint lock_point(const Params& params, int band, int code, int divide) {
     double target = divide * params.ref_hz;
 

@@ -21,6 +21,9 @@ struct Settling {
 Settling find_settling(const std::vector<Loop::PhaseError>& errors, double t_end, double margin_s,
                        double tolerance = kPhaseTolerance);
 
+// Mean phase error over the edges of the last span_s before t_end, NaN without an edge
+double static_offset(const std::vector<Loop::PhaseError>& errors, double t_end, double span_s);
+
 // Linear loop at the vctrl where the band meets N times the reference
 struct LockPoint {
     double vctrl;
@@ -62,6 +65,7 @@ struct RateFigures {
     double bandwidth_hz = 0;
     double peaking_db = 0;
     Settling settling{};
+    double static_offset_s = 0;
     bool locked_at_end = false;
     double locked_rise_s = -1;
     bool locked_after_settle = false;

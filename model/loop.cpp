@@ -157,6 +157,7 @@ void Loop::on_ref_toggle() {
         ref_edges_.push_back(t_);
         if (!up_) {
             up_ = true;
+            up_rise_ = t_;
             if (dn_) reset_end_ = t_ + p_.pfd_reset_s;
         }
     }
@@ -180,13 +181,31 @@ void Loop::on_fb_edge() {
     fb_edges_.push_back(t_);
     if (!dn_) {
         dn_ = true;
+        dn_rise_ = t_;
         if (up_) reset_end_ = t_ + p_.pfd_reset_s;
     }
 }
 
 void Loop::on_detector_reset() {
+    correct_pulse_charge();
     up_ = dn_ = false;
     reset_end_ = kNever;
+}
+
+// Bring the cycle's charge to the measured net charge at its skew. Beyond the table the pulses are wide
+// and the DC tables describe them, but the switching charge remains, so the end correction is held.
+void Loop::correct_pulse_charge() {
+    if (!bias_on_ || controls_.hold) return;
+    double skew = p_.skew_in_table(dn_rise_ - up_rise_);
+    double up = p_.up_a(controls_.icp, x_.vctrl);
+    double dn = p_.dn_a(controls_.icp, x_.vctrl);
+
+    // Charge of the model's own pump over the cycle
+    double modelled = up * std::max(skew, 0.0) - dn * std::max(-skew, 0.0) + (up - dn) * p_.pfd_reset_s;
+    double measured = p_.net_charge_c(divide_ratio(controls_.div_sel), skew);
+
+    // Put the difference on C2, as the pump's pulse does
+    x_.vctrl += (measured - modelled) / p_.c2_f;
 }
 
 void Loop::on_bias_start() {

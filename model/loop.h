@@ -108,6 +108,7 @@ private:
     void on_vco_edge();
     void on_fb_edge();
     void on_detector_reset();
+    void correct_pulse_charge();
     void on_bias_start();
     void apply_controls(const Controls& next);
 
@@ -127,6 +128,7 @@ private:
     double ref_step_time_ = 1e99, ref_step_s_ = 0;
 
     bool up_ = false, dn_ = false;
+    double up_rise_ = 0, dn_rise_ = 0;
     double reset_end_ = 1e99;
     std::deque<double> fb_pending_;
 

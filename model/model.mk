@@ -8,7 +8,7 @@ VERILATOR_ROOT_DIR = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 
 MODEL_CORE := params filter loop linear analysis noise
 MODEL_TOOL := controller report logic_bench main
-MODEL_TESTS := test_linear test_filter test_step test_figures test_params test_noise
+MODEL_TESTS := test_linear test_filter test_step test_figures test_params test_noise test_pulse
 MODEL_RTL := $(wildcard rtl/*.sv)
 MODEL_VERILATED := $(MODEL_BUILD)/verilated
 MODEL_CONTROLLER_LIB := $(MODEL_VERILATED)/libVroavel_ctrl.a $(MODEL_VERILATED)/libverilated.a

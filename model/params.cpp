@@ -23,7 +23,8 @@ const std::vector<std::string> kScalarKeys = {
     "ref_hz", "r_ohm", "c1_f", "c2_f", "vpre_v", "hold_ohm", "preset_tau_s", "bias_start_s",
     "pfd_reset_s", "divider_delay_s", "loop_delay_s"};
 const std::vector<std::string> kTableKeys = {"ring_band", "pump_up", "pump_dn"};
-const std::vector<std::string> kListKeys = {"ring_vctrl", "pump_vctrl"};
+const std::vector<std::string> kListKeys = {"ring_vctrl", "pump_vctrl", "pfd_charge_skew_s"};
+const std::vector<std::string> kChargeKeys = {"pfd_charge_c_n14", "pfd_charge_c_n16", "pfd_charge_c_n18"};
 const std::vector<int> kRequiredCodes = {1, 3, 14, 31};
 // Only the start-up uses these; a step file may leave them out
 const std::vector<std::string> kStartUpKeys = {"vpre_v", "hold_ohm", "preset_tau_s", "bias_start_s"};
@@ -135,6 +136,14 @@ double Params::dn_a(int code, double vctrl) const {
     return taper * pump_current(pump_dn, pump_vctrl, code, vctrl);
 }
 
+double Params::skew_in_table(double skew_s) const {
+    return std::clamp(skew_s, pfd_charge_skew_s.front(), pfd_charge_skew_s.back());
+}
+
+double Params::net_charge_c(int divide, double skew_s) const {
+    return interpolate(pfd_charge_skew_s, pfd_charge_c.at(divide), skew_in_table(skew_s));
+}
+
 void Params::scale_ring(double factor) {
     for (auto& row : ring_band)
         for (double& hz : row) hz *= factor;
@@ -168,7 +177,8 @@ Params parse_params(const std::string& text, const std::string& name, Use use) {
             tables[line.key].push_back(&line);
             continue;
         }
-        if (line.key != "corner" && !contains(kScalarKeys, line.key) && !contains(kListKeys, line.key))
+        if (line.key != "corner" && !contains(kScalarKeys, line.key) && !contains(kListKeys, line.key) &&
+            !contains(kChargeKeys, line.key))
             reader.fail(line, "unknown key");
         if (single.count(line.key))
             reader.fail(line, "repeats line " + std::to_string(single[line.key]->number));
@@ -178,6 +188,8 @@ Params parse_params(const std::string& text, const std::string& name, Use use) {
         if (!single.count(key) && !(use == Use::Step && contains(kStartUpKeys, key)))
             reader.fail("missing key " + key);
     for (const std::string& key : kListKeys)
+        if (!single.count(key)) reader.fail("missing key " + key);
+    for (const std::string& key : kChargeKeys)
         if (!single.count(key)) reader.fail("missing key " + key);
     if (!single.count("corner")) reader.fail("missing key corner");
     for (const std::string& key : kTableKeys)
@@ -219,6 +231,20 @@ Params parse_params(const std::string& text, const std::string& name, Use use) {
     p.ring_vctrl = reader.levels(*single["ring_vctrl"]);
     p.pump_vctrl = reader.levels(*single["pump_vctrl"]);
     if (p.pump_vctrl.front() <= 0) reader.fail(*single["pump_vctrl"], "levels must be above 0 V");
+
+    // Read the net charge tables, one line a rate
+    const Line& skews = *single["pfd_charge_skew_s"];
+    p.pfd_charge_skew_s = reader.levels(skews);
+    if (p.pfd_charge_skew_s.front() > 0 || p.pfd_charge_skew_s.back() < 0)
+        reader.fail(skews, "skews must span zero");
+    for (int divide : kChargeDivides) {
+        const Line& line = *single["pfd_charge_c_n" + std::to_string(divide)];
+        std::vector<double> row = reader.numbers(line, 0);
+        if (row.size() != p.pfd_charge_skew_s.size())
+            reader.fail(line, "has " + std::to_string(row.size()) + " charges for " +
+                                  std::to_string(p.pfd_charge_skew_s.size()) + " pfd_charge_skew_s skews");
+        p.pfd_charge_c[divide] = row;
+    }
 
     // Read the ring table, one line a band
     p.ring_band.assign(kBands, {});

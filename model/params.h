@@ -10,6 +10,7 @@ namespace roavel {
 
 constexpr int kBands = 16;
 constexpr int kMaxCode = 31;
+constexpr int kChargeDivides[] = {14, 16, 18};
 
 struct ParamError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -33,11 +34,17 @@ struct Params {
     double pfd_reset_s = 0;
     double divider_delay_s = 0;
     double loop_delay_s = 0;
+    std::vector<double> pfd_charge_skew_s;
+    std::map<int, std::vector<double>> pfd_charge_c;  // divide -> C per skew
 
     double ring_hz(int band, double vctrl) const;
     double ring_slope(int band, double vctrl) const;
     double up_a(int code, double vctrl) const;
     double dn_a(int code, double vctrl) const;
+
+    // Measured net charge a reference cycle at a detector skew held inside the table
+    double skew_in_table(double skew_s) const;
+    double net_charge_c(int divide, double skew_s) const;
 
     // Scale every ring frequency, as the reach cases of the logic bench do
     void scale_ring(double factor);

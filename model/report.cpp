@@ -32,6 +32,7 @@ RateFigures lock_from_reset(const Params& params, int divide) {
     f.peaking_db = f.point.loop.peaking_db();
     f.settling = find_settling(loop.phase_errors(), loop.time(), kSettledMargin);
     if (!f.settling.settled) f.settling.time_s = kRunLength;
+    f.static_offset_s = static_offset(loop.phase_errors(), loop.time(), kSettledMargin);
     f.locked_at_end = controls.locked;
     f.locked_rise_s = last_locked_rise(loop.changes());
     f.locked_after_settle = f.settling.settled && f.locked_at_end && f.locked_rise_s >= f.settling.time_s;
@@ -68,6 +69,7 @@ void print_lock(const std::vector<RateFigures>& rates, std::ostream& out) {
         out << "peaking_db" << n << " = " << f.peaking_db << "\n";
         out << "lock_time_us" << n << " = " << f.settling.time_s / 1e-6 << "\n";
         out << "settled" << n << " = " << (f.settling.settled ? 1 : 0) << "\n";
+        out << "static_offset_ps" << n << " = " << f.static_offset_s / 1e-12 << "\n";
         out << "locked_rise_us" << n << " = " << f.locked_rise_s / 1e-6 << "\n";
         out << "locked_after_settle" << n << " = " << (f.locked_after_settle ? 1 : 0) << "\n";
     }

@@ -50,6 +50,18 @@ int main() {
     check(!find_settling(errors, 10e-6, 1e-6).settled, "an excursion within the margin is not settled");
     check(!find_settling(decaying(1, 100), 0.4e-6, 0.1e-6).settled, "a record that never settles");
 
+    std::cout << "figures: static offset over the last microsecond" << std::endl;
+    {
+        // -3 ps on the last 250 edges and +40 ps before them, with one missing edge inside
+        std::vector<Loop::PhaseError> record;
+        for (int k = 0; k < 2500; ++k) record.push_back({k * 4e-9, k < 2250 ? 40e-12 : -3e-12});
+        record[2400].error = std::numeric_limits<double>::quiet_NaN();
+        check_near(static_offset(record, 10e-6, 1e-6) / 1e-12, -3, 1e-9, "offset of the tail in ps");
+        record.back().error = 3e-12;
+        check_near(static_offset(record, 10e-6, 1e-6) / 1e-12, -3 + 6.0 / 249, 1e-9, "one edge of +3 ps in the tail");
+        check(std::isnan(static_offset(record, 20e-6, 1e-6)), "no edge in the span gives NaN");
+    }
+
     std::cout << "figures: the worst of the rates, in both orders" << std::endl;
     std::vector<RateFigures> rates = {rate(14, 8e6, 0.9, 2.1e-6, true), rate(16, 12e6, 0.5, 2.6e-6, false),
                                       rate(18, 6e6, 1.1, 1.9e-6, true)};

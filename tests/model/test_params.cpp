@@ -63,7 +63,7 @@ int main() {
 
     std::cout << "params: bad sets are refused with the line named" << std::endl;
     refused(replace(text, "loop_delay_s 100e-12\n", ""), "missing key loop_delay_s", "missing key");
-    refused(text + "pump_gain 3\n", ":40: pump_gain: unknown key", "unknown key");
+    refused(text + "pump_gain 3\n", ":45: pump_gain: unknown key", "unknown key");
     refused(replace(text, "r_ohm 7000", "r_ohm 7k"), ":4: r_ohm: '7k' is not a number", "not a number");
     refused(replace(text, "c1_f 30e-12", "c1_f nan"), "c1_f: 'nan' is not finite", "not finite");
     refused(replace(text, "3.96e+09\nring_band 6", "\nring_band 6"), "ring_band: has 6 frequencies for 7",
@@ -75,6 +75,28 @@ int main() {
     refused(replace(text, "r_ohm 7000", "r_ohm -7000"), "r_ohm: must be positive", "negative resistor");
     refused(replace(text, "ring_vctrl 0.200 0.225", "ring_vctrl 0.225 0.200"), "levels must rise", "levels out of order");
     refused(replace(text, "pump_vctrl 0.20", "pump_vctrl 0.00"), "pump_vctrl: levels must be above 0 V", "pump level at 0 V");
+
+    std::cout << "params: bad net charge tables are refused" << std::endl;
+    refused(replace(text, "pfd_charge_c_n16 -6.4e-16 0 6.4e-16\n", ""), "missing key pfd_charge_c_n16",
+            "missing rate table");
+    refused(replace(text, "pfd_charge_skew_s -10e-12 0 10e-12\n", ""), "missing key pfd_charge_skew_s",
+            "missing skews");
+    refused(replace(text, "pfd_charge_c_n14 -5.48571e-16 0 ", "pfd_charge_c_n14 -5.48571e-16 "),
+            ":42: pfd_charge_c_n14: has 2 charges for 3 pfd_charge_skew_s skews", "rate table one short");
+    refused(replace(text, "pfd_charge_c_n18 -6.85714e-16 0 ", "pfd_charge_c_n18 -6.85714e-16 0 0 "),
+            "pfd_charge_c_n18: has 4 charges for 3", "rate table one long");
+    refused(replace(text, "pfd_charge_c_n16 -6.4e-16 0 ", "pfd_charge_c_n16 -6.4e-16 nan "),
+            "pfd_charge_c_n16: 'nan' is not finite", "charge not finite");
+    refused(replace(text, "pfd_charge_c_n16 -6.4e-16 0 ", "pfd_charge_c_n16 -6.4e-16 0.5f "),
+            "pfd_charge_c_n16: '0.5f' is not a number", "charge garbled");
+    refused(replace(text, "pfd_charge_skew_s -10e-12 0 10e-12", "pfd_charge_skew_s -10e-12 10e-12 0"),
+            "pfd_charge_skew_s: levels must rise strictly", "skews out of order");
+    refused(replace(text, "pfd_charge_skew_s -10e-12 0 10e-12", "pfd_charge_skew_s 1e-12 5e-12 10e-12"),
+            "pfd_charge_skew_s: skews must span zero", "skews all positive");
+    refused(replace(text, "pfd_charge_skew_s -10e-12 0 10e-12", "pfd_charge_skew_s 0"),
+            "pfd_charge_skew_s: needs at least two levels", "a single skew");
+    refused(text + "pfd_charge_c_n16 0 0 0\n", "pfd_charge_c_n16: repeats line 43", "rate table repeated");
+    refused(text + "pfd_charge_c_n15 0 0 0\n", "pfd_charge_c_n15: unknown key", "table of a rate that is not made");
 
     std::cout << "params: a step file may leave out the start-up keys, a full file may not" << std::endl;
     std::string step_text = text;
@@ -91,9 +113,17 @@ int main() {
               std::string("a step file without loop_delay_s: ") + error.what());
     }
 
+    try {
+        parse_params(replace(step_text, "pfd_charge_c_n18 -6.85714e-16 0 6.85714e-16\n", ""), "step", Use::Step);
+        check(false, "a step file without pfd_charge_c_n18: accepted");
+    } catch (const ParamError& error) {
+        check(std::string(error.what()).find("missing key pfd_charge_c_n18") != std::string::npos,
+              std::string("a step file without pfd_charge_c_n18: ") + error.what());
+    }
+
     std::cout << "params: the program exits 2 on a bad or missing file" << std::endl;
     for (const std::string name : {"model_bad_missing_key", "model_bad_unknown_key", "model_bad_table_length",
-                                   "model_bad_number"})
+                                   "model_bad_number", "model_bad_charge_table"})
         check(exit_code("report --params " + kCases + name + ".txt") == 2, name + " exits 2");
     check(exit_code("report --params " + kCases + "model_no_such_file.txt") == 2, "a missing file exits 2");
     check(exit_code("report") == 2, "a missing option exits 2");

@@ -27,6 +27,10 @@ Params loop_params(double r, double c1) {
         text << "pump_dn " << code << " " << amp << " " << amp << "\n";
     }
     text << "pfd_reset_s 50e-12\ndivider_delay_s 150e-12\nloop_delay_s 0\n";
+
+    // Net charge of the same matched pump, so that no pulse charge is added
+    text << "pfd_charge_skew_s -10e-12 0 10e-12\n";
+    for (int divide : kChargeDivides) text << "pfd_charge_c_n" << divide << " -6.4e-16 0 6.4e-16\n";
     return parse_params(text.str(), "step test");
 }
 
