@@ -402,7 +402,9 @@ def divider_delay(folder, band, vctrl):
 
 SCALARS = ["corner", "ref_hz", "r_ohm", "c1_f", "c2_f", "vpre_v", "hold_ohm", "preset_tau_s",
            "bias_start_s", "pfd_reset_s", "divider_delay_s", "loop_delay_s"]
-LISTS = ["ring_vctrl", "pump_vctrl"]
+LISTS = ["ring_vctrl", "pump_vctrl", "pfd_charge_skew_s"]
+# Net charge a reference cycle against pfd_charge_skew_s, one table a rate
+CHARGE_TABLES = ["pfd_charge_c_n14", "pfd_charge_c_n16", "pfd_charge_c_n18"]
 TABLES = {"ring_band": "ring_vctrl", "pump_up": "pump_vctrl", "pump_dn": "pump_vctrl"}
 REQUIRED_CODES = (1, 3, 14, 31)
 # The step command starts from a given filter state with hold low, so a step file
@@ -466,6 +468,8 @@ def read_params(path, step=False):
             if len(rest) != 1 or not re.fullmatch(r"[A-Za-z]\w*", rest[0]):
                 raise ParamError(f"{where}: corner needs one name")
             values[key] = rest[0]
+        elif key in CHARGE_TABLES:
+            values[key] = [_number(w, where) for w in rest]
         elif key in SCALARS:
             if len(rest) != 1:
                 raise ParamError(f"{where}: {key} takes one value, found {len(rest)}")
@@ -475,9 +479,16 @@ def read_params(path, step=False):
         lines_of[key] = number
 
     # every key, and tables that match their levels
-    for key in SCALARS + LISTS:
+    for key in SCALARS + LISTS + CHARGE_TABLES:
         if key not in values and not (step and key in START_UP_KEYS):
             raise ParamError(f"{path}: {key} is missing")
+    skews = values["pfd_charge_skew_s"]
+    if skews[0] > 0 or skews[-1] < 0:
+        raise ParamError(f"{path}:{lines_of['pfd_charge_skew_s']}: pfd_charge_skew_s must span zero skew")
+    for key in CHARGE_TABLES:
+        if len(values[key]) != len(skews):
+            raise ParamError(f"{path}:{lines_of[key]}: {key} has {len(values[key])} values "
+                             f"for {len(skews)} skews of pfd_charge_skew_s")
     for key, levels in TABLES.items():
         for index, row in values[key].items():
             if len(row) != len(values[levels]):
@@ -514,6 +525,8 @@ def format_params(values, comment):
             lines.append(f"{key} {code} " + " ".join(number(v) for v in values[key][code]))
     for key in SCALARS[9:]:
         lines.append(f"{key} {number(values[key])}")
+    for key in ["pfd_charge_skew_s"] + CHARGE_TABLES:
+        lines.append(f"{key} " + " ".join(number(v) for v in values[key]))
     return "\n".join(lines) + "\n"
 
 

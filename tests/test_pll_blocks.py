@@ -22,6 +22,10 @@ def sample_values():
         "pump_up": {c: [4.5e-6 * c * (1.02 - 0.1 * (v - 0.2)) for v in pb.PUMP_LEVELS] for c in (1, 3, 14, 31)},
         "pump_dn": {c: [4.5e-6 * c * (1.01 - 0.1 * (v - 0.2)) for v in pb.PUMP_LEVELS] for c in (1, 3, 14, 31)},
         "pfd_reset_s": 100e-12, "divider_delay_s": 150e-12, "loop_delay_s": 250e-12,
+        "pfd_charge_skew_s": [-10e-12, -5e-12, 0.0, 5e-12, 10e-12],
+        "pfd_charge_c_n14": [-5.2e-16, -2.4e-16, 0.4e-16, 3.2e-16, 6.0e-16],
+        "pfd_charge_c_n16": [-5.9e-16, -2.7e-16, 0.5e-16, 3.7e-16, 6.9e-16],
+        "pfd_charge_c_n18": [-6.6e-16, -3.0e-16, 0.6e-16, 4.2e-16, 7.8e-16],
     }
 
 
@@ -144,6 +148,11 @@ def test_parameter_file_round_trip(tmp_path):
     assert back["ring_band"][15] == pytest.approx(values["ring_band"][15], rel=1e-6)
     assert back["pump_dn"][14] == pytest.approx(values["pump_dn"][14], rel=1e-6)
     assert back["pump_up"][14][0] != pytest.approx(back["pump_dn"][14][0], rel=1e-4)
+    assert back["pfd_charge_skew_s"] == pytest.approx(values["pfd_charge_skew_s"], rel=1e-6)
+    for key in pb.CHARGE_TABLES:
+        assert back[key] == pytest.approx(values[key], rel=1e-6)
+    assert back["pfd_charge_c_n16"][2] == pytest.approx(0.5e-16, rel=1e-6)
+    assert back["pfd_charge_c_n14"][0] < 0 < back["pfd_charge_c_n18"][-1]
 
 
 def write_text(tmp_path, text):
@@ -170,6 +179,19 @@ def good_text():
     (lambda t: t.replace("ring_vctrl 0.2 0.25", "ring_vctrl 0.25 0.2"), "must increase"),
     (lambda t: t.replace("ring_band 15 ", "ring_band 16 "), "integer from 0 to 15"),
     (lambda t: t.replace("corner tt", "corner tt ss"), "corner needs one name"),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("pfd_charge_c_n16 ")),
+     "pfd_charge_c_n16 is missing"),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("pfd_charge_skew_s ")),
+     "pfd_charge_skew_s is missing"),
+    (lambda t: t.replace("pfd_charge_c_n14 -5.2e-16 ", "pfd_charge_c_n14 "), "pfd_charge_c_n14 has 4 values for 5"),
+    (lambda t: t.replace("pfd_charge_c_n18 -6.6e-16 ", "pfd_charge_c_n18 0 -6.6e-16 "), "has 6 values for 5"),
+    (lambda t: t.replace("pfd_charge_c_n16 -5.9e-16 ", "pfd_charge_c_n16 nan "), "not finite"),
+    (lambda t: t.replace("pfd_charge_c_n16 -5.9e-16 ", "pfd_charge_c_n16 -0.59f "), "not a number"),
+    (lambda t: t.replace("pfd_charge_skew_s -1e-11 -5e-12", "pfd_charge_skew_s -5e-12 -1e-11"), "must increase"),
+    (lambda t: t.replace("pfd_charge_skew_s -1e-11 -5e-12 0 ", "pfd_charge_skew_s 1e-12 2e-12 3e-12 "),
+     "must span zero skew"),
+    (lambda t: t + "pfd_charge_c_n16 0 0 0 0 0\n", "given twice"),
+    (lambda t: t + "pfd_charge_c_n15 0 0 0 0 0\n", "unknown key"),
 ])
 def test_parameter_file_faults_fail_naming_the_line(tmp_path, edit, message):
     text = edit(good_text())
@@ -220,7 +242,22 @@ def test_a_step_file_leaves_out_the_start_up_keys_and_a_full_read_refuses_it(tmp
     text = path.read_text()
     assert not any(line.split()[0] in pb.START_UP_KEYS for line in text.splitlines()[1:])
     assert pb.read_params(path, step=True)["r_ohm"] == pytest.approx(7000.0)
+    assert pb.read_params(path, step=True)["pfd_charge_c_n18"][-1] == pytest.approx(7.8e-16)
     with pytest.raises(pb.ParamError, match="vpre_v is missing"):
         pb.read_params(path)
     with pytest.raises(pb.ParamError, match="loop_delay_s is missing"):
         pb.read_params(write_text(tmp_path, text.replace("loop_delay_s", "# loop_delay_s")), step=True)
+    with pytest.raises(pb.ParamError, match="pfd_charge_c_n18 is missing"):
+        pb.read_params(write_text(tmp_path, text.replace("pfd_charge_c_n18", "# pfd_charge_c_n18")), step=True)
+
+
+def test_write_refuses_values_without_the_net_charge_tables(tmp_path):
+    values = sample_values()
+    del values["pfd_charge_c_n14"]
+    with pytest.raises(KeyError):
+        pb.write_params(tmp_path / "params.txt", values)
+    values = {k: v for k, v in sample_values().items() if k not in pb.START_UP_KEYS}
+    values["pfd_charge_c_n16"] = values["pfd_charge_c_n16"][:-1]
+    with pytest.raises(pb.ParamError, match="pfd_charge_c_n16 has 4 values"):
+        pb.write_params(tmp_path / "params.txt", values, "step test", step=True)
+    assert not any(tmp_path.iterdir())
