@@ -511,6 +511,10 @@ def format_params(values, comment):
     def number(v):
         return f"{v:.6g}"
 
+    missing = [key for key in SCALARS + LISTS + list(TABLES) + CHARGE_TABLES
+               if key not in values and key not in START_UP_KEYS]
+    if missing:
+        raise ParamError(f"no values for {', '.join(missing)}")
     lines = [f"# {comment}"]
     for key in SCALARS[:9]:
         if key in START_UP_KEYS and key not in values:

@@ -254,7 +254,7 @@ def test_a_step_file_leaves_out_the_start_up_keys_and_a_full_read_refuses_it(tmp
 def test_write_refuses_values_without_the_net_charge_tables(tmp_path):
     values = sample_values()
     del values["pfd_charge_c_n14"]
-    with pytest.raises(KeyError):
+    with pytest.raises(pb.ParamError, match="no values for pfd_charge_c_n14"):
         pb.write_params(tmp_path / "params.txt", values)
     values = {k: v for k, v in sample_values().items() if k not in pb.START_UP_KEYS}
     values["pfd_charge_c_n16"] = values["pfd_charge_c_n16"][:-1]
