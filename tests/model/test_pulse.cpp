@@ -1,4 +1,5 @@
 // Pulse charge at the detector reset
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 #include <vector>
