@@ -24,6 +24,8 @@ CASES = ["ring", "ring_div2", "ring_dividers", "detector"]
 BANDS = {"tt": 5, "ss": 8, "ff": 2}
 VCTRL = 0.325
 RING_STOP = 6e-9
+# The counter may take 3 ns to enter its cycle, and a cycle is 4 ns
+DIVIDER_STOP = 10e-9
 DETECTOR_STOP = 12.5e-9
 STEPS = [2.5e-12, 5e-12]
 # ring rate out of this window means the ring did not run
@@ -55,9 +57,13 @@ class ProbeBench(pb.Bench):
         return self._includes
 
 
+def stop_of(case):
+    return {"detector": DETECTOR_STOP, "ring_dividers": DIVIDER_STOP}.get(case, RING_STOP)
+
+
 def ring_deck(bench, case, step, band):
     """loop_osc at the step, cut down or extended for the case."""
-    values = {"vtune": VCTRL, "tmax": step, "tstop": RING_STOP, **pb.bits("band", band, 4)}
+    values = {"vtune": VCTRL, "tmax": step, "tstop": stop_of(case), **pb.bits("band", band, 4)}
     lines = bench.deck("loop_osc.sp", values).splitlines()
     if not any(line.startswith("xdiv2 ") for line in lines):
         raise ProbeError("loop_osc.sp has no first divider")
@@ -114,7 +120,7 @@ def check_running(case, result):
 
 def run_one(bench, case, step, corner):
     name = f"step_{case}_{corner}_{int(round(step * 1e14)):03d}"
-    stop = DETECTOR_STOP if case == "detector" else RING_STOP
+    stop = stop_of(case)
     if case == "detector":
         text = detector_deck(bench, step)
     else:
