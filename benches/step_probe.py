@@ -92,11 +92,13 @@ def read_log(log, stop):
     reached = float(aborted.group(1)) if aborted else stop
     if not 0 < reached <= stop:
         raise ProbeError(f"the run reached {reached:g} s of {stop:g} s")
+    equations = re.search(r"Circuit Equations\s*=\s*(\d+)", log)
     measures = {}
     for key, value in re.findall(r"^\s*(span|fb_first|fb_span|up_width)\s*=\s*([-+0-9.eE]+)", log, re.M):
         measures[key.lower()] = float(value)
     return {"reached_s": reached, "cpu_s": cpu, "cpu_per_ns": cpu / (reached * 1e9),
-            "abort_s": reached if aborted else None, "measures": measures}
+            "abort_s": reached if aborted else None, "measures": measures,
+            "equations": int(equations.group(1)) if equations else None}
 
 
 def check_running(case, result):
@@ -150,8 +152,10 @@ def run_one(bench, case, step, corner):
 def line_of(case, corner, step, result):
     outcome = "held" if result["abort_s"] is None else f"aborted at {result['abort_s'] * 1e9:.3f} ns"
     extra = ""
+    if result.get("equations"):
+        extra += f", {result['equations']} equations"
     if "span" in result["measures"]:
-        extra = f", tap {8 / result['measures']['span'] / 1e9:.3f} GHz"
+        extra += f", tap {8 / result['measures']['span'] / 1e9:.3f} GHz"
     return (f"{case:14s} {corner} {step * 1e12:4.1f} ps  {outcome:22s} "
             f"{result['cpu_per_ns']:6.2f} s/ns ({result['cpu_s']:.1f} s){extra}")
 

@@ -84,3 +84,10 @@ def test_detector_pulse_is_checked():
     result["measures"]["up_width"] = 1e-9
     with pytest.raises(sp.ProbeError, match="up pulse"):
         sp.check_running("detector", result)
+
+
+def test_equations_are_read():
+    result = sp.read_log("Circuit Equations = 1263\n" + HELD, 6e-9)
+    assert result["equations"] == 1263
+    assert "1263 equations" in sp.line_of("ring_dividers", "tt", 1.5e-12, result)
+    assert sp.read_log(HELD, 6e-9)["equations"] is None
