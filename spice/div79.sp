@@ -55,7 +55,7 @@ cw17 qb4 vss {cwire*cscale}
 * One counter stage, qn = not d at the rising edge of ck
 * s floats while ck is low and b may float while ck is high, so the stages carry no keeper
 * only because the drift is small. In the divider check at ss (105 C) with ck stopped for
-* 4 ns low and then 4 ns high, s and b drifted by 83 mV at most and fb stayed within
+* 4 ns low and then 4 ns high, s drifted by 83 mV at most and fb stayed within
 * 0.1 mV of its rail. Keep the inverters between s and fb when resizing.
 .subckt div79_stage vddq vss ck d qn qb
 
