@@ -138,7 +138,9 @@ RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
 # by 0.03 to 0.05 % between 0.9 and 1.3 ns at ss; two tap periods take at most
 # 0.85 ns in band 0 at ss
 RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.95e-9, 1.0e-9, 2
-RING_MAX_STEP = 1.65e-12
+# The largest step that holds at every corner: band 15 aborts at 2.5 and 3.3 ps at ff,
+# and at 2.0 ps it reads within 0.03 % of 1.65 ps at ss and ff
+RING_MAX_STEP = 2.0e-12
 
 
 def ring_points(folder, band, levels=RING_LEVELS):
@@ -554,6 +556,44 @@ def write_params(path, values, comment=None, step=False):
     return path
 
 
+# Detector and pump charge a cycle near zero skew
+
+# Skews of the feedback edge after the reference edge at the detector inputs
+CHARGE_SKEWS = [-10e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 10e-12]
+RATE_DIVIDES = (14, 16, 18)
+# The controller's calibration holds Icp R Kvco at 64 uA x 7 kOhm x 1.6 GHz/V
+GAIN_PRODUCT = 64e-6 * 7e3 * 1.6e9
+PUMP_LSB = 4.5e-6
+
+
+def rate_lock_point(table, levels, divide):
+    """Band, lock vctrl and pump code that the controller will choose at a rate, from the ring table."""
+    band, level = preset_point(table, levels, divide * REF_HZ)
+    row = table[band]
+    k = max(1, min(len(levels) - 1, next((i for i, v in enumerate(levels) if v >= level), len(levels) - 1)))
+    kvco = (row[k] - row[k - 1]) / (levels[k] - levels[k - 1])
+    if not kvco > 0:
+        raise ng.SimError(f"band {band} does not tune upwards near {level:.3f} V")
+    code = int(round(GAIN_PRODUCT / (R_NOMINAL * ng.param("rscale") * kvco * PUMP_LSB)))
+    return band, level, min(max(code, 1), 31)
+
+
+def charge_tables(folder, table, levels):
+    """Net pump charge a cycle against skew, at each rate's code and lock vctrl."""
+    import pump_charge
+
+    runs = as_runs(folder)
+    values = {"pfd_charge_skew_s": list(CHARGE_SKEWS)}
+    for divide in RATE_DIVIDES:
+        band, level, code = rate_lock_point(table, levels, divide)
+        charges = pump_charge.net_charge(runs, code, level, CHARGE_SKEWS)
+        values[f"pfd_charge_c_n{divide}"] = list(charges)
+        print(f"N = {divide}, band {band}, code {code}, {level:.4f} V: net charge a cycle "
+              + " ".join(f"{q * 1e15:+.3f}" for q in charges) + " fC at skews "
+              + " ".join(f"{s * 1e12:+.0f}" for s in CHARGE_SKEWS) + " ps", flush=True)
+    return values
+
+
 # Whole corner
 
 def measure_all(folder):
@@ -584,6 +624,7 @@ def measure_all(folder):
     delay = part("divider", lambda: divider_delay(runs, band, level))
     values.update(pfd_reset_s=detector["pfd_reset_s"], divider_delay_s=delay,
                   loop_delay_s=detector["switching_s"] + delay)
+    values.update(part("pump charge", lambda: charge_tables(runs, table, RING_LEVELS)))
     print(f"all parts at {corner}: {runs.total():.1f} s of CPU", flush=True)
     return values
 

@@ -52,7 +52,10 @@ cwdivb ckdiv2b vss {cwire*cscale}
 cwfb fb vss {cwire*cscale}
 
 * the controller's counter clock on ckdiv2 and the detector on fb
-xcount vss vddd ckdiv2 vss countn DFFHQNx1_ASAP7_75t_R
+* An inverter of two fins a side stands for the counter flip-flop's clock input, because
+* no block of the PLL names a kit flip-flop for the signoff netlist to carry.
+Ncountp countn ckdiv2 vddd vddd pmos_rvt nfin=2 l=20n
+Ncountn countn ckdiv2 vss vss nmos_rvt nfin=2 l=20n
 cwcount countn vss {cwire*cscale}
 xpfd vddd vss ref fb up upb dn dnb pfd
 cwup up vss {cwire*cscale}
