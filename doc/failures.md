@@ -79,6 +79,11 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Operating point at ss** failed in gmin stepping. The detector and divider checks ramp the supply and start from `uic`.
 - **Open.** The multi-cycle detector check finishes in 4 minutes at ss but had not finished after 14 to 19 minutes at tt and ff. The cause is not found, so the detector's pulse widths at tt and ff come from a single aligned-edge deck.
 
+- **div79 of kit flip-flops.** Five DFFHQNx1, an INVxp33 pair and an AOI332xp33 brought their extracted RC networks, 2,472 equations beside the ring's 1,003, and doubled the CPU of every run that holds the ring and the dividers (8.90 s of CPU a simulated ns at tt at 1.5 ps against 4.43 without div79). div79 is now five TSPC stages and an AOI332 of own devices, 1,263 equations with the ring and div2 and 4.94 s/ns.
+- **The step limit was put on the wrong cell.** The benches' comments said that the kit flip-flops force 1.5 ps steps. A probe of the ring, the dividers and the detector at 1.5 to 5 ps (`benches/step_probe.py`) showed that the ring itself aborts at 2.5 ps at ff and holds at 2.0 ps, with no kit cell in the deck, and that the kit detector holds at 2.5 ps at ff.
+- **Divider check's stopped-clock deck at 5 ps.** It aborted at ff on the reference driver's input node. The deck takes 2 ps steps, which was a fault of the check and not of the counter.
+- **Probe decks started from `.ic` values.** Started like the model bench's divider deck, the ring alone aborted at 40 to 85 ps. The probe runs `loop_osc.sp` itself from the `loop_op` operating point, as the loop runs start.
+
 ## Bias and pump at 20 nm
 
 - **Straight conversion to stacks.** Each 40 nm device became two 20 nm fingers in series, and the bias core ran at 5.3 uA, so the pump gave 75 uA at code 14. A stack of two fingers is not the device that the card gave at 40 nm. The core resistor went from 13.5 to 15.1 kOhm, which brings the core back to 4.52 uA.
@@ -103,6 +108,8 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Override case at a fixed band.** The case forced band 9 and code 20, which cannot lock with the measured ring at every corner. It now takes the band and code from the parameter set.
 - **Pump outside its window.** The model kept the pump's end currents beyond the measured table, so vctrl ran to -0.14 V when a target was out of reach. The currents now taper to zero toward 0 V and toward 0.65 V.
 - **Bias-wait check at a fixed count.** The logic bench tested a fixed 64 cycles. It now judges the wait against each parameter set's bias start time plus five preset time constants.
+- **A zero pulse-charge table is not neutral.** The table holds the whole net charge a cycle, about Icp times the skew, so a table of zeros cancels the pump's own charge and left a dead zone of 10 ps either way (the loop parked at -10 ps and most rates never settled). A table that adds nothing equals the pump's own charge at the lock code and vctrl.
+- **First pulse-charge test too weak.** A constant correction alone let a swapped skew sign pass. The test now uses a table steeper than the pump, whose offset depends on the skew's sign.
 
 ## ISF tool
 
