@@ -594,6 +594,18 @@ def charge_tables(folder, table, levels):
     return values
 
 
+def step_charge_tables(folder, code, vctrl):
+    """The charge table at one code and vctrl, repeated for every rate, for a step file of one band."""
+    import pump_charge
+
+    runs = as_runs(folder)
+    charges = list(pump_charge.net_charge(runs, code, vctrl, CHARGE_SKEWS))
+    print(f"code {code}, {vctrl:.4f} V: net charge a cycle " + " ".join(f"{q * 1e15:+.3f}" for q in charges)
+          + " fC at skews " + " ".join(f"{s * 1e12:+.0f}" for s in CHARGE_SKEWS) + " ps", flush=True)
+    return {"pfd_charge_skew_s": list(CHARGE_SKEWS),
+            **{f"pfd_charge_c_n{divide}": charges for divide in RATE_DIVIDES}}
+
+
 # Whole corner
 
 def measure_all(folder):
