@@ -215,10 +215,12 @@ def initial_lines(state, prefix):
     return [f".ic v({prefix}{name})={state[name]:.6f}" for name in sorted(state)]
 
 
-def ring_frequency(bench, band, vctrl, initial):
+def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP):
     (bench.folder / "osc_initial.inc").write_text("\n".join(initial) + "\n")
     name = f"loop_osc_b{band}_v{int(round(vctrl * 1e4))}"
-    deck = bench.deck("loop_osc.sp", {"vtune": vctrl, "tmax": MAX_STEP, **bits("band", band, 4)})
+    if max_step != MAX_STEP:
+        name += f"_s{max_step * 1e12:g}p".replace(".", "p")
+    deck = bench.deck("loop_osc.sp", {"vtune": vctrl, "tmax": max_step, **bits("band", band, 4)})
     log = bench.run(name, deck)
     span = ng.measures(log, ["span"])["span"]
     if not span > 0:
@@ -228,40 +230,47 @@ def ring_frequency(bench, band, vctrl, initial):
     return freq
 
 
-def find_preset(bench, initial):
-    """Band by binary search at the window centre, then vctrl for the target by secant steps."""
+def find_preset(bench, initial, target=TARGET_HZ, measure_ring=None, refine=2):
+    """Band by binary search at the window centre, then vctrl for the target by secant steps.
+
+    measure_ring(band, vctrl) replaces the loop_osc run at MAX_STEP, and `refine`
+    bounds the secant steps after the Kvco pair.
+    """
     measured = {}
 
     def frequency_at(band, vctrl):
         key = (band, round(vctrl, 5))
         if key not in measured:
-            measured[key] = ring_frequency(bench, band, vctrl, initial)
+            if measure_ring is None:
+                measured[key] = ring_frequency(bench, band, vctrl, initial)
+            else:
+                measured[key] = measure_ring(band, vctrl)
         return measured[key]
 
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        if frequency_at(trial, CENTRE) <= TARGET_HZ:
+        if frequency_at(trial, CENTRE) <= target:
             band = trial
     # keep the nearer of the found band and its upper neighbour
     low = frequency_at(band, CENTRE)
     if band < 15:
         high = frequency_at(band + 1, CENTRE)
-        if abs(high - TARGET_HZ) < abs(low - TARGET_HZ):
+        if abs(high - target) < abs(low - target):
             band, low = band + 1, high
     v0, f0 = CENTRE, low
-    v1 = CENTRE + (0.025 if f0 < TARGET_HZ else -0.025)
+    v1 = CENTRE + (0.025 if f0 < target else -0.025)
     f1 = frequency_at(band, v1)
     kvco = (f1 - f0) / (v1 - v0)
     if kvco <= 0:
         raise BenchError(f"ring frequency does not rise with vctrl in band {band}")
     # refine with the slope of the two spaced points; close points only add edge noise
-    for _ in range(2):
-        if abs(f1 / TARGET_HZ - 1) < PRESET_TOLERANCE:
+    for _ in range(refine):
+        if abs(f1 / target - 1) < PRESET_TOLERANCE:
             break
-        v2 = v1 + (TARGET_HZ - f1) / kvco
+        v2 = v1 + (target - f1) / kvco
         if not 0.15 < v2 < 0.50:
-            raise BenchError(f"vctrl for {TARGET_HZ / 1e9} GHz in band {band} is {v2:.3f} V, off the window")
+            raise BenchError(f"vctrl for {target / 1e9} GHz in band {band} is {v2:.3f} V, off the window")
         v1, f1 = v2, frequency_at(band, v2)
     points = sorted((v, f) for (b, v), f in measured.items() if b == band)
     return band, v1, f1, kvco, points
@@ -274,9 +283,9 @@ def pump_code(kvco):
 
 # Closed loop
 
-def loop_values(band, code, vctrl, stop):
-    return {"tstop": stop, "tmax": MAX_STEP, "vstart": vctrl, **bits("band", band, 4),
-            **bits("code", code, 5), **SELECT}
+def loop_values(band, code, vctrl, stop, select=SELECT, max_step=MAX_STEP):
+    return {"tstop": stop, "tmax": max_step, "vstart": vctrl, **bits("band", band, 4),
+            **bits("code", code, 5), **select}
 
 
 def reference_source(edges, stop):
@@ -458,10 +467,10 @@ def model_binary():
     return MODEL
 
 
-def model_step(params, band, code, state, folder, cycles, name="model_step.csv"):
+def model_step(params, band, code, state, folder, cycles, name="model_step.csv", divide=DIVIDE):
     out = folder / name
     out.unlink(missing_ok=True)
-    command = [str(model_binary()), "step", "--params", str(params), "--divide", str(DIVIDE),
+    command = [str(model_binary()), "step", "--params", str(params), "--divide", str(divide),
                "--band", str(band), "--code", str(code), "--vc1", f"{state['vc1']:.6f}",
                "--vctrl", f"{state['vctrl']:.6f}", "--ref-first-s", f"{state['ref_first_s']:.6e}",
                "--fb-first-s", f"{state['fb_first_s']:.6e}", "--cycles", str(cycles),
@@ -537,13 +546,13 @@ def write_step_parameters(folder, values, band, run_name):
     return params
 
 
-def model_comparison(bench, params, band, code, run, cycles, figures, runs, label):
+def model_comparison(bench, params, band, code, run, cycles, figures, runs, label, divide=DIVIDE):
     """The model from the transistors' state at the step, and model_error_pct over `cycles` edges."""
     step = step_state(run)
     print(f"state at the step: vc1 {step['vc1']:.5f} V, vctrl {step['vctrl']:.5f} V, "
           f"reference edge {step['ref_first_s'] * 1e9:.4f} ns, feedback edge {step['fb_first_s'] * 1e9:.4f} ns "
           f"after the quiet instant", flush=True)
-    model_edges, model_errors = model_step(params, band, code, step, bench.folder, cycles)
+    model_edges, model_errors = model_step(params, band, code, step, bench.folder, cycles, divide=divide)
     figures["model_error_pct"] = compare_with_model(run, step, model_edges, model_errors)
     runs["model_error_pct"] = f"{label} against the model's step command from its state at the step"
     transistor = run["error"][BEFORE_CYCLES:] * 1e12

@@ -4,9 +4,10 @@
 .param code0=0 code1=1 code2=1 code3=1 code4=0
 .param sel0=1 sel1=0
 
-* supplies
+* supplies, the reference driver on its own so that the PLL's power excludes it
 vddq vddq 0 {vdd}
 vddl vddl 0 {vdd_lane}
+vddr vddr 0 {vdd}
 
 * static controls through 1 kOhm
 ven en_src 0 {vdd}
@@ -42,7 +43,7 @@ rs1 s1_src s1 1k
 
 * reference: PWL source with 20 ps edges into the reference driver (two inverters of kit devices)
 .include loop_reference.inc
-xrefdrv vddq 0 refsrc ref reference_driver
+xrefdrv vddr 0 refsrc ref reference_driver
 
 * PLL with 32 sampler clock loads
 xpll vddq vddl 0 en ref b0 b1 b2 b3 s0 s1 icp0 icp1 icp2 icp3 icp4 hold fup fdn
@@ -95,6 +96,7 @@ set wr_singlescale
 run
 rusage all
 wrdata loop.txt v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn) v(refsrc)
+wrdata supply.txt i(vddq) i(vddl) v(xpll.tap)
 quit
 .endc
 .end
