@@ -172,7 +172,7 @@ def find_rate_preset(bench, divide, initial):
     ratio = fine[first] / (f0 + kvco * (first - pb.CENTRE))
     points = sorted([(v, f * ratio) for (b, v), f in coarse.items() if b == band] + list(fine.items()))
     print(f"the loop's step reads the ring {100 * (ratio - 1):+.3f} % from the coarse step", flush=True)
-    return band, vctrl, freq, kvco * ratio, points
+    return band, vctrl, freq, kvco * ratio, points, ratio
 
 
 # Closed loop
@@ -201,12 +201,11 @@ def start_run(bench, band, code, vctrl, initial, select, reltol):
     tap_time, (_, _, tap) = load_record(bench.folder / "supply.txt", 3)
     taps = measure.crossings(tap_time, tap, half, "rise")
     taps = taps[(taps > START_IGNORE) & (taps < first)]
-    if len(taps) < 3:
-        raise InlockError("the start run holds fewer than three ring tap edges before the feedback edge")
-    period = float(np.mean(np.diff(taps)))
-    delay = (first - taps[-1]) % period
-    print(f"first feedback edge at {first * 1e9:.4f} ns, VCO {1 / period / 1e9:.4f} GHz, "
-          f"tap to feedback {delay * 1e12:.1f} ps less whole periods", flush=True)
+    if len(taps) == 0:
+        raise InlockError("the start run holds no ring tap edge before the feedback edge")
+    delay = first - taps[-1]
+    print(f"first feedback edge at {first * 1e9:.4f} ns, {delay * 1e12:.1f} ps after the ring tap's "
+          f"last rising edge", flush=True)
     return first, delay
 
 
@@ -270,11 +269,12 @@ def bench_inlock(bench, divide, reltol):
 
     # preset
     bias = pb.operating_point(bench, pb.CENTRE, 8)
-    band, vctrl, freq, kvco, points = find_rate_preset(bench, divide, pb.initial_lines(bias, ""))
+    band, vctrl, freq, kvco, points, ratio = find_rate_preset(bench, divide, pb.initial_lines(bias, ""))
     code = pb.pump_code(kvco)
     print(f"preset band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, Kvco {kvco / 1e9:.3f} GHz/V, "
           f"pump code {code}", flush=True)
-    preset = {"preset_band": band, "preset_vctrl_v": vctrl, "kvco_ghz_per_v": kvco / 1e9, "pump_code": code}
+    preset = {"preset_band": band, "preset_vctrl_v": vctrl, "kvco_ghz_per_v": kvco / 1e9, "pump_code": code,
+              "coarse_step_offset_pct": 100 * (1 / ratio - 1)}
     figures.update(preset)
     runs.update({name: preset_runs for name in preset})
 
