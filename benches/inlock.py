@@ -23,15 +23,17 @@ SELECTS = {14: {"sel0": 0, "sel1": 0}, 16: {"sel0": 1, "sel1": 0}, 18: {"sel0": 
 BEFORE_CYCLES = pb.BEFORE_CYCLES
 AFTER_CYCLES = pb.SHORT_AFTER_CYCLES
 
-# Preset search: band and Kvco from ring runs at a coarse step, vctrl from runs at the loop's step
+# Preset search: band and Kvco from ring runs at a coarse step, vctrl from runs at the loop's step.
+# At 2 ps the ring reads 0.02 % below 1.5 ps at ff. The ring run aborted at ff at 2.25 ps and
+# 3 ps, where tt and ss read 0.07 % low, and at tt at 4 ps.
 ANCHOR_BANDS = [4, 12]
 KVCO_OFFSET = 0.025
 WINDOW = (0.2, 0.45)
-COARSE_STEP = 3e-12
+COARSE_STEP = 2e-12
 FINE_RUNS = 3
 
-# Whole loop: the kit flip-flops need the loop's 1.5 ps step; reltol=1e-3 moved the lock
-# figures by under 0.5 ps against 1e-4 at tt
+# Whole loop at the loop bench's 1.5 ps step. Against reltol=1e-4 at tt and N = 16, 1e-3 moved
+# the phase errors by under 0.1 ps and model_error_pct by 0.06 and saved 5 % of the step run.
 RELTOL = 1e-3
 DECK_OPTION = ".option method=trap reltol=1e-4"
 
