@@ -123,12 +123,14 @@ def find_rate_preset(bench, divide, initial):
     would hold a few picoseconds of drift a cycle in the loop.
     """
     target = REF_HZ * divide
+    # nine tap periods after the ring run's 2 ns of start-up
+    stop = max(4.5e-9, 2e-9 + 10 / target)
     coarse, fine = {}, {}
 
     def coarse_at(band, vctrl):
         key = (band, round(vctrl, 5))
         if key not in coarse:
-            coarse[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=COARSE_STEP)
+            coarse[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=COARSE_STEP, stop=stop)
         return coarse[key]
 
     # band from the anchors
@@ -137,7 +139,11 @@ def find_rate_preset(bench, divide, initial):
     if not line[0] > 0:
         raise InlockError("the ring frequency does not rise with the band")
     band = int(np.clip(np.argmin(np.abs(np.polyval(line, np.arange(16)) - target)), 0, 15))
+
+    # move to the neighbour while it is nearer the target at the window centre
+    visited = set()
     for _ in range(3):
+        visited.add(band)
         f0 = coarse_at(band, pb.CENTRE)
         v1 = pb.CENTRE + (KVCO_OFFSET if target > f0 else -KVCO_OFFSET)
         f1 = coarse_at(band, v1)
@@ -145,12 +151,14 @@ def find_rate_preset(bench, divide, initial):
         if not kvco > 0:
             raise InlockError(f"ring frequency does not rise with vctrl in band {band}")
         guess = pb.CENTRE + (target - f0) / kvco
-        if guess < WINDOW[0] and band > 0:
-            band -= 1
-        elif guess > WINDOW[1] and band < 15:
-            band += 1
-        else:
+        half_band = 0.5 * line[0] / kvco
+        move = 1 if guess > pb.CENTRE + half_band else -1 if guess < pb.CENTRE - half_band else 0
+        if move == 0 or not 0 <= band + move <= 15 or band + move in visited:
             break
+        neighbour = coarse_at(band + move, pb.CENTRE)
+        if abs(neighbour - target) >= abs(f0 - target):
+            break
+        band += move
     if not WINDOW[0] <= guess <= WINDOW[1]:
         raise InlockError(f"no band reaches {target / 1e9:.2f} GHz inside {WINDOW[0]} to {WINDOW[1]} V")
     print(f"band {band} from the coarse runs, Kvco {kvco / 1e9:.3f} GHz/V, first guess {guess:.4f} V", flush=True)
@@ -158,7 +166,7 @@ def find_rate_preset(bench, divide, initial):
     # vctrl at the loop's step
     vctrl = guess
     for _ in range(FINE_RUNS):
-        freq = pb.ring_frequency(bench, band, vctrl, initial)
+        freq = pb.ring_frequency(bench, band, vctrl, initial, stop=stop)
         fine[round(vctrl, 5)] = freq
         if abs(freq / target - 1) < pb.PRESET_TOLERANCE:
             break

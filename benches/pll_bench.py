@@ -215,12 +215,15 @@ def initial_lines(state, prefix):
     return [f".ic v({prefix}{name})={state[name]:.6f}" for name in sorted(state)]
 
 
-def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP):
+def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP, stop=None):
     (bench.folder / "osc_initial.inc").write_text("\n".join(initial) + "\n")
     name = f"loop_osc_b{band}_v{int(round(vctrl * 1e4))}"
     if max_step != MAX_STEP:
         name += f"_s{max_step * 1e12:g}p".replace(".", "p")
-    deck = bench.deck("loop_osc.sp", {"vtune": vctrl, "tmax": max_step, **bits("band", band, 4)})
+    values = {"vtune": vctrl, "tmax": max_step, **bits("band", band, 4)}
+    if stop is not None:
+        values["tstop"] = stop
+    deck = bench.deck("loop_osc.sp", values)
     log = bench.run(name, deck)
     span = ng.measures(log, ["span"])["span"]
     if not span > 0:
