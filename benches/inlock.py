@@ -303,7 +303,7 @@ def bench_inlock(bench, divide, reltol):
     fit = pb.tuning_fit(points, vctrl)
     values, blocks_cpu = pb.step_parameters(bench.folder, band, vctrl, code, fit, divider)
     bench.cpu.append(("blocks", blocks_cpu))
-    params = pb.write_step_parameters(bench.folder, values, band, f"inlock at N = {divide}")
+    params = pb.write_step_parameters(bench.folder, values, band, f"inlock (N = {divide})")
 
     # ten cycles in lock across the step
     label = f"inlock_step (whole loop, schematic transistors, ten reference cycles, N = {divide}, {corner})"
@@ -320,8 +320,8 @@ def bench_inlock(bench, divide, reltol):
              "step_at_detector_ps": lock["step_at_detector_ps"]}
     figures.update(named)
     runs.update({name: label for name in named})
-    pb.model_comparison(bench, params, band, code, run, AFTER_CYCLES, figures, runs, label, divide=divide)
-    pb.write_trajectory(bench.folder / "phase_error.csv", run)
+    model = pb.model_comparison(bench, params, band, code, run, AFTER_CYCLES, figures, runs, label, divide=divide)
+    pb.write_trajectory(bench.folder / "phase_error.csv", run, model)
 
     for name, value in figures.items():
         if not math.isfinite(float(value)):
