@@ -5,22 +5,44 @@
 xffup vss vddq ref vddq rstn vddq qnup DFFASRHQNx1_ASAP7_75t_R
 xffdn vss vddq fb vddq rstn vddq qndn DFFASRHQNx1_ASAP7_75t_R
 
-* pump switch drivers
-* The x2 cells drive a pump switch pair of a few fins. upb and dnb go through a buffer, so
-* they trail up and dn by one small stage (23 ps at ss).
-xupdrv vss vddq qnup up INVx2_ASAP7_75t_R
-xupbdrv vss vddq qnup upb BUFx2_ASAP7_75t_R
-xdndrv vss vddq qndn dn INVx2_ASAP7_75t_R
-xdnbdrv vss vddq qndn dnb BUFx2_ASAP7_75t_R
+* up and upb through two matched stages
+* Each output comes from an INVx2 whose input is one stage from qnup: a transmission
+* gate for up, an inverter for upb. The pass gate and inverter are sized so that the
+* complements cross within 2 ps of each other on both edges at every corner.
+Nupgn tup vddq qnup vss nmos_rvt nfin=1 l=20n $ one fin, as slow as the inverter beside it
+Nupgp tup vss qnup vddq pmos_rvt nfin=2 l=20n $ two fins, so the rising edge passes as fast as the falling one
+Nupin iup qnup vss vss nmos_rvt nfin=3 l=20n $ three fins match the pass gate's delay
+Nupip iup qnup vddq vddq pmos_rvt nfin=3 l=20n $ equal to the N, as in the kit's rvt cells
+xupdrv vss vddq tup up INVx2_ASAP7_75t_R
+xupbdrv vss vddq iup upb INVx2_ASAP7_75t_R
+
+* dn and dnb, the same stages
+Ndngn tdn vddq qndn vss nmos_rvt nfin=1 l=20n $ same as Nupgn
+Ndngp tdn vss qndn vddq pmos_rvt nfin=2 l=20n $ same as Nupgp
+Ndnin idn qndn vss vss nmos_rvt nfin=3 l=20n $ same as Nupin
+Ndnip idn qndn vddq vddq pmos_rvt nfin=3 l=20n $ same as Nupip
+xdndrv vss vddq tdn dn INVx2_ASAP7_75t_R
+xdnbdrv vss vddq idn dnb INVx2_ASAP7_75t_R
 
 * reset when both are set
-* The reset delay is the loop through the driver and this NAND into the flip-flops' slow
-* clear (RESETN to QN is about 100 ps at ss), which gives a shortest pulse of about 73 ps at
-* ff and 136 ps at ss. Any further stage in the loop would push ss past 150 ps.
-xrst vss vddq up dn rstn NAND2xp5_ASAP7_75t_R
+* The NAND takes its own inverters off qnup and qndn, so the reset loop does not
+* carry the pass gate or the pump load. The loop runs through the flip-flops' slow
+* clear (RESETN to QN is about 100 ps at ss), which gives a shortest pulse of about
+* 75 ps at ff and 138 ps at ss. Any further stage in the loop would push ss past 150 ps.
+Nurn rup qnup vss vss nmos_rvt nfin=2 l=20n $ two fins drive the NAND input within the reset budget
+Nurp rup qnup vddq vddq pmos_rvt nfin=2 l=20n $ equal to the N
+Ndrn rdn qndn vss vss nmos_rvt nfin=2 l=20n $ same as Nurn
+Ndrp rdn qndn vddq vddq pmos_rvt nfin=2 l=20n $ same as Nurp
+xrst vss vddq rup rdn rstn NAND2xp5_ASAP7_75t_R
 
 * wire load
 cw1 qnup vss {cwire*cscale}
 cw2 qndn vss {cwire*cscale}
 cw3 rstn vss {cwire*cscale}
+cw4 tup vss {cwire*cscale}
+cw5 iup vss {cwire*cscale}
+cw6 tdn vss {cwire*cscale}
+cw7 idn vss {cwire*cscale}
+cw8 rup vss {cwire*cscale}
+cw9 rdn vss {cwire*cscale}
 .ends pfd
