@@ -25,7 +25,7 @@ SETTLE_CYCLES = 1
 FIRST_EDGE = 0.3e-9
 EDGE = 20e-12
 WINDOW_LEAD = 0.25e-9
-MAX_SKEW = 0.25e-9
+MAX_SKEW = 0.2e-9
 # 5 ps steps stopped the run with a time step too small at tt
 MAX_STEP = 1.5e-12
 SKEW_TOLERANCE = 0.5e-12
@@ -109,7 +109,11 @@ def cycles(time, waves, vdd, ref, skews, spacing=SPACING, period=PERIOD):
     """Charge, skew at the detector inputs and detector timing of each measured cycle.
 
     ref holds the reference source's edge times, settling cycles first, and the
-    last len(skews) of them are measured.
+    last len(skews) of them are measured. The two drivers are alike, so the
+    feedback source is offset by the skew itself, and the skew that reaches the
+    detector inputs is measured and must match it. Each cycle's window starts
+    WINDOW_LEAD before the reference edge at the detector, that
+    is the source edge plus the measured driver delay.
     """
     if len(skews) < 1 or len(ref) < len(skews) + 1:
         raise measure.MeasureError("a run needs a settling cycle and a measured one")
@@ -144,8 +148,10 @@ def cycles(time, waves, vdd, ref, skews, spacing=SPACING, period=PERIOD):
             comp_rise = one_edge(time, waves[comp], half, "rise", window, end, comp)
             if not fall > rise:
                 raise measure.MeasureError(f"{name} falls before it rises")
+            inside = (time >= rise) & (time <= fall)
             timing[f"{name}_s"] = fall - rise
             timing[f"{name}_lag_s"] = max(abs(comp_fall - rise), abs(comp_rise - fall))
+            timing[f"{name}_peak"] = float(np.max(waves[name][inside])) / vdd if inside.any() else 0.5
         out.append({"charge": q, "idle_current": idle, "skew": fb_in - ref_in,
                     "driver_delay": delay, **timing})
     return out

@@ -56,17 +56,6 @@ def test_linearity_known_line_and_bow():
         fig.linearity(codes, -4.5e-6 * codes)
 
 
-def test_charge_of_a_rectangle():
-    t = np.linspace(0, 2e-9, 2001)
-    i = np.where((t >= 0.5e-9) & (t < 0.6e-9), 63e-6, 0.0)
-    assert fig.charge(t, i, 0.2e-9, 1.5e-9) == pytest.approx(6.3e-15, rel=0.02)
-    assert fig.charge(t, -i, 0.2e-9, 1.5e-9) == pytest.approx(-6.3e-15, rel=0.02)
-    with pytest.raises(fig.FigureError):
-        fig.charge(t, i, 1.5e-9, 3e-9)
-    with pytest.raises(fig.FigureError):
-        fig.charge(t[::-1], i, 0.2e-9, 1.5e-9)
-
-
 def test_settle_time_of_an_exponential():
     t = np.linspace(0, 200e-9, 20001)
     v = 0.325 * (1 - np.exp(-np.clip(t - 10e-9, 0, None) / 10e-9))

@@ -10,6 +10,8 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 import ngspice_run as ng  # noqa: E402
+import pll_blocks  # noqa: E402
+import pump_charge  # noqa: E402
 from measure import load_wrdata, MeasureError  # noqa: E402
 import cp_figures as fig  # noqa: E402
 
@@ -187,52 +189,20 @@ def run_code(folder):
     return out, ng.cpu_seconds(log)
 
 
-# Charge of single pulses into a held vctrl
+# Charge a cycle from the detector through the reference drivers, at zero and +-20 ps
 def run_pulse(folder):
-    vdd = ng.param("vdd")
-    edge = 10e-12
-
-    def pwl(t_on, width, high):
-        lo, hi = (0.0, vdd) if high else (vdd, 0.0)
-        pts = [(0, lo)]
-        for t0 in t_on:
-            pts += [(t0, lo), (t0 + edge, hi), (t0 + edge + width, hi), (t0 + 2 * edge + width, lo)]
-        return "pwl(" + " ".join(f"{t:.4g} {v:.4g}" for t, v in pts) + ")"
-
-    up_t = [1e-9, 5e-9]
-    dn_t = [3e-9, 5e-9]
-    width = 100e-12
-    body = [
-        "vddb vddb 0 {vdd}", "vddc vddc 0 {vdd}",
-        "Xb vddb 0 vddb nb pb vpre bias",
-        *code_sources(CODE),
-        "vvx cx 0 0.325",
-        f"vup upd 0 {pwl(up_t, width, True)}", f"vupb upbd 0 {pwl(up_t, width, False)}",
-        f"vdn dnd 0 {pwl(dn_t, width, True)}", f"vdnb dnbd 0 {pwl(dn_t, width, False)}",
-        "Rup upd up 200", "Rupb upbd upb 200", "Rdn dnd dn 200", "Rdnb dnbd dnb 200",
-        "Xlp cx fp 0 lpf",
-        "Xp vddc 0 up upb dn dnb 0 0 0 cx fp vpre icp0 icp1 icp2 icp3 icp4 nb pb cp",
-    ]
-    control = """
-tran 0.5p 7n 0 1p
-let iq=i(vvx)
-wrdata cp_pulse.txt iq
-"""
-    log = ng.run(folder, "cp_pulse", deck("pump pulses", body, control=control), ["cp_pulse.txt"])
-    t, (iq,) = load_wrdata(folder / "cp_pulse.txt", 1)
-    base = fig.charge(t, iq, 0.4e-9, 0.9e-9) / 0.5e-9
-    span = 1.8e-9
-
-    def q(t0):
-        return fig.charge(t, iq, t0 - 0.1e-9, t0 - 0.1e-9 + span) - base * span
-
-    q_up, q_dn, q_both = q(up_t[0]), -q(dn_t[0]), q(up_t[1])
-    ideal = CODE * 4.5e-6 * (width + edge)
+    runs = pll_blocks.Runs(folder)
+    skew = 20e-12
+    aligned, lead, lag = pump_charge.net_charge(runs, CODE, VPRE, [0.0, skew, -skew])
+    if not lead > aligned > lag:
+        raise fig.FigureError("the charge does not follow the phase error")
     return {
-        "q_up_fc": q_up * 1e15, "q_dn_fc": q_dn * 1e15, "q_both_fc": q_both * 1e15,
-        "q_ideal_fc": ideal * 1e15,
-        "q_mismatch_pct": 100 * (q_up - q_dn) / (0.5 * (q_up + q_dn)),
-    }, ng.cpu_seconds(log)
+        "q_aligned_fc": aligned * 1e15,
+        "q_lead20_fc": lead * 1e15,
+        "q_lag20_fc": lag * 1e15,
+        "pulse_gain_ua": (lead - lag) / (2 * skew) * 1e6,
+        "pulse_offset_ps": -aligned / ((lead - lag) / (2 * skew)) * 1e12,
+    }, runs.total()
 
 
 # Devices whose drain (replica) or gate (dummy) moves to the far side of the ac source,

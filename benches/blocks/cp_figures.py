@@ -62,18 +62,6 @@ def linearity(codes, currents):
     return lsb, worst(error)
 
 
-def charge(time, current, start, stop):
-    """Trapezoidal integral of current between start and stop."""
-    time, current = _arrays(time, current)
-    if np.any(np.diff(time) <= 0):
-        raise FigureError("time is not increasing")
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise FigureError("window lies outside the record")
-    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    values = np.interp(grid, time, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
-
-
 def settle_time(time, value, start, final, band):
     """Time after start at which value last enters final +- band."""
     time, value = _arrays(time, value)
