@@ -7,37 +7,67 @@ Nhbn holdb hold vss vss nmos_lvt nfin=2 l=20n $ logic inverter
 Nfbp fdnb fdn vddq vddq pmos_lvt nfin=2 l=20n $ logic inverter
 Nfbn fdnb fdn vss vss nmos_lvt nfin=2 l=20n $ logic inverter
 
-* up to vctrl, active low: hold ? !fup : upb
-Nuv1 uvm up vddq vddq pmos_lvt nfin=2 l=20n $ AOI gate, two fins switch the steering pair within 20 ps
-Nuv2 uvm holdb vddq vddq pmos_lvt nfin=2 l=20n $ same gate
-Nuv3 guv fup uvm vddq pmos_lvt nfin=2 l=20n $ same gate
-Nuv4 guv hold uvm vddq pmos_lvt nfin=2 l=20n $ same gate
-Nuv5 guv up uva vss nmos_lvt nfin=2 l=20n $ same gate
-Nuv6 uva holdb vss vss nmos_lvt nfin=2 l=20n $ same gate
-Nuv7 guv fup uvb vss nmos_lvt nfin=2 l=20n $ same gate
-Nuv8 uvb hold vss vss nmos_lvt nfin=2 l=20n $ same gate
+* steering gates
+* The two gates of a pair are the same complex gate, and each one waits for its
+* partner: a switch turns off only after the partner's gate has passed, so both
+* pairs switch make-before-break on both edges. The up pair is set by the rising
+* edges of up and upb, and the down pair, through its own inverters, by the rising
+* edges of dn and dnb, so a lag of the complements lengthens both pairs' pulses alike.
 
-* up to dummy, active low: hold ? 1 : up
-Nud1 gud upb vddq vddq pmos_lvt nfin=2 l=20n $ same drive as the vctrl side
-Nud2 gud holdb vddq vddq pmos_lvt nfin=2 l=20n $ same gate
-Nud3 gud upb uda vss nmos_lvt nfin=2 l=20n $ same gate
-Nud4 uda holdb vss vss nmos_lvt nfin=2 l=20n $ same gate
+* up to vctrl, active low: hold ? !fup : !(up | gud)
+Nuv1 uvs up vddq vddq pmos_lvt nfin=16 l=20n $ off edge, 16 fins through the series stack into 124 switch fins
+Nuv2 uvm gud uvs vddq pmos_lvt nfin=16 l=20n $ interlock, same as Nuv1
+Nuv3 uvm holdb vddq vddq pmos_lvt nfin=2 l=20n $ hold path, static
+Nuv4 guv hold uvm vddq pmos_lvt nfin=24 l=20n $ shared by every pull-up, wide so the off edge keeps within 30 ps at ss
+Nuv5 guv fup uvm vddq pmos_lvt nfin=24 l=20n $ force path, in parallel with Nuv4 while fup is low
+Nuv6 guv up uva vss nmos_lvt nfin=16 l=20n $ on edge, 16 fins fall the 124 switch fins within 20 ps at ss
+Nuv7 guv gud uva vss nmos_lvt nfin=8 l=20n $ interlock, holds guv low until gud has fallen
+Nuv8 uva holdb vss vss nmos_lvt nfin=16 l=20n $ in series with the on edge, same as Nuv6
+Nuv9 guv fup uvb vss nmos_lvt nfin=2 l=20n $ force path, static
+Nuv10 uvb hold vss vss nmos_lvt nfin=2 l=20n $ force path, static
 
-* down from vctrl, active high: hold ? fdn : dn
-Ndv1 dvm dnb vddq vddq pmos_lvt nfin=2 l=20n $ same drive as the up side
-Ndv2 dvm holdb vddq vddq pmos_lvt nfin=2 l=20n $ same gate
-Ndv3 gdv fdnb dvm vddq pmos_lvt nfin=2 l=20n $ same gate
-Ndv4 gdv hold dvm vddq pmos_lvt nfin=2 l=20n $ same gate
-Ndv5 gdv dnb dva vss nmos_lvt nfin=2 l=20n $ same gate
-Ndv6 dva holdb vss vss nmos_lvt nfin=2 l=20n $ same gate
-Ndv7 gdv fdnb dvb vss nmos_lvt nfin=2 l=20n $ same gate
-Ndv8 dvb hold vss vss nmos_lvt nfin=2 l=20n $ same gate
+* up to dummy, active low: hold ? 1 : !(upb | guv), the same gate with its force input low
+Nud1 uds upb vddq vddq pmos_lvt nfin=16 l=20n $ same as Nuv1
+Nud2 udm guv uds vddq pmos_lvt nfin=16 l=20n $ same as Nuv2
+Nud3 udm holdb vddq vddq pmos_lvt nfin=2 l=20n $ same as Nuv3
+Nud4 gud hold udm vddq pmos_lvt nfin=24 l=20n $ same as Nuv4
+Nud5 gud vss udm vddq pmos_lvt nfin=24 l=20n $ same as Nuv5, force input low
+Nud6 gud upb uda vss nmos_lvt nfin=16 l=20n $ same as Nuv6
+Nud7 gud guv uda vss nmos_lvt nfin=8 l=20n $ same as Nuv7
+Nud8 uda holdb vss vss nmos_lvt nfin=16 l=20n $ same as Nuv8
+Nud9 gud vss udb vss nmos_lvt nfin=2 l=20n $ same as Nuv9, force input low
+Nud10 udb hold vss vss nmos_lvt nfin=2 l=20n $ same as Nuv10
 
-* down from dummy, active high: hold ? 0 : dnb
-Ndd1 ddm dn vddq vddq pmos_lvt nfin=2 l=20n $ same drive as the up side
-Ndd2 gdd hold ddm vddq pmos_lvt nfin=2 l=20n $ same gate
-Ndd3 gdd dn vss vss nmos_lvt nfin=2 l=20n $ same gate
-Ndd4 gdd hold vss vss nmos_lvt nfin=2 l=20n $ same gate
+* inverters of dn and dnb
+* Their 16 + 16 fins load dn and dnb exactly as the up gates load up and upb.
+Ndin dnx dn vss vss nmos_lvt nfin=16 l=20n $ input load equal to Nuv6
+Ndip dnx dn vddq vddq pmos_lvt nfin=16 l=20n $ input load equal to Nuv1
+Ndbn dnbx dnb vss vss nmos_lvt nfin=16 l=20n $ same as Ndin
+Ndbp dnbx dnb vddq vddq pmos_lvt nfin=16 l=20n $ same as Ndip
+
+* down from vctrl, active high: hold ? fdn : !(dnx & gdd)
+Ndv1 dvm dnx vddq vddq pmos_lvt nfin=32 l=20n $ on edge, 32 fins through the series Ndv4 into 124 switch fins
+Ndv2 dvm gdd vddq vddq pmos_lvt nfin=16 l=20n $ interlock, holds gdv high until gdd has risen
+Ndv3 dvm holdb vddq vddq pmos_lvt nfin=2 l=20n $ hold path, static
+Ndv4 gdv hold dvm vddq pmos_lvt nfin=48 l=20n $ shared by every pull-up, wide so the on edge matches the up gates
+Ndv5 gdv fdnb dvm vddq pmos_lvt nfin=2 l=20n $ force path, static
+Ndv6 gdv dnx dvs vss nmos_lvt nfin=24 l=20n $ off edge, a stack of three into 124 switch fins
+Ndv7 dvs gdd dva vss nmos_lvt nfin=24 l=20n $ interlock, same as Ndv6
+Ndv8 dva holdb vss vss nmos_lvt nfin=24 l=20n $ in series with the off edge, same as Ndv6
+Ndv9 gdv fdnb dvb vss nmos_lvt nfin=2 l=20n $ force path, static
+Ndv10 dvb hold vss vss nmos_lvt nfin=2 l=20n $ force path, static
+
+* down from dummy, active high: hold ? 0 : !(dnbx & gdv), the same gate with its force input high
+Ndd1 ddm dnbx vddq vddq pmos_lvt nfin=32 l=20n $ same as Ndv1
+Ndd2 ddm gdv vddq vddq pmos_lvt nfin=16 l=20n $ same as Ndv2
+Ndd3 ddm holdb vddq vddq pmos_lvt nfin=2 l=20n $ same as Ndv3
+Ndd4 gdd hold ddm vddq pmos_lvt nfin=48 l=20n $ same as Ndv4
+Ndd5 gdd vddq ddm vddq pmos_lvt nfin=2 l=20n $ same as Ndv5, force input high
+Ndd6 gdd dnbx dds vss nmos_lvt nfin=24 l=20n $ same as Ndv6
+Ndd7 dds gdv dda vss nmos_lvt nfin=24 l=20n $ same as Ndv7
+Ndd8 dda holdb vss vss nmos_lvt nfin=24 l=20n $ same as Ndv8
+Ndd9 gdd vddq ddb vss nmos_lvt nfin=2 l=20n $ same as Ndv9, force input high
+Ndd10 ddb hold vss vss nmos_lvt nfin=2 l=20n $ same as Ndv10
 
 * up sources, 2.25 uA a fin from pbias, gates switched by the code
 * rvt, because the off legs of lvt sources leaked 69 nA at ss and bent code 1 by 1.5 %.
@@ -95,22 +125,22 @@ Nsuv3 vctrl guv su3 vddq pmos_lvt nfin=32 l=20n $ binary weight
 Nsud3 dummy gud su3 vddq pmos_lvt nfin=32 l=20n $ same as the vctrl side
 Nsuv4 vctrl guv su4 vddq pmos_lvt nfin=64 l=20n $ binary weight
 Nsud4 dummy gud su4 vddq pmos_lvt nfin=64 l=20n $ same as the vctrl side
-Nsdv0 vctrl gdv sd0 vss nmos_lvt nfin=2 l=20n $ one replica switch a unit
-Nsdd0 dummy gdd sd0 vss nmos_lvt nfin=2 l=20n $ same as the vctrl side
-Nsdv1 vctrl gdv sd1 vss nmos_lvt nfin=4 l=20n $ binary weight
-Nsdd1 dummy gdd sd1 vss nmos_lvt nfin=4 l=20n $ same as the vctrl side
-Nsdv2 vctrl gdv sd2 vss nmos_lvt nfin=8 l=20n $ binary weight
-Nsdd2 dummy gdd sd2 vss nmos_lvt nfin=8 l=20n $ same as the vctrl side
-Nsdv3 vctrl gdv sd3 vss nmos_lvt nfin=16 l=20n $ binary weight
-Nsdd3 dummy gdd sd3 vss nmos_lvt nfin=16 l=20n $ same as the vctrl side
-Nsdv4 vctrl gdv sd4 vss nmos_lvt nfin=32 l=20n $ binary weight
-Nsdd4 dummy gdd sd4 vss nmos_lvt nfin=32 l=20n $ same as the vctrl side
+Nsdv0 vctrl gdv sd0 vss nmos_lvt nfin=4 l=20n $ four fins a unit keep the switch on with 0.3 V of gate drive at 0.45 V and ss
+Nsdd0 dummy gdd sd0 vss nmos_lvt nfin=4 l=20n $ same as the vctrl side
+Nsdv1 vctrl gdv sd1 vss nmos_lvt nfin=8 l=20n $ binary weight
+Nsdd1 dummy gdd sd1 vss nmos_lvt nfin=8 l=20n $ same as the vctrl side
+Nsdv2 vctrl gdv sd2 vss nmos_lvt nfin=16 l=20n $ binary weight
+Nsdd2 dummy gdd sd2 vss nmos_lvt nfin=16 l=20n $ same as the vctrl side
+Nsdv3 vctrl gdv sd3 vss nmos_lvt nfin=32 l=20n $ binary weight
+Nsdd3 dummy gdd sd3 vss nmos_lvt nfin=32 l=20n $ same as the vctrl side
+Nsdv4 vctrl gdv sd4 vss nmos_lvt nfin=64 l=20n $ binary weight
+Nsdd4 dummy gdd sd4 vss nmos_lvt nfin=64 l=20n $ same as the vctrl side
 
 * replica branch, one unit with its switches always on
 Nrpa rpu pbias rp_mid vddq pmos_rvt nfin=2 l=20n $ one 4.5 uA unit of the up sources
 Nrpb rp_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
 Nrsp rep vss rpu vddq pmos_lvt nfin=4 l=20n $ one unit's switch
-Nrsn rep vddq rpd vss nmos_lvt nfin=2 l=20n $ one unit's switch
+Nrsn rep vddq rpd vss nmos_lvt nfin=4 l=20n $ one unit's switch
 Nrna rpd ngate rn_mid vss nmos_lvt nfin=2 l=20n $ one unit of the down sinks, same gate as Nd0
 Nrnb rn_mid ngate rcs vss nmos_lvt nfin=2 l=20n $ second finger
 Nrcs rcs vddq vss vss nmos_rvt nfin=8 l=20n $ copy of the on code switch of that unit
@@ -145,20 +175,20 @@ Nbn1a bnx vctrl bn1_mid vss nmos_slvt nfin=2 l=20n $ same pair as the replica am
 Nbn1b bn1_mid vctrl bnt vss nmos_slvt nfin=2 l=20n $ second finger
 Nbn2a dummy dummy bn2_mid vss nmos_slvt nfin=2 l=20n $ pair, output fed back
 Nbn2b bn2_mid dummy bnt vss nmos_slvt nfin=2 l=20n $ second finger
-Nbn3a bnx bnx bn3_mid vddq pmos_lvt nfin=2 l=20n $ two-fin loads, the output stage drives the dummy node
-Nbn3b bn3_mid bnx vddq vddq pmos_lvt nfin=2 l=20n $ second finger
-Nbn4a dummy bnx bn4_mid vddq pmos_lvt nfin=2 l=20n $ mirror output
-Nbn4b bn4_mid bnx vddq vddq pmos_lvt nfin=2 l=20n $ second finger
+Nbn3a bnx bnx bn3_mid vddq pmos_slvt nfin=2 l=20n $ two-fin slvt loads bring bnx nearer the output at the top of the window and cut the offset by a quarter
+Nbn3b bn3_mid bnx vddq vddq pmos_slvt nfin=2 l=20n $ second finger
+Nbn4a dummy bnx bn4_mid vddq pmos_slvt nfin=2 l=20n $ mirror output
+Nbn4b bn4_mid bnx vddq vddq pmos_slvt nfin=2 l=20n $ second finger
 Nbpta bpt pbias bpt_mid vddq pmos_rvt nfin=2 l=20n $ same tail as the replica amplifier
 Nbptb bpt_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
 Nbp1a bpy vctrl bp1_mid vddq pmos_slvt nfin=2 l=20n $ same pair as the replica amplifier
 Nbp1b bp1_mid vctrl bpt vddq pmos_slvt nfin=2 l=20n $ second finger
 Nbp2a dummy dummy bp2_mid vddq pmos_slvt nfin=2 l=20n $ pair, output fed back
 Nbp2b bp2_mid dummy bpt vddq pmos_slvt nfin=2 l=20n $ second finger
-Nbp3a bpy bpy bp3_mid vss nmos_lvt nfin=2 l=20n $ two-fin loads, as in the NMOS half
-Nbp3b bp3_mid bpy vss vss nmos_lvt nfin=2 l=20n $ second finger
-Nbp4a dummy bpy bp4_mid vss nmos_lvt nfin=2 l=20n $ mirror output
-Nbp4b bp4_mid bpy vss vss nmos_lvt nfin=2 l=20n $ second finger
+Nbp3a bpy bpy bp3_mid vss nmos_slvt nfin=2 l=20n $ slvt loads, as in the NMOS half, for the bottom of the window
+Nbp3b bp3_mid bpy vss vss nmos_slvt nfin=2 l=20n $ second finger
+Nbp4a dummy bpy bp4_mid vss nmos_slvt nfin=2 l=20n $ mirror output
+Nbp4b bp4_mid bpy vss vss nmos_slvt nfin=2 l=20n $ second finger
 Cdm dummy vss {0.5p*cscale} $ holds the dummy node through the steering edges
 
 * hold switch
@@ -246,4 +276,14 @@ Cw77 bp1_mid vss {cwire*cscale}
 Cw78 bp2_mid vss {cwire*cscale}
 Cw79 bp3_mid vss {cwire*cscale}
 Cw80 bp4_mid vss {cwire*cscale}
+Cw81 uvs vss {cwire*cscale}
+Cw82 uds vss {cwire*cscale}
+Cw83 udm vss {cwire*cscale}
+Cw84 udb vss {cwire*cscale}
+Cw85 dvs vss {cwire*cscale}
+Cw86 dds vss {cwire*cscale}
+Cw87 dda vss {cwire*cscale}
+Cw88 ddb vss {cwire*cscale}
+Cw89 dnx vss {cwire*cscale}
+Cw90 dnbx vss {cwire*cscale}
 .ends cp

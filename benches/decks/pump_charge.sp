@@ -45,11 +45,12 @@ vprobe vpump vctrl 0
 
 * detector idle with both flip-flops clear
 .nodeset v(xpfd.qnup)={vdd} v(xpfd.qndn)={vdd} v(xpfd.rstn)={vdd}
+.nodeset v(xpfd.tup)={vdd} v(xpfd.tdn)={vdd} v(xpfd.iup)=0 v(xpfd.idn)=0 v(xpfd.rup)=0 v(xpfd.rdn)=0
 .nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 
 * Shunt every node by 1 nS, because the kit flip-flops' floating inner nodes
 * otherwise stall Newton at femtosecond steps.
-.option method=trap rshunt=1e9 reltol=1e-4
+.option method=trap rshunt=1e9 reltol=1e-4 itl1=1000 itl2=500
 .tran 1p {tstop} 0 {maxstep}
 
 .control
