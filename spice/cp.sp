@@ -152,43 +152,50 @@ Nan1a anx rep an1_mid vss nmos_slvt nfin=2 l=20n $ two fins: the drains keep 0.1
 Nan1b an1_mid rep ant vss nmos_slvt nfin=2 l=20n $ second finger
 Nan2a ngate vctrl an2_mid vss nmos_slvt nfin=2 l=20n $ pair
 Nan2b an2_mid vctrl ant vss nmos_slvt nfin=2 l=20n $ second finger
-Nan3a anx anx an3_mid vddq pmos_lvt nfin=1 l=20n $ one fin at the sinks' density keeps the offset low
-Nan3b an3_mid anx vddq vddq pmos_lvt nfin=1 l=20n $ second finger
-Nan4a ngate anx an4_mid vddq pmos_lvt nfin=1 l=20n $ mirror output
-Nan4b an4_mid anx vddq vddq pmos_lvt nfin=1 l=20n $ second finger
+Nan3a anx anx an3_mid vddq pmos_slvt nfin=1 l=20n $ slvt, so anx sits near ngate at the top of the window; lvt left +1.2 % of up excess at 0.45 V and ss
+Nan3b an3_mid anx vddq vddq pmos_slvt nfin=1 l=20n $ second finger
+Nan4a ngate anx an4_mid vddq pmos_slvt nfin=1 l=20n $ mirror output
+Nan4b an4_mid anx vddq vddq pmos_slvt nfin=1 l=20n $ second finger
 Napta apt pbias apt_mid vddq pmos_rvt nfin=2 l=20n $ 4.5 uA tail of the PMOS half for the 0.2 V bottom of the window
 Naptb apt_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
 Nap1a apy rep ap1_mid vddq pmos_slvt nfin=2 l=20n $ same pair as the NMOS half
 Nap1b ap1_mid rep apt vddq pmos_slvt nfin=2 l=20n $ second finger
 Nap2a ngate vctrl ap2_mid vddq pmos_slvt nfin=2 l=20n $ pair
 Nap2b ap2_mid vctrl apt vddq pmos_slvt nfin=2 l=20n $ second finger
-Nap3a apy apy ap3_mid vss nmos_lvt nfin=1 l=20n $ mirror as in the NMOS half
+Nap3a apy apy ap3_hi vss nmos_lvt nfin=1 l=20n $ three fingers raise apy towards ngate at the bottom of the window; two left +0.45 % at 0.2 V and ss
+Nap3c ap3_hi apy ap3_mid vss nmos_lvt nfin=1 l=20n $ third finger
 Nap3b ap3_mid apy vss vss nmos_lvt nfin=1 l=20n $ second finger
-Nap4a ngate apy ap4_mid vss nmos_lvt nfin=1 l=20n $ mirror output
+Nap4a ngate apy ap4_hi vss nmos_lvt nfin=1 l=20n $ mirror output
+Nap4c ap4_hi apy ap4_mid vss nmos_lvt nfin=1 l=20n $ third finger
 Nap4b ap4_mid apy vss vss nmos_lvt nfin=1 l=20n $ second finger
 Cng ngate vss {4p*cscale} $ dominant pole, 69 degrees at ff; 6 pF left the loop slewing for 300 ns at ss
 
-* dummy buffer, same amplifier in unity gain
-Nbnta bnt nbias bnt_mid vss nmos_lvt nfin=2 l=20n $ same 4.5 uA tails as the replica amplifier
-Nbntb bnt_mid nbias vss vss nmos_lvt nfin=2 l=20n $ second finger
-Nbn1a bnx vctrl bn1_mid vss nmos_slvt nfin=2 l=20n $ same pair as the replica amplifier
-Nbn1b bn1_mid vctrl bnt vss nmos_slvt nfin=2 l=20n $ second finger
-Nbn2a dummy dummy bn2_mid vss nmos_slvt nfin=2 l=20n $ pair, output fed back
-Nbn2b bn2_mid dummy bnt vss nmos_slvt nfin=2 l=20n $ second finger
-Nbn3a bnx bnx bn3_mid vddq pmos_slvt nfin=2 l=20n $ two-fin slvt loads bring bnx nearer the output at the top of the window and cut the offset by a quarter
-Nbn3b bn3_mid bnx vddq vddq pmos_slvt nfin=2 l=20n $ second finger
-Nbn4a dummy bnx bn4_mid vddq pmos_slvt nfin=2 l=20n $ mirror output
-Nbn4b bn4_mid bnx vddq vddq pmos_slvt nfin=2 l=20n $ second finger
-Nbpta bpt pbias bpt_mid vddq pmos_rvt nfin=2 l=20n $ same tail as the replica amplifier
-Nbptb bpt_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
-Nbp1a bpy vctrl bp1_mid vddq pmos_slvt nfin=2 l=20n $ same pair as the replica amplifier
-Nbp1b bp1_mid vctrl bpt vddq pmos_slvt nfin=2 l=20n $ second finger
-Nbp2a dummy dummy bp2_mid vddq pmos_slvt nfin=2 l=20n $ pair, output fed back
-Nbp2b bp2_mid dummy bpt vddq pmos_slvt nfin=2 l=20n $ second finger
-Nbp3a bpy bpy bp3_mid vss nmos_slvt nfin=2 l=20n $ slvt loads, as in the NMOS half, for the bottom of the window
-Nbp3b bp3_mid bpy vss vss nmos_slvt nfin=2 l=20n $ second finger
-Nbp4a dummy bpy bp4_mid vss nmos_slvt nfin=2 l=20n $ mirror output
-Nbp4b bp4_mid bpy vss vss nmos_slvt nfin=2 l=20n $ second finger
+* dummy buffer, the replica amplifier's circuit in unity gain at four times its current
+* The idle pump's output conductance pulls the dummy node towards the level where
+* the steered currents balance, and each millivolt between the dummy node and vctrl
+* moves about 0.05 fC a cycle as the switch nodes change sides. The 18 uA halves hold
+* the node within 2.4 mV of vctrl across the window at every corner. The pairs are lvt, so the
+* half whose tail has no headroom at a window end is off rather than unbalanced.
+Nbnta bnt nbias bnt_mid vss nmos_lvt nfin=8 l=20n $ four copies of the 4.5 uA tail
+Nbntb bnt_mid nbias vss vss nmos_lvt nfin=8 l=20n $ second finger
+Nbn1a bnx vctrl bn1_mid vss nmos_lvt nfin=8 l=20n $ pair at the tail's density
+Nbn1b bn1_mid vctrl bnt vss nmos_lvt nfin=8 l=20n $ second finger
+Nbn2a dummy dummy bn2_mid vss nmos_lvt nfin=8 l=20n $ pair, output fed back
+Nbn2b bn2_mid dummy bnt vss nmos_lvt nfin=8 l=20n $ second finger
+Nbn3a bnx bnx bn3_mid vddq pmos_slvt nfin=8 l=20n $ slvt loads bring bnx nearer the output at the top of the window
+Nbn3b bn3_mid bnx vddq vddq pmos_slvt nfin=8 l=20n $ second finger
+Nbn4a dummy bnx bn4_mid vddq pmos_slvt nfin=8 l=20n $ mirror output
+Nbn4b bn4_mid bnx vddq vddq pmos_slvt nfin=8 l=20n $ second finger
+Nbpta bpt pbias bpt_mid vddq pmos_rvt nfin=8 l=20n $ four copies of the 4.5 uA tail
+Nbptb bpt_mid pbias vddq vddq pmos_rvt nfin=8 l=20n $ second finger
+Nbp1a bpy vctrl bp1_mid vddq pmos_lvt nfin=8 l=20n $ pair at the tail's density
+Nbp1b bp1_mid vctrl bpt vddq pmos_lvt nfin=8 l=20n $ second finger
+Nbp2a dummy dummy bp2_mid vddq pmos_lvt nfin=8 l=20n $ pair, output fed back
+Nbp2b bp2_mid dummy bpt vddq pmos_lvt nfin=8 l=20n $ second finger
+Nbp3a bpy bpy bp3_mid vss nmos_slvt nfin=8 l=20n $ slvt loads, as in the NMOS half, for the bottom of the window
+Nbp3b bp3_mid bpy vss vss nmos_slvt nfin=8 l=20n $ second finger
+Nbp4a dummy bpy bp4_mid vss nmos_slvt nfin=8 l=20n $ mirror output
+Nbp4b bp4_mid bpy vss vss nmos_slvt nfin=8 l=20n $ second finger
 Cdm dummy vss {0.5p*cscale} $ holds the dummy node through the steering edges
 
 * hold switch
@@ -286,4 +293,6 @@ Cw87 dda vss {cwire*cscale}
 Cw88 ddb vss {cwire*cscale}
 Cw89 dnx vss {cwire*cscale}
 Cw90 dnbx vss {cwire*cscale}
+Cw91 ap3_hi vss {cwire*cscale}
+Cw92 ap4_hi vss {cwire*cscale}
 .ends cp
