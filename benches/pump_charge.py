@@ -175,6 +175,8 @@ def net_charge(runs, code, vctrl, skews):
 
     skew is the feedback edge less the reference edge at the detector inputs (s,
     positive when feedback lags). One transient of bias, detector, pump and
-    filter, with hold low and the filter starting at vctrl.
+    filter, with hold low and the filter starting at vctrl. Each cycle's charge
+    lands on C2 first and moves vctrl by about 1.3 mV a femtocoulomb before the
+    next edge, so a run should hold skews of a few tens of picoseconds at most.
     """
     return [c["charge"] for c in pump_cycles(runs, code, vctrl, skews)]
