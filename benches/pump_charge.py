@@ -13,6 +13,11 @@ import pll_blocks  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "cp", "lpf"]
 TEMPLATE = "pump_charge.sp"
+# The kit flip-flops' operating point fails at some corners and levels. Such a run
+# is repeated once with the detector's supply ramped from zero, which kicks the
+# filter by about 1 fC at ff, so it settles for four cycles instead of one.
+RAMP_TEMPLATE = "pump_charge_ramp.sp"
+RAMP_SETTLE_CYCLES = 4
 PERIOD = 1 / pll_blocks.REF_HZ
 # The edges come every 1.25 ns, not every reference period. The pump carries
 # only its idle current from 1 ns after an edge on, so the rest of the reference
@@ -53,12 +58,12 @@ def pwl(edges, vdd, spacing=SPACING, edge=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(runs, code, vctrl, ref, fb, vdd):
+def deck(runs, code, vctrl, ref, fb, vdd, template=TEMPLATE):
     """The pump deck with its sources and the waveforms it writes."""
     values = pll_blocks.code_values(code)
     stop = ref[-1] + SPACING - WINDOW_LEAD + 0.1e-9
     values.update(vstart=float(vctrl), tstop=stop, maxstep=MAX_STEP)
-    text = pll_blocks.deck_text(runs.folder, TEMPLATE, values, BLOCKS)
+    text = pll_blocks.deck_text(runs.folder, template, values, BLOCKS)
     sources = ["* reference and feedback sources with 20 ps edges",
                f"vrefsrc refs 0 {pwl(ref, vdd)}",
                f"vfbsrc fbs 0 {pwl(fb, vdd)}"]
@@ -165,7 +170,17 @@ def pump_cycles(runs, code, vctrl, skews, name=None):
     vdd = ng.param("vdd")
     ref, fb = source_edges(skews)
     name = name or f"pump_c{code:02d}_{int(round(vctrl * 1000)):03d}mv"
-    run_deck(runs, name, deck(runs, code, vctrl, ref, fb, vdd))
+    try:
+        run_deck(runs, name, deck(runs, code, vctrl, ref, fb, vdd))
+    except ng.SimError as exc:
+        log = runs.folder / f"{name}.log"
+        if not log.exists() or "Transient op failed" not in log.read_text(errors="replace"):
+            raise
+        print(f"{name}: the operating point failed, so the run is repeated with the "
+              f"detector's supply ramped", flush=True)
+        ref, fb = source_edges(skews, settle=RAMP_SETTLE_CYCLES)
+        name = f"{name}_ramp"
+        run_deck(runs, name, deck(runs, code, vctrl, ref, fb, vdd, RAMP_TEMPLATE))
     time, waves = load(runs.folder / DATA_FILE)
     return cycles(time, waves, vdd, ref, skews)
 
