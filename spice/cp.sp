@@ -15,12 +15,12 @@ Nfbn fdnb fdn vss vss nmos_lvt nfin=2 l=20n $ logic inverter
 * edges of dn and dnb, so a lag of the complements lengthens both pairs' pulses alike.
 
 * up to vctrl, active low: hold ? !fup : !(up | gud)
-Nuv1 uvs up vddq vddq pmos_lvt nfin=16 l=20n $ off edge, 16 fins through the series stack into 124 switch fins
+Nuv1 uvs up vddq vddq pmos_lvt nfin=16 l=20n $ off edge; at 4 fins it had not finished when the pulse ended at ss
 Nuv2 uvm gud uvs vddq pmos_lvt nfin=16 l=20n $ interlock, same as Nuv1
 Nuv3 uvm holdb vddq vddq pmos_lvt nfin=2 l=20n $ hold path, static
-Nuv4 guv hold uvm vddq pmos_lvt nfin=24 l=20n $ shared by every pull-up, wide so the off edge keeps within 30 ps at ss
+Nuv4 guv hold uvm vddq pmos_lvt nfin=24 l=20n $ in series with every pull-up, so wider than Nuv1
 Nuv5 guv fup uvm vddq pmos_lvt nfin=24 l=20n $ force path, in parallel with Nuv4 while fup is low
-Nuv6 guv up uva vss nmos_lvt nfin=16 l=20n $ on edge, 16 fins fall the 124 switch fins within 20 ps at ss
+Nuv6 guv up uva vss nmos_lvt nfin=16 l=20n $ on edge into the 124 fins of the up switches; faster edges shrink the timing shift of the switch thresholds across the window
 Nuv7 guv gud uva vss nmos_lvt nfin=8 l=20n $ interlock, holds guv low until gud has fallen
 Nuv8 uva holdb vss vss nmos_lvt nfin=16 l=20n $ in series with the on edge, same as Nuv6
 Nuv9 guv fup uvb vss nmos_lvt nfin=2 l=20n $ force path, static
@@ -46,10 +46,10 @@ Ndbn dnbx dnb vss vss nmos_lvt nfin=16 l=20n $ same as Ndin
 Ndbp dnbx dnb vddq vddq pmos_lvt nfin=16 l=20n $ same as Ndip
 
 * down from vctrl, active high: hold ? fdn : !(dnx & gdd)
-Ndv1 dvm dnx vddq vddq pmos_lvt nfin=32 l=20n $ on edge, 32 fins through the series Ndv4 into 124 switch fins
+Ndv1 dvm dnx vddq vddq pmos_lvt nfin=32 l=20n $ on edge into the 124 fins of the down switches, twice Nuv6 for the PMOS
 Ndv2 dvm gdd vddq vddq pmos_lvt nfin=16 l=20n $ interlock, holds gdv high until gdd has risen
 Ndv3 dvm holdb vddq vddq pmos_lvt nfin=2 l=20n $ hold path, static
-Ndv4 gdv hold dvm vddq pmos_lvt nfin=48 l=20n $ shared by every pull-up, wide so the on edge matches the up gates
+Ndv4 gdv hold dvm vddq pmos_lvt nfin=48 l=20n $ in series with every pull-up, so wider than Ndv1
 Ndv5 gdv fdnb dvm vddq pmos_lvt nfin=2 l=20n $ force path, static
 Ndv6 gdv dnx dvs vss nmos_lvt nfin=24 l=20n $ off edge, a stack of three into 124 switch fins
 Ndv7 dvs gdd dva vss nmos_lvt nfin=24 l=20n $ interlock, same as Ndv6
