@@ -176,7 +176,7 @@ def good_text():
     (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("ring_band 7 ")), "bands [7]"),
     (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("pump_dn 3 ")), "codes [3]"),
     (lambda t: t.replace("ring_band 2 ", "ring_band 2 3e9 "), f"values for {len(pb.RING_LEVELS)} levels"),
-    (lambda t: t.replace("ring_vctrl 0.2 0.25", "ring_vctrl 0.25 0.2"), "must increase"),
+    (lambda t: t.replace("ring_vctrl 0.2 0.225", "ring_vctrl 0.225 0.2"), "must increase"),
     (lambda t: t.replace("ring_band 15 ", "ring_band 16 "), "integer from 0 to 15"),
     (lambda t: t.replace("corner tt", "corner tt ss"), "corner needs one name"),
     (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("pfd_charge_c_n16 ")),
