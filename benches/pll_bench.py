@@ -854,10 +854,16 @@ def bench_model(bench):
 
 
 def find_loop_preset(bench, figures, runs):
-    """Band, vctrl and pump code for 4 GHz, with the points measured in the chosen band."""
+    """Band, vctrl and pump code for 4 GHz, with the points measured in the chosen band.
+
+    The search is the in-lock bench's: coarse ring runs at 2 ps for the band and
+    Kvco, then vctrl at the loop's own step.
+    """
+    import inlock
+
     corner = ng.corner_name()
     bias = operating_point(bench, CENTRE, 8)
-    band, vctrl, freq, kvco, points = find_preset(bench, initial_lines(bias, ""))
+    band, vctrl, freq, kvco, points, _ = inlock.find_rate_preset(bench, DIVIDE, initial_lines(bias, ""))
     code = pump_code(kvco)
     print(f"preset band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, "
           f"Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)
