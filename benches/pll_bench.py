@@ -234,52 +234,6 @@ def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP, stop=None):
     return freq
 
 
-def find_preset(bench, initial, target=TARGET_HZ, measure_ring=None, refine=2):
-    """Band by binary search at the window centre, then vctrl for the target by secant steps.
-
-    measure_ring(band, vctrl) replaces the loop_osc run at MAX_STEP, and `refine`
-    bounds the secant steps after the Kvco pair.
-    """
-    measured = {}
-
-    def frequency_at(band, vctrl):
-        key = (band, round(vctrl, 5))
-        if key not in measured:
-            if measure_ring is None:
-                measured[key] = ring_frequency(bench, band, vctrl, initial)
-            else:
-                measured[key] = measure_ring(band, vctrl)
-        return measured[key]
-
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        if frequency_at(trial, CENTRE) <= target:
-            band = trial
-    # keep the nearer of the found band and its upper neighbour
-    low = frequency_at(band, CENTRE)
-    if band < 15:
-        high = frequency_at(band + 1, CENTRE)
-        if abs(high - target) < abs(low - target):
-            band, low = band + 1, high
-    v0, f0 = CENTRE, low
-    v1 = CENTRE + (0.025 if f0 < target else -0.025)
-    f1 = frequency_at(band, v1)
-    kvco = (f1 - f0) / (v1 - v0)
-    if kvco <= 0:
-        raise BenchError(f"ring frequency does not rise with vctrl in band {band}")
-    # refine with the slope of the two spaced points; close points only add edge noise
-    for _ in range(refine):
-        if abs(f1 / target - 1) < PRESET_TOLERANCE:
-            break
-        v2 = v1 + (target - f1) / kvco
-        if not 0.15 < v2 < 0.50:
-            raise BenchError(f"vctrl for {target / 1e9} GHz in band {band} is {v2:.3f} V, off the window")
-        v1, f1 = v2, frequency_at(band, v2)
-    points = sorted((v, f) for (b, v), f in measured.items() if b == band)
-    return band, v1, f1, kvco, points
-
-
 def pump_code(kvco):
     code = int(round(GAIN_PRODUCT / (R_NOMINAL * ng.param("rscale") * kvco * PUMP_LSB)))
     return min(max(code, 1), 31)
