@@ -38,9 +38,11 @@ RELTOL = 1e-3
 DECK_OPTION = ".option method=trap reltol=1e-4"
 
 # Start run: the loop without reference edges up to its first feedback edge after the
-# divider's power-up glitch
+# divider's power-up glitch. The counter enters its cycle within 6 clocks of ckdiv2
+# after the ring starts, and then counts up to 9 more, so its first edge can come
+# about 8.5 ns after the start.
 START_IGNORE = pb.START_IGNORE
-START_STOP = 5.5e-9
+START_STOP = 12e-9
 
 
 class InlockError(RuntimeError):
