@@ -216,6 +216,18 @@ def initial_lines(state, prefix):
     return [f".ic v({prefix}{name})={state[name]:.6f}" for name in sorted(state)]
 
 
+def feedback_low_lines(prefix="xpll."):
+    """Start the feedback stage of div79 holding a low fb.
+
+    Started from 0 V, the stage's precharged node pulls its output high at once,
+    so fb would sit high until the counter first moves it. With the precharged node
+    high and the held node low, fb starts low and its first rising edge is a count.
+    """
+    stage = f"{prefix}xdiv79.xstage2"
+    vdd = ng.param("vdd")
+    return [f".ic v({stage}.b)={vdd:.4f} v({stage}.s)=0 v({stage}.qb)={vdd:.4f} v(fb)=0"]
+
+
 def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP, stop=None):
     (bench.folder / "osc_initial.inc").write_text("\n".join(initial) + "\n")
     name = f"loop_osc_b{band}_v{int(round(vctrl * 1e4))}"
@@ -833,7 +845,7 @@ def transistor_step_run(bench, band, code, vctrl, after):
     corner = ng.corner_name()
     state = operating_point(bench, vctrl, band)
     state.update(pump_state(bench, code, vctrl))
-    initial = initial_lines(state, "xpll.")
+    initial = initial_lines(state, "xpll.") + feedback_low_lines()
     delay = driver_delay(bench)
     first = first_feedback_edge(bench, band, code, vctrl, initial)
     edges = step_edges(first, delay, BEFORE_CYCLES, after)
