@@ -35,6 +35,12 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Operating point with hold low at ff.** With the filter's 4 MOhm between the legs' gate and its copy, the staircase's operating point failed at ff in bands 1, 2 and 15. Hold is now high for the operating point and falls 20 ps into the run, and a 10 GOhm shunt on every node lets band 2 converge.
 - **Shorter settling on each level.** Cutting the settling from 0.9 to 0.45 ns moved the table by 0.1 to 0.27 % at ss, because after a level step the frequency follows the virtual ground's pole, and between 0.9 and 1.3 ns it still moved by 0.03 to 0.05 %. The table takes five levels with 1.0 ns of settling instead of seven with 0.9 ns, which cuts its CPU time by about a fifth.
 
+- **In-lock preset runs at 3 and 2.25 ps.** The coarse ring runs of the preset search aborted at ff ("timestep too small" about 50 ps into the start), and at 4 ps at tt. They run at 2 ps, which reads the ring within 0.07 % of 1.5 ps; vctrl itself comes from runs at the loop's step.
+- **Fixed 4.5 ns ring runs at 3.5 GHz.** Nine tap rises after 2 ns of start did not fit, and the period measure failed at tt and N = 14. The run's stop follows the target's period.
+- **Band from a straight line through two anchor bands.** It put N = 16 at ff in band 1 at 0.432 V and N = 14 at tt in band 1 at 0.412 V, far from the window centre. The search moves to the neighbouring band while it is nearer the target at 0.325 V.
+- **First feedback edge with the counter of own stages.** Started from 0 V, the feedback stage's output went high at once and stayed high until the counter moved it, so the start run stopped at once with no rising edge. The stage now starts with its precharged node high and fb low.
+- **Settling run judged after a step.** The run took a 100 ps step after 16 cycles and was judged over cycles 25 to 32 after it, on the overshoot tail of about +10 ps that the detector's offset of about -10 ps happened to cancel. It now starts from the preset with the reference 50 ps late, takes no step, and is judged over the last 8 of 48 cycles with the model's figure for the same start beside it. With the old detector it read 10.1 ps at tt, the offset itself.
+
 ## Ring, phase buffer and sampler
 
 - **First sizing ran fast with almost no tuning gain.** An 8/8/4/4 regular-Vt ring ran at 5.4 GHz with a Kvco of 0.4 GHz/V, because its 0.12 V virtual ground left the degenerated fine leg in triode. The ring and the legs were resized for more virtual-ground headroom.
@@ -79,6 +85,15 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Operating point at ss** failed in gmin stepping. The detector and divider checks ramp the supply and start from `uic`.
 - **Open.** The multi-cycle detector check finishes in 4 minutes at ss but had not finished after 14 to 19 minutes at tt and ff. The cause is not found, so the detector's pulse widths at tt and ff come from a single aligned-edge deck.
 
+- **Detector complements through a buffer.** `up` and `dn` came through INVx2 and `upb`, `dnb` through BUFx2, so each complement trailed by 15.4 ps at tt and 22.5 ps at ss, and the two steering pairs took early and late signals in opposite order. With aligned inputs the pump delivered 0.82 fC a cycle at tt and 1.70 fC at ss (pump bench, code 20 at 0.45 V), a static phase offset of about -10 ps at tt in the settling run. Each complement now comes from a matched stage (a pass gate for `up`, an inverter for `upb`) into equal drivers.
+- **Pass gate in the reset loop.** With the reset NAND on `up` and `dn`, the pass gate sat in the reset loop and stretched the pulse to 110 ps at tt (about 155 ps expected at ss). Taking the NAND from `upb` loaded that inverter and gave 112 ps. The NAND now has its own inverters off the flip-flops.
+- **Aligned complements into the old steering gates.** The vctrl and dummy gates of each pair were different gates with unequal edges, and the switches conduct only near the rails, which left up to 0.88 fC at the window ends. Both gates of a pair are now the same interlocked gate, each waiting for the other, so both pairs switch make-before-break on both edges.
+- **Interlocked gates fed straight by `dn` and `dnb`.** The complements' residual lag entered the up and down pulses with opposite signs (4 ps, -0.3 fC). Local inverters on `dn` and `dnb` make both pairs switch on rising edges.
+- **Gate drivers of 2 to 4 fins into 124 switch fins.** The off edges had not finished when the pulse ended at ss. The drivers are 16 to 48 fins.
+- **Dropped pump variants.** Super-low-Vt steering switches (0.63 fC at tt), coupling the dummy node to vctrl (0.64 fC at ss) and a larger dummy capacitor (no effect).
+- **Dummy buffer offset.** Up to 5 mV at 0.2 V, and a loop gain of about 1 against the pump's output conductance, turned the pump's DC imbalance into about 0.05 fC a millivolt. The buffer runs at four times the current with low-Vt pairs, and the replica's loads are retuned. The replica's switch must follow the unit switches' 4 fins (2 fins moved ss by 0.6 fC).
+- **Charge measurement from a supply ramp.** Ramping the detector's supply while the old pump's down switch was on dropped vctrl 9.5 mV and read 0.44 instead of 0.53 fC. The measurement starts from node levels, and repeats from a ramp only where that operating point fails (three points at ff).
+- **Detector of own transistors.** Two own resettable flip-flops with keepers, a NAND reset with three delay inverters and matched complement stages run at 0.39 s of CPU a simulated ns at 1.5 ps against 3.6 for the kit detector at tt, and hold at 2.5 ps steps. At ss the pump bench read 0.215 fC against 0.2 (code 9, 0.45 V), and up was 0.86 ps wider than dn. A 5-fin dn pass gate removed that offset and raised the charge to 0.297 fC, and no driver size, complement timing or pulse width tried went below 0.204 fC. The kit detector with matched complements stays. Its first version had a 2-fin pass gate (upb 2.5 ps early at tt) and three minimum delay inverters (45.6 ps shortest pulse at ff), mended with a 3-fin gate and a two-finger first delay stage.
 - **div79 of kit flip-flops.** Five DFFHQNx1, an INVxp33 pair and an AOI332xp33 brought their extracted RC networks, 2,472 equations beside the ring's 1,003, and doubled the CPU of every run that holds the ring and the dividers (8.90 s of CPU a simulated ns at tt at 1.5 ps against 4.43 without div79). div79 is now five TSPC stages and an AOI332 of own devices, 1,263 equations with the ring and div2 and 4.94 s/ns.
 - **The step limit was put on the wrong cell.** The benches' comments said that the kit flip-flops force 1.5 ps steps. A probe of the ring, the dividers and the detector at 1.5 to 5 ps (`benches/step_probe.py`) showed that the ring itself aborts at 2.5 ps at ff and holds at 2.0 ps, with no kit cell in the deck, and that the kit detector holds at 2.5 ps at ff.
 - **Divider check's stopped-clock deck at 5 ps.** It aborted at ff on the reference driver's input node. The deck takes 2 ps steps, which was a fault of the check and not of the counter.
