@@ -293,7 +293,7 @@ def bench_inlock(bench, divide, reltol):
     # operating points, driver and start
     state = pb.operating_point(bench, vctrl, band)
     state.update(pb.pump_state(bench, code, vctrl))
-    initial = pb.initial_lines(state, "xpll.") + pb.feedback_low_lines()
+    initial = pb.initial_lines(state, "xpll.") + pb.divider_start_lines(SELECTS[divide])
     delay = pb.driver_delay(bench)
     first, divider = start_run(bench, band, code, vctrl, initial, select, reltol)
     figures["driver_delay_ps"] = delay * 1e12

@@ -216,18 +216,49 @@ def initial_lines(state, prefix):
     return [f".ic v({prefix}{name})={state[name]:.6f}" for name in sorted(state)]
 
 
-def feedback_low_lines(prefix="xpll."):
-    """Start the feedback stage of div79 holding a low fb.
+def counter_next(state, select):
+    """Next output levels (qn1, fb, qn3, qn4, qn5) of div79's five inverting stages."""
+    q1, q2, q3, q4, q5 = state
+    s0, s1 = select["sel0"], select["sel1"]
+    n1 = (s0 & q1 & q4) | (s1 & q1 & (1 - q5)) | ((1 - q3) & q4)
+    return (n1, 1 - q1, 1 - q2, 1 - q3, 1 - q4)
 
-    Started from 0 V, the stage's precharged node pulls its output high at once,
-    so fb would sit high until the counter first moves it. With the precharged node
-    high and the held node low, fb starts low and its first rising edge is a count.
+
+def counter_start(select, lead=3):
+    """A state of div79's cycle from which fb stays low for `lead` clocks and then rises."""
+    state = (0, 0, 0, 0, 0)
+    for _ in range(32):
+        state = counter_next(state, select)
+    for _ in range(16):
+        run = [state]
+        for _ in range(lead):
+            run.append(counter_next(run[-1], select))
+        if all(s[1] == 0 for s in run[:lead]) and run[lead][1] == 1:
+            return state
+        state = counter_next(state, select)
+    raise BenchError(f"no state of the counter's cycle with fb low for {lead} clocks")
+
+
+def divider_start_lines(select, prefix="xpll.", lead=3):
+    """Initial conditions that start div79 inside its cycle, fb rising on the `lead`-th ckdiv2 edge.
+
+    Started from 0 V, each stage's precharged node pulls its output high at once,
+    and the counter then enters its cycle only after a few clocks, so the first
+    rising edges of fb are no count. Each stage starts with ck low: its input node
+    at not d, its precharged node high and its held node at the stage's level.
     """
-    stage = f"{prefix}xdiv79.xstage2"
     vdd = ng.param("vdd")
-    return [f".ic v({stage}.b)={vdd:.4f} v({stage}.s)=0 v({stage}.qb)={vdd:.4f} v(fb)=0"]
-
-
+    state = counter_start(select, lead)
+    inputs = [1 - counter_next(state, select)[0], *state[:4]]
+    outputs = [f"{prefix}xdiv79.qn1", "fb", f"{prefix}xdiv79.qn3", f"{prefix}xdiv79.qn4", f"{prefix}xdiv79.qn5"]
+    complements = [f"{prefix}xdiv79.{n}" for n in ("qb1", "qb2", "qn3b", "qb4", "qn5b")]
+    lines = [f".ic v({prefix}xdiv79.d1)={inputs[0] * vdd:.4f}"]
+    for k in range(5):
+        stage = f"{prefix}xdiv79.xstage{k + 1}"
+        lines.append(f".ic v({stage}.a)={(1 - inputs[k]) * vdd:.4f} v({stage}.b)={vdd:.4f} "
+                     f"v({stage}.s)={state[k] * vdd:.4f} v({outputs[k]})={state[k] * vdd:.4f} "
+                     f"v({complements[k]})={(1 - state[k]) * vdd:.4f}")
+    return lines
 def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP, stop=None):
     (bench.folder / "osc_initial.inc").write_text("\n".join(initial) + "\n")
     name = f"loop_osc_b{band}_v{int(round(vctrl * 1e4))}"
@@ -845,7 +876,7 @@ def transistor_step_run(bench, band, code, vctrl, after):
     corner = ng.corner_name()
     state = operating_point(bench, vctrl, band)
     state.update(pump_state(bench, code, vctrl))
-    initial = initial_lines(state, "xpll.") + feedback_low_lines()
+    initial = initial_lines(state, "xpll.") + divider_start_lines(SELECT)
     delay = driver_delay(bench)
     first = first_feedback_edge(bench, band, code, vctrl, initial)
     edges = step_edges(first, delay, BEFORE_CYCLES, after)

@@ -372,3 +372,27 @@ def test_settling_state_starts_at_the_preset():
     assert state["vc1"] == 0.33 and state["vctrl"] == 0.33
     assert state["ref_first_s"] == pytest.approx(1.05e-9)
     assert state["fb_first_s"] == pytest.approx(1.05e-9 - 53e-12)
+
+
+# Counter start state for the whole-loop runs
+
+@pytest.mark.parametrize("select, divide", [({"sel0": 0, "sel1": 0}, 7), ({"sel0": 1, "sel1": 0}, 8),
+                                             ({"sel0": 0, "sel1": 1}, 9), ({"sel0": 1, "sel1": 1}, 9)])
+def test_counter_start_is_in_the_cycle_with_fb_rising_on_the_third_clock(select, divide):
+    state = pb.counter_start(select)
+    run = [state]
+    for _ in range(3 * divide):
+        run.append(pb.counter_next(run[-1], select))
+    fb = [s[1] for s in run]
+    assert fb[:4] == [0, 0, 0, 1]
+    rises = [k for k in range(1, len(fb)) if fb[k] and not fb[k - 1]]
+    assert all(b - a == divide for a, b in zip(rises, rises[1:])) and len(rises) >= 2
+    assert run[divide] == state
+
+
+def test_divider_start_lines_set_every_stage():
+    lines = pb.divider_start_lines({"sel0": 1, "sel1": 0})
+    text = " ".join(lines)
+    for k in range(1, 6):
+        assert f"xstage{k}.s)=" in text and f"xstage{k}.b)=" in text
+    assert "v(fb)=0.0000" in text
