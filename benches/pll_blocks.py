@@ -138,9 +138,9 @@ RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
 # by 0.03 to 0.05 % between 0.9 and 1.3 ns at ss; two tap periods take at most
 # 0.85 ns in band 0 at ss
 RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.95e-9, 1.0e-9, 2
-# The largest step that holds at every corner: band 15 aborts at 2.5 and 3.3 ps at ff,
-# and at 2.0 ps it reads within 0.03 % of 1.65 ps at ss and ff
-RING_MAX_STEP = 2.0e-12
+# The largest step that holds at every corner and band: at ff, band 15 aborts at 2.5 and
+# 3.3 ps, and bands 11 and 12 at 2.0 ps
+RING_MAX_STEP = 1.65e-12
 
 
 def ring_points(folder, band, levels=RING_LEVELS):
