@@ -40,6 +40,9 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Band from a straight line through two anchor bands.** It put N = 16 at ff in band 1 at 0.432 V and N = 14 at tt in band 1 at 0.412 V, far from the window centre. The search moves to the neighbouring band while it is nearer the target at 0.325 V.
 - **First feedback edge with the counter of own stages.** Started from 0 V, the feedback stage's output went high at once and stayed high until the counter moved it, so the start run stopped at once with no rising edge. The stage now starts with its precharged node high and fb low.
 - **Settling run judged after a step.** The run took a 100 ps step after 16 cycles and was judged over cycles 25 to 32 after it, on the overshoot tail of about +10 ps that the detector's offset of about -10 ps happened to cancel. It now starts from the preset with the reference 50 ps late, takes no step, and is judged over the last 8 of 48 cycles with the model's figure for the same start beside it. With the old detector it read 10.1 ps at tt, the offset itself.
+- **Ring table at 2 ps and 3.3 ps steps.** Band 15 at ff aborted at 3.3 and 2.5 ps, and at 2 ps it held in band 15 but bands 11 and 12 aborted at ff. The ring table stays at 1.65 ps, so its seven levels cost about 50 s of CPU a band.
+- **Ring bench band probes at 3.3 ps.** Band 15 aborted at tt with the ring bench's KLU deck, so the probes also take 1.65 ps.
+- **ISF ring call at 3.5 GHz.** At tt, band 2 and 0.324 V, the tool's sign check failed on p4 and the halving check read 20 % non-linearity on p0, where the 4.0 GHz call reads 5 %. The model bench keeps the single call at 4.0 GHz.
 
 ## Ring, phase buffer and sampler
 
