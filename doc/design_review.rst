@@ -164,3 +164,43 @@ The ISF tool and the ``psij`` bench were run on the first buffers and the ring a
      - None yet. The random-jitter row is met with the ring as it is. A ring whose low level is held by its latch rather than approached through the virtual ground would lower Gamma_dc.
      - The ISF tool prints Gamma_rms and Gamma_dc of each node (``make isf-tt``), and ``ring_gamma_dc`` stands in ``signoff/pending``.
 
+
+Review of the controller, model and ISF landing
+-----------------------------------------------
+
+The landing with the controller, the loop model, the ISF tool and the supply and random-jitter rows was reviewed by reading its netlists, benches, model and waveforms, with short ngspice runs of the detector and pump driven by the reference driver, the model's step command, and staircase runs at two step sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - ``up`` and ``dn`` came through INVx2 and ``upb`` and ``dnb`` through BUFx2, so the complements trailed by 15.4 ps at tt and 22.5 ps at ss, and the two steering pairs took early and late signals in opposite order. With aligned inputs the pump delivered +0.52 fC a cycle at tt and +1.25 fC at ss, a static offset of about -7.6 and -15 ps, which the block check could not see because it drives ideal complements.
+     - Blocks lock at the corners once judged settled, and the correction check
+     - Each complement comes from a matched stage into equal drivers and crosses within 1.5 ps. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges, and the dummy buffer follows vctrl within 2.4 mV.
+     - The ``pump`` bench's ``net_charge_fc`` and the project's row ``pump_charge`` (0.2 fC) at every corner; the ``loop`` bench's settling run and the ``inlock`` rows at every rate. The settling run at tt read 10.1 ps with the old detector and 1.0 ps after the mend (design runs).
+   * - 20
+     - The settling run was judged 100 ns after a 100 ps step, on an overshoot tail of about +10 ps that the offset of finding 19 happened to cancel.
+     - The lock rows met were no evidence of lock
+     - The settling run starts from the preset with the reference 50 ps late, takes no step, and is judged over the last 8 of 48 cycles. The model's figure for the same start is printed beside it. The step belongs to the in-lock runs.
+     - The ``loop`` bench's ``phase_error_end_ps`` and ``model_phase_error_end_ps`` at every corner.
+   * - 21
+     - The model had no pulse charge, so its static offset was under 1 ps against the transistors' 4 to 15 ps, and the model comparison grew over 24 edges.
+     - Undermines lock time and the model's agreement
+     - The model applies the measured net charge a cycle against skew, at each rate's lock point, at every detector reset, less what its own pump tables give at that skew.
+     - ``tests/model/test_pulse.cpp`` against the closed-form offset; the ``model`` bench's tables and ``static_offset_ps_nNN``; ``model_error_pct`` of the ``inlock`` bench at every rate. The 24-edge comparison of ``make loop-transistor`` has not been rerun on the mended circuits (``loop_whole_transistor`` in ``signoff/pending``).
+   * - 22
+     - The rest of the specification did not fit the CI of a two-core machine: the ring table was simulated twice a corner, the loop bench's ten transistor cycles repeated the in-lock run at N = 16, and the whole loop cost 16 s of CPU a simulated ns.
+     - Risks every landing
+     - The tuning rows come from the ``model`` bench's seven-level table, and the ``ring`` bench probes only the bands nearest each rate. The loop bench runs only the settling run. div79 is now of the project's own stages, which halves the CPU of every run with the ring and the dividers. A probe showed that the ring itself, not the kit flip-flops, limits the step (2.0 ps at ff). A detector of own transistors, a tenth of the kit detector's CPU, missed the pump-charge row at ss (0.215 fC) and is not used.
+     - The CPU of every bench at every corner in the README, from the closing CI run; ``ci_core_minutes`` in ``signoff/pending`` while the sum exceeds 200.
+   * - 23
+     - The ``ring`` bench fed ``nbias`` from an ideal 4.5 uA source, while the bias block gives 4.84 uA at ss, so the model bench's ring ran 2.0 and 2.7 % faster at the range ends at ss.
+     - Range and overlap judged on a ring biased unlike the PLL
+     - The bias block feeds the ring in every bench, and the tuning rows come from the ``model`` bench, whose ring runs have the bias block.
+     - ``range_low``, ``range_high`` and ``band_overlap`` from the ``model`` bench at every corner.

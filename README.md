@@ -104,7 +104,7 @@ make lock    # typical-corner loop bench, then doc/lock_transient.png
 make test    # tests of the measurements, the model and the controller
 ```
 
-`make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error and the filter voltage of the settling run. It took 1323 s (22 minutes) on a fresh clone of 4f9cd36 with an empty HOME, with three other single-core runs beside it, and drew the plot below. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner, and `make signoff` runs the whole sign-off, as CI does.
+`make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error of the settling run with the model's beside it and the filter voltage. The bench took 610 s of CPU at tt in a design run of this release. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner, and `make signoff` runs the whole sign-off, as CI does.
 
 The project needs the `signoff` command on `PATH`, together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys and g++, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. `signoff run signoff/roavel.toml` judges every row of the specification at every corner, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, which CI accepts. CI fails at `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -122,47 +122,45 @@ The controller in `rtl/` is synthesisable SystemVerilog on the reference clock, 
 | `roavel_model step --params F ...` | the phase-error trajectory after a reference step, from a given filter and edge state |
 | `roavel_model logic --params-dir D` | the logic bench's cases |
 
+The detector and pump apply, at each detector reset, the measured net charge a cycle against the skew of the detector's inputs near zero (`pfd_charge_skew_s` and `pfd_charge_c_n14` to `_n18`, measured by `benches/pump_charge.py` at each rate's lock vctrl and at the code that the nominal gain asks for there) less the charge that the model's own pump tables already give at that skew, so the model's static phase offset is the transistors'. Outside the table's span the end correction is held. The report prints that offset as `static_offset_ps_nNN`. `tests/model/test_pulse.cpp` checks it against the closed form -q0/Icp for a known extra charge q0 of either sign.
+
 Lock time is the time from reset after which the phase error at the detector stays within 10 ps, and the model checks that `locked` rises no earlier. Bandwidth and peaking come from the linear loop at the lock point with the code that the controller chose. The model turns the bias on at once after the measured start time rather than ramping it.
 
 The `logic` bench closes the controller around the model with the parameter sets `tests/cases/params_{tt,ss,ff}.txt`, which `make model-params` generates from the block benches. Its cases are every rate at every set, an unreachable target, targets just inside and just outside the reach at the top and the bottom, a VCO held 0.7 % off frequency, relock, register access and overrides, the calibration code against the counts, and a reset in the middle of each step. It prints `failures` with each failing case, and the reset test's `reset_unknown_outputs`.
 
 ## Loop bench
 
-The `loop` bench runs at every corner at N = 16. It finds its own preset first, because benches share no results. A binary search over the band bits at 0.325 V, followed by a fresh run of the found band and its upper neighbour, picks the band nearest 4.0 GHz. Two runs 25 mV apart give Kvco, and secant steps give the vctrl preset, stopping once the frequency is within 5e-5 of 4.0 GHz. These runs hold `hold` low, with the ring's leg-bias filter started at its operating point, as in the closed loop. The pump code holds Icp R Kvco at its nominal 64 uA x 7 kOhm x 1.6 GHz/V.
+The `loop` bench runs at every corner at N = 16 and gives the lock rows. The whole transistor loop cannot settle from a preset within a bench's minutes, so the bench makes the settling run that the specification allows in that case. The bias, detector, pump and filter are transistors, and the oscillator and divider are a behavioural quadrature oscillator at VCO/16 (`benches/behavioural/oscdiv.sp`), fitted at the corner to the transistor ring's frequency, slope and curvature around the preset and to the ring-tap to feedback delay of the transistor dividers. The loop starts at the preset with the reference 50 ps late at the detector and takes no step. `phase_error_end_ps` is the largest phase error at the detector over the last 8 of 48 reference cycles, where an ideal loop's start tail is under 3 ps. The run takes 2 ps steps.
 
-The whole transistor loop across the step (four cycles, the 100 ps step at the detector, 24 cycles) takes about 2300 s of CPU a corner with its preset search (about 1700 s for the loop run alone), over the bench's 30 minutes. The bench therefore uses the two runs that the specification allows in that case, and each figure names its run:
+The bench finds its own preset first, with the in-lock bench's search (two anchor bands and a Kvco pair at 2 ps steps, then secant steps at the loop's 1.5 ps until the ring is within 5e-5 of 4.0 GHz). These runs hold `hold` low, with the ring's leg-bias filter started at its operating point, as in the closed loop. The pump code holds Icp R Kvco at its nominal 64 uA x 7 kOhm x 1.6 GHz/V.
 
-- **Settling run** (`loop_settling`). The bias, detector, pump and filter are transistors, and the oscillator and divider are a behavioural quadrature oscillator at VCO/16 (`benches/behavioural/oscdiv.sp`), fitted at the corner to the transistor ring's frequency, slope and curvature around the preset and to the ring-tap to feedback delay of the transistor dividers. The loop starts at the preset with the reference 50 ps late at the detector, settles for 16 reference cycles, and takes a 100 ps reference phase step at the detector. `phase_error_end_ps` is the largest phase error at the detector over the last 8 of the 32 cycles after the step. The run takes 2 ps steps, because at 5 ps the detector's kit flip-flops stalled it at tt and ff.
-- **Ten cycles on transistors** (`loop_step`). The whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) starts at the preset, and the reference steps 100 ps at the detector after four cycles. The step is placed at the detector from the measured delay of the reference driver. `count_error` counts feedback edges against reference edges, and `correction_ok` is 1 when the filter charge moves against the phase error in every cycle after the step whose error is 10 ps or more.
-
-`model_error_pct` compares the model with the transistors after the step. The model's `step` command starts from the transistors' state half a period before the first stepped reference edge (vc1, vctrl and the next reference and feedback edge times), with the pump and detector tables of the bench's own runs and a ring row fitted to the preset search's runs around the preset (`benches/pll_bench.py`, `step_parameters`), and runs the same cycles. `model_error_pct` is 100 times the largest difference between the model's and the transistors' phase error at the detector over the compared reference edges, divided by the 100 ps step. `tests/test_pll_bench.py` checks the definition on a known pair of trajectories. In CI the compared edges are the six after the step of the ten cycles on transistors. Over them the model recovers faster than the transistors, and the gap grows by 1.5 to 2 ps a cycle (the CI run of 4f9cd36):
-
-| Edge after the step | tt transistors (ps) | tt model (ps) | ss transistors (ps) | ss model (ps) | ff transistors (ps) | ff model (ps) |
-|---|---|---|---|---|---|---|
-| 0 | -107.69 | -107.69 | -108.12 | -108.12 | -106.20 | -106.20 |
-| 1 | -100.62 | -98.28 | -102.98 | -100.98 | -95.49 | -93.00 |
-| 2 | -88.90 | -84.14 | -92.77 | -88.51 | -80.71 | -76.15 |
-| 3 | -76.00 | -69.02 | -80.43 | -74.00 | -66.08 | -59.93 |
-| 4 | -63.64 | -54.78 | -67.80 | -59.47 | -53.09 | -45.76 |
-| 5 | -52.61 | -42.22 | -56.00 | -46.07 | -42.13 | -33.92 |
-
-`make loop-transistor CORNER=c` runs the whole transistor loop across the step outside sign-off (`benches/pll_bench.py whole`) and compares 24 edges. Its runs on the circuits of this release (tt and ff on a clean clone of 4f9cd36; ss before commit 4d73bba, which changed only the model bench's ring deck at ff and the parameter sets):
-
-| Whole transistor loop, 24 cycles after the step (schematic against model) | tt | ss | ff |
-|---|---|---|---|
-| `model_error_pct` over 24 edges (%) | 17.55 | 19.11 | 12.11 |
-| `model_error_pct` over the first six edges (%) | 10.39 | 9.94 | 8.21 |
-| transistor phase error over the last cycles (ps) | -8.3 | -11.3 to -12.4 | -1.5 |
-| model phase error over the last cycles (ps) | +9.2 | +7 | +10.5 |
-| `phase_error_end_ps`, largest over the last 8 cycles (ps) | 9.47 | 12.41 | 2.42 |
-| `count_error`, `correction_ok` | 0, 0 | 0, 0 | 0, 1 |
-| CPU of the loop run, of the whole bench (s) | 1770, 2095 | 1692, 2017 | 1825, 2156 |
-
-Late in the run the two settle to different offsets, and that is most of the difference. These are not settled static offsets: the integral path's tail decays with R C1 = 210 ns, and a ring 0.05 % away from the frequency that the loop was preset for holds about 10 ps of phase error over these 100 ns. Before the step the transistor loop already drifts 4.4 to 5.5 ps from its preset in four cycles, so the transistor ring in the whole loop runs at least 0.03 % off the frequency that its preset search found (an estimate from that drift with the loop's own correction ignored), which would account for the transistors' negative offset. The model's positive offset is not traced: it starts on frequency at the transistors' vc1, and its pump's DC mismatch (under 0.5 %) over the detector's reset pulse gives well under 1 ps. Its candidates are the model's detector and pump-pulse description, which take no pulse charge from the transistors. `correction_ok` is 0 at tt and ss because a cycle with 10 to 12 ps of error late in the run sits on that tail, where the filter charge no longer moves against the error. Both are listed in `signoff/pending` (`lock_static_offset`). `make loop-transistor` also draws its run as `build/record/loop_CORNER_transistor/lock_transistor.png`, and the plot below is that of tt.
+`model_phase_error_end_ps` is the model's figure for the same sequence. The model's `step` command starts from the run's own first reference and feedback edges and its preset filter state, with the pump, detector and pump-charge tables of the bench's own runs and a ring row fitted to the preset search's runs, and runs the same 48 cycles. The plot below draws both.
 
 ![Settling run at tt](doc/lock_transient.png)
 
-![Whole transistor loop across the step at tt, with the model](doc/lock_transistor_tt.png)
+`make loop-transistor CORNER=c` runs the whole transistor loop across a 100 ps step outside sign-off (four cycles, the step, 24 cycles, `benches/pll_bench.py whole`) and compares 24 edges with the model. It was last run before the detector's complements were mended, on the circuits of the CI run of 4f9cd36. There the transistors sat at -8.3, -12 and -1.5 ps late in the run at tt, ss and ff, the model at +9.2, +7 and +10.5 ps, and `model_error_pct` over 24 edges was 17.55, 19.11 and 12.11 %. The pump's net charge of 0.5 to 1.7 fC a cycle from the detector's lagging complements set the transistors' offset, and the model, which had no pulse charge, did not see it. It has not been rerun on this release, and `loop_whole_transistor` stays in `signoff/pending`. The plot below is from that earlier run.
+
+![Whole transistor loop across the step at tt, with the model, before the detector's mend](doc/lock_transistor_tt.png)
+
+## In-lock bench
+
+The `inlock` bench runs the whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) in lock at each divide and corner, nine runs in all. At its divide it finds its own band, vctrl and Kvco (the search above, with the target at 250 MHz times N) and the pump code for the nominal loop gain. It starts the loop with the filter at the lock voltage, the bias, pump and the ring's leg bias at their operating points, and div79 inside its cycle with fb low (`divider_start_lines` in `benches/pll_bench.py`). A start run with no reference edge gives the first feedback edge and the tap-to-feedback delay, and the reference source is then placed so that its edge reaches the detector with that feedback edge, through the measured delay of the reference driver. The step run holds 4 cycles in lock, steps the reference 100 ps late at the detector and runs 6 cycles more, at 1.5 ps steps and `reltol=1e-3`, which moved every phase error by under 0.1 ps against `1e-4`.
+
+| Figure | From the step run |
+|---|---|
+| `ref_spur_dbc` | the 250 MHz Fourier component of vctrl over the last in-lock cycle, A, times the band's Kvco as a narrowband FM sideband, 20 log10(Kvco A / 2 f_ref) |
+| `power_mw` | the mean power of `vddq` and `vddl` over the 4 in-lock cycles, with the eight buffers and their 32 sampler clock loads; the reference driver has a supply of its own |
+| `count_error` | feedback edges against reference edges over the ten cycles |
+| `correction_ok` | 1 when the filter charge moves against the phase error in every cycle after the step whose error is 10 ps or more |
+| `model_error_pct` | 100 times the largest difference between the model's and the transistors' phase error over the six edges after the step, over the 100 ps step |
+
+The model's `step` command starts from the transistors' state half a period before the first stepped reference edge (vc1, vctrl and the next reference and feedback edge times), with the bench's own pump, detector and pump-charge tables and a ring row fitted to its preset runs. The spur is a conservative figure, because over the four in-lock cycles the loop still moves a few picoseconds from its preset, and that movement is part of the ripple. `tests/test_inlock.py` checks the spur on a sine of known amplitude, the power on a known current, and the failures on short or missing records.
+
+## Pump bench
+
+The `pump` bench drives the transistor bias, detector, pump and filter through the reference driver with aligned reference and feedback edges, and prints `net_charge_fc`, the largest magnitude of the pump's net charge a reference cycle over vctrl 0.20, 0.325 and 0.45 V and pump codes 9, 14 and 20 (the codes that the controller chooses across the rates and corners). The project's own row `pump_charge` in `signoff/roavel.toml` holds it to 0.2 fC at every corner, about 3 ps of static phase offset at 64 uA. The charge is read from the pump's output current, integrated over each cycle less the idle current, by `benches/pump_charge.py`, whose `net_charge` also gives the model bench its charge tables against skew at each rate's lock point. At ff three of the nine points start from a supply ramp, because the deck's operating point with the kit flip-flops fails there.
+
+Before the mend, each complement trailed its signal by 15.5, 22.6 and 11.1 ps at tt, ss and ff, and the pump delivered 0.82, 1.70 and 0.54 fC a cycle (design runs of the pump bench on the circuits of 394e5b5). After it the complements cross within 1.1, 1.4 and 1.0 ps, and the shortest and longest pulses are 101, 143 and 74 ps.
 
 ## Supply-induced jitter
 
@@ -240,12 +238,12 @@ The ring and the phase buffers are sized for rise/fall symmetry from the impulse
 | Block | File | Design |
 |---|---|---|
 | bias | `spice/bias.sp` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a buffered 0.325 V preset `vpre` from a regular-Vt diode stack run where its voltage hardly moves over the corners (323.1 to 325.0 mV) |
-| pfd | `spice/pfd.sp` | Two kit flip-flops with asynchronous clear, reset through a NAND of the pump drivers |
-| cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps with a steering pair for each bit, hold switch to `vpre` and forced up or down |
+| pfd | `spice/pfd.sp` | Two kit flip-flops with asynchronous clear, reset through a NAND fed by its own inverters off the flip-flops. Each pump signal and its complement come from matched stages (a pass gate for `up` and `dn`, an inverter for `upb` and `dnb`) into equal drivers, so they cross within 1.5 ps at every corner |
+| cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps with a steering pair for each bit, hold switch to `vpre` and forced up or down. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges, and local inverters on `dn` and `dnb` make both pairs switch on rising edges. The dummy buffer follows vctrl within 2.4 mV |
 | lpf | `spice/lpf.sp` | R 7 kOhm, C1 30 pF, C2 0.75 pF, scaled by `rscale` and `cscale` |
 | ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground, 1.4 mW at 4 GHz. The legs (`ring_legs`) copy `nbias` 20 times into a local diode and filter it (4 MOhm, 15 pF, a corner near 2.7 kHz), bypassed by a 64-fin switch while `hold` is high, so the legs settle within 1 % inside the 64-cycle Bias step (67, 95 and 120 ns at ff, tt and ss in the model bench's bias run). A linear voltage-to-current fine leg on vctrl, a base leg and four binary band legs switched in their sources |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 |
-| div79 | `spice/div79.sp` | Five kit flip-flops in an inverting shift register with one AOI332 feedback gate, dividing by 7, 8 or 9 |
+| div79 | `spice/div79.sp` | Five true single-phase clocked stages of the project's own devices in an inverting shift register with an own AOI332 feedback gate, dividing by 7, 8 or 9, entering its cycle from any state within 6 clocks. Ring tap to `fb` 51, 70 and 39 ps at tt, ss and ff. With the ring and div2 it has 1,263 equations against 3,519 with the kit flip-flops, and the ring, div2 and div79 cost 4.9 s of CPU a simulated ns at tt at 1.5 ps against 8.9 |
 | phase_buffer | `spice/phase_buffer.sp` | Non-inverting buffer, its input stage on `vddq` with a raised threshold above the ring's low level, its output stage on `vddl` |
 | sampler | `spice/sampler.sp` | StrongARM sampler, the buffers' load in the benches |
 
@@ -253,10 +251,10 @@ Every device is at the kit's 20 nm gate length, and a long device is a series st
 
 ## Simulation
 
-The benches are Python scripts that run plain ngspice decks from `benches/decks/` (and, for the ring bench, decks that `benches/ring.py` still writes itself) around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in batch mode with one thread. They fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`) taken from operating-point runs of the bias, the pump and the ring's legs, because the operating point of a deck with the kit flip-flops and the dynamic divider does not converge, and because the ring's leg-bias filter would otherwise drift for microseconds. Runs that hold the ring together with a divider take 1.5 ps steps with `reltol=1e-4`, the ring bench takes 1.65 ps, and the settling run takes 2 ps.
+The benches are Python scripts that run plain ngspice decks from `benches/decks/` (and, for the ring bench, decks that `benches/ring.py` still writes itself) around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in batch mode with one thread. They fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`) taken from operating-point runs of the bias, the pump and the ring's legs, because the operating point of a deck with the kit flip-flops and the dynamic divider does not converge, and because the ring's leg-bias filter would otherwise drift for microseconds. The ring itself sets the step: with no kit cell in the deck it aborts at 2.5 ps at ff and holds at 2.0 ps (`benches/step_probe.py`). The whole-loop runs take 1.5 ps, the in-lock runs with `reltol=1e-3`, the ring table and the ring bench 1.65 ps, the preset search's coarse runs and the settling run 2 ps.
 
-The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs outside sign-off. They print the pump's matching, linearity and hold path, the bias start-up, the detector's pulse widths and the dividers' ratios and delays.
+The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs outside sign-off. They print the pump's matching, linearity and hold path, the bias start-up, the detector's complements and pulse widths from the pump-charge measurement, and the dividers' ratios, entry from forced states, delays and held levels.
 
 ## Not built yet
 
-The `inlock`, `spacing` and `flow` benches, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
+The `spacing` and `flow` benches, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
