@@ -1,6 +1,6 @@
 # Loop benches
 
-.PHONY: lock loop-transistor model-params psij-motion psij-rates phase-noise
+.PHONY: lock loop-transistor model-params psij-motion psij-rates phase-noise tuning-plot
 
 LOCK_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/tt
 LOOP_PARAMS := tt ss ff
@@ -58,3 +58,8 @@ psij-rates: build
 phase-noise:
 	$(PYTHON) benches/plot_phase_noise.py $(MODEL_RUN)/phase_noise_tt.csv doc/phase_noise_tt.png \
 	  --title "Closed-loop phase noise by source at tt, N = 16 (signoff sim $(CONFIG) model --corner tt on $$(git rev-parse --short HEAD)): estimate, schematic block benches and model"
+
+# Tuning curves from the ring table of the last model bench run at tt, made on the commit checked out
+tuning-plot:
+	$(PYTHON) benches/plot_tuning.py $(MODEL_RUN) doc/tuning_tt.png \
+	  "Tuning curves at tt (signoff sim $(CONFIG) model --corner tt on $$(git rev-parse --short HEAD)): ring table of the model bench, schematic ring with bias, div2, buffers and sampler clock loads"

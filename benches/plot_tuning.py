@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 def main(folder, out, title):
     path = pathlib.Path(folder) / "tuning.csv"
     if not path.exists():
-        sys.exit(f"plot_tuning: {path} is missing; run the ring bench first")
+        sys.exit(f"plot_tuning: {path} is missing; run the model bench first")
     curves = defaultdict(list)
     for row in csv.DictReader(path.open()):
         curves[int(row["band"])].append((float(row["vctrl"]), float(row["ghz"])))
