@@ -27,71 +27,74 @@ Every row of the specification at every corner, with its figure, its status and 
 
 | Row | Limit | tt | ss | ff | Status | Source and run |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.911 | 2.605 | 3.182 | met | schematic, `ring` bench |
-| range_high | at least 4.5 GHz | 5.576 | 4.714 | 6.243 | met | schematic, `ring` bench |
-| band_overlap | at least 3 % | 4.827 | 3.238 | 5.943 | met | schematic, `ring` bench |
-| bandwidth_low | at least 5 MHz | 9.43 | 9.42 | 9.22 | met | model, `model` bench (block benches at the corner, then `roavel_model report`) |
-| bandwidth_high | at most 15 MHz | 10.04 | 10.15 | 9.60 | met | model, as above |
-| peaking | at most 1.5 dB | 0.744 | 0.618 | 0.949 | met | model, as above |
-| lock_time | at most 3 us | 2.218 | 2.418 | 1.978 | met | model, lock from reset with band search and calibration, worst of the three rates |
-| lock_typical | at most 10 ps, tt | 3.46 | | | met | `loop` bench settling run (transistor bias, detector, pump and filter, fitted oscillator and divider) |
-| lock_corners | at most 10 ps | 3.46 | 5.63 | 3.45 | met | as above |
-| model_agreement | at most 20 % | 10.39 | 9.94 | 8.21 | met | `loop` bench: the model's step command against the six reference edges after the step of the ten cycles on transistors (see Loop bench) |
+| range_low | at most 3.5 GHz | 2.890 | 2.675 | 3.199 | met | schematic, `model` bench's ring table (band 0 at 0.200 V) |
+| range_high | at least 4.5 GHz | 5.577 | 4.807 | 6.310 | met | schematic, as above (band 15 at 0.450 V) |
+| band_overlap | at least 3 % | 5.180 | 3.083 | 6.298 | met | schematic, as above |
+| bandwidth_low | at least 5 MHz | 9.43 | 9.57 | 9.24 | met | model, `model` bench (block benches at the corner, then `roavel_model report`) |
+| bandwidth_high | at most 15 MHz | 10.02 | 10.14 | 9.58 | met | model, as above |
+| peaking | at most 1.5 dB | 0.742 | 0.610 | 0.946 | met | model, as above |
+| lock_time | at most 3 us | 2.242 | 2.426 | 1.970 | met | model, lock from reset with band search and calibration, worst of the three rates |
+| lock_typical | at most 10 ps, tt | 1.31 | | | met | `loop` bench settling run (transistor bias, detector, pump and filter, fitted oscillator and divider), 48 cycles from the preset |
+| lock_corners | at most 10 ps | 1.31 | 1.39 | 1.77 | met | as above |
+| ref_spur | at most -32 dBc | -68.46 | -68.54 | -63.01 | met | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
+| ref_spur_stretch | -35 dBc, stretch | -68.46 | -68.54 | -63.01 | met | as above |
+| power | at most 20 mW, tt | 1.966 | | | met | `inlock` bench, worst of the three rates (N = 18) |
+| lock_count | 0 | 0 | 0 | 0 | met | `inlock` bench, every rate |
+| lock_correction | 1 | 1 | 1 | 1 | met | `inlock` bench, every rate |
+| model_agreement | at most 20 % | 7.43 | 10.50 | 10.56 | met | `inlock` bench: the model's step command against the six reference edges after the 100 ps step, worst of the three rates |
 | logic_bench | 0 failures, tt | 0 | | | met | `logic` bench, 33 cases around the model at the three parameter sets |
 | logic_reset | 0 unknown outputs, tt | 0 | | | met | `logic` bench, Icarus reset test |
-| random_jitter | at most 4 ps rms, tt | 1.557 | | | met | estimate, `model` bench: device noise from `.noise` and the ring's ISF, shaped by the model's linear loop, worst of the three rates (see Random jitter and the ISF tool) |
-| random_jitter_stretch | 3 ps rms, tt, stretch | 1.557 | | | met | as above |
-| ref_spur | at most -32 dBc | | | | not built | `inlock` bench |
-| ref_spur_stretch | -35 dBc, stretch | | | | not built | `inlock` bench |
-| power | at most 20 mW, tt | | | | not built | `inlock` bench |
-| lock_count | 0 | | | | not built | `inlock` bench |
-| lock_correction | 1 | | | | not built | `inlock` bench |
+| random_jitter | at most 4 ps rms, tt | 1.566 | | | met | estimate, `model` bench: device noise from `.noise` and the ring's ISF, shaped by the model's linear loop, worst of the three rates (see Random jitter and the ISF tool) |
+| random_jitter_stretch | 3 ps rms, tt, stretch | 1.566 | | | met | as above |
 | phase_spacing | at most 2.5 ps | | | | not built | `spacing` bench |
 | supply_jitter | at most 2 ps pp, ss | | 0.344 | | met | estimate from the ISF, `psij` bench: ring node to sampler pin, worst rate over 10 MHz to 1 GHz, for 10 mV peak on `vddl` (schematic) |
 | supply_jitter_agreement | at most 20 %, ss | | 11.46 | | met | `psij` bench: the ISF against the direct ripple transients (schematic), worst of the tones and rates that CI runs |
 | flow_setup_slack | at least 0 ns | | | | not built | `flow` bench |
 | flow_hold_slack | at least 0 ns | | | | not built | `flow` bench |
 | flow_violations | 0 | | | | not built | `flow` bench |
+| pump_charge (the project's own row) | at most 0.2 fC | 0.074 | 0.194 | 0.075 | met | `pump` bench: net pump charge a cycle with aligned detector inputs, worst of three codes and three vctrl levels (schematic) |
 
-The model rows, the random-jitter rows and the `psij` rows come from the CI run of 028d1ac (`.ci/run` on a clean clone with an empty HOME). That run was not green: with eleven bench runs on eight shared cores every bench used about twice the CPU time of the run before (the `model` bench at ss 1904 s against 943 s), and the `ring` benches hit their 40-minute time-out in their last band, so the run was stopped before the `loop` benches ended. The ring and loop rows therefore still come from the CI run of 4f9cd36, whose verdict was `SIGNOFF OPEN` with 12 of 23 rows passed. That run had the phase buffers' input stage on `vddl`. The benches hold `vddl` and `vddq` at the same voltage, so the circuit is the same, but the new port reorders the matrix, and at tt the model's ring table moved by up to 0.005 %, which was enough for the controller to choose pump code 14 instead of 15 at N = 18 (bandwidth 9.43 against 9.76 MHz). The ring and loop benches now have 75 minutes. The ring table below comes from `signoff sim` runs of the same ring. The loop bench's ten cycles on transistors, started at the preset with the 100 ps step at the detector, gave a count error of 0 and a correction of the right sign (correction_ok = 1) at tt, ss and ff in the run of 4f9cd36. These stand in for the `inlock` rows only at N = 16, so those rows stay pending.
+Every figure comes from the CI run of 9bed51a (`.ci/run` on a clean clone with an empty HOME, on the eight-core machine). Its verdict was `SIGNOFF OPEN`, with 20 of 24 specification items passed and the other four, `phase_spacing` and the three flow rows, not built and pending. `make test` passed 232 tests. The in-lock figures at each rate are below.
 
-| Ring bench figure (schematic) | tt | ss | ff | ss at -20 C |
-| --- | --- | --- | --- | --- |
-| f_min, band 0 at 0.200 V (GHz, range_low) | 2.911 | 2.605 | 3.182 | 2.665 |
-| f_max, band 15 at 0.450 V (GHz, range_high) | 5.576 | 4.714 | 6.243 | 5.242 |
-| least overlap of adjacent bands (%, at least 3) | 4.827 | 3.238 | 5.943 | 4.776 |
-| reach at 0.225 V, band 0 (GHz, at most 3.465) | 2.953 | 2.636 | 3.230 | 2.702 |
-| reach at 0.425 V, band 15 (GHz, at least 4.545) | 5.539 | 4.693 | 6.195 | 5.209 |
-| Kvco of the band nearest 4 GHz (GHz/V) | 1.672 | 1.139 | 1.976 | 1.421 |
-| Kvco over every band at 0.225, 0.325 and 0.425 V (GHz/V) | 1.49 to 1.84 | 0.91 to 1.34 | 1.86 to 2.36 | 1.36 to 1.69 |
-| Kvco spread across the window, worst band (%, at most 10) | 1.91 | 7.20 | 4.40 | 2.34 |
-| virtual-ground pole (MHz, at least 300) | 481 | 351 | 644 | 450 |
-| ring-node rise/fall asymmetry (ps, at most 1) | 0.30 | 0.05 | 0.54 | 0.64 |
-| sampler-pin rise/fall asymmetry (ps) | 0.06 | 0.59 | 0.49 | 0.27 |
-| buffer delay (ps, at most 30 at ss) | 8.3 | 15.3 | 3.0 | 13.0 |
-| buffer 20-80 % edge (ps, at most 15) | 3.8 | 4.9 | 3.7 | 3.9 |
-| ring power with taps and leg bias (mW, 1 to 1.5 at tt) | 1.420 | 1.611 | 1.388 | 1.325 |
-| eight buffers with their sampler loads (mW) | 0.123 | 0.094 | 0.211 | 0.072 |
-| fine leg's share of the ring current (%, at most 33) | 28.3 | 27.5 | 30.0 | 24.1 |
-| leg-current noise at 1 MHz, with the bias block (A^2/Hz) | 1.442e-21 | 1.930e-21 | 1.281e-21 | 9.43e-22 |
-| leg-current noise at 1 MHz, noiseless gate bias (A^2/Hz) | 1.436e-21 | 1.926e-21 | 1.272e-21 | 9.40e-22 |
-| leg-current noise at 100 MHz, with the bias block (A^2/Hz) | 1.099e-21 | 1.538e-21 | 8.651e-22 | 7.28e-22 |
-| leg-current noise at 100 MHz, noiseless gate bias (A^2/Hz) | 1.099e-21 | 1.538e-21 | 8.651e-22 | 7.28e-22 |
-| start-up from equal node pairs (ns) | 1.30 | 1.56 | 1.26 | 1.13 |
-| clock-only load against full samplers: delay (ps), power (%) | 0.010, 0.88 | 0.006, 0.88 | 0.019, 0.63 | 0.005, 1.54 |
-| CPU time of the bench (s) | 1221 | 1084 | 1287 | 1091 |
+| In-lock run (schematic, CI run of 9bed51a) | N = 14 | N = 16 | N = 18 |
+|---|---|---|---|
+| tt: spur (dBc), power (mW), model error (%) | -71.74, 1.470, 7.43 | -69.92, 1.728, 6.50 | -68.46, 1.966, 3.90 |
+| ss: spur (dBc), model error (%) | -73.27, 10.50 | -70.62, 5.02 | -68.54, 3.47 |
+| ff: spur (dBc), model error (%) | -63.01, 10.56 | -63.83, 8.61 | -64.40, 7.39 |
 
-The tt, ss and ff columns come from the CI run of 4f9cd36. The last column is the slow and cold crossing, `signoff sim signoff/roavel.toml ring --corner ss --at temp=-20`, run once outside CI on the same commit. The first-cut ring failed there at the transient's initial point, and this ring starts and meets every ring row there. The noise rows are `.noise` runs of the ring's legs at the band nearest 4 GHz (default solver). The difference between each pair of noise rows is the bias block's share, under 1 % of the legs' own.
+The `ring` bench has no row of the specification now, so sign-off does not run it, and `make ring CORNER=c` runs it outside CI. It probes bands 0 and 15 and their neighbours at 0.325 V for the band nearest each rate, and runs each of those bands with its buffers and full samplers. The bias block feeds `nbias` in it, as in every bench.
 
-| Model figure at the calibrated code (model) | tt | ss | ff |
+| Ring bench figure (schematic, design runs of this release) | tt | ss | ff |
+| --- | --- | --- | --- |
+| band nearest 3.5, 4.0 and 4.5 GHz at 0.325 V | 2, 4, 8 | 4, 8, 12 | 0, 2, 5 |
+| virtual-ground pole, least of those bands (MHz, at least 300) | 550 | 428 | 640 |
+| ring-node rise/fall asymmetry, worst rate (ps, at most 1) | 0.43 | 0.07 | 1.04 |
+| buffer delay, worst rate (ps, at most 30 at ss) | 9.3 | 15.9 | 4.4 |
+| start-up from equal node pairs, worst rate (ns) | 1.25 | 1.59 | 1.22 |
+| ring power with taps and leg bias at 4.0 GHz (mW, 1 to 1.5 at tt) | 1.350 | 1.620 | 1.336 |
+| eight buffers with their sampler loads at 4.0 GHz (mW) | 0.124 | 0.094 | 0.214 |
+| fine leg's share of the ring current (%, at most 33) | 28.2 | 26.3 | 29.3 |
+| CPU time of the bench (s) | 445 | 413 | 391 |
+
+The tt column comes from `signoff sim signoff/roavel.toml ring --corner tt` on 8b48202, the ss and ff columns from the same command on 90e1f8f. The ring, bias and buffers are the same in 9bed51a. The asymmetry at ff is over the plan's 1 ps at the 4.5 GHz band, and stands in `signoff/pending`.
+
+| Model figure at the calibrated code (model, CI run of 9bed51a) | tt | ss | ff |
 |---|---|---|---|
 | band at N = 14, 16, 18 | 2, 5, 8 | 4, 8, 13 | 0, 2, 5 |
 | pump code at N = 14, 16, 18 | 12, 13, 14 | 13, 16, 20 | 9, 12, 13 |
-| worst gain error after calibration (%) | +3.4 | -5.1 | -2.2 |
-| lock time at N = 14, 16, 18 (us from reset) | 2.106, 2.218, 2.134 | 2.266, 2.418, 2.398 | 1.978, 1.766, 1.890 |
-| `locked` rises (us from reset) | 2.558 to 2.562 | 2.558 to 2.562 | 2.558 to 2.562 |
+| worst gain error after calibration (%) | +3.4 | -3.6 | -1.9 |
+| lock time at N = 14, 16, 18 (us from reset) | 2.110, 2.242, 2.170 | 2.226, 2.418, 2.426 | 1.970, 1.778, 1.922 |
+| static phase offset at N = 14, 16, 18 (ps) | -0.32, -0.69, -0.50 | -0.61, -0.69, -0.78 | -0.22, +0.11, -0.46 |
+| reach at 0.225 V in band 0, at 0.425 V in band 15 (GHz) | 2.936, 5.539 | 2.707, 4.787 | 3.258, 6.261 |
+| Kvco over every band at 0.225, 0.325 and 0.425 V (GHz/V) | 1.52 to 1.91 | 0.85 to 1.33 | 1.96 to 2.41 |
+| Kvco spread across the window, worst band (%, at most 10) | 1.62 | 6.63 | 1.04 |
 
-These come from the `model` bench in the CI run of 028d1ac: the model with the block measurements of the corner, locking from reset at each rate with the controller's band search and calibration.
+The model takes its ring table from the model bench's own staircases over 16 bands and seven levels, and its pump-charge tables from `benches/pump_charge.py` at each rate's lock point. The loop bench's settling run beside the model's figure for the same start:
+
+| Settling run, largest phase error over the last 8 of 48 cycles (CI run of 9bed51a) | tt | ss | ff |
+|---|---|---|---|
+| transistor bias, detector, pump and filter with fitted oscillator (ps) | 1.31 | 1.39 | 1.77 |
+| model from the same start (ps) | 3.73 | 2.48 | 3.78 |
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -104,7 +107,7 @@ make lock    # typical-corner loop bench, then doc/lock_transient.png
 make test    # tests of the measurements, the model and the controller
 ```
 
-`make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error of the settling run with the model's beside it and the filter voltage. The bench took 610 s of CPU at tt in a design run of this release. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner, and `make signoff` runs the whole sign-off, as CI does.
+`make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error of the settling run with the model's beside it and the filter voltage. The bench took 610 s of CPU at tt in a design run of this release. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner (outside CI, since no row reads it now), and `make signoff` runs the whole sign-off, as CI does.
 
 The project needs the `signoff` command on `PATH`, together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys and g++, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. `signoff run signoff/roavel.toml` judges every row of the specification at every corner, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, which CI accepts. CI fails at `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -190,20 +193,20 @@ The ISF tool in `isf/` (`build/isf/roavel_isf`, C++17) runs ngspice around the p
 
 The free-running ring gives -84.7 dBc/Hz at 1 MHz, the ring devices -88.4 dBc/Hz and the legs and bias through `vgnd` -87.2 dBc/Hz (`make isf-tt` on f9ff886). Gamma_dc is not small: the fall ends in a slow approach to the virtual ground, so matched mid-swing edges did not remove it, and the flicker of the legs and bias through `vgnd` is about half of the ring's noise at 1 MHz.
 
-The `model` bench at tt turns these into the random jitter (`doc/random_jitter.md`). Each source is shaped by the linear loop at each rate's lock point and integrated from 100 kHz to 125 MHz: the ring from the ISF tool (one call at N = 16, scaled to the other rates), the pump from `.noise` with up and dn on over the reset pulse's share of the period, the filter resistor, the reference at an assumed floor of -150 dBc/Hz, the divider and detector and the phase buffers from the edge jitter of their stages. `rj_rms_ps` is the worst rate.
+The `model` bench at tt turns these into the random jitter (`doc/random_jitter.md`). Each source is shaped by the linear loop at each rate's lock point and integrated from 100 kHz to 125 MHz: the ring from the ISF tool (one call at N = 16, scaled to the other rates by their frequency squared), the pump from `.noise` with up and dn on over the reset pulse's share of the period, the filter resistor, the reference at an assumed floor of -150 dBc/Hz, the divider and detector and the phase buffers from the edge jitter of their stages. `rj_rms_ps` is the worst rate.
 
 | Random jitter at tt (estimate, ps rms) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| Ring devices | 0.944 | 0.954 | 0.967 |
-| Ring leg bias | 0.922 | 0.934 | 0.948 |
-| Pump | 0.722 | 0.702 | 0.684 |
+| Ring devices | 0.949 | 0.959 | 0.970 |
+| Ring leg bias | 0.921 | 0.932 | 0.945 |
+| Pump | 0.739 | 0.718 | 0.701 |
 | Filter resistor | 0.386 | 0.349 | 0.320 |
 | Reference at -150 dBc/Hz (assumed) | 0.102 | 0.101 | 0.099 |
 | Divider and detector | 0.017 | 0.017 | 0.017 |
 | Phase buffers | 0.008 | 0.007 | 0.007 |
-| Total | 1.557 | 1.552 | 1.554 |
+| Total | 1.566 | 1.561 | 1.562 |
 
-These come from the `model` bench at tt in the CI run of 028d1ac. `rj_rms_ps` is 1.557 ps, against 4 ps and the stretch row's 3 ps, and the ring sets about 72 % of the power. The plan budgeted 2.0 ps for the ring and 1.0 ps for the pump and filter resistor, and the estimate gives 1.32 and 0.82 ps at N = 14.
+These come from the `model` bench at tt in the CI run of 9bed51a. `rj_rms_ps` is 1.566 ps, against 4 ps and the stretch row's 3 ps, and the ring sets about 71 % of the power. The plan budgeted 2.0 ps for the ring and 1.0 ps for the pump and filter resistor, and the estimate gives 1.32 and 0.83 ps at N = 14. The ring's ISF is measured at N = 16 alone, because the tool's call at N = 14 (band 2 at tt) failed its sign check on `p4`.
 
 ![Closed-loop phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -211,29 +214,28 @@ These come from the `model` bench at tt in the CI run of 028d1ac. `rj_rms_ps` is
 
 ## Doubled wire loads
 
-On ASAP7 no analog block is drawn, so the layout step is the wire load doubled. `make wire-margins` reruns the `ring` and `model` benches at every corner with `cwire` at 0.15 fF and at 0.30 fF and writes `doc/wire_margins.md`, the margin of every row that the two benches give at both loads. Every row holds at 0.30 fF. The ring's frequencies drop about 0.1 %, and the least overlap (3.24 % at ss) does not move, because the ring nodes carry about 90 fF of devices against 0.15 fF of wire. The model's bandwidth moves most, by up to 14 % of its margin, because a Kvco change under 0.6 % moves the controller's pump code by one step at some rates. The runs were made on d2307f3, before the buffers' input stage moved to `vddq`, which is the same circuit at the benches' nominal supplies, and the random-jitter estimate was not yet in the model bench, so the table has no random-jitter figure.
+On ASAP7 no analog block is drawn, so the layout step is the wire load doubled. `make wire-margins` reruns the `ring` and `model` benches at every corner with `cwire` at 0.15 fF and at 0.30 fF and writes `doc/wire_margins.md`, the margin of every row that the two benches give at both loads. Every row holds at 0.30 fF. The ring's frequencies drop about 0.1 %, and the least overlap (3.24 % at ss) does not move, because the ring nodes carry about 90 fF of devices against 0.15 fF of wire. The model's bandwidth moves most, by up to 14 % of its margin, because a Kvco change under 0.6 % moves the controller's pump code by one step at some rates. The runs were made on d2307f3, before the buffers' input stage moved to `vddq`, before the tuning rows moved to the model bench, and before the detector, the pump and div79 changed in this release, so the table describes the earlier circuits. It has no random-jitter or in-lock figure, and its rerun stands in `signoff/pending`.
 
 ## CPU cost
 
-The CPU times below come from CI runs, where each bench ran on one core. The benches' `minutes` are time-outs with a margin for the shared machine. The device-evaluation cost is the loop run's CPU time over its Newton iterations times its transistors, so it includes the matrix work of the kit cells' parasitic networks.
+The CPU times below come from the CI run of 9bed51a, where each bench run took one core of the eight and up to eight ran at once, so each figure carries the slowdown of a shared machine. The run took 38.5 minutes from the start of `.ci/run` to its end. The benches' `minutes` are time-outs with a margin for that sharing.
 
-| Run | tt | ss | ff |
-|---|---|---|---|
-| `ring` bench (run of 4f9cd36) | 1221 s | 1084 s | 1287 s |
-| `model` bench (run of 4f9cd36) | 1027 s | 954 s | 1077 s |
-| `model` bench (run of 028d1ac, random jitter at tt) | 2303 s | 1904 s | 2190 s |
-| `psij` bench (run of 028d1ac, ss only) | | 2022 s | |
-| `loop` bench, all runs (run of 4f9cd36) | 1333 s | 1313 s | 1363 s |
-| `loop` settling run alone | 392 s | 417 s | 374 s |
-| `loop` ten cycles on transistors alone | 657 s | 637 s | 660 s |
-| `logic` bench | 2 s | | |
-| one device evaluation in the ten cycles (766 transistors) | 8.2 us | 8.6 us | 8.1 us |
+| Bench (CI run of 9bed51a) | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| `inlock`, N = 14, 16, 18 | 679, 653, 652 s | 570, 591, 603 s | 748, 753, 714 s | 99.4 core-min |
+| `model` (random jitter at tt only) | 1572 s | 1331 s | 1589 s | 74.9 core-min |
+| `loop` | 775 s | 749 s | 775 s | 38.3 core-min |
+| `pump` | 359 s | 304 s | 663 s | 22.1 core-min |
+| `psij` (ss only) | | 982 s | | 16.4 core-min |
+| `logic` | about 2 s | | | |
 
-The benches summed to 178 core-minutes in the CI run of 4f9cd36 (ring 60, model 51, loop 67), within the budget of 200, with ten bench runs on the eight cores. The CI run of 028d1ac added the `psij` bench and the random-jitter part of the `model` bench and had eleven bench runs. Every bench in it used about twice the CPU time of the run before for the same work (the `model` bench at ss 1904 s against 943 s, the same block benches), and the `ring` benches were stopped by their 40-minute time-out, so its sum is not known and was over 200 core-minutes. At the CPU cost of the run of 4f9cd36 the new parts add about 25 core-minutes (the `psij` bench about 1660 s on a loaded machine in a design run, the random jitter about 160 s of ISF and noise runs at tt), which puts CI near 200. The budget is not shown to be met, and `ci_core_minutes` stands in `signoff/pending`.
+The benches summed to 251 core-minutes, over the 200 that a two-core machine and CI's two hours allow, and `ci_core_minutes` stands in `signoff/pending` with these shares. In each in-lock run the step run takes 380 to 525 s (40 ns of the whole loop at 1.5 ps), the preset search 93 to 163 s and the model's block runs 78 to 127 s. The whole loop costs about 10 s of CPU a simulated ns at tt now, against about 16 s with the kit div79. In the model bench the ring table takes 880 to 1070 s (16 bands, seven levels, 1.65 ps steps), and the pump-charge tables 185 to 243 s. At ff the pump bench repeats three points from a supply ramp. The ring bench, which sign-off no longer runs, took 391 to 445 s a corner in design runs.
+
+A detector of own transistors would cut the detector's share of every closed-loop run by about nine tenths (0.39 against 3.6 s of CPU a simulated ns at tt), but it missed the pump-charge row at ss, so the kit detector stays.
 
 ## Design
 
-The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners and the rise and fall at the ring nodes match within 0.63 ps at every corner and at the slow and cold crossing. The measured ISF shows that this was not enough to make Gamma_dc small (-0.146 against a Gamma_rms of 0.259 at tt), because the fall ends in a slow approach to the virtual ground; see Random jitter and the ISF tool.
+The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners, and the rise and fall at the ring nodes match within 0.43 ps at tt and 0.07 ps at ss at every rate's band, and within 1.04 ps at ff, where the 4.5 GHz band is just over the plan's 1 ps (ring bench, design runs). The measured ISF shows that this was not enough to make Gamma_dc small (-0.146 against a Gamma_rms of 0.259 at tt), because the fall ends in a slow approach to the virtual ground; see Random jitter and the ISF tool.
 
 | Block | File | Design |
 |---|---|---|
