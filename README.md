@@ -141,9 +141,22 @@ The bench finds its own preset first, with the in-lock bench's search (two ancho
 
 ![Settling run at tt](doc/lock_transient.png)
 
-`make loop-transistor CORNER=c` runs the whole transistor loop across a 100 ps step outside sign-off (four cycles, the step, 24 cycles, `benches/pll_bench.py whole`) and compares 24 edges with the model. It was last run before the detector's complements were mended, on the circuits of the CI run of 4f9cd36. There the transistors sat at -8.3, -12 and -1.5 ps late in the run at tt, ss and ff, the model at +9.2, +7 and +10.5 ps, and `model_error_pct` over 24 edges was 17.55, 19.11 and 12.11 %. The pump's net charge of 0.5 to 1.7 fC a cycle from the detector's lagging complements set the transistors' offset, and the model, which had no pulse charge, did not see it. It has not been rerun on this release, and `loop_whole_transistor` stays in `signoff/pending`. The plot below is from that earlier run.
+`make loop-transistor CORNER=c` runs the whole transistor loop across a 100 ps step outside sign-off (four cycles in lock, the step, 24 cycles, `benches/pll_bench.py whole`) and compares 24 edges with the model's `step` command from the transistors' state at the step. Its runs on 7f3c3c9, whose circuits and benches are those of the CI run of 9bed51a, one corner a run with three running at once:
 
-![Whole transistor loop across the step at tt, with the model, before the detector's mend](doc/lock_transistor_tt.png)
+| Whole transistor loop, 24 cycles after the step (schematic against model) | tt | ss | ff |
+|---|---|---|---|
+| `model_error_pct` over 24 edges (%) | 6.56 | 4.95 | 8.74 |
+| `model_error_pct` over the first six edges (%) | 6.42 | 4.89 | 8.53 |
+| transistor phase error on the last edge (ps) | +4.7 | +3.5 | +5.0 |
+| model phase error on the last edge (ps) | +9.5 | +7.2 | +11.5 |
+| `phase_error_end_ps`, largest over the last 8 cycles (ps) | 4.71 | 3.94 | 4.99 |
+| `count_error`, `correction_ok` | 0, 1 | 0, 1 | 0, 1 |
+| model bench's ring row against the loop's own ring runs at the preset (%) | -0.60 | -0.21 | -1.08 |
+| CPU of the loop run, of the whole run (s) | 1403, 1801 | 1335, 1692 | 1462, 1893 |
+
+Both end on the step's overshoot tail, which decays with the slow pole of about 180 ns, so these late errors are no static offset. Before the mends of this release the same runs gave 17.55, 19.11 and 12.11 % over 24 edges, with the transistors at -8.3, -12 and -1.5 ps late in the run against the model's +9.2, +7 and +10.5 ps. The pump's net charge of 0.5 to 1.7 fC a cycle from the detector's lagging complements set that offset, and the model, which had no pulse charge, did not see it. The plot below is the tt run.
+
+![Whole transistor loop across the step at tt, with the model](doc/lock_transistor_tt.png)
 
 ## In-lock bench
 
