@@ -29,6 +29,9 @@ FATAL = [
     re.compile(r"^\s*fatal", re.I | re.M),
     re.compile(r"operating point could not be simulated", re.I),
     re.compile(r"transient op failed", re.I),
+    # An initial condition on a misspelt node is dropped with only a warning, and the run
+    # then starts from another state than the bench believes
+    re.compile(r"IC on non-existent node", re.I),
 ]
 
 

@@ -24,6 +24,11 @@ def test_abort_with_exit_zero_is_caught():
         ng.check_log("deck", ABORTED)
 
 
+def test_dropped_initial_condition_is_caught():
+    with pytest.raises(ng.SimError, match="non-existent node"):
+        ng.check_log("deck", "Warning : IC on non-existent node - xpll.xdiv79.xstage2.qb, ignored\n")
+
+
 def test_recovered_operating_point_passes():
     ng.check_log("deck", CLEAN)
 
