@@ -31,6 +31,9 @@ KVCO_OFFSET = 0.025
 WINDOW = (0.2, 0.45)
 COARSE_STEP = 2e-12
 FINE_RUNS = 3
+# The loop's step read the ring 0.010 to 0.021 % above the coarse step at every corner and
+# rate, so the first run at the loop's step aims at the middle of that and often needs no second.
+FINE_OVER_COARSE = 1 + 1.55e-4
 
 # Whole loop at the loop bench's 1.5 ps step. Against reltol=1e-4 at tt and N = 16, 1e-3 moved
 # the phase errors by under 0.1 ps and model_error_pct by 0.06 and saved 5 % of the step run.
@@ -119,10 +122,12 @@ def find_rate_preset(bench, divide, initial):
     """Band, vctrl and Kvco for 250 MHz x divide.
 
     Two anchor bands at the window centre give a line of frequency over band, and
-    the band nearest the target is measured at the centre and 25 mV toward the
-    target, all at the coarse step. vctrl then comes from secant steps at the
-    loop's own step, because the coarse step reads the ring about 0.1 % low, which
-    would hold a few picoseconds of drift a cycle in the loop.
+    the search moves from the band nearest the target on that line to a neighbour
+    while the target lies more than half a band step of the line from the band's
+    centre frequency and the neighbour is nearer at the centre. The chosen band is
+    then measured 25 mV toward the target, all at the coarse step. vctrl comes from
+    secant steps at the loop's own step, because the coarse step reads the ring
+    about 0.015 % low, which would hold a few picoseconds of drift a cycle in the loop.
     """
     target = REF_HZ * divide
     # nine tap periods after the ring run's 2 ns of start-up
@@ -142,31 +147,37 @@ def find_rate_preset(bench, divide, initial):
         raise InlockError("the ring frequency does not rise with the band")
     band = int(np.clip(np.argmin(np.abs(np.polyval(line, np.arange(16)) - target)), 0, 15))
 
-    # move to the neighbour while it is nearer the target at the window centre
+    # Move to the neighbour while it is nearer the target at the window centre. The first
+    # guess lies outside half a band step of the centre exactly when the target lies more
+    # than half the line's band step from the band's centre frequency, because Kvco cancels,
+    # so a band that is left is never measured off the centre.
     visited = set()
     for _ in range(3):
         visited.add(band)
         f0 = coarse_at(band, pb.CENTRE)
-        v1 = pb.CENTRE + (KVCO_OFFSET if target > f0 else -KVCO_OFFSET)
-        f1 = coarse_at(band, v1)
-        kvco = (f1 - f0) / (v1 - pb.CENTRE)
-        if not kvco > 0:
-            raise InlockError(f"ring frequency does not rise with vctrl in band {band}")
-        guess = pb.CENTRE + (target - f0) / kvco
-        half_band = 0.5 * line[0] / kvco
-        move = 1 if guess > pb.CENTRE + half_band else -1 if guess < pb.CENTRE - half_band else 0
+        offset = target - f0
+        move = 1 if offset > 0.5 * line[0] else -1 if offset < -0.5 * line[0] else 0
         if move == 0 or not 0 <= band + move <= 15 or band + move in visited:
             break
         neighbour = coarse_at(band + move, pb.CENTRE)
         if abs(neighbour - target) >= abs(f0 - target):
             break
         band += move
+
+    # Kvco in the chosen band, 25 mV toward the target
+    f0 = coarse_at(band, pb.CENTRE)
+    v1 = pb.CENTRE + (KVCO_OFFSET if target > f0 else -KVCO_OFFSET)
+    f1 = coarse_at(band, v1)
+    kvco = (f1 - f0) / (v1 - pb.CENTRE)
+    if not kvco > 0:
+        raise InlockError(f"ring frequency does not rise with vctrl in band {band}")
+    guess = pb.CENTRE + (target - f0) / kvco
     if not WINDOW[0] <= guess <= WINDOW[1]:
         raise InlockError(f"no band reaches {target / 1e9:.2f} GHz inside {WINDOW[0]} to {WINDOW[1]} V")
     print(f"band {band} from the coarse runs, Kvco {kvco / 1e9:.3f} GHz/V, first guess {guess:.4f} V", flush=True)
 
-    # vctrl at the loop's step
-    vctrl = guess
+    # vctrl at the loop's step, first aimed where the loop's step is expected to read the target
+    vctrl = pb.CENTRE + (target / FINE_OVER_COARSE - f0) / kvco
     for _ in range(FINE_RUNS):
         freq = pb.ring_frequency(bench, band, vctrl, initial, stop=stop)
         fine[round(vctrl, 5)] = freq

@@ -31,6 +31,13 @@ ANCHOR_BANDS = [4, 13]
 KVCO_OFFSET = 0.05
 WINDOW = (0.225, 0.425)
 RATE_TOLERANCE = 0.01
+# The ripple run needs its rate within 1 %, so the ring runs take the coarse 2 ps step and
+# four tap periods after 1.5 ns, which read within 0.02 % of the loop bench's runs at ss.
+PRESET_STEP = 2e-12
+PRESET_SETTLE = 1.5e-9
+PRESET_PERIODS = 4
+# slowest ring of the search, band 2 at 0.275 V at tt, with margin
+PRESET_LOWEST_HZ = 3.0e9
 
 # Ripple run: start-up and a quiet stretch at the trough, then the tones joined at their peaks
 QUIET = (2.0e-9, 3.5e-9)
@@ -234,11 +241,13 @@ def find_band(bench, initial, targets):
     run checks the frequency that this gives.
     """
     measured = {}
+    stop = PRESET_SETTLE + (PRESET_PERIODS + 1.5) / PRESET_LOWEST_HZ
 
     def at(band, vctrl):
         key = (band, round(vctrl, 5))
         if key not in measured:
-            measured[key] = pb.ring_frequency(bench, band, vctrl, initial)
+            measured[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=PRESET_STEP,
+                                              stop=stop, settle=PRESET_SETTLE, periods=PRESET_PERIODS)
         return measured[key]
 
     anchors = [at(b, pb.CENTRE) for b in ANCHOR_BANDS]

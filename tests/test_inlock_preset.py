@@ -1,0 +1,111 @@
+# Tests of the in-lock bench's preset search on a synthetic ring
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import inlock  # noqa: E402
+import pll_bench as pb  # noqa: E402
+
+# Centre frequencies at 2 ps of the CI run at tt for the bands it measured, the rest on a
+# smooth curve through them
+TT_BANDS = {1: 3.3442e9, 2: 3.5264e9, 4: 3.9233e9, 5: 4.0774e9, 8: 4.5512e9, 12: 5.0800e9}
+
+
+def band_table(known):
+    bands = sorted(known)
+    return np.interp(np.arange(16), bands, [known[b] for b in bands])
+
+
+class Ring:
+    """Linear ring in each band at the coarse step; the loop's step reads `low` less below."""
+
+    def __init__(self, centres, kvco=1.8e9, low=1.5e-4):
+        self.centres, self.kvco, self.low = centres, kvco, low
+        self.runs = []
+
+    def __call__(self, bench, band, vctrl, initial, max_step=pb.MAX_STEP, stop=None, settle=None, periods=None):
+        self.runs.append((band, round(vctrl, 5), max_step))
+        freq = self.centres[band] + self.kvco * (vctrl - pb.CENTRE)
+        return freq / (1 - self.low) if max_step == pb.MAX_STEP else freq
+
+
+def search(monkeypatch, ring, divide):
+    monkeypatch.setattr(pb, "ring_frequency", ring)
+    return inlock.find_rate_preset(None, divide, [])
+
+
+def old_rule_band(centres, target, kvco=1.8e9, low=1.5e-4):
+    """Band of the search as it was, with Kvco measured in every band it passes."""
+    coarse = centres
+    line = np.polyfit(inlock.ANCHOR_BANDS, coarse[inlock.ANCHOR_BANDS], 1)
+    band = int(np.argmin(np.abs(np.polyval(line, np.arange(16)) - target)))
+    visited = set()
+    for _ in range(3):
+        visited.add(band)
+        guess = pb.CENTRE + (target - coarse[band]) / kvco
+        half = 0.5 * line[0] / kvco
+        move = 1 if guess > pb.CENTRE + half else -1 if guess < pb.CENTRE - half else 0
+        if move == 0 or band + move in visited or abs(coarse[band + move] - target) >= abs(coarse[band] - target):
+            break
+        band += move
+    return band
+
+
+def test_bands_of_the_ci_run_at_tt(monkeypatch):
+    print("tt: band 2 for 3.5 GHz, band 4 for 4 GHz (0.7 MHz nearer than band 5), band 8 for 4.5 GHz")
+    centres = band_table(TT_BANDS)
+    for divide, expected in [(14, 2), (16, 4), (18, 8)]:
+        ring = Ring(centres)
+        band, vctrl, freq, kvco, points, ratio = search(monkeypatch, ring, divide)
+        assert band == expected
+        assert abs(freq / (250e6 * divide) - 1) < pb.PRESET_TOLERANCE
+        assert ratio == pytest.approx(1 / (1 - 1.5e-4), rel=1e-5)
+        assert kvco == pytest.approx(1.8e9 / (1 - 1.5e-4), rel=1e-5)
+
+
+def test_band_follows_the_former_rule_over_the_range(monkeypatch):
+    print("the search picks the band that the rule with Kvco in every band picked, 3.4 to 4.6 GHz")
+    centres = band_table(TT_BANDS)
+    for target in np.linspace(3.4e9, 4.6e9, 41):
+        ring = Ring(centres)
+        monkeypatch.setattr(inlock, "REF_HZ", target / 16)
+        band = search(monkeypatch, ring, 16)[0]
+        assert band == old_rule_band(centres, target)
+
+
+def test_a_band_that_is_left_is_measured_at_the_centre_alone(monkeypatch):
+    print("at 3.5 GHz the line points at band 1, the search moves to band 2 with no Kvco run in band 1")
+    ring = Ring(band_table(TT_BANDS))
+    search(monkeypatch, ring, 14)
+    coarse = [(b, v) for b, v, step in ring.runs if step == inlock.COARSE_STEP]
+    assert coarse == [(4, 0.325), (12, 0.325), (1, 0.325), (2, 0.325), (2, 0.3)]
+    assert all(b == 2 for b, v, step in ring.runs if step == pb.MAX_STEP)
+
+
+def test_first_fine_run_is_aimed_at_the_expected_offset(monkeypatch):
+    print("with the loop's step 0.0155 % above the coarse step, one run at the loop's step is enough")
+    ring = Ring(band_table(TT_BANDS), low=1 - 1 / inlock.FINE_OVER_COARSE)
+    search(monkeypatch, ring, 16)
+    assert sum(1 for run in ring.runs if run[2] == pb.MAX_STEP) == 1
+    print("with the loop's step 0.03 % above, a second run corrects it")
+    ring = Ring(band_table(TT_BANDS), low=3e-4)
+    band, vctrl, freq, kvco, points, ratio = search(monkeypatch, ring, 16)
+    assert sum(1 for run in ring.runs if run[2] == pb.MAX_STEP) == 2
+    assert abs(freq / 4e9 - 1) < pb.PRESET_TOLERANCE
+    assert 100 * (1 / ratio - 1) == pytest.approx(-3e-2, abs=1e-3)
+    assert points[0][1] == pytest.approx(4e9 + 1.8e9 * (points[0][0] - 0.3674), rel=2e-3)
+
+
+def test_falling_kvco_fails(monkeypatch):
+    print("a ring that slows as vctrl rises fails the search")
+    with pytest.raises(inlock.InlockError, match="does not rise with vctrl"):
+        search(monkeypatch, Ring(band_table(TT_BANDS), kvco=-1.8e9), 16)
+
+
+def test_target_out_of_reach_fails(monkeypatch):
+    print("a ring whose bands all sit 15 % below the target fails the search")
+    with pytest.raises(inlock.InlockError, match="no band reaches"):
+        search(monkeypatch, Ring(0.6 * band_table(TT_BANDS)), 18)
