@@ -57,24 +57,27 @@ class PsijError(RuntimeError):
 # Ripple stimulus
 
 def ripple_segments(tones=None, start=QUIET[1]):
-    """Judged stretches of the ripple run: the lowest tone from trough to peak, the others whole periods.
+    """Judged stretches of the ripple run: each tone from one extreme to the other, the fastest whole periods.
 
     Each tone is a cosine about the nominal lane supply. The lowest starts at its trough,
-    where the quiet stretch holds the supply, and every later tone starts at the peak where
-    the one before ended, so the supply and its slope stay continuous.
+    where the quiet stretch holds the supply, and every later tone starts at the extreme
+    where the one before ended, so the supply and its slope stay continuous. Half a period
+    takes the supply through its whole swing, and the buffers follow it within a few
+    picoseconds below 1 GHz, so a longer stretch adds no edge with a larger delay change.
     """
     tones = sorted(TONES if tones is None else tones)
     segments = []
     t = start
-    for k, f in enumerate(tones):
-        if k == 0:
-            length, sign = 0.5 / f, -1.0
-        elif f == tones[-1]:
-            length, sign = FAST_PERIODS / f, 1.0
+    sign = -1.0
+    for f in tones:
+        if f == tones[-1]:
+            length = FAST_PERIODS / f
         else:
-            length, sign = 1.0 / f, 1.0
+            length = 0.5 / f
         segments.append({"tone": f, "start": t, "stop": t + length, "sign": sign})
         t += length
+        if f != tones[-1]:
+            sign = -sign
     return segments
 
 

@@ -91,17 +91,30 @@ def test_prediction_sign_and_delay():
 
 
 def test_ripple_is_continuous_and_reaches_its_peaks():
-    print("the tones join at their peaks and each spans its length")
+    print("the tones join at their extremes and each spans its length")
     segments = psij.ripple_segments([10e6, 100e6, 1e9], start=3e-9)
-    assert [s["stop"] - s["start"] for s in segments] == pytest.approx([50e-9, 10e-9, 3e-9])
+    assert [s["stop"] - s["start"] for s in segments] == pytest.approx([50e-9, 5e-9, 3e-9])
+    assert [s["sign"] for s in segments] == [-1.0, 1.0, -1.0]
     times, offsets = psij.ripple_points(segments, 10e-3)
     assert offsets[0] == pytest.approx(-10e-3)
     assert offsets.max() == pytest.approx(10e-3)
     assert offsets.min() == pytest.approx(-10e-3)
     assert np.max(np.abs(np.diff(offsets))) < 2e-3
     assert np.all(np.diff(times) > 0)
-    at_join = np.interp(segments[1]["start"], times, offsets)
-    assert at_join == pytest.approx(10e-3)
+    assert np.interp(segments[1]["start"], times, offsets) == pytest.approx(10e-3)
+    assert np.interp(segments[2]["start"], times, offsets) == pytest.approx(-10e-3)
+    assert offsets[-1] == pytest.approx(-10e-3)
+
+
+def test_each_tone_swings_through_its_peak_to_peak():
+    print("every judged stretch holds both extremes of its own tone, with two or three tones")
+    for tones in ([10e6, 100e6, 1e9], [100e6, 1e9]):
+        segments = psij.ripple_segments(tones, start=3e-9)
+        times, offsets = psij.ripple_points(segments, 10e-3)
+        for s in segments:
+            inside = (times >= s["start"]) & (times <= s["stop"])
+            assert offsets[inside].max() - offsets[inside].min() == pytest.approx(20e-3, rel=1e-6)
+        assert segments[0]["stop"] - segments[0]["start"] == pytest.approx(0.5 / tones[0])
 
 
 def test_agreement_known_figure_and_sign():
