@@ -31,8 +31,9 @@ KVCO_OFFSET = 0.025
 WINDOW = (0.2, 0.45)
 COARSE_STEP = 2e-12
 FINE_RUNS = 3
-# The loop's step read the ring 0.010 to 0.021 % above the coarse step at every corner and
-# rate, so the first run at the loop's step aims at the middle of that and often needs no second.
+# In the CI run of 9bed51a the loop's step read the ring 0.010 to 0.021 % above the coarse
+# step at every corner and rate, so the first run at the loop's step aims at the middle of that
+# and often needs no second.
 FINE_OVER_COARSE = 1 + 1.55e-4
 
 # Whole loop at the loop bench's 1.5 ps step. Against reltol=1e-4 at tt and N = 16, 1e-3 moved

@@ -260,6 +260,8 @@ def divider_start_lines(select, prefix="xpll.", lead=3):
                      f"v({stage}.s)={state[k] * vdd:.4f} v({outputs[k]})={state[k] * vdd:.4f} "
                      f"v({complements[k]})={(1 - state[k]) * vdd:.4f}")
     return lines
+
+
 def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP, stop=None, settle=None, periods=None):
     """Ring frequency from the span of `periods` tap periods after `settle` of start-up."""
     (bench.folder / "osc_initial.inc").write_text("\n".join(initial) + "\n")

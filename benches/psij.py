@@ -32,11 +32,12 @@ KVCO_OFFSET = 0.05
 WINDOW = (0.225, 0.425)
 RATE_TOLERANCE = 0.01
 # The ripple run needs its rate within 1 %, so the ring runs take the coarse 2 ps step and
-# four tap periods after 1.5 ns, which read within 0.02 % of the loop bench's runs at ss.
+# four tap periods after 1.5 ns, which read 0.01 to 0.02 % below eight periods after 2 ns
+# at 1.5 ps at ss.
 PRESET_STEP = 2e-12
 PRESET_SETTLE = 1.5e-9
 PRESET_PERIODS = 4
-# slowest ring of the search, band 2 at 0.275 V at tt, with margin
+# slowest ring that the search can meet, 3.34 GHz in band 1 at tt, with margin
 PRESET_LOWEST_HZ = 3.0e9
 
 # Ripple run: start-up and a quiet stretch at the trough, then the tones joined at their peaks
@@ -62,8 +63,8 @@ def ripple_segments(tones=None, start=QUIET[1]):
     Each tone is a cosine about the nominal lane supply. The lowest starts at its trough,
     where the quiet stretch holds the supply, and every later tone starts at the extreme
     where the one before ended, so the supply and its slope stay continuous. Half a period
-    takes the supply through its whole swing, and the buffers follow it within a few
-    picoseconds below 1 GHz, so a longer stretch adds no edge with a larger delay change.
+    takes the supply through its whole swing, and below 1 GHz the buffers' delay follows
+    it within their own delay of about 15 ps, so a longer stretch adds no larger change.
     """
     tones = sorted(TONES if tones is None else tones)
     segments = []
