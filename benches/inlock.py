@@ -26,7 +26,13 @@ AFTER_CYCLES = pb.SHORT_AFTER_CYCLES
 # Preset search: band and Kvco from ring runs at a coarse step, vctrl from runs at the loop's step.
 # At 2 ps the ring reads 0.02 % below 1.5 ps at ff. The ring run aborted at ff at 2.25 ps and
 # 3 ps, where tt and ss read 0.07 % low, and at tt at 4 ps.
-ANCHOR_BANDS = [4, 12]
+# The band step is 3.6 % of the anchor band's frequency, the mean over the corners of the line
+# from band 4 to band 12 in the CI run of 9bed51a (3.39 % at ss, 3.69 % at tt, 3.71 % at ff).
+# It places the first band to measure and sets how far the target may lie from a band before
+# its neighbour is tried.
+ANCHOR_BAND = 4
+BAND_STEP = 0.036
+BAND_MOVES = 4
 KVCO_OFFSET = 0.025
 WINDOW = (0.2, 0.45)
 COARSE_STEP = 2e-12
@@ -122,13 +128,13 @@ def mean_power(time, supplies, start, stop):
 def find_rate_preset(bench, divide, initial):
     """Band, vctrl and Kvco for 250 MHz x divide.
 
-    Two anchor bands at the window centre give a line of frequency over band, and
-    the search moves from the band nearest the target on that line to a neighbour
-    while the target lies more than half a band step of the line from the band's
-    centre frequency and the neighbour is nearer at the centre. The chosen band is
-    then measured 25 mV toward the target, all at the coarse step. vctrl comes from
-    secant steps at the loop's own step, because the coarse step reads the ring
-    about 0.015 % low, which would hold a few picoseconds of drift a cycle in the loop.
+    The anchor band at the window centre and the band step give the first band to
+    measure. The search moves to a neighbour while the target lies more than half a
+    band step from the band's centre frequency and the neighbour is nearer at the
+    centre. The chosen band is then measured 25 mV toward the target, all at the
+    coarse step. vctrl comes from secant steps at the loop's own step, because the
+    coarse step reads the ring about 0.015 % low, which would hold a few picoseconds
+    of drift a cycle in the loop.
     """
     target = REF_HZ * divide
     # nine tap periods after the ring run's 2 ns of start-up
@@ -141,23 +147,19 @@ def find_rate_preset(bench, divide, initial):
             coarse[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=COARSE_STEP, stop=stop)
         return coarse[key]
 
-    # band from the anchors
-    anchors = [coarse_at(b, pb.CENTRE) for b in ANCHOR_BANDS]
-    line = np.polyfit(ANCHOR_BANDS, anchors, 1)
-    if not line[0] > 0:
-        raise InlockError("the ring frequency does not rise with the band")
-    band = int(np.clip(np.argmin(np.abs(np.polyval(line, np.arange(16)) - target)), 0, 15))
+    # first band from the anchor and the band step
+    anchor = coarse_at(ANCHOR_BAND, pb.CENTRE)
+    step = BAND_STEP * anchor
+    band = int(np.clip(np.floor(ANCHOR_BAND + (target - anchor) / step + 0.5), 0, 15))
 
-    # Move to the neighbour while it is nearer the target at the window centre. The first
-    # guess lies outside half a band step of the centre exactly when the target lies more
-    # than half the line's band step from the band's centre frequency, because Kvco cancels,
-    # so a band that is left is never measured off the centre.
+    # Move to the neighbour while it is nearer the target at the window centre. Kvco is
+    # measured only in the band that is kept, since the move depends on the centre alone.
     visited = set()
-    for _ in range(3):
+    for _ in range(BAND_MOVES):
         visited.add(band)
         f0 = coarse_at(band, pb.CENTRE)
         offset = target - f0
-        move = 1 if offset > 0.5 * line[0] else -1 if offset < -0.5 * line[0] else 0
+        move = 1 if offset > 0.5 * step else -1 if offset < -0.5 * step else 0
         if move == 0 or not 0 <= band + move <= 15 or band + move in visited:
             break
         neighbour = coarse_at(band + move, pb.CENTRE)

@@ -260,10 +260,7 @@ def divider_start_lines(select, prefix="xpll.", lead=3):
                      f"v({stage}.s)={state[k] * vdd:.4f} v({outputs[k]})={state[k] * vdd:.4f} "
                      f"v({complements[k]})={(1 - state[k]) * vdd:.4f}")
     return lines
-
-
-def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP, stop=None, settle=None, periods=None):
-    """Ring frequency from the span of `periods` tap periods after `settle` of start-up."""
+def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP, stop=None):
     (bench.folder / "osc_initial.inc").write_text("\n".join(initial) + "\n")
     name = f"loop_osc_b{band}_v{int(round(vctrl * 1e4))}"
     if max_step != MAX_STEP:
@@ -271,18 +268,12 @@ def ring_frequency(bench, band, vctrl, initial, max_step=MAX_STEP, stop=None, se
     values = {"vtune": vctrl, "tmax": max_step, **bits("band", band, 4)}
     if stop is not None:
         values["tstop"] = stop
-    if settle is not None:
-        values["tsettle"] = settle
-    if periods is not None:
-        if periods < 2 or periods % 2:
-            raise BenchError(f"{periods} tap periods: the span needs an even count of two or more")
-        values["periods"] = int(periods)
     deck = bench.deck("loop_osc.sp", values)
     log = bench.run(name, deck)
     span = ng.measures(log, ["span"])["span"]
     if not span > 0:
         raise BenchError(f"{name}: no tap period measured")
-    freq = (periods or 8) / span
+    freq = 8 / span
     print(f"band {band} at {vctrl:.4f} V: {freq / 1e9:.4f} GHz", flush=True)
     return freq
 

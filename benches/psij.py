@@ -31,16 +31,11 @@ ANCHOR_BANDS = [4, 13]
 KVCO_OFFSET = 0.05
 WINDOW = (0.225, 0.425)
 RATE_TOLERANCE = 0.01
-# The ripple run needs its rate within 1 %, so the ring runs take the coarse 2 ps step and
-# four tap periods after 1.5 ns, which read 0.01 to 0.02 % below eight periods after 2 ns
-# at 1.5 ps at ss.
-PRESET_STEP = 2e-12
-PRESET_SETTLE = 1.5e-9
-PRESET_PERIODS = 4
-# slowest ring that the search can meet, 3.34 GHz in band 1 at tt, with margin
-PRESET_LOWEST_HZ = 3.0e9
+# The ISF tool places its pulses by the nominal period, and its figures move by several
+# percent at 3.5 and 4 GHz and by 60 % at 4.5 GHz when vctrl moves by 0.3 to 1 mV, so the
+# ring runs here stay at the loop's step, eight tap periods after 2 ns.
 
-# Ripple run: start-up and a quiet stretch at the trough, then the tones joined at their peaks
+# Ripple run: start-up and a quiet stretch at the trough, then the tones joined at their extremes
 QUIET = (2.0e-9, 3.5e-9)
 FAST_PERIODS = 3
 POINTS_PER_PERIOD = 64
@@ -245,13 +240,11 @@ def find_band(bench, initial, targets):
     run checks the frequency that this gives.
     """
     measured = {}
-    stop = PRESET_SETTLE + (PRESET_PERIODS + 1.5) / PRESET_LOWEST_HZ
 
     def at(band, vctrl):
         key = (band, round(vctrl, 5))
         if key not in measured:
-            measured[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=PRESET_STEP,
-                                              stop=stop, settle=PRESET_SETTLE, periods=PRESET_PERIODS)
+            measured[key] = pb.ring_frequency(bench, band, vctrl, initial)
         return measured[key]
 
     anchors = [at(b, pb.CENTRE) for b in ANCHOR_BANDS]

@@ -9,9 +9,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches
 import inlock  # noqa: E402
 import pll_bench as pb  # noqa: E402
 
-# Centre frequencies at 2 ps of the CI run at tt for the bands it measured, the rest on a
-# smooth curve through them
+# Centre frequencies at 2 ps of the CI run of 9bed51a for the bands it measured, with band 13
+# at ss and band 5 at ff from the preset searches of this release, the rest interpolated
 TT_BANDS = {1: 3.3442e9, 2: 3.5264e9, 4: 3.9233e9, 5: 4.0774e9, 8: 4.5512e9, 12: 5.0800e9}
+SS_BANDS = {4: 3.5003e9, 8: 4.0202e9, 12: 4.4494e9, 13: 4.5367e9}
+FF_BANDS = {0: 3.5404e9, 1: 3.7601e9, 2: 3.9676e9, 4: 4.4185e9, 5: 4.5937e9, 12: 5.7306e9}
 
 
 def band_table(known):
@@ -37,23 +39,6 @@ def search(monkeypatch, ring, divide):
     return inlock.find_rate_preset(None, divide, [])
 
 
-def old_rule_band(centres, target, kvco=1.8e9, low=1.5e-4):
-    """Band of the search as it was, with Kvco measured in every band it passes."""
-    coarse = centres
-    line = np.polyfit(inlock.ANCHOR_BANDS, coarse[inlock.ANCHOR_BANDS], 1)
-    band = int(np.argmin(np.abs(np.polyval(line, np.arange(16)) - target)))
-    visited = set()
-    for _ in range(3):
-        visited.add(band)
-        guess = pb.CENTRE + (target - coarse[band]) / kvco
-        half = 0.5 * line[0] / kvco
-        move = 1 if guess > pb.CENTRE + half else -1 if guess < pb.CENTRE - half else 0
-        if move == 0 or band + move in visited or abs(coarse[band + move] - target) >= abs(coarse[band] - target):
-            break
-        band += move
-    return band
-
-
 def test_bands_of_the_ci_run_at_tt(monkeypatch):
     print("tt: band 2 for 3.5 GHz, band 4 for 4 GHz (0.7 MHz nearer than band 5), band 8 for 4.5 GHz")
     centres = band_table(TT_BANDS)
@@ -66,22 +51,30 @@ def test_bands_of_the_ci_run_at_tt(monkeypatch):
         assert kvco == pytest.approx(1.8e9 / (1 - 1.5e-4), rel=1e-5)
 
 
-def test_band_follows_the_former_rule_over_the_range(monkeypatch):
-    print("the search picks the band that the rule with Kvco in every band picked, 3.4 to 4.6 GHz")
+def test_bands_of_the_ci_run_at_ss_and_ff(monkeypatch):
+    print("ss: bands 4, 8 and 12, where band 13 is nearer 4.5 GHz but within half a step of band 12")
+    print("ff: bands 0, 2 and 4")
+    for table, expected in [(SS_BANDS, {14: 4, 16: 8, 18: 12}), (FF_BANDS, {14: 0, 16: 2, 18: 4})]:
+        for divide, band in expected.items():
+            assert search(monkeypatch, Ring(band_table(table), kvco=1.2e9), divide)[0] == band
+
+
+def test_band_is_nearest_or_within_half_a_step(monkeypatch):
+    print("from 3.4 to 4.6 GHz the band kept is the nearest at the centre or within half a step of it")
     centres = band_table(TT_BANDS)
-    for target in np.linspace(3.4e9, 4.6e9, 41):
-        ring = Ring(centres)
+    for target in np.linspace(3.4e9, 4.6e9, 49):
         monkeypatch.setattr(inlock, "REF_HZ", target / 16)
-        band = search(monkeypatch, ring, 16)[0]
-        assert band == old_rule_band(centres, target)
+        band = search(monkeypatch, Ring(centres), 16)[0]
+        nearest = int(np.argmin(np.abs(centres - target)))
+        assert band == nearest or abs(centres[band] - target) <= 0.5 * inlock.BAND_STEP * centres[inlock.ANCHOR_BAND]
 
 
 def test_a_band_that_is_left_is_measured_at_the_centre_alone(monkeypatch):
-    print("at 3.5 GHz the line points at band 1, the search moves to band 2 with no Kvco run in band 1")
+    print("at 3.5 GHz the band step points at band 1, the search moves to band 2 with no Kvco run in band 1")
     ring = Ring(band_table(TT_BANDS))
     search(monkeypatch, ring, 14)
     coarse = [(b, v) for b, v, step in ring.runs if step == inlock.COARSE_STEP]
-    assert coarse == [(4, 0.325), (12, 0.325), (1, 0.325), (2, 0.325), (2, 0.3)]
+    assert coarse == [(4, 0.325), (1, 0.325), (2, 0.325), (2, 0.3)]
     assert all(b == 2 for b, v, step in ring.runs if step == pb.MAX_STEP)
 
 
@@ -109,3 +102,4 @@ def test_target_out_of_reach_fails(monkeypatch):
     print("a ring whose bands all sit 15 % below the target fails the search")
     with pytest.raises(inlock.InlockError, match="no band reaches"):
         search(monkeypatch, Ring(0.6 * band_table(TT_BANDS)), 18)
+

@@ -1,5 +1,5 @@
 * Roavel ring with its loads at a fixed control voltage
-.param vtune=0.325 tstop=4.5n tmax=1.5p tsettle=2n periods=8
+.param vtune=0.325 tstop=4.5n tmax=1.5p
 .param band0=0 band1=0 band2=0 band3=0
 
 * supplies and static controls
@@ -76,8 +76,8 @@ cw_ckdiv2b ckdiv2b 0 {cwire*cscale}
 .ic v(vctrl)={vtune} v(p0)=0 v(p4)={vdd}
 .include osc_initial.inc
 
-* tap periods after the start-up; keep the count even, because ckdiv2 loads alternate periods unequally
-.meas tran span trig v(tap) val={vdd/2} td={tsettle} rise=1 targ v(tap) val={vdd/2} td={tsettle} rise={periods+1}
+* eight tap periods after 2 ns of start-up
+.meas tran span trig v(tap) val={vdd/2} td=2n rise=1 targ v(tap) val={vdd/2} td=2n rise=9
 
 .option method=trap reltol=1e-4
 .tran 1p {tstop} 0 {tmax} uic
