@@ -1,39 +1,47 @@
 * Phase-frequency detector
 .subckt pfd vddq vss ref fb up upb dn dnb
 
-* state flip-flops, cleared together through rstn
-xffup vss vddq ref vddq rstn vddq qnup DFFASRHQNx1_ASAP7_75t_R
-xffdn vss vddq fb vddq rstn vddq qndn DFFASRHQNx1_ASAP7_75t_R
+* state flip-flops, cleared together through rst
+xffup vddq vss ref rst rup qnup pfd_flop
+xffdn vddq vss fb rst rdn qndn pfd_flop
 
 * up and upb through two matched stages
-* Each output comes from an INVx2 whose input is one stage from qnup: a transmission
-* gate for up, an inverter for upb. With the pump's 32 input fins on each output the
-* complements cross within 1.5 ps of each other on both edges at every corner.
-Nupgn tup vddq qnup vss nmos_rvt nfin=2 l=20n $ passes the falling edge as fast as the inverter's P raises iup
+Nupgn tup vddq qnup vss nmos_rvt nfin=3 l=20n $ passes the falling edge as fast as the inverter's P raises iup
 Nupgp tup vss qnup vddq pmos_rvt nfin=2 l=20n $ passes the rising edge as fast as the inverter's N lowers iup
-Nupin iup qnup vss vss nmos_rvt nfin=3 l=20n $ sets the lag of up's falling edge
-Nupip iup qnup vddq vddq pmos_rvt nfin=4 l=20n $ sets the lag of up's rising edge
-xupdrv vss vddq tup up INVx2_ASAP7_75t_R
-xupbdrv vss vddq iup upb INVx2_ASAP7_75t_R
+Nupin iup qnup vss vss nmos_rvt nfin=3 l=20n $ sets the lag of upb's falling edge
+Nupip iup qnup vddq vddq pmos_rvt nfin=4 l=20n $ sets the lag of upb's rising edge
+Nudn up tup vss vss nmos_rvt nfin=6 l=20n $ drives the pump's 32 gate fins
+Nudp up tup vddq vddq pmos_rvt nfin=6 l=20n $ equal to the N so both edges match
+Nubn upb iup vss vss nmos_rvt nfin=6 l=20n $ same as Nudn
+Nubp upb iup vddq vddq pmos_rvt nfin=6 l=20n $ same as Nudp
 
 * dn and dnb, the same stages
-Ndngn tdn vddq qndn vss nmos_rvt nfin=2 l=20n $ same as Nupgn
+Ndngn tdn vddq qndn vss nmos_rvt nfin=3 l=20n $ same as Nupgn
 Ndngp tdn vss qndn vddq pmos_rvt nfin=2 l=20n $ same as Nupgp
 Ndnin idn qndn vss vss nmos_rvt nfin=3 l=20n $ same as Nupin
 Ndnip idn qndn vddq vddq pmos_rvt nfin=4 l=20n $ same as Nupip
-xdndrv vss vddq tdn dn INVx2_ASAP7_75t_R
-xdnbdrv vss vddq idn dnb INVx2_ASAP7_75t_R
+Nddn dn tdn vss vss nmos_rvt nfin=6 l=20n $ same as Nudn
+Nddp dn tdn vddq vddq pmos_rvt nfin=6 l=20n $ same as Nudp
+Ndbn dnb idn vss vss nmos_rvt nfin=6 l=20n $ same as Nudn
+Ndbp dnb idn vddq vddq pmos_rvt nfin=6 l=20n $ same as Nudp
 
-* reset when both are set
-* The NAND takes its own inverters off qnup and qndn, so the reset loop does not
-* carry the pass gate or the pump load. The loop runs through the flip-flops' slow
-* clear (RESETN to QN is about 100 ps at ss), which gives a shortest pulse of about
-* 74 ps at ff and 143 ps at ss. Any further stage in the loop would push ss past 150 ps.
-Nurn rup qnup vss vss nmos_rvt nfin=2 l=20n $ two fins drive the NAND input within the reset budget
-Nurp rup qnup vddq vddq pmos_rvt nfin=2 l=20n $ equal to the N
-Ndrn rdn qndn vss vss nmos_rvt nfin=2 l=20n $ same as Nurn
-Ndrp rdn qndn vddq vddq pmos_rvt nfin=2 l=20n $ same as Nurp
-xrst vss vddq rup rdn rstn NAND2xp5_ASAP7_75t_R
+* reset when both are set, then the reset delay
+Nurn rup qnup vss vss nmos_rvt nfin=1 l=20n $ reset path and keeper feedback, kept off the pump load
+Nurp rup qnup vddq vddq pmos_rvt nfin=1 l=20n $ equal to the N
+Ndrn rdn qndn vss vss nmos_rvt nfin=1 l=20n $ same as Nurn
+Ndrp rdn qndn vddq vddq pmos_rvt nfin=1 l=20n $ same as Nurp
+Nrn1 rstn rup rmid vss nmos_rvt nfin=2 l=20n $ series pair, twice the fins of a single N
+Nrn2 rmid rdn vss vss nmos_rvt nfin=2 l=20n $ second of the pair
+Nrp1 rstn rup vddq vddq pmos_rvt nfin=1 l=20n $ one fin, the release edge has the whole cycle
+Nrp2 rstn rdn vddq vddq pmos_rvt nfin=1 l=20n $ same as Nrp1
+Nd1na del1 rstn d1n vss nmos_rvt nfin=1 l=20n $ delay stage, a two-finger stack for 40 ps of pulse at ff
+Nd1nb d1n rstn vss vss nmos_rvt nfin=1 l=20n $ second finger
+Nd1pa del1 rstn d1p vddq pmos_rvt nfin=1 l=20n $ delay stage, a two-finger stack as the N
+Nd1pb d1p rstn vddq vddq pmos_rvt nfin=1 l=20n $ second finger
+Nd2n del2 del1 vss vss nmos_rvt nfin=1 l=20n $ delay stage, minimum size
+Nd2p del2 del1 vddq vddq pmos_rvt nfin=1 l=20n $ delay stage, minimum size
+Nd3n rst del2 vss vss nmos_rvt nfin=2 l=20n $ drives both flip-flops' clear inputs
+Nd3p rst del2 vddq vddq pmos_rvt nfin=2 l=20n $ equal to the N
 
 * wire load
 cw1 qnup vss {cwire*cscale}
@@ -45,4 +53,31 @@ cw6 tdn vss {cwire*cscale}
 cw7 idn vss {cwire*cscale}
 cw8 rup vss {cwire*cscale}
 cw9 rdn vss {cwire*cscale}
+cw10 rmid vss {cwire*cscale}
+cw11 del1 vss {cwire*cscale}
+cw12 del2 vss {cwire*cscale}
+cw13 rst vss {cwire*cscale}
+cw14 d1n vss {cwire*cscale}
+cw15 d1p vss {cwire*cscale}
 .ends pfd
+
+* Resettable flip-flop with D tied high
+* qn falls on the rising clock edge and rises while rst is high. q is the
+* inverse of qn from outside and closes the keeper that holds qn both ways.
+.subckt pfd_flop vddq vss ck rst q qn
+Np1 x1 rst vddq vddq pmos_rvt nfin=1 l=20n $ precharge stack, x has a half cycle to rise
+Np2 x ck x1 vddq pmos_rvt nfin=1 l=20n $ second of the stack
+Nn1 x rst vss vss nmos_rvt nfin=2 l=20n $ clears x within the reset delay
+Np3 qn x vddq vddq pmos_rvt nfin=2 l=20n $ raises qn at clear
+Nn2 qn ck m vss nmos_rvt nfin=2 l=20n $ clock edge sets qn through the series pair
+Nn3 m x vss vss nmos_rvt nfin=2 l=20n $ second of the pair
+Nkn1 qn q kn vss nmos_rvt nfin=1 l=20n $ keeper, a two-finger stack so the set and clear edges win
+Nkn2 kn q vss vss nmos_rvt nfin=1 l=20n $ second finger
+Nkp1 qn q kp vddq pmos_rvt nfin=1 l=20n $ keeper, holds qn high while ck is low after a clear
+Nkp2 kp q vddq vddq pmos_rvt nfin=1 l=20n $ second finger
+cw1 x1 vss {cwire*cscale}
+cw2 x vss {cwire*cscale}
+cw3 m vss {cwire*cscale}
+cw4 kn vss {cwire*cscale}
+cw5 kp vss {cwire*cscale}
+.ends pfd_flop
