@@ -2,14 +2,16 @@
 .subckt pfd vddq vss ref fb up upb dn dnb
 
 * state flip-flops, cleared together through rst
+* The keepers and the reset loop leave the operating point ill-posed, so a deck
+* starts the detector from uic, a supply ramp or node sets with both sides clear.
 xffup vddq vss ref rst rup qnup pfd_flop
 xffdn vddq vss fb rst rdn qndn pfd_flop
 
 * up and upb through two matched stages
-Nupgn tup vddq qnup vss nmos_rvt nfin=3 l=20n $ passes the falling edge as fast as the inverter's P raises iup
-Nupgp tup vss qnup vddq pmos_rvt nfin=2 l=20n $ passes the rising edge as fast as the inverter's N lowers iup
-Nupin iup qnup vss vss nmos_rvt nfin=3 l=20n $ sets the lag of upb's falling edge
-Nupip iup qnup vddq vddq pmos_rvt nfin=4 l=20n $ sets the lag of upb's rising edge
+Nupgn tup vddq qnup vss nmos_rvt nfin=3 l=20n $ passes qnup's fall, so up rises with upb's fall; two fins left upb 2.5 ps early at tt
+Nupgp tup vss qnup vddq pmos_rvt nfin=2 l=20n $ passes qnup's rise in step with Nupin
+Nupin iup qnup vss vss nmos_rvt nfin=3 l=20n $ sets upb's rise against up's fall
+Nupip iup qnup vddq vddq pmos_rvt nfin=4 l=20n $ sets upb's fall against up's rise; three fins left it 2.5 ps late at ss
 Nudn up tup vss vss nmos_rvt nfin=6 l=20n $ drives the pump's 32 gate fins
 Nudp up tup vddq vddq pmos_rvt nfin=6 l=20n $ equal to the N so both edges match
 Nubn upb iup vss vss nmos_rvt nfin=6 l=20n $ same as Nudn
