@@ -81,30 +81,37 @@ def test_tri_state_short_record():
 
 
 # Check the small-error gain
-def widths_for(gain, sign=1):
+def widths_for(gain, offset=0.0, sign=1):
+    """Pulse widths of a detector of the given gain and up-minus-down offset."""
     widths, skews = {}, {}
-    for offset in (1, 2):
+    for size in (1, 2):
         for side in (1, -1):
-            key = side * offset
-            widths[key] = {"up": 50 + max(key, 0) * gain, "dn": 50 + max(-key, 0) * gain}
+            key = side * size
+            widths[key] = {"up": 50 + offset + max(key, 0) * gain, "dn": 50 + max(-key, 0) * gain}
             skews[key] = sign * key * 1e-12
     return widths, skews
 
 
 def test_small_gains_unity():
     print("small errors: unit gain", flush=True)
-    widths, skews = widths_for(1.0)
-    gains = pfd_check.small_gains(widths, skews)
-    assert set(gains) == {1, -1, 2, -2}
+    gains = pfd_check.small_gains(*widths_for(1.0))
+    assert set(gains) == {1, 2}
     assert all(g == pytest.approx(1.0) for g in gains.values())
 
 
-def test_small_gains_half_and_sign():
-    print("small errors: a halved gain and a swapped sign show", flush=True)
-    widths, skews = widths_for(0.5)
-    assert all(g == pytest.approx(0.5) for g in pfd_check.small_gains(widths, skews).values())
-    widths, skews = widths_for(1.0, sign=-1)
-    assert all(g == pytest.approx(-1.0) for g in pfd_check.small_gains(widths, skews).values())
+def test_small_gains_half_and_offset():
+    print("small errors: a halved gain shows, an offset drops out", flush=True)
+    assert all(g == pytest.approx(0.5) for g in pfd_check.small_gains(*widths_for(0.5)).values())
+    assert all(g == pytest.approx(1.0) for g in pfd_check.small_gains(*widths_for(1.0, offset=0.4)).values())
+
+
+@pytest.mark.parametrize("case", ["swapped sign", "dead", "offset past the error"])
+def test_small_gains_faults(case):
+    print(f"small errors: {case} must fail", flush=True)
+    widths, skews = {"swapped sign": lambda: widths_for(1.0, sign=-1), "dead": lambda: widths_for(0.0),
+                     "offset past the error": lambda: widths_for(1.0, offset=-1.5)}[case]()
+    with pytest.raises(measure.MeasureError):
+        pfd_check.small_gains(widths, skews)
 
 
 def test_small_gains_zero_skew():
@@ -113,6 +120,12 @@ def test_small_gains_zero_skew():
     skews[2] = 0.0
     with pytest.raises(measure.MeasureError):
         pfd_check.small_gains(widths, skews)
+
+
+def test_offset_sign():
+    print("aligned offset: up less down", flush=True)
+    assert pfd_check.offset_ps({0: {"up": 75.1, "dn": 74.8}}) == pytest.approx(0.3)
+    assert pfd_check.offset_ps({0: {"up": 74.8, "dn": 75.1}}) == pytest.approx(-0.3)
 
 
 # Check the worst picks

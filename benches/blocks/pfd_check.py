@@ -12,12 +12,14 @@ import pump_charge  # noqa: E402
 CODE = 14
 VCTRL = 0.325
 # fb edge minus ref edge of each cycle at the detector; positive means ref leads
-OFFSETS_PS = [0, 50, -50, 200, -200, 5, -5, 20, -20, 1, -1, 2, -2]
+# The small errors come first, so that the pump and filter still sit near their
+# aligned state when they are measured.
+OFFSETS_PS = [0, 1, -1, 2, -2, 5, -5, 20, -20, 50, -50, 200, -200]
 SMALL_PS = [1, 2]
 COMPLEMENT_PS = 3.0
 PULSE_MIN_PS = 40.0
 PULSE_MAX_PS = 150.0
-# net pulse over the measured skew for a 1 or 2 ps error
+# net pulse change over the measured skew change for errors of +-1 and +-2 ps
 GAIN_BAND = (0.5, 1.5)
 # ref edges that find no fb edge, then fb edges that find no ref edge
 MISSED = 3
@@ -34,16 +36,27 @@ def aligned_pulses_ps(widths):
 
 
 def small_gains(widths, skews):
-    """Net pulse on the leading side over the measured skew, for each small error and sign."""
+    """Net pulse change over skew change between +s and -s, for each small error size.
+
+    Taking the two signs together leaves out the detector's static offset, which
+    is reported on its own. Raises when the leading side is not the wider one.
+    """
     gains = {}
     for offset in SMALL_PS:
-        for sign in (1, -1):
-            key = sign * offset
-            net = widths[key]["up"] - widths[key]["dn"]
+        nets = {}
+        for key in (offset, -offset):
+            nets[key] = widths[key]["up"] - widths[key]["dn"]
             if skews[key] == 0:
                 raise measure.MeasureError(f"skew of {key:+d} ps reached the detector as zero")
-            gains[key] = net / (skews[key] * 1e12)
+            if nets[key] * skews[key] <= 0:
+                raise measure.MeasureError(f"a {key:+d} ps error did not widen the leading side")
+        gains[offset] = (nets[offset] - nets[-offset]) / ((skews[offset] - skews[-offset]) * 1e12)
     return gains
+
+
+def offset_ps(widths):
+    """Up less down pulse width with aligned inputs."""
+    return widths[0]["up"] - widths[0]["dn"]
 
 
 def missed_edges(spacing=pump_charge.SPACING, first=pump_charge.FIRST_EDGE, missed=MISSED, late=LATE_S):
@@ -124,10 +137,14 @@ def main():
             dead_zone = offset
     if dead_zone:
         failures.append(f"dead zone up to {dead_zone} ps")
-    gains = small_gains(widths, measured)
+    try:
+        gains = small_gains(widths, measured)
+    except measure.MeasureError as exc:
+        failures.append(str(exc))
+        gains = {}
     for key, gain in gains.items():
         if not GAIN_BAND[0] <= gain <= GAIN_BAND[1]:
-            failures.append(f"a {key:+d} ps error moved the net pulse by {gain:.2f} of itself")
+            failures.append(f"errors of +-{key} ps moved the net pulse by {gain:.2f} of themselves")
 
     # Check the pulse limits and the complements
     shortest, longest = aligned_pulses_ps(widths)
@@ -158,8 +175,9 @@ def main():
         "pfd_dn_lag200_ps": widths[-200]["dn"],
         "pfd_dead_zone_ps": dead_zone,
         "pfd_gain_5ps": (widths[5]["up"] - widths[5]["dn"] - widths[-5]["up"] + widths[-5]["dn"]) / 10,
-        "pfd_gain_small_min": min(gains.values()),
-        "pfd_gain_small_max": max(gains.values()),
+        "pfd_gain_1ps": gains.get(1, float("nan")),
+        "pfd_gain_2ps": gains.get(2, float("nan")),
+        "pfd_offset_ps": offset_ps(widths),
         "pfd_complement_skew_max_ps": lag,
         "pfd_pulse_peak_min_frac": min(min(c["up_peak"], c["dn_peak"]) for c in found),
         "pfd_charge_aligned_fc": found[0]["charge"] * 1e15,
