@@ -17,14 +17,28 @@ xload1 vddl vss bout sampler_clock_load
 xload2 vddl vss bout sampler_clock_load
 xload3 vddl vss bout sampler_clock_load
 
-* kit inverter into the detector flip-flop's clock input, one stage of each edge path
+* detector flip-flop's clock input at its set edge
+* qn falls when the clock's series pair overcomes the keeper's pull-up stack.
+* The pair and the keeper are copied from pfd_flop with x high and q low, the
+* levels they have before the set edge, so the sweep meets no feedback. qn
+* carries the inverters it drives in pfd.
 vdin din 0 0
-xstage vss vddq din dout INVx2_ASAP7_75t_R
-xff vss vddq dout vddq vddq vddq qn DFFASRHQNx1_ASAP7_75t_R
+Nset dout din setm vss nmos_rvt nfin=2 l=20n $ as Nn2 of pfd_flop
+Nsetx setm vddq vss vss nmos_rvt nfin=2 l=20n $ as Nn3, x high
+Nkeep1 dout vss keepm vddq pmos_rvt nfin=1 l=20n $ as Nkp1, q low
+Nkeep2 keepm vss vddq vddq pmos_rvt nfin=1 l=20n $ as Nkp2
+Nloadrn loadr dout vss vss nmos_rvt nfin=1 l=20n $ as Nurn, reset path inverter
+Nloadrp loadr dout vddq vddq pmos_rvt nfin=1 l=20n $ as Nurp
+Nloadin loadi dout vss vss nmos_rvt nfin=3 l=20n $ as Nupin, upb's first inverter
+Nloadip loadi dout vddq vddq pmos_rvt nfin=4 l=20n $ as Nupip
+Nloadtn loadt vddq dout vss nmos_rvt nfin=3 l=20n $ as Nupgn, up's pass gate
+Nloadtp loadt vss dout vddq pmos_rvt nfin=2 l=20n $ as Nupgp
 cwout dout vss {cwire*cscale}
-
-* Shunt every node by 1 nS, because the flip-flop's inner nodes stall Newton otherwise.
-.option rshunt=1e9
+cwsetm setm vss {cwire*cscale}
+cwkeepm keepm vss {cwire*cscale}
+cwloadr loadr vss {cwire*cscale}
+cwloadi loadi vss {cwire*cscale}
+cwloadt loadt vss {cwire*cscale}
 
 * one sweep moves both inputs, the buffer's from the ring's low level
 .dc vdin 0 0.6 0.5m
