@@ -107,9 +107,8 @@ def kit_cells_netlist(cells, out_path, kit_path=KIT_NETLIST):
                 visit(instance_target(tokens), subcircuits[key][0])
         order.append(key)
 
+    # Write a title-only file when no block uses a kit cell, so that every include still resolves
     cells = list(dict.fromkeys(cells))
-    if not cells:
-        raise KitError("no cells requested")
     for cell in cells:
         visit(cell, None)
     for cell in cells:
@@ -118,7 +117,7 @@ def kit_cells_netlist(cells, out_path, kit_path=KIT_NETLIST):
             raise KitError(f"{cell} holds no transistor in {kit_path}")
 
     # Write the subcircuits, dependencies first
-    out = [f"* ASAP7 kit cells: {' '.join(cells)}", ""]
+    out = [f"* ASAP7 kit cells: {' '.join(cells) or 'none'}", ""]
     for key in order:
         name, header, body = subcircuits[key]
         out.append(" ".join(header))

@@ -102,3 +102,21 @@ def test_cells_from_spice(tmp_path):
     result = run_script(tmp_path / "cells.sp", "--from-spice", deck)
     assert result.returncode == 0, result.stderr
     assert kit_cells.device_names((tmp_path / "cells.sp").read_text(), INVERTER) == ["NM0", "NM1"]
+
+
+def test_blocks_without_kit_cells(tmp_path):
+    deck = tmp_path / "block.sp"
+    deck.write_text("block\n.subckt block vdd vss a y\nx1 a y own_cell\n"
+                    "N1 y a vss vss nmos_rvt nfin=1 l=20n\n.ends\n")
+    assert kit_cells.cells_in_spice([deck]) == []
+    result = run_script(tmp_path / "cells.sp", "--from-spice", deck)
+    assert result.returncode == 0, result.stderr
+    assert "wrote 0 cells" in result.stdout
+    text = (tmp_path / "cells.sp").read_text()
+    assert ".subckt" not in text and text.startswith("* ASAP7 kit cells: none")
+
+
+def test_blocks_without_kit_cells_still_need_the_kit(tmp_path):
+    result = run_script(tmp_path / "cells.sp", "--kit", tmp_path / "missing.sp")
+    assert result.returncode != 0
+    assert "unreadable" in result.stderr
