@@ -162,36 +162,40 @@ Nap1a apy rep ap1_mid vddq pmos_slvt nfin=2 l=20n $ same pair as the NMOS half
 Nap1b ap1_mid rep apt vddq pmos_slvt nfin=2 l=20n $ second finger
 Nap2a ngate vctrl ap2_mid vddq pmos_slvt nfin=2 l=20n $ pair
 Nap2b ap2_mid vctrl apt vddq pmos_slvt nfin=2 l=20n $ second finger
-Nap3a apy apy ap3_hi vss nmos_lvt nfin=1 l=20n $ three fingers raise apy towards ngate at the bottom of the window; two left +0.45 % at 0.2 V and ss
-Nap3c ap3_hi apy ap3_mid vss nmos_lvt nfin=1 l=20n $ third finger
-Nap3b ap3_mid apy vss vss nmos_lvt nfin=1 l=20n $ second finger
-Nap4a ngate apy ap4_hi vss nmos_lvt nfin=1 l=20n $ mirror output
-Nap4c ap4_hi apy ap4_mid vss nmos_lvt nfin=1 l=20n $ third finger
-Nap4b ap4_mid apy vss vss nmos_lvt nfin=1 l=20n $ second finger
+Nap3a apy apy ap3_s1 vss nmos_lvt nfin=2 l=20n $ five two-fin fingers set apy near ngate at the bottom of the window; three of one fin left -0.75 % at 0.2 V and ss, four of two +0.26 %
+Nap3b ap3_s1 apy ap3_s2 vss nmos_lvt nfin=2 l=20n $ second finger
+Nap3c ap3_s2 apy ap3_s3 vss nmos_lvt nfin=2 l=20n $ third finger
+Nap3d ap3_s3 apy ap3_s4 vss nmos_lvt nfin=2 l=20n $ fourth finger
+Nap3e ap3_s4 apy vss vss nmos_lvt nfin=2 l=20n $ fifth finger
+Nap4a ngate apy ap4_s1 vss nmos_lvt nfin=2 l=20n $ mirror output
+Nap4b ap4_s1 apy ap4_s2 vss nmos_lvt nfin=2 l=20n $ second finger
+Nap4c ap4_s2 apy ap4_s3 vss nmos_lvt nfin=2 l=20n $ third finger
+Nap4d ap4_s3 apy ap4_s4 vss nmos_lvt nfin=2 l=20n $ fourth finger
+Nap4e ap4_s4 apy vss vss nmos_lvt nfin=2 l=20n $ fifth finger
 Cng ngate vss {4p*cscale} $ dominant pole, 69 degrees at ff; 6 pF left the loop slewing for 300 ns at ss
 
 * dummy buffer, the replica amplifier's circuit in unity gain at four times its current
-* The idle pump's output conductance pulls the dummy node towards the level where
-* the steered currents balance, and each millivolt between the dummy node and vctrl
-* moves about 0.05 fC a cycle as the switch nodes change sides. The 18 uA halves hold
-* the node within 2.4 mV of vctrl across the window at every corner. The pairs are lvt, so the
-* half whose tail has no headroom at a window end is off rather than unbalanced.
+* Each millivolt between the dummy node and vctrl moves 0.07 to 0.1 fC a cycle at ss,
+* because the source nodes of all five switch pairs swing between the two as the
+* pulse starts and ends. Each half's own offset grows where its output sits far from
+* its mirror node, so the pairs are rvt and the half without headroom at a window end
+* is off there. The node stays within 1 mV of vctrl across the window at every corner.
 Nbnta bnt nbias bnt_mid vss nmos_lvt nfin=8 l=20n $ four copies of the 4.5 uA tail
 Nbntb bnt_mid nbias vss vss nmos_lvt nfin=8 l=20n $ second finger
-Nbn1a bnx vctrl bn1_mid vss nmos_lvt nfin=8 l=20n $ pair at the tail's density
-Nbn1b bn1_mid vctrl bnt vss nmos_lvt nfin=8 l=20n $ second finger
-Nbn2a dummy dummy bn2_mid vss nmos_lvt nfin=8 l=20n $ pair, output fed back
-Nbn2b bn2_mid dummy bnt vss nmos_lvt nfin=8 l=20n $ second finger
-Nbn3a bnx bnx bn3_mid vddq pmos_slvt nfin=8 l=20n $ slvt loads bring bnx nearer the output at the top of the window
-Nbn3b bn3_mid bnx vddq vddq pmos_slvt nfin=8 l=20n $ second finger
-Nbn4a dummy bnx bn4_mid vddq pmos_slvt nfin=8 l=20n $ mirror output
-Nbn4b bn4_mid bnx vddq vddq pmos_slvt nfin=8 l=20n $ second finger
+Nbn1a bnx vctrl bn1_mid vss nmos_rvt nfin=8 l=20n $ rvt pair; lvt kept the NMOS half on at 0.2 V and ss
+Nbn1b bn1_mid vctrl bnt vss nmos_rvt nfin=8 l=20n $ second finger
+Nbn2a dummy dummy bn2_mid vss nmos_rvt nfin=8 l=20n $ pair, output fed back
+Nbn2b bn2_mid dummy bnt vss nmos_rvt nfin=8 l=20n $ second finger
+Nbn3a bnx bnx bn3_mid vddq pmos_slvt nfin=16 l=20n $ twice the pair's fins bring bnx to the output at the top of the window; 8 left -2.5 mV at 0.45 V and ss
+Nbn3b bn3_mid bnx vddq vddq pmos_slvt nfin=16 l=20n $ second finger
+Nbn4a dummy bnx bn4_mid vddq pmos_slvt nfin=16 l=20n $ mirror output
+Nbn4b bn4_mid bnx vddq vddq pmos_slvt nfin=16 l=20n $ second finger
 Nbpta bpt pbias bpt_mid vddq pmos_rvt nfin=8 l=20n $ four copies of the 4.5 uA tail
 Nbptb bpt_mid pbias vddq vddq pmos_rvt nfin=8 l=20n $ second finger
-Nbp1a bpy vctrl bp1_mid vddq pmos_lvt nfin=8 l=20n $ pair at the tail's density
-Nbp1b bp1_mid vctrl bpt vddq pmos_lvt nfin=8 l=20n $ second finger
-Nbp2a dummy dummy bp2_mid vddq pmos_lvt nfin=8 l=20n $ pair, output fed back
-Nbp2b bp2_mid dummy bpt vddq pmos_lvt nfin=8 l=20n $ second finger
+Nbp1a bpy vctrl bp1_mid vddq pmos_rvt nfin=8 l=20n $ rvt pair; lvt kept the PMOS half on at 0.45 V and ss, 5 mV off there
+Nbp1b bp1_mid vctrl bpt vddq pmos_rvt nfin=8 l=20n $ second finger
+Nbp2a dummy dummy bp2_mid vddq pmos_rvt nfin=8 l=20n $ pair, output fed back
+Nbp2b bp2_mid dummy bpt vddq pmos_rvt nfin=8 l=20n $ second finger
 Nbp3a bpy bpy bp3_mid vss nmos_slvt nfin=8 l=20n $ slvt loads, as in the NMOS half, for the bottom of the window
 Nbp3b bp3_mid bpy vss vss nmos_slvt nfin=8 l=20n $ second finger
 Nbp4a dummy bpy bp4_mid vss nmos_slvt nfin=8 l=20n $ mirror output
@@ -271,8 +275,8 @@ Cw65 an4_mid vss {cwire*cscale}
 Cw66 apt_mid vss {cwire*cscale}
 Cw67 ap1_mid vss {cwire*cscale}
 Cw68 ap2_mid vss {cwire*cscale}
-Cw69 ap3_mid vss {cwire*cscale}
-Cw70 ap4_mid vss {cwire*cscale}
+Cw69 ap3_s1 vss {cwire*cscale}
+Cw70 ap4_s1 vss {cwire*cscale}
 Cw71 bnt_mid vss {cwire*cscale}
 Cw72 bn1_mid vss {cwire*cscale}
 Cw73 bn2_mid vss {cwire*cscale}
@@ -293,6 +297,10 @@ Cw87 dda vss {cwire*cscale}
 Cw88 ddb vss {cwire*cscale}
 Cw89 dnx vss {cwire*cscale}
 Cw90 dnbx vss {cwire*cscale}
-Cw91 ap3_hi vss {cwire*cscale}
-Cw92 ap4_hi vss {cwire*cscale}
+Cw91 ap3_s2 vss {cwire*cscale}
+Cw92 ap4_s2 vss {cwire*cscale}
+Cw93 ap3_s3 vss {cwire*cscale}
+Cw94 ap4_s3 vss {cwire*cscale}
+Cw95 ap3_s4 vss {cwire*cscale}
+Cw96 ap4_s4 vss {cwire*cscale}
 .ends cp

@@ -43,12 +43,15 @@ cwfb fb vss {cwire*cscale}
 vprobe vpump vctrl 0
 .ic v(vctrl)={vstart} v(vc1)={vstart}
 
-* detector and steering gates idle, both flip-flops clear
-* The kit flip-flops and the pump's interlocked gate pairs leave the operating
-* point to Newton's start, and at ff it failed without these levels.
-.nodeset v(xpfd.qnup)={vdd} v(xpfd.qndn)={vdd} v(xpfd.rstn)={vdd}
-.nodeset v(xpfd.tup)={vdd} v(xpfd.tdn)={vdd} v(xpfd.iup)=0 v(xpfd.idn)=0 v(xpfd.rup)=0 v(xpfd.rdn)=0
-.nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
+* detector clear and steering gates idle
+* The flip-flops' keepers and the reset loop leave the operating point ill-posed,
+* and from node sets alone the detector came up with both outputs at mid-rail, so
+* its first pulses kicked vctrl and the dummy node by 1.9 fC. Its idle levels are
+* initial conditions, and the pump's interlocked gate pairs only need node sets.
+.ic v(xpfd.qnup)={vdd} v(xpfd.qndn)={vdd} v(xpfd.rstn)={vdd}
+.ic v(xpfd.xffup.x)={vdd} v(xpfd.xffdn.x)={vdd} v(xpfd.del1)=0 v(xpfd.del2)={vdd} v(xpfd.rst)=0
+.ic v(xpfd.tup)={vdd} v(xpfd.tdn)={vdd} v(xpfd.iup)=0 v(xpfd.idn)=0 v(xpfd.rup)=0 v(xpfd.rdn)=0
+.ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 .nodeset v(xcp.guv)={vdd} v(xcp.gud)=0 v(xcp.gdv)=0 v(xcp.gdd)={vdd} v(xcp.dnx)={vdd} v(xcp.dnbx)=0
 
 * Shunt every node by 1 nS, because the kit flip-flops' floating inner nodes
