@@ -13,16 +13,11 @@ import pll_blocks  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "cp", "lpf"]
 TEMPLATE = "pump_charge.sp"
-# The kit flip-flops' operating point fails at some corners and levels. Such a run
-# is repeated once with the detector's supply ramped from zero, which kicks the
-# filter by about 1 fC at ff, so it settles for four cycles instead of one.
-RAMP_TEMPLATE = "pump_charge_ramp.sp"
-RAMP_SETTLE_CYCLES = 4
 PERIOD = 1 / pll_blocks.REF_HZ
 # The edges come every 1.25 ns, not every reference period. The pump carries
 # only its idle current from 1 ns after an edge on, so the rest of the reference
 # cycle is counted at the idle current that ends each window, which saves two
-# thirds of a run at the flip-flops' 1.5 ps steps.
+# thirds of a run.
 SPACING = 1.25e-9
 IDLE_SPAN = 0.2e-9
 # One aligned cycle ahead of the measured ones gives every pump node its pulse history
@@ -31,8 +26,9 @@ FIRST_EDGE = 0.3e-9
 EDGE = 20e-12
 WINDOW_LEAD = 0.25e-9
 MAX_SKEW = 0.2e-9
-# 5 ps steps stopped the run with a time step too small at tt
-MAX_STEP = 1.5e-12
+# 5 ps steps stopped the run at ff. 3.5 ps held there but moved the charge by up
+# to 0.07 fC against 1.5 ps, and 2.5 ps by at most 0.017 fC.
+MAX_STEP = 2.5e-12
 SKEW_TOLERANCE = 0.5e-12
 COLUMNS = ["i(vprobe)", "v(refs)", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)"]
 DATA_FILE = "pump_charge.dat"
@@ -170,17 +166,7 @@ def pump_cycles(runs, code, vctrl, skews, name=None):
     vdd = ng.param("vdd")
     ref, fb = source_edges(skews)
     name = name or f"pump_c{code:02d}_{int(round(vctrl * 1000)):03d}mv"
-    try:
-        run_deck(runs, name, deck(runs, code, vctrl, ref, fb, vdd))
-    except ng.SimError as exc:
-        log = runs.folder / f"{name}.log"
-        if not log.exists() or "Transient op failed" not in log.read_text(errors="replace"):
-            raise
-        print(f"{name}: the operating point failed, so the run is repeated with the "
-              f"detector's supply ramped", flush=True)
-        ref, fb = source_edges(skews, settle=RAMP_SETTLE_CYCLES)
-        name = f"{name}_ramp"
-        run_deck(runs, name, deck(runs, code, vctrl, ref, fb, vdd, RAMP_TEMPLATE))
+    run_deck(runs, name, deck(runs, code, vctrl, ref, fb, vdd))
     time, waves = load(runs.folder / DATA_FILE)
     return cycles(time, waves, vdd, ref, skews)
 

@@ -1,7 +1,7 @@
 * Roavel pump charge a reference cycle, detector driven
 .param vstart=0.325
 .param code0=0 code1=1 code2=1 code3=1 code4=0
-.param tstop=12n maxstep=1.5p
+.param tstop=12n maxstep=2.5p
 
 * supplies
 vq vddq 0 {vdd}
@@ -54,8 +54,7 @@ vprobe vpump vctrl 0
 .ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 .nodeset v(xcp.guv)={vdd} v(xcp.gud)=0 v(xcp.gdv)=0 v(xcp.gdd)={vdd} v(xcp.dnx)={vdd} v(xcp.dnbx)=0
 
-* Shunt every node by 1 nS, because the kit flip-flops' floating inner nodes
-* otherwise stall Newton at femtosecond steps.
+* Shunt every node by 1 nS, because without it the operating point failed at ff.
 .option method=trap rshunt=1e9 reltol=1e-4 itl1=1000 itl2=500
 .tran 1p {tstop} 0 {maxstep}
 
