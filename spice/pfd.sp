@@ -18,7 +18,7 @@ Nubn upb iup vss vss nmos_rvt nfin=6 l=20n $ same as Nudn
 Nubp upb iup vddq vddq pmos_rvt nfin=6 l=20n $ same as Nudp
 
 * dn and dnb, the same stages
-Ndngn tdn vddq qndn vss nmos_rvt nfin=3 l=20n $ same as Nupgn
+Ndngn tdn vddq qndn vss nmos_rvt nfin=5 l=20n $ wider than Nupgn, because the pump's dn inverters slow dn more than its gates slow up; three fins left dn 0.83 ps short at ss
 Ndngp tdn vss qndn vddq pmos_rvt nfin=2 l=20n $ same as Nupgp
 Ndnin idn qndn vss vss nmos_rvt nfin=3 l=20n $ same as Nupin
 Ndnip idn qndn vddq vddq pmos_rvt nfin=4 l=20n $ same as Nupip
