@@ -3,7 +3,8 @@
 
 * state flip-flops, cleared together through rst
 * The keepers and the reset loop leave the operating point ill-posed, so a deck
-* starts the detector from uic, a supply ramp or node sets with both sides clear.
+* starts the detector from uic, a supply ramp or initial conditions with both sides
+* clear. From node sets alone the operating point can settle with up and dn at mid-rail.
 xffup vddq vss ref rst rup qnup pfd_flop
 xffdn vddq vss fb rst rdn qndn pfd_flop
 
