@@ -172,7 +172,7 @@ Nap4b ap4_s1 apy ap4_s2 vss nmos_lvt nfin=2 l=20n $ second finger
 Nap4c ap4_s2 apy ap4_s3 vss nmos_lvt nfin=2 l=20n $ third finger
 Nap4d ap4_s3 apy ap4_s4 vss nmos_lvt nfin=2 l=20n $ fourth finger
 Nap4e ap4_s4 apy vss vss nmos_lvt nfin=2 l=20n $ fifth finger
-Cng ngate vss {4p*cscale} $ dominant pole, 69 degrees at ff; 6 pF left the loop slewing for 300 ns at ss
+Cng ngate vss {4p*cscale} $ dominant pole, 65 degrees at ff; 6 pF left the loop slewing for 300 ns at ss
 
 * dummy buffer, the replica amplifier's circuit in unity gain at four times its current
 * Each millivolt between the dummy node and vctrl moves 0.07 to 0.1 fC a cycle at ss,
