@@ -1,7 +1,7 @@
 * Roavel pump charge a reference cycle, detector driven
 .param vstart=0.325
 .param code0=0 code1=1 code2=1 code3=1 code4=0
-.param tstop=12n maxstep=1.5p
+.param tstop=12n maxstep=2.5p
 
 * supplies
 vq vddq 0 {vdd}
@@ -43,16 +43,18 @@ cwfb fb vss {cwire*cscale}
 vprobe vpump vctrl 0
 .ic v(vctrl)={vstart} v(vc1)={vstart}
 
-* detector and steering gates idle, both flip-flops clear
-* The kit flip-flops and the pump's interlocked gate pairs leave the operating
-* point to Newton's start, and at ff it failed without these levels.
-.nodeset v(xpfd.qnup)={vdd} v(xpfd.qndn)={vdd} v(xpfd.rstn)={vdd}
-.nodeset v(xpfd.tup)={vdd} v(xpfd.tdn)={vdd} v(xpfd.iup)=0 v(xpfd.idn)=0 v(xpfd.rup)=0 v(xpfd.rdn)=0
-.nodeset v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
+* detector clear and steering gates idle
+* The flip-flops' keepers and the reset loop leave the operating point ill-posed,
+* and from node sets alone the detector came up with both outputs at mid-rail, so
+* its first pulses kicked vctrl and the dummy node by 1.9 fC. Its idle levels are
+* initial conditions, and the pump's interlocked gate pairs only need node sets.
+.ic v(xpfd.qnup)={vdd} v(xpfd.qndn)={vdd} v(xpfd.rstn)={vdd}
+.ic v(xpfd.xffup.x)={vdd} v(xpfd.xffdn.x)={vdd} v(xpfd.del1)=0 v(xpfd.del2)={vdd} v(xpfd.rst)=0
+.ic v(xpfd.tup)={vdd} v(xpfd.tdn)={vdd} v(xpfd.iup)=0 v(xpfd.idn)=0 v(xpfd.rup)=0 v(xpfd.rdn)=0
+.ic v(up)=0 v(upb)={vdd} v(dn)=0 v(dnb)={vdd}
 .nodeset v(xcp.guv)={vdd} v(xcp.gud)=0 v(xcp.gdv)=0 v(xcp.gdd)={vdd} v(xcp.dnx)={vdd} v(xcp.dnbx)=0
 
-* Shunt every node by 1 nS, because the kit flip-flops' floating inner nodes
-* otherwise stall Newton at femtosecond steps.
+* Shunt every node by 1 nS, because without it the operating point failed at ff.
 .option method=trap rshunt=1e9 reltol=1e-4 itl1=1000 itl2=500
 .tran 1p {tstop} 0 {maxstep}
 
