@@ -39,7 +39,7 @@ class ProbeError(RuntimeError):
 
 
 class ProbeBench(pb.Bench):
-    """The loop bench's runs with a chosen counter netlist and its own kit cells."""
+    """The loop bench's runs with a chosen counter netlist."""
 
     def __init__(self, folder, div79=None):
         self.div79 = pathlib.Path(div79).resolve() if div79 else ROOT / "spice" / "div79.sp"
@@ -49,9 +49,8 @@ class ProbeBench(pb.Bench):
     def includes(self):
         if self._includes is None:
             paths = list(self.files) + [str(ROOT / f) for f in LOADS]
+            # A counter netlist under trial may still name kit cells
             cells = kit_cells.cells_in_spice(paths)
-            if not cells:
-                raise ProbeError("no kit cell found in the blocks")
             kit = kit_cells.kit_cells_netlist(cells, self.folder / "kit_cells.sp")
             self._includes = [str(kit)] + paths
         return self._includes
