@@ -24,8 +24,9 @@ BEFORE_CYCLES = pb.BEFORE_CYCLES
 AFTER_CYCLES = pb.SHORT_AFTER_CYCLES
 
 # Preset search: band and Kvco from ring runs at a coarse step, vctrl from runs at the loop's step.
-# At 2 ps the ring reads 0.02 % below 1.5 ps at ff. The ring run aborted at ff at 2.25 ps and
-# 3 ps, where tt and ss read 0.07 % low, and at tt at 4 ps.
+# The coarse step is now the loop's own, so no step correction applies. At a coarse step
+# below the loop's, 2 ps read the ring 0.02 % below 1.5 ps at ff, and the ring run aborted
+# at ff at 2.25 ps and 3 ps and at tt at 4 ps.
 # The band step is 3.6 % of the anchor band's frequency, the mean over the corners of the line
 # from band 4 to band 12 in the CI run of 9bed51a (3.39 % at ss, 3.69 % at tt, 3.71 % at ff).
 # It places the first band to measure and sets how far the target may lie from a band before
@@ -37,12 +38,12 @@ KVCO_OFFSET = 0.025
 WINDOW = (0.2, 0.45)
 COARSE_STEP = 2e-12
 FINE_RUNS = 3
-# In the CI run of 9bed51a the loop's step read the ring 0.010 to 0.021 % above the coarse
-# step at every corner and rate, so the first run at the loop's step aims at the middle of that
-# and often needs no second.
-FINE_OVER_COARSE = 1 + 1.55e-4
+# With a 2 ps coarse step and the loop at 1.5 ps, the CI run of 9bed51a read the ring 0.010 to
+# 0.021 % higher at the loop's step at every corner and rate, so the first run at a finer loop
+# step aims at the middle of that and often needs no second.
+COARSER_STEP_OFFSET = 1.55e-4
 
-# Whole loop at the loop bench's 1.5 ps step. Against reltol=1e-4 at tt and N = 16, 1e-3 moved
+# Whole loop at the loop's step. Against reltol=1e-4 (1.5 ps steps) at tt and N = 16, 1e-3 moved
 # the phase errors by under 0.1 ps and model_error_pct by 0.06 and saved 5 % of the step run.
 RELTOL = 1e-3
 DECK_OPTION = ".option method=trap reltol=1e-4"
@@ -132,9 +133,9 @@ def find_rate_preset(bench, divide, initial):
     measure. The search moves to a neighbour while the target lies more than half a
     band step from the band's centre frequency and the neighbour is nearer at the
     centre. The chosen band is then measured 25 mV toward the target, all at the
-    coarse step. vctrl comes from secant steps at the loop's own step, because the
-    coarse step reads the ring about 0.015 % low, which would hold a few picoseconds
-    of drift a cycle in the loop.
+    coarse step. vctrl comes from secant steps at the loop's own step, because a
+    coarser step reads the ring low (about 0.015 % at 2 against 1.5 ps), which would
+    hold a few picoseconds of drift a cycle in the loop.
     """
     target = REF_HZ * divide
     # nine tap periods after the ring run's 2 ns of start-up
@@ -180,7 +181,8 @@ def find_rate_preset(bench, divide, initial):
     print(f"band {band} from the coarse runs, Kvco {kvco / 1e9:.3f} GHz/V, first guess {guess:.4f} V", flush=True)
 
     # vctrl at the loop's step, first aimed where the loop's step is expected to read the target
-    vctrl = pb.CENTRE + (target / FINE_OVER_COARSE - f0) / kvco
+    coarser = COARSE_STEP > pb.MAX_STEP
+    vctrl = pb.CENTRE + (target / (1 + COARSER_STEP_OFFSET * coarser) - f0) / kvco
     for _ in range(FINE_RUNS):
         freq = pb.ring_frequency(bench, band, vctrl, initial, stop=stop)
         fine[round(vctrl, 5)] = freq
@@ -195,7 +197,7 @@ def find_rate_preset(bench, divide, initial):
 
     # coarse points of the band scaled to the fine step for the model's ring row
     first = min(fine, key=lambda v: abs(v - guess))
-    ratio = fine[first] / (f0 + kvco * (first - pb.CENTRE))
+    ratio = fine[first] / (f0 + kvco * (first - pb.CENTRE)) if coarser else 1.0
     points = sorted([(v, f * ratio) for (b, v), f in coarse.items() if b == band] + list(fine.items()))
     print(f"the loop's step reads the ring {100 * (ratio - 1):+.3f} % from the coarse step", flush=True)
     return band, vctrl, freq, kvco * ratio, points, ratio

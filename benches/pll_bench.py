@@ -32,9 +32,11 @@ CENTRE = 0.325
 # The preset search stops within 0.005 % of the target, 0.2 ps of drift a reference cycle
 PRESET_TOLERANCE = 5e-5
 
-# Runs with the transistor ring and a divider abort with "timestep too small"
-# at 5 ps, and at ff also at 2 ps; 1.5 ps has held at every corner.
-MAX_STEP = 1.5e-12
+# The ring sets the step of the runs that hold it. At ff the preset search's ring runs
+# aborted at 2.25 and 2.5 ps, and 2 ps held in every band that a rate takes at every corner.
+# Against 1.5 ps the in-lock run at tt and N = 16 moved by 0.25 ps and 0.005 points of
+# model error, at a fifth less CPU.
+MAX_STEP = 2.0e-12
 REF_EDGE = 20e-12
 
 # Closed-loop run: cycles before the step, after it, and judged at the end

@@ -27,6 +27,9 @@ TONES = [10e6, 100e6, 1e9]
 STEPS_PER_CYCLE = 200
 
 # Preset search
+# The ISF tool's figures move with a millivolt of vctrl, so the ring runs keep the 1.5 ps
+# step at which the bench's figures were set, below the loop's step.
+PRESET_STEP = 1.5e-12
 ANCHOR_BANDS = [4, 13]
 KVCO_OFFSET = 0.05
 WINDOW = (0.225, 0.425)
@@ -244,7 +247,7 @@ def find_band(bench, initial, targets):
     def at(band, vctrl):
         key = (band, round(vctrl, 5))
         if key not in measured:
-            measured[key] = pb.ring_frequency(bench, band, vctrl, initial)
+            measured[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=PRESET_STEP)
         return measured[key]
 
     anchors = [at(b, pb.CENTRE) for b in ANCHOR_BANDS]

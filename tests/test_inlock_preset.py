@@ -47,6 +47,16 @@ def test_bands_of_the_ci_run_at_tt(monkeypatch):
         band, vctrl, freq, kvco, points, ratio = search(monkeypatch, ring, divide)
         assert band == expected
         assert abs(freq / (250e6 * divide) - 1) < pb.PRESET_TOLERANCE
+        assert ratio == 1.0
+        assert kvco == pytest.approx(1.8e9 / (1 - 1.5e-4), rel=1e-5)
+
+
+def test_coarser_step_is_scaled_to_the_loops(monkeypatch):
+    print("with a coarse step above the loop's, Kvco and the points are scaled to the loop's step")
+    monkeypatch.setattr(inlock, "COARSE_STEP", 2 * pb.MAX_STEP)
+    for divide, expected in [(14, 2), (16, 4), (18, 8)]:
+        band, vctrl, freq, kvco, points, ratio = search(monkeypatch, Ring(band_table(TT_BANDS)), divide)
+        assert band == expected
         assert ratio == pytest.approx(1 / (1 - 1.5e-4), rel=1e-5)
         assert kvco == pytest.approx(1.8e9 / (1 - 1.5e-4), rel=1e-5)
 
@@ -73,14 +83,14 @@ def test_a_band_that_is_left_is_measured_at_the_centre_alone(monkeypatch):
     print("at 3.5 GHz the band step points at band 1, the search moves to band 2 with no Kvco run in band 1")
     ring = Ring(band_table(TT_BANDS))
     search(monkeypatch, ring, 14)
-    coarse = [(b, v) for b, v, step in ring.runs if step == inlock.COARSE_STEP]
-    assert coarse == [(4, 0.325), (1, 0.325), (2, 0.325), (2, 0.3)]
-    assert all(b == 2 for b, v, step in ring.runs if step == pb.MAX_STEP)
+    assert [(b, v) for b, v, step in ring.runs[:4]] == [(4, 0.325), (1, 0.325), (2, 0.325), (2, 0.3)]
+    assert all(b == 2 for b, v, step in ring.runs[4:])
 
 
 def test_first_fine_run_is_aimed_at_the_expected_offset(monkeypatch):
-    print("with the loop's step 0.0155 % above the coarse step, one run at the loop's step is enough")
-    ring = Ring(band_table(TT_BANDS), low=1 - 1 / inlock.FINE_OVER_COARSE)
+    print("with the loop's step 0.0155 % above a coarser step, one run at the loop's step is enough")
+    monkeypatch.setattr(inlock, "COARSE_STEP", 2 * pb.MAX_STEP)
+    ring = Ring(band_table(TT_BANDS), low=1 - 1 / (1 + inlock.COARSER_STEP_OFFSET))
     search(monkeypatch, ring, 16)
     assert sum(1 for run in ring.runs if run[2] == pb.MAX_STEP) == 1
     print("with the loop's step 0.03 % above, a second run corrects it")
