@@ -38,6 +38,8 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **In-lock preset runs at 3 and 2.25 ps.** The coarse ring runs of the preset search aborted at ff ("timestep too small" about 50 ps into the start), and at 4 ps at tt. They run at 2 ps, which reads the ring within 0.07 % of 1.5 ps; vctrl itself comes from runs at the loop's step.
 - **Fixed 4.5 ns ring runs at 3.5 GHz.** Nine tap rises after 2 ns of start did not fit, and the period measure failed at tt and N = 14. The run's stop follows the target's period.
 - **Band from a straight line through two anchor bands.** It put N = 16 at ff in band 1 at 0.432 V and N = 14 at tt in band 1 at 0.412 V, far from the window centre. The search moves to the neighbouring band while it is nearer the target at 0.325 V.
+- **psij's preset at the coarse step.** Ring runs at 2 ps over four periods after 1.5 ns moved vctrl by 0.3 to 1 mV, and the ISF estimate at 4.5 GHz jumped from 0.281 to 0.455 ps, because the tool places its pulses by the nominal period. psij's ring runs keep 1.5 ps.
+- **Shorter preset runs.** A span of four periods, or a start shorter than 2 ns, read 1e-4 high and drifted by 1e-4 a ns at ff, enough to flip the near-ties at tt, N = 16 and ff, N = 18. The runs keep eight periods after 2 ns.
 - **First feedback edge with the counter of own stages.** Started from 0 V, the feedback stage's output went high at once and stayed high until the counter moved it, so the start run stopped at once with no rising edge. The stage now starts with its precharged node high and fb low.
 - **Settling run judged after a step.** The run took a 100 ps step after 16 cycles and was judged over cycles 25 to 32 after it, on the overshoot tail of about +10 ps that the detector's offset of about -10 ps happened to cancel. It now starts from the preset with the reference 50 ps late, takes no step, and is judged over the last 8 of 48 cycles with the model's figure for the same start beside it. With the old detector it read 10.1 ps at tt, the offset itself.
 - **Ring table at 2 ps and 3.3 ps steps.** Band 15 at ff aborted at 3.3 and 2.5 ps, and at 2 ps it held in band 15 but bands 11 and 12 aborted at ff. The ring table stays at 1.65 ps, so its seven levels cost about 50 s of CPU a band.
@@ -95,8 +97,15 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Gate drivers of 2 to 4 fins into 124 switch fins.** The off edges had not finished when the pulse ended at ss. The drivers are 16 to 48 fins.
 - **Dropped pump variants.** Super-low-Vt steering switches (0.63 fC at tt), coupling the dummy node to vctrl (0.64 fC at ss) and a larger dummy capacitor (no effect).
 - **Dummy buffer offset.** Up to 5 mV at 0.2 V, and a loop gain of about 1 against the pump's output conductance, turned the pump's DC imbalance into about 0.05 fC a millivolt. The buffer runs at four times the current with low-Vt pairs, and the replica's loads are retuned. The replica's switch must follow the unit switches' 4 fins (2 fins moved ss by 0.6 fC).
-- **Charge measurement from a supply ramp.** Ramping the detector's supply while the old pump's down switch was on dropped vctrl 9.5 mV and read 0.44 instead of 0.53 fC. The measurement starts from node levels, and repeats from a ramp only where that operating point fails (three points at ff).
-- **Detector of own transistors.** Two own resettable flip-flops with keepers, a NAND reset with three delay inverters and matched complement stages run at 0.39 s of CPU a simulated ns at 1.5 ps against 3.6 for the kit detector at tt, and hold at 2.5 ps steps. At ss the pump bench read 0.215 fC against 0.2 (code 9, 0.45 V), and up was 0.86 ps wider than dn. A 5-fin dn pass gate removed that offset and raised the charge to 0.297 fC, and no driver size, complement timing or pulse width tried went below 0.204 fC. The kit detector with matched complements stays. Its first version had a 2-fin pass gate (upb 2.5 ps early at tt) and three minimum delay inverters (45.6 ps shortest pulse at ff), mended with a 3-fin gate and a two-finger first delay stage.
+- **Charge measurement from a supply ramp.** Ramping the detector's supply while the old pump's down switch was on dropped vctrl 9.5 mV and read 0.44 instead of 0.53 fC. The measurement starts from node levels. The repeat from a ramp, once needed where the kit flip-flops' operating point failed (three points at ff), went with the kit detector.
+- **Detector of own transistors, first attempt.** Two own resettable flip-flops with keepers, a NAND reset with three delay inverters and matched complement stages ran at 0.39 s of CPU a simulated ns at 1.5 ps against 3.6 for the kit detector at tt, and held at 2.5 ps steps. At ss the pump bench read 0.215 fC against 0.2 (code 9, 0.45 V), and up was 0.86 ps wider than dn. A 5-fin dn pass gate removed that offset and raised the charge to 0.297 fC, and no driver size, complement timing or pulse width tried went below 0.204 fC, because the charge came from the pump (next entries). Its first version had a 2-fin pass gate (upb 2.5 ps early at tt) and three minimum delay inverters (45.6 ps shortest pulse at ff), mended with a 3-fin gate and a two-finger first delay stage.
+- **Dummy buffer with low-Vt pairs.** The half with no headroom stayed on at the window ends, so the dummy node sat 2.5 mV below vctrl at 0.45 V and ss. The switch source nodes turned that into -0.21 fC, about 0.07 fC a millivolt, while with the dummy node held at vctrl in a diagnosis deck the error was -0.002 fC. The pairs are now regular-Vt, with 16-fin loads in the NMOS half.
+- **Replica PMOS-half loads of three one-fin fingers.** The replica sat 7.5 mV below vctrl at 0.2 V and ss (-0.75 % mismatch, -0.27 fC at code 20). Four two-fin fingers overshot to +0.26 % (+0.19 fC), and five two-fin fingers give -0.19 %.
+- **Pump deck started from node sets.** The own detector came up with both outputs at mid-rail, and the first pulses kicked vctrl by 1.9 fC, so one point read -0.161 fC against -0.009 fC from another start. The detector's idle levels are now initial conditions.
+- **Dropped pump variants at ss.** A 0.1 pF dummy capacitor, which looked better only with the bad start, and the dummy buffer at twice its current, which made no difference.
+- **dn pass gate of 3 fins with the mended pump.** dn was 0.83 ps short at ss and the detector check saw a 1 ps dead zone. 4 fins left 0.53 ps, and 5 fins leave 0.34 ps, at 0.05 fC more charge at ss (0.121 fC).
+- **Pump deck step.** With the own detector 5 ps aborted at ff, and 3.5 ps held but moved the charge by up to 0.07 fC. The deck takes 2.5 ps, 0.017 fC at most from 1.5 ps. Without the 1 nS shunt on every node the run failed at ff.
+- **Whole loop at 2.5 ps.** The in-lock bench's ring run at ff aborted at 2.5 ps in band 4 (N = 18), and at tt 2.5 ps took as much CPU as 2 ps, so the whole-loop runs take 2 ps.
 - **div79 of kit flip-flops.** Five DFFHQNx1, an INVxp33 pair and an AOI332xp33 brought their extracted RC networks, 2,472 equations beside the ring's 1,003, and doubled the CPU of every run that holds the ring and the dividers (8.90 s of CPU a simulated ns at tt at 1.5 ps against 4.43 without div79). div79 is now five TSPC stages and an AOI332 of own devices, 1,263 equations with the ring and div2 and 4.94 s/ns.
 - **The step limit was put on the wrong cell.** The benches' comments said that the kit flip-flops force 1.5 ps steps. A probe of the ring, the dividers and the detector at 1.5 to 5 ps (`benches/step_probe.py`) showed that the ring itself aborts at 2.5 ps at ff and holds at 2.0 ps, with no kit cell in the deck, and that the kit detector holds at 2.5 ps at ff.
 - **Divider check's stopped-clock deck at 5 ps.** It aborted at ff on the reference driver's input node. The deck takes 2 ps steps, which was a fault of the check and not of the counter.
