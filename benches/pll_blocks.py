@@ -136,18 +136,53 @@ def bits(value, count):
 RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
 # After a level step the frequency follows the virtual ground's pole, and still moved
 # by 0.03 to 0.05 % between 0.9 and 1.3 ns at ss; two tap periods take at most
-# 0.85 ns in band 0 at ss
-RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.95e-9, 1.0e-9, 2
-# The largest step that holds at every corner and band: at ff, band 15 aborts at 2.5 and
-# 3.3 ps, and bands 11 and 12 at 2.0 ps
+# 0.85 ns in band 0 at ss. The ring starts at once from its initial condition, and a
+# start of 1.0 ns reads every level within 0.02 % of a start of 1.5 ns.
+RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.0e-9, 1.95e-9, 1.0e-9, 2
+# The staircase reads 0.05 to 0.07 % low at 2.5 ps (tt) and 0.10 to 0.12 % low at 3.3 ps
+# (ss) against 1.65 ps, within the 0.15 % that the table may move. Larger steps abort in
+# the top bands, on the unloaded outputs of the ring's divider clock replicas, which
+# switch within one step. At ff, band 15 aborts at 2.5 and 3.3 ps, and bands 11 and 12
+# at 2.0 ps, so ff keeps 1.65 ps.
 RING_MAX_STEP = 1.65e-12
+RING_STEPS = {"tt": (2.5e-12, RING_MAX_STEP), "ss": (3.3e-12, RING_MAX_STEP), "ff": (RING_MAX_STEP,)}
 
 
-def ring_points(folder, band, levels=RING_LEVELS):
-    """Tap frequency of one band at each control level, five levels a staircase."""
+class StepAbort(ng.SimError):
+    pass
+
+
+def ring_steps(corner=None):
+    """Largest steps of the staircase at a corner, the first one tried first."""
+    return RING_STEPS.get(corner or ng.corner_name(), (RING_MAX_STEP,))
+
+
+def aborted(log_path):
+    """True when the log shows the time step collapsing."""
+    try:
+        log = pathlib.Path(log_path).read_text(errors="replace")
+    except OSError:
+        return False
+    return re.search(r"timestep too small", log, re.I) is not None
+
+
+def ring_points(folder, band, levels=RING_LEVELS, max_step=None):
+    """Tap frequency of one band at each control level, seven levels a staircase.
+
+    Without max_step, the corner's steps are tried in turn until one runs without an abort.
+    """
     runs = as_runs(folder)
     if not 0 <= band < BANDS:
         raise ng.SimError(f"no band {band}")
+    if max_step is None:
+        steps = ring_steps()
+        for k, step in enumerate(steps):
+            try:
+                return ring_points(runs, band, levels, step)
+            except StepAbort as exc:
+                if k == len(steps) - 1:
+                    raise
+                print(f"band {band}: {exc}, again at {steps[k + 1] * 1e12:.2f} ps", flush=True)
     out = []
     for first in range(0, len(levels), LEVELS_A_RUN):
         chunk = list(levels[first:first + LEVELS_A_RUN])
@@ -155,9 +190,15 @@ def ring_points(folder, band, levels=RING_LEVELS):
         values = {f"bit{k}": b for k, b in enumerate(bits(band, 4))}
         values.update({f"level{k}": float(v) for k, v in enumerate(padded)})
         values.update(start=RING_START, step=RING_STEP, settle=RING_SETTLE,
-                      periods=RING_PERIODS, maxstep=RING_MAX_STEP)
+                      periods=RING_PERIODS, maxstep=max_step)
         names = [f"period{k}" for k in range(LEVELS_A_RUN)] + [f"last{k}" for k in range(LEVELS_A_RUN)]
-        got = runs.measure(f"ring_b{band:02d}_{first // LEVELS_A_RUN}", "model_ring.sp", values, RING_BLOCKS, names)
+        name = f"ring_b{band:02d}_{first // LEVELS_A_RUN}"
+        try:
+            got = runs.measure(name, "model_ring.sp", values, RING_BLOCKS, names)
+        except ng.SimError as exc:
+            if aborted(runs.folder / f"{name}.log"):
+                raise StepAbort(f"{name} aborted at {max_step * 1e12:.2f} ps") from exc
+            raise
         out += staircase_frequencies(got, len(chunk), RING_START, RING_STEP, RING_PERIODS)
     return out
 
@@ -179,22 +220,39 @@ def staircase_frequencies(measures, count, start, step, periods):
     return out
 
 
-def ring_table(folder, levels=RING_LEVELS, bands=range(BANDS)):
-    """Every band's tuning curve; a band that fails does not stop the others."""
-    table, failures = {}, []
-    for band in bands:
+def ring_table(folder, levels=RING_LEVELS, bands=range(BANDS), steps=None):
+    """Every band's tuning curve, every band at one step; a band that fails does not stop the others.
+
+    An abort at one step starts the table again at the next, so that both bands of every
+    overlap pair share a step.
+    """
+    runs = as_runs(folder)
+    steps = tuple(steps or ring_steps())
+    for k, step in enumerate(steps):
+        table, failures = {}, []
         try:
-            table[band] = ring_points(folder, band, levels)
-        except ng.SimError as exc:
-            reason = str(exc).splitlines()[0]
-            failures.append(f"band {band}: {reason}")
-            print(f"band {band:2d}: failed, {reason}", flush=True)
+            for band in bands:
+                try:
+                    table[band] = ring_points(runs, band, levels, step)
+                except StepAbort:
+                    raise
+                except ng.SimError as exc:
+                    reason = str(exc).splitlines()[0]
+                    failures.append(f"band {band}: {reason}")
+                    print(f"band {band:2d}: failed at {step * 1e12:.2f} ps, {reason}", flush=True)
+                    continue
+                text = " ".join(f"{f / 1e9:.4f}" for f in table[band])
+                print(f"band {band:2d}: {text} GHz at {step * 1e12:.2f} ps", flush=True)
+        except StepAbort as exc:
+            if k == len(steps) - 1:
+                raise ng.SimError(f"ring table: {exc}, the smallest step of the corner") from exc
+            print(f"ring table: {exc}, every band again at {steps[k + 1] * 1e12:.2f} ps", flush=True)
             continue
-        text = " ".join(f"{f / 1e9:.4f}" for f in table[band])
-        print(f"band {band:2d}: {text} GHz", flush=True)
-    if failures:
-        raise ng.SimError("ring table incomplete; " + "; ".join(failures))
-    return table
+        if failures:
+            raise ng.SimError("ring table incomplete; " + "; ".join(failures))
+        print(f"ring table: every band at {step * 1e12:.2f} ps", flush=True)
+        return table
+    raise ng.SimError("ring table: no step to run")
 
 
 def preset_point(table, levels, target=TARGET_HZ, centre=CENTRE):
@@ -263,8 +321,9 @@ def pump_tables(folder, codes=range(1, 32), levels=PUMP_LEVELS):
 HOLD_BLOCKS = ["bias", "cp", "lpf", "ring"]
 CALIBRATION_CODE = 3
 PRESET_BAND_V = 5e-3
-# The ring legs settle within 1 % in at most 120 ns (ss); the run goes on to three times that
-BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 400e-9, 200e-9, 10e-12
+# The ring legs settle within 1 % in at most 120 ns (ss) and C1 in 44 ns (ss); each run
+# goes on to twice that. Steps of 25 ps abort at the en edge at ff.
+BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 250e-9, 100e-9, 20e-12
 
 
 def preset_time_constant(settle, start_error, band=PRESET_BAND_V):
@@ -357,7 +416,8 @@ def pfd_reset(folder, up_current, code=PFD_CODE, vhold=CENTRE):
 DIVIDER_BLOCKS = ["bias", "ring", "div2", "div79", "pfd", "phase_buffer"]
 DIVIDE = 16
 SELECT = {"sel0": 1, "sel1": 0}
-DIVIDER_SETTLE, DIVIDER_CYCLES = 3e-9, 1
+# The delay after 1.5 ns of settling is within 0.01 ps of that after 3 ns (tt)
+DIVIDER_SETTLE, DIVIDER_CYCLES, DIVIDER_TAIL = 1.5e-9, 1, 0.5e-9
 DIVIDER_MAX_STEP = 1.5e-12
 
 
@@ -388,7 +448,7 @@ def divider_delay(folder, band, vctrl):
     """Ring tap rising edge to feedback rising edge at N = 16, less whole VCO periods."""
     runs = as_runs(folder)
     values = {f"bit{k}": b for k, b in enumerate(bits(band, 4))}
-    values.update(level=float(vctrl), settle=DIVIDER_SETTLE, cycles=DIVIDER_CYCLES,
+    values.update(level=float(vctrl), settle=DIVIDER_SETTLE, cycles=DIVIDER_CYCLES, tail=DIVIDER_TAIL,
                   maxstep=DIVIDER_MAX_STEP, **SELECT)
     names = ["vco_span"] + [f"fb{k + 1}" for k in range(DIVIDER_CYCLES)]
     got = runs.measure("divider", "model_divider.sp", values, DIVIDER_BLOCKS, names)

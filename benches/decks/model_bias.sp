@@ -2,7 +2,7 @@
 
 * set by the script
 .param nfinal=4.5u pfinal=4.5u legsfinal=1m vprefinal=0.325
-.param ten=10n tstop=400n maxstep=10p
+.param ten=10n tstop=250n maxstep=20p
 
 .param edge=20p
 

@@ -3,9 +3,9 @@
 * set by the script
 .param bit0=0 bit1=0 bit2=0 bit3=0
 .param level=0.325 sel0=1 sel1=0
-.param settle=3n cycles=1 maxstep=1.5p
+.param settle=1.5n cycles=1 tail=0.5n maxstep=1.5p
 
-.param tstop={settle+cycles/250e6+1n}
+.param tstop={settle+cycles/250e6+tail}
 .param half={vdd/2}
 
 * supplies

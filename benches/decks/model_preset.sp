@@ -2,7 +2,7 @@
 
 * set by the script
 .param vprefinal=0.325
-.param thold=10n tstop=200n maxstep=10p
+.param thold=10n tstop=100n maxstep=20p
 
 .param edge=20p
 

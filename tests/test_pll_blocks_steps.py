@@ -1,0 +1,120 @@
+# Ring staircase step tests
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import ngspice_run as ng  # noqa: E402
+import pll_blocks as pb  # noqa: E402
+
+
+def fake_points(aborts, calls):
+    """A ring_points that aborts for the (band, step) pairs given and records every call."""
+    def points(folder, band, levels=pb.RING_LEVELS, max_step=None):
+        calls.append((band, max_step))
+        if (band, max_step) in aborts:
+            raise pb.StepAbort(f"ring_b{band:02d}_0 aborted at {max_step * 1e12:.2f} ps")
+        return [3e9 + 1e8 * band + 1e9 * v + max_step * 1e18 for v in levels]
+    return points
+
+
+# Steps of each corner
+
+def test_each_corner_has_its_steps_and_an_unknown_corner_the_smallest():
+    print("steps of each corner")
+    assert pb.ring_steps("tt") == (2.5e-12, 1.65e-12)
+    assert pb.ring_steps("ss") == (3.3e-12, 1.65e-12)
+    assert pb.ring_steps("ff") == (1.65e-12,)
+    assert pb.ring_steps("sf") == (pb.RING_MAX_STEP,)
+    for steps in pb.RING_STEPS.values():
+        assert list(steps) == sorted(steps, reverse=True)
+        assert steps[-1] == pb.RING_MAX_STEP
+
+
+def test_abort_is_read_from_the_log(tmp_path):
+    print("abort in a log")
+    log = tmp_path / "ring.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 2.4e-10, timestep = 4e-24: "
+                   "trouble with node \"en\"\nrun simulation(s) aborted\n")
+    assert pb.aborted(log)
+    log.write_text("period0 = 6.9e-10\nTotal analysis time (seconds) = 40\n")
+    assert not pb.aborted(log)
+    assert not pb.aborted(tmp_path / "missing.log")
+
+
+# Table fall-back
+
+def test_an_abort_reruns_every_band_at_the_next_step(tmp_path, monkeypatch, capsys):
+    print("fall-back of the whole table")
+    calls = []
+    monkeypatch.setattr(pb, "ring_points", fake_points({(3, 3.3e-12)}, calls))
+    table = pb.ring_table(tmp_path, bands=range(6), steps=(3.3e-12, 1.65e-12))
+    assert calls == [(b, 3.3e-12) for b in range(4)] + [(b, 1.65e-12) for b in range(6)]
+    assert sorted(table) == list(range(6))
+    for band, row in table.items():
+        assert row[0] == pytest.approx(3e9 + 1e8 * band + 1e9 * pb.RING_LEVELS[0] + 1.65e6)
+    out = capsys.readouterr().out
+    assert "every band again at 1.65 ps" in out
+    assert "ring table: every band at 1.65 ps" in out
+    assert out.count("GHz at 1.65 ps") == 6
+
+
+def test_no_abort_keeps_the_first_step(tmp_path, monkeypatch, capsys):
+    print("no fall-back without an abort")
+    calls = []
+    monkeypatch.setattr(pb, "ring_points", fake_points(set(), calls))
+    pb.ring_table(tmp_path, bands=range(4), steps=(2.5e-12, 1.65e-12))
+    assert calls == [(b, 2.5e-12) for b in range(4)]
+    assert "every band at 2.50 ps" in capsys.readouterr().out
+
+
+def test_an_abort_at_the_smallest_step_fails(tmp_path, monkeypatch):
+    print("abort at the last step")
+    calls = []
+    monkeypatch.setattr(pb, "ring_points", fake_points({(1, 3.3e-12), (2, 1.65e-12)}, calls))
+    with pytest.raises(ng.SimError, match="smallest step"):
+        pb.ring_table(tmp_path, bands=range(4), steps=(3.3e-12, 1.65e-12))
+    assert len(calls) == 2 + 3
+
+
+def test_another_failure_does_not_change_the_step(tmp_path, monkeypatch):
+    print("a failed measure is no abort")
+    calls = []
+
+    def points(folder, band, levels=pb.RING_LEVELS, max_step=None):
+        calls.append((band, max_step))
+        if band == 1:
+            raise ng.SimError("no period measured on level 0")
+        return [3e9] * len(levels)
+
+    monkeypatch.setattr(pb, "ring_points", points)
+    with pytest.raises(ng.SimError, match="band 1: no period measured"):
+        pb.ring_table(tmp_path, bands=range(3), steps=(3.3e-12, 1.65e-12))
+    assert calls == [(0, 3.3e-12), (1, 3.3e-12), (2, 3.3e-12)]
+
+
+# One band
+
+def test_one_band_falls_back_through_the_corner_steps(tmp_path, monkeypatch):
+    print("fall-back of one band")
+    calls = []
+
+    def measure(self, name, template, values, blocks, names):
+        calls.append(values["maxstep"])
+        if values["maxstep"] > 2e-12:
+            (self.folder / f"{name}.log").write_text("Timestep too small; time = 1e-10\n")
+            raise ng.SimError(f"{name}: ngspice reported 'Timestep too small'")
+        step = pb.RING_STEP
+        return ({f"period{k}": 2 / (4e9 + 1e8 * k) for k in range(pb.LEVELS_A_RUN)}
+                | {f"last{k}": pb.RING_START + k * step + 1.5e-9 for k in range(pb.LEVELS_A_RUN)})
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setattr(pb.Runs, "measure", measure)
+    freqs = pb.ring_points(tmp_path, 15)
+    assert calls == [3.3e-12, 1.65e-12]
+    assert freqs[0] == pytest.approx(4e9) and freqs[6] == pytest.approx(4.6e9)
+    calls.clear()
+    with pytest.raises(pb.StepAbort):
+        pb.ring_points(tmp_path, 15, max_step=3.3e-12)
+    assert calls == [3.3e-12]
