@@ -8,8 +8,11 @@ import re
 import resource
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit_cells  # noqa: E402
+import measure as wave  # noqa: E402
 import ngspice_run as ng  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -94,11 +97,11 @@ class Runs:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
 
-    def measure(self, name, template, values, blocks, names):
+    def measure(self, name, template, values, blocks, names, expect=()):
         text = deck_text(self.folder, template, values, blocks)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            log = ng.run(self.folder, name, text)
+            log = ng.run(self.folder, name, text, expect)
         except ng.SimError as exc:
             raise ng.SimError(failed_measures(self.folder / f"{name}.log") or str(exc)) from exc
         finally:
@@ -145,6 +148,7 @@ RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.0e-9, 1.95e-9, 1.0e-9, 2
 # switch within one step. At ff, band 15 aborts at 2.5 and 3.3 ps, and bands 11 and 12
 # at 2.0 ps, so ff keeps 1.65 ps.
 RING_MAX_STEP = 1.65e-12
+RING_TAP_FILE = "ring_tap.txt"
 RING_STEPS = {"tt": (2.5e-12, RING_MAX_STEP), "ss": (3.3e-12, RING_MAX_STEP), "ff": (RING_MAX_STEP,)}
 
 
@@ -189,31 +193,54 @@ def ring_points(folder, band, levels=RING_LEVELS, max_step=None):
         padded = chunk + [chunk[-1]] * (LEVELS_A_RUN - len(chunk))
         values = {f"bit{k}": b for k, b in enumerate(bits(band, 4))}
         values.update({f"level{k}": float(v) for k, v in enumerate(padded)})
-        values.update(start=RING_START, step=RING_STEP, settle=RING_SETTLE,
-                      periods=RING_PERIODS, maxstep=max_step)
-        names = [f"period{k}" for k in range(LEVELS_A_RUN)] + [f"last{k}" for k in range(LEVELS_A_RUN)]
+        values.update(start=RING_START, step=RING_STEP, maxstep=max_step)
         name = f"ring_b{band:02d}_{first // LEVELS_A_RUN}"
         try:
-            got = runs.measure(name, "model_ring.sp", values, RING_BLOCKS, names)
+            got = runs.measure(name, "model_ring.sp", values, RING_BLOCKS, ["supply"], [RING_TAP_FILE])
         except ng.SimError as exc:
             if aborted(runs.folder / f"{name}.log"):
                 raise StepAbort(f"{name} aborted at {max_step * 1e12:.2f} ps") from exc
             raise
-        out += staircase_frequencies(got, len(chunk), RING_START, RING_STEP, RING_PERIODS)
+        record = runs.folder / f"{name}_tap.txt"
+        (runs.folder / RING_TAP_FILE).replace(record)
+        edges = tap_edges(record, got["supply"] / 2, RING_START + LEVELS_A_RUN * RING_STEP)
+        out += staircase_frequencies(edges, len(chunk), RING_START, RING_STEP, RING_SETTLE, RING_PERIODS)
     return out
 
 
-def staircase_frequencies(measures, count, start, step, periods):
-    """Frequencies from the measured time of whole periods on each level of a staircase.
+def tap_edges(path, threshold, stop):
+    """Times at which the tap crosses the threshold in either direction, from its wrdata record."""
+    try:
+        time, (value,) = wave.load_wrdata(path, 1, single_scale=True)
+    except wave.MeasureError as exc:
+        raise ng.SimError(str(exc)) from exc
+    if time[-1] < stop * (1 - 1e-9):
+        raise ng.SimError(f"{pathlib.Path(path).name} ends at {time[-1]:g} s, before the staircase "
+                          f"ends at {stop:g} s")
+    return crossings(time, value, threshold)
 
-    Each count must end inside its level, and period{k} and last{k} are the span of the
-    periods and the time of their last edge on level k.
+
+def crossings(time, value, threshold):
+    """Linearly interpolated crossings of the threshold, rising and falling, in time order."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value >= threshold
+    k = np.nonzero(above[:-1] != above[1:])[0]
+    return time[k] + (threshold - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+
+
+def staircase_frequencies(edges, count, start, step, settle, periods):
+    """Frequency on each level of a staircase from the tap's crossings in either direction.
+
+    Each level counts 2 x periods + 1 crossings from its settling time, which spans both
+    phases of the divide-by-2, and the last of them must fall inside the level.
     """
+    edges = np.asarray(edges, float)
     out = []
     for k in range(count):
-        span, last = measures[f"period{k}"], measures[f"last{k}"]
-        if not span > 0:
+        after = edges[edges >= start + k * step + settle]
+        if len(after) < 2 * periods + 1:
             raise ng.SimError(f"no period measured on level {k}")
+        span, last = after[2 * periods] - after[0], after[2 * periods]
         if last > start + (k + 1) * step:
             raise ng.SimError(f"{periods} periods on level {k} run past the level's end")
         out.append(periods / span)

@@ -4,6 +4,7 @@ import pathlib
 import re
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -54,25 +55,78 @@ def test_every_deck_names_the_parameters_that_the_script_sets():
         assert "\nquit\n" in text, f"{deck} must quit, or batch mode runs its analysis twice"
     ring = (pb.DECKS / "model_ring.sp").read_text()
     names = {f"bit{k}": 0 for k in range(4)} | {f"level{k}": 0.3 for k in range(pb.LEVELS_A_RUN)}
-    pb.set_params(ring, names | {"start": 1e-9, "step": 1e-9, "settle": 1e-9, "periods": 2, "maxstep": 1e-12})
+    pb.set_params(ring, names | {"start": 1e-9, "step": 1e-9, "maxstep": 1e-12})
 
 
 # Measured values to parameters
 
+def square_tap(period, stop, sample, offset=0.0):
+    """A tap crossing 0.35 V every half period from offset, with 10 ps linear edges, sampled evenly."""
+    time = np.linspace(0.0, stop, int(round(stop / sample)) + 1)
+    centres = np.arange(offset, stop + period, period / 2)
+    corners, levels = [0.0], [0.0]
+    for n, centre in enumerate(centres):
+        low, high = (0.0, 0.7) if n % 2 == 0 else (0.7, 0.0)
+        corners += [centre - 5e-12, centre + 5e-12]
+        levels += [low, high]
+    return time, np.interp(time, corners, levels)
+
+
+def test_crossings_known_answer_in_both_directions():
+    print("tap crossings of a triangle")
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.7, 0.0, 0.7, 0.7])
+    assert pb.crossings(time, value, 0.35) == pytest.approx([0.5, 1.5, 2.5])
+    assert pb.crossings(time, value, 0.175) == pytest.approx([0.25, 1.75, 2.25])
+
+
 def test_staircase_frequencies_known_answer():
-    got = {"period0": 0.5e-9, "last0": 2.9e-9, "period1": 0.4e-9, "last1": 4.9e-9}
-    freqs = pb.staircase_frequencies(got, 2, 1e-9, 2e-9, 2)
+    print("staircase of two levels")
+    edges = np.concatenate([np.arange(2.0e-9, 3.0e-9, 0.125e-9), np.arange(3.05e-9, 5e-9, 0.1e-9)])
+    freqs = pb.staircase_frequencies(edges, 2, 0.0, 2.5e-9, 2e-9, 2)
     assert freqs == pytest.approx([4e9, 5e9])
 
 
-def test_staircase_count_past_its_level_fails():
-    got = {"period0": 0.5e-9, "last0": 3.1e-9}
+def test_a_crossing_just_after_the_settling_time_keeps_its_time():
+    print("crossing between the first two samples of a level")
+    # Samples fall at 999.9, 1003.2 and 1006.5 ps, so a crossing at 1004 ps lies between
+    # the first two samples after the settling time, where ngspice's trig times it early
+    period, sample = 232e-12, 3.3e-12
+    time, value = square_tap(period, 3e-9, sample, offset=1004e-12 - 2 * period)
+    edges = pb.crossings(time, value, 0.35)
+    assert edges[edges >= 1e-9][0] == pytest.approx(1004e-12, abs=0.01e-12)
+    freqs = pb.staircase_frequencies(edges, 1, 0.0, 2e-9, 1e-9, 2)
+    assert freqs[0] == pytest.approx(1 / period, rel=1e-4)
+
+
+def test_staircase_count_past_its_level_or_short_fails():
+    print("count past the level, and too few crossings")
+    edges = np.arange(2.0e-9, 3.2e-9, 0.15e-9)
+    with pytest.raises(ng.SimError, match="past the level"):
+        pb.staircase_frequencies(edges, 1, 0.0, 2.5e-9, 2e-9, 2)
+    with pytest.raises(ng.SimError, match="no period"):
+        pb.staircase_frequencies(edges[:4], 1, 0.0, 2.5e-9, 2e-9, 2)
+
+
+def test_tap_record_read_and_faults(tmp_path):
+    print("tap records")
+    time, value = square_tap(250e-12, 2e-9, 1.65e-12)
+    good = tmp_path / "tap.txt"
+    np.savetxt(good, np.column_stack([time, value]))
+    edges = pb.tap_edges(good, 0.35, 2e-9)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 125e-12), abs=0.01e-12)
+    with pytest.raises(ng.SimError, match="before the staircase ends"):
+        pb.tap_edges(good, 0.35, 3e-9)
     with pytest.raises(ng.SimError):
-        pb.staircase_frequencies(got, 1, 1e-9, 2e-9, 2)
+        pb.tap_edges(tmp_path / "missing.txt", 0.35, 2e-9)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1\n1e-12 zero\n")
     with pytest.raises(ng.SimError):
-        pb.staircase_frequencies({"period0": 0.0, "last0": 2e-9}, 1, 1e-9, 2e-9, 2)
-    with pytest.raises(KeyError):
-        pb.staircase_frequencies({"period0": 0.5e-9}, 1, 1e-9, 2e-9, 2)
+        pb.tap_edges(garbled, 0.35, 1e-12)
+    wide = tmp_path / "wide.txt"
+    np.savetxt(wide, np.column_stack([time, value, value]))
+    with pytest.raises(ng.SimError):
+        pb.tap_edges(wide, 0.35, 2e-9)
 
 
 def test_feedback_delays_less_whole_periods():

@@ -2,6 +2,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -100,20 +101,24 @@ def test_one_band_falls_back_through_the_corner_steps(tmp_path, monkeypatch):
     print("fall-back of one band")
     calls = []
 
-    def measure(self, name, template, values, blocks, names):
+    def measure(self, name, template, values, blocks, names, expect=()):
         calls.append(values["maxstep"])
         if values["maxstep"] > 2e-12:
             (self.folder / f"{name}.log").write_text("Timestep too small; time = 1e-10\n")
             raise ng.SimError(f"{name}: ngspice reported 'Timestep too small'")
-        step = pb.RING_STEP
-        return ({f"period{k}": 2 / (4e9 + 1e8 * k) for k in range(pb.LEVELS_A_RUN)}
-                | {f"last{k}": pb.RING_START + k * step + 1.5e-9 for k in range(pb.LEVELS_A_RUN)})
+        # Write a tap record of 4.0 GHz on level 0 rising by 0.1 GHz a level
+        time = np.linspace(0.0, pb.RING_START + pb.LEVELS_A_RUN * pb.RING_STEP, 20001)
+        frequency = 4e9 + 1e8 * np.clip((time - pb.RING_START) // pb.RING_STEP, 0, None)
+        phase = np.cumsum(np.concatenate([[0.0], np.diff(time) * frequency[1:]]))
+        value = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+        np.savetxt(self.folder / expect[0], np.column_stack([time, value]))
+        return {"supply": 0.7}
 
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     monkeypatch.setattr(pb.Runs, "measure", measure)
     freqs = pb.ring_points(tmp_path, 15)
     assert calls == [3.3e-12, 1.65e-12]
-    assert freqs[0] == pytest.approx(4e9) and freqs[6] == pytest.approx(4.6e9)
+    assert freqs[0] == pytest.approx(4e9, rel=2e-4) and freqs[6] == pytest.approx(4.6e9, rel=2e-4)
     calls.clear()
     with pytest.raises(pb.StepAbort):
         pb.ring_points(tmp_path, 15, max_step=3.3e-12)

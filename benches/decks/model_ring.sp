@@ -3,11 +3,10 @@
 * set by the script
 .param bit0=0 bit1=0 bit2=0 bit3=0
 .param level0=0.200 level1=0.225 level2=0.275 level3=0.325 level4=0.375 level5=0.425 level6=0.450
-.param start=1.0n step=1.95n settle=1.0n periods=2 maxstep=1.65p
+.param start=1.0n step=1.95n maxstep=1.65p
 
 .param ramp=20p
 .param tstop={start+7*step}
-.param half={vdd/2}
 
 * supplies
 vq vddq 0 {vdd}
@@ -117,28 +116,16 @@ cwck7 ck7 vss {cwire*cscale}
 .option method=trap rshunt=1e10 klu
 .tran 1p {tstop} 0 {maxstep}
 
-* tap frequency on each level, from whole periods after the settling time
-* Counting crossings of either direction starts the count within half a period. The
-* even count also spans both phases of the divide-by-2, whose load on the tap alternates.
-.meas tran period0 trig v(tap) val={half} cross=1 td={start+settle} targ v(tap) val={half} cross={2*periods+1} td={start+settle}
-.meas tran period1 trig v(tap) val={half} cross=1 td={start+step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+step+settle}
-.meas tran period2 trig v(tap) val={half} cross=1 td={start+2*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+2*step+settle}
-.meas tran period3 trig v(tap) val={half} cross=1 td={start+3*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+3*step+settle}
-.meas tran period4 trig v(tap) val={half} cross=1 td={start+4*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+4*step+settle}
-.meas tran period5 trig v(tap) val={half} cross=1 td={start+5*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+5*step+settle}
-.meas tran period6 trig v(tap) val={half} cross=1 td={start+6*step+settle} targ v(tap) val={half} cross={2*periods+1} td={start+6*step+settle}
-
-* last edge of each count, which must fall inside its level
-.meas tran last0 when v(tap)={half} cross={2*periods+1} td={start+settle}
-.meas tran last1 when v(tap)={half} cross={2*periods+1} td={start+step+settle}
-.meas tran last2 when v(tap)={half} cross={2*periods+1} td={start+2*step+settle}
-.meas tran last3 when v(tap)={half} cross={2*periods+1} td={start+3*step+settle}
-.meas tran last4 when v(tap)={half} cross={2*periods+1} td={start+4*step+settle}
-.meas tran last5 when v(tap)={half} cross={2*periods+1} td={start+5*step+settle}
-.meas tran last6 when v(tap)={half} cross={2*periods+1} td={start+6*step+settle}
+* supply and tap record
+* The script finds the tap's crossings in the record itself. ngspice's trig and when
+* count a crossing that falls between the first two samples after td, but time it by
+* extrapolating the next two, which read one level of band 12 0.6 % low at ss.
+.meas tran supply find v(vddq) at={start}
 
 .control
+set wr_singlescale
 run
+wrdata ring_tap.txt v(tap)
 rusage all
 quit
 .endc
