@@ -139,9 +139,8 @@ def bits(value, count):
 RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
 # After a level step the frequency follows the virtual ground's pole, and still moved
 # by 0.03 to 0.05 % between 0.9 and 1.3 ns at ss; two tap periods take at most
-# 0.85 ns in band 0 at ss. The ring starts at once from its initial condition, and a
-# start of 1.0 ns reads every level within 0.02 % of a start of 1.5 ns.
-RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.0e-9, 1.95e-9, 1.0e-9, 2
+# 0.85 ns in band 0 at ss. A start of 1.0 ns read level 0 of band 0 0.020 % low at ff.
+RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.95e-9, 1.0e-9, 2
 # The staircase reads 0.05 to 0.07 % low at 2.5 ps (tt) and 0.10 to 0.12 % low at 3.3 ps
 # (ss) against 1.65 ps, within the 0.15 % that the table may move. Larger steps abort in
 # the top bands, on the unloaded outputs of the ring's divider clock replicas, which

@@ -3,7 +3,7 @@
 * set by the script
 .param bit0=0 bit1=0 bit2=0 bit3=0
 .param level0=0.200 level1=0.225 level2=0.275 level3=0.325 level4=0.375 level5=0.425 level6=0.450
-.param start=1.0n step=1.95n maxstep=1.65p
+.param start=1.5n step=1.95n maxstep=1.65p
 
 .param ramp=20p
 .param tstop={start+7*step}
