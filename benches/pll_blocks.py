@@ -139,13 +139,13 @@ def bits(value, count):
 RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
 # After a level step the frequency follows the virtual ground's pole, and still moved
 # by 0.03 to 0.05 % between 0.9 and 1.3 ns at ss; two tap periods take at most
-# 0.85 ns in band 0 at ss. A start of 1.0 ns read level 0 of band 0 0.020 % low at ff.
+# 0.85 ns in band 0 at ss
 RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.95e-9, 1.0e-9, 2
-# The staircase reads 0.05 to 0.07 % low at 2.5 ps (tt) and 0.10 to 0.12 % low at 3.3 ps
+# The staircase reads 0.02 to 0.08 % low at 2.5 ps (tt) and 0.03 to 0.13 % low at 3.3 ps
 # (ss) against 1.65 ps, within the 0.15 % that the table may move. Larger steps abort in
-# the top bands, on the unloaded outputs of the ring's divider clock replicas, which
-# switch within one step. At ff, band 15 aborts at 2.5 and 3.3 ps, and bands 11 and 12
-# at 2.0 ps, so ff keeps 1.65 ps.
+# the top bands, where the unloaded outputs of the ring's divider clock replicas switch
+# within one step. At ff, band 15 aborts at 2.5 and 3.3 ps, and bands 11 and 12 at
+# 2.0 ps, so ff keeps 1.65 ps.
 RING_MAX_STEP = 1.65e-12
 RING_TAP_FILE = "ring_tap.txt"
 RING_STEPS = {"tt": (2.5e-12, RING_MAX_STEP), "ss": (3.3e-12, RING_MAX_STEP), "ff": (RING_MAX_STEP,)}
