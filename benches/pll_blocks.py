@@ -8,8 +8,11 @@ import re
 import resource
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit_cells  # noqa: E402
+import measure as wave  # noqa: E402
 import ngspice_run as ng  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -94,11 +97,11 @@ class Runs:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
 
-    def measure(self, name, template, values, blocks, names):
+    def measure(self, name, template, values, blocks, names, expect=()):
         text = deck_text(self.folder, template, values, blocks)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            log = ng.run(self.folder, name, text)
+            log = ng.run(self.folder, name, text, expect)
         except ng.SimError as exc:
             raise ng.SimError(failed_measures(self.folder / f"{name}.log") or str(exc)) from exc
         finally:
@@ -138,63 +141,144 @@ RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
 # by 0.03 to 0.05 % between 0.9 and 1.3 ns at ss; two tap periods take at most
 # 0.85 ns in band 0 at ss
 RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.95e-9, 1.0e-9, 2
-# The largest step that holds at every corner and band: at ff, band 15 aborts at 2.5 and
-# 3.3 ps, and bands 11 and 12 at 2.0 ps
+# The staircase reads 0.02 to 0.08 % low at 2.5 ps (tt) and 0.03 to 0.13 % low at 3.3 ps
+# (ss) against 1.65 ps, within the 0.15 % that the table may move. Larger steps abort in
+# the top bands, where the unloaded outputs of the ring's divider clock replicas switch
+# within one step. At ff, band 15 aborts at 2.5 and 3.3 ps, and bands 11 and 12 at
+# 2.0 ps, so ff keeps 1.65 ps.
 RING_MAX_STEP = 1.65e-12
+RING_TAP_FILE = "ring_tap.txt"
+RING_STEPS = {"tt": (2.5e-12, RING_MAX_STEP), "ss": (3.3e-12, RING_MAX_STEP), "ff": (RING_MAX_STEP,)}
 
 
-def ring_points(folder, band, levels=RING_LEVELS):
-    """Tap frequency of one band at each control level, five levels a staircase."""
+class StepAbort(ng.SimError):
+    pass
+
+
+def ring_steps(corner=None):
+    """Largest steps of the staircase at a corner, the first one tried first."""
+    return RING_STEPS.get(corner or ng.corner_name(), (RING_MAX_STEP,))
+
+
+def aborted(log_path):
+    """True when the log shows the time step collapsing."""
+    try:
+        log = pathlib.Path(log_path).read_text(errors="replace")
+    except OSError:
+        return False
+    return re.search(r"timestep too small", log, re.I) is not None
+
+
+def ring_points(folder, band, levels=RING_LEVELS, max_step=None):
+    """Tap frequency of one band at each control level, seven levels a staircase.
+
+    Without max_step, the corner's steps are tried in turn until one runs without an abort.
+    """
     runs = as_runs(folder)
     if not 0 <= band < BANDS:
         raise ng.SimError(f"no band {band}")
+    if max_step is None:
+        steps = ring_steps()
+        for k, step in enumerate(steps):
+            try:
+                return ring_points(runs, band, levels, step)
+            except StepAbort as exc:
+                if k == len(steps) - 1:
+                    raise
+                print(f"band {band}: {exc}, again at {steps[k + 1] * 1e12:.2f} ps", flush=True)
     out = []
     for first in range(0, len(levels), LEVELS_A_RUN):
         chunk = list(levels[first:first + LEVELS_A_RUN])
         padded = chunk + [chunk[-1]] * (LEVELS_A_RUN - len(chunk))
         values = {f"bit{k}": b for k, b in enumerate(bits(band, 4))}
         values.update({f"level{k}": float(v) for k, v in enumerate(padded)})
-        values.update(start=RING_START, step=RING_STEP, settle=RING_SETTLE,
-                      periods=RING_PERIODS, maxstep=RING_MAX_STEP)
-        names = [f"period{k}" for k in range(LEVELS_A_RUN)] + [f"last{k}" for k in range(LEVELS_A_RUN)]
-        got = runs.measure(f"ring_b{band:02d}_{first // LEVELS_A_RUN}", "model_ring.sp", values, RING_BLOCKS, names)
-        out += staircase_frequencies(got, len(chunk), RING_START, RING_STEP, RING_PERIODS)
+        values.update(start=RING_START, step=RING_STEP, maxstep=max_step)
+        name = f"ring_b{band:02d}_{first // LEVELS_A_RUN}"
+        try:
+            got = runs.measure(name, "model_ring.sp", values, RING_BLOCKS, ["supply"], [RING_TAP_FILE])
+        except ng.SimError as exc:
+            if aborted(runs.folder / f"{name}.log"):
+                raise StepAbort(f"{name} aborted at {max_step * 1e12:.2f} ps") from exc
+            raise
+        record = runs.folder / f"{name}_tap.txt"
+        (runs.folder / RING_TAP_FILE).replace(record)
+        edges = tap_edges(record, got["supply"] / 2, RING_START + LEVELS_A_RUN * RING_STEP)
+        out += staircase_frequencies(edges, len(chunk), RING_START, RING_STEP, RING_SETTLE, RING_PERIODS)
     return out
 
 
-def staircase_frequencies(measures, count, start, step, periods):
-    """Frequencies from the measured time of whole periods on each level of a staircase.
+def tap_edges(path, threshold, stop):
+    """Times at which the tap crosses the threshold in either direction, from its wrdata record."""
+    try:
+        time, (value,) = wave.load_wrdata(path, 1, single_scale=True)
+    except wave.MeasureError as exc:
+        raise ng.SimError(str(exc)) from exc
+    if time[-1] < stop * (1 - 1e-9):
+        raise ng.SimError(f"{pathlib.Path(path).name} ends at {time[-1]:g} s, before the staircase "
+                          f"ends at {stop:g} s")
+    return crossings(time, value, threshold)
 
-    Each count must end inside its level, and period{k} and last{k} are the span of the
-    periods and the time of their last edge on level k.
+
+def crossings(time, value, threshold):
+    """Linearly interpolated crossings of the threshold, rising and falling, in time order."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value >= threshold
+    k = np.nonzero(above[:-1] != above[1:])[0]
+    return time[k] + (threshold - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+
+
+def staircase_frequencies(edges, count, start, step, settle, periods):
+    """Frequency on each level of a staircase from the tap's crossings in either direction.
+
+    Each level counts 2 x periods + 1 crossings from its settling time, which spans both
+    phases of the divide-by-2, and the last of them must fall inside the level.
     """
+    edges = np.asarray(edges, float)
     out = []
     for k in range(count):
-        span, last = measures[f"period{k}"], measures[f"last{k}"]
-        if not span > 0:
+        after = edges[edges >= start + k * step + settle]
+        if len(after) < 2 * periods + 1:
             raise ng.SimError(f"no period measured on level {k}")
+        span, last = after[2 * periods] - after[0], after[2 * periods]
         if last > start + (k + 1) * step:
             raise ng.SimError(f"{periods} periods on level {k} run past the level's end")
         out.append(periods / span)
     return out
 
 
-def ring_table(folder, levels=RING_LEVELS, bands=range(BANDS)):
-    """Every band's tuning curve; a band that fails does not stop the others."""
-    table, failures = {}, []
-    for band in bands:
+def ring_table(folder, levels=RING_LEVELS, bands=range(BANDS), steps=None):
+    """Every band's tuning curve, every band at one step; a band that fails does not stop the others.
+
+    An abort at one step starts the table again at the next, so that both bands of every
+    overlap pair share a step.
+    """
+    runs = as_runs(folder)
+    steps = tuple(steps or ring_steps())
+    for k, step in enumerate(steps):
+        table, failures = {}, []
         try:
-            table[band] = ring_points(folder, band, levels)
-        except ng.SimError as exc:
-            reason = str(exc).splitlines()[0]
-            failures.append(f"band {band}: {reason}")
-            print(f"band {band:2d}: failed, {reason}", flush=True)
+            for band in bands:
+                try:
+                    table[band] = ring_points(runs, band, levels, step)
+                except StepAbort:
+                    raise
+                except ng.SimError as exc:
+                    reason = str(exc).splitlines()[0]
+                    failures.append(f"band {band}: {reason}")
+                    print(f"band {band:2d}: failed at {step * 1e12:.2f} ps, {reason}", flush=True)
+                    continue
+                text = " ".join(f"{f / 1e9:.4f}" for f in table[band])
+                print(f"band {band:2d}: {text} GHz at {step * 1e12:.2f} ps", flush=True)
+        except StepAbort as exc:
+            if k == len(steps) - 1:
+                raise ng.SimError(f"ring table: {exc}, the smallest step of the corner") from exc
+            print(f"ring table: {exc}, every band again at {steps[k + 1] * 1e12:.2f} ps", flush=True)
             continue
-        text = " ".join(f"{f / 1e9:.4f}" for f in table[band])
-        print(f"band {band:2d}: {text} GHz", flush=True)
-    if failures:
-        raise ng.SimError("ring table incomplete; " + "; ".join(failures))
-    return table
+        if failures:
+            raise ng.SimError("ring table incomplete; " + "; ".join(failures))
+        print(f"ring table: every band at {step * 1e12:.2f} ps", flush=True)
+        return table
+    raise ng.SimError("ring table: no step to run")
 
 
 def preset_point(table, levels, target=TARGET_HZ, centre=CENTRE):
@@ -263,8 +347,9 @@ def pump_tables(folder, codes=range(1, 32), levels=PUMP_LEVELS):
 HOLD_BLOCKS = ["bias", "cp", "lpf", "ring"]
 CALIBRATION_CODE = 3
 PRESET_BAND_V = 5e-3
-# The ring legs settle within 1 % in at most 120 ns (ss); the run goes on to three times that
-BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 400e-9, 200e-9, 10e-12
+# The ring legs settle within 1 % in at most 120 ns (ss) and C1 in 44 ns (ss); each run
+# goes on to twice that. Steps of 25 ps abort at the en edge at ff.
+BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 250e-9, 100e-9, 20e-12
 
 
 def preset_time_constant(settle, start_error, band=PRESET_BAND_V):
@@ -357,7 +442,8 @@ def pfd_reset(folder, up_current, code=PFD_CODE, vhold=CENTRE):
 DIVIDER_BLOCKS = ["bias", "ring", "div2", "div79", "pfd", "phase_buffer"]
 DIVIDE = 16
 SELECT = {"sel0": 1, "sel1": 0}
-DIVIDER_SETTLE, DIVIDER_CYCLES = 3e-9, 1
+# The delay after 1.5 ns of settling is within 0.01 ps of that after 3 ns (tt)
+DIVIDER_SETTLE, DIVIDER_CYCLES, DIVIDER_TAIL = 1.5e-9, 1, 0.5e-9
 DIVIDER_MAX_STEP = 1.5e-12
 
 
@@ -388,7 +474,7 @@ def divider_delay(folder, band, vctrl):
     """Ring tap rising edge to feedback rising edge at N = 16, less whole VCO periods."""
     runs = as_runs(folder)
     values = {f"bit{k}": b for k, b in enumerate(bits(band, 4))}
-    values.update(level=float(vctrl), settle=DIVIDER_SETTLE, cycles=DIVIDER_CYCLES,
+    values.update(level=float(vctrl), settle=DIVIDER_SETTLE, cycles=DIVIDER_CYCLES, tail=DIVIDER_TAIL,
                   maxstep=DIVIDER_MAX_STEP, **SELECT)
     names = ["vco_span"] + [f"fb{k + 1}" for k in range(DIVIDER_CYCLES)]
     got = runs.measure("divider", "model_divider.sp", values, DIVIDER_BLOCKS, names)
