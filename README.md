@@ -160,7 +160,7 @@ Both end on the step's overshoot tail, which decays with the slow pole of about 
 
 ## In-lock bench
 
-The `inlock` bench runs the whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) in lock at each divide and corner, nine runs in all. At its divide it finds its own band, vctrl and Kvco (the search above, with the target at 250 MHz times N) and the pump code for the nominal loop gain. It starts the loop with the filter at the lock voltage, the bias, pump and the ring's leg bias at their operating points, and div79 inside its cycle with fb low (`divider_start_lines` in `benches/pll_bench.py`). A start run with no reference edge gives the first feedback edge and the tap-to-feedback delay, and the reference source is then placed so that its edge reaches the detector with that feedback edge, through the measured delay of the reference driver. The step run holds 4 cycles in lock, steps the reference 100 ps late at the detector and runs 6 cycles more, at 1.5 ps steps and `reltol=1e-3`, which moved every phase error by under 0.1 ps against `1e-4`.
+The `inlock` bench runs the whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) in lock at each divide and corner, nine runs in all. At its divide it finds its own band, vctrl and Kvco (the search above, with the target at 250 MHz times N) and the pump code for the nominal loop gain. It starts the loop with the filter at the lock voltage, the bias, pump and the ring's leg bias at their operating points, and div79 inside its cycle with fb low (`divider_start_lines` in `benches/pll_bench.py`). A start run with no reference edge gives the first feedback edge and the tap-to-feedback delay, and the reference source is then placed so that its edge reaches the detector with that feedback edge, through the measured delay of the reference driver. The step run holds 4 cycles in lock, steps the reference 100 ps late at the detector and runs 6 cycles more, at 2 ps steps and `reltol=1e-3`. Against 1.5 ps steps and `reltol=1e-4` each moved every phase error by under 0.3 ps.
 
 | Figure | From the step run |
 |---|---|
@@ -174,9 +174,9 @@ The model's `step` command starts from the transistors' state half a period befo
 
 ## Pump bench
 
-The `pump` bench drives the transistor bias, detector, pump and filter through the reference driver with aligned reference and feedback edges, and prints `net_charge_fc`, the largest magnitude of the pump's net charge a reference cycle over vctrl 0.20, 0.325 and 0.45 V and pump codes 9, 14 and 20 (the codes that the controller chooses across the rates and corners). The project's own row `pump_charge` in `signoff/roavel.toml` holds it to 0.2 fC at every corner, about 3 ps of static phase offset at 64 uA. The charge is read from the pump's output current, integrated over each cycle less the idle current, by `benches/pump_charge.py`, whose `net_charge` also gives the model bench its charge tables against skew at each rate's lock point. At ff three of the nine points start from a supply ramp, because the deck's operating point with the kit flip-flops fails there.
+The `pump` bench drives the transistor bias, detector, pump and filter through the reference driver with aligned reference and feedback edges, and prints `net_charge_fc`, the largest magnitude of the pump's net charge a reference cycle over vctrl 0.20, 0.325 and 0.45 V and pump codes 9, 14 and 20 (the codes that the controller chooses across the rates and corners). The project's own row `pump_charge` in `signoff/roavel.toml` holds it to 0.2 fC at every corner, about 3 ps of static phase offset at 64 uA. The charge is read from the pump's output current, integrated over each cycle less the idle current, by `benches/pump_charge.py`, whose `net_charge` also gives the model bench its charge tables against skew at each rate's lock point. Each run starts the detector from its idle levels as initial conditions, because from node sets alone it came up with both outputs at mid-rail and its first pulses kicked vctrl by about 2 fC.
 
-Before the mend, each complement trailed its signal by 15.5, 22.6 and 11.1 ps at tt, ss and ff, and the pump delivered 0.82, 1.70 and 0.54 fC a cycle (design runs of the pump bench on the circuits of 394e5b5). After it the complements cross within 1.1, 1.4 and 1.0 ps, and the shortest and longest pulses are 101, 143 and 74 ps.
+Before the mend, each complement trailed its signal by 15.5, 22.6 and 11.1 ps at tt, ss and ff, and the pump delivered 0.82, 1.70 and 0.54 fC a cycle (design runs of the pump bench on the circuits of 394e5b5). After it the complements cross within 1.1, 1.4 and 1.0 ps, and the shortest and longest pulses are 101, 143 and 74 ps. The kit flip-flops of that detector then gave way to flip-flops of own devices, which cost a tenth of their CPU. With them the pump's own error showed: the dummy buffer held the dummy node 2.5 mV below vctrl at 0.45 V and ss, and the replica sat 7.5 mV below vctrl at 0.2 V and ss. With both mended, the pump bench reads 0.072, 0.121 and 0.078 fC at tt, ss and ff (design runs of the pump bench on 73b1a88), against 0.074, 0.194 and 0.075 fC with the kit detector.
 
 ## Supply-induced jitter
 
@@ -253,8 +253,8 @@ The ring and the phase buffers are sized for rise/fall symmetry from the impulse
 | Block | File | Design |
 |---|---|---|
 | bias | `spice/bias.sp` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a buffered 0.325 V preset `vpre` from a regular-Vt diode stack run where its voltage hardly moves over the corners (323.1 to 325.0 mV) |
-| pfd | `spice/pfd.sp` | Two kit flip-flops with asynchronous clear, reset through a NAND fed by its own inverters off the flip-flops. Each pump signal and its complement come from matched stages (a pass gate for `up` and `dn`, an inverter for `upb` and `dnb`) into equal drivers, so they cross within 1.5 ps at every corner |
-| cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps with a steering pair for each bit, hold switch to `vpre` and forced up or down. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges, and local inverters on `dn` and `dnb` make both pairs switch on rising edges. The dummy buffer follows vctrl within 2.4 mV |
+| pfd | `spice/pfd.sp` | Two resettable flip-flops of own devices with keepers, reset through a NAND and a three-stage delay. Each pump signal and its complement come from matched stages (a pass gate for `up` and `dn`, an inverter for `upb` and `dnb`) into equal drivers, so they cross within 1.6 ps at every corner. With aligned inputs the up and dn pulses are 76, 112 and 54 ps wide at tt, ss and ff and agree within 0.4 ps (detector check, design runs). It costs 0.2 s of CPU a simulated ns and holds at 2.5 ps steps, against 3.6 s for the kit flip-flops it replaces |
+| cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps with a steering pair for each bit, hold switch to `vpre` and forced up or down. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges, and local inverters on `dn` and `dnb` make both pairs switch on rising edges. The dummy buffer's regular-Vt pairs keep the dummy node within 0.8 mV of vctrl over the window, because each millivolt there puts about 0.07 fC a cycle into vctrl through the switches' source nodes |
 | lpf | `spice/lpf.sp` | R 7 kOhm, C1 30 pF, C2 0.75 pF, scaled by `rscale` and `cscale` |
 | ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground, 1.4 mW at 4 GHz. The legs (`ring_legs`) copy `nbias` 20 times into a local diode and filter it (4 MOhm, 15 pF, a corner near 2.7 kHz), bypassed by a 64-fin switch while `hold` is high, so the legs settle within 1 % inside the 64-cycle Bias step (67, 95 and 120 ns at ff, tt and ss in the model bench's bias run). A linear voltage-to-current fine leg on vctrl, a base leg and four binary band legs switched in their sources |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 |
@@ -266,7 +266,7 @@ Every device is at the kit's 20 nm gate length, and a long device is a series st
 
 ## Simulation
 
-The benches are Python scripts that run plain ngspice decks from `benches/decks/` (and, for the ring bench, decks that `benches/ring.py` still writes itself) around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in batch mode with one thread. They fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`) taken from operating-point runs of the bias, the pump and the ring's legs, because the operating point of a deck with the kit flip-flops and the dynamic divider does not converge, and because the ring's leg-bias filter would otherwise drift for microseconds. The ring itself sets the step: with no kit cell in the deck it aborts at 2.5 ps at ff and holds at 2.0 ps (`benches/step_probe.py`). The whole-loop runs take 1.5 ps, the in-lock runs with `reltol=1e-3`, the ring table and the ring bench 1.65 ps, the preset search's coarse runs and the settling run 2 ps.
+The benches are Python scripts that run plain ngspice decks from `benches/decks/` (and, for the ring bench, decks that `benches/ring.py` still writes itself) around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in batch mode with one thread. They fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`) taken from operating-point runs of the bias, the pump and the ring's legs, because the operating point of a deck with the dynamic dividers does not converge, and because the ring's leg-bias filter would otherwise drift for microseconds. The ring itself sets the step. Its divider clock-input replicas drive only their wire load and switch within one step, and with them the top bands abort at 3.3 ps at tt and band 4 at 2.5 ps at ff. The whole-loop runs, the preset search and the settling run take 2 ps, the in-lock runs with `reltol=1e-3`. The ring table takes 2.5 ps at tt, 3.3 ps at ss and 1.65 ps at ff, one step for every band of a corner, and falls back to 1.65 ps for the whole table if a band aborts. The ring bench and the psij bench's ring runs take 1.65 and 1.5 ps. The ring frequencies of the table are timed from the tap's waveform by the script, because ngspice's `meas` misplaced a crossing that falls between the first two samples after its start time.
 
 The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs outside sign-off. They print the pump's matching, linearity and hold path, the bias start-up, the detector's complements and pulse widths from the pump-charge measurement, and the dividers' ratios, entry from forced states, delays and held levels.
 
