@@ -193,7 +193,7 @@ The landing with the controller, the loop model, the ISF tool and the supply and
      - The model had no pulse charge, so its static offset was under 1 ps against the transistors' 4 to 15 ps, and the model comparison grew over 24 edges.
      - Undermines lock time and the model's agreement
      - The model applies the measured net charge a cycle against skew, at each rate's lock point, at every detector reset, less what its own pump tables give at that skew.
-     - ``tests/model/test_pulse.cpp`` against the closed-form offset; the ``model`` bench's tables and ``static_offset_ps_nNN``; ``model_error_pct`` of the ``inlock`` bench at every rate. ``make loop-transistor`` on 7f3c3c9 compares 24 edges: 6.56, 4.95 and 8.74 % at tt, ss and ff, from 17.55, 19.11 and 12.11 % before the mends.
+     - ``tests/model/test_pulse.cpp`` against the closed-form offset; the ``model`` bench's tables and ``static_offset_ps_nNN``; ``model_error_pct`` of the ``inlock`` bench at every rate. ``make loop-transistor`` compares 24 edges: 6.56, 4.95 and 8.74 % at tt, ss and ff on 7f3c3c9, from 17.55, 19.11 and 12.11 % before the mends, and 7.35, 6.49 and 9.19 % on 66bbe95 with the detector of own devices and 2 ps steps.
    * - 22
      - The rest of the specification did not fit the CI of a two-core machine: the ring table was simulated twice a corner, the loop bench's ten transistor cycles repeated the in-lock run at N = 16, and the whole loop cost 16 s of CPU a simulated ns.
      - Risks every landing

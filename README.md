@@ -135,26 +135,26 @@ The `logic` bench closes the controller around the model with the parameter sets
 
 The `loop` bench runs at every corner at N = 16 and gives the lock rows. The whole transistor loop cannot settle from a preset within a bench's minutes, so the bench makes the settling run that the specification allows in that case. The bias, detector, pump and filter are transistors, and the oscillator and divider are a behavioural quadrature oscillator at VCO/16 (`benches/behavioural/oscdiv.sp`), fitted at the corner to the transistor ring's frequency, slope and curvature around the preset and to the ring-tap to feedback delay of the transistor dividers. The loop starts at the preset with the reference 50 ps late at the detector and takes no step. `phase_error_end_ps` is the largest phase error at the detector over the last 8 of 48 reference cycles, where an ideal loop's start tail is under 3 ps. The run takes 2 ps steps.
 
-The bench finds its own preset first, with the in-lock bench's search (two anchor bands and a Kvco pair at 2 ps steps, then secant steps at the loop's 1.5 ps until the ring is within 5e-5 of 4.0 GHz). These runs hold `hold` low, with the ring's leg-bias filter started at its operating point, as in the closed loop. The pump code holds Icp R Kvco at its nominal 64 uA x 7 kOhm x 1.6 GHz/V.
+The bench finds its own preset first, with the in-lock bench's search: a ring run in band 4 at 0.325 V places the first band to try from a band step of 3.6 %, neighbours are tried while they lie nearer the target, a second run 25 mV toward the target gives Kvco in the band that is kept, and secant steps follow until the ring is within 5e-5 of 4.0 GHz, every run at the loop's 2 ps. These runs hold `hold` low, with the ring's leg-bias filter started at its operating point, as in the closed loop. The pump code holds Icp R Kvco at its nominal 64 uA x 7 kOhm x 1.6 GHz/V.
 
 `model_phase_error_end_ps` is the model's figure for the same sequence. The model's `step` command starts from the run's own first reference and feedback edges and its preset filter state, with the pump, detector and pump-charge tables of the bench's own runs and a ring row fitted to the preset search's runs, and runs the same 48 cycles. The plot below draws both.
 
 ![Settling run at tt](doc/lock_transient.png)
 
-`make loop-transistor CORNER=c` runs the whole transistor loop across a 100 ps step outside sign-off (four cycles in lock, the step, 24 cycles, `benches/pll_bench.py whole`) and compares 24 edges with the model's `step` command from the transistors' state at the step. Its runs on 7f3c3c9, whose circuits and benches are those of the CI run of 9bed51a, one corner a run with three running at once:
+`make loop-transistor CORNER=c` runs the whole transistor loop across a 100 ps step outside sign-off (four cycles in lock, the step, 24 cycles, `benches/pll_bench.py whole`) and compares 24 edges with the model's `step` command from the transistors' state at the step. Its runs on 66bbe95, whose circuits and benches are those of the closing CI run below, one corner a run with three running at once beside a fourth run:
 
 | Whole transistor loop, 24 cycles after the step (schematic against model) | tt | ss | ff |
 |---|---|---|---|
-| `model_error_pct` over 24 edges (%) | 6.56 | 4.95 | 8.74 |
-| `model_error_pct` over the first six edges (%) | 6.42 | 4.89 | 8.53 |
-| transistor phase error on the last edge (ps) | +4.7 | +3.5 | +5.0 |
-| model phase error on the last edge (ps) | +9.5 | +7.2 | +11.5 |
-| `phase_error_end_ps`, largest over the last 8 cycles (ps) | 4.71 | 3.94 | 4.99 |
+| `model_error_pct` over 24 edges (%) | 7.35 | 6.49 | 9.19 |
+| `model_error_pct` over the first six edges (%) | 7.13 | 6.17 | 8.89 |
+| transistor phase error on the last edge (ps) | +6.6 | +6.4 | +6.9 |
+| model phase error on the last edge (ps) | +11.0 | +8.8 | +13.1 |
+| `phase_error_end_ps`, largest over the last 8 cycles (ps) | 6.57 | 6.41 | 6.85 |
 | `count_error`, `correction_ok` | 0, 1 | 0, 1 | 0, 1 |
-| model bench's ring row against the loop's own ring runs at the preset (%) | -0.60 | -0.21 | -1.08 |
-| CPU of the loop run, of the whole run (s) | 1403, 1801 | 1335, 1692 | 1462, 1893 |
+| model bench's ring row against the loop's own ring runs at the preset (%) | -0.61 | -0.26 | -1.07 |
+| CPU of the loop run, of the whole run (s) | 624, 795 | 595, 750 | 657, 863 |
 
-Both end on the step's overshoot tail, which decays with the slow pole of about 180 ns, so these late errors are no static offset. Before the mends of this release the same runs gave 17.55, 19.11 and 12.11 % over 24 edges, with the transistors at -8.3, -12 and -1.5 ps late in the run against the model's +9.2, +7 and +10.5 ps. The pump's net charge of 0.5 to 1.7 fC a cycle from the detector's lagging complements set that offset, and the model, which had no pulse charge, did not see it. The plot below is the tt run.
+Both end on the step's overshoot tail, which decays with the slow pole of about 180 ns, so these late errors are no static offset. On 7f3c3c9, with the kit detector and 1.5 ps steps, the same runs gave 6.56, 4.95 and 8.74 % over 24 edges; the model now sits 4.4, 2.4 and 6.2 ps above the transistors on the last edge, on a tail that both still carry. Before the mends of this release the same runs gave 17.55, 19.11 and 12.11 % over 24 edges, with the transistors at -8.3, -12 and -1.5 ps late in the run against the model's +9.2, +7 and +10.5 ps. The pump's net charge of 0.5 to 1.7 fC a cycle from the detector's lagging complements set that offset, and the model, which had no pulse charge, did not see it. The plot below is the tt run.
 
 ![Whole transistor loop across the step at tt, with the model](doc/lock_transistor_tt.png)
 
