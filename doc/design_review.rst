@@ -182,8 +182,8 @@ The landing with the controller, the loop model, the ISF tool and the supply and
    * - 19
      - ``up`` and ``dn`` came through INVx2 and ``upb`` and ``dnb`` through BUFx2, so the complements trailed by 15.4 ps at tt and 22.5 ps at ss, and the two steering pairs took early and late signals in opposite order. With aligned inputs the pump delivered +0.52 fC a cycle at tt and +1.25 fC at ss, a static offset of about -7.6 and -15 ps, which the block check could not see because it drives ideal complements.
      - Blocks lock at the corners once judged settled, and the correction check
-     - Each complement comes from a matched stage into equal drivers and crosses within 1.5 ps. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges. The dummy buffer's pairs are regular-Vt and the replica's loads retuned, so the dummy node follows vctrl within 0.8 mV and the replica matches within 0.24 % (pump check, design runs).
-     - The ``pump`` bench's ``net_charge_fc`` and the project's row ``pump_charge`` (0.2 fC) at every corner; the ``loop`` bench's settling run and the ``inlock`` rows at every rate. The settling run at tt read 10.1 ps with the old detector and 1.0 ps after the mend (design runs).
+     - Each complement comes from a matched stage into equal drivers and crosses within 1.6 ps. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges. The dummy buffer's pairs are regular-Vt and the replica's loads retuned, so the dummy node follows vctrl within 0.8 mV and the replica matches within 0.24 % (pump check, design runs).
+     - The ``pump`` bench's ``net_charge_fc`` and the project's row ``pump_charge`` (0.2 fC) at every corner; the ``loop`` bench's settling run and the ``inlock`` rows at every rate. The settling run at tt read 10.1 ps with the old detector and 1.0 ps after the mend (design runs), and 1.99 ps with the detector of own devices (CI run of 84204f0).
    * - 20
      - The settling run was judged 100 ns after a 100 ps step, on an overshoot tail of about +10 ps that the offset of finding 19 happened to cancel.
      - The lock rows met were no evidence of lock
@@ -198,7 +198,7 @@ The landing with the controller, the loop model, the ISF tool and the supply and
      - The rest of the specification did not fit the CI of a two-core machine: the ring table was simulated twice a corner, the loop bench's ten transistor cycles repeated the in-lock run at N = 16, and the whole loop cost 16 s of CPU a simulated ns.
      - Risks every landing
      - The tuning rows come from the ``model`` bench's seven-level table, and the ``ring`` bench probes only the bands nearest each rate. The loop bench runs only the settling run. div79 is now of the project's own stages, which halves the CPU of every run with the ring and the dividers. A probe showed that the ring itself, not the kit flip-flops, limits the step (2.0 ps at ff). The detector is now of own transistors, a twentieth of the kit detector's CPU, after the pump's dummy buffer and replica were mended so that the pump-charge row holds at ss. The whole-loop runs take 2 ps steps, the ring table one step a corner (2.5, 3.3 and 1.65 ps), and the preset search fewer ring runs.
-     - The CPU of every bench at every corner in the README, from the closing CI run; ``ci_core_minutes`` in ``signoff/pending`` while the sum exceeds 200.
+     - The CPU of every bench at every corner in the README: 119.5 core-minutes in the CI run of 84204f0, against 251 in the CI run of 9bed51a.
    * - 23
      - The ``ring`` bench fed ``nbias`` from an ideal 4.5 uA source, while the bias block gives 4.84 uA at ss, so the model bench's ring ran 2.0 and 2.7 % faster at the range ends at ss.
      - Range and overlap judged on a ring biased unlike the PLL

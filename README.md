@@ -27,40 +27,42 @@ Every row of the specification at every corner, with its figure, its status and 
 
 | Row | Limit | tt | ss | ff | Status | Source and run |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.890 | 2.675 | 3.199 | met | schematic, `model` bench's ring table (band 0 at 0.200 V) |
-| range_high | at least 4.5 GHz | 5.577 | 4.807 | 6.310 | met | schematic, as above (band 15 at 0.450 V) |
-| band_overlap | at least 3 % | 5.180 | 3.083 | 6.298 | met | schematic, as above |
-| bandwidth_low | at least 5 MHz | 9.43 | 9.57 | 9.24 | met | model, `model` bench (block benches at the corner, then `roavel_model report`) |
-| bandwidth_high | at most 15 MHz | 10.02 | 10.14 | 9.58 | met | model, as above |
-| peaking | at most 1.5 dB | 0.742 | 0.610 | 0.946 | met | model, as above |
-| lock_time | at most 3 us | 2.242 | 2.426 | 1.970 | met | model, lock from reset with band search and calibration, worst of the three rates |
-| lock_typical | at most 10 ps, tt | 1.31 | | | met | `loop` bench settling run (transistor bias, detector, pump and filter, fitted oscillator and divider), 48 cycles from the preset |
-| lock_corners | at most 10 ps | 1.31 | 1.39 | 1.77 | met | as above |
-| ref_spur | at most -32 dBc | -68.46 | -68.54 | -63.01 | met | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
-| ref_spur_stretch | -35 dBc, stretch | -68.46 | -68.54 | -63.01 | met | as above |
-| power | at most 20 mW, tt | 1.966 | | | met | `inlock` bench, worst of the three rates (N = 18) |
+| range_low | at most 3.5 GHz | 2.889 | 2.674 | 3.199 | met | schematic, `model` bench's ring table (band 0 at 0.200 V) |
+| range_high | at least 4.5 GHz | 5.574 | 4.802 | 6.310 | met | schematic, as above (band 15 at 0.450 V) |
+| band_overlap | at least 3 % | 5.174 | 3.087 | 6.298 | met | schematic, as above |
+| bandwidth_low | at least 5 MHz | 9.10 | 9.47 | 9.23 | met | model, `model` bench (block benches at the corner, then `roavel_model report`) |
+| bandwidth_high | at most 15 MHz | 10.08 | 9.85 | 9.57 | met | model, as above |
+| peaking | at most 1.5 dB | 0.758 | 0.611 | 0.945 | met | model, as above |
+| lock_time | at most 3 us | 2.242 | 2.482 | 1.962 | met | model, lock from reset with band search and calibration, worst of the three rates |
+| lock_typical | at most 10 ps, tt | 1.99 | | | met | `loop` bench settling run (transistor bias, detector, pump and filter, fitted oscillator and divider), 48 cycles from the preset |
+| lock_corners | at most 10 ps | 1.99 | 1.48 | 2.42 | met | as above |
+| ref_spur | at most -32 dBc | -78.26 | -74.37 | -70.44 | met | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
+| ref_spur_stretch | -35 dBc, stretch | -78.26 | -74.37 | -70.44 | met | as above |
+| power | at most 20 mW, tt | 1.959 | | | met | `inlock` bench, worst of the three rates (N = 18) |
 | lock_count | 0 | 0 | 0 | 0 | met | `inlock` bench, every rate |
 | lock_correction | 1 | 1 | 1 | 1 | met | `inlock` bench, every rate |
-| model_agreement | at most 20 % | 7.43 | 10.50 | 10.56 | met | `inlock` bench: the model's step command against the six reference edges after the 100 ps step, worst of the three rates |
+| model_agreement | at most 20 % | 8.55 | 11.05 | 11.36 | met | `inlock` bench: the model's step command against the six reference edges after the 100 ps step, worst of the three rates |
 | logic_bench | 0 failures, tt | 0 | | | met | `logic` bench, 33 cases around the model at the three parameter sets |
 | logic_reset | 0 unknown outputs, tt | 0 | | | met | `logic` bench, Icarus reset test |
-| random_jitter | at most 4 ps rms, tt | 1.566 | | | met | estimate, `model` bench: device noise from `.noise` and the ring's ISF, shaped by the model's linear loop, worst of the three rates (see Random jitter and the ISF tool) |
-| random_jitter_stretch | 3 ps rms, tt, stretch | 1.566 | | | met | as above |
+| random_jitter | at most 4 ps rms, tt | 1.556 | | | met | estimate, `model` bench: device noise from `.noise` and the ring's ISF, shaped by the model's linear loop, worst of the three rates (see Random jitter and the ISF tool) |
+| random_jitter_stretch | 3 ps rms, tt, stretch | 1.556 | | | met | as above |
 | phase_spacing | at most 2.5 ps | | | | not built | `spacing` bench |
 | supply_jitter | at most 2 ps pp, ss | | 0.344 | | met | estimate from the ISF, `psij` bench: ring node to sampler pin, worst rate over 10 MHz to 1 GHz, for 10 mV peak on `vddl` (schematic) |
 | supply_jitter_agreement | at most 20 %, ss | | 11.46 | | met | `psij` bench: the ISF against the direct ripple transients (schematic), worst of the tones and rates that CI runs |
 | flow_setup_slack | at least 0 ns | | | | not built | `flow` bench |
 | flow_hold_slack | at least 0 ns | | | | not built | `flow` bench |
 | flow_violations | 0 | | | | not built | `flow` bench |
-| pump_charge (the project's own row) | at most 0.2 fC | 0.074 | 0.194 | 0.075 | met | `pump` bench: net pump charge a cycle with aligned detector inputs, worst of three codes and three vctrl levels (schematic) |
+| pump_charge (the project's own row) | at most 0.2 fC | 0.072 | 0.121 | 0.078 | met | `pump` bench: net pump charge a cycle with aligned detector inputs, worst of three codes and three vctrl levels (schematic) |
 
-Every figure comes from the CI run of 9bed51a (`.ci/run` on a clean clone with an empty HOME, on the eight-core machine). Its verdict was `SIGNOFF OPEN`, with 20 of 24 specification items passed and the other four, `phase_spacing` and the three flow rows, not built and pending. `make test` passed 232 tests. The in-lock figures at each rate are below.
+Every figure comes from the CI run of 84204f0 (`.ci/run` on a clean clone with an empty HOME, on the eight-core machine). Its verdict was `SIGNOFF OPEN`, with 20 of 24 specification items passed and the other four, `phase_spacing` and the three flow rows, not built and pending. `make test` passed 270 tests. The in-lock figures at each rate are below.
 
-| In-lock run (schematic, CI run of 9bed51a) | N = 14 | N = 16 | N = 18 |
+| In-lock run (schematic, CI run of 84204f0) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| tt: spur (dBc), power (mW), model error (%) | -71.74, 1.470, 7.43 | -69.92, 1.728, 6.50 | -68.46, 1.966, 3.90 |
-| ss: spur (dBc), model error (%) | -73.27, 10.50 | -70.62, 5.02 | -68.54, 3.47 |
-| ff: spur (dBc), model error (%) | -63.01, 10.56 | -63.83, 8.61 | -64.40, 7.39 |
+| tt: spur (dBc), power (mW), model error (%) | -82.16, 1.462, 8.55 | -78.26, 1.720, 7.19 | -84.79, 1.959, 5.69 |
+| ss: spur (dBc), model error (%) | -74.58, 11.05 | -79.20, 6.81 | -74.37, 3.65 |
+| ff: spur (dBc), model error (%) | -71.90, 11.36 | -70.44, 8.98 | -70.62, 7.99 |
+
+The spur lies 1.3 to 16.3 dB below the CI run of 9bed51a, whose kit detector's pulses were 101, 143 and 74 ps wide at tt, ss and ff against 76, 112 and 54 ps for the detector of own devices.
 
 The `ring` bench has no row of the specification now, so sign-off does not run it, and `make ring CORNER=c` runs it outside CI. It probes bands 0 and 15 and their neighbours at 0.325 V for the band nearest each rate, and runs each of those bands with its buffers and full samplers. The bias block feeds `nbias` in it, as in every bench.
 
@@ -76,25 +78,25 @@ The `ring` bench has no row of the specification now, so sign-off does not run i
 | fine leg's share of the ring current (%, at most 33) | 28.2 | 26.3 | 29.3 |
 | CPU time of the bench (s) | 445 | 413 | 391 |
 
-The tt column comes from `signoff sim signoff/roavel.toml ring --corner tt` on 8b48202, the ss and ff columns from the same command on 90e1f8f. The ring, bias and buffers are the same in 9bed51a. The asymmetry at ff is over the plan's 1 ps at the 4.5 GHz band, and stands in `signoff/pending`.
+The tt column comes from `signoff sim signoff/roavel.toml ring --corner tt` on 8b48202, the ss and ff columns from the same command on 90e1f8f. The ring, bias and buffers are the same in 84204f0. The asymmetry at ff is over the plan's 1 ps at the 4.5 GHz band, and stands in `signoff/pending`.
 
-| Model figure at the calibrated code (model, CI run of 9bed51a) | tt | ss | ff |
+| Model figure at the calibrated code (model, CI run of 84204f0) | tt | ss | ff |
 |---|---|---|---|
 | band at N = 14, 16, 18 | 2, 5, 8 | 4, 8, 13 | 0, 2, 5 |
-| pump code at N = 14, 16, 18 | 12, 13, 14 | 13, 16, 20 | 9, 12, 13 |
-| worst gain error after calibration (%) | +3.4 | -3.6 | -1.9 |
-| lock time at N = 14, 16, 18 (us from reset) | 2.110, 2.242, 2.170 | 2.226, 2.418, 2.426 | 1.970, 1.778, 1.922 |
-| static phase offset at N = 14, 16, 18 (ps) | -0.32, -0.69, -0.50 | -0.61, -0.69, -0.78 | -0.22, +0.11, -0.46 |
-| reach at 0.225 V in band 0, at 0.425 V in band 15 (GHz) | 2.936, 5.539 | 2.707, 4.787 | 3.258, 6.261 |
-| Kvco over every band at 0.225, 0.325 and 0.425 V (GHz/V) | 1.52 to 1.91 | 0.85 to 1.33 | 1.96 to 2.41 |
-| Kvco spread across the window, worst band (%, at most 10) | 1.62 | 6.63 | 1.04 |
+| pump code at N = 14, 16, 18 | 11, 13, 15 | 13, 16, 20 | 9, 12, 13 |
+| worst gain error after calibration (%) | -5.0 | -4.1 | -1.9 |
+| lock time at N = 14, 16, 18 (us from reset) | 2.130, 2.242, 2.190 | 2.062, 2.406, 2.482 | 1.962, 1.794, 1.902 |
+| static phase offset at N = 14, 16, 18 (ps) | +0.70, +1.11, +0.91 | +0.13, +0.28, +0.37 | +1.26, +0.38, +2.42 |
+| reach at 0.225 V in band 0, at 0.425 V in band 15 (GHz) | 2.936, 5.535 | 2.706, 4.781 | 3.258, 6.261 |
+| Kvco over every band at 0.225, 0.325 and 0.425 V (GHz/V) | 1.52 to 1.90 | 0.83 to 1.33 | 1.96 to 2.41 |
+| Kvco spread across the window, worst band (%, at most 10) | 2.45 | 7.26 | 1.04 |
 
 The model takes its ring table from the model bench's own staircases over 16 bands and seven levels, and its pump-charge tables from `benches/pump_charge.py` at each rate's lock point. The loop bench's settling run beside the model's figure for the same start:
 
-| Settling run, largest phase error over the last 8 of 48 cycles (CI run of 9bed51a) | tt | ss | ff |
+| Settling run, largest phase error over the last 8 of 48 cycles (CI run of 84204f0) | tt | ss | ff |
 |---|---|---|---|
-| transistor bias, detector, pump and filter with fitted oscillator (ps) | 1.31 | 1.39 | 1.77 |
-| model from the same start (ps) | 3.73 | 2.48 | 3.78 |
+| transistor bias, detector, pump and filter with fitted oscillator (ps) | 1.99 | 1.48 | 2.42 |
+| model from the same start (ps) | 5.01 | 3.86 | 5.54 |
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -107,7 +109,7 @@ make lock    # typical-corner loop bench, then doc/lock_transient.png
 make test    # tests of the measurements, the model and the controller
 ```
 
-`make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error of the settling run with the model's beside it and the filter voltage. The bench took 610 s of CPU at tt in a design run of this release. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner (outside CI, since no row reads it now), and `make signoff` runs the whole sign-off, as CI does.
+`make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error of the settling run with the model's beside it and the filter voltage. The bench took 321 s of CPU at tt in the CI run of 84204f0. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner (outside CI, since no row reads it now), and `make signoff` runs the whole sign-off, as CI does.
 
 The project needs the `signoff` command on `PATH`, together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys and g++, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. `signoff run signoff/roavel.toml` judges every row of the specification at every corner, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, which CI accepts. CI fails at `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
@@ -190,7 +192,7 @@ The prediction comes from the ISF tool's `supply` command on the same circuit. T
 | 4.0 GHz, band 8 at 0.3072 V | 0.326 / 0.321 / 1.5 % | 0.328 / 0.321 / 2.1 % | 0.315 / 0.314 / 0.1 % | 0.324 ps pp | 0.0161 |
 | 4.5 GHz, band 13 at 0.2894 V | 0.318 / 0.281 / 11.8 % | 0.317 / 0.280 / 11.8 % | 0.326 / 0.274 / 15.9 % | 0.281 ps pp | 0.0140 |
 
-These are design runs of `benches/psij.py` at ss, one rate a run (`--rates 14`, `--rates 18`, and `make psij-motion` for 4.0 GHz), on commit 41dda13 with the buffers' input stage on `vddq`, the circuit of this release. The CI figures are in the results table.
+These are design runs of `benches/psij.py` at ss, one rate a run (`--rates 14`, `--rates 18`, and `make psij-motion` for 4.0 GHz), on commit 41dda13 with the buffers' input stage on `vddq`, the circuit of this release. The bench has since judged every tone but the fastest over half a period, and its preset search has changed. In the CI run of 84204f0 the direct figures at 100 MHz and 1 GHz lie within 0.018 ps of these, the 10 MHz tone at 3.5 GHz reads 0.340 ps direct against 0.343 ps from the ISF, and the worst agreement is 11.5 % at 4.5 GHz and 1 GHz.
 
 The first buffer had its input stage on `vddl`. Its gate charge then moved with the lane supply and pulled the ring itself: at ss and 4.0 GHz the ring node's own edges moved 4.81 ps pp open loop for half a 10 MHz period of 10 mV, 0.98 ps at 100 MHz and 0.12 ps at 1 GHz (measured against a run at the nominal lane supply, `make psij-motion CORNER=ss` on 76df568), while the rows, measured from the ring node, saw 0.65 ps. Near the loop bandwidth the loop cannot remove such a movement, so the input stage now sits on `vddq` with the ring. The same run gives 0.071, 0.014 and 0.006 ps pp at the ring node, and the buffer's own jitter fell from 0.647 to 0.326 ps pp at 4.0 GHz, because the input threshold no longer moves on the ring's slow edge. The bench prints the ISF's estimate of that movement as `ring_pushing_pp_ps` (open loop, a whole 10 MHz period).
 
@@ -210,16 +212,16 @@ The `model` bench at tt turns these into the random jitter (`doc/random_jitter.m
 
 | Random jitter at tt (estimate, ps rms) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| Ring devices | 0.949 | 0.959 | 0.970 |
-| Ring leg bias | 0.921 | 0.932 | 0.945 |
-| Pump | 0.739 | 0.718 | 0.701 |
-| Filter resistor | 0.386 | 0.349 | 0.320 |
-| Reference at -150 dBc/Hz (assumed) | 0.102 | 0.101 | 0.099 |
-| Divider and detector | 0.017 | 0.017 | 0.017 |
+| Ring devices | 0.974 | 0.951 | 0.937 |
+| Ring leg bias | 0.958 | 0.931 | 0.916 |
+| Pump | 0.615 | 0.619 | 0.618 |
+| Filter resistor | 0.403 | 0.348 | 0.308 |
+| Reference at -150 dBc/Hz (assumed) | 0.098 | 0.100 | 0.102 |
+| Divider and detector | 0.059 | 0.060 | 0.061 |
 | Phase buffers | 0.008 | 0.007 | 0.007 |
-| Total | 1.566 | 1.561 | 1.562 |
+| Total | 1.556 | 1.513 | 1.486 |
 
-These come from the `model` bench at tt in the CI run of 9bed51a. `rj_rms_ps` is 1.566 ps, against 4 ps and the stretch row's 3 ps, and the ring sets about 71 % of the power. The plan budgeted 2.0 ps for the ring and 1.0 ps for the pump and filter resistor, and the estimate gives 1.32 and 0.83 ps at N = 14. The ring's ISF is measured at N = 16 alone, because the tool's call at N = 14 (band 2 at tt) failed its sign check on `p4`.
+These come from the `model` bench at tt in the CI run of 84204f0, whose ISF call ran at band 5 and 0.2946 V. `rj_rms_ps` is 1.556 ps, against 4 ps and the stretch row's 3 ps, and the ring and its legs set about 77 % of the power. The plan budgeted 2.0 ps for the ring and 1.0 ps for the pump and filter resistor, and the estimate gives 1.37 and 0.74 ps at N = 14. The ring's ISF is measured at N = 16 alone, because the tool's call at N = 14 (band 2 at tt) failed its sign check on `p4`.
 
 ![Closed-loop phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -231,20 +233,18 @@ On ASAP7 no analog block is drawn, so the layout step is the wire load doubled. 
 
 ## CPU cost
 
-The CPU times below come from the CI run of 9bed51a, where each bench run took one core of the eight and up to eight ran at once, so each figure carries the slowdown of a shared machine. The run took 38.5 minutes from the start of `.ci/run` to its end. The benches' `minutes` are time-outs with a margin for that sharing.
+The CPU times below come from the CI run of 84204f0, where each bench run took one core of the eight and up to eight ran at once, so each figure carries the slowdown of a shared machine. Each is the `cpu_s` that the bench prints, the CPU of its ngspice runs and of the ISF tool's calls. The run took 21 minutes from the start of `.ci/run` to its end, 18 of them in sign-off's spec stage. The benches' `minutes` are time-outs with a margin for that sharing.
 
-| Bench (CI run of 9bed51a) | tt | ss | ff | Sum |
+| Bench (CI run of 84204f0) | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| `inlock`, N = 14, 16, 18 | 679, 653, 652 s | 570, 591, 603 s | 748, 753, 714 s | 99.4 core-min |
-| `model` (random jitter at tt only) | 1572 s | 1331 s | 1589 s | 74.9 core-min |
-| `loop` | 775 s | 749 s | 775 s | 38.3 core-min |
-| `pump` | 359 s | 304 s | 663 s | 22.1 core-min |
-| `psij` (ss only) | | 982 s | | 16.4 core-min |
-| `logic` | about 2 s | | | |
+| `inlock`, N = 14, 16, 18 | 322, 303, 306 s | 264, 279, 307 s | 315, 331, 322 s | 45.8 core-min |
+| `model` (random jitter at tt only) | 874 s | 609 s | 1040 s | 42.0 core-min |
+| `loop` | 321 s | 321 s | 342 s | 16.4 core-min |
+| `pump` | 53 s | 50 s | 58 s | 2.7 core-min |
+| `psij` (ss only) | | 758 s | | 12.6 core-min |
+| `logic` | a few seconds, not counted by the bench | | | |
 
-The benches summed to 251 core-minutes, over the 200 that a two-core machine and CI's two hours allow, and `ci_core_minutes` stands in `signoff/pending` with these shares. In each in-lock run the step run takes 380 to 525 s (40 ns of the whole loop at 1.5 ps), the preset search 93 to 163 s and the model's block runs 78 to 127 s. The whole loop costs about 10 s of CPU a simulated ns at tt now, against about 16 s with the kit div79. In the model bench the ring table takes 880 to 1070 s (16 bands, seven levels, 1.65 ps steps), and the pump-charge tables 185 to 243 s. At ff the pump bench repeats three points from a supply ramp. The ring bench, which sign-off no longer runs, took 391 to 445 s a corner in design runs.
-
-A detector of own transistors would cut the detector's share of every closed-loop run by about nine tenths (0.39 against 3.6 s of CPU a simulated ns at tt), but it missed the pump-charge row at ss, so the kit detector stays.
+The benches summed to 119.5 core-minutes, within the 200 that a two-core machine and CI's two hours allow, against 251 in the CI run of 9bed51a. In each in-lock run the step run takes 184 to 220 s (39 ns of the whole loop at 2 ps steps), the preset search's three to five ring runs 43 to 79 s, the model's block runs 29 to 30 s and the start run 4.5 to 6.0 s. The whole loop costs about 5.3 s of CPU a simulated ns at tt in the step run (209 s for 39 ns), against about 16 s with the kit div79 and detector and about 10 s with the own div79 and the kit detector, both at 1.5 ps steps. In the model bench the ring table takes 619, 464 and 887 s at tt, ss and ff (16 bands and seven levels at 2.5, 3.3 and 1.65 ps), the pump-charge tables 40 to 42 s, and the ISF tool's call at tt 92 s. The loop bench's settling run takes 204 to 211 s. The ring bench, which sign-off no longer runs, took 391 to 445 s a corner in design runs.
 
 ## Design
 
