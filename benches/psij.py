@@ -27,16 +27,15 @@ TONES = [10e6, 100e6, 1e9]
 STEPS_PER_CYCLE = 200
 
 # Preset search
-# The ISF tool's figures move with a millivolt of vctrl, so the ring runs keep the 1.5 ps
-# step at which the bench's figures were set, below the loop's step.
+# The ISF tool places its pulses by the nominal period, and its figures move by several
+# percent at 3.5 and 4 GHz and by about 60 % at 4.5 GHz when vctrl moves by 0.3 to 1 mV,
+# as a 2 ps step moves the preset. So the ring runs keep the 1.5 ps step at which the
+# bench's figures were set, below the loop's 2 ps, eight tap periods after 2 ns.
 PRESET_STEP = 1.5e-12
 ANCHOR_BANDS = [4, 13]
 KVCO_OFFSET = 0.05
 WINDOW = (0.225, 0.425)
 RATE_TOLERANCE = 0.01
-# The ISF tool places its pulses by the nominal period, and its figures move by several
-# percent at 3.5 and 4 GHz and by 60 % at 4.5 GHz when vctrl moves by 0.3 to 1 mV, so the
-# ring runs here stay at the loop's step, eight tap periods after 2 ns.
 
 # Ripple run: start-up and a quiet stretch at the trough, then the tones joined at their extremes
 QUIET = (2.0e-9, 3.5e-9)
