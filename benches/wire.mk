@@ -1,8 +1,8 @@
-# Wire-load margins of the ring and model rows
+# Wire-load margins of the model and in-lock rows
 
 .PHONY: wire-margins wire-runs
 
-WIRE_BENCHES := ring model
+WIRE_BENCHES := model inlock
 WIRE_CORNERS := tt ss ff
 WIRE_LOADS_FF := 0.15 0.30
 WIRE := build/wire
@@ -10,15 +10,16 @@ WIRE_RECORDS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS)
   $(foreach load,$(WIRE_LOADS_FF),$(WIRE)/records/$(bench)_$(corner)_$(load).txt)))
 
 # Files that the benches read; a run stands for a commit only if none of them differ
-WIRE_INPUTS := spice benches/decks benches/loads benches/behavioural benches/ring.py \
-  benches/ring_figures.py benches/pll_bench.py benches/pll_blocks.py benches/ngspice_run.py \
-  benches/measure.py benches/kit_cells.py benches/netlist_stats.py model rtl signoff/roavel.toml \
-  signoff/roavel.limits.toml
+WIRE_INPUTS := spice benches/decks benches/loads benches/behavioural benches/inlock.py \
+  benches/pll_bench.py benches/pll_blocks.py benches/pump_charge.py benches/ring_figures.py \
+  benches/ngspice_run.py benches/measure.py benches/kit_cells.py benches/netlist_stats.py model rtl isf \
+  signoff/roavel.toml signoff/roavel.limits.toml
 
 # Table of every run, then the exit status of the rows at the doubled load
 wire-margins: wire-runs
 	$(PYTHON) benches/wire_margins.py --runs $(WIRE) --limits signoff/roavel.limits.toml \
-	  --out doc/wire_margins.md --command "make wire-margins" --inputs "$(WIRE_INPUTS)"
+	  --benches "$(WIRE_BENCHES)" --out doc/wire_margins.md --command "make wire-margins" \
+	  --inputs "$(WIRE_INPUTS)"
 
 wire-runs: $(WIRE_RECORDS)
 

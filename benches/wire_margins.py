@@ -10,7 +10,7 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BENCHES = ("ring", "model")
+BENCHES = ("model", "inlock")
 NOMINAL_FF = 0.15
 DOUBLED_FF = 0.30
 RECORD_KEYS = ("bench", "corner", "cwire_ff", "command", "commit", "dirty_inputs", "started", "exit",
@@ -34,6 +34,10 @@ class Row:
         self.unit = entry.get("unit", "")
         self.stretch = bool(entry.get("stretch", False))
         self.corners = list(entry.get("corners", every_corner))
+        self.places = [()]
+        for name, values in entry.get("at", {}).items():
+            values = values if isinstance(values, list) else [values]
+            self.places = [place + (f"{name}={value}",) for place in self.places for value in values]
         if self.min is None and self.max is None:
             raise WireError(f"row {self.name} has neither min nor max")
 
@@ -55,17 +59,17 @@ class Row:
         return min(candidates)
 
 
-def load_rows(path):
-    """Locked rows whose figure the ring or model bench prints, in the file's order."""
+def load_rows(path, benches=BENCHES):
+    """Locked rows whose figure one of the benches prints, in the file's order."""
     with open(path, "rb") as stream:
         limits = tomllib.load(stream)
     every_corner = [corner["name"] for corner in limits.get("corner", [])]
     if not every_corner:
         raise WireError(f"{path} names no corner")
     rows = [Row(entry, every_corner) for entry in limits.get("spec", [])
-            if entry.get("figure", "").split(".", 1)[0] in BENCHES]
+            if entry.get("figure", "").split(".", 1)[0] in benches]
     if not rows:
-        raise WireError(f"{path} has no ring or model row")
+        raise WireError(f"{path} has no row of {' or '.join(benches)}")
     return rows
 
 
@@ -83,7 +87,7 @@ def load_pending(path):
 
 # Runs
 
-def read_record(path):
+def read_record(path, benches=BENCHES):
     record = {}
     for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
         if not line.strip():
@@ -103,8 +107,8 @@ def read_record(path):
         record["dirty_inputs"] = int(record["dirty_inputs"])
     except ValueError as error:
         raise WireError(f"{path}: {error}") from None
-    if record["bench"] not in BENCHES:
-        raise WireError(f"{path}: bench {record['bench']} is neither ring nor model")
+    if record["bench"] not in benches:
+        raise WireError(f"{path}: bench {record['bench']} is not one of {', '.join(benches)}")
     return record
 
 
@@ -123,7 +127,7 @@ def parse_where(where):
 
 
 def read_values(path, corner, cwire_ff):
-    """Figures of one run's spec/values.csv, by row; every line must be of this corner and load."""
+    """Figures of one run's spec/values.csv, by row and place ('divide=14'), every line of this corner and load."""
     path = pathlib.Path(path)
     if not path.exists():
         raise WireError(f"{path} is missing")
@@ -146,20 +150,21 @@ def read_values(path, corner, cwire_ff):
             raise WireError(f"{path}:{number}: {row} = {text}")
         if found != corner or not math.isclose(load, cwire_ff, rel_tol=1e-6):
             raise WireError(f"{path}:{number}: run at '{where}', expected {corner} with cwire {cwire_ff} fF")
-        if row in values:
-            raise WireError(f"{path}:{number}: a second value of {row}")
-        values[row] = value
+        place = tuple(f"{name}={changes[name]}" for name in changes if name != "cwire")
+        if (row, place) in values:
+            raise WireError(f"{path}:{number}: a second value of {row} at '{where}'")
+        values[(row, place)] = value
     return values
 
 
-def load_runs(folder):
+def load_runs(folder, benches=BENCHES):
     """Records and figures of every run under folder/records, keyed by bench, corner and load."""
     records = sorted((pathlib.Path(folder) / "records").glob("*.txt"))
     if not records:
         raise WireError(f"no run records under {folder}/records")
     runs = {}
     for path in records:
-        record = read_record(path)
+        record = read_record(path, benches)
         key = (record["bench"], record["corner"], record["cwire_ff"])
         if key in runs:
             raise WireError(f"{path}: a second run of {key}")
@@ -175,9 +180,12 @@ def load_runs(folder):
 
 def check_exit(record, rows):
     """signoff sim exits 1 exactly when a row of its bench missed or had no figure, else 0."""
-    judged = [row for row in rows if row.bench == record["bench"] and not row.stretch]
-    failed = [row.name for row in judged
-              if row.name not in record["figures"] or row.margin(record["figures"][row.name])[0] < 0]
+    judged = [row for row in rows if row.bench == record["bench"] and not row.stretch
+              and record["corner"] in row.corners]
+    failed = [row.name for row in judged for place in row.places
+              if (row.name, place) not in record["figures"]
+              or row.margin(record["figures"][(row.name, place)])[0] < 0]
+    failed = list(dict.fromkeys(failed))
     expected = 1 if failed else 0
     if record["exit"] != expected:
         raise WireError(f"{record['bench']} at {record['corner']}, {record['cwire_ff']} fF: signoff sim exited "
@@ -200,21 +208,23 @@ def check_commits(runs, same_inputs):
 # Table
 
 def build_table(rows, runs, pending):
-    """One entry a row and corner, with the figure at both loads; missing figures raise."""
+    """One entry a row, corner and place, with the figure at both loads; missing figures raise."""
     table = []
     for row in rows:
         for corner in row.corners:
-            entry = {"row": row, "corner": corner}
-            for label, load in (("nominal", NOMINAL_FF), ("doubled", DOUBLED_FF)):
-                run = runs.get((row.bench, corner, load))
-                if run is None:
-                    raise WireError(f"no {row.bench} run at {corner} with {load} fF")
-                value = run["figures"].get(row.name)
-                # A pending or stretch row may still lack its figure; it is shown as such
-                if value is None and row.name not in pending and not row.stretch:
-                    raise WireError(f"{row.name} has no figure in {row.bench} at {corner}, {load} fF")
-                entry[label] = value
-            table.append(entry)
+            for place in row.places:
+                where = " ".join((corner, *place))
+                entry = {"row": row, "corner": where}
+                for label, load in (("nominal", NOMINAL_FF), ("doubled", DOUBLED_FF)):
+                    run = runs.get((row.bench, corner, load))
+                    if run is None:
+                        raise WireError(f"no {row.bench} run at {corner} with {load} fF")
+                    value = run["figures"].get((row.name, place))
+                    # A pending or stretch row may still lack its figure; it is shown as such
+                    if value is None and row.name not in pending and not row.stretch:
+                        raise WireError(f"{row.name} has no figure in {row.bench} at {where}, {load} fF")
+                    entry[label] = value
+                table.append(entry)
     return table
 
 
@@ -257,7 +267,7 @@ def move_cells(row, entry):
     return [f"{move:+.4g}", share]
 
 
-def render(table, runs, head, date, command):
+def render(table, runs, head, date, command, benches=BENCHES):
     lines = [
         "# Wire-load margins",
         "",
@@ -268,9 +278,9 @@ def render(table, runs, head, date, command):
         "",
         "On ASAP7 no analog block is drawn, so the layout step is the wire load doubled. Every local "
         f"net carries the `cwire` capacitor ({NOMINAL_FF:.2f} fF at every corner, scaled by `cscale`). "
-        "The `ring` and `model` benches were run at each corner with the configured value and with "
-        f"`--at cwire={DOUBLED_FF:.2f}e-15`, and the rows below are every locked row that these two "
-        "benches give, at the corners that the row names.",
+        f"The {' and '.join(f'`{bench}`' for bench in benches)} benches were run at each corner with the "
+        f"configured value and with `--at cwire={DOUBLED_FF:.2f}e-15`, and the rows below are every locked "
+        "row that these benches give, at the corners and places that the row names.",
         "",
         "The margin is the distance from the figure to the limit in the row's unit, positive when the "
         "row is met, and also as a percentage of the limit. The move is the margin at "
@@ -318,13 +328,13 @@ def render(table, runs, head, date, command):
     lines += [
         "", "## Runs", "",
         "Each run is one `signoff sim` of one bench at one corner and load, in its own `--out` folder "
-        "under build/wire. CPU is user plus system time of the whole run, ngspice included. The loop "
-        "bench and the benches of the other rows were not run.",
+        "under build/wire. CPU is user plus system time of the whole run, ngspice included. The "
+        "benches of the other rows were not run.",
         "",
         "| Bench | Corner | cwire (fF) | Commit | Exit | CPU (s) | Wall (s) | Command |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for key in sorted(runs, key=lambda key: (BENCHES.index(key[0]), key[1], key[2])):
+    for key in sorted(runs, key=lambda key: (benches.index(key[0]), key[1], key[2])):
         record = runs[key]
         lines.append(f"| {record['bench']} | {record['corner']} | {record['cwire_ff']:.2f} | "
                      f"{record['commit'][:7]} | {record['exit']} | {record['cpu_s']:.0f} | "
@@ -350,7 +360,7 @@ def inputs_match(inputs):
 
 
 def main(argv=None, same_inputs=None, head=None):
-    parser = argparse.ArgumentParser(description="margins of the ring and model rows at two wire loads")
+    parser = argparse.ArgumentParser(description="margins of the benches' rows at two wire loads")
     parser.add_argument("--runs", required=True, help="folder with records/ of make wire-runs")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "roavel.limits.toml"))
     parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
@@ -358,11 +368,13 @@ def main(argv=None, same_inputs=None, head=None):
     parser.add_argument("--command", default="make wire-margins")
     parser.add_argument("--inputs", default="", help="paths whose change since a run voids it")
     parser.add_argument("--date", help="date for the header (default today, UTC)")
+    parser.add_argument("--benches", default=" ".join(BENCHES), help="benches whose rows are tabled")
     args = parser.parse_args(argv)
 
-    rows = load_rows(args.limits)
+    benches = tuple(args.benches.split())
+    rows = load_rows(args.limits, benches)
     pending = load_pending(args.pending)
-    runs = load_runs(args.runs)
+    runs = load_runs(args.runs, benches)
     for record in runs.values():
         check_exit(record, rows)
     if same_inputs is None:
@@ -376,7 +388,7 @@ def main(argv=None, same_inputs=None, head=None):
 
     table = build_table(rows, runs, pending)
     date = args.date or datetime.datetime.now(datetime.timezone.utc).date().isoformat()
-    pathlib.Path(args.out).write_text(render(table, runs, head, date, args.command))
+    pathlib.Path(args.out).write_text(render(table, runs, head, date, args.command, benches))
     print(f"wrote {args.out}: {len(table)} rows and corners from {len(runs)} runs", flush=True)
 
     missed = misses(table)

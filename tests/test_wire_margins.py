@@ -28,9 +28,10 @@ def copy_runs(tmp_path, ring_ss_doubled=None, exit_code=None):
     return runs
 
 
-def run_main(runs, out, same=True):
-    return wm.main(["--runs", str(runs), "--limits", str(CASES / "limits.toml"),
-                    "--pending", str(CASES / "pending"), "--out", str(out), "--date", "2026-01-01"],
+def run_main(runs, out, same=True, cases=CASES, benches="ring model"):
+    return wm.main(["--runs", str(runs), "--limits", str(cases / "limits.toml"),
+                    "--pending", str(cases / "pending"), "--out", str(out), "--date", "2026-01-01",
+                    "--benches", benches],
                    same_inputs=lambda commit: same, head="f" * 40)
 
 
@@ -125,14 +126,51 @@ def test_garbled_record_fails(tmp_path):
         run_main(runs, tmp_path / "wire_margins.md")
 
 
-def test_locked_rows_of_ring_and_model():
-    print("rows of the locked limits that the two benches give")
+def test_locked_rows_of_model_and_inlock():
+    print("rows of the locked limits that the model and in-lock benches give")
     rows = wm.load_rows(ROOT / "signoff" / "roavel.limits.toml")
     assert [row.name for row in rows] == [
         "range_low", "range_high", "band_overlap", "bandwidth_low", "bandwidth_high", "peaking",
-        "lock_time", "random_jitter", "random_jitter_stretch"]
+        "lock_time", "ref_spur", "ref_spur_stretch", "random_jitter", "random_jitter_stretch", "power",
+        "lock_count", "lock_correction", "model_agreement"]
     assert [row.corners for row in rows if row.name == "random_jitter"] == [["tt"]]
     assert all(row.corners == ["tt", "ss", "ff"] for row in rows[:7])
+    spur = next(row for row in rows if row.name == "ref_spur")
+    assert spur.places == [("divide=14",), ("divide=16",), ("divide=18",)]
+    assert next(row for row in rows if row.name == "peaking").places == [()]
+
+
+INLOCK = ROOT / "tests" / "cases" / "wire_margins_inlock"
+
+
+def copy_inlock_runs(tmp_path, doubled="inlock_tt_0.30.csv"):
+    runs = tmp_path / "inlock_runs"
+    (runs / "records").mkdir(parents=True)
+    for load in ("0.15", "0.30"):
+        values = INLOCK / (doubled if load == "0.30" else "inlock_tt_0.15.csv")
+        text = (INLOCK / f"inlock_tt_{load}.txt").read_text()
+        lines = [f"values = {values}" if line.startswith("values = ") else line for line in text.splitlines()]
+        (runs / "records" / f"inlock_tt_{load}.txt").write_text("\n".join(lines) + "\n")
+    return runs
+
+
+def test_rows_at_each_divide(tmp_path, capsys):
+    print("in-lock runs at tt: the spur at N = 18 misses with 0.30 fF")
+    out = tmp_path / "wire_margins.md"
+    assert run_main(copy_inlock_runs(tmp_path), out, cases=INLOCK, benches="inlock") == 1
+    text = out.read_text()
+    assert table_line(text, "ref_spur", "tt divide=14")[3:] == [
+        "-80", "+48", "+150.0", "-79", "+47", "+146.9", "-1", "-3.1"]
+    assert table_line(text, "ref_spur", "tt divide=18")[6] == "-30"
+    assert table_line(text, "power", "tt divide=16")[3] == "1.7"
+    assert "wire_margin_ref_spur at tt divide=18: -30 dBc" in capsys.readouterr().out
+
+
+def test_a_missing_divide_fails(tmp_path):
+    print("in-lock run at 0.30 fF with no spur at N = 16")
+    with pytest.raises(wm.WireError, match="ref_spur has no figure in inlock at tt divide=16, 0.3 fF"):
+        run_main(copy_inlock_runs(tmp_path, "inlock_tt_0.30_missing.csv"), tmp_path / "a.md",
+                 cases=INLOCK, benches="inlock")
 
 
 def test_largest_moves_are_named(tmp_path):
