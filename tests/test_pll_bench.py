@@ -281,8 +281,7 @@ def test_edge_jitter_needs_the_edge_bandwidth():
 
 def test_noise_file_reaches_the_model(tmp_path):
     print("the bench's noise file reads in the model at the nominal set's lock points")
-    if not pb.MODEL.exists():
-        pytest.skip("the model is not built")
+    assert pb.MODEL.exists(), "the model is not built; make test builds it first"
     ring = [("ring_devices", 2e-10, 5e-11), ("legs_bias", 5e-11, 2.5e-11)]
     pump = (np.array([1e4, 1e6, 1e9]), np.array([2e-22, 2e-23, 4e-23]))
     lock = {14: (2, 12, 0.3125), 16: (8, 14, 0.325), 18: (14, 15, 0.3375)}
