@@ -297,7 +297,7 @@ def bench_inlock(bench, divide, reltol):
 
     # preset
     bias = pb.operating_point(bench, pb.CENTRE, 8)
-    band, vctrl, freq, kvco, points, ratio = find_rate_preset(bench, divide, pb.initial_lines(bias, ""))
+    band, vctrl, freq, kvco, points, ratio = find_rate_preset(bench, divide, pb.oscillator_initial_lines(bias))
     code = pb.pump_code(kvco)
     print(f"preset band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, Kvco {kvco / 1e9:.3f} GHz/V, "
           f"pump code {code}", flush=True)

@@ -39,6 +39,11 @@ PRESET_TOLERANCE = 5e-5
 MAX_STEP = 2.0e-12
 REF_EDGE = 20e-12
 
+# Instance of the ring with its PLL loads in the oscillator decks, and its ports that the
+# operating point sets
+OSCILLATOR = "xosc."
+OSCILLATOR_PORTS = ("nbias", "pbias", "vpre")
+
 # Closed-loop run: cycles before the step, after it, and judged at the end
 BEFORE_CYCLES = 4
 AFTER_CYCLES = 24
@@ -150,8 +155,8 @@ class Bench:
                 out = self.folder / "kit_cells.sp"
                 kit_cells.kit_cells_netlist(kit_cells.cells_in_spice(kit_users), str(out))
                 paths.append(str(out))
-            paths.append(str(ROOT / "benches" / "loads" / "sampler_clock_load.sp"))
-            paths.append(str(ROOT / "benches" / "loads" / "reference_driver.sp"))
+            paths += [str(path) for path in pll_blocks.CHAIN_FILES]
+            paths.append(str(pll_blocks.REFERENCE_DRIVER))
             paths.append(str(ROOT / "spice" / "pll.sp"))
             self._includes = list(dict.fromkeys(paths))
         return self._includes
@@ -217,6 +222,24 @@ def pump_state(bench, code, vctrl):
 
 def initial_lines(state, prefix):
     return [f".ic v({prefix}{name})={state[name]:.6f}" for name in sorted(state)]
+
+
+def oscillator_initial_lines(state):
+    """The operating point as .ic lines of a deck that holds the ring with its PLL loads as xosc.
+
+    The bias outputs are ports of ring_pll_loads and keep their top-level names, while the
+    nodes inside the bias block and the ring's legs sit under the instance.
+    """
+    lines = []
+    for name in sorted(state):
+        if name in OSCILLATOR_PORTS:
+            node = name
+        elif name.startswith(("xbias.", "xring.")):
+            node = OSCILLATOR + name
+        else:
+            raise BenchError(f"operating point node {name} is neither a port nor inside the ring with its loads")
+        lines.append(f".ic v({node})={state[name]:.6f}")
+    return lines
 
 
 def counter_next(state, select):
@@ -697,7 +720,7 @@ def ring_phase_noise(bench, divide, band, vctrl):
     (work / "ring_phase_noise.txt").unlink(missing_ok=True)
     command = [str(ISF), "ring", "--header", isf_header(bench.folder)]
     netlists = [line.split(None, 1)[1] for line in ng.netlist_lines(block_files())]
-    for path in [*netlists, str(ROOT / "benches" / "loads" / "sampler_clock_load.sp")]:
+    for path in [*netlists, *map(str, pll_blocks.CHAIN_FILES)]:
         command += ["--netlist", path]
     command += ["--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}",
                 "--f0-guess", f"{divide * pll_blocks.REF_HZ:.6g}"]
@@ -867,7 +890,7 @@ def find_loop_preset(bench, figures, runs):
 
     corner = ng.corner_name()
     bias = operating_point(bench, CENTRE, 8)
-    band, vctrl, freq, kvco, points, _ = inlock.find_rate_preset(bench, DIVIDE, initial_lines(bias, ""))
+    band, vctrl, freq, kvco, points, _ = inlock.find_rate_preset(bench, DIVIDE, oscillator_initial_lines(bias))
     code = pump_code(kvco)
     print(f"preset band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.4f} GHz, "
           f"Kvco {kvco / 1e9:.3f} GHz/V, pump code {code}", flush=True)

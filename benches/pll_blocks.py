@@ -17,8 +17,13 @@ import ngspice_run as ng  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
-CLOCK_LOAD = ROOT / "benches" / "loads" / "sampler_clock_load.sp"
-REFERENCE_DRIVER = ROOT / "benches" / "loads" / "reference_driver.sp"
+LOADS = ROOT / "benches" / "loads"
+CLOCK_LOAD = LOADS / "sampler_clock_load.sp"
+SAMPLER_LOADS = LOADS / "sampler_loads.sp"
+RING_PLL_LOADS = LOADS / "ring_pll_loads.sp"
+REFERENCE_DRIVER = LOADS / "reference_driver.sp"
+# The ring with its PLL loads, and the sampler loads it is built of
+CHAIN_FILES = [CLOCK_LOAD, SAMPLER_LOADS, RING_PLL_LOADS]
 
 BLOCK_FILES = {
     "bias": "spice/bias.sp",
@@ -66,7 +71,7 @@ def set_params(text, values):
 
 
 def netlist(folder, blocks):
-    """Include lines for the blocks, their kit cells, the sampler clock load and the reference driver."""
+    """Include lines for the blocks, their kit cells, the ring with its PLL loads and the reference driver."""
     paths = [str(ROOT / BLOCK_FILES[b]) for b in blocks]
     lines = ng.netlist_lines([BLOCK_FILES[b] for b in blocks])
     if not os.environ.get("SIGNOFF_NETLIST"):
@@ -75,7 +80,7 @@ def netlist(folder, blocks):
             out = folder / "kit_cells.sp"
             kit_cells.kit_cells_netlist(kit_cells.cells_in_spice(users), str(out))
             lines.insert(0, f".include {out}")
-    lines.append(f".include {CLOCK_LOAD}")
+    lines += [f".include {path}" for path in CHAIN_FILES]
     lines.append(f".include {REFERENCE_DRIVER}")
     return lines
 

@@ -18,7 +18,6 @@ import pll_bench as pb  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOOL = ROOT / "build" / "isf" / "roavel_isf"
-CLOCK_LOAD = ROOT / "benches" / "loads" / "sampler_clock_load.sp"
 FILES = ["spice/bias.sp", "spice/ring.sp", "spice/div2.sp", "spice/phase_buffer.sp"]
 
 RATES = {14: 3.5e9, 16: 4.0e9, 18: 4.5e9}
@@ -282,7 +281,7 @@ def find_band(bench, initial, targets):
 def circuit(bench, band, vctrl):
     """The ring deck's body with its parameters, and its initial state file."""
     state = pb.operating_point(bench, vctrl, band)
-    (bench.folder / "psij_initial.inc").write_text("\n".join(pb.initial_lines(state, "")) + "\n")
+    (bench.folder / "psij_initial.inc").write_text("\n".join(pb.oscillator_initial_lines(state)) + "\n")
     text = pb.set_params((pb.DECKS / "psij_ring.sp").read_text(), {"vtune": vctrl, **pb.bits("band", band, 4)})
     return text.split("\n", 1)
 
@@ -324,7 +323,8 @@ def isf_run(bench, name, band, vctrl, rate):
     if not header:
         header = str(bench.folder / "psij_header.sp")
         pathlib.Path(header).write_text("\n".join(ng.header_lines()) + "\n")
-    netlists = [line.split(None, 1)[1] for line in ng.netlist_lines(FILES)] + [str(CLOCK_LOAD)]
+    netlists = [line.split(None, 1)[1] for line in ng.netlist_lines(FILES)]
+    netlists += [str(path) for path in pb.pll_blocks.CHAIN_FILES]
     work = bench.folder / name
     work.mkdir(exist_ok=True)
     command = [str(TOOL), "supply", "--header", header, *sum((["--netlist", n] for n in netlists), []),
@@ -418,7 +418,7 @@ def main(argv=None):
     bench = pb.Bench(folder, FILES)
 
     bias = pb.operating_point(bench, pb.CENTRE, 8)
-    presets = find_band(bench, pb.initial_lines(bias, ""), [RATES[n] for n in divides])
+    presets = find_band(bench, pb.oscillator_initial_lines(bias), [RATES[n] for n in divides])
 
     # ISF of every rate first, to choose where the slow tone runs
     # Half a 10 MHz period is 50 ns of transient, two thirds of a rate's CPU, and the

@@ -15,7 +15,9 @@ import ngspice_run as ng  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 BLOCKS = ["bias", "ring", "div2", "div79", "phase_buffer", "pfd"]
-LOADS = ["benches/loads/sampler_clock_load.sp", "benches/loads/reference_driver.sp"]
+LOADS = ["benches/loads/sampler_clock_load.sp", "benches/loads/sampler_loads.sp",
+         "benches/loads/ring_pll_loads.sp", "benches/loads/reference_driver.sp"]
+RING_PLL_LOADS = ROOT / "benches" / "loads" / "ring_pll_loads.sp"
 
 # The ring cases are the preset search's loop_osc deck, less its first divider or
 # with the counter added, so that they start as the loop runs do.
@@ -60,14 +62,33 @@ def stop_of(case):
     return {"detector": DETECTOR_STOP, "ring_dividers": DIVIDER_STOP}.get(case, RING_STOP)
 
 
+def undivided_chain(source, folder):
+    """The ring with its PLL loads less its first divider and that divider's wire, as ring_pll_loads_undivided."""
+    lines = pathlib.Path(source).read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(("xdiv2 ", "cw_ckdiv2 ", "cw_ckdiv2b "))]
+    if len(kept) != len(lines) - 3:
+        raise ProbeError(f"{source} has no first divider with its two wire loads")
+    text = "\n".join(kept) + "\n"
+    renamed = re.sub(r"^(\.subckt|\.ends)\s+ring_pll_loads\b", r"\1 ring_pll_loads_undivided", text, flags=re.M | re.I)
+    if renamed.count("ring_pll_loads_undivided") != 2:
+        raise ProbeError(f"{source} does not hold the subcircuit ring_pll_loads")
+    path = folder / "ring_pll_loads_undivided.sp"
+    path.write_text(renamed)
+    return path
+
+
 def ring_deck(bench, case, step, band):
     """loop_osc at the step, cut down or extended for the case."""
     values = {"vtune": VCTRL, "tmax": step, "tstop": stop_of(case), **pb.bits("band", band, 4)}
     lines = bench.deck("loop_osc.sp", values).splitlines()
-    if not any(line.startswith("xdiv2 ") for line in lines):
-        raise ProbeError("loop_osc.sp has no first divider")
+    chain = [k for k, line in enumerate(lines) if re.search(r"\sring_pll_loads\s*$", line)]
+    if len(chain) != 1:
+        raise ProbeError("loop_osc.sp does not hold the ring with its PLL loads once")
+
+    # Swap in the chain without its first divider
     if case == "ring":
-        lines = [line for line in lines if not line.startswith(("xdiv2 ", "cw_ckdiv2"))]
+        lines[chain[0]] = re.sub(r"ring_pll_loads\s*$", "ring_pll_loads_undivided", lines[chain[0]])
+        lines.insert(1, f".include {undivided_chain(RING_PLL_LOADS, bench.folder)}")
     if case == "ring_dividers":
         at = next((k for k, line in enumerate(lines) if line.startswith(".option")), None)
         if at is None:
@@ -181,7 +202,7 @@ def main(argv=None):
         bench = ProbeBench(folder, args.div79)
         try:
             state = pb.operating_point(bench, VCTRL, BANDS[corner])
-            (folder / "osc_initial.inc").write_text("\n".join(pb.initial_lines(state, "")) + "\n")
+            (folder / "osc_initial.inc").write_text("\n".join(pb.oscillator_initial_lines(state)) + "\n")
             for case in args.cases:
                 for step in args.steps:
                     result = run_one(bench, case, step * 1e-12, corner)

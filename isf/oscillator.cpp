@@ -30,7 +30,7 @@ void band_sources(std::ostringstream& out, int band) {
 std::string oscillator_deck(const std::string& title, const std::vector<std::string>& includes,
                             const OscillatorDeck& deck) {
     if (deck.band < 0 || deck.band > 15) throw SimError("band " + std::to_string(deck.band) + " is outside 0 to 15");
-    if (deck.buffer_supply.size() != 8) throw SimError("eight buffer supplies are needed");
+    if (deck.lane_supply.empty()) throw SimError("the phase buffers need a supply node");
     std::ostringstream out;
     out << "* " << title << "\n";
     for (const auto& line : includes) out << line << "\n";
@@ -44,14 +44,8 @@ std::string oscillator_deck(const std::string& title, const std::vector<std::str
     out << "vtune tune 0 " << number(deck.vctrl) << "\nrtune tune vctrl {7e3*rscale}\n";
 
     out << "\n* ring, first divider, phase buffers and sampler clock loads as in the PLL\n";
-    out << "xbias vddq 0 en nbias pbias vpre bias\n";
-    out << "xring vddq 0 vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring\n";
-    out << "xdiv2 vddq 0 tap ckdiv2 ckdiv2b div2\n";
-    for (int k = 0; k < 8; ++k) out << "xbuf" << k << " vddq " << deck.buffer_supply[k] << " 0 p" << k << " ck" << k << " phase_buffer\n";
-    for (int k = 0; k < 8; ++k)
-        for (int j = 0; j < 4; ++j)
-            out << "xload" << k << "_" << j << " " << deck.buffer_supply[k] << " 0 ck" << k << " sampler_clock_load\n";
-    out << "cw_ckdiv2 ckdiv2 0 {cwire*cscale}\ncw_ckdiv2b ckdiv2b 0 {cwire*cscale}\n";
+    out << oscillator_instance << " vddq " << deck.lane_supply << " 0 en vctrl b0 b1 b2 b3 hold nbias pbias vpre";
+    out << " p0 p1 p2 p3 p4 p5 p6 p7\n+ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap ckdiv2 ckdiv2b ring_pll_loads\n";
 
     if (!deck.extra.empty()) {
         out << "\n* measurement stimulus\n";
@@ -105,8 +99,16 @@ std::map<std::string, double> operating_point(const std::filesystem::path& folde
 std::vector<std::string> start_lines(const std::map<std::string, double>& state, double vctrl) {
     std::vector<std::string> lines{".ic v(vctrl)=" + number(vctrl) + " v(p0)=0 v(p4)={vdd}"};
     for (const auto& [name, value] : state) {
-        char text[160];
-        std::snprintf(text, sizeof text, ".ic v(%s)=%.6f", name.c_str(), value);
+        // Keep the bias outputs at the top, since they are ports of the instance
+        std::string node;
+        if (name == "nbias" || name == "pbias" || name == "vpre")
+            node = name;
+        else if (name.rfind("xbias.", 0) == 0 || name.rfind("xring.", 0) == 0)
+            node = oscillator_instance + "." + name;
+        else
+            throw SimError("operating point node " + name + " is neither a port nor inside the ring with its loads");
+        char text[200];
+        std::snprintf(text, sizeof text, ".ic v(%s)=%.6f", node.c_str(), value);
         lines.push_back(text);
     }
     return lines;

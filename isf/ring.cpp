@@ -130,9 +130,11 @@ std::string fmt(double value) {
     return text;
 }
 
+std::string ground_column() { return "v(" + ring_ground + ")"; }
+
 const std::vector<std::string>& ring_columns() {
     static const std::vector<std::string> names{"v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(p4)",
-                                                "v(p5)", "v(p6)", "v(p7)", "v(xring.vgnd)"};
+                                                "v(p5)", "v(p6)", "v(p7)", ground_column()};
     return names;
 }
 
@@ -413,7 +415,7 @@ NoiseSets noise_run(const fs::path& work, const std::vector<std::string>& includ
         std::ostringstream lines;
         double phase = two_pi * m / points;
         for (int j = 0; j < 8; ++j) lines << "alter vf" << j << " = " << fmt(w.at("v(p" + std::to_string(j) + ")", phase)) << "\n";
-        lines << "alter vfg = " << fmt(w.at("v(xring.vgnd)", phase)) << "\n";
+        lines << "alter vfg = " << fmt(w.at(ground_column(), phase)) << "\n";
         return lines.str();
     }, expect);
     auto run = run_deck(work, "ring_noise", ring.str(), expect);
@@ -428,7 +430,7 @@ NoiseSets noise_run(const fs::path& work, const std::vector<std::string>& includ
     legs << "vfg fg 0 0.33\nvmg fg vgnd 0\nhsg sg 0 vmg 1\nrsg sg 0 1k\n";
     std::vector<std::string> expect_legs;
     legs << noise_sweep({"g"}, points, [&](int m) {
-        return "alter vfg = " + fmt(w.at("v(xring.vgnd)", two_pi * m / points)) + "\n";
+        return "alter vfg = " + fmt(w.at(ground_column(), two_pi * m / points)) + "\n";
     }, expect_legs);
     auto legs_run = run_deck(work, "legs_noise", legs.str(), expect_legs);
     cpu += legs_run.cpu_s;
@@ -455,7 +457,7 @@ void write_waveform(const fs::path& path, const Waveforms& w) {
     for (int k = 0; k <= 200; ++k) {
         double x = two_pi * k / 200;
         char line[120];
-        std::snprintf(line, sizeof line, "%.6f,%.6f,%.6f,%.6f\n", x, w.at("v(p0)", x), w.at("v(p4)", x), w.at("v(xring.vgnd)", x));
+        std::snprintf(line, sizeof line, "%.6f,%.6f,%.6f,%.6f\n", x, w.at("v(p0)", x), w.at("v(p4)", x), w.at(ground_column(), x));
         out << line;
     }
     if (!out) throw std::runtime_error("cannot write " + path.string());
@@ -504,7 +506,7 @@ int ring_main(const Options& options) {
     int node_kicks = (kicks - ground_kicks) / 2;
     std::vector<NodeSpec> nodes{{"p0", "p0", "v(p0)", 0.6e-15, 1.75, kicks - ground_kicks - node_kicks, 2},
                                 {"p4", "p4", "v(p4)", 0.6e-15, 1.75, node_kicks, 2},
-                                {"vgnd", "xring.vgnd", "v(xring.vgnd)", 20e-15, 2.25, ground_kicks, 1}};
+                                {"vgnd", ring_ground, ground_column(), 20e-15, 2.25, ground_kicks, 1}};
     auto plan = plan_kicks(nodes, w, scale);
     auto run = kick_run(work, "ring_kicks", includes, base, nodes, plan, w, cpu);
     const auto& lead = run.lead;

@@ -241,7 +241,7 @@ int supply_run(const Options& options) {
     OscillatorDeck deck;
     deck.band = band;
     deck.vctrl = vctrl;
-    deck.buffer_supply.assign(8, "vddlp");
+    deck.lane_supply = "vddlp";
     deck.extra = {pulse_source("vvddlp", "vddlp", level, pulses, ramp)};
     deck.initial = start_lines(operating_point(work, includes, band, vctrl, &cpu), vctrl);
     deck.control = {"wrdata supply.txt v(p0) v(ck0)"};

@@ -48,38 +48,7 @@ xrefdrv vddr 0 refsrc ref reference_driver
 * PLL with 32 sampler clock loads
 xpll vddq vddl 0 en ref b0 b1 b2 b3 s0 s1 icp0 icp1 icp2 icp3 icp4 hold fup fdn
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb ckdiv2 vctrl vc1 up dn pll
-xload0_0 vddl 0 ck0 sampler_clock_load
-xload0_1 vddl 0 ck0 sampler_clock_load
-xload0_2 vddl 0 ck0 sampler_clock_load
-xload0_3 vddl 0 ck0 sampler_clock_load
-xload1_0 vddl 0 ck1 sampler_clock_load
-xload1_1 vddl 0 ck1 sampler_clock_load
-xload1_2 vddl 0 ck1 sampler_clock_load
-xload1_3 vddl 0 ck1 sampler_clock_load
-xload2_0 vddl 0 ck2 sampler_clock_load
-xload2_1 vddl 0 ck2 sampler_clock_load
-xload2_2 vddl 0 ck2 sampler_clock_load
-xload2_3 vddl 0 ck2 sampler_clock_load
-xload3_0 vddl 0 ck3 sampler_clock_load
-xload3_1 vddl 0 ck3 sampler_clock_load
-xload3_2 vddl 0 ck3 sampler_clock_load
-xload3_3 vddl 0 ck3 sampler_clock_load
-xload4_0 vddl 0 ck4 sampler_clock_load
-xload4_1 vddl 0 ck4 sampler_clock_load
-xload4_2 vddl 0 ck4 sampler_clock_load
-xload4_3 vddl 0 ck4 sampler_clock_load
-xload5_0 vddl 0 ck5 sampler_clock_load
-xload5_1 vddl 0 ck5 sampler_clock_load
-xload5_2 vddl 0 ck5 sampler_clock_load
-xload5_3 vddl 0 ck5 sampler_clock_load
-xload6_0 vddl 0 ck6 sampler_clock_load
-xload6_1 vddl 0 ck6 sampler_clock_load
-xload6_2 vddl 0 ck6 sampler_clock_load
-xload6_3 vddl 0 ck6 sampler_clock_load
-xload7_0 vddl 0 ck7 sampler_clock_load
-xload7_1 vddl 0 ck7 sampler_clock_load
-xload7_2 vddl 0 ck7 sampler_clock_load
-xload7_3 vddl 0 ck7 sampler_clock_load
+xloads vddl 0 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 sampler_loads
 
 * start from the preset, with bias and pump at their operating point
 .ic v(vctrl)={vstart} v(vc1)={vstart} v(xpll.p0)=0 v(xpll.p4)={vdd}

@@ -72,38 +72,7 @@ xbuf4 vddq vddl vss p4 ck4 phase_buffer
 xbuf5 vddq vddl vss p5 ck5 phase_buffer
 xbuf6 vddq vddl vss p6 ck6 phase_buffer
 xbuf7 vddq vddl vss p7 ck7 phase_buffer
-xs00 vddl vss ck0 sampler_clock_load
-xs01 vddl vss ck0 sampler_clock_load
-xs02 vddl vss ck0 sampler_clock_load
-xs03 vddl vss ck0 sampler_clock_load
-xs10 vddl vss ck1 sampler_clock_load
-xs11 vddl vss ck1 sampler_clock_load
-xs12 vddl vss ck1 sampler_clock_load
-xs13 vddl vss ck1 sampler_clock_load
-xs20 vddl vss ck2 sampler_clock_load
-xs21 vddl vss ck2 sampler_clock_load
-xs22 vddl vss ck2 sampler_clock_load
-xs23 vddl vss ck2 sampler_clock_load
-xs30 vddl vss ck3 sampler_clock_load
-xs31 vddl vss ck3 sampler_clock_load
-xs32 vddl vss ck3 sampler_clock_load
-xs33 vddl vss ck3 sampler_clock_load
-xs40 vddl vss ck4 sampler_clock_load
-xs41 vddl vss ck4 sampler_clock_load
-xs42 vddl vss ck4 sampler_clock_load
-xs43 vddl vss ck4 sampler_clock_load
-xs50 vddl vss ck5 sampler_clock_load
-xs51 vddl vss ck5 sampler_clock_load
-xs52 vddl vss ck5 sampler_clock_load
-xs53 vddl vss ck5 sampler_clock_load
-xs60 vddl vss ck6 sampler_clock_load
-xs61 vddl vss ck6 sampler_clock_load
-xs62 vddl vss ck6 sampler_clock_load
-xs63 vddl vss ck6 sampler_clock_load
-xs70 vddl vss ck7 sampler_clock_load
-xs71 vddl vss ck7 sampler_clock_load
-xs72 vddl vss ck7 sampler_clock_load
-xs73 vddl vss ck7 sampler_clock_load
+xloads vddl vss ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 sampler_loads
 cwck0 ck0 vss {cwire*cscale}
 cwck1 ck1 vss {cwire*cscale}
 cwck2 ck2 vss {cwire*cscale}

@@ -48,55 +48,12 @@ vctrls vcs 0 pwl(0 {level0}
 rctrl vcs vctrl 100
 cctrl vctrl vss {0.75p*cscale}
 
-* bias, ring and divide-by-2
-xbias vddq vss en nbias pbias vpre bias
-xring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring
-xdiv2 vddq vss tap ckdiv2 ckdiv2b div2
-cwdiv ckdiv2 vss {cwire*cscale}
-cwdivb ckdiv2b vss {cwire*cscale}
-cwvc vctrl vss {cwire*cscale}
+* bias, ring, divide-by-2 and the phase buffers, each with four sampler clock inputs
+xosc vddq vddl vss en vctrl b0 b1 b2 b3 hold nbias pbias vpre p0 p1 p2 p3 p4 p5 p6 p7
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap ckdiv2 ckdiv2b ring_pll_loads
 
-* phase buffers, each with four sampler clock inputs
-xbuf0 vddq vddl vss p0 ck0 phase_buffer
-xbuf1 vddq vddl vss p1 ck1 phase_buffer
-xbuf2 vddq vddl vss p2 ck2 phase_buffer
-xbuf3 vddq vddl vss p3 ck3 phase_buffer
-xbuf4 vddq vddl vss p4 ck4 phase_buffer
-xbuf5 vddq vddl vss p5 ck5 phase_buffer
-xbuf6 vddq vddl vss p6 ck6 phase_buffer
-xbuf7 vddq vddl vss p7 ck7 phase_buffer
-xs00 vddl vss ck0 sampler_clock_load
-xs01 vddl vss ck0 sampler_clock_load
-xs02 vddl vss ck0 sampler_clock_load
-xs03 vddl vss ck0 sampler_clock_load
-xs10 vddl vss ck1 sampler_clock_load
-xs11 vddl vss ck1 sampler_clock_load
-xs12 vddl vss ck1 sampler_clock_load
-xs13 vddl vss ck1 sampler_clock_load
-xs20 vddl vss ck2 sampler_clock_load
-xs21 vddl vss ck2 sampler_clock_load
-xs22 vddl vss ck2 sampler_clock_load
-xs23 vddl vss ck2 sampler_clock_load
-xs30 vddl vss ck3 sampler_clock_load
-xs31 vddl vss ck3 sampler_clock_load
-xs32 vddl vss ck3 sampler_clock_load
-xs33 vddl vss ck3 sampler_clock_load
-xs40 vddl vss ck4 sampler_clock_load
-xs41 vddl vss ck4 sampler_clock_load
-xs42 vddl vss ck4 sampler_clock_load
-xs43 vddl vss ck4 sampler_clock_load
-xs50 vddl vss ck5 sampler_clock_load
-xs51 vddl vss ck5 sampler_clock_load
-xs52 vddl vss ck5 sampler_clock_load
-xs53 vddl vss ck5 sampler_clock_load
-xs60 vddl vss ck6 sampler_clock_load
-xs61 vddl vss ck6 sampler_clock_load
-xs62 vddl vss ck6 sampler_clock_load
-xs63 vddl vss ck6 sampler_clock_load
-xs70 vddl vss ck7 sampler_clock_load
-xs71 vddl vss ck7 sampler_clock_load
-xs72 vddl vss ck7 sampler_clock_load
-xs73 vddl vss ck7 sampler_clock_load
+* wire on vctrl and the clock lines
+cwvc vctrl vss {cwire*cscale}
 cwck0 ck0 vss {cwire*cscale}
 cwck1 ck1 vss {cwire*cscale}
 cwck2 ck2 vss {cwire*cscale}
