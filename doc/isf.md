@@ -15,7 +15,7 @@ build/isf/roavel_isf ring --header FILE --netlist FILE [--netlist FILE ...] --wo
 | Option | Default | Meaning |
 |---|---|---|
 | `--header` | | ngspice lines with the corner's models, `.temp` and the `.param` values `vdd`, `vdd_lane`, `rscale`, `cscale`, `cwire` and `vt_sigma_fin`. Inside sign-off this is `$SIGNOFF_HEADER`; outside it, what `header_lines()` of `benches/ngspice_run.py` writes |
-| `--netlist` | | Netlist to include, repeatable. Inside sign-off `$SIGNOFF_NETLIST` and `benches/loads/sampler_clock_load.sp`; outside it `spice/bias.sp`, `spice/ring.sp`, `spice/div2.sp`, `spice/phase_buffer.sp` and the same load |
+| `--netlist` | | Netlist to include, repeatable. Inside sign-off `$SIGNOFF_NETLIST` and the three load files `benches/loads/sampler_clock_load.sp`, `sampler_loads.sp` and `ring_pll_loads.sp`; outside it `spice/bias.sp`, `spice/ring.sp`, `spice/div2.sp`, `spice/phase_buffer.sp` and the same loads. The oscillator deck holds the ring with its PLL loads as one instance of `ring_pll_loads` (`xosc`) and fails without it |
 | `--work` | | Run folder for decks, logs and outputs |
 | `--band`, `--vctrl` | | Band code (0 to 15) and control voltage of the run |
 | `--kicks` | 30 | Full-charge kicks in the transient, 20 to 50. One in nine goes to `vgnd` (at least 3), the rest is split between `p0` and `p4`, and five half-charge kicks are added |
@@ -68,7 +68,7 @@ The deck is the ring with its loads as in the PLL: the bias block, the ring, the
 
 ### Kicks
 
-A kick is a current pulse into the node (0.5 ps rise, 1 ps flat, 0.5 ps fall), so its charge is 1.5 ps times its peak. The kicks are 0.6 fC on `p0` and `p4` and 20 fC on `vgnd` (`xring.vgnd`, the ring's internal virtual ground), about 2 % of each node's q_max. At half of that, the half-charge kicks differed from their full ones by up to 12 % of the largest Gamma at tt, which is the edge fit's noise at that charge, not the ring's nonlinearity. The target phases of each node are spread evenly over the cycle, and the kicks are placed greedily: the next kick is the pending one that can come first after the spacing of the one before (1.75 cycles after a ring-node kick and 2.25 cycles after a `vgnd` kick). Every node gets half-charge kicks (two on `p0`, two on `p4`, one on `vgnd`), each placed right after its full-charge kick at the same phase. Each node's kicks alternate in sign, and the `vgnd` kicks come after all others, because each of them moves the ring's phase by about 0.17 rad, which would carry later kicks away from their target phases and bunch them.
+A kick is a current pulse into the node (0.5 ps rise, 1 ps flat, 0.5 ps fall), so its charge is 1.5 ps times its peak. The kicks are 0.6 fC on `p0` and `p4` and 20 fC on `vgnd` (`xosc.xring.vgnd`, the ring's internal virtual ground), about 2 % of each node's q_max. At half of that, the half-charge kicks differed from their full ones by up to 12 % of the largest Gamma at tt, which is the edge fit's noise at that charge, not the ring's nonlinearity. The target phases of each node are spread evenly over the cycle, and the kicks are placed greedily: the next kick is the pending one that can come first after the spacing of the one before (1.75 cycles after a ring-node kick and 2.25 cycles after a `vgnd` kick). Every node gets half-charge kicks (two on `p0`, two on `p4`, one on `vgnd`), each placed right after its full-charge kick at the same phase. Each node's kicks alternate in sign, and the `vgnd` kicks come after all others, because each of them moves the ring's phase by about 0.17 rad, which would carry later kicks away from their target phases and bunch them.
 
 With `--f0-guess` the kicks are placed from that frequency at an unknown phase, and no free run is made. The phases are measured afterwards in either case.
 
