@@ -13,6 +13,7 @@ import ring_figures as rf  # noqa: E402
 BLOCKS = ["spice/bias.sp", "spice/ring.sp", "spice/phase_buffer.sp", "spice/sampler.sp"]
 HERE = pathlib.Path(__file__).resolve().parent
 CLOCK_LOAD = HERE / "loads" / "sampler_clock_load.sp"
+SAMPLER_LOADS = HERE / "loads" / "sampler_loads.sp"
 LEGS_OP = HERE / "decks" / "ring_legs_op.sp"
 NOISE = HERE / "decks" / "ring_noise.sp"
 BIAS = HERE.parent / "spice" / "bias.sp"
@@ -51,7 +52,7 @@ def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu
     """Ring with taps, eight buffers and their 32 loads at one band, hold high."""
     lines = [f"* {title}", *ng.header_lines(), *ng.netlist_lines(BLOCKS)]
     if load == "clock":
-        lines.append(f".include {CLOCK_LOAD}")
+        lines += [f".include {CLOCK_LOAD}", f".include {SAMPLER_LOADS}"]
 
     # supplies, measured apart
     lines += [
@@ -97,11 +98,10 @@ def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu
     for k in range(8):
         lines.append(f"xbuf{k} vddi vddl vss p{k} ck{k} phase_buffer")
         lines.append(f"cwck{k} ck{k} vss {{cwire*cscale}}")
-        for j in range(4):
-            if load == "clock":
-                lines.append(f"xs{k}{j} vdds vss ck{k} sampler_clock_load")
-            else:
-                lines.append(f"xs{k}{j} vdds vss ck{k} dp dn op{k}{j} on{k}{j} sampler")
+        if load != "clock":
+            lines += [f"xs{k}{j} vdds vss ck{k} dp dn op{k}{j} on{k}{j} sampler" for j in range(4)]
+    if load == "clock":
+        lines.append("xloads vdds vss " + " ".join(f"ck{k}" for k in range(8)) + " sampler_loads")
 
     # The transient starts from the bias nodes' operating point instead of solving the
     # whole ring, whose operating point fails at the cold corners. The 100 Gohm shunt

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import netlist_stats  # noqa: E402
 import pll_bench as pb  # noqa: E402
 import pll_blocks  # noqa: E402
+import ring  # noqa: E402
 import step_probe  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
@@ -75,6 +76,18 @@ def test_sampler_decks_hold_the_loads_once(deck):
     assert len(found) == 1
     assert found[0][1:-1] == ["vddl", SAMPLER_DECKS[deck], *[f"ck{k}" for k in range(8)]]
     assert instances(lines, "sampler_clock_load") == []
+
+
+def test_ring_bench_clock_loads_are_sampler_loads():
+    print("ring bench: the clock-load deck holds sampler_loads on vdds, the sampler deck 32 samplers")
+    clock = joined_lines(ring.deck("centre_clock", 4, "0.325", "clock", 1e-9, ["v(p0)"], {"nbias": 0.3}))
+    found = instances(clock, "sampler_loads")
+    assert [words[1:-1] for words in found] == [["vdds", "vss", *[f"ck{k}" for k in range(8)]]]
+    assert instances(clock, "sampler_clock_load") == []
+    assert f".include {LOADS / 'sampler_loads.sp'}" in clock
+    full = joined_lines(ring.deck("centre_sampler", 4, "0.325", "sampler", 1e-9, ["v(p0)"], {"nbias": 0.3}))
+    assert instances(full, "sampler_loads") == []
+    assert len(instances(full, "sampler")) == 32
 
 
 # Subcircuits
