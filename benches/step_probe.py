@@ -64,11 +64,12 @@ def stop_of(case):
 
 def undivided_chain(source, folder):
     """The ring with its PLL loads less its first divider and that divider's wire, as ring_pll_loads_undivided."""
-    lines = pathlib.Path(source).read_text().splitlines()
+    lines = [line for line in pathlib.Path(source).read_text().splitlines() if not line.startswith("*")]
     kept = [line for line in lines if not line.startswith(("xdiv2 ", "cw_ckdiv2 ", "cw_ckdiv2b "))]
     if len(kept) != len(lines) - 3:
         raise ProbeError(f"{source} has no first divider with its two wire loads")
-    text = "\n".join(kept) + "\n"
+    title = f"* Ring with its PLL loads less its first divider, written by benches/step_probe.py from {source}"
+    text = "\n".join([title, *kept]) + "\n"
     renamed = re.sub(r"^(\.subckt|\.ends)\s+ring_pll_loads\b", r"\1 ring_pll_loads_undivided", text, flags=re.M | re.I)
     if renamed.count("ring_pll_loads_undivided") != 2:
         raise ProbeError(f"{source} does not hold the subcircuit ring_pll_loads")
