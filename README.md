@@ -266,7 +266,9 @@ Every device is at the kit's 20 nm gate length, and a long device is a series st
 
 ## Simulation
 
-The benches are Python scripts that run plain ngspice decks from `benches/decks/` (and, for the ring bench, decks that `benches/ring.py` still writes itself) around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in batch mode with one thread. The ring with its PLL loads is described once, as the subcircuit `ring_pll_loads` in `benches/loads/ring_pll_loads.sp`, and its 32 sampler clock inputs as `sampler_loads`. The preset search, the psij bench, the model bench's ring table and the ISF tool place it as the instance `xosc`, so a node inside it is named from there (`xosc.xring.vgnd`), while the closed loop and the divider run place `sampler_loads` around their own blocks. They fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`) taken from operating-point runs of the bias, the pump and the ring's legs, because the operating point of a deck with the dynamic dividers does not converge, and because the ring's leg-bias filter would otherwise drift for microseconds. The ring itself sets the step. Its divider clock-input replicas drive only their wire load and switch within one step, and with them the top bands abort at 3.3 ps at tt and band 4 at 2.5 ps at ff. The whole-loop runs, the preset search and the settling run take 2 ps, the in-lock runs with `reltol=1e-3`. The ring table takes 2.5 ps at tt, 3.3 ps at ss and 1.65 ps at ff, one step for every band of a corner, and falls back to 1.65 ps for the whole table if a band aborts. The ring bench and the psij bench's ring runs take 1.65 and 1.5 ps. The ring frequencies of the table are timed from the tap's waveform by the script, because ngspice's `meas` misplaced a crossing that falls between the first two samples after its start time.
+The benches are Python scripts that run plain ngspice decks from `benches/decks/` (and, for the ring bench, decks that `benches/ring.py` still writes itself) around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in batch mode with one thread. They fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`) taken from operating-point runs of the bias, the pump and the ring's legs, because the operating point of a deck with the dynamic dividers does not converge, and because the ring's leg-bias filter would otherwise drift for microseconds. The ring itself sets the step. Its divider clock-input replicas drive only their wire load and switch within one step, and with them the top bands abort at 3.3 ps at tt and band 4 at 2.5 ps at ff. The whole-loop runs, the preset search and the settling run take 2 ps, the in-lock runs with `reltol=1e-3`. The ring table takes 2.5 ps at tt, 3.3 ps at ss and 1.65 ps at ff, one step for every band of a corner, and falls back to 1.65 ps for the whole table if a band aborts. The ring bench and the psij bench's ring runs take 1.65 and 1.5 ps. The ring frequencies of the table are timed from the tap's waveform by the script, because ngspice's `meas` misplaced a crossing that falls between the first two samples after its start time.
+
+The ring with its PLL loads is described once, as the subcircuit `ring_pll_loads` in `benches/loads/ring_pll_loads.sp`, and its 32 sampler clock inputs as `sampler_loads`. The preset search, the psij bench, the model bench's ring table and the ISF tool place it as the instance `xosc`, so a node inside it is named from there (`xosc.xring.vgnd`), while the closed loop, the divider run and the ring bench place `sampler_loads` around their own blocks.
 
 The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs outside sign-off. They print the pump's matching, linearity and hold path, the bias start-up, the detector's complements and pulse widths from the pump-charge measurement, and the dividers' ratios, entry from forced states, delays and held levels.
 
