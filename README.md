@@ -46,7 +46,7 @@ Every row of the specification at every corner, with its figure, its status and 
 | logic_reset | 0 unknown outputs, tt | 0 | | | met | `logic` bench, Icarus reset test |
 | random_jitter | at most 4 ps rms, tt | 1.556 | | | met | estimate, `model` bench: device noise from `.noise` and the ring's ISF, shaped by the model's linear loop, worst of the three rates (see Random jitter and the ISF tool) |
 | random_jitter_stretch | 3 ps rms, tt, stretch | 1.556 | | | met | as above |
-| phase_spacing | at most 2.5 ps | | | | not built | `spacing` bench |
+| phase_spacing | at most 2.5 ps | 1.468 | 1.328 | 1.763 | met | schematic, `spacing` bench: 10 mismatch seeds at 3.5 GHz, no trim (`signoff sim` design runs on 2ff7ee4, not yet in a CI run; see Phase spacing) |
 | supply_jitter | at most 2 ps pp, ss | | 0.344 | | met | estimate from the ISF, `psij` bench: ring node to sampler pin, worst rate over 10 MHz to 1 GHz, for 10 mV peak on `vddl` (schematic) |
 | supply_jitter_agreement | at most 20 %, ss | | 11.46 | | met | `psij` bench: the ISF against the direct ripple transients (schematic), worst of the tones and rates that CI runs |
 | flow_setup_slack | at least 0 ns | | | | not built | `flow` bench |
@@ -196,6 +196,35 @@ These are design runs of `benches/psij.py` at ss, one rate a run (`--rates 14`, 
 
 The first buffer had its input stage on `vddl`. Its gate charge then moved with the lane supply and pulled the ring itself: at ss and 4.0 GHz the ring node's own edges moved 4.81 ps pp open loop for half a 10 MHz period of 10 mV, 0.98 ps at 100 MHz and 0.12 ps at 1 GHz (measured against a run at the nominal lane supply, `make psij-motion CORNER=ss` on 76df568), while the rows, measured from the ring node, saw 0.65 ps. Near the loop bandwidth the loop cannot remove such a movement, so the input stage now sits on `vddq` with the ring. The same run gives 0.071, 0.014 and 0.006 ps pp at the ring node, and the buffer's own jitter fell from 0.647 to 0.326 ps pp at 4.0 GHz, because the input threshold no longer moves on the ring's slow edge. The bench prints the ISF's estimate of that movement as `ring_pushing_pp_ps` (open loop, a whole 10 MHz period).
 
+## Phase spacing
+
+The `spacing` bench measures how evenly the eight phases arrive at the sampler clock pins when every transistor carries its own threshold offset and nothing is trimmed. Its circuit is the ring with its PLL loads as one description (`benches/loads/ring_pll_loads.sp`: bias, ring, div2 on the tap, eight phase buffers and 32 sampler clock loads), with vctrl fed at 0.325 V through the 7 kOhm filter resistor and `hold` low, as in the loop's ring runs. ASAP7 has no mismatch models, so the bench writes a flat copy of that chain with `delvtrand` on each of its 400 transistors. The offset is `vt_sigma_fin` (20 mV at every corner) over the square root of the device's fin count, times a standard normal drawn from the seed and the device's own hierarchical name. A seed is therefore the same die at every corner and rate. Seeds 1 to 10 are used. The expansion takes the cells from the netlist that sign-off supplies, so the flat copy is the netlist that is judged.
+
+At each rate the bench probes bands at 0.325 V and takes the band nearest the rate. The nominal chain (no mismatch) then runs from an unequal pair to its running state, and the last voltage of every net is saved. Each seed starts from that state. The seed runs do not use `uic`, because the devices' internal drain and thermal nodes cannot take an initial condition, and the operating point with every net held solves them. With `uic` they started at 0 V and kicked the ring for about 0.6 ns. After 0.5 ns of settling, four cycles are measured at 1.5 ps steps.
+
+| Figure | Meaning |
+|---|---|
+| `spacing_error_ps` | largest over seeds, rates and the eight adjacent pairs (ck0 to ck1, and so on, up to ck7 to the next ck0) of the mean rising-edge spacing at the sampler pins less T/8, where T is the seed's own period, averaged over four cycles |
+| `nominal_error_ps` | the same from the nominal run, the asymmetry of the chain with no mismatch |
+| `settling_change_ps` | the first seed of each rate runs eight cycles, and this is the largest change of a pair's spacing between its first and second four. Above 0.1 ps the bench fails as unsettled |
+| `startup_ns` | start-up from equal node pairs with the same seeds, worst over seeds and rates, timed as in the ring bench (from the enable of the band bits and vctrl to the rising mid-level crossing of the fifth full-swing cycle of p0) |
+
+Each start-up run lasts 3 ns. A seed that has not made five full-swing cycles by then is run again for 12 ns, and if it has still not started, the bench names the seed and exits with an error, so the row cannot pass.
+
+A mismatch error grows with the stage delay and with the ring's edge time, and both are largest at 3.5 GHz at every corner in the nominal runs. Sign-off therefore runs the seeds and start-ups at 3.5 GHz alone, and the nominal runs at every rate. The bench picks the rate from the nominal runs, and if the longest stage delay and the slowest edge fell at different rates, both would take the seeds. `make spacing-rates CORNER=c` runs the seeds and start-ups at every rate.
+
+| Spacing bench (schematic, 3.5 GHz, 10 seeds) | tt | ss | ff |
+|---|---|---|---|
+| band at 3.5, 4.0 and 4.5 GHz | 2, 4, 8 | 4, 8, 13 | 0, 2, 4 |
+| `spacing_error_ps` (at most 2.5) | 1.468 | 1.328 | 1.763 |
+| worst seed and pair | 1, ck7 to ck0 | 1, ck7 to ck0 | 5, ck0 to ck1 |
+| `nominal_error_ps`, worst rate | 0.011 | 0.017 | 0.007 |
+| `settling_change_ps` | 0.001 | 0.004 | 0.013 |
+| `startup_ns` | 1.495 | 1.690 | 1.433 |
+| CPU time of the bench (s) | 334 | 308 | 311 |
+
+These come from `signoff sim signoff/roavel.toml spacing --corner X` on 2ff7ee4, two corners at a time on a shared machine. Every corner meets the specification's 2.5 ps, and the error lies within the plan's budget of 1.9 ps for ring and buffer mismatch with tap and wire asymmetry. The start-up holds at every corner with mismatch. RATESNOTE
+
 ## Random jitter and the ISF tool
 
 The ISF tool in `isf/` (`build/isf/roavel_isf`, C++17) runs ngspice around the project's blocks. Its `ring` command injects 30 small charge kicks (0.6 fC on the ring nodes, 1.7 % of q_max) into one transient of the ring with its PLL loads, on `p0`, `p4` and the virtual ground `vgnd`, and reads each kick's phase shift from the edges that follow. The two ring nodes of opposite polarity stand for all eight, because the stages are alike. Halved kicks check the linearity, and the sign of the ISF is checked against the node's slope. `.noise` at 16 bias points across the cycle, with the ring nodes held at their transient values, gives each node's short-circuit noise current, white and flicker, and with the ISF the ring's phase noise by source after Hajimiri and Lee. `doc/isf.md` gives the method, the formulas and the tests, and `doc/isf_tt.png` the ISF at tt.
@@ -272,4 +301,4 @@ The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs 
 
 ## Not built yet
 
-The `spacing` and `flow` benches, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
+The `flow` bench, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
