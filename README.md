@@ -223,7 +223,17 @@ A mismatch error grows with the stage delay and with the ring's edge time, and b
 | `startup_ns` | 1.495 | 1.690 | 1.433 |
 | CPU time of the bench (s) | 334 | 308 | 311 |
 
-These come from `signoff sim signoff/roavel.toml spacing --corner X` on 2ff7ee4, two corners at a time on a shared machine. Every corner meets the specification's 2.5 ps, and the error lies within the plan's budget of 1.9 ps for ring and buffer mismatch with tap and wire asymmetry. The start-up holds at every corner with mismatch. RATESNOTE
+These come from `signoff sim signoff/roavel.toml spacing --corner X` on 2ff7ee4, two corners at a time on a shared machine. Every corner meets the specification's 2.5 ps, and the error lies within the plan's budget of 1.9 ps for ring and buffer mismatch with tap and wire asymmetry. Every seed started at every corner, within 1.3 to 1.7 ns.
+
+`make spacing-rates` at each corner confirms that 3.5 GHz gives the largest spacing error. Its start-up is the slowest at ss and ff but not at tt, where 4.0 GHz takes 1.548 ns against 1.495 ns, so sign-off's `startup_ns` can read up to about 0.05 ns short of the worst rate.
+
+| `make spacing-rates` (schematic, 10 seeds a rate) | tt | ss | ff |
+|---|---|---|---|
+| `spacing_error_ps` at 3.5, 4.0 and 4.5 GHz | 1.468, 1.287, 1.065 | 1.328, 1.120, 0.972 | 1.763, 1.405, 1.154 |
+| `startup_ns` at 3.5, 4.0 and 4.5 GHz | 1.495, 1.548, 1.445 | 1.690, 1.629, 1.518 | 1.433, 1.305, 1.354 |
+| CPU time of the bench (s) | 736 | 688 | 731 |
+
+The ss run was made on 2ff7ee4 and the tt and ff runs on 69e8ab5, whose bench is the same. The 3.5 GHz figures equal those of the sign-off runs above, because the seeds, bands and steps are the same.
 
 ## Random jitter and the ISF tool
 
