@@ -10,8 +10,8 @@ APT_PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
 all: build
 
-# Targets of the controller, the model, the loop benches, the wire-load runs and the ISF tool
--include rtl/rtl.mk model/model.mk benches/benches.mk benches/wire.mk isf/isf.mk
+# Targets of the controller, its flow, the model, the loop benches, the wire-load runs and the ISF tool
+-include rtl/rtl.mk benches/flow.mk model/model.mk benches/benches.mk benches/wire.mk isf/isf.mk
 
 # Install what the benches and tests import
 setup:
@@ -23,6 +23,8 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "signoff is not on PATH; the project needs it"; exit 1; }
 	@test -f $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi || { echo "ASAP7 OSDI model missing under PDK_ROOT"; exit 1; }
+	@for tool in yosys openroad klayout; do command -v $$tool >/dev/null || { echo "$$tool is not on PATH; the controller flow needs it"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not point to the OpenROAD flow"; exit 1; }
 
 # Kit cells for design runs outside sign-off, and the model, which the model, loop
 # and logic benches share; building it here keeps their parallel runs from racing on it

@@ -117,6 +117,24 @@ The project needs the `signoff` command on `PATH`, together with ngspice 45 with
 
 The controller in `rtl/` is synthesisable SystemVerilog on the reference clock, with a free-running counter in the `ckdiv2` domain that the reference domain reads through a request and acknowledge handshake. After reset it waits 64 reference cycles for the bias, C1 and the ring's filtered leg bias, searches the band by frequency count with C1 at the preset, calibrates Icp R Kvco by forcing the pump up and down, closes the loop, and asserts `locked` after two exact gapless windows. `doc/controller.md` gives its ports, registers and sequence. `make synth` maps it to the kit's cells with Yosys (`read_slang`) and refuses any latch, and `make reset-test` runs the Icarus reset test.
 
+## Controller flow
+
+The controller goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform `asap7`) from `benches/flow.py`, with its settings in `benches/flow/config.mk` and its constraints in `benches/flow/constraint.sdc`. The flow's Yosys reads the SystemVerilog with its slang front end, synthesises at the slow corner, and times and repairs the slow and fast Liberty corners together with a 5 % derate and 20 ps of hold margin. `clk_ref` runs at 4000 ps and `ckdiv2` at 315 ps, the 3.16 GHz that `ckdiv2` reaches at the top of the ring's highest band at ff. The two clocks are asynchronous, the register bus and the analog controls are timed against `clk_ref` with 800 ps outside, and `rst_n` is cut.
+
+`make flow` runs the flow in `build/flow` and draws `doc/controller_routed.png` from the final GDS. The `flow` bench of sign-off runs the same script in its own folder. It prints the worse of the two corners' setup and hold slack from the flow's final report, the violations that the detailed router leaves, and the flow's CPU, and it prints no figure when the flow fails or a report, section or line is missing or cannot be read. The half adders of the kit's adder map were too slow for the counter at 315 ps, so the flow leaves the increments to ABC.
+
+| Figure (routed layout) | slow | fast |
+|---|---|---|
+| setup slack (ps, at least 0) | SETUP_SLOW | SETUP_FAST |
+| hold slack (ps, at least 0) | HOLD_SLOW | HOLD_FAST |
+| violations after detailed routing | VIOL | |
+| instances without fill, area, utilisation | CELLS, AREA um², UTIL % | |
+| CPU of the flow | CPU s | |
+
+The figures come from RUNCMD. The setup slack at the slow corner is on the counter's snapshot register in the `ckdiv2` domain, whose enable reaches all 14 flops. The `flow_router_cut_short` fault stops the detailed router after its second iteration and must fail `flow_violations`.
+
+![Routed controller, M2 to M7 with vias](doc/controller_routed.png)
+
 ## Loop model
 
 `model/` holds the event-driven C++17 loop model around the Verilated controller (`make model` builds `build/model/roavel_model`). Between events the filter's state is advanced in closed form, the ring's phase follows its measured table over band and vctrl, and the detector, pump, dividers, bias start and preset settling follow their block measurements. Its parameter file is written by `benches/pll_blocks.py` from the schematic block benches at a corner.
@@ -272,4 +290,4 @@ The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs 
 
 ## Not built yet
 
-The `spacing` and `flow` benches, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
+The `spacing` bench, the crossings other than the ring's slow and cold run, the datasheet and the three planted faults other than the flow's are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
