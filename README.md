@@ -49,9 +49,9 @@ Every row of the specification at every corner, with its figure, its status and 
 | phase_spacing | at most 2.5 ps | | | | not built | `spacing` bench |
 | supply_jitter | at most 2 ps pp, ss | | 0.344 | | met | estimate from the ISF, `psij` bench: ring node to sampler pin, worst rate over 10 MHz to 1 GHz, for 10 mV peak on `vddl` (schematic) |
 | supply_jitter_agreement | at most 20 %, ss | | 11.46 | | met | `psij` bench: the ISF against the direct ripple transients (schematic), worst of the tones and rates that CI runs |
-| flow_setup_slack | at least 0 ns | | | | not built | `flow` bench |
-| flow_hold_slack | at least 0 ns | | | | not built | `flow` bench |
-| flow_violations | 0 | | | | not built | `flow` bench |
+| flow_setup_slack | at least 0 ns | 0.00039 | | | met | `flow` bench, `signoff sim` on c125c67 (not yet in a CI run), worse of the slow and fast Liberty corners |
+| flow_hold_slack | at least 0 ns | 0.02036 | | | met | as above |
+| flow_violations | 0 | 0 | | | met | as above, detailed router's count |
 | pump_charge (the project's own row) | at most 0.2 fC | 0.072 | 0.121 | 0.078 | met | `pump` bench: net pump charge a cycle with aligned detector inputs, worst of three codes and three vctrl levels (schematic) |
 
 Every figure comes from the CI run of 84204f0 (`.ci/run` on a clean clone with an empty HOME, on the eight-core machine). Its verdict was `SIGNOFF OPEN`, with 20 of 24 specification items passed and the other four, `phase_spacing` and the three flow rows, not built and pending. `make test` passed 270 tests. The in-lock figures at each rate are below.
@@ -125,15 +125,19 @@ The controller goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platfor
 
 | Figure (routed layout) | slow | fast |
 |---|---|---|
-| setup slack (ps, at least 0) | SETUP_SLOW | SETUP_FAST |
-| hold slack (ps, at least 0) | HOLD_SLOW | HOLD_FAST |
-| violations after detailed routing | VIOL | |
-| instances without fill, area, utilisation | CELLS, AREA um², UTIL % | |
-| CPU of the flow | CPU s | |
+| setup slack (ps, at least 0) | 0.39 | 161.22 |
+| hold slack (ps, at least 0) | 71.65 | 20.36 |
+| violations after detailed routing | 0 | |
+| instances without fill, area, utilisation | 2,394, 281.2 um², 44.4 % | |
+| CPU of the flow | 465 s on two threads | |
 
-The figures come from RUNCMD. The setup slack at the slow corner is on the counter's snapshot register in the `ckdiv2` domain, whose enable reaches all 14 flops. The `flow_router_cut_short` fault stops the detailed router after its second iteration and must fail `flow_violations`.
+The figures come from `signoff sim signoff/roavel.toml flow --corner tt` on c125c67, run with an empty HOME under `env -i` as in CI. The worst setup path at the slow corner runs from the request synchroniser's output to the counter's snapshot register in the `ckdiv2` domain, whose enable reaches all 14 flops, and its 0.39 ps of slack stands in `signoff/pending` as a thin margin.
+
+The `flow_router_cut_short` fault stops the detailed router after its second iteration. Applied to a copy of the same tree, it gave 13 violations and a setup slack of -0.22 ps at the slow corner for 387 s of CPU on one thread, so `flow_violations` fails.
 
 ![Routed controller, M2 to M7 with vias](doc/controller_routed.png)
+
+The routed controller, M2 to M7 with their vias, drawn by `make flow-image` from the run of `benches/flow.py` on the tree of c125c67 (routed layout).
 
 ## Loop model
 
