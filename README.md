@@ -49,9 +49,9 @@ Every row of the specification at every corner, with its figure, its status and 
 | phase_spacing | at most 2.5 ps | 1.468 | 1.328 | 1.763 | met | schematic, `spacing` bench: 10 mismatch seeds at 3.5 GHz, no trim (`signoff sim` design runs on 2ff7ee4, not yet in a CI run; see Phase spacing) |
 | supply_jitter | at most 2 ps pp, ss | | 0.344 | | met | estimate from the ISF, `psij` bench: ring node to sampler pin, worst rate over 10 MHz to 1 GHz, for 10 mV peak on `vddl` (schematic) |
 | supply_jitter_agreement | at most 20 %, ss | | 11.46 | | met | `psij` bench: the ISF against the direct ripple transients (schematic), worst of the tones and rates that CI runs |
-| flow_setup_slack | at least 0 ns | | | | not built | `flow` bench |
-| flow_hold_slack | at least 0 ns | | | | not built | `flow` bench |
-| flow_violations | 0 | | | | not built | `flow` bench |
+| flow_setup_slack | at least 0 ns | 0.00039 | | | met | `flow` bench, `signoff sim` on c125c67 (not yet in a CI run), worse of the slow and fast Liberty corners |
+| flow_hold_slack | at least 0 ns | 0.02036 | | | met | as above |
+| flow_violations | 0 | 0 | | | met | as above, detailed router's count |
 | pump_charge (the project's own row) | at most 0.2 fC | 0.072 | 0.121 | 0.078 | met | `pump` bench: net pump charge a cycle with aligned detector inputs, worst of three codes and three vctrl levels (schematic) |
 
 Every figure comes from the CI run of 84204f0 (`.ci/run` on a clean clone with an empty HOME, on the eight-core machine). Its verdict was `SIGNOFF OPEN`, with 20 of 24 specification items passed and the other four, `phase_spacing` and the three flow rows, not built and pending. `make test` passed 270 tests. The in-lock figures at each rate are below.
@@ -116,6 +116,28 @@ The project needs the `signoff` command on `PATH`, together with ngspice 45 with
 ## Controller
 
 The controller in `rtl/` is synthesisable SystemVerilog on the reference clock, with a free-running counter in the `ckdiv2` domain that the reference domain reads through a request and acknowledge handshake. After reset it waits 64 reference cycles for the bias, C1 and the ring's filtered leg bias, searches the band by frequency count with C1 at the preset, calibrates Icp R Kvco by forcing the pump up and down, closes the loop, and asserts `locked` after two exact gapless windows. `doc/controller.md` gives its ports, registers and sequence. `make synth` maps it to the kit's cells with Yosys (`read_slang`) and refuses any latch, and `make reset-test` runs the Icarus reset test.
+
+## Controller flow
+
+The controller goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform `asap7`) from `benches/flow.py`, with its settings in `benches/flow/config.mk` and its constraints in `benches/flow/constraint.sdc`. The flow's Yosys reads the SystemVerilog with its slang front end, synthesises at the slow corner, and times and repairs the slow and fast Liberty corners together with a 5 % derate and 20 ps of hold margin. `clk_ref` runs at 4000 ps and `ckdiv2` at 315 ps, the 3.16 GHz that `ckdiv2` reaches at the top of the ring's highest band at ff. The two clocks are asynchronous, the register bus and the analog controls are timed against `clk_ref` with 800 ps outside, and `rst_n` is cut.
+
+`make flow` runs the flow in `build/flow` and draws `doc/controller_routed.png` from the final GDS. The `flow` bench of sign-off runs the same script in its own folder. It prints the worse of the two corners' setup and hold slack from the flow's final report, the violations that the detailed router leaves, and the flow's CPU, and it prints no figure when the flow fails or a report, section or line is missing or cannot be read. The half adders of the kit's adder map were too slow for the counter at 315 ps, so the flow leaves the increments to ABC.
+
+| Figure (routed layout) | slow | fast |
+|---|---|---|
+| setup slack (ps, at least 0) | 0.39 | 161.22 |
+| hold slack (ps, at least 0) | 71.65 | 20.36 |
+| violations after detailed routing | 0 | |
+| instances without fill, area, utilisation | 2,394, 281.2 um², 44.4 % | |
+| CPU of the flow | 465 s on two threads | |
+
+The figures come from `signoff sim signoff/roavel.toml flow --corner tt` on c125c67, run with an empty HOME under `env -i` as in CI. The worst setup path at the slow corner runs from the request synchroniser's output to the counter's snapshot register in the `ckdiv2` domain, whose enable reaches all 14 flops, and its 0.39 ps of slack stands in `signoff/pending` as a thin margin.
+
+The `flow_router_cut_short` fault stops the detailed router after its second iteration. Applied to a copy of the same tree, it gave 13 violations and a setup slack of -0.22 ps at the slow corner for 387 s of CPU on one thread, so `flow_violations` fails.
+
+![Routed controller, M2 to M7 with vias](doc/controller_routed.png)
+
+The routed controller, M2 to M7 with their vias, drawn by `make flow-image` from the run of `benches/flow.py` on the tree of c125c67 (routed layout).
 
 ## Loop model
 
@@ -313,4 +335,4 @@ The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs 
 
 ## Not built yet
 
-The `flow` bench, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
+The crossings other than the ring's slow and cold run, the datasheet and the three planted faults other than the flow's are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
