@@ -270,6 +270,34 @@ The benches are Python scripts that run plain ngspice decks from `benches/decks/
 
 The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs outside sign-off. They print the pump's matching, linearity and hold path, the bias start-up, the detector's complements and pulse widths from the pump-charge measurement, and the dividers' ratios, entry from forced states, delays and held levels.
 
+## Planted faults
+
+Two slips that a designer could make are planted by the `faults` check of `signoff/roavel.toml`. Each is a patch in `tests/cases/faults/` whose first lines say that it is a deliberate test bug. Sign-off applies the patch to a copy of the project, reruns the bench of the named row at every corner where the row applies, and counts the fault as caught only when an item of that row goes from met to missed. A bench that crashes catches nothing.
+
+| Fault | Slip | Caught by | Figure with the fault | Figure without | CPU of the rerun |
+|---|---|---|---|---|---|
+| `upb_from_up` | The detector's `upb` driver in `spice/pfd.sp` takes `up` as its input in place of `iup`, so `upb` trails `up` by one inverter (8.6, 11.4 and 6.7 ps at tt, ss and ff) while `dnb` still crosses `dn` | `pump` bench, row `pump_charge` (`net_charge_fc`, at most 0.2 fC, every corner) | 0.494, 0.655 and 0.436 fC at tt, ss and ff | 0.072, 0.121 and 0.078 fC | 162 s (55, 51 and 56 s) |
+| `lock_window_long` | The lock window's end in `rtl/roavel_sequencer.sv` is `LOCK_COUNT_CYCLES` in place of `LOCK_COUNT_CYCLES - 1`, so each window spans 17 reference cycles and never reads the exact count | `logic` bench, row `logic_bench` (`failures`, 0) | 21 of the 33 cases fail | 0 | 13 s for `make model`, 1.3 s for the bench |
+
+The figures with a fault come from design runs on 6b49f8e, each on a copy of the project with the patch applied by `patch -p1`. The pump figures (schematic) come from `signoff sim signoff/roavel.toml pump --corner C` at tt, ss and ff, and the logic figures from both `bash benches/logic.sh` and `signoff sim signoff/roavel.toml logic`. The figures without a fault come from the same commands on a clean copy of 6b49f8e.
+
+With `upb_from_up` the detector's up and dn pulses still agree within 0.6 ps at every corner. The charge comes from the pump's up steering pair, whose vctrl switch turns off only after its dummy switch has turned on again, which now waits for the late rise of `upb`. Every code and level of the pump bench gives a net up charge, from 0.21 fC at code 9 to 0.49 fC at code 20 at tt. With `lock_window_long` every case that needs `locked` fails: the nine locks from reset, the two reachable targets at the reach, the 0.7 % off-frequency case, relock, the overrides and the seven resets. The unreachable targets, the bias wait, the registers and the calibration codes still pass, and the Icarus reset test reads no unknown output.
+
+No circuit fault of the `model` bench is planted yet. Such a fault must leave the ISF tool's ring call running, and every slip tried in the ring's leg bias stopped it on one of its own checks, so the bench exits with an error and `random_jitter` is not measured. A crash is no catch. The runs were made at tt on 6b49f8e:
+
+| Slip tried in `spice/ring.sp` | Run | ISF call at band 5 | Legs and bias at 1 MHz (estimate) |
+|---|---|---|---|
+| `Rf` written `4m` (4 mOhm) for `4meg` | `model` bench | 0.2944 V, sign check on `p0` failed (correlation 0.21), edge-fit residual 61 fs | not reached |
+| `Nbaseb` gate on `nloc`, the unfiltered side of `Rf` | `model` bench | 0.2941 V, linearity 11.0 % on `p0` against the bound of 10 % | -74.4 dBc/Hz |
+| both base-leg gates on `nloc` | ISF tool alone (`roavel_isf ring`) | 0.2941 V, linearity 13.6 % on `p0` | -66.1 dBc/Hz |
+| none | ISF tool alone | 0.2941 V, linearity 8.5 % on `p0`, passed | -87.8 dBc/Hz |
+
+With `Rf` shorted, the 15 pF capacitor hangs on the local diode, a time constant of the order of 10 ns by hand, and the edge-fit residual rose to 61 fs against 2.5 fs for the clean ring. That cause was not traced further. With a leg gate on `nloc` the tool still runs, but its halving check sits close to its bound even on the clean ring, which reads 8.5 % at the faults' lock point, 0.5 mV from the CI run's. The two model bench runs took 841 and 801 s of CPU for the block benches and 91 and 101 s for the ISF call.
+
+The `faults` check itself was not run. `signoff run signoff/roavel.toml --only faults` compares each fault with a clean run of its check, and without the spec stage in the same run it makes that clean run itself, every bench at every corner. The faults are therefore judged in the whole sign-off run, where their reruns add about 3 core-minutes to the benches' 119.5.
+
+To repeat a fault by hand, copy the project, apply the patch with `patch -p1` in the copy, run `make model` for the logic fault, and run the bench with `--out` pointing outside the project.
+
 ## Not built yet
 
-The `spacing` and `flow` benches, the crossings other than the ring's slow and cold run, the datasheet and the four planted faults are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
+The `spacing` and `flow` benches, the crossings other than the ring's slow and cold run, the datasheet and the planted faults of the `model` and `flow` benches are not built yet. Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
