@@ -10,8 +10,8 @@ APT_PACKAGES := python3-numpy python3-pytest python3-matplotlib
 
 all: build
 
-# Targets of the controller, the model, the loop benches, the wire-load runs and the ISF tool
--include rtl/rtl.mk model/model.mk benches/benches.mk benches/wire.mk isf/isf.mk
+# Targets of the controller, the model, the loop benches, the wire-load and crossing runs and the ISF tool
+-include rtl/rtl.mk model/model.mk benches/benches.mk benches/wire.mk benches/crossings.mk isf/isf.mk
 
 # Install what the benches and tests import
 setup:

@@ -67,12 +67,17 @@ def header_lines():
         if not os.path.isfile(header):
             raise SimError(f"SIGNOFF_HEADER {header} is missing")
         return [f".include {header}"]
+    # Take temperature, supplies and passives from the SIGNOFF_* environment where it is
+    # set, so that a design run can be made at a crossing of the corners' ranges
     c = CORNERS[corner_name()]
+    names = ("vdd_lane", "rscale", "cscale", "cwire", "vt_sigma_fin")
     return [
+        f"* {corner_name()} temp={param('temp'):g} vdd={param('vdd'):g} "
+        + " ".join(f"{k}={param(k):g}" for k in names),
         f".include {PDK_ROOT}/asap7/models/ngspice/7nm_{c['model']}.pm",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
-        *[f".param {k}={c[k]}" for k in ("vdd_lane", "rscale", "cscale", "cwire", "vt_sigma_fin")],
+        f".temp {param('temp'):g}",
+        f".param vdd={param('vdd'):g}",
+        *[f".param {k}={param(k):g}" for k in names],
     ]
 
 

@@ -166,8 +166,8 @@ def bias_point(folder):
         initial[target] = float(m.group(1))
     for node, value in re.findall(r"^(xbias\.[A-Za-z0-9_.]+|pbias|vpre) = ([-+0-9.eE]+)$", log, re.M):
         initial[node] = float(value)
-    if not any(node.startswith("xbias.") for node in initial):
-        raise MeasureError("the legs' operating point gives no node of the bias block")
+    if not any(node.startswith("xbias.") for node in initial) or "vpre" not in initial:
+        raise MeasureError("the legs' operating point gives no vpre or no node of the bias block")
     return initial
 
 
@@ -341,6 +341,9 @@ def main():
     bands, probes = nearest_bands(folder, initial)
     cpu += sum(p["cpu"] for p in probes.values())
     figures["vground_pole_mhz"] = min(probes[b]["pole"] for b in bands.values()) / 1e6
+    figures["band0_centre_ghz"] = probes[0]["freq"] / 1e9
+    figures["band15_centre_ghz"] = probes[BANDS - 1]["freq"] / 1e9
+    figures["vpre_mv"] = initial["vpre"] * 1e3
 
     # each rate's band with full samplers: edges, buffers, power, start-up
     worst = {"ring_edge_asymmetry_ps": 0.0, "buffer_edge_asymmetry_ps": 0.0, "buffer_delay_ps": 0.0,
