@@ -2,7 +2,7 @@
 
 .PHONY: crossings crossing-runs
 
-CROSS_BENCHES := ring pump div
+CROSS_BENCHES := ring pump div tuning
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSS := build/crossings
 CROSS_RECORDS := $(foreach bench,$(CROSS_BENCHES),$(foreach crossing,$(CROSSINGS),\
@@ -18,25 +18,30 @@ CROSS_AT_ss_passives_low := rscale=0.85 cscale=0.85
 CROSS_CORNER_ff_passives_high := ff
 CROSS_AT_ff_passives_high := rscale=1.15 cscale=1.15
 
-# Files that the benches read; a run stands for a commit only if none of them differ
-CROSS_INPUTS := spice benches/decks benches/loads benches/ring.py benches/ring_figures.py \
-  benches/pump.py benches/pump_charge.py benches/pll_blocks.py benches/blocks/div_check.py \
-  benches/ngspice_run.py benches/measure.py benches/kit_cells.py signoff/roavel.toml \
-  signoff/roavel.limits.toml
+# Files that each bench reads; a run stands for a commit only if none of them differ
+CROSS_COMMON := spice benches/decks benches/loads benches/ngspice_run.py benches/measure.py \
+  benches/kit_cells.py signoff/roavel.toml signoff/roavel.limits.toml
+CROSS_INPUTS_ring := $(CROSS_COMMON) benches/ring.py benches/ring_figures.py
+CROSS_INPUTS_pump := $(CROSS_COMMON) benches/pump.py benches/pump_charge.py benches/pll_blocks.py
+CROSS_INPUTS_div := $(CROSS_COMMON) benches/blocks/div_check.py
+CROSS_INPUTS_tuning := $(CROSS_COMMON) benches/crossing_tuning.py benches/pll_bench.py \
+  benches/pll_blocks.py benches/ring_figures.py benches/netlist_stats.py
 
 # Table of every run, then the exit status of the budgets at the crossings
 crossings: crossing-runs
 	$(PYTHON) benches/crossings.py --runs $(CROSS) --limits signoff/roavel.limits.toml \
-	  --out doc/crossings.md --command "make crossings" --inputs "$(CROSS_INPUTS)"
+	  --out doc/crossings.md --command "make crossings" \
+	  $(foreach bench,$(CROSS_BENCHES),--inputs "$(bench): $(CROSS_INPUTS_$(bench))")
 
 crossing-runs: $(CROSS_RECORDS)
 
 # Run one bench at one crossing in its own folder.
 # The ring and pump benches go through signoff sim with --out, because it locks and empties
 # build/signoff/roavel.sim.BENCH and two runs there would refuse each other. The divider
-# check is no sign-off bench, so it gets the crossing through the SIGNOFF_* environment that
-# benches/ngspice_run.py reads outside sign-off. Exit 1 of signoff sim is kept, because it
-# also means that a row missed; the table fails a run whose figures are missing.
+# check and the ring table are no sign-off benches, so they get the crossing through the
+# SIGNOFF_* environment that benches/ngspice_run.py reads outside sign-off. Exit 1 of signoff
+# sim is kept, because it also means that a row missed; the table fails a run whose figures
+# are missing.
 $(CROSS)/records/%.txt: | build
 	@mkdir -p $(CROSS)/records $(CROSS)/logs
 	@rm -rf $(CROSS)/$* $@
@@ -44,18 +49,19 @@ $(CROSS)/records/%.txt: | build
 	corner="$(CROSS_CORNER_$(patsubst $(firstword $(subst _, ,$*))_%,%,$*))"; \
 	at="$(CROSS_AT_$(patsubst $(firstword $(subst _, ,$*))_%,%,$*))"; \
 	if [ -z "$$corner" ] || [ -z "$$at" ]; then echo "crossing $$crossing is not defined"; exit 1; fi; \
-	if [ "$$bench" = div ]; then \
+	if [ "$$bench" = div ] || [ "$$bench" = tuning ]; then \
 	  environment="SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(CROSS)/$*"; \
 	  for change in $$at; do \
 	    environment="$$environment SIGNOFF_$$(echo $${change%%=*} | tr a-z A-Z)=$${change#*=}"; done; \
-	  command="env $$environment $(PYTHON) benches/blocks/div_check.py"; \
+	  script=benches/blocks/div_check.py; [ "$$bench" = tuning ] && script=benches/crossing_tuning.py; \
+	  command="env $$environment $(PYTHON) $$script"; \
 	else \
 	  command="$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner"; \
 	  for change in $$at; do command="$$command --at $$change"; done; \
 	  command="$$command --out $(CROSS)/$*"; \
 	fi; \
 	commit=$$(git rev-parse HEAD); \
-	dirty=$$(git status --porcelain -- $(CROSS_INPUTS) | wc -l); \
+	dirty=$$(git status --porcelain -- $(CROSS_INPUTS_$(firstword $(subst _, ,$*))) | wc -l); \
 	started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
 	echo "crossing run $*: $$command"; \
 	/usr/bin/time -f "%U %S %e" -o $(CROSS)/logs/$*.time $$command > $(CROSS)/logs/$*.log 2>&1; \
@@ -63,6 +69,8 @@ $(CROSS)/records/%.txt: | build
 	echo "crossing run $*: exit $$status, user system wall s $$(tail -n 1 $(CROSS)/logs/$*.time)"; \
 	if [ "$$bench" = div ]; then \
 	  header=$$(ls $(CROSS)/$*/div_stopped.sp 2>/dev/null); figures=$(CROSS)/logs/$*.log; \
+	elif [ "$$bench" = tuning ]; then \
+	  header=$$(ls $(CROSS)/$*/ring_b00_0.sp 2>/dev/null); figures=$(CROSS)/logs/$*.log; \
 	else \
 	  header=$$(ls $(CROSS)/$*/spec/$$bench/*/header.spice 2>/dev/null); \
 	  figures=$$(ls $(CROSS)/$*/spec/$$bench/*/command.log 2>/dev/null); \

@@ -48,3 +48,31 @@ def test_missing_output_fails(tmp_path):
     deck = "* rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.tran 1p 10p\n.control\nrun\n.endc\n.end\n"
     with pytest.raises(ng.SimError, match="was not written"):
         ng.run(tmp_path, "rc", deck, expect=["never.txt"])
+
+
+def test_design_header_takes_the_environment(monkeypatch):
+    print("design-run header at ss with -20 C and passives at 0.85 from the environment")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    monkeypatch.setenv("SIGNOFF_RSCALE", "0.85")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "0.85")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    lines = ng.header_lines()
+    assert "7nm_SS.pm" in lines[1]
+    assert ".temp -20" in lines and ".param vdd=0.665" in lines
+    assert ".param rscale=0.85" in lines and ".param cscale=0.85" in lines
+
+    # Without the environment the corner's own values stand
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE"):
+        monkeypatch.delenv(name)
+    lines = ng.header_lines()
+    assert ".temp 105" in lines and ".param rscale=1.15" in lines
+
+
+def test_garbled_environment_value_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(ValueError):
+        ng.header_lines()
