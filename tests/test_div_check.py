@@ -90,6 +90,13 @@ def test_ic_lines_match_stage_levels():
     assert "v(xdiv79.qn5)=0.7" in lines[4]
 
 
+def test_divider_starts_with_q_low_under_a_high_tap():
+    print("div2 start: q low, qb high, tap high, s low")
+    text = " ".join(dc.divider_start_lines(VDD))
+    assert "v(q)=0 " in text and "v(qb)=0.7 " in text and "v(tap)=0.7 " in text
+    assert "v(xdiv2.s)=0 " in text and "v(xdiv2.sb)=0.7 " in text and "v(xdiv2.b)=0.7 " in text
+
+
 def test_ratio_edges_known_answer():
     fast = np.arange(1, 40) * 1.0
     slow = np.array([0.5, 9.5, 17.5, 26.5])

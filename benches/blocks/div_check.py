@@ -136,6 +136,13 @@ def ic_lines(state, vdd):
     return lines
 
 
+def divider_start_lines(vdd):
+    """div2 settled with q low while the tap is high, before the ring's first edge."""
+    high = f"{vdd:g}"
+    return [f".ic v(tap)={high} v(q)=0 v(qb)={high} v(xdiv2.s)=0 v(xdiv2.sb)={high} v(xdiv2.t)=0",
+            f".ic v(xdiv2.a)=0 v(xdiv2.b)={high} v(xdiv2.x1)={high} v(xdiv2.x2)=0 v(xdiv2.x3)=0"]
+
+
 def deck(folder, name, tap_hz, setting, state, vdd):
     s1, s0 = setting
     period = 1 / tap_hz
@@ -162,6 +169,9 @@ def deck(folder, name, tap_hz, setting, state, vdd):
         f"cqb qb vss {QB_LOAD}",
         "* counter state forced at the start, held while ck is low",
         *ic_lines(state, vdd),
+        "* div2 starts settled, because from zero its q rose to mid-rail within 20 ps, which at",
+        "* ff, 105 C and 0.665 V clocked div79 out of its forced state before the first counted edge",
+        *divider_start_lines(vdd),
         f".tran 1p {stop:.4e} 0 2p uic",
         ".control",
         "run",
