@@ -17,6 +17,8 @@ CROSS_CORNER_ss_passives_low := ss
 CROSS_AT_ss_passives_low := rscale=0.85 cscale=0.85
 CROSS_CORNER_ff_passives_high := ff
 CROSS_AT_ff_passives_high := rscale=1.15 cscale=1.15
+# Band 0 at 0.2 V runs near 2.1 GHz slow and cold, too slow for the ring table's 1.95 ns levels
+CROSS_TUNING_ARGS_ss_cold := --level-ns 2.6
 
 # Files that each bench reads; a run stands for a commit only if none of them differ
 CROSS_COMMON := spice benches/decks benches/loads benches/ngspice_run.py benches/measure.py \
@@ -55,6 +57,7 @@ $(CROSS)/records/%.txt: | build
 	    environment="$$environment SIGNOFF_$$(echo $${change%%=*} | tr a-z A-Z)=$${change#*=}"; done; \
 	  script=benches/blocks/div_check.py; [ "$$bench" = tuning ] && script=benches/crossing_tuning.py; \
 	  command="env $$environment $(PYTHON) $$script"; \
+	  [ "$$bench" = tuning ] && command="$$command $(CROSS_TUNING_ARGS_$(patsubst $(firstword $(subst _, ,$*))_%,%,$*))"; \
 	else \
 	  command="$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner"; \
 	  for change in $$at; do command="$$command --at $$change"; done; \
