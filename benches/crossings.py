@@ -231,6 +231,25 @@ def divider_failures(record, figures, name):
     return failures
 
 
+def run_error(record):
+    """The reason that a run printed none of its bench's figures, or None when it printed them.
+
+    Only a run that exited non-zero may lack them, and its log must say why.
+    """
+    wanted = [budget.figure for budget in BUDGETS if budget.bench == record["bench"] and budget.figure != "failures"]
+    if any(figure in record["figures"] for figure in wanted):
+        return None
+    name = f"{record['bench']} at {record['crossing']}"
+    if record["exit"] == 0:
+        raise CrossingError(f"{name} exited 0 and printed none of its figures; see {record['log']}")
+    log = pathlib.Path(record["log"])
+    lines = log.read_text(errors="replace").splitlines() if log.exists() else []
+    reasons = [line.strip() for line in lines if "failed" in line]
+    if not reasons:
+        raise CrossingError(f"{name} exited {record['exit']} with no figure and no reason; see {record['log']}")
+    return reasons[-1]
+
+
 def load_runs(folder, corners):
     records = sorted((pathlib.Path(folder) / "records").glob("*.txt"))
     if not records:
@@ -246,8 +265,9 @@ def load_runs(folder, corners):
         check_header(resolve(record["header"]), expected_values(record, corners), name)
         record["figures"] = read_figures(resolve(record["figures"]), name)
         record["failures"] = []
-        if record["bench"] == "div":
-            record["log"] = str(resolve(record["log"]))
+        record["log"] = str(resolve(record["log"]))
+        record["error"] = run_error(record)
+        if record["bench"] == "div" and not record["error"]:
             record["failures"] = divider_failures(record, record["figures"], name)
         print(f"read {path.name}: {len(record['figures'])} figures, exit {record['exit']}, "
               f"{record['cpu_s']:.0f} s of CPU", flush=True)
@@ -266,7 +286,7 @@ def resolve(path):
 
 def check_exit(record):
     """signoff sim exits 1 exactly when the pump row misses; the ring bench and the ring table exit 0."""
-    if record["bench"] == "div":
+    if record["bench"] == "div" or record["error"]:
         return
     expected = 0
     if record["bench"] == "pump":
@@ -298,13 +318,15 @@ def build_table(runs):
     for budget in BUDGETS:
         values = {}
         for crossing in CROSSINGS:
-            value = runs[(budget.bench, crossing)]["figures"].get(budget.figure)
-            if value is None:
+            run = runs[(budget.bench, crossing)]
+            value = run["figures"].get(budget.figure)
+            if value is None and not run["error"]:
                 raise CrossingError(f"{budget.bench} at {crossing} printed no {budget.figure}")
             values[crossing] = value
+        measured = [crossing for crossing in CROSSINGS if values[crossing] is not None]
         worst = None
-        if budget.margin(values[CROSSINGS[0]]) is not None:
-            worst = min(CROSSINGS, key=lambda crossing: budget.margin(values[crossing]))
+        if measured and budget.margin(values[measured[0]]) is not None:
+            worst = min(measured, key=lambda crossing: budget.margin(values[crossing]))
         table.append({"budget": budget, "values": values, "worst": worst})
     return table
 
@@ -315,6 +337,8 @@ def misses(table):
     for entry in table:
         budget = entry["budget"]
         for crossing, value in entry["values"].items():
+            if value is None:
+                continue
             margin = budget.margin(value)
             if margin is not None and margin < 0:
                 out.append((budget, crossing, value))
@@ -368,6 +392,9 @@ def render(table, runs, head, date, command):
             cells = []
             for crossing in CROSSINGS:
                 value = entry["values"][crossing]
+                if value is None:
+                    cells.append("run failed")
+                    continue
                 margin = budget.margin(value)
                 mark = ""
                 if margin is not None and margin < 0:
@@ -383,6 +410,14 @@ def render(table, runs, head, date, command):
             lines += [f"- {crossing}: {text}" for crossing, text in failures]
             lines.append("")
 
+    failed = [runs[(bench, crossing)] for bench in BENCHES for crossing in CROSSINGS
+              if runs[(bench, crossing)]["error"]]
+    if failed:
+        lines += ["## Runs that failed", "",
+                  "These runs printed no figure, so their budgets are not judged at that crossing.", "",
+                  "| Run | Exit | Reason |", "|---|---|---|"]
+        lines += [f"| {record['name']} | {record['exit']} | {record['error'].replace('|', '/')} |" for record in failed]
+        lines.append("")
     lines += ["## Misses", ""]
     missed = misses(table)
     if missed:
@@ -472,12 +507,15 @@ def main(argv=None, same_inputs=None, head=None):
     print(f"wrote {args.out}: {len(table)} figures at {len(CROSSINGS)} crossings from {len(runs)} runs",
           flush=True)
 
-    # Name every miss
+    # Name every failed run and every miss
+    failed = [record for record in runs.values() if record["error"]]
+    for record in failed:
+        print(f"crossing_run_failed {record['name']}: {record['error']}")
     missed = misses(table)
     for budget, crossing, value in missed:
         print(f"crossing_miss {budget.bench}.{budget.figure} at {crossing}: {number(value)} {budget.unit}, "
               f"budget {budget.limit_text()}")
-    return 1 if missed else 0
+    return 1 if missed or failed else 0
 
 
 if __name__ == "__main__":

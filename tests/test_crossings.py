@@ -136,6 +136,34 @@ def test_reach_miss_is_named(tmp_path):
     assert "| band 0 at 0.225 V | ff_hot_low | 3.5 GHz | ≤ 3.465 | tuning_ff_hot_low |" in text
 
 
+def test_failed_run_is_shown_and_fails(tmp_path, capsys):
+    print("the ring table stops slow and cold on an operating point that does not converge")
+
+    def change(bench, crossing, record, figures):
+        if bench == "tuning" and crossing == "ss_cold":
+            figures.write_text("ring table at ss\nband  0: 2.2180 2.2646 GHz at 1.65 ps\n"
+                               "ring table failed: ring table: ring_b10_0 aborted at 1.65 ps\n")
+            record["exit"] = "1"
+
+    out = tmp_path / "crossings.md"
+    assert run_main(make_runs(tmp_path, change), out) == 1
+    text = out.read_text()
+    assert table_line(text, "band 0 at 0.200 V")[4:9] == ["run failed", "2.674", "2.674", "2.674", "ff_hot_low"]
+    assert "| tuning_ss_cold | 1 | ring table failed: ring table: ring_b10_0 aborted at 1.65 ps |" in text
+    assert "crossing_run_failed tuning_ss_cold" in capsys.readouterr().out
+
+
+def test_failed_run_needs_a_reason(tmp_path):
+    print("a ring run that exited 1 with no figure and no reason")
+
+    def change(bench, crossing, record, figures):
+        if bench == "ring" and crossing == "ss_passives_low":
+            figures.write_text("ring bench at ss\n")
+            record["exit"] = "1"
+
+    failing(tmp_path, change, "with no figure and no reason")
+
+
 def test_inputs_are_taken_by_bench():
     inputs = cx.parse_inputs(["ring: spice benches/ring.py", "div: spice benches/blocks/div_check.py"])
     assert inputs == {"ring": ["spice", "benches/ring.py"], "div": ["spice", "benches/blocks/div_check.py"]}
