@@ -18,6 +18,7 @@ CROSSING_TITLES = {
     "ss_passives_low": "slow devices, passives at 0.85",
     "ff_passives_high": "fast devices, passives at 1.15",
 }
+TITLES = {"ring": "Ring bench", "tuning": "Ring table", "pump": "Pump bench", "div": "Divider check"}
 BLOCKS = {
     "ring": "bias, ring, phase_buffer, sampler",
     "tuning": "bias, ring, div2, phase_buffer",
@@ -48,8 +49,8 @@ class Budget:
         if self.low is None and self.high is None:
             return ""
         if self.low is not None and self.high is not None:
-            return f"{self.low:g} to {self.high:g}"
-        return f"≥ {self.low:g}" if self.low is not None else f"≤ {self.high:g}"
+            return f"{self.low:.4g} to {self.high:.4g}"
+        return f"≥ {self.low:.4g}" if self.low is not None else f"≤ {self.high:.4g}"
 
     def margin(self, value):
         """Distance to the nearer limit, positive when met; None for a figure with no limit."""
@@ -382,7 +383,7 @@ def render(table, runs, head, date, command):
         "",
     ]
     for bench in BENCHES:
-        lines += [f"### {bench} ({BLOCKS[bench]})", "",
+        lines += [f"### {TITLES[bench]} ({BLOCKS[bench]})", "",
                   "| Figure | Unit | Budget | Source | " + " | ".join(CROSSINGS) + " | Least margin |",
                   "|---|---|---|---|" + "---|" * len(CROSSINGS) + "---|"]
         for entry in table:
