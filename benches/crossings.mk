@@ -17,8 +17,10 @@ CROSS_CORNER_ss_passives_low := ss
 CROSS_AT_ss_passives_low := rscale=0.85 cscale=0.85
 CROSS_CORNER_ff_passives_high := ff
 CROSS_AT_ff_passives_high := rscale=1.15 cscale=1.15
-# Band 0 at 0.2 V runs near 2.1 GHz slow and cold, too slow for the ring table's 1.95 ns levels
+# Band 0 at 0.2 V runs near 2.2 GHz slow and cold and with fast devices and passives at 1.15,
+# too slow for two periods after the ring table's settling within its 1.95 ns levels
 CROSS_TUNING_ARGS_ss_cold := --level-ns 2.6
+CROSS_TUNING_ARGS_ff_passives_high := --level-ns 2.6
 
 # Files that each bench reads; a run stands for a commit only if none of them differ
 CROSS_COMMON := spice benches/decks benches/loads benches/ngspice_run.py benches/measure.py \
