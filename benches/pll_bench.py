@@ -722,8 +722,10 @@ def ring_phase_noise(bench, divide, band, vctrl):
     netlists = [line.split(None, 1)[1] for line in ng.netlist_lines(block_files())]
     for path in [*netlists, *map(str, pll_blocks.CHAIN_FILES)]:
         command += ["--netlist", path]
-    command += ["--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}",
-                "--f0-guess", f"{divide * pll_blocks.REF_HZ:.6g}"]
+    # Place the kicks from the tool's own free run. The free ring runs about 0.6 % off the
+    # rate at tt, so kicks placed from the rate's frequency slid 3 ps between a full kick and
+    # its half, which put 8.5 % of the largest Gamma into the halving check.
+    command += ["--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
