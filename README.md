@@ -25,6 +25,8 @@ The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide
 
 Every row of the specification at every corner, with its figure, its status and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason.
 
+The Roavel datasheet in `doc/` gathers these rows with the operating conditions, the ports and registers of the IP, its power, jitter and plots, and its known limitations.
+
 | Row | Limit | tt | ss | ff | Status | Source and run |
 |---|---|---|---|---|---|---|
 | range_low | at most 3.5 GHz | 2.889 | 2.674 | 3.199 | met | schematic, `model` bench's ring table (band 0 at 0.200 V) |
