@@ -216,7 +216,7 @@ The prediction comes from the ISF tool's `supply` command on the same circuit. T
 | 4.0 GHz, band 8 at 0.3072 V | 0.326 / 0.321 / 1.5 % | 0.328 / 0.321 / 2.1 % | 0.315 / 0.314 / 0.1 % | 0.324 ps pp | 0.0161 |
 | 4.5 GHz, band 13 at 0.2894 V | 0.318 / 0.281 / 11.8 % | 0.317 / 0.280 / 11.8 % | 0.326 / 0.274 / 15.9 % | 0.281 ps pp | 0.0140 |
 
-These are design runs of `benches/psij.py` at ss, one rate a run (`--rates 14`, `--rates 18`, and `make psij-motion` for 4.0 GHz), on commit 41dda13 with the buffers' input stage on `vddq`, the circuit of this release. The bench has since judged every tone but the fastest over half a period, and its preset search has changed. In the CI run of 84204f0 the direct figures at 100 MHz and 1 GHz lie within 0.018 ps of these, the 10 MHz tone at 3.5 GHz reads 0.340 ps direct against 0.343 ps from the ISF, and the worst agreement is 11.5 % at 4.5 GHz and 1 GHz.
+These are design runs of `benches/psij.py` at ss, one rate a run (`--rates 14`, `--rates 18`, and `make psij-motion` for 4.0 GHz), recorded on 41dda13 with the buffers' input stage on `vddq`, the circuit of this release. The committed buffer of 41dda13 still has its input stage on `vddl`, and the move to `vddq` was committed next, in 69b4fb7, so these runs were made on that change before it was committed. The bench has since judged every tone but the fastest over half a period, and its preset search has changed. In the CI run of 84204f0 the direct figures at 100 MHz and 1 GHz lie within 0.018 ps of these, the 10 MHz tone at 3.5 GHz reads 0.340 ps direct against 0.343 ps from the ISF, and the worst agreement is 11.5 % at 4.5 GHz and 1 GHz.
 
 The first buffer had its input stage on `vddl`. Its gate charge then moved with the lane supply and pulled the ring itself: at ss and 4.0 GHz the ring node's own edges moved 4.81 ps pp open loop for half a 10 MHz period of 10 mV, 0.98 ps at 100 MHz and 0.12 ps at 1 GHz (measured against a run at the nominal lane supply, `make psij-motion CORNER=ss` on 76df568), while the rows, measured from the ring node, saw 0.65 ps. Near the loop bandwidth the loop cannot remove such a movement, so the input stage now sits on `vddq` with the ring. The same run gives 0.071, 0.014 and 0.006 ps pp at the ring node, and the buffer's own jitter fell from 0.647 to 0.326 ps pp at 4.0 GHz, because the input threshold no longer moves on the ring's slow edge. The bench prints the ISF's estimate of that movement as `ring_pushing_pp_ps` (open loop, a whole 10 MHz period).
 
@@ -376,31 +376,35 @@ The block checks in `benches/blocks/` (`make blocks CORNER=tt`) are design runs 
 
 ## Planted faults
 
-Two slips that a designer could make are planted by the `faults` check of `signoff/roavel.toml`. Each is a patch in `tests/cases/faults/` whose first lines say that it is a deliberate test bug. Sign-off applies the patch to a copy of the project, reruns the bench of the named row at every corner where the row applies, and counts the fault as caught only when an item of that row goes from met to missed. A bench that crashes catches nothing.
+Four slips that a designer could make are planted by the `faults` check of `signoff/roavel.toml`. Each is a patch in `tests/cases/faults/` whose first lines say that it is a deliberate test bug. Sign-off applies the patch to a copy of the project, reruns the bench of the named row at every corner where the row applies, and counts the fault as caught only when an item of that row goes from met to missed. A bench that crashes catches nothing.
 
 | Fault | Slip | Caught by | Figure with the fault | Figure without | CPU of the rerun |
 |---|---|---|---|---|---|
 | `upb_from_up` | The detector's `upb` driver in `spice/pfd.sp` takes `up` as its input in place of `iup`, so `upb` trails `up` by one inverter (8.6, 11.4 and 6.7 ps at tt, ss and ff) while `dnb` still crosses `dn` | `pump` bench, row `pump_charge` (`net_charge_fc`, at most 0.2 fC, every corner) | 0.494, 0.655 and 0.436 fC at tt, ss and ff | 0.072, 0.121 and 0.078 fC | 162 s (55, 51 and 56 s) |
+| `leg_gate_unfiltered` | The lower device of the ring's base leg in `spice/ring.sp` takes its gate from `nloc`, the unfiltered side of the leg-bias filter, in place of `nf`. Both sit at the same DC level, so the ring's frequency and the loop barely move, but the local diode's noise reaches half of the base leg without the filter's 2.7 kHz corner | `model` bench at tt, row `random_jitter` (`rj_rms_ps`, at most 4 ps) | 5.300 ps, with the ring's legs and bias at -74.4 dBc/Hz at 1 MHz free-running | 1.664 ps, legs and bias at -87.8 dBc/Hz | 1003 s, of which 139 s for the ISF call |
 | `lock_window_long` | The lock window's end in `rtl/roavel_sequencer.sv` is `LOCK_COUNT_CYCLES` in place of `LOCK_COUNT_CYCLES - 1`, so each window spans 17 reference cycles and never reads the exact count | `logic` bench, row `logic_bench` (`failures`, 0) | 21 of the 33 cases fail | 0 | 13 s for `make model`, 1.3 s for the bench |
+| `flow_router_cut_short` | The detailed router of the controller's flow stops after its second iteration (`DETAILED_ROUTE_END_ITERATION` in `benches/flow/config.mk`) | `flow` bench, row `flow_violations` (0) | 13 violations, setup slack -0.22 ps at the slow corner | 0, and 0.39 ps | 387 s on one thread |
 
-The figures with a fault come from design runs on 6b49f8e, each on a copy of the project with the patch applied by `patch -p1`. The pump figures (schematic) come from `signoff sim signoff/roavel.toml pump --corner C` at tt, ss and ff, and the logic figures from both `bash benches/logic.sh` and `signoff sim signoff/roavel.toml logic`. The figures without a fault come from the same commands on a clean copy of 6b49f8e.
+The pump and logic figures with a fault come from design runs on 6b49f8e, each on a copy of the project with the patch applied by `patch -p1`. The pump figures (schematic) come from `signoff sim signoff/roavel.toml pump --corner C` at tt, ss and ff, and the logic figures from both `bash benches/logic.sh` and `signoff sim signoff/roavel.toml logic`. The figures without a fault come from the same commands on a clean copy of 6b49f8e. The random-jitter figures (estimates from the model and the schematic) come from `signoff sim signoff/roavel.toml model --corner tt` on a patched copy of 6f7bb5a, and without the fault from the wire-load run of the same bench at 0.15 fF on 6f7bb5a, which is the tt corner itself. The flow figures come from `signoff sim signoff/roavel.toml flow --corner tt` on a patched copy of c125c67.
 
 With `upb_from_up` the detector's up and dn pulses still agree within 0.6 ps at every corner. The charge comes from the pump's up steering pair, whose vctrl switch turns off only after its dummy switch has turned on again, which now waits for the late rise of `upb`. Every code and level of the pump bench gives a net up charge, from 0.21 fC at code 9 to 0.49 fC at code 20 at tt. With `lock_window_long` every case that needs `locked` fails: the nine locks from reset, the two reachable targets at the reach, the 0.7 % off-frequency case, relock, the overrides and the seven resets. The unreachable targets, the bias wait, the registers and the calibration codes still pass, and the Icarus reset test reads no unknown output.
 
-No circuit fault of the `model` bench is planted yet. Such a fault must leave the ISF tool's ring call running, and every slip tried in the ring's leg bias stopped it on one of its own checks, so the bench exits with an error and `random_jitter` is not measured. A crash is no catch. The runs were made at tt on 6b49f8e:
+With `leg_gate_unfiltered` every other row of the model bench stays met at tt. The gate leakage drops up to 0.34 mV across `Rf`, so the faulty leg carries slightly more current, and the model's highest bandwidth moves from 10.08 to 9.72 MHz, because the controller picks pump code 14 in place of 15 at N = 18. The ISF call reads 4.7 % in its halving check against 3.8 % without the fault.
+
+Three slips in the ring's leg bias were tried first, with the ISF tool placing its kicks from the rate's frequency, and each stopped the tool on one of its own checks, so `random_jitter` was not measured. A crash is no catch. The runs were made at tt on 6b49f8e:
 
 | Slip tried in `spice/ring.sp` | Run | ISF call at band 5 | Legs and bias at 1 MHz (estimate) |
 |---|---|---|---|
 | `Rf` written `4m` (4 mOhm) for `4meg` | `model` bench | 0.2944 V, sign check on `p0` failed (correlation 0.21), edge-fit residual 61 fs | not reached |
-| `Nbaseb` gate on `nloc`, the unfiltered side of `Rf` | `model` bench | 0.2941 V, linearity 11.0 % on `p0` against the bound of 10 % | -74.4 dBc/Hz |
+| `Nbaseb` gate on `nloc` | `model` bench | 0.2941 V, linearity 11.0 % on `p0` against the bound of 10 % | -74.4 dBc/Hz |
 | both base-leg gates on `nloc` | ISF tool alone (`roavel_isf ring`) | 0.2941 V, linearity 13.6 % on `p0` | -66.1 dBc/Hz |
 | none | ISF tool alone | 0.2941 V, linearity 8.5 % on `p0`, passed | -87.8 dBc/Hz |
 
-With `Rf` shorted, the 15 pF capacitor hangs on the local diode, a time constant of the order of 10 ns by hand, and the edge-fit residual rose to 61 fs against 2.5 fs for the clean ring. That cause was not traced further. With a leg gate on `nloc` the tool still runs, but its halving check sits close to its bound even on the clean ring, which reads 8.5 % at the faults' lock point, 0.5 mV from the CI run's. The two model bench runs took 841 and 801 s of CPU for the block benches and 91 and 101 s for the ISF call.
+The clean ring read 8.5 % because a half kick came 3 ps later in the cycle than its full one, since the free ring runs about 0.6 % faster than the rate from which the kicks were placed (see the ISF tool's page). The model bench now lets the tool place its kicks from its own free run. There the clean ring reads 3.9 % and the `Nbaseb` slip 4.7 %, while both gates on `nloc` read 17.6 % and still stop the tool (`roavel_isf ring` at band 5 and 0.2941 V on 6f7bb5a). With `Rf` shorted, the 15 pF capacitor hangs on the local diode, a time constant of the order of 10 ns by hand, and the edge-fit residual rose to 61 fs against 2.5 fs for the clean ring. That cause was not traced further.
 
-The `faults` check itself was not run. `signoff run signoff/roavel.toml --only faults` compares each fault with a clean run of its check, and without the spec stage in the same run it makes that clean run itself, every bench at every corner. The faults are therefore judged in the whole sign-off run, where their reruns add about 3 core-minutes to the benches' 119.5.
+Sign-off judges the faults in its whole run. `signoff run signoff/roavel.toml --only faults` compares each fault with a clean run of its check, and without the spec stage in the same run it makes that clean run itself, every bench at every corner.
 
-To repeat a fault by hand, copy the project, apply the patch with `patch -p1` in the copy, run `make model` for the logic fault, and run the bench with `--out` pointing outside the project.
+To repeat a fault by hand, copy the project, apply the patch with `patch -p1` in the copy, run `make model isf` for the logic and model faults, and run the bench with `--out` pointing outside the project.
 
 ## Not built yet
 
