@@ -180,8 +180,9 @@ def load_runs(folder, benches=BENCHES):
 
 def check_exit(record, rows):
     """signoff sim exits 1 exactly when a row of its bench missed or had no figure, else 0."""
-    judged = [row for row in rows if row.bench == record["bench"] and not row.stretch
-              and record["corner"] in row.corners]
+    # signoff sim judges every row of the bench at the run's corner, so a row set at tt alone
+    # that the bench does not measure at ss counts as a row with no figure there
+    judged = [row for row in rows if row.bench == record["bench"] and not row.stretch]
     failed = [row.name for row in judged for place in row.places
               if (row.name, place) not in record["figures"]
               or row.margin(record["figures"][(row.name, place)])[0] < 0]

@@ -82,7 +82,7 @@ Second review
      - Before ``en`` both nodes of every ring pair sit near vddq, so the four-stage ring with its latches can rest in a static 11-00-11-00 state, and every row could pass while a real ring never starts.
      - The PLL never locks
      - The ring must oscillate from equal node pairs within the bias step, at every corner and with mismatch.
-     - The latch is half the strength of the stage inverter, so it cannot hold the static state. The ``ring`` bench runs a start-up transient with no initial condition that separates the pairs and prints ``startup_ns`` at every corner. The run with mismatch is not built yet and is listed in ``signoff/pending``.
+     - The latch is half the strength of the stage inverter, so it cannot hold the static state. The ``ring`` bench runs a start-up transient with no initial condition that separates the pairs and prints ``startup_ns`` at every corner. The ``spacing`` bench starts each of its ten mismatch seeds from equal node pairs at every corner and prints the worst ``startup_ns``: 1.495, 1.690 and 1.433 ns at tt, ss and ff at 3.5 GHz (``signoff sim`` on 2ff7ee4), and every seed started.
 
 Review of the first loop
 ------------------------
@@ -137,7 +137,7 @@ The first closed loop, with every block as a first-cut transistor circuit and lo
      - The buffers' input devices of 2 and 4 fins gave a trip-point sigma of about 8.6 mV, and the worst adjacent spacing error of 80 samples came to about 2.8 to 3.0 ps by hand at ss.
      - Risks phase spacing
      - The buffer input is a 32-fin super-low-Vt P against a 12+12 regular-Vt N stack, which puts its trip-point sigma near 3 mV and its threshold near 0.47 V.
-     - Not covered yet. The ``spacing`` bench with the mismatch seeds is not built, and ``phase_spacing`` is pending.
+     - The ``spacing`` bench's ``spacing_error_ps`` over ten mismatch seeds, no trim, judged by ``phase_spacing`` (2.5 ps) at every corner: 1.468, 1.328 and 1.763 ps at tt, ss and ff at 3.5 GHz (``signoff sim`` on 2ff7ee4).
 
 ISF and supply review
 ---------------------

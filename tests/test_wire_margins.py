@@ -179,3 +179,16 @@ def test_largest_moves_are_named(tmp_path):
     run_main(copy_runs(tmp_path), out)
     assert ("largest moves as a share of the limit are band_overlap at tt (-10.90 %), "
             "band_overlap at ss (-9.60 %), bandwidth_low at ss (-6.40 %)") in out.read_text()
+
+
+def test_a_row_set_at_tt_alone_counts_at_ss():
+    print("model run at ss: random_jitter, set at tt alone, has no figure, so signoff sim exits 1")
+    rows = [wm.Row({"name": "peaking", "figure": "model.peaking_db", "max": 1.5}, ["tt", "ss"]),
+            wm.Row({"name": "random_jitter", "figure": "model.rj_rms_ps", "max": 4, "corners": ["tt"]},
+                   ["tt", "ss"])]
+    record = {"bench": "model", "corner": "ss", "cwire_ff": 0.15, "exit": 1, "log": "model_ss.log",
+              "figures": {("peaking", ()): 0.6}}
+    wm.check_exit(record, rows)
+    record["exit"] = 0
+    with pytest.raises(wm.WireError, match=r"exited 0, but the rows say 1 \(failed: random_jitter\)"):
+        wm.check_exit(record, rows)

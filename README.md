@@ -292,7 +292,7 @@ These come from the `model` bench at tt in the CI run of 84204f0, whose ISF call
 
 ## Doubled wire loads
 
-On ASAP7 no analog block is drawn, so the layout step is the wire load doubled. `make wire-margins` reruns the `ring` and `model` benches at every corner with `cwire` at 0.15 fF and at 0.30 fF and writes `doc/wire_margins.md`, the margin of every row that the two benches give at both loads. Every row holds at 0.30 fF. The ring's frequencies drop about 0.1 %, and the least overlap (3.24 % at ss) does not move, because the ring nodes carry about 90 fF of devices against 0.15 fF of wire. The model's bandwidth moves most, by up to 14 % of its margin, because a Kvco change under 0.6 % moves the controller's pump code by one step at some rates. The runs were made on d2307f3, before the buffers' input stage moved to `vddq`, before the tuning rows moved to the model bench, and before the detector, the pump and div79 changed in this release, so the table describes the earlier circuits. It has no random-jitter or in-lock figure, and its rerun stands in `signoff/pending`.
+On ASAP7 no analog block is drawn, so the layout step is the wire load doubled. `make wire-margins` reruns the `model` and `inlock` benches at every corner with `cwire` at 0.15 fF and at 0.30 fF and writes `doc/wire_margins.md`, the margin of every row that the two benches give at both loads, random jitter and the in-lock rows at each rate included. Every row holds at 0.30 fF. The ring's frequencies drop about 0.1 % and the least overlap (3.09 % at ss) does not move, because the ring nodes carry about 90 fF of devices against 0.15 fF of wire. The random-jitter estimate moves from 1.664 to 1.662 ps at tt. The model's bandwidth and lock time move most among the model rows, by up to 11 % of the limit, because a Kvco change under 0.6 % moves the controller's pump code by one step at some rates. The in-lock spur moves by up to 11 dB (N = 16 at tt, from -78.3 to -89.5 dBc), because the spur figure takes the loop's last few picoseconds of movement from its preset as ripple, and the model's agreement by up to 1.4 points of its 20 %. The runs were made on 6f7bb5a, the circuits of this release, and took 12950 s of CPU (user and system time of the whole `signoff sim`, six at a time on the eight-core machine).
 
 ## Crossings
 
@@ -406,6 +406,6 @@ Sign-off judges the faults in its whole run. `signoff run signoff/roavel.toml --
 
 To repeat a fault by hand, copy the project, apply the patch with `patch -p1` in the copy, run `make model isf` for the logic and model faults, and run the bench with `--out` pointing outside the project.
 
-## Not built yet
+## Open items
 
-The datasheet and the planted fault of the `model` bench are not built yet. The crossings have run, and the blocks that miss a row or a budget there are not yet mended (see Crossings). Their rows and parts stand in `signoff/pending` with the reason, and so does every row that is not met and every finding that is still open.
+Every row, planted fault and part of the specification is built. The crossings have run, and the blocks that miss a row or a budget there are not yet mended (see Crossings). `signoff/pending` lists those misses and every finding that is still open, each with its figure and the run that gave it.

@@ -146,6 +146,7 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Kicks 1.75 cycles apart without a tail model.** The edge fit left 9.6 fs of residual, and vgnd's settling tail leaked into the next p0 shifts. One common tail and one whose sign follows the edge bring the residual to 1.3 fs.
 - **Half kicks too small.** At 0.3 fC the half-charge check read 12 % of non-linearity, set by the fit's noise and not by the ring. The kicks are now 0.6 fC, and the check reads 4.9 %.
 - **Kick phases bunched.** Each vgnd kick moves the phase by about 0.17 rad, so the following kicks landed near one phase. The kick signs now alternate and the vgnd kicks come last.
+- **Half kicks placed off their full ones.** Placed from the rate's frequency, with no free run, the half kicks of the model bench's call landed about 3 ps later in the cycle than their full ones, because the free ring at the lock point runs 0.6 % faster than the rate. On the steep part of Gamma that read as 8.5 % in the halving check of the clean ring at tt and stopped the call on a ring with a planted leg-bias slip (11.0 %). The model bench now lets the tool make its free run, and the clean ring reads 3.9 %.
 - **False floor of the zero-charge check.** With its own free time constant, the fit of the zero-charge run read a Gamma_rms of 0.038. The check now takes the kicked run's time constant.
 
 ## Supply-induced jitter
