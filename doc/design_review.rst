@@ -198,7 +198,7 @@ The landing with the controller, the loop model, the ISF tool and the supply and
      - The rest of the specification did not fit the CI of a two-core machine: the ring table was simulated twice a corner, the loop bench's ten transistor cycles repeated the in-lock run at N = 16, and the whole loop cost 16 s of CPU a simulated ns.
      - Risks every landing
      - The tuning rows come from the ``model`` bench's seven-level table, and the ``ring`` bench probes only the bands nearest each rate. The loop bench runs only the settling run. div79 is now of the project's own stages, which halves the CPU of every run with the ring and the dividers. A probe showed that the ring itself, not the kit flip-flops, limits the step (2.0 ps at ff). The detector is now of own transistors, a twentieth of the kit detector's CPU, after the pump's dummy buffer and replica were mended so that the pump-charge row holds at ss. The whole-loop runs take 2 ps steps, the ring table one step a corner (2.5, 3.3 and 1.65 ps), and the preset search fewer ring runs.
-     - The CPU of every bench at every corner in the README: 119.5 core-minutes in the CI run of 84204f0, against 251 in the CI run of 9bed51a.
+     - The CPU of every bench at every corner in the README: 119.5 core-minutes in the CI run of 84204f0, against 251 in the CI run of 9bed51a. With the spacing and flow benches and the four planted faults, the CI runs of 5428480 read 175.6 core-minutes with four runs at once and 205.6 with eight, and the excess at eight stands in ``signoff/pending``.
    * - 23
      - The ``ring`` bench fed ``nbias`` from an ideal 4.5 uA source, while the bias block gives 4.84 uA at ss, so the model bench's ring ran 2.0 and 2.7 % faster at the range ends at ss.
      - Range and overlap judged on a ring biased unlike the PLL

@@ -46,19 +46,19 @@ The Roavel datasheet in `doc/` gathers these rows with the operating conditions,
 | model_agreement | at most 20 % | 8.55 | 11.05 | 11.36 | met | `inlock` bench: the model's step command against the six reference edges after the 100 ps step, worst of the three rates |
 | logic_bench | 0 failures, tt | 0 | | | met | `logic` bench, 33 cases around the model at the three parameter sets |
 | logic_reset | 0 unknown outputs, tt | 0 | | | met | `logic` bench, Icarus reset test |
-| random_jitter | at most 4 ps rms, tt | 1.556 | | | met | estimate, `model` bench: device noise from `.noise` and the ring's ISF, shaped by the model's linear loop, worst of the three rates (see Random jitter and the ISF tool) |
-| random_jitter_stretch | 3 ps rms, tt, stretch | 1.556 | | | met | as above |
-| phase_spacing | at most 2.5 ps | 1.468 | 1.328 | 1.763 | met | schematic, `spacing` bench: 10 mismatch seeds at 3.5 GHz, no trim (`signoff sim` design runs on 2ff7ee4, not yet in a CI run; see Phase spacing) |
+| random_jitter | at most 4 ps rms, tt | 1.664 | | | met | estimate, `model` bench: device noise from `.noise` and the ring's ISF, shaped by the model's linear loop, worst of the three rates (see Random jitter and the ISF tool) |
+| random_jitter_stretch | 3 ps rms, tt, stretch | 1.664 | | | met | as above |
+| phase_spacing | at most 2.5 ps | 1.468 | 1.328 | 1.763 | met | schematic, `spacing` bench: 10 mismatch seeds at 3.5 GHz, no trim (see Phase spacing) |
 | supply_jitter | at most 2 ps pp, ss | | 0.344 | | met | estimate from the ISF, `psij` bench: ring node to sampler pin, worst rate over 10 MHz to 1 GHz, for 10 mV peak on `vddl` (schematic) |
 | supply_jitter_agreement | at most 20 %, ss | | 11.46 | | met | `psij` bench: the ISF against the direct ripple transients (schematic), worst of the tones and rates that CI runs |
-| flow_setup_slack | at least 0 ns | 0.00039 | | | met | `flow` bench, `signoff sim` on c125c67 (not yet in a CI run), worse of the slow and fast Liberty corners |
+| flow_setup_slack | at least 0 ns | 0.00039 | | | met | routed layout, `flow` bench, worse of the slow and fast Liberty corners |
 | flow_hold_slack | at least 0 ns | 0.02036 | | | met | as above |
 | flow_violations | 0 | 0 | | | met | as above, detailed router's count |
 | pump_charge (the project's own row) | at most 0.2 fC | 0.072 | 0.121 | 0.078 | met | `pump` bench: net pump charge a cycle with aligned detector inputs, worst of three codes and three vctrl levels (schematic) |
 
-Every figure comes from the CI run of 84204f0 (`.ci/run` on a clean clone with an empty HOME, on the eight-core machine). Its verdict was `SIGNOFF OPEN`, with 20 of 24 specification items passed and the other four, `phase_spacing` and the three flow rows, not built and pending. `make test` passed 270 tests. The in-lock figures at each rate are below.
+Every figure comes from the CI run of 5428480 (`.ci/run` on a clean clone with an empty HOME, on the eight-core machine). Its verdict was `SIGNOFF PASS`: the lock check passed, 24 of 24 specification items passed, and the four planted faults were each caught. `make test` passed 359 tests. The figures equal those of the CI run of 84204f0 except `random_jitter`, which read 1.556 ps there, before the ISF tool placed its kicks from its own free run, and the spacing and flow rows, which that run did not have. The in-lock figures at each rate are below.
 
-| In-lock run (schematic, CI run of 84204f0) | N = 14 | N = 16 | N = 18 |
+| In-lock run (schematic, CI run of 5428480) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
 | tt: spur (dBc), power (mW), model error (%) | -82.16, 1.462, 8.55 | -78.26, 1.720, 7.19 | -84.79, 1.959, 5.69 |
 | ss: spur (dBc), model error (%) | -74.58, 11.05 | -79.20, 6.81 | -74.37, 3.65 |
@@ -80,9 +80,9 @@ The `ring` bench has no row of the specification now, so sign-off does not run i
 | fine leg's share of the ring current (%, at most 33) | 28.2 | 26.3 | 29.3 |
 | CPU time of the bench (s) | 445 | 413 | 391 |
 
-The tt column comes from `signoff sim signoff/roavel.toml ring --corner tt` on 8b48202, the ss and ff columns from the same command on 90e1f8f. The ring, bias and buffers are the same in 84204f0. The asymmetry at ff is over the plan's 1 ps at the 4.5 GHz band, and stands in `signoff/pending`.
+The tt column comes from `signoff sim signoff/roavel.toml ring --corner tt` on 8b48202, the ss and ff columns from the same command on 90e1f8f. The ring, bias and buffers are the same in 5428480. The asymmetry at ff is over the plan's 1 ps at the 4.5 GHz band, and stands in `signoff/pending`.
 
-| Model figure at the calibrated code (model, CI run of 84204f0) | tt | ss | ff |
+| Model figure at the calibrated code (model, CI run of 5428480) | tt | ss | ff |
 |---|---|---|---|
 | band at N = 14, 16, 18 | 2, 5, 8 | 4, 8, 13 | 0, 2, 5 |
 | pump code at N = 14, 16, 18 | 11, 13, 15 | 13, 16, 20 | 9, 12, 13 |
@@ -95,7 +95,7 @@ The tt column comes from `signoff sim signoff/roavel.toml ring --corner tt` on 8
 
 The model takes its ring table from the model bench's own staircases over 16 bands and seven levels, and its pump-charge tables from `benches/pump_charge.py` at each rate's lock point. The loop bench's settling run beside the model's figure for the same start:
 
-| Settling run, largest phase error over the last 8 of 48 cycles (CI run of 84204f0) | tt | ss | ff |
+| Settling run, largest phase error over the last 8 of 48 cycles (CI run of 5428480) | tt | ss | ff |
 |---|---|---|---|
 | transistor bias, detector, pump and filter with fitted oscillator (ps) | 1.99 | 1.48 | 2.42 |
 | model from the same start (ps) | 5.01 | 3.86 | 5.54 |
@@ -111,9 +111,9 @@ make lock    # typical-corner loop bench, then doc/lock_transient.png
 make test    # tests of the measurements, the model and the controller
 ```
 
-`make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error of the settling run with the model's beside it and the filter voltage. The bench took 321 s of CPU at tt in the CI run of 84204f0. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner (outside CI, since no row reads it now), and `make signoff` runs the whole sign-off, as CI does.
+`make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error of the settling run with the model's beside it and the filter voltage. The bench took 358 s of CPU at tt in the CI run of 5428480. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner (outside CI, since no row reads it now), and `make signoff` runs the whole sign-off, as CI does.
 
-The project needs the `signoff` command on `PATH`, together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys and g++, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. `signoff run signoff/roavel.toml` judges every row of the specification at every corner, and only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, the verdict is `SIGNOFF OPEN`, which CI accepts. CI fails at `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+The project needs the `signoff` command on `PATH`, together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys and g++, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. `signoff run signoff/roavel.toml` judges every row of the specification at every corner, and only a last line of `SIGNOFF PASS` is signed off. A sign-off item that fails but stands in `signoff/pending` gives `SIGNOFF OPEN`, which CI accepts. CI fails at `SIGNOFF FAIL` or `SIGNOFF ERROR`. Today every item passes, and `signoff/pending` holds only the project's own findings and the misses at the crossings of the ranges, which no sign-off item judges.
 
 ## Controller
 
@@ -133,9 +133,9 @@ The controller goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platfor
 | instances without fill, area, utilisation | 2,394, 281.2 um², 44.4 % | |
 | CPU of the flow | 465 s on two threads | |
 
-The figures come from `signoff sim signoff/roavel.toml flow --corner tt` on c125c67, run with an empty HOME under `env -i` as in CI. The worst setup path at the slow corner runs from the request synchroniser's output to the counter's snapshot register in the `ckdiv2` domain, whose enable reaches all 14 flops, and its 0.39 ps of slack stands in `signoff/pending` as a thin margin.
+The figures come from `signoff sim signoff/roavel.toml flow --corner tt` on c125c67, run with an empty HOME under `env -i` as in CI, and the flow bench of the CI run of 5428480 gave the same figures for 446 s of CPU. The worst setup path at the slow corner runs from the request synchroniser's output to the counter's snapshot register in the `ckdiv2` domain, whose enable reaches all 14 flops, and its 0.39 ps of slack stands in `signoff/pending` as a thin margin.
 
-The `flow_router_cut_short` fault stops the detailed router after its second iteration. Applied to a copy of the same tree, it gave 13 violations and a setup slack of -0.22 ps at the slow corner for 387 s of CPU on one thread, so `flow_violations` fails.
+The `flow_router_cut_short` fault stops the detailed router after its second iteration. Applied to a copy of the same tree, and again by the faults check of the CI run of 5428480 (405 s of CPU), it gave 13 violations and a setup slack of -0.22 ps at the slow corner for 387 s of CPU on one thread, so `flow_violations` fails.
 
 ![Routed controller, M2 to M7 with vias](doc/controller_routed.png)
 
@@ -216,7 +216,7 @@ The prediction comes from the ISF tool's `supply` command on the same circuit. T
 | 4.0 GHz, band 8 at 0.3072 V | 0.326 / 0.321 / 1.5 % | 0.328 / 0.321 / 2.1 % | 0.315 / 0.314 / 0.1 % | 0.324 ps pp | 0.0161 |
 | 4.5 GHz, band 13 at 0.2894 V | 0.318 / 0.281 / 11.8 % | 0.317 / 0.280 / 11.8 % | 0.326 / 0.274 / 15.9 % | 0.281 ps pp | 0.0140 |
 
-These are design runs of `benches/psij.py` at ss, one rate a run (`--rates 14`, `--rates 18`, and `make psij-motion` for 4.0 GHz), recorded on 41dda13 with the buffers' input stage on `vddq`, the circuit of this release. The committed buffer of 41dda13 still has its input stage on `vddl`, and the move to `vddq` was committed next, in 69b4fb7, so these runs were made on that change before it was committed. The bench has since judged every tone but the fastest over half a period, and its preset search has changed. In the CI run of 84204f0 the direct figures at 100 MHz and 1 GHz lie within 0.018 ps of these, the 10 MHz tone at 3.5 GHz reads 0.340 ps direct against 0.343 ps from the ISF, and the worst agreement is 11.5 % at 4.5 GHz and 1 GHz.
+These are design runs of `benches/psij.py` at ss, one rate a run (`--rates 14`, `--rates 18`, and `make psij-motion` for 4.0 GHz), recorded on 41dda13 with the buffers' input stage on `vddq`, the circuit of this release. The committed buffer of 41dda13 still has its input stage on `vddl`, and the move to `vddq` was committed next, in 69b4fb7, so these runs were made on that change before it was committed. The bench has since judged every tone but the fastest over half a period, and its preset search has changed. In the CI run of 5428480 the direct figures at 100 MHz and 1 GHz lie within 0.018 ps of these, the 10 MHz tone at 3.5 GHz reads 0.340 ps direct against 0.343 ps from the ISF, and the worst agreement is 11.5 % at 4.5 GHz and 1 GHz.
 
 The first buffer had its input stage on `vddl`. Its gate charge then moved with the lane supply and pulled the ring itself: at ss and 4.0 GHz the ring node's own edges moved 4.81 ps pp open loop for half a 10 MHz period of 10 mV, 0.98 ps at 100 MHz and 0.12 ps at 1 GHz (measured against a run at the nominal lane supply, `make psij-motion CORNER=ss` on 76df568), while the rows, measured from the ring node, saw 0.65 ps. Near the loop bandwidth the loop cannot remove such a movement, so the input stage now sits on `vddq` with the ring. The same run gives 0.071, 0.014 and 0.006 ps pp at the ring node, and the buffer's own jitter fell from 0.647 to 0.326 ps pp at 4.0 GHz, because the input threshold no longer moves on the ring's slow edge. The bench prints the ISF's estimate of that movement as `ring_pushing_pp_ps` (open loop, a whole 10 MHz period).
 
@@ -247,7 +247,7 @@ A mismatch error grows with the stage delay and with the ring's edge time, and b
 | `startup_ns` | 1.495 | 1.690 | 1.433 |
 | CPU time of the bench (s) | 334 | 308 | 311 |
 
-These come from `signoff sim signoff/roavel.toml spacing --corner X` on 2ff7ee4, two corners at a time on a shared machine. Every corner meets the specification's 2.5 ps, and the error lies within the plan's budget of 1.9 ps for ring and buffer mismatch with tap and wire asymmetry. Every seed started at every corner, within 1.3 to 1.7 ns.
+These come from `signoff sim signoff/roavel.toml spacing --corner X` on 2ff7ee4, two corners at a time on a shared machine. The spacing bench of the CI run of 5428480 gave the same figures, for 397, 320 and 343 s of CPU at tt, ss and ff. Every corner meets the specification's 2.5 ps, and the error lies within the plan's budget of 1.9 ps for ring and buffer mismatch with tap and wire asymmetry. Every seed started at every corner, within 1.3 to 1.7 ns.
 
 `make spacing-rates` at each corner confirms that 3.5 GHz gives the largest spacing error. Its start-up is the slowest at ss and ff but not at tt, where 4.0 GHz takes 1.548 ns against 1.495 ns, so sign-off's `startup_ns` can read up to about 0.05 ns short of the worst rate.
 
@@ -275,16 +275,16 @@ The `model` bench at tt turns these into the random jitter (`doc/random_jitter.m
 
 | Random jitter at tt (estimate, ps rms) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| Ring devices | 0.974 | 0.951 | 0.937 |
-| Ring leg bias | 0.958 | 0.931 | 0.916 |
+| Ring devices | 1.136 | 1.109 | 1.093 |
+| Ring leg bias | 0.961 | 0.934 | 0.918 |
 | Pump | 0.615 | 0.619 | 0.618 |
 | Filter resistor | 0.403 | 0.348 | 0.308 |
 | Reference at -150 dBc/Hz (assumed) | 0.098 | 0.100 | 0.102 |
 | Divider and detector | 0.059 | 0.060 | 0.061 |
 | Phase buffers | 0.008 | 0.007 | 0.007 |
-| Total | 1.556 | 1.513 | 1.486 |
+| Total | 1.664 | 1.619 | 1.590 |
 
-These come from the `model` bench at tt in the CI run of 84204f0, whose ISF call ran at band 5 and 0.2946 V. `rj_rms_ps` is 1.556 ps, against 4 ps and the stretch row's 3 ps, and the ring and its legs set about 77 % of the power. The plan budgeted 2.0 ps for the ring and 1.0 ps for the pump and filter resistor, and the estimate gives 1.37 and 0.74 ps at N = 14. The ring's ISF is measured at N = 16 alone, because the tool's call at N = 14 (band 2 at tt) failed its sign check on `p4`.
+These come from the `model` bench at tt in the CI run of 5428480, whose ISF call ran at band 5 and 0.2946 V with its kicks placed from its own free run. The call read 4.0264 GHz free-running, -85.0 dBc/Hz at 1 MHz from all sources, -88.4 dBc/Hz from the ring devices and -87.8 dBc/Hz from the legs and bias, with 3.8 % in its halving check, and took 115 s of CPU. `rj_rms_ps` is 1.664 ps, against 4 ps and the stretch row's 3 ps, and the ring and its legs set about 80 % of the power. The plan budgeted 2.0 ps for the ring and 1.0 ps for the pump and filter resistor, and the estimate gives 1.49 and 0.74 ps at N = 14. In the CI run of 84204f0, whose call placed its kicks from the rate's frequency, the ring devices read 0.974 ps at N = 14 and `rj_rms_ps` 1.556 ps, because a half kick two cycles after its full one came about 3 ps later in the cycle and the Gamma samples moved with it (see the ISF tool's page). The ring's ISF is measured at N = 16 alone. The tool's call at N = 14 (band 2 at 0.324 V at tt) failed its sign check on `p4` with the kicks placed from the rate's frequency, and with its own free run it passed that check but read 10.8 % on `p0` in its halving check against the bound of 10 % (`roavel_isf ring` on 6f7bb5a).
 
 ![Closed-loop phase noise by source at tt](doc/phase_noise_tt.png)
 
@@ -335,18 +335,27 @@ Slow and cold the ring table finds no operating point for band 10 (transient op 
 
 ## CPU cost
 
-The CPU times below come from the CI run of 84204f0, where each bench run took one core of the eight and up to eight ran at once, so each figure carries the slowdown of a shared machine. Each is the `cpu_s` that the bench prints, the CPU of its ngspice runs and of the ISF tool's calls. The run took 21 minutes from the start of `.ci/run` to its end, 18 of them in sign-off's spec stage. The benches' `minutes` are time-outs with a margin for that sharing.
+The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs, of the ISF tool's calls and of the flow's tools. Two CI runs of 5428480 were measured, each `.ci/run` on a clean clone with an empty HOME. The first ran on all eight cores, where sign-off starts up to eight bench runs at once. The second ran under `taskset -c 0-3`, so sign-off saw four cores and ran four at once. Both gave the same figures for every row and caught every fault. The same runs read 20 to 40 % more CPU at eight at once than at four, because the runs then share the machine's caches and memory, so the four-core run is the nearer estimate for the two-core machine that CI is sized for.
 
-| Bench (CI run of 84204f0) | tt | ss | ff | Sum |
+| Bench, CPU at tt, ss and ff | Eight at once | Sum | Four at once | Sum |
 |---|---|---|---|---|
-| `inlock`, N = 14, 16, 18 | 322, 303, 306 s | 264, 279, 307 s | 315, 331, 322 s | 45.8 core-min |
-| `model` (random jitter at tt only) | 874 s | 609 s | 1040 s | 42.0 core-min |
-| `loop` | 321 s | 321 s | 342 s | 16.4 core-min |
-| `pump` | 53 s | 50 s | 58 s | 2.7 core-min |
-| `psij` (ss only) | | 758 s | | 12.6 core-min |
+| `inlock`, N = 14, 16, 18 | 483, 464, 445 s; 405, 440, 424 s; 413, 442, 432 s | 65.8 core-min | 352, 338, 314 s; 278, 299, 330 s; 347, 360, 348 s | 49.4 core-min |
+| `model` (random jitter at tt only) | 1114, 858, 1330 s | 55.0 core-min | 956, 653, 1108 s | 45.3 core-min |
+| `loop` | 358, 347, 376 s | 18.0 core-min | 343, 329, 343 s | 16.9 core-min |
+| `spacing` | 397, 320, 343 s | 17.6 core-min | 328, 299, 310 s | 15.6 core-min |
+| `psij` (ss only) | 829 s | 13.8 core-min | 777 s | 13.0 core-min |
+| `flow` (two threads, no corner) | 446 s | 7.4 core-min | 432 s | 7.2 core-min |
+| `pump` | 60, 55, 59 s | 2.9 core-min | 54, 50, 55 s | 2.6 core-min |
 | `logic` | a few seconds, not counted by the bench | | | |
+| fault `leg_gate_unfiltered` (`model` at tt) | 927 s | 15.5 core-min | 978 s | 16.3 core-min |
+| fault `flow_router_cut_short` (`flow`) | 405 s | 6.8 core-min | 392 s | 6.5 core-min |
+| fault `upb_from_up` (`pump` at tt, ss, ff) | 55, 50, 58 s | 2.7 core-min | 57, 52, 55 s | 2.7 core-min |
+| fault `lock_window_long` (`logic`) | a few seconds | | a few seconds | |
+| Total | | 205.6 core-min | | 175.6 core-min |
 
-The benches summed to 119.5 core-minutes, within the 200 that a two-core machine and CI's two hours allow, against 251 in the CI run of 9bed51a. In each in-lock run the step run takes 184 to 220 s (39 ns of the whole loop at 2 ps steps), the preset search's three to five ring runs 43 to 79 s, the model's block runs 29 to 30 s and the start run 4.5 to 6.0 s. The whole loop costs about 5.3 s of CPU a simulated ns at tt in the step run (209 s for 39 ns), against about 16 s with the kit div79 and detector and about 10 s with the own div79 and the kit detector, both at 1.5 ps steps. In the model bench the ring table takes 619, 464 and 887 s at tt, ss and ff (16 bands and seven levels at 2.5, 3.3 and 1.65 ps), the pump-charge tables 40 to 42 s, and the ISF tool's call at tt 92 s. The loop bench's settling run takes 204 to 211 s. The ring bench, which sign-off no longer runs, took 391 to 445 s a corner in design runs.
+At four at once the benches and faults summed to 175.6 core-minutes, within the 200 that a two-core machine and CI's two hours allow, and the run took 57 minutes from the start of `.ci/run` to its end. At eight at once they read 205.6 core-minutes, over the 200, in 45 minutes. That excess stands in `signoff/pending` until a run at eight at once also stays within 200. The CI run of 84204f0, without the spacing and flow benches and without faults, read 119.5 core-minutes at eight at once.
+
+In each in-lock run the step run takes 194 to 243 s at four at once and 285 to 336 s at eight at once (39 ns of the whole loop at 2 ps steps), and the preset search's ring runs 46 to 83 s and 61 to 107 s. In the model bench the ring table takes most of the time (807 s at tt at eight at once, 16 bands and seven levels at 2.5, 3.3 and 1.65 ps at tt, ss and ff), and the ISF tool's call at tt 115 s. The benches' `minutes` are time-outs with a margin for a shared machine. The ring bench, which sign-off no longer runs, took 391 to 445 s a corner in design runs.
 
 ## Design
 
@@ -402,7 +411,7 @@ Three slips in the ring's leg bias were tried first, with the ISF tool placing i
 
 The clean ring read 8.5 % because a half kick came 3 ps later in the cycle than its full one, since the free ring runs about 0.6 % faster than the rate from which the kicks were placed (see the ISF tool's page). The model bench now lets the tool place its kicks from its own free run. There the clean ring reads 3.9 % and the `Nbaseb` slip 4.7 %, while both gates on `nloc` read 17.6 % and still stop the tool (`roavel_isf ring` at band 5 and 0.2941 V on 6f7bb5a). With `Rf` shorted, the 15 pF capacitor hangs on the local diode, a time constant of the order of 10 ns by hand, and the edge-fit residual rose to 61 fs against 2.5 fs for the clean ring. That cause was not traced further.
 
-Sign-off judges the faults in its whole run. `signoff run signoff/roavel.toml --only faults` compares each fault with a clean run of its check, and without the spec stage in the same run it makes that clean run itself, every bench at every corner.
+Sign-off judges the faults in its whole run. In both CI runs of 5428480 the `faults` check caught all four, with the figures of the table. `signoff run signoff/roavel.toml --only faults` compares each fault with a clean run of its check, and without the spec stage in the same run it makes that clean run itself, every bench at every corner.
 
 To repeat a fault by hand, copy the project, apply the patch with `patch -p1` in the copy, run `make model isf` for the logic and model faults, and run the bench with `--out` pointing outside the project.
 

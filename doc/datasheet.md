@@ -118,42 +118,42 @@ The routed controller has 2,394 instances without fill on 281.2 um² at 44.4 % u
 
 The table gives every row of the specification and the project's own row `pump_charge`. Each figure is in the unit of its limit. A limit marked tt or ss applies at that corner alone, and a stretch row is printed but gates nothing. Model figures come from the C++ loop model with parameters measured by the schematic block benches at the corner. Schematic figures come from the pre-layout transistors with estimated wire loads. The flow rows come from one run that times the slow and fast Liberty corners together, and their figure stands in the tt column.
 
-The CI run of 84204f0 (`.ci/run` on a clean clone) ended `SIGNOFF OPEN` with 20 of the 24 items passed. `phase_spacing` and the three flow rows were not built at that commit, and their figures come from the later `signoff sim` runs named in their rows. The circuits in `spice/` and the RTL in `rtl/` have not changed since 84204f0. No row stands in the pending list at the three corners, and the last column names the pending items that bear on a row.
+The CI run of 5428480 (`.ci/run` on a clean clone with an empty HOME) ended `SIGNOFF PASS`, with all 24 specification items passed and the four planted faults caught. Its figures equal those of the earlier CI run of 84204f0, whose circuits and RTL are the same, except the random jitter, whose ISF call now places its kicks from the tool's own free run (1.556 ps there). No row stands in the pending list at the three corners, and the last column names the pending items that bear on a row.
 
 <!-- figures begin -->
 | Row | Limit | tt | ss | ff | Source | Run | Pending item |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.889 | 2.674 | 3.199 | schematic, band 0 at 0.200 V in the ring table | CI run of 84204f0, `model` bench | `range_crossing_ff_hot`: missed fast and hot at low supply |
-| range_high | at least 4.5 GHz | 5.574 | 4.802 | 6.310 | schematic, band 15 at 0.450 V in the ring table | CI run of 84204f0, `model` bench | `tuning_ss_cold_op`: not judged slow and cold |
-| band_overlap | at least 3 % | 5.174 | 3.087 | 6.298 | schematic, ring table | CI run of 84204f0, `model` bench | `range_crossing_ff_hot`, `overlap_crossing_ss_passives`: missed at two crossings |
-| bandwidth_low | at least 5 MHz | 9.10 | 9.47 | 9.23 | model | CI run of 84204f0, `model` bench | |
-| bandwidth_high | at most 15 MHz | 10.08 | 9.85 | 9.57 | model | CI run of 84204f0, `model` bench | |
-| peaking | at most 1.5 dB | 0.758 | 0.611 | 0.945 | model | CI run of 84204f0, `model` bench | |
-| lock_time | at most 3 us | 2.242 | 2.482 | 1.962 | model, lock from reset with band search and calibration, worst rate | CI run of 84204f0, `model` bench | `ring_table_offset`: model's ring row 0.26 to 1.07 % off the loop's ring runs |
-| lock_typical | at most 10 ps, tt | 1.99 | | | schematic bias, detector, pump and filter with fitted oscillator and divider, N = 16 | CI run of 84204f0, `loop` bench | |
-| lock_corners | at most 10 ps | 1.99 | 1.48 | 2.42 | as lock_typical | CI run of 84204f0, `loop` bench | |
-| ref_spur | at most -32 dBc | -78.26 | -74.37 | -70.44 | schematic, whole loop in lock, worst rate | CI run of 84204f0, `inlock` bench | |
-| ref_spur_stretch | at most -35 dBc, stretch | -78.26 | -74.37 | -70.44 | schematic, as ref_spur | CI run of 84204f0, `inlock` bench | |
-| power | at most 20 mW, tt | 1.959 | | | schematic, whole loop in lock with buffers and sampler clock loads, worst rate (N = 18) | CI run of 84204f0, `inlock` bench | |
-| lock_count | 0 | 0 | 0 | 0 | schematic, every rate | CI run of 84204f0, `inlock` bench | |
-| lock_correction | 1 | 1 | 1 | 1 | schematic, every rate | CI run of 84204f0, `inlock` bench | |
-| model_agreement | at most 20 % | 8.55 | 11.05 | 11.36 | model against schematic on a 100 ps step, worst rate | CI run of 84204f0, `inlock` bench | `lock_offset_ff_trace`: part of the model's offset at ff not traced |
-| logic_bench | 0 failures, tt | 0 | | | RTL around the model, 33 cases at the three parameter sets | CI run of 84204f0, `logic` bench | `lock_detector_small_error`: brief `locked` at 0.3 % error |
-| logic_reset | 0 unknown outputs, tt | 0 | | | RTL, Icarus reset test | CI run of 84204f0, `logic` bench | |
-| random_jitter | at most 4 ps rms, tt | 1.556 | | | estimate, model with schematic device noise and ISF, worst rate | CI run of 84204f0, `model` bench | `rj_single_isf_call`, `isf_ring_device_noise`, `isf_linearity_margin`: one ISF call, upper estimate of the ring devices, linearity check near its bound |
-| random_jitter_stretch | at most 3 ps rms, tt, stretch | 1.556 | | | estimate, as random_jitter | CI run of 84204f0, `model` bench | as random_jitter |
-| phase_spacing | at most 2.5 ps | 1.468 | 1.328 | 1.763 | schematic, 10 mismatch seeds at 3.5 GHz, no trim | `signoff sim signoff/roavel.toml spacing --corner X` on 2ff7ee4, not yet in a CI run | `spacing_ci_rate`: seeds at 3.5 GHz alone |
-| supply_jitter | at most 2 ps pp, ss | | 0.344 | | estimate from the schematic ISF, ring node to sampler pin, 10 mV peak on `vddl`, 10 MHz to 1 GHz, worst rate | CI run of 84204f0, `psij` bench | `psij_isf_pulse_phase`: estimate moves with the ring's phase |
-| supply_jitter_agreement | at most 20 %, ss | | 11.46 | | schematic, ISF against direct ripple transients, worst tone and rate | CI run of 84204f0, `psij` bench | `psij_slow_tone_rates`, `psij_pulse_linearity`: 10 MHz at one rate in CI, halving check on earlier pulses |
-| flow_setup_slack | at least 0 ns | 0.00039 | | | routed layout, worse of the slow and fast Liberty corners | `signoff sim signoff/roavel.toml flow --corner tt` on c125c67, not yet in a CI run | `flow_setup_margin`: 0.39 ps at the slow corner |
+| range_low | at most 3.5 GHz | 2.889 | 2.674 | 3.199 | schematic, band 0 at 0.200 V in the ring table | CI run of 5428480, `model` bench | `range_crossing_ff_hot`: missed fast and hot at low supply |
+| range_high | at least 4.5 GHz | 5.574 | 4.802 | 6.310 | schematic, band 15 at 0.450 V in the ring table | CI run of 5428480, `model` bench | `tuning_ss_cold_op`: not judged slow and cold |
+| band_overlap | at least 3 % | 5.174 | 3.087 | 6.298 | schematic, ring table | CI run of 5428480, `model` bench | `range_crossing_ff_hot`, `overlap_crossing_ss_passives`: missed at two crossings |
+| bandwidth_low | at least 5 MHz | 9.10 | 9.47 | 9.23 | model | CI run of 5428480, `model` bench | |
+| bandwidth_high | at most 15 MHz | 10.08 | 9.85 | 9.57 | model | CI run of 5428480, `model` bench | |
+| peaking | at most 1.5 dB | 0.758 | 0.611 | 0.945 | model | CI run of 5428480, `model` bench | |
+| lock_time | at most 3 us | 2.242 | 2.482 | 1.962 | model, lock from reset with band search and calibration, worst rate | CI run of 5428480, `model` bench | `ring_table_offset`: model's ring row 0.26 to 1.07 % off the loop's ring runs |
+| lock_typical | at most 10 ps, tt | 1.99 | | | schematic bias, detector, pump and filter with fitted oscillator and divider, N = 16 | CI run of 5428480, `loop` bench | |
+| lock_corners | at most 10 ps | 1.99 | 1.48 | 2.42 | as lock_typical | CI run of 5428480, `loop` bench | |
+| ref_spur | at most -32 dBc | -78.26 | -74.37 | -70.44 | schematic, whole loop in lock, worst rate | CI run of 5428480, `inlock` bench | |
+| ref_spur_stretch | at most -35 dBc, stretch | -78.26 | -74.37 | -70.44 | schematic, as ref_spur | CI run of 5428480, `inlock` bench | |
+| power | at most 20 mW, tt | 1.959 | | | schematic, whole loop in lock with buffers and sampler clock loads, worst rate (N = 18) | CI run of 5428480, `inlock` bench | |
+| lock_count | 0 | 0 | 0 | 0 | schematic, every rate | CI run of 5428480, `inlock` bench | |
+| lock_correction | 1 | 1 | 1 | 1 | schematic, every rate | CI run of 5428480, `inlock` bench | |
+| model_agreement | at most 20 % | 8.55 | 11.05 | 11.36 | model against schematic on a 100 ps step, worst rate | CI run of 5428480, `inlock` bench | `lock_offset_ff_trace`: part of the model's offset at ff not traced |
+| logic_bench | 0 failures, tt | 0 | | | RTL around the model, 33 cases at the three parameter sets | CI run of 5428480, `logic` bench | `lock_detector_small_error`: brief `locked` at 0.3 % error |
+| logic_reset | 0 unknown outputs, tt | 0 | | | RTL, Icarus reset test | CI run of 5428480, `logic` bench | |
+| random_jitter | at most 4 ps rms, tt | 1.664 | | | estimate, model with schematic device noise and ISF, worst rate | CI run of 5428480, `model` bench | `rj_single_isf_call`, `isf_ring_device_noise`: one ISF call, upper estimate of the ring devices |
+| random_jitter_stretch | at most 3 ps rms, tt, stretch | 1.664 | | | estimate, as random_jitter | CI run of 5428480, `model` bench | as random_jitter |
+| phase_spacing | at most 2.5 ps | 1.468 | 1.328 | 1.763 | schematic, 10 mismatch seeds at 3.5 GHz, no trim | CI run of 5428480, `spacing` bench | `spacing_ci_rate`: seeds at 3.5 GHz alone |
+| supply_jitter | at most 2 ps pp, ss | | 0.344 | | estimate from the schematic ISF, ring node to sampler pin, 10 mV peak on `vddl`, 10 MHz to 1 GHz, worst rate | CI run of 5428480, `psij` bench | `psij_isf_pulse_phase`: estimate moves with the ring's phase |
+| supply_jitter_agreement | at most 20 %, ss | | 11.46 | | schematic, ISF against direct ripple transients, worst tone and rate | CI run of 5428480, `psij` bench | `psij_slow_tone_rates`, `psij_pulse_linearity`: 10 MHz at one rate in CI, halving check on earlier pulses |
+| flow_setup_slack | at least 0 ns | 0.00039 | | | routed layout, worse of the slow and fast Liberty corners | CI run of 5428480, `flow` bench | `flow_setup_margin`: 0.39 ps at the slow corner |
 | flow_hold_slack | at least 0 ns | 0.02036 | | | routed layout, worse of the slow and fast Liberty corners | as flow_setup_slack | |
 | flow_violations | 0 | 0 | | | routed layout, detailed router's count | as flow_setup_slack | |
-| pump_charge (project row) | at most 0.2 fC | 0.072 | 0.121 | 0.078 | schematic, net pump charge a cycle with aligned inputs, worst of codes 9, 14 and 20 at 0.20, 0.325 and 0.45 V | CI run of 84204f0, `pump` bench | `pump_charge_crossing`: missed at two crossings |
+| pump_charge (project row) | at most 0.2 fC | 0.072 | 0.121 | 0.078 | schematic, net pump charge a cycle with aligned inputs, worst of codes 9, 14 and 20 at 0.20, 0.325 and 0.45 V | CI run of 5428480, `pump` bench | `pump_charge_crossing`: missed at two crossings |
 <!-- figures end -->
 
-The model's lock points behind the loop rows are below (model, CI run of 84204f0). The band and code are the controller's choice at each rate, and Kvco is measured over every band.
+The model's lock points behind the loop rows are below (model, CI run of 5428480). The band and code are the controller's choice at each rate, and Kvco is measured over every band.
 
-| Lock point (model, CI run of 84204f0) | tt | ss | ff |
+| Lock point (model, CI run of 5428480) | tt | ss | ff |
 |---|---|---|---|
 | band at N = 14, 16, 18 | 2, 5, 8 | 4, 8, 13 | 0, 2, 5 |
 | pump code at N = 14, 16, 18 | 11, 13, 15 | 13, 16, 20 | 9, 12, 13 |
@@ -168,11 +168,11 @@ The model's lock points behind the loop rows are below (model, CI run of 84204f0
 
 The power row is the whole transistor loop in lock, with both supplies, the eight buffers and their 32 sampler clock loads. The reference driver of the bench has a supply of its own and is not counted.
 
-| In-lock power at tt (schematic, `inlock` bench, CI run of 84204f0) | N = 14 | N = 16 | N = 18 |
+| In-lock power at tt (schematic, `inlock` bench, CI run of 5428480) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
 | `vddq` and `vddl` together (mW) | 1.462 | 1.720 | 1.959 |
 
-The ring bench gives the ring and the buffers apart, at the band nearest 4.0 GHz. Its tt column comes from `signoff sim signoff/roavel.toml ring --corner tt` on 8b48202 and its ss and ff columns from the same command on 90e1f8f, whose ring, bias and buffers are those of 84204f0.
+The ring bench gives the ring and the buffers apart, at the band nearest 4.0 GHz. Its tt column comes from `signoff sim signoff/roavel.toml ring --corner tt` on 8b48202 and its ss and ff columns from the same command on 90e1f8f, whose ring, bias and buffers are those of 5428480.
 
 | Block at 4.0 GHz (schematic, ring bench) | tt | ss | ff |
 |---|---|---|---|
@@ -185,18 +185,18 @@ The in-lock power is not split by supply, and the bias, detector, pump and divid
 
 Every figure in this section is an estimate. Because ngspice has no periodic noise analysis and its devices are silent in transient, the random jitter is computed by the loop model from device noise that the block benches measure with `.noise` and from the ring's impulse sensitivity function (ISF). Each source is shaped by the linear loop at each rate's lock point and integrated from 100 kHz to 125 MHz, and `rj_rms_ps` is the worst rate. The method, its sources and its limits are in the Random jitter document, sections Sources and transfers and Limits of the estimate.
 
-| Random jitter at tt (estimate, ps rms, `model` bench, CI run of 84204f0) | N = 14 | N = 16 | N = 18 |
+| Random jitter at tt (estimate, ps rms, `model` bench, CI run of 5428480) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| Ring devices | 0.974 | 0.951 | 0.937 |
-| Ring leg bias | 0.958 | 0.931 | 0.916 |
+| Ring devices | 1.136 | 1.109 | 1.093 |
+| Ring leg bias | 0.961 | 0.934 | 0.918 |
 | Pump | 0.615 | 0.619 | 0.618 |
 | Filter resistor | 0.403 | 0.348 | 0.308 |
 | Reference at -150 dBc/Hz (assumed) | 0.098 | 0.100 | 0.102 |
 | Divider and detector | 0.059 | 0.060 | 0.061 |
 | Phase buffers | 0.008 | 0.007 | 0.007 |
-| Total | 1.556 | 1.513 | 1.486 |
+| Total | 1.664 | 1.619 | 1.590 |
 
-The ring and its legs set about 77 % of the power. The ring's noise comes from one call of the ISF tool at N = 16 (band 5 at 0.2946 V), scaled to the other rates by their frequency squared. The ring devices' share is an upper estimate, and the reference floor is assumed, not measured.
+The ring and its legs set about 80 % of the power. The ring's noise comes from one call of the ISF tool at N = 16 (band 5 at 0.2946 V, kicks placed from the tool's own free run), scaled to the other rates by their frequency squared. That call gives -85.0 dBc/Hz at 1 MHz free-running, -88.4 dBc/Hz from the ring devices and -87.8 dBc/Hz from the legs and bias. The closed-loop phase noise at 1 MHz is -102.9, -102.2 and -101.5 dBc/Hz at N = 14, 16 and 18. The ring devices' share is an upper estimate, and the reference floor is assumed, not measured.
 
 The ISF of the free-running ring at tt comes from `make isf-tt` on f9ff886, at band 4 and 0.367 V (4.000 GHz). It gives -84.7 dBc/Hz at 1 MHz from all sources, -88.4 dBc/Hz from the ring devices and -87.2 dBc/Hz from the legs and bias through the virtual ground (estimate, schematic). On that commit the buffers' input stage still sat on `vddl`, which changes nothing in this deck, because it holds both supplies at the same voltage.
 
@@ -208,9 +208,9 @@ The ISF of the free-running ring at tt comes from `make isf-tt` on f9ff886, at b
 
 Gamma_dc of the ring nodes is large because each fall ends in a slow approach to the virtual ground, although the mid-swing rise and fall match. The legs and bias reach the clock through the virtual ground, whose Gamma_dc equals its Gamma_rms, and their flicker noise is upconverted at full weight.
 
-The supply-induced jitter is the peak-to-peak delay from ring node `p0` to the rising edge at sampler clock pin `ck0` for 10 mV peak ripple on `vddl`, predicted from the buffer's supply ISF over 10 MHz to 1 GHz. In the CI run of 84204f0 (`psij` bench at ss) the worst rate gives 0.344 ps pp against 2 ps, and the ISF agrees with the direct ripple transients within 11.46 %. The rates apart come from design runs of `benches/psij.py` at 41dda13 at ss, one rate a run, with the buffers' input stage on `vddq`.
+The supply-induced jitter is the peak-to-peak delay from ring node `p0` to the rising edge at sampler clock pin `ck0` for 10 mV peak ripple on `vddl`, predicted from the buffer's supply ISF over 10 MHz to 1 GHz. In the CI run of 5428480 (`psij` bench at ss) the worst rate gives 0.344 ps pp against 2 ps, and the ISF agrees with the direct ripple transients within 11.46 %. The rates apart come from design runs of `benches/psij.py` at ss, one rate a run, recorded on 41dda13 with the buffers' input stage on `vddq`, which was committed next, in 69b4fb7.
 
-| ss, schematic, design runs at 41dda13 | ISF worst, 10 MHz to 1 GHz (ps pp) | Sensitivity (ps/mV) | Agreement at 10 MHz, 100 MHz, 1 GHz (%) |
+| ss, schematic, design runs recorded on 41dda13 | ISF worst, 10 MHz to 1 GHz (ps pp) | Sensitivity (ps/mV) | Agreement at 10 MHz, 100 MHz, 1 GHz (%) |
 |---|---|---|---|
 | 3.5 GHz, band 4 at 0.3244 V | 0.344 | 0.0172 | 0.9, 2.6, 1.0 |
 | 4.0 GHz, band 8 at 0.3072 V | 0.324 | 0.0161 | 1.5, 2.1, 0.1 |
@@ -218,7 +218,7 @@ The supply-induced jitter is the peak-to-peak delay from ring node `p0` to the r
 
 ## Wire loads and crossings
 
-No analog block is drawn, and doubling `cwire` to 0.30 fF stands in for the layout step. The Wire-load margins record, section Margins, gives the margin of every row of the ring and model benches at both loads, and its section Rows missed at 0.30 fF finds none. That table was generated on d2307f3 from runs on the circuits from before the buffers' input stage moved to `vddq` and before the detector, pump and `div79` of this release, and it gives no random-jitter or in-lock figure. Their rerun is pending (`wire_margins_rerun`).
+No analog block is drawn, and doubling `cwire` to 0.30 fF stands in for the layout step. The Wire-load margins record, section Margins, gives the margin of every row of the model and in-lock benches at both loads, random jitter and the in-lock rows at each rate included, and its section Rows missed at 0.30 fF finds none. Its runs were made on 6f7bb5a, the circuits of this release (`make wire-margins`). The random-jitter estimate moves from 1.664 to 1.662 ps at tt, the least band overlap stays at 3.09 % at ss, and the largest moves are the in-lock spur at N = 16 at tt (from -78.3 to -89.5 dBc, a conservative figure that counts the loop's last movement from its preset as ripple) and the model's lowest bandwidth at tt (from 9.10 to 9.67 MHz, one step of pump code).
 
 The Crossings record runs each block's shortest bench once at the four pairings that the corners leave out, and lists every figure, its budget and its run in its sections Results and Misses. These are design runs on the schematic, outside CI, made by `make crossings`, whose table was generated on b90b7fc. The runs and their commits below are those of the record's Runs table. The misses stand in the pending list and are not yet mended.
 
@@ -255,7 +255,7 @@ Whole transistor loop at tt and N = 16 across a 100 ps reference step, with the 
 
 ![Closed-loop phase noise by source at tt](phase_noise_tt.png)
 
-Closed-loop phase noise by source at tt and N = 16 (estimate from the schematic block benches and the model, `model` bench in the CI run of 84204f0).
+Closed-loop phase noise by source at tt and N = 16 (estimate from the schematic block benches and the model, `model` bench in the CI run of 5428480).
 
 ![ISF of the ring at tt](isf_tt.png)
 
@@ -273,6 +273,6 @@ The ring-node rise and fall differ by 1.035 ps at ff in the band nearest 4.5 GHz
 
 The model's ring row at the preset lies -0.61, -0.26 and -1.07 % from the loop's own ring runs at tt, ss and ff, for a cause not yet traced. The model's lock voltage and band choice carry that error. On 66bbe95 the whole transistor loop differed from the model by 9.19 % over 24 edges at ff against 7.35 % at tt, and part of the earlier offset at ff is not traced. The ring's divider clock-input replicas switch within about one time step, which makes the top bands abort at 3.3 ps at tt and holds the ring table and the loop runs to smaller steps. The ring bench still writes some of its decks in its script, and the in-lock bench keeps its short start run because it places the reference edges.
 
-The random jitter uses one ISF call at N = 16, because the call at N = 14 failed the tool's sign check. Its ring-device share is an upper estimate, because the tool counts a low node's short-circuit current alone, although the on NMOS's channel noise mostly cancels through the virtual ground. The tool's halving check reads 8.5 % against its 10 % bound on the clean ring at tt, and a small move of the lock point can stop the model bench. For the supply-induced jitter, CI runs the 10 MHz tone only at the worst rate, the supply ISF's halving check ran on an earlier form of the pulses, and the estimate at 4.5 GHz moved from 0.281 to 0.455 ps with a preset 0.3 to 1 mV away at 2 ps steps, so the bench keeps its ring runs at 1.5 ps.
+The random jitter uses one ISF call at N = 16, because the call at N = 14 failed the tool's sign check with the kicks placed from the rate's frequency, and its halving check (10.8 % against the tool's 10 %) with the kicks placed from the tool's own free run. Its ring-device share is an upper estimate, because the tool counts a low node's short-circuit current alone, although the on NMOS's channel noise mostly cancels through the virtual ground. For the supply-induced jitter, CI runs the 10 MHz tone only at the worst rate, the supply ISF's halving check ran on an earlier form of the pulses, and the estimate at 4.5 GHz moved from 0.281 to 0.455 ps with a preset 0.3 to 1 mV away at 2 ps steps, so the bench keeps its ring runs at 1.5 ps.
 
-Sign-off runs the spacing seeds and start-ups at 3.5 GHz alone. There `startup_ns` can read about 0.05 ns short of the worst rate, since 4.0 GHz started slowest at tt (1.548 against 1.495 ns). The wire-margin table describes earlier circuits, the crossings leave the misses of the previous section, and no planted circuit fault yet moves a model row, because every slip tried in the ring's leg bias stopped the ISF call on its own checks.
+Sign-off runs the spacing seeds and start-ups at 3.5 GHz alone. There `startup_ns` can read about 0.05 ns short of the worst rate, since 4.0 GHz started slowest at tt (1.548 against 1.495 ns). The crossings leave the misses of the previous section, which are not yet mended.

@@ -23,7 +23,7 @@ The `model` bench makes the estimate at tt only, where its row is set, and print
 
     signoff sim signoff/roavel.toml model --corner tt
 
-After the block benches and the first model report, the bench takes each rate's band, code and lock voltage, runs `.noise` of the pump (`benches/decks/model_pump_noise.sp`), finds the switching points of the edge stages (`model_edge_trip.sp`) and runs their `.noise` (`model_edge_noise.sp`), and calls `roavel_isf ring` once, at N = 16, because a call takes 150 to 230 s of CPU and three would add about 8 core-minutes to CI. It writes these into `noise_tt.txt` in its run folder and calls
+After the block benches and the first model report, the bench takes each rate's band, code and lock voltage, runs `.noise` of the pump (`benches/decks/model_pump_noise.sp`), finds the switching points of the edge stages (`model_edge_trip.sp`) and runs their `.noise` (`model_edge_noise.sp`), and calls `roavel_isf ring` once, at N = 16, because a call takes about 115 s of CPU (CI run of 5428480) and two more would add about 4 core-minutes to a CI run that is close to its budget. The call at N = 14 also stops on the tool's halving check (10.8 % against its 10 %). The tool places its kicks from its own free run. It writes these into `noise_tt.txt` in its run folder and calls
 
     build/model/roavel_model report --params params_tt.txt --noise noise_tt.txt --phase-noise-csv phase_noise_tt.csv
 
@@ -31,20 +31,20 @@ The model refuses a noise file whose lock points differ from its own, or that la
 
 ## Results
 
-The figures below come from the `model` bench at tt in the CI run of 028d1ac (`signoff run signoff/roavel.toml` in `.ci/run` on a clean clone). The ring is the ISF tool's call at N = 16 (band 5 at 0.2939 V, -85.7 dBc/Hz at 1 MHz free-running), scaled to the other rates.
+The figures below come from the `model` bench at tt in the CI run of 5428480 (`signoff run signoff/roavel.toml` in `.ci/run` on a clean clone). The ring is the ISF tool's call at N = 16 (band 5 at 0.2946 V, -85.0 dBc/Hz at 1 MHz free-running), scaled to the other rates.
 
 | Source (estimate, ps rms, share of the power) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| Ring devices | 0.944, 36.8 % | 0.954, 37.8 % | 0.967, 38.7 % |
-| Ring leg bias | 0.922, 35.1 % | 0.934, 36.2 % | 0.948, 37.2 % |
-| Pump | 0.722, 21.5 % | 0.702, 20.5 % | 0.684, 19.4 % |
-| Filter resistor | 0.386, 6.2 % | 0.349, 5.1 % | 0.320, 4.3 % |
-| Reference at -150 dBc/Hz | 0.102, 0.4 % | 0.101, 0.4 % | 0.099, 0.4 % |
-| Divider and detector | 0.017 | 0.017 | 0.017 |
+| Ring devices | 1.136, 46.6 % | 1.109, 46.9 % | 1.093, 47.2 % |
+| Ring leg bias | 0.961, 33.4 % | 0.934, 33.3 % | 0.918, 33.3 % |
+| Pump | 0.615, 13.7 % | 0.619, 14.6 % | 0.618, 15.1 % |
+| Filter resistor | 0.403, 5.9 % | 0.348, 4.6 % | 0.308, 3.8 % |
+| Reference at -150 dBc/Hz | 0.098, 0.3 % | 0.100, 0.4 % | 0.102, 0.4 % |
+| Divider and detector | 0.059, 0.1 % | 0.060, 0.1 % | 0.061, 0.1 % |
 | Phase buffers | 0.008 | 0.007 | 0.007 |
-| Total | 1.557 | 1.552 | 1.554 |
+| Total | 1.664 | 1.619 | 1.590 |
 
-`rj_rms_ps` is 1.557 ps, at N = 14, against 4 ps and the stretch row's 3 ps. The ring sets about 72 % of the power, its devices and its leg bias about equally, and the pump most of the rest. The closed-loop phase noise at 1 MHz is -103.7, -102.4 and -101.3 dBc/Hz at N = 14, 16 and 18. The ring devices' share is an upper estimate (see the ISF tool's page), and the reference floor is assumed.
+`rj_rms_ps` is 1.664 ps, at N = 14, against 4 ps and the stretch row's 3 ps. The ring sets about 80 % of the power, its devices somewhat more than its leg bias, and the pump most of the rest. The closed-loop phase noise at 1 MHz is -102.9, -102.2 and -101.5 dBc/Hz at N = 14, 16 and 18. The ring devices' share is an upper estimate (see the ISF tool's page), and the reference floor is assumed.
 
 ![Closed-loop phase noise by source at tt, N = 16](phase_noise_tt.png)
 
