@@ -138,7 +138,7 @@ The CI run of 5428480 (`.ci/run` on a clean clone with an empty HOME) ended `SIG
 | lock_count | 0 | 0 | 0 | 0 | schematic, every rate | CI run of 5428480, `inlock` bench | |
 | lock_correction | 1 | 1 | 1 | 1 | schematic, every rate | CI run of 5428480, `inlock` bench | |
 | model_agreement | at most 20 % | 8.55 | 11.05 | 11.36 | model against schematic on a 100 ps step, worst rate | CI run of 5428480, `inlock` bench | `lock_offset_ff_trace`: part of the model's offset at ff not traced |
-| logic_bench | 0 failures, tt | 0 | | | RTL around the model, 33 cases at the three parameter sets | CI run of 5428480, `logic` bench | `lock_detector_small_error`: brief `locked` at 0.3 % error |
+| logic_bench | 0 failures, tt | 0 | | | RTL around the model, 33 cases at the three parameter sets | CI run of 5428480, `logic` bench | `lock_detector_small_error`: `locked` rises for a few windows at 0.3 % error |
 | logic_reset | 0 unknown outputs, tt | 0 | | | RTL, Icarus reset test | CI run of 5428480, `logic` bench | |
 | random_jitter | at most 4 ps rms, tt | 1.664 | | | estimate, model with schematic device noise and ISF, worst rate | CI run of 5428480, `model` bench | `rj_single_isf_call`, `isf_ring_device_noise`: one ISF call, upper estimate of the ring devices |
 | random_jitter_stretch | at most 3 ps rms, tt, stretch | 1.664 | | | estimate, as random_jitter | CI run of 5428480, `model` bench | as random_jitter |
