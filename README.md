@@ -335,7 +335,7 @@ Slow and cold the ring table finds no operating point for band 10 (transient op 
 
 ## CPU cost
 
-The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs, of the ISF tool's calls and of the flow's tools. Two CI runs of 5428480 were measured, each `.ci/run` on a clean clone with an empty HOME. The first ran on all eight cores, where sign-off starts up to eight bench runs at once. The second ran under `taskset -c 0-3`, so sign-off saw four cores and ran four at once. Both gave the same figures for every row and caught every fault. The same runs read 20 to 40 % more CPU at eight at once than at four, because the runs then share the machine's caches and memory, so the four-core run is the nearer estimate for the two-core machine that CI is sized for.
+The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs, of the ISF tool's calls and of the flow's tools. Two CI runs of 5428480 were measured, each `.ci/run` on a clean clone with an empty HOME. The first ran on all eight cores, where sign-off starts up to eight bench runs at once. The second ran under `taskset -c 0-3`, so sign-off saw four cores and ran four at once. Both gave the same figures for every row and caught every fault. The benches of the spec stage read 20 % more CPU at eight at once than at four (180.6 against 150.1 core-minutes), from 3 % for the flow to 33 % for the in-lock bench, because the runs then share the machine's caches and memory, so the four-core run is the nearer estimate for the two-core machine that CI is sized for.
 
 | Bench, CPU at tt, ss and ff | Eight at once | Sum | Four at once | Sum |
 |---|---|---|---|---|
