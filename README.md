@@ -353,7 +353,21 @@ The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspi
 | fault `lock_window_long` (`logic`) | a few seconds | | a few seconds | |
 | Total | | 205.6 core-min | | 175.6 core-min |
 
-At four at once the benches and faults summed to 175.6 core-minutes, within the 200 that a two-core machine and CI's two hours allow, and the run took 57 minutes from the start of `.ci/run` to its end. At eight at once they read 205.6 core-minutes, over the 200, in 45 minutes. That excess stands in `signoff/pending` until a run at eight at once also stays within 200. The CI run of 84204f0, without the spacing and flow benches and without faults, read 119.5 core-minutes at eight at once.
+At four at once the benches and faults summed to 175.6 core-minutes, within the 200 that a two-core machine and CI's two hours allow, and the run took 57 minutes from the start of `.ci/run` to its end. At eight at once they read 205.6 core-minutes, over the 200, in 45 minutes, and the closing run below read 210.6. That excess stands in `signoff/pending` until a run at eight at once also stays within 200. The CI run of 84204f0, without the spacing and flow benches and without faults, read 119.5 core-minutes at eight at once.
+
+The closing CI run, on 7eeff0b (`.ci/run` on a clean clone with an empty HOME, eight at once, 46 minutes), ended `SIGNOFF PASS` with the same figures for every row and every fault, and read 210.6 core-minutes, over the 200:
+
+| Bench, CPU at tt, ss and ff (CI run of 7eeff0b, eight at once) | CPU | Sum |
+|---|---|---|
+| `inlock`, N = 14, 16, 18 | 487, 470, 464 s; 419, 436, 376 s; 383, 407, 397 s | 64.0 core-min |
+| `model` | 1149, 806, 1331 s | 54.8 core-min |
+| `loop` | 399, 390, 412 s | 20.0 core-min |
+| `spacing` | 369, 352, 375 s | 18.3 core-min |
+| `psij` (ss only) | 906 s | 15.1 core-min |
+| `flow` | 479 s | 8.0 core-min |
+| `pump` | 66, 60, 66 s | 3.2 core-min |
+| faults: `leg_gate_unfiltered`, `flow_router_cut_short`, `upb_from_up` (tt, ss, ff) | 985 s; 461 s; 64, 65, 64 s | 27.3 core-min |
+| Total | | 210.6 core-min |
 
 In each in-lock run the step run takes 194 to 243 s at four at once and 285 to 336 s at eight at once (39 ns of the whole loop at 2 ps steps), and the preset search's ring runs 46 to 83 s and 61 to 107 s. In the model bench the ring table takes most of the time (807 s at tt at eight at once, 16 bands and seven levels at 2.5, 3.3 and 1.65 ps at tt, ss and ff), and the ISF tool's call at tt 115 s. The benches' `minutes` are time-outs with a margin for a shared machine. The ring bench, which sign-off no longer runs, took 391 to 445 s a corner in design runs.
 
