@@ -1,6 +1,6 @@
 # Loop benches
 
-.PHONY: lock loop-transistor model-params psij-motion psij-rates phase-noise tuning-plot
+.PHONY: lock loop-transistor model-params psij-motion psij-rates phase-noise tuning-plot preset-box
 
 LOCK_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/tt
 LOOP_PARAMS := tt ss ff
@@ -41,6 +41,11 @@ model-params: build
 	  SIGNOFF_DIR=build/loop/params_$$corner SIGNOFF_CORNER=$$corner \
 	    $(PYTHON) benches/pll_blocks.py --out tests/cases/params_$$corner.txt || exit 1; \
 	done
+
+# Preset level, C1's settling, bias start-up and power at the 16 points of the box and the corners
+preset-box: build
+	mkdir -p build/preset_box
+	$(PYTHON) benches/preset_box.py --folder build/preset_box --out build/preset_box/table.md
 
 # Supply-induced jitter at one rate with the ring node's own movement, outside sign-off
 psij-motion: build

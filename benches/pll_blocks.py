@@ -375,6 +375,12 @@ def hold_path(folder):
 
 def bias_preset(folder):
     """vpre_v, hold_ohm, bias_start_s and preset_tau_s."""
+    figures = bias_preset_figures(folder)
+    return {key: figures[key] for key in ("vpre_v", "hold_ohm", "bias_start_s", "preset_tau_s")}
+
+
+def bias_preset_figures(folder, preset_stop=PRESET_STOP_S):
+    """The figures of bias_preset, with the preset buffer's resistance and C1's settling time."""
     runs = as_runs(folder)
     dc = hold_path(runs)
     for name in ("nfinal", "pfinal", "legsfinal"):
@@ -387,7 +393,7 @@ def bias_preset(folder):
     if max(got["nend"], got["pend"], got["legsend"]) >= 0.01:
         raise ng.SimError("the bias or the ring legs are not within 1 % of their final current "
                           "at the end of the start-up run")
-    values = {"vprefinal": dc["vpre0"], "thold": BIAS_EDGE_S, "tstop": PRESET_STOP_S, "maxstep": BIAS_MAX_STEP}
+    values = {"vprefinal": dc["vpre0"], "thold": BIAS_EDGE_S, "tstop": preset_stop, "maxstep": BIAS_MAX_STEP}
     preset = runs.measure("preset", "model_preset.sp", values, PUMP_BLOCKS,
                           ["c1_start", "c1_settle", "c1_tau", "c1_end"])
     if preset["c1_end"] >= PRESET_BAND_V:
@@ -399,6 +405,8 @@ def bias_preset(folder):
         "hold_ohm": dc["hold_ohm"],
         "bias_start_s": max(got["nstart"], got["pstart"], got["legsstart"]) - BIAS_EDGE_S,
         "preset_tau_s": tau,
+        "buffer_ohm": dc["buffer_ohm"],
+        "preset_settle_s": settle,
     }
     print(f"vpre {out['vpre_v']:.4f} V, hold path {out['hold_ohm']:.1f} Ohm "
           f"(preset buffer {dc['buffer_ohm']:.1f} Ohm), bias copies {dc['nfinal'] * 1e6:.2f} "

@@ -49,35 +49,50 @@ Npbb pb_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
 Rpb pbx pbias {27k*rscale}
 
 * preset reference
-* A two-finger rvt diode at 0.87 uA a fin sits where its Vgs does not move from
-* tt to ss to ff (350 mV within 1.2 mV), and the divider takes it to the preset.
-* The divider's ratio also makes up the buffer's own offset of -2 to -4.6 mV.
-Nrfa rf pg rf_mid vddq pmos_lvt nfin=2 l=20n $ copy of the core unit
-Nrfb rf_mid pg vddq vddq pmos_lvt nfin=2 l=20n $ second finger
-Nrda rf rf rd_mid vss nmos_rvt nfin=5 l=20n $ five fins put 4.3 uA at the zero-drift density
-Nrdb rd_mid rf vss vss nmos_rvt nfin=5 l=20n $ second finger
-Rt1 rf tap {130k*rscale}
-Rt2 tap vss {1.87meg*rscale}
+* The preset is the gap between the threshold flavours, which the kit shifts alike over
+* process and temperature. Nrb (sram) and Nra (slvt) carry the same current, so the gap
+* at rv hardly moves with the core current and so with rscale. Nrb's gate is the top of
+* the stack, so rv is Vgs(sram) - Vgs(slvt), about 210 mV.
+Nrsa rx pg rs_mid vddq pmos_lvt nfin=1 l=20n $ half a core unit, 2.25 uA
+Nrsb rs_mid pg vddq vddq pmos_lvt nfin=1 l=20n $ second finger
+Nraa rx rx ra_mid vss nmos_slvt nfin=22 l=20n $ 0.1 uA a fin, where the gap spreads least over the box
+Nrab ra_mid rx rv vss nmos_slvt nfin=22 l=20n $ second finger
+Nrba rv rx rb_mid vss nmos_sram nfin=22 l=20n $ same fins as Nra, so both run at one density
+Nrbb rb_mid rx vss vss nmos_sram nfin=22 l=20n $ second finger
 
-* preset amplifier, slvt pair for the 0.33 V input common mode
-Nbta bt ng bt_mid vss nmos_lvt nfin=2 l=20n $ 4.5 uA tail, copy of the core unit
-Nbtb bt_mid ng vss vss nmos_lvt nfin=2 l=20n $ second finger
-Nb1a bx tap b1_mid vss nmos_slvt nfin=4 l=20n $ weak inversion for the most gm per current
-Nb1b b1_mid tap bt vss nmos_slvt nfin=4 l=20n $ second finger
-Nb2a og vpre b2_mid vss nmos_slvt nfin=4 l=20n $ same as Nb1
-Nb2b b2_mid vpre bt vss nmos_slvt nfin=4 l=20n $ second finger
-Nb3a bx bx b3_mid vddq pmos_lvt nfin=2 l=20n $ mirror load
-Nb3b b3_mid bx vddq vddq pmos_lvt nfin=2 l=20n $ second finger
-Nb4a og bx b4_mid vddq pmos_lvt nfin=2 l=20n $ same as Nb3
-Nb4b b4_mid bx vddq vddq pmos_lvt nfin=2 l=20n $ second finger
+* preset amplifier, PMOS input for the 0.21 V common mode
+Nata at pg at_mid vddq pmos_lvt nfin=4 l=20n $ 9 uA tail, two core units, for slew at Cc
+Natb at_mid pg vddq vddq pmos_lvt nfin=4 l=20n $ second finger
+Na1a ad fb a1_mid vddq pmos_slvt nfin=8 l=20n $ slvt leaves the tail 0.2 V at 0.665 V and -20 C
+Na1b a1_mid fb at vddq pmos_slvt nfin=8 l=20n $ second finger
+Na2a ao rv a2_mid vddq pmos_slvt nfin=8 l=20n $ same as Na1
+Na2b a2_mid rv at vddq pmos_slvt nfin=8 l=20n $ second finger
+Na3a ad ad a3_mid vss nmos_lvt nfin=4 l=20n $ mirror load
+Na3b a3_mid ad vss vss nmos_lvt nfin=4 l=20n $ second finger
+Na4a ao ad a4_mid vss nmos_lvt nfin=4 l=20n $ same as Na3
+Na4b a4_mid ad vss vss nmos_lvt nfin=4 l=20n $ second finger
+
+* second stage
+* Na5 runs at the density of Na3, so ao rests at ad and the first stage has no
+* systematic offset, whatever level og needs.
+Na5a og ao a5_mid vss nmos_lvt nfin=16 l=20n $ four times Na3 for four times its current
+Na5b a5_mid ao vss vss nmos_lvt nfin=16 l=20n $ second finger
+Na6a og pg a6_mid vddq pmos_lvt nfin=8 l=20n $ 18 uA load, so og rises fast enough to charge C1
+Na6b a6_mid pg vddq vddq pmos_lvt nfin=8 l=20n $ second finger
 Nbo og enb vss vss nmos_lvt nfin=1 l=20n $ turns the follower off while en is low
-* The amplifier pole is kept dominant, so the loop is stable with vpre open
-* and rings only mildly with C1 behind the hold switch.
-Cog og vss {100f*cscale}
+Nbq ao enb vss vss nmos_lvt nfin=1 l=20n $ holds Na5 off while en is low
+* Miller compensation. Rz puts its zero near the pole of the follower with C1 (about
+* 10 MHz), and both track rscale and cscale, so C1 settles within 5 mV in 31 to 70 ns.
+Rz og cz {34k*rscale}
+Cc cz ao {0.5p*cscale}
+
+* feedback divider, gain 1.551 from rv to vpre
+Rf1 vpre fb {551k*rscale}
+Rf2 fb vss {1meg*rscale}
 
 * follower output, 100 uA sink so a forced pump current can be absorbed
-* The follower is wide so that og stays low enough for Nb4 to keep its headroom at ss.
-Nbf vddq og vpre vss nmos_slvt nfin=160 l=20n $ 160 fins: og near 0.49 V, offset -4.6 mV at ss against -11 mV with 40
+* The follower is wide so that og stays low enough for Na6 to keep its headroom at ss.
+Nbf vddq og vpre vss nmos_slvt nfin=160 l=20n $ 160 fins: og 0.45 to 0.54 V over the box
 Nbsa vpre ng bs_mid vss nmos_lvt nfin=44 l=20n $ 22 core units, 100 uA
 Nbsb bs_mid ng vss vss nmos_lvt nfin=44 l=20n $ second finger
 
@@ -90,10 +105,10 @@ Cw5 sx vss {cwire*cscale}
 Cw6 sw vss {cwire*cscale}
 Cw7 nbias vss {cwire*cscale}
 Cw8 pbias vss {cwire*cscale}
-Cw9 rf vss {cwire*cscale}
-Cw10 tap vss {cwire*cscale}
-Cw11 bt vss {cwire*cscale}
-Cw12 bx vss {cwire*cscale}
+Cw9 rx vss {cwire*cscale}
+Cw10 rv vss {cwire*cscale}
+Cw11 at vss {cwire*cscale}
+Cw12 ad vss {cwire*cscale}
 Cw13 og vss {cwire*cscale}
 Cw14 vpre vss {cwire*cscale}
 Cw15 c1_mid vss {cwire*cscale}
@@ -105,13 +120,19 @@ Cw20 op_mid vss {cwire*cscale}
 Cw21 nb_mid vss {cwire*cscale}
 Cw22 on_mid vss {cwire*cscale}
 Cw23 pb_mid vss {cwire*cscale}
-Cw24 rf_mid vss {cwire*cscale}
-Cw25 rd_mid vss {cwire*cscale}
-Cw26 bt_mid vss {cwire*cscale}
-Cw27 b1_mid vss {cwire*cscale}
-Cw28 b2_mid vss {cwire*cscale}
-Cw29 b3_mid vss {cwire*cscale}
-Cw30 b4_mid vss {cwire*cscale}
+Cw24 rs_mid vss {cwire*cscale}
+Cw25 ra_mid vss {cwire*cscale}
+Cw26 rb_mid vss {cwire*cscale}
+Cw27 at_mid vss {cwire*cscale}
+Cw28 a1_mid vss {cwire*cscale}
+Cw29 a2_mid vss {cwire*cscale}
+Cw30 a3_mid vss {cwire*cscale}
 Cw31 bs_mid vss {cwire*cscale}
 Cw32 pbx vss {cwire*cscale}
+Cw33 a4_mid vss {cwire*cscale}
+Cw34 a5_mid vss {cwire*cscale}
+Cw35 a6_mid vss {cwire*cscale}
+Cw36 ao vss {cwire*cscale}
+Cw37 cz vss {cwire*cscale}
+Cw38 fb vss {cwire*cscale}
 .ends bias
