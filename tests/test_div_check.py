@@ -150,3 +150,8 @@ def test_garbled_waveform_fails(tmp_path):
     path.write_text("0 0.1 0 0.2\n1e-12 nan 1e-12 0.3\n")
     with pytest.raises(dc.measure.MeasureError):
         dc.measure.load_wrdata(path, 2)
+
+
+def test_taps_cover_the_div2_range_of_every_corner():
+    assert min(dc.TAPS.values()) <= 3.0e9
+    assert max(dc.TAPS.values()) >= 5.5e9
