@@ -118,12 +118,16 @@ def table(rows):
 
 
 def measure_point(folder, point):
-    """Preset level, settling, bias start-up and power at one point."""
+    """Preset level, settling, bias start-up and power at one point; a failed run leaves an error."""
     os.environ.update(environment(point))
     runs = pb.Runs(folder)
-    figures = pb.bias_preset_figures(runs, preset_stop=PRESET_STOP_S)
-    power = runs.measure("power", "preset_power.sp", {}, ["bias"], ["bias_power"])
-    figures["bias_power_w"] = power["bias_power"]
+    figures = {}
+    try:
+        figures.update(pb.bias_preset_figures(runs, preset_stop=PRESET_STOP_S))
+        power = runs.measure("power", "preset_power.sp", {}, ["bias"], ["bias_power"])
+        figures["bias_power_w"] = power["bias_power"]
+    except ng.SimError as exc:
+        figures["error"] = str(exc).splitlines()[0]
     figures["cpu_s"] = runs.total()
     return figures
 
@@ -146,10 +150,7 @@ def main(argv=None):
     for point in points:
         print(f"point {point['name']}", flush=True)
         row = dict(point)
-        try:
-            row.update(measure_point(pathlib.Path(args.folder) / point["name"], point))
-        except ng.SimError as exc:
-            row["error"] = str(exc).splitlines()[0]
+        row.update(measure_point(pathlib.Path(args.folder) / point["name"], point))
         rows.append(row)
 
     # Report

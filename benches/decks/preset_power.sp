@@ -10,7 +10,7 @@ xbias vddq vss en nbias pbias vpre bias
 
 * the same 1 nS shunt as the hold path run
 .option rshunt=1e9
-.dc vz 0 0 1
+.dc vz 0 1m 1m
 
 * power from vddq
 .meas dc bias_current find par('-i(vq)') at=0
