@@ -407,6 +407,8 @@ def bias_preset_figures(folder, preset_stop=PRESET_STOP_S):
         "preset_tau_s": tau,
         "buffer_ohm": dc["buffer_ohm"],
         "preset_settle_s": settle,
+        "references_start_s": max(got["nstart"], got["pstart"]) - BIAS_EDGE_S,
+        "legs_start_s": got["legsstart"] - BIAS_EDGE_S,
     }
     print(f"vpre {out['vpre_v']:.4f} V, hold path {out['hold_ohm']:.1f} Ohm "
           f"(preset buffer {dc['buffer_ohm']:.1f} Ohm), bias copies {dc['nfinal'] * 1e6:.2f} "

@@ -77,7 +77,7 @@ def failures(rows):
         if row.get("error"):
             missed.append(f"{name}: no figures ({row['error']})")
             continue
-        figures = [row.get(key) for key in ("vpre_v", "preset_settle_s", "bias_start_s", "bias_power_w")]
+        figures = [row.get(key) for key in ("vpre_v", "preset_settle_s", "references_start_s", "bias_power_w")]
         if any(value is None or not math.isfinite(value) for value in figures):
             missed.append(f"{name}: a figure is missing")
             continue
@@ -87,7 +87,7 @@ def failures(rows):
         if settle > SETTLE_LIMIT_S:
             missed.append(f"{name}: C1 within 5 mV after {settle * 1e9:.1f} ns, over 150 ns")
         if start > START_LIMIT_S:
-            missed.append(f"{name}: bias start-up {start * 1e9:.1f} ns, over 100 ns")
+            missed.append(f"{name}: nbias and pbias within 1 % after {start * 1e9:.1f} ns, over 100 ns")
         if power > POWER_LIMIT_W:
             missed.append(f"{name}: bias power {power * 1e3:.3f} mW, over 0.3 mW")
     return missed
@@ -103,17 +103,18 @@ def worst(rows):
 
 def table(rows):
     lines = ["| point | process | temp (C) | vdd (V) | passives | vpre (mV) | offset (mV) | buffer (Ohm) "
-             "| C1 within 5 mV (ns) | bias start-up (ns) | bias power (mW) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| C1 within 5 mV (ns) | nbias, pbias start (ns) | ring legs start (ns) | bias power (mW) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         head = (f"| {row['name']} | {row['process']} | {row['temp']:g} | {row['vdd']:g} | "
                 f"{row['passives']:g} |")
         if row.get("error"):
-            lines.append(head + " failed | | | | | |")
+            lines.append(head + " failed | | | | | | |")
             continue
         lines.append(head + f" {row['vpre_v'] * 1e3:.2f} | {(row['vpre_v'] - PRESET_V) * 1e3:+.2f} | "
                      f"{row['buffer_ohm']:.1f} | {row['preset_settle_s'] * 1e9:.1f} | "
-                     f"{row['bias_start_s'] * 1e9:.1f} | {row['bias_power_w'] * 1e3:.3f} |")
+                     f"{row['references_start_s'] * 1e9:.1f} | {row['legs_start_s'] * 1e9:.1f} | "
+                     f"{row['bias_power_w'] * 1e3:.3f} |")
     return "\n".join(lines) + "\n"
 
 

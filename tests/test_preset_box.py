@@ -27,8 +27,8 @@ params = { vdd_lane = 0.665, rscale = 1.15, cscale = 1.15 }
 
 def row(name, vpre, settle=60e-9, start=60e-9, power=0.15e-3):
     return {"name": name, "process": "ss", "temp": 105, "vdd": 0.665, "passives": 1.15,
-            "vpre_v": vpre, "preset_settle_s": settle, "bias_start_s": start, "bias_power_w": power,
-            "buffer_ohm": 10.0}
+            "vpre_v": vpre, "preset_settle_s": settle, "references_start_s": start, "legs_start_s": 120e-9,
+            "bias_power_w": power, "buffer_ohm": 10.0}
 
 
 def test_box_has_sixteen_distinct_points_at_the_range_ends():
