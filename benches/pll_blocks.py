@@ -352,9 +352,10 @@ def pump_tables(folder, codes=range(1, 32), levels=PUMP_LEVELS):
 HOLD_BLOCKS = ["bias", "cp", "lpf", "ring"]
 CALIBRATION_CODE = 3
 PRESET_BAND_V = 5e-3
-# The ring legs settle within 1 % in at most 120 ns (ss) and C1 in 44 ns (ss); each run
-# goes on to twice that. Steps of 25 ps abort at the en edge at ff.
-BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 250e-9, 100e-9, 20e-12
+# The ring legs settle within 1 % in at most 140 ns (ss, -20 C) and C1 in 70 ns (ss). The
+# start-up run goes on to 250 ns, and the preset run to C1's 150 ns limit after hold.
+# Steps of 25 ps abort at the en edge at ff.
+BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 250e-9, 160e-9, 20e-12
 
 
 def preset_time_constant(settle, start_error, band=PRESET_BAND_V):

@@ -82,11 +82,11 @@ Na6b a6_mid pg vddq vddq pmos_lvt nfin=8 l=20n $ second finger
 Nbo og enb vss vss nmos_lvt nfin=1 l=20n $ turns the follower off while en is low
 Nbq ao enb vss vss nmos_lvt nfin=1 l=20n $ holds Na5 off while en is low
 * Miller compensation. Rz puts its zero near the pole of the follower with C1 (about
-* 10 MHz), and both track rscale and cscale, so C1 settles within 5 mV in 31 to 70 ns.
+* 10 MHz), and both track rscale and cscale, so C1 settles within 5 mV in 24 to 70 ns.
 Rz og cz {34k*rscale}
 Cc cz ao {0.5p*cscale}
 
-* feedback divider, gain 1.551 from rv to vpre
+* feedback divider, gain 1.551 from rv to vpre, which gives 323.2 to 326.8 mV over the box
 Rf1 vpre fb {551k*rscale}
 Rf2 fb vss {1meg*rscale}
 
