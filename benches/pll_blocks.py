@@ -352,9 +352,10 @@ def pump_tables(folder, codes=range(1, 32), levels=PUMP_LEVELS):
 HOLD_BLOCKS = ["bias", "cp", "lpf", "ring"]
 CALIBRATION_CODE = 3
 PRESET_BAND_V = 5e-3
-# The ring legs settle within 1 % in at most 120 ns (ss) and C1 in 44 ns (ss); each run
-# goes on to twice that. Steps of 25 ps abort at the en edge at ff.
-BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 250e-9, 100e-9, 20e-12
+# The ring legs settle within 1 % in at most 140 ns (ss, -20 C) and C1 in 70 ns (ss). The
+# start-up run goes on to 250 ns, and the preset run to C1's 150 ns limit after hold.
+# Steps of 25 ps abort at the en edge at ff.
+BIAS_EDGE_S, BIAS_STOP_S, PRESET_STOP_S, BIAS_MAX_STEP = 10e-9, 250e-9, 160e-9, 20e-12
 
 
 def preset_time_constant(settle, start_error, band=PRESET_BAND_V):
@@ -375,6 +376,12 @@ def hold_path(folder):
 
 def bias_preset(folder):
     """vpre_v, hold_ohm, bias_start_s and preset_tau_s."""
+    figures = bias_preset_figures(folder)
+    return {key: figures[key] for key in ("vpre_v", "hold_ohm", "bias_start_s", "preset_tau_s")}
+
+
+def bias_preset_figures(folder, preset_stop=PRESET_STOP_S):
+    """The figures of bias_preset, with the preset buffer's resistance and C1's settling time."""
     runs = as_runs(folder)
     dc = hold_path(runs)
     for name in ("nfinal", "pfinal", "legsfinal"):
@@ -387,7 +394,7 @@ def bias_preset(folder):
     if max(got["nend"], got["pend"], got["legsend"]) >= 0.01:
         raise ng.SimError("the bias or the ring legs are not within 1 % of their final current "
                           "at the end of the start-up run")
-    values = {"vprefinal": dc["vpre0"], "thold": BIAS_EDGE_S, "tstop": PRESET_STOP_S, "maxstep": BIAS_MAX_STEP}
+    values = {"vprefinal": dc["vpre0"], "thold": BIAS_EDGE_S, "tstop": preset_stop, "maxstep": BIAS_MAX_STEP}
     preset = runs.measure("preset", "model_preset.sp", values, PUMP_BLOCKS,
                           ["c1_start", "c1_settle", "c1_tau", "c1_end"])
     if preset["c1_end"] >= PRESET_BAND_V:
@@ -399,6 +406,10 @@ def bias_preset(folder):
         "hold_ohm": dc["hold_ohm"],
         "bias_start_s": max(got["nstart"], got["pstart"], got["legsstart"]) - BIAS_EDGE_S,
         "preset_tau_s": tau,
+        "buffer_ohm": dc["buffer_ohm"],
+        "preset_settle_s": settle,
+        "references_start_s": max(got["nstart"], got["pstart"]) - BIAS_EDGE_S,
+        "legs_start_s": got["legsstart"] - BIAS_EDGE_S,
     }
     print(f"vpre {out['vpre_v']:.4f} V, hold path {out['hold_ohm']:.1f} Ohm "
           f"(preset buffer {dc['buffer_ohm']:.1f} Ohm), bias copies {dc['nfinal'] * 1e6:.2f} "
