@@ -146,32 +146,56 @@ Nrnb rn_mid ngate rcs vss nmos_lvt nfin=2 l=20n $ second finger
 Nrcs rcs vddq vss vss nmos_rvt nfin=8 l=20n $ copy of the on code switch of that unit
 
 * replica amplifier, complementary input for the 0.2 to 0.45 V window
+* Every pair drain sits on a diode, and the PMOS half folds its currents into the
+* NMOS half's diodes, so no input device works into ngate. With a pair drain on
+* ngate, the pair went into triode at 0.45 V at ff, 105 C and the replica sat 16 mV
+* low. The output mirror's diode copies a sink unit, so it sits at ngate's level.
 Nanta ant nbias ant_mid vss nmos_lvt nfin=2 l=20n $ 4.5 uA tail, the nbias reference stack
 Nantb ant_mid nbias vss vss nmos_lvt nfin=2 l=20n $ second finger
-Nan1a anx rep an1_mid vss nmos_slvt nfin=2 l=20n $ two fins: the drains keep 0.1 V at the window ends at ss, 4 gave 2 % mismatch
+Nan1a anx rep an1_mid vss nmos_slvt nfin=2 l=20n $ slvt pair, on down to about 0.25 V
 Nan1b an1_mid rep ant vss nmos_slvt nfin=2 l=20n $ second finger
-Nan2a ngate vctrl an2_mid vss nmos_slvt nfin=2 l=20n $ pair
+Nan2a anz vctrl an2_mid vss nmos_slvt nfin=2 l=20n $ same as Nan1
 Nan2b an2_mid vctrl ant vss nmos_slvt nfin=2 l=20n $ second finger
-Nan3a anx anx an3_mid vddq pmos_slvt nfin=1 l=20n $ slvt, so anx sits near ngate at the top of the window; lvt left +1.2 % of up excess at 0.45 V and ss
-Nan3b an3_mid anx vddq vddq pmos_slvt nfin=1 l=20n $ second finger
-Nan4a ngate anx an4_mid vddq pmos_slvt nfin=1 l=20n $ mirror output
-Nan4b an4_mid anx vddq vddq pmos_slvt nfin=1 l=20n $ second finger
-Napta apt pbias apt_mid vddq pmos_rvt nfin=2 l=20n $ 4.5 uA tail of the PMOS half for the 0.2 V bottom of the window
+Napta apt pbias apt_mid vddq pmos_rvt nfin=2 l=20n $ 4.5 uA tail, the pbias reference stack
 Naptb apt_mid pbias vddq vddq pmos_rvt nfin=2 l=20n $ second finger
-Nap1a apy rep ap1_mid vddq pmos_slvt nfin=2 l=20n $ same pair as the NMOS half
+Nap1a apy rep ap1_mid vddq pmos_slvt nfin=2 l=20n $ slvt pair, on up to about 0.4 V
 Nap1b ap1_mid rep apt vddq pmos_slvt nfin=2 l=20n $ second finger
-Nap2a ngate vctrl ap2_mid vddq pmos_slvt nfin=2 l=20n $ pair
+Nap2a apz vctrl ap2_mid vddq pmos_slvt nfin=2 l=20n $ same as Nap1
 Nap2b ap2_mid vctrl apt vddq pmos_slvt nfin=2 l=20n $ second finger
-Nap3a apy apy ap3_s1 vss nmos_lvt nfin=2 l=20n $ five two-fin fingers set apy near ngate at the bottom of the window; three of one fin left -0.75 % at 0.2 V and ss, four of two +0.26 %
-Nap3b ap3_s1 apy ap3_s2 vss nmos_lvt nfin=2 l=20n $ second finger
-Nap3c ap3_s2 apy ap3_s3 vss nmos_lvt nfin=2 l=20n $ third finger
-Nap3d ap3_s3 apy ap3_s4 vss nmos_lvt nfin=2 l=20n $ fourth finger
-Nap3e ap3_s4 apy vss vss nmos_lvt nfin=2 l=20n $ fifth finger
-Nap4a ngate apy ap4_s1 vss nmos_lvt nfin=2 l=20n $ mirror output
-Nap4b ap4_s1 apy ap4_s2 vss nmos_lvt nfin=2 l=20n $ second finger
-Nap4c ap4_s2 apy ap4_s3 vss nmos_lvt nfin=2 l=20n $ third finger
-Nap4d ap4_s3 apy ap4_s4 vss nmos_lvt nfin=2 l=20n $ fourth finger
-Nap4e ap4_s4 apy vss vss nmos_lvt nfin=2 l=20n $ fifth finger
+
+* fold of the PMOS half
+Nap3a apy apy ap3_mid vss nmos_lvt nfin=2 l=20n $ diode, low enough to keep the pair saturated at 0.2 V and ss
+Nap3b ap3_mid apy vss vss nmos_lvt nfin=2 l=20n $ second finger
+Nap5a apz apz ap5_mid vss nmos_lvt nfin=2 l=20n $ same as Nap3
+Nap5b ap5_mid apz vss vss nmos_lvt nfin=2 l=20n $ second finger
+Nap4a anz apy ap4_mid vss nmos_lvt nfin=2 l=20n $ copy of Nap3 into the NMOS half's vctrl side
+Nap4b ap4_mid apy vss vss nmos_lvt nfin=2 l=20n $ second finger
+Nap6a anx apz ap6_mid vss nmos_lvt nfin=2 l=20n $ copy of Nap5 into the NMOS half's replica side
+Nap6b ap6_mid apz vss vss nmos_lvt nfin=2 l=20n $ second finger
+
+* summing diodes and output mirrors
+* Three fingers halve the mirrors' output conductance against two, and the push and
+* copy devices see the same drain voltage error, so their errors cancel.
+Nan3a anx anx an3_s1 vddq pmos_slvt nfin=2 l=20n $ diode of both halves' replica side; two left the replica 0.9 mV low at the centre at ff and 105 C
+Nan3b an3_s1 anx an3_s2 vddq pmos_slvt nfin=2 l=20n $ second finger
+Nan3c an3_s2 anx vddq vddq pmos_slvt nfin=2 l=20n $ third finger
+Nan5a anz anz an5_s1 vddq pmos_slvt nfin=2 l=20n $ same as Nan3, vctrl side
+Nan5b an5_s1 anz an5_s2 vddq pmos_slvt nfin=2 l=20n $ second finger
+Nan5c an5_s2 anz vddq vddq pmos_slvt nfin=2 l=20n $ third finger
+Nan4a ngate anx an4_s1 vddq pmos_slvt nfin=2 l=20n $ push, same as Nan3
+Nan4b an4_s1 anx an4_s2 vddq pmos_slvt nfin=2 l=20n $ second finger
+Nan4c an4_s2 anx vddq vddq pmos_slvt nfin=2 l=20n $ third finger
+Nan6a anm anz an6_s1 vddq pmos_slvt nfin=2 l=20n $ copy, same as Nan5
+Nan6b an6_s1 anz an6_s2 vddq pmos_slvt nfin=2 l=20n $ second finger
+Nan6c an6_s2 anz vddq vddq pmos_slvt nfin=2 l=20n $ third finger
+Nan7a anm anm an7_s1 vss nmos_lvt nfin=2 l=20n $ diode, the sink unit's fins; a third finger lifts anm to ngate's level, two left the replica 3.1 mV high at 0.2 V at ss
+Nan7b an7_s1 anm an7_s2 vss nmos_lvt nfin=2 l=20n $ second finger
+Nan7c an7_s2 anm an7_sw vss nmos_lvt nfin=2 l=20n $ third finger
+Nan9 an7_sw vddq vss vss nmos_rvt nfin=8 l=20n $ copy of a unit's on code switch
+Nan8a ngate anm an8_s1 vss nmos_lvt nfin=2 l=20n $ pull, same as Nan7
+Nan8b an8_s1 anm an8_s2 vss nmos_lvt nfin=2 l=20n $ second finger
+Nan8c an8_s2 anm an8_sw vss nmos_lvt nfin=2 l=20n $ third finger
+Nan10 an8_sw vddq vss vss nmos_rvt nfin=8 l=20n $ same as Nan9
 Cng ngate vss {4p*cscale} $ dominant pole, 65 degrees at ff; 6 pF left the loop slewing for 300 ns at ss
 
 * dummy buffer, the replica amplifier's circuit in unity gain at four times its current
@@ -270,37 +294,48 @@ Cw60 rn_mid vss {cwire*cscale}
 Cw61 ant_mid vss {cwire*cscale}
 Cw62 an1_mid vss {cwire*cscale}
 Cw63 an2_mid vss {cwire*cscale}
-Cw64 an3_mid vss {cwire*cscale}
-Cw65 an4_mid vss {cwire*cscale}
-Cw66 apt_mid vss {cwire*cscale}
-Cw67 ap1_mid vss {cwire*cscale}
-Cw68 ap2_mid vss {cwire*cscale}
-Cw69 ap3_s1 vss {cwire*cscale}
-Cw70 ap4_s1 vss {cwire*cscale}
-Cw71 bnt_mid vss {cwire*cscale}
-Cw72 bn1_mid vss {cwire*cscale}
-Cw73 bn2_mid vss {cwire*cscale}
-Cw74 bn3_mid vss {cwire*cscale}
-Cw75 bn4_mid vss {cwire*cscale}
-Cw76 bpt_mid vss {cwire*cscale}
-Cw77 bp1_mid vss {cwire*cscale}
-Cw78 bp2_mid vss {cwire*cscale}
-Cw79 bp3_mid vss {cwire*cscale}
-Cw80 bp4_mid vss {cwire*cscale}
-Cw81 uvs vss {cwire*cscale}
-Cw82 uds vss {cwire*cscale}
-Cw83 udm vss {cwire*cscale}
-Cw84 udb vss {cwire*cscale}
-Cw85 dvs vss {cwire*cscale}
-Cw86 dds vss {cwire*cscale}
-Cw87 dda vss {cwire*cscale}
-Cw88 ddb vss {cwire*cscale}
-Cw89 dnx vss {cwire*cscale}
-Cw90 dnbx vss {cwire*cscale}
-Cw91 ap3_s2 vss {cwire*cscale}
-Cw92 ap4_s2 vss {cwire*cscale}
-Cw93 ap3_s3 vss {cwire*cscale}
-Cw94 ap4_s3 vss {cwire*cscale}
-Cw95 ap3_s4 vss {cwire*cscale}
-Cw96 ap4_s4 vss {cwire*cscale}
+Cw64 apt_mid vss {cwire*cscale}
+Cw65 ap1_mid vss {cwire*cscale}
+Cw66 ap2_mid vss {cwire*cscale}
+Cw67 bnt_mid vss {cwire*cscale}
+Cw68 bn1_mid vss {cwire*cscale}
+Cw69 bn2_mid vss {cwire*cscale}
+Cw70 bn3_mid vss {cwire*cscale}
+Cw71 bn4_mid vss {cwire*cscale}
+Cw72 bpt_mid vss {cwire*cscale}
+Cw73 bp1_mid vss {cwire*cscale}
+Cw74 bp2_mid vss {cwire*cscale}
+Cw75 bp3_mid vss {cwire*cscale}
+Cw76 bp4_mid vss {cwire*cscale}
+Cw77 uvs vss {cwire*cscale}
+Cw78 uds vss {cwire*cscale}
+Cw79 udm vss {cwire*cscale}
+Cw80 udb vss {cwire*cscale}
+Cw81 dvs vss {cwire*cscale}
+Cw82 dds vss {cwire*cscale}
+Cw83 dda vss {cwire*cscale}
+Cw84 ddb vss {cwire*cscale}
+Cw85 dnx vss {cwire*cscale}
+Cw86 dnbx vss {cwire*cscale}
+Cw87 an3_s1 vss {cwire*cscale}
+Cw88 an3_s2 vss {cwire*cscale}
+Cw89 an4_s1 vss {cwire*cscale}
+Cw90 an4_s2 vss {cwire*cscale}
+Cw91 an5_s1 vss {cwire*cscale}
+Cw92 an5_s2 vss {cwire*cscale}
+Cw93 an6_s1 vss {cwire*cscale}
+Cw94 an6_s2 vss {cwire*cscale}
+Cw95 an7_s1 vss {cwire*cscale}
+Cw96 an7_s2 vss {cwire*cscale}
+Cw97 an7_sw vss {cwire*cscale}
+Cw98 an8_s1 vss {cwire*cscale}
+Cw99 an8_s2 vss {cwire*cscale}
+Cw100 an8_sw vss {cwire*cscale}
+Cw101 anm vss {cwire*cscale}
+Cw102 anz vss {cwire*cscale}
+Cw103 ap3_mid vss {cwire*cscale}
+Cw104 ap4_mid vss {cwire*cscale}
+Cw105 ap5_mid vss {cwire*cscale}
+Cw106 ap6_mid vss {cwire*cscale}
+Cw107 apz vss {cwire*cscale}
 .ends cp

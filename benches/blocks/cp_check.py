@@ -207,7 +207,7 @@ def run_pulse(folder):
 
 # Devices whose drain (replica) or gate (dummy) moves to the far side of the ac source,
 # by instance prefix, so every finger of a stack is caught
-OPENED = {"replica": (1, "ngate", ("Nan2", "Nan4", "Nap2", "Nap4", "Cng"), "ngo"),
+OPENED = {"replica": (1, "ngate", ("Nan4", "Nan8", "Cng"), "ngo"),
           "dummy": (2, "dummy", ("Nbn2", "Nbp2"), "dfb")}
 
 
