@@ -196,14 +196,15 @@ Nan8a ngate anm an8_s1 vss nmos_lvt nfin=2 l=20n $ pull, same as Nan7
 Nan8b an8_s1 anm an8_s2 vss nmos_lvt nfin=2 l=20n $ second finger
 Nan8c an8_s2 anm an8_sw vss nmos_lvt nfin=2 l=20n $ third finger
 Nan10 an8_sw vddq vss vss nmos_rvt nfin=8 l=20n $ same as Nan9
-Cng ngate vss {4p*cscale} $ dominant pole, 65 degrees at ff; 6 pF left the loop slewing for 300 ns at ss
+Cng ngate vss {4p*cscale} $ dominant pole, 68 degrees at ss_cold and more at the other corners
 
-* dummy buffer, the replica amplifier's circuit in unity gain at four times its current
+* dummy buffer, a complementary mirror-loaded pair in unity gain at four times the replica amplifier's tail current
 * Each millivolt between the dummy node and vctrl moves 0.07 to 0.1 fC a cycle at ss,
 * because the source nodes of all five switch pairs swing between the two as the
 * pulse starts and ends. Each half's own offset grows where its output sits far from
 * its mirror node, so the pairs are rvt and the half without headroom at a window end
-* is off there. The node stays within 1 mV of vctrl across the window at every corner.
+* is off there. With the pump idle at code 14 the node stays within 2.4 mV of vctrl
+* across the window at the five corners, the most at ss_lowrc and 0.2 V.
 Nbnta bnt nbias bnt_mid vss nmos_lvt nfin=8 l=20n $ four copies of the 4.5 uA tail
 Nbntb bnt_mid nbias vss vss nmos_lvt nfin=8 l=20n $ second finger
 Nbn1a bnx vctrl bn1_mid vss nmos_rvt nfin=8 l=20n $ rvt pair; lvt kept the NMOS half on at 0.2 V and ss
