@@ -14,8 +14,12 @@ CORNERS = {
                cwire=0.15e-15, vt_sigma_fin=0.020),
     "ss": dict(model="SS", vdd=0.665, temp=105, vdd_lane=0.665, rscale=1.15, cscale=1.15,
                cwire=0.15e-15, vt_sigma_fin=0.020),
-    "ff": dict(model="FF", vdd=0.735, temp=-20, vdd_lane=0.735, rscale=0.85, cscale=0.85,
-               cwire=0.15e-15, vt_sigma_fin=0.020),
+    "ss_cold": dict(model="SS", vdd=0.665, temp=-20, vdd_lane=0.665, rscale=1.15, cscale=1.15,
+                    cwire=0.15e-15, vt_sigma_fin=0.020),
+    "ss_lowrc": dict(model="SS", vdd=0.735, temp=105, vdd_lane=0.735, rscale=0.85, cscale=0.85,
+                     cwire=0.15e-15, vt_sigma_fin=0.020),
+    "ff_hot": dict(model="FF", vdd=0.735, temp=105, vdd_lane=0.735, rscale=0.85, cscale=0.85,
+                   cwire=0.15e-15, vt_sigma_fin=0.020),
 }
 
 # Messages that void a run even when ngspice exits with 0

@@ -146,23 +146,39 @@ RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
 # by 0.03 to 0.05 % between 0.9 and 1.3 ns at ss; two tap periods take at most
 # 0.85 ns in band 0 at ss
 RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.95e-9, 1.0e-9, 2
-# The staircase reads 0.02 to 0.08 % low at 2.5 ps (tt) and 0.03 to 0.13 % low at 3.3 ps
-# (ss) against 1.65 ps, within the 0.15 % that the table may move. Larger steps abort in
-# the top bands, where the unloaded outputs of the ring's divider clock replicas switch
-# within one step. At ff, band 15 aborts at 2.5 and 3.3 ps, and bands 11 and 12 at
-# 2.0 ps, so ff keeps 1.65 ps.
-RING_MAX_STEP = 1.65e-12
+# Slow and cold, band 0 runs near 2.2 GHz at 0.2 V, where two periods after the settling
+# can run past a 1.95 ns level. Such a band is run again with longer levels. The
+# reading does not move, since it is taken at the same time after each level step.
+RING_LONG_STEP = 2.6e-9
+# The staircase reads 0.02 to 0.08 % low at 2.5 ps (tt, 72 steps a cycle of band 15)
+# and 0.03 to 0.13 % low at 3.3 ps (ss, 63 steps) against 1.65 ps, within the 0.15 %
+# that the table may move. The table therefore takes the largest step that gives its
+# fastest band 60 steps a cycle and runs without an abort. Larger steps abort in the
+# top bands, where the unloaded outputs of the ring's divider clock replicas switch
+# within one step (at ff, band 15 at 2.5 and 3.3 ps, bands 11 and 12 at 2.0 ps).
+RING_STEP_CHOICES = (3.3e-12, 2.5e-12, 2.0e-12, 1.65e-12)
+RING_MAX_STEP = RING_STEP_CHOICES[-1]
+RING_STEPS_A_CYCLE = 60
 RING_TAP_FILE = "ring_tap.txt"
-RING_STEPS = {"tt": (2.5e-12, RING_MAX_STEP), "ss": (3.3e-12, RING_MAX_STEP), "ff": (RING_MAX_STEP,)}
 
 
 class StepAbort(ng.SimError):
     pass
 
 
-def ring_steps(corner=None):
-    """Largest steps of the staircase at a corner, the first one tried first."""
-    return RING_STEPS.get(corner or ng.corner_name(), (RING_MAX_STEP,))
+class LevelTooShort(ng.SimError):
+    pass
+
+
+def ring_steps():
+    """Largest steps that the staircase may take, the first one tried first."""
+    return RING_STEP_CHOICES
+
+
+def step_for(frequency, steps):
+    """Largest of the steps that gives the frequency RING_STEPS_A_CYCLE steps a cycle, else the smallest."""
+    fitting = [s for s in steps if s * frequency * RING_STEPS_A_CYCLE <= 1 + 1e-9]
+    return max(fitting) if fitting else min(steps)
 
 
 def aborted(log_path):
@@ -177,39 +193,57 @@ def aborted(log_path):
 def ring_points(folder, band, levels=RING_LEVELS, max_step=None):
     """Tap frequency of one band at each control level, seven levels a staircase.
 
-    Without max_step, the corner's steps are tried in turn until one runs without an abort.
+    Without max_step, the steps are tried in turn until one runs without an abort and
+    gives the band's fastest level enough steps a cycle.
     """
     runs = as_runs(folder)
     if not 0 <= band < BANDS:
         raise ng.SimError(f"no band {band}")
     if max_step is None:
-        steps = ring_steps()
-        for k, step in enumerate(steps):
+        steps = list(ring_steps())
+        while steps:
+            step = steps.pop(0)
             try:
-                return ring_points(runs, band, levels, step)
+                out = ring_points(runs, band, levels, step)
             except StepAbort as exc:
-                if k == len(steps) - 1:
+                if not steps:
                     raise
-                print(f"band {band}: {exc}, again at {steps[k + 1] * 1e12:.2f} ps", flush=True)
+                print(f"band {band}: {exc}, again at {steps[0] * 1e12:.2f} ps", flush=True)
+                continue
+            fitting = step_for(max(out), [step, *steps])
+            if fitting == step:
+                return out
+            print(f"band {band}: {max(out) / 1e9:.3f} GHz takes {fitting * 1e12:.2f} ps steps", flush=True)
+            steps = [s for s in steps if s <= fitting]
+        raise ng.SimError(f"band {band}: no step to run")
     out = []
     for first in range(0, len(levels), LEVELS_A_RUN):
         chunk = list(levels[first:first + LEVELS_A_RUN])
-        padded = chunk + [chunk[-1]] * (LEVELS_A_RUN - len(chunk))
-        values = {f"bit{k}": b for k, b in enumerate(bits(band, 4))}
-        values.update({f"level{k}": float(v) for k, v in enumerate(padded)})
-        values.update(start=RING_START, step=RING_STEP, maxstep=max_step)
         name = f"ring_b{band:02d}_{first // LEVELS_A_RUN}"
         try:
-            got = runs.measure(name, "model_ring.sp", values, RING_BLOCKS, ["supply"], [RING_TAP_FILE])
-        except ng.SimError as exc:
-            if aborted(runs.folder / f"{name}.log"):
-                raise StepAbort(f"{name} aborted at {max_step * 1e12:.2f} ps") from exc
-            raise
-        record = runs.folder / f"{name}_tap.txt"
-        (runs.folder / RING_TAP_FILE).replace(record)
-        edges = tap_edges(record, got["supply"] / 2, RING_START + LEVELS_A_RUN * RING_STEP)
-        out += staircase_frequencies(edges, len(chunk), RING_START, RING_STEP, RING_SETTLE, RING_PERIODS)
+            out += staircase(runs, name, band, chunk, max_step, RING_STEP)
+        except LevelTooShort as exc:
+            print(f"band {band}: {exc}, again with {RING_LONG_STEP * 1e9:g} ns levels", flush=True)
+            out += staircase(runs, name, band, chunk, max_step, max(RING_STEP, RING_LONG_STEP))
     return out
+
+
+def staircase(runs, name, band, chunk, max_step, level):
+    """One staircase run of up to LEVELS_A_RUN levels, each `level` long."""
+    padded = chunk + [chunk[-1]] * (LEVELS_A_RUN - len(chunk))
+    values = {f"bit{k}": b for k, b in enumerate(bits(band, 4))}
+    values.update({f"level{k}": float(v) for k, v in enumerate(padded)})
+    values.update(start=RING_START, step=level, maxstep=max_step)
+    try:
+        got = runs.measure(name, "model_ring.sp", values, RING_BLOCKS, ["supply"], [RING_TAP_FILE])
+    except ng.SimError as exc:
+        if aborted(runs.folder / f"{name}.log"):
+            raise StepAbort(f"{name} aborted at {max_step * 1e12:.2f} ps") from exc
+        raise
+    record = runs.folder / f"{name}_tap.txt"
+    (runs.folder / RING_TAP_FILE).replace(record)
+    edges = tap_edges(record, got["supply"] / 2, RING_START + LEVELS_A_RUN * level)
+    return staircase_frequencies(edges, len(chunk), RING_START, level, RING_SETTLE, RING_PERIODS)
 
 
 def tap_edges(path, threshold, stop):
@@ -243,10 +277,10 @@ def staircase_frequencies(edges, count, start, step, settle, periods):
     for k in range(count):
         after = edges[edges >= start + k * step + settle]
         if len(after) < 2 * periods + 1:
-            raise ng.SimError(f"no period measured on level {k}")
+            raise LevelTooShort(f"no period measured on level {k}")
         span, last = after[2 * periods] - after[0], after[2 * periods]
         if last > start + (k + 1) * step:
-            raise ng.SimError(f"{periods} periods on level {k} run past the level's end")
+            raise LevelTooShort(f"{periods} periods on level {k} run past the level's end")
         out.append(periods / span)
     return out
 
@@ -254,35 +288,42 @@ def staircase_frequencies(edges, count, start, step, settle, periods):
 def ring_table(folder, levels=RING_LEVELS, bands=range(BANDS), steps=None):
     """Every band's tuning curve, every band at one step; a band that fails does not stop the others.
 
-    An abort at one step starts the table again at the next, so that both bands of every
-    overlap pair share a step.
+    The bands run from the top down, because the fastest band sets the step and aborts
+    first. An abort, or a band too fast for the step, starts the table again at the next
+    step that fits, so that both bands of every overlap pair share a step.
     """
     runs = as_runs(folder)
-    steps = tuple(steps or ring_steps())
-    for k, step in enumerate(steps):
-        table, failures = {}, []
-        try:
-            for band in bands:
-                try:
-                    table[band] = ring_points(runs, band, levels, step)
-                except StepAbort:
-                    raise
-                except ng.SimError as exc:
-                    reason = str(exc).splitlines()[0]
-                    failures.append(f"band {band}: {reason}")
-                    print(f"band {band:2d}: failed at {step * 1e12:.2f} ps, {reason}", flush=True)
-                    continue
-                text = " ".join(f"{f / 1e9:.4f}" for f in table[band])
-                print(f"band {band:2d}: {text} GHz at {step * 1e12:.2f} ps", flush=True)
-        except StepAbort as exc:
-            if k == len(steps) - 1:
-                raise ng.SimError(f"ring table: {exc}, the smallest step of the corner") from exc
-            print(f"ring table: {exc}, every band again at {steps[k + 1] * 1e12:.2f} ps", flush=True)
+    remaining = list(steps or ring_steps())
+    while remaining:
+        step = remaining.pop(0)
+        table, failures, again = {}, [], None
+        for band in sorted(bands, reverse=True):
+            try:
+                table[band] = ring_points(runs, band, levels, step)
+            except StepAbort as exc:
+                again = f"{exc}"
+                break
+            except ng.SimError as exc:
+                reason = str(exc).splitlines()[0]
+                failures.append(f"band {band}: {reason}")
+                print(f"band {band:2d}: failed at {step * 1e12:.2f} ps, {reason}", flush=True)
+                continue
+            text = " ".join(f"{f / 1e9:.4f}" for f in table[band])
+            print(f"band {band:2d}: {text} GHz at {step * 1e12:.2f} ps", flush=True)
+            fitting = step_for(max(table[band]), [step, *remaining])
+            if fitting < step:
+                again = f"band {band} at {max(table[band]) / 1e9:.3f} GHz takes {fitting * 1e12:.2f} ps steps"
+                remaining = [s for s in remaining if s <= fitting]
+                break
+        if again:
+            if not remaining:
+                raise ng.SimError(f"ring table: {again}, the smallest step")
+            print(f"ring table: {again}, every band again at {remaining[0] * 1e12:.2f} ps", flush=True)
             continue
         if failures:
             raise ng.SimError("ring table incomplete; " + "; ".join(failures))
         print(f"ring table: every band at {step * 1e12:.2f} ps", flush=True)
-        return table
+        return dict(sorted(table.items()))
     raise ng.SimError("ring table: no step to run")
 
 

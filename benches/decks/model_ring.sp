@@ -69,8 +69,11 @@ cwck7 ck7 vss {cwire*cscale}
 * kicked the legs' filter node, and the frequency drifted by 0.3 % over 20 ns.
 .ic v(p0)=0.5 v(p1)=0.55 v(p2)=0.55 v(p3)=0.55 v(p4)=0.6 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
 
-* A 10 Gohm shunt on every node lets the operating point converge at ff in every band
-.option method=trap rshunt=1e10 klu
+* A 1 Gohm shunt on every node lets the operating point converge in every band at every
+* corner. At 10 Gohm band 10 found none at ss, -20 C, 0.665 V and passives at 1.15, and
+* without a shunt bands failed at ff. The shunt draws under 1 nA a node and moves the
+* frequency by far less than the table may move.
+.option method=trap rshunt=1e9 klu
 .tran 1p {tstop} 0 {maxstep}
 
 * supply and tap record
