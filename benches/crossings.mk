@@ -1,26 +1,19 @@
-# Shortest block benches at the crossings of the corners' ranges
+# Shortest block benches at the points of the box of the corners' ranges
 
 .PHONY: crossings crossing-runs
 
-CROSS_BENCHES := ring pump div tuning
-CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+# The ring bench is optional here: add it with CROSS_BENCHES="tuning pump div ring"
+CROSS_BENCHES := tuning pump div
+CROSS_POINTS := $(foreach process,ss ff,$(foreach temp,m20 105,$(foreach supply,0p665 0p735,\
+  $(foreach passives,r0p85 r1p15,$(process)_$(temp)_$(supply)_$(passives)))))
 CROSS := build/crossings
-CROSS_RECORDS := $(foreach bench,$(CROSS_BENCHES),$(foreach crossing,$(CROSSINGS),\
-  $(CROSS)/records/$(bench)_$(crossing).txt))
+CROSS_DOC := doc/crossings.md
+CROSS_RECORDS := $(foreach bench,$(CROSS_BENCHES),$(foreach point,$(CROSS_POINTS),\
+  $(CROSS)/records/$(bench)_$(point).txt))
 
-# Corner and parameter changes of each crossing
-CROSS_CORNER_ss_cold := ss
-CROSS_AT_ss_cold := temp=-20
-CROSS_CORNER_ff_hot_low := ff
-CROSS_AT_ff_hot_low := temp=105 vdd=0.665 vdd_lane=0.665
-CROSS_CORNER_ss_passives_low := ss
-CROSS_AT_ss_passives_low := rscale=0.85 cscale=0.85
-CROSS_CORNER_ff_passives_high := ff
-CROSS_AT_ff_passives_high := rscale=1.15 cscale=1.15
-# Band 0 at 0.2 V runs near 2.2 GHz slow and cold and with fast devices and passives at 1.15,
-# too slow for two periods after the ring table's settling within its 1.95 ns levels
-CROSS_TUNING_ARGS_ss_cold := --level-ns 2.6
-CROSS_TUNING_ARGS_ff_passives_high := --level-ns 2.6
+# Sign-off corner that each process starts from; every value of the point is then set
+CROSS_BASE_ss := ss
+CROSS_BASE_ff := ff_hot
 
 # Files that each bench reads; a run stands for a commit only if none of them differ
 CROSS_COMMON := spice benches/decks benches/loads benches/ngspice_run.py benches/measure.py \
@@ -31,35 +24,39 @@ CROSS_INPUTS_div := $(CROSS_COMMON) benches/blocks/div_check.py
 CROSS_INPUTS_tuning := $(CROSS_COMMON) benches/crossing_tuning.py benches/pll_bench.py \
   benches/pll_blocks.py benches/ring_figures.py benches/netlist_stats.py
 
-# Table of every run, then the exit status of the budgets at the crossings
+# Table of every run, then the exit status of the budgets at the points
 crossings: crossing-runs
 	$(PYTHON) benches/crossings.py --runs $(CROSS) --limits signoff/roavel.limits.toml \
-	  --out doc/crossings.md --command "make crossings" \
+	  --out $(CROSS_DOC) --command "make crossings" --benches $(CROSS_BENCHES) --points $(CROSS_POINTS) \
 	  $(foreach bench,$(CROSS_BENCHES),--inputs "$(bench): $(CROSS_INPUTS_$(bench))")
 
 crossing-runs: $(CROSS_RECORDS)
 
-# Run one bench at one crossing in its own folder.
-# The ring and pump benches go through signoff sim with --out, because it locks and empties
-# build/signoff/roavel.sim.BENCH and two runs there would refuse each other. The divider
-# check and the ring table are no sign-off benches, so they get the crossing through the
-# SIGNOFF_* environment that benches/ngspice_run.py reads outside sign-off. Exit 1 of signoff
-# sim is kept, because it also means that a row missed; the table fails a run whose figures
-# are missing.
+# Run one bench at one point in its own folder.
+# A point's name gives its process, temperature (m20 for -20 C), supply and passives, such
+# as ss_m20_0p665_r1p15. The pump and ring benches go through signoff sim with --out,
+# because it locks and empties build/signoff/roavel.sim.BENCH and two runs there would
+# refuse each other. The divider check and the ring table are no sign-off benches, so
+# they get the point through the SIGNOFF_* environment that benches/ngspice_run.py reads
+# outside sign-off. Exit 1 of signoff sim is kept, because it also means that a row
+# missed; the table fails a run whose figures are missing.
 $(CROSS)/records/%.txt: | build
 	@mkdir -p $(CROSS)/records $(CROSS)/logs
 	@rm -rf $(CROSS)/$* $@
-	@bench=$(firstword $(subst _, ,$*)); crossing=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
-	corner="$(CROSS_CORNER_$(patsubst $(firstword $(subst _, ,$*))_%,%,$*))"; \
-	at="$(CROSS_AT_$(patsubst $(firstword $(subst _, ,$*))_%,%,$*))"; \
-	if [ -z "$$corner" ] || [ -z "$$at" ]; then echo "crossing $$crossing is not defined"; exit 1; fi; \
+	@bench=$(firstword $(subst _, ,$*)); point=$(patsubst $(firstword $(subst _, ,$*))_%,%,$*); \
+	set -- $$(echo $$point | tr _ ' '); \
+	if [ $$# -ne 4 ]; then echo "$$point is no point of the box"; exit 1; fi; \
+	process=$$1; temp=$$(echo $$2 | sed 's/^m/-/'); supply=$$(echo $$3 | tr p .); \
+	passives=$$(echo $$4 | sed 's/^r//' | tr p .); \
+	case $$process in ss) corner=$(CROSS_BASE_ss);; ff) corner=$(CROSS_BASE_ff);; \
+	  *) echo "$$point has no process ss or ff"; exit 1;; esac; \
+	at="temp=$$temp vdd=$$supply vdd_lane=$$supply rscale=$$passives cscale=$$passives"; \
 	if [ "$$bench" = div ] || [ "$$bench" = tuning ]; then \
 	  environment="SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(CROSS)/$*"; \
 	  for change in $$at; do \
 	    environment="$$environment SIGNOFF_$$(echo $${change%%=*} | tr a-z A-Z)=$${change#*=}"; done; \
 	  script=benches/blocks/div_check.py; [ "$$bench" = tuning ] && script=benches/crossing_tuning.py; \
 	  command="env $$environment $(PYTHON) $$script"; \
-	  [ "$$bench" = tuning ] && command="$$command $(CROSS_TUNING_ARGS_$(patsubst $(firstword $(subst _, ,$*))_%,%,$*))"; \
 	else \
 	  command="$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner"; \
 	  for change in $$at; do command="$$command --at $$change"; done; \
@@ -75,14 +72,14 @@ $(CROSS)/records/%.txt: | build
 	if [ "$$bench" = div ]; then \
 	  header=$$(ls $(CROSS)/$*/div_stopped.sp 2>/dev/null); figures=$(CROSS)/logs/$*.log; \
 	elif [ "$$bench" = tuning ]; then \
-	  header=$$(ls $(CROSS)/$*/ring_b00_0.sp 2>/dev/null); figures=$(CROSS)/logs/$*.log; \
+	  header=$$(ls $(CROSS)/$*/ring_b15_0.sp 2>/dev/null); figures=$(CROSS)/logs/$*.log; \
 	else \
 	  header=$$(ls $(CROSS)/$*/spec/$$bench/*/header.spice 2>/dev/null); \
 	  figures=$$(ls $(CROSS)/$*/spec/$$bench/*/command.log 2>/dev/null); \
 	fi; \
 	if [ $$status -gt 1 ] || [ $$(echo "$$header" | wc -w) -ne 1 ] || [ $$(echo "$$figures" | wc -w) -ne 1 ]; then \
 	  tail -n 20 $(CROSS)/logs/$*.log; echo "crossing run $* failed"; exit 1; fi; \
-	{ echo "bench = $$bench"; echo "crossing = $$crossing"; echo "corner = $$corner"; echo "at = $$at"; \
+	{ echo "bench = $$bench"; echo "point = $$point"; echo "corner = $$corner"; echo "at = $$at"; \
 	  echo "command = $$command"; echo "commit = $$commit"; echo "dirty_inputs = $$dirty"; \
 	  echo "started = $$started"; echo "exit = $$status"; \
 	  echo "cpu_s = $$(tail -n 1 $(CROSS)/logs/$*.time | awk '{print $$1 + $$2}')"; \

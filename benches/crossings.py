@@ -10,9 +10,14 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BENCHES = ("ring", "tuning", "pump", "div")
-CROSSINGS = ("ss_cold", "ff_hot_low", "ss_passives_low", "ff_passives_high")
-CROSSING_TITLES = {
+BENCHES = ("tuning", "pump", "div", "ring")
+DEFAULT_BENCHES = ("tuning", "pump", "div")
+# The box of the specification's ranges
+PROCESSES = ("ss", "ff")
+TEMPS = (-20.0, 105.0)
+SUPPLIES = (0.665, 0.735)
+PASSIVES = (0.85, 1.15)
+TITLES = {
     "ss_cold": "slow and cold",
     "ff_hot_low": "fast and hot at low supply",
     "ss_passives_low": "slow devices, passives at 0.85",
@@ -25,9 +30,9 @@ BLOCKS = {
     "pump": "bias, pfd, cp, lpf",
     "div": "div2, div79",
 }
-RECORD_KEYS = ("bench", "crossing", "corner", "at", "command", "commit", "dirty_inputs", "started", "exit",
+RECORD_KEYS = ("bench", "point", "corner", "at", "command", "commit", "dirty_inputs", "started", "exit",
                "cpu_s", "wall_s", "header", "figures", "log")
-# Header values that must show the crossing, by corner key
+# Header values that must show the point, by corner key
 HEADER_KEYS = ("temp", "vdd", "vdd_lane", "rscale", "cscale", "cwire")
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
@@ -106,6 +111,42 @@ BUDGETS = [
 ]
 
 
+# Box points
+
+def point_name(process, temp, supply, passives):
+    """Plain name of a box point, such as ss_m20_0p665_r1p15."""
+    temp_text = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+    return f"{process}_{temp_text}_{supply:g}_r{passives:g}".replace(".", "p")
+
+
+def box_points():
+    """Every point of the box by name, with its process, temperature, supplies and passives."""
+    points = {}
+    for process in PROCESSES:
+        for temp in TEMPS:
+            for supply in SUPPLIES:
+                for passives in PASSIVES:
+                    points[point_name(process, temp, supply, passives)] = {
+                        "process": process, "temp": temp, "vdd": supply, "vdd_lane": supply,
+                        "rscale": passives, "cscale": passives}
+    return points
+
+
+POINTS = box_points()
+POINT_KEYS = ("process", "temp", "vdd", "vdd_lane", "rscale", "cscale")
+
+
+def corners_at_points(corners):
+    """Sign-off corner that sits at each box point, by point name."""
+    out = {}
+    for name, values in POINTS.items():
+        for corner, corner_values in corners.items():
+            if all(corner_values.get(k) == v if k == "process" else
+                   math.isclose(corner_values.get(k, math.nan), v, rel_tol=1e-9) for k, v in values.items()):
+                out[name] = corner
+    return out
+
+
 # Records
 
 def read_record(path):
@@ -129,8 +170,8 @@ def read_record(path):
         raise CrossingError(f"{path}: {error}") from None
     if record["bench"] not in BENCHES:
         raise CrossingError(f"{path}: bench {record['bench']} is not one of {', '.join(BENCHES)}")
-    if record["crossing"] not in CROSSINGS:
-        raise CrossingError(f"{path}: crossing {record['crossing']} is not one of {', '.join(CROSSINGS)}")
+    if record["point"] not in POINTS:
+        raise CrossingError(f"{path}: {record['point']} is no point of the box")
     record["changes"] = parse_changes(record["at"], path)
     return record
 
@@ -146,7 +187,7 @@ def parse_changes(text, source):
         except ValueError:
             raise CrossingError(f"{source}: change '{word}' is not a number") from None
     if not changes:
-        raise CrossingError(f"{source}: the crossing changes nothing")
+        raise CrossingError(f"{source}: the run changes nothing")
     return changes
 
 
@@ -165,19 +206,27 @@ def load_corners(path):
 
 
 def expected_values(record, corners):
+    """The corner's values with the run's changes, which must be those of its box point."""
+    name = f"{record['bench']} at {record['point']}"
     corner = corners.get(record["corner"])
     if corner is None:
         raise CrossingError(f"corner {record['corner']} is not in the limits file")
     values = dict(corner)
-    for name, value in record["changes"].items():
-        if name not in values:
-            raise CrossingError(f"{record['bench']} at {record['crossing']}: {name} is no corner value")
-        values[name] = value
+    for key, value in record["changes"].items():
+        if key not in values:
+            raise CrossingError(f"{name}: {key} is no corner value")
+        values[key] = value
+    point = POINTS[record["point"]]
+    for key in POINT_KEYS:
+        same = values[key] == point[key] if key == "process" else math.isclose(values[key], point[key], rel_tol=1e-9)
+        if not same:
+            raise CrossingError(f"{name}: {record['corner']} with '{record['at']}' sets {key} = {values[key]}, "
+                                f"the point needs {point[key]}")
     return values
 
 
 def check_header(path, values, name):
-    """The run's deck header holds the crossing's model, temperature, supplies and passives."""
+    """The run's deck header holds the point's model, temperature, supplies and passives."""
     path = pathlib.Path(path)
     if not path.exists():
         raise CrossingError(f"{name}: header {path} is missing")
@@ -195,7 +244,7 @@ def check_header(path, values, name):
         except ValueError:
             raise CrossingError(f"{name}: {path} sets {key} to '{found[0]}'") from None
         if not math.isclose(value, values[key], rel_tol=1e-6, abs_tol=1e-24):
-            raise CrossingError(f"{name}: {path} sets {key} = {found[0]}, the crossing needs {values[key]:g}")
+            raise CrossingError(f"{name}: {path} sets {key} = {found[0]}, the point needs {values[key]:g}")
 
 
 def read_figures(path, name):
@@ -240,7 +289,7 @@ def run_error(record):
     wanted = [budget.figure for budget in BUDGETS if budget.bench == record["bench"] and budget.figure != "failures"]
     if any(figure in record["figures"] for figure in wanted):
         return None
-    name = f"{record['bench']} at {record['crossing']}"
+    name = f"{record['bench']} at {record['point']}"
     if record["exit"] == 0:
         raise CrossingError(f"{name} exited 0 and printed none of its figures; see {record['log']}")
     log = pathlib.Path(record["log"])
@@ -251,18 +300,20 @@ def run_error(record):
     return reasons[-1]
 
 
-def load_runs(folder, corners):
+def load_runs(folder, corners, benches, points):
     records = sorted((pathlib.Path(folder) / "records").glob("*.txt"))
     if not records:
         raise CrossingError(f"no run records under {folder}/records")
     runs = {}
     for path in records:
         record = read_record(path)
-        key = (record["bench"], record["crossing"])
-        name = f"{record['bench']} at {record['crossing']}"
+        if record["bench"] not in benches or record["point"] not in points:
+            continue
+        key = (record["bench"], record["point"])
+        name = f"{record['bench']} at {record['point']}"
         if key in runs:
             raise CrossingError(f"{path}: a second run of {name}")
-        record["name"] = f"{record['bench']}_{record['crossing']}"
+        record["name"] = f"{record['bench']}_{record['point']}"
         check_header(resolve(record["header"]), expected_values(record, corners), name)
         record["figures"] = read_figures(resolve(record["figures"]), name)
         record["failures"] = []
@@ -273,8 +324,7 @@ def load_runs(folder, corners):
         print(f"read {path.name}: {len(record['figures'])} figures, exit {record['exit']}, "
               f"{record['cpu_s']:.0f} s of CPU", flush=True)
         runs[key] = record
-    absent = [f"{bench} at {crossing}" for bench in BENCHES for crossing in CROSSINGS
-              if (bench, crossing) not in runs]
+    absent = [f"{bench} at {point}" for bench in benches for point in points if (bench, point) not in runs]
     if absent:
         raise CrossingError(f"no run of {', '.join(absent)}")
     return runs
@@ -293,16 +343,16 @@ def check_exit(record):
     if record["bench"] == "pump":
         charge = record["figures"].get("net_charge_fc")
         if charge is None:
-            raise CrossingError(f"pump at {record['crossing']}: no net_charge_fc")
+            raise CrossingError(f"pump at {record['point']}: no net_charge_fc")
         expected = 1 if charge > 0.2 else 0
     if record["exit"] != expected:
-        raise CrossingError(f"{record['bench']} at {record['crossing']}: the run exited {record['exit']}, "
+        raise CrossingError(f"{record['bench']} at {record['point']}: the run exited {record['exit']}, "
                             f"the figures say {expected}; see {record['log']}")
 
 
 def check_commits(runs, same_inputs):
     for record in runs.values():
-        name = f"{record['bench']} at {record['crossing']}"
+        name = f"{record['bench']} at {record['point']}"
         if record["dirty_inputs"]:
             raise CrossingError(f"{name} ran with {record['dirty_inputs']} uncommitted bench inputs; "
                                 f"remove its record to run it again")
@@ -313,36 +363,38 @@ def check_commits(runs, same_inputs):
 
 # Table
 
-def build_table(runs):
-    """Each budget's figure at every crossing, and the crossing of its least margin."""
+def build_table(runs, benches, points):
+    """Each budget's figure at every point, and the point of its least margin."""
     table = []
     for budget in BUDGETS:
+        if budget.bench not in benches:
+            continue
         values = {}
-        for crossing in CROSSINGS:
-            run = runs[(budget.bench, crossing)]
+        for point in points:
+            run = runs[(budget.bench, point)]
             value = run["figures"].get(budget.figure)
             if value is None and not run["error"]:
-                raise CrossingError(f"{budget.bench} at {crossing} printed no {budget.figure}")
-            values[crossing] = value
-        measured = [crossing for crossing in CROSSINGS if values[crossing] is not None]
+                raise CrossingError(f"{budget.bench} at {point} printed no {budget.figure}")
+            values[point] = value
+        measured = [point for point in points if values[point] is not None]
         worst = None
         if measured and budget.margin(values[measured[0]]) is not None:
-            worst = min(measured, key=lambda crossing: budget.margin(values[crossing]))
+            worst = min(measured, key=lambda point: budget.margin(values[point]))
         table.append({"budget": budget, "values": values, "worst": worst})
     return table
 
 
 def misses(table):
-    """Budgets missed at a crossing, with the figure."""
+    """Budgets missed at a point, with the figure."""
     out = []
     for entry in table:
         budget = entry["budget"]
-        for crossing, value in entry["values"].items():
+        for point, value in entry["values"].items():
             if value is None:
                 continue
             margin = budget.margin(value)
             if margin is not None and margin < 0:
-                out.append((budget, crossing, value))
+                out.append((budget, point, value))
     return out
 
 
@@ -350,7 +402,15 @@ def number(value):
     return f"{value:.4g}"
 
 
-def render(table, runs, head, date, command):
+def cell(budget, value):
+    if value is None:
+        return "run failed"
+    margin = budget.margin(value)
+    return number(value) + (" (missed)" if margin is not None and margin < 0 else "")
+
+
+def render(table, runs, benches, points, corners, head, date, command):
+    at_corner = corners_at_points(corners)
     lines = [
         "# Crossings",
         "",
@@ -358,88 +418,77 @@ def render(table, runs, head, date, command):
         "comes from the schematic netlists. Nothing is extracted, and these runs are design runs outside "
         "sign-off.",
         "",
-        "The corners pair slow devices with low supply and high temperature, and fast devices with high "
-        "supply and low temperature, with the passives spread along. The specification's ranges also "
-        "allow the other pairings, so each block's shortest bench is run once at the four crossings "
-        "below. A crossing keeps the corner's other values.",
+        "The specification's ranges form a box of process (ss, ff), temperature (-20 and 105 °C), supply "
+        "(0.665 and 0.735 V, `vdd` and `vdd_lane` together) and passives (0.85 and 1.15, `rscale` and "
+        "`cscale` together). Each block's shortest bench is run once at every point of the box below. A point "
+        "is named by its process, temperature (m20 for -20 °C), supply and passives, and four of them are "
+        "also sign-off corners.",
         "",
-        "| Crossing | Corner | Changed |",
-        "|---|---|---|",
+        "| Point | Process | Temperature (°C) | Supply (V) | Passives | Sign-off corner |",
+        "|---|---|---|---|---|---|",
     ]
-    sample = {crossing: runs[("ring", crossing)] for crossing in CROSSINGS}
-    for crossing in CROSSINGS:
-        record = sample[crossing]
-        lines.append(f"| {crossing} ({CROSSING_TITLES[crossing]}) | {record['corner']} | "
-                     f"{', '.join(f'{k} = {v:g}' for k, v in record['changes'].items())} |")
+    for point in points:
+        values = POINTS[point]
+        lines.append(f"| {point} | {values['process']} | {values['temp']:g} | {values['vdd']:g} | "
+                     f"{values['rscale']:g} | {at_corner.get(point, '')} |")
     lines += [
         "",
-        "The ring bench covers the bias, ring, phase buffers and samplers, and the ring table of the "
-        "model bench (benches/crossing_tuning.py, 16 bands at seven levels) gives the tuning rows, "
-        "which the ring bench does not. The pump bench covers the bias, detector, pump and filter, and "
-        "the divider check div2 and div79. Each run's deck header was read back, and it holds the "
-        "crossing's models, temperature, supplies and passives.",
+        "The ring table of the model bench (benches/crossing_tuning.py, 16 bands at seven levels) gives the "
+        "tuning rows. The pump bench covers the bias, detector, pump and filter, the divider check div2 and "
+        "div79, and the ring bench, where it was run, the bias, ring, phase buffers and samplers. Each run's "
+        "deck header was read back, and it holds the point's models, temperature, supplies and passives.",
         "",
         "## Results",
         "",
     ]
-    for bench in BENCHES:
+    for bench in benches:
+        entries = [entry for entry in table if entry["budget"].bench == bench]
+        labels = [f"{entry['budget'].label} ({entry['budget'].unit})" if entry["budget"].unit
+                  else entry["budget"].label for entry in entries]
         lines += [f"### {TITLES[bench]} ({BLOCKS[bench]})", "",
-                  "| Figure | Unit | Budget | Source | " + " | ".join(CROSSINGS) + " | Least margin |",
-                  "|---|---|---|---|" + "---|" * len(CROSSINGS) + "---|"]
-        for entry in table:
-            budget = entry["budget"]
-            if budget.bench != bench:
-                continue
-            cells = []
-            for crossing in CROSSINGS:
-                value = entry["values"][crossing]
-                if value is None:
-                    cells.append("run failed")
-                    continue
-                margin = budget.margin(value)
-                mark = ""
-                if margin is not None and margin < 0:
-                    mark = " (missed)"
-                cells.append(number(value) + mark)
-            lines.append(f"| {budget.label} | {budget.unit} | {budget.limit_text()} | {budget.source} | "
-                         + " | ".join(cells) + f" | {entry['worst'] or ''} |")
-        runs_named = ", ".join(runs[(bench, crossing)]["name"] for crossing in CROSSINGS)
-        lines += ["", f"Runs, in column order: {runs_named}.", ""]
-        failures = [(crossing, text) for crossing in CROSSINGS for text in runs[(bench, crossing)]["failures"]]
+                  "| Point | " + " | ".join(labels) + " | Run |",
+                  "|---|" + "---|" * len(entries) + "---|",
+                  "| Budget | " + " | ".join(entry["budget"].limit_text() for entry in entries) + " | |",
+                  "| Source | " + " | ".join(entry["budget"].source for entry in entries) + " | |"]
+        for point in points:
+            cells = [cell(entry["budget"], entry["values"][point]) for entry in entries]
+            lines.append(f"| {point} | " + " | ".join(cells) + f" | {runs[(bench, point)]['name']} |")
+        lines.append("| Least margin at | " + " | ".join(entry["worst"] or "" for entry in entries) + " | |")
+        lines.append("")
+        failures = [(point, text) for point in points for text in runs[(bench, point)]["failures"]]
         if failures:
             lines += ["The divider check failed on:", ""]
-            lines += [f"- {crossing}: {text}" for crossing, text in failures]
+            lines += [f"- {point}: {text}" for point, text in failures]
             lines.append("")
 
-    failed = [runs[(bench, crossing)] for bench in BENCHES for crossing in CROSSINGS
-              if runs[(bench, crossing)]["error"]]
+    failed = [runs[(bench, point)] for bench in benches for point in points if runs[(bench, point)]["error"]]
     if failed:
         lines += ["## Runs that failed", "",
-                  "These runs printed no figure, so their budgets are not judged at that crossing.", "",
+                  "These runs printed no figure, so their budgets are not judged at that point.", "",
                   "| Run | Exit | Reason |", "|---|---|---|"]
         lines += [f"| {record['name']} | {record['exit']} | {record['error'].replace('|', '/')} |" for record in failed]
         lines.append("")
     lines += ["## Misses", ""]
     missed = misses(table)
     if missed:
-        lines += ["| Figure | Crossing | Figure value | Budget | Run |", "|---|---|---|---|---|"]
-        for budget, crossing, value in missed:
-            lines.append(f"| {budget.label} | {crossing} | {number(value)} {budget.unit} | {budget.limit_text()} | "
-                         f"{runs[(budget.bench, crossing)]['name']} |")
+        lines += ["| Figure | Point | Figure value | Budget | Run |", "|---|---|---|---|---|"]
+        for budget, point, value in missed:
+            lines.append(f"| {budget.label} | {point} | {number(value)} {budget.unit} | {budget.limit_text()} | "
+                         f"{runs[(budget.bench, point)]['name']} |")
     else:
-        lines.append("Every budget is met at every crossing.")
+        lines.append("Every budget is met at every point.")
 
     lines += [
         "", "## Runs", "",
-        "Each run is one bench at one crossing in its own folder under build/crossings. CPU is user plus "
+        "Each run is one bench at one point in its own folder under build/crossings. CPU is user plus "
         "system time of the whole run, ngspice included.",
         "",
         "| Run | Commit | Dirty inputs | Exit | CPU (s) | Wall (s) | Command |",
         "|---|---|---|---|---|---|---|",
     ]
-    for bench in BENCHES:
-        for crossing in CROSSINGS:
-            record = runs[(bench, crossing)]
+    for bench in benches:
+        for point in points:
+            record = runs[(bench, point)]
             lines.append(f"| {record['name']} | {record['commit'][:7]} | {record['dirty_inputs']} | "
                          f"{record['exit']} | {record['cpu_s']:.0f} | {record['wall_s']:.0f} | "
                          f"`{record['command']}` |")
@@ -476,20 +525,32 @@ def inputs_match(inputs):
     return same
 
 
+def choose(words, known, what):
+    """The words given, each one of the known ones, in the order given."""
+    unknown = [word for word in words if word not in known]
+    if unknown or not words:
+        raise CrossingError(f"{what} '{' '.join(words)}' must be one or more of {', '.join(known)}")
+    return list(dict.fromkeys(words))
+
+
 def main(argv=None, same_inputs=None, head=None):
-    parser = argparse.ArgumentParser(description="block budgets at the crossings of the corners' ranges")
+    parser = argparse.ArgumentParser(description="block budgets at the points of the box of the corners' ranges")
     parser.add_argument("--runs", required=True, help="folder with records/ of make crossing-runs")
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "roavel.limits.toml"))
     parser.add_argument("--out", required=True, help="markdown table to write")
     parser.add_argument("--command", default="make crossings")
+    parser.add_argument("--benches", nargs="+", default=list(DEFAULT_BENCHES), help="benches run at every point")
+    parser.add_argument("--points", nargs="+", default=list(POINTS), help="box points to tabulate")
     parser.add_argument("--inputs", action="append", default=[],
                         help="'BENCH: PATH ...', the paths whose change since a run of the bench voids it")
     parser.add_argument("--date", help="date for the header (default today, UTC)")
     args = parser.parse_args(argv)
+    benches = choose(args.benches, BENCHES, "--benches")
+    points = choose(args.points, list(POINTS), "--points")
 
     # Read and check every run
     corners = load_corners(args.limits)
-    runs = load_runs(args.runs, corners)
+    runs = load_runs(args.runs, corners, benches, points)
     for record in runs.values():
         check_exit(record)
     if same_inputs is None:
@@ -502,19 +563,18 @@ def main(argv=None, same_inputs=None, head=None):
     check_commits(runs, same_inputs)
 
     # Write the table
-    table = build_table(runs)
+    table = build_table(runs, benches, points)
     date = args.date or datetime.datetime.now(datetime.timezone.utc).date().isoformat()
-    pathlib.Path(args.out).write_text(render(table, runs, head, date, args.command))
-    print(f"wrote {args.out}: {len(table)} figures at {len(CROSSINGS)} crossings from {len(runs)} runs",
-          flush=True)
+    pathlib.Path(args.out).write_text(render(table, runs, benches, points, corners, head, date, args.command))
+    print(f"wrote {args.out}: {len(table)} figures at {len(points)} points from {len(runs)} runs", flush=True)
 
     # Name every failed run and every miss
     failed = [record for record in runs.values() if record["error"]]
     for record in failed:
         print(f"crossing_run_failed {record['name']}: {record['error']}")
     missed = misses(table)
-    for budget, crossing, value in missed:
-        print(f"crossing_miss {budget.bench}.{budget.figure} at {crossing}: {number(value)} {budget.unit}, "
+    for budget, point, value in missed:
+        print(f"crossing_miss {budget.bench}.{budget.figure} at {point}: {number(value)} {budget.unit}, "
               f"budget {budget.limit_text()}")
     return 1 if missed or failed else 0
 

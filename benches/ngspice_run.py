@@ -20,6 +20,10 @@ CORNERS = {
                      cwire=0.15e-15, vt_sigma_fin=0.020),
     "ff_hot": dict(model="FF", vdd=0.735, temp=105, vdd_lane=0.735, rscale=0.85, cscale=0.85,
                    cwire=0.15e-15, vt_sigma_fin=0.020),
+    # The fast corner before the five, no longer signed off. The logic bench's parameter
+    # set params_ff.txt comes from it.
+    "ff": dict(model="FF", vdd=0.735, temp=-20, vdd_lane=0.735, rscale=0.85, cscale=0.85,
+               cwire=0.15e-15, vt_sigma_fin=0.020),
 }
 
 # Messages that void a run even when ngspice exits with 0

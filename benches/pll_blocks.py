@@ -182,10 +182,15 @@ def step_for(frequency, steps):
 
 
 def aborted(log_path):
-    """True when the log shows the time step collapsing."""
+    """True when the log shows the time step collapsing during the transient.
+
+    A failed operating point also reads "timestep too small", but no smaller step cures it.
+    """
     try:
         log = pathlib.Path(log_path).read_text(errors="replace")
     except OSError:
+        return False
+    if re.search(r"transient op failed|initial timepoint", log, re.I):
         return False
     return re.search(r"timestep too small", log, re.I) is not None
 

@@ -3,7 +3,7 @@
 .PHONY: wire-margins wire-runs
 
 WIRE_BENCHES := model inlock
-WIRE_CORNERS := tt ss ff
+WIRE_CORNERS := tt ss ss_cold ss_lowrc ff_hot
 WIRE_LOADS_FF := 0.15 0.30
 WIRE := build/wire
 WIRE_RECORDS := $(foreach bench,$(WIRE_BENCHES),$(foreach corner,$(WIRE_CORNERS),\

@@ -1,4 +1,4 @@
-# Crossing runs table
+# Box point runs table
 import pathlib
 import re
 import sys
@@ -10,16 +10,22 @@ sys.path.insert(0, str(ROOT / "benches"))
 import crossings as cx  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "crossings"
-SETTINGS = {
-    "ss_cold": ("ss", "temp=-20"),
-    "ff_hot_low": ("ff", "temp=105 vdd=0.665 vdd_lane=0.665"),
-    "ss_passives_low": ("ss", "rscale=0.85 cscale=0.85"),
-    "ff_passives_high": ("ff", "rscale=1.15 cscale=1.15"),
-}
+BASES = {"ss": "ss", "ff": "ff_hot"}
 CORNERS = {
     "ss": dict(model="SS", temp=105, vdd=0.665, vdd_lane=0.665, rscale=1.15, cscale=1.15),
-    "ff": dict(model="FF", temp=-20, vdd=0.735, vdd_lane=0.735, rscale=0.85, cscale=0.85),
+    "ff_hot": dict(model="FF", temp=105, vdd=0.735, vdd_lane=0.735, rscale=0.85, cscale=0.85),
 }
+COLD = "ss_m20_0p665_r1p15"
+HOT_LOW = "ff_105_0p665_r1p15"
+LOWRC = "ss_105_0p735_r0p85"
+
+
+def point_at(point):
+    """Base corner and changes of a point, as make crossing-runs writes them."""
+    values = cx.POINTS[point]
+    at = (f"temp={values['temp']:g} vdd={values['vdd']:g} vdd_lane={values['vdd']:g} "
+          f"rscale={values['rscale']:g} cscale={values['rscale']:g}")
+    return BASES[values["process"]], at
 
 
 def header_text(corner, at):
@@ -34,25 +40,26 @@ def header_text(corner, at):
     return "\n".join(lines) + "\n"
 
 
-def make_runs(tmp_path, change=None):
-    """Twelve runs under tmp_path/runs; change(bench, crossing, record, figures) may alter one."""
+def make_runs(tmp_path, change=None, benches=cx.DEFAULT_BENCHES, points=cx.POINTS):
+    """A run of each bench at each point under tmp_path/runs; change(bench, point, record, figures) may alter one."""
     runs = tmp_path / "runs"
     (runs / "records").mkdir(parents=True)
-    for bench in cx.BENCHES:
-        for crossing, (corner, at) in SETTINGS.items():
-            name = f"{bench}_{crossing}"
+    for bench in benches:
+        for point in points:
+            corner, at = point_at(point)
+            name = f"{bench}_{point}"
             folder = runs / name
             folder.mkdir()
             header = folder / "header.spice"
             header.write_text(header_text(corner, at))
             figures = folder / "figures.log"
             figures.write_text((CASES / f"{bench}.log").read_text())
-            record = {"bench": bench, "crossing": crossing, "corner": corner, "at": at,
+            record = {"bench": bench, "point": point, "corner": corner, "at": at,
                       "command": f"bench {name}", "commit": "a" * 40, "dirty_inputs": "0",
                       "started": "2026-01-01T00:00:00Z", "exit": "0", "cpu_s": "10.5", "wall_s": "11",
                       "header": str(header), "figures": str(figures), "log": str(figures)}
             if change:
-                change(bench, crossing, record, figures)
+                change(bench, point, record, figures)
             text = "".join(f"{key} = {value}\n" for key, value in record.items())
             (runs / "records" / f"{name}.txt").write_text(text)
     return runs
@@ -64,9 +71,9 @@ def set_figure(path, name, value):
     path.write_text(re.sub(rf"^{name} = .*$", f"{name} = {value}", text, flags=re.M))
 
 
-def run_main(runs, out, same=True):
+def run_main(runs, out, same=True, extra=()):
     return cx.main(["--runs", str(runs), "--limits", str(CASES / "limits.toml"), "--out", str(out),
-                    "--date", "2026-01-01"], same_inputs=lambda bench, commit: same, head="f" * 40)
+                    "--date", "2026-01-01", *extra], same_inputs=lambda bench, commit: same, head="f" * 40)
 
 
 def table_line(text, label):
@@ -77,91 +84,172 @@ def table_line(text, label):
     raise AssertionError(f"no line for {label}")
 
 
+def section(text, title):
+    start = text.index(f"### {title}")
+    end = text.find("\n### ", start + 1)
+    return text[start:end if end > 0 else None]
+
+
+# Box
+
+def test_the_box_has_sixteen_named_points():
+    print("the box's points and their names")
+    assert len(cx.POINTS) == 16
+    assert cx.POINTS[COLD] == {"process": "ss", "temp": -20.0, "vdd": 0.665, "vdd_lane": 0.665,
+                               "rscale": 1.15, "cscale": 1.15}
+    assert cx.POINTS["ff_105_0p735_r0p85"]["temp"] == 105.0
+    assert cx.point_name("ff", 105, 0.665, 0.85) == "ff_105_0p665_r0p85"
+    assert sorted({v["process"] for v in cx.POINTS.values()}) == ["ff", "ss"]
+
+
+def test_sign_off_corners_are_found_in_the_box():
+    print("sign-off corners at box points")
+    corners = cx.load_corners(CASES / "limits.toml")
+    assert cx.corners_at_points(corners) == {COLD: "ss_cold", "ss_105_0p665_r1p15": "ss",
+                                             "ff_105_0p735_r0p85": "ff_hot"}
+
+
+# Tables
+
 def test_every_budget_met(tmp_path, capsys):
     print("case runs with every budget met")
     out = tmp_path / "crossings.md"
     assert run_main(make_runs(tmp_path), out) == 0
     text = out.read_text()
     assert "Generated by `make crossings`" in text and "fffffff" in text and "2026-01-01" in text
-    assert "Every budget is met at every crossing." in text
-    assert "Runs, in column order: ring_ss_cold, ring_ff_hot_low, ring_ss_passives_low, ring_ff_passives_high." in text
-    assert "| ff_hot_low (fast and hot at low supply) | ff | temp = 105, vdd = 0.665, vdd_lane = 0.665 |" in text
-    assert table_line(text, "bias preset vpre")[4:8] == ["324.1"] * 4
+    assert "Every budget is met at every point." in text
+    assert f"| {COLD} | ss | -20 | 0.665 | 1.15 | ss_cold |" in text
+    assert f"| {LOWRC} | ss | 105 | 0.735 | 0.85 |  |" in text
+    assert table_line(section(text, "Pump bench"), HOT_LOW)[1] == "0.078"
+    assert table_line(section(text, "Pump bench"), "Budget")[1] == "≤ 0.2"
+    assert table_line(section(text, "Ring table"), COLD)[-1] == f"tuning_{COLD}"
+    assert "Ring bench" not in text
+    assert "The 48 runs took 504 s of CPU in all." in text
     assert "crossing_miss" not in capsys.readouterr().out
 
 
 def test_pump_miss_is_named(tmp_path, capsys):
     print("case runs: the pump misses 0.2 fC fast and hot at low supply")
 
-    def change(bench, crossing, record, figures):
-        if bench == "pump" and crossing == "ff_hot_low":
+    def change(bench, point, record, figures):
+        if bench == "pump" and point == HOT_LOW:
             set_figure(figures, "net_charge_fc", "0.2119")
             record["exit"] = "1"
 
     out = tmp_path / "crossings.md"
     assert run_main(make_runs(tmp_path, change), out) == 1
     text = out.read_text()
-    line = table_line(text, "net pump charge a cycle, aligned inputs")
-    assert line[2] == "≤ 0.2" and line[5] == "0.2119 (missed)" and line[8] == "ff_hot_low"
-    assert "| net pump charge a cycle, aligned inputs | ff_hot_low | 0.2119 fC | ≤ 0.2 | pump_ff_hot_low |" in text
-    printed = capsys.readouterr().out
-    assert "crossing_miss pump.net_charge_fc at ff_hot_low: 0.2119 fC" in printed
+    pump = section(text, "Pump bench")
+    assert table_line(pump, HOT_LOW)[1] == "0.2119 (missed)"
+    assert table_line(pump, "Least margin at")[1] == HOT_LOW
+    assert f"| net pump charge a cycle, aligned inputs | {HOT_LOW} | 0.2119 fC | ≤ 0.2 | pump_{HOT_LOW} |" in text
+    assert f"crossing_miss pump.net_charge_fc at {HOT_LOW}: 0.2119 fC" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("cold, hot, worst", [("318", "331", "ss_cold"), ("321", "333", "ff_hot_low")])
-def test_worst_crossing_in_both_orders(tmp_path, cold, hot, worst):
-    print(f"vpre {cold} mV slow and cold, {hot} mV fast and hot: the least margin is at {worst}")
+@pytest.mark.parametrize("cold, hot, worst", [("3.40", "3.46", HOT_LOW), ("3.46", "3.40", COLD)])
+def test_least_margin_in_both_orders(tmp_path, cold, hot, worst):
+    print(f"band 0 at 0.225 V {cold} GHz slow and cold, {hot} GHz fast and hot: the least margin is at {worst}")
 
-    def change(bench, crossing, record, figures):
-        if bench == "ring" and crossing in ("ss_cold", "ff_hot_low"):
-            set_figure(figures, "vpre_mv", cold if crossing == "ss_cold" else hot)
+    def change(bench, point, record, figures):
+        if bench == "tuning" and point in (COLD, HOT_LOW):
+            set_figure(figures, "reach_low_ghz", cold if point == COLD else hot)
 
     out = tmp_path / "crossings.md"
-    assert run_main(make_runs(tmp_path, change), out) == 1
-    line = table_line(out.read_text(), "bias preset vpre")
-    assert line[2] == "320 to 330" and line[8] == worst
+    assert run_main(make_runs(tmp_path, change), out) == 0
+    tuning = section(out.read_text(), "Ring table")
+    column = table_line(tuning, "Point").index("band 0 at 0.225 V (GHz)")
+    assert table_line(tuning, "Budget")[column] == "≤ 3.465"
+    assert table_line(tuning, "Least margin at")[column] == worst
 
 
 def test_reach_miss_is_named(tmp_path):
     print("band 0 reads 3.5 GHz at 0.225 V fast and hot, over the 3.465 GHz reach")
 
-    def change(bench, crossing, record, figures):
-        if bench == "tuning" and crossing == "ff_hot_low":
+    def change(bench, point, record, figures):
+        if bench == "tuning" and point == HOT_LOW:
             set_figure(figures, "reach_low_ghz", "3.5")
 
     out = tmp_path / "crossings.md"
     assert run_main(make_runs(tmp_path, change), out) == 1
     text = out.read_text()
-    assert table_line(text, "band 0 at 0.225 V")[4:9] == ["2.706", "3.5 (missed)", "2.706", "2.706", "ff_hot_low"]
-    assert "| band 0 at 0.225 V | ff_hot_low | 3.5 GHz | ≤ 3.465 | tuning_ff_hot_low |" in text
+    tuning = section(text, "Ring table")
+    column = table_line(tuning, "Point").index("band 0 at 0.225 V (GHz)")
+    assert table_line(tuning, HOT_LOW)[column] == "3.5 (missed)"
+    assert table_line(tuning, COLD)[column] == "2.706"
+    assert f"| band 0 at 0.225 V | {HOT_LOW} | 3.5 GHz | ≤ 3.465 | tuning_{HOT_LOW} |" in text
 
 
 def test_failed_run_is_shown_and_fails(tmp_path, capsys):
     print("the ring table stops slow and cold on an operating point that does not converge")
 
-    def change(bench, crossing, record, figures):
-        if bench == "tuning" and crossing == "ss_cold":
-            figures.write_text("ring table at ss\nband  0: 2.2180 2.2646 GHz at 1.65 ps\n"
-                               "ring table failed: ring table: ring_b10_0 aborted at 1.65 ps\n")
+    def change(bench, point, record, figures):
+        if bench == "tuning" and point == COLD:
+            figures.write_text("ring table at ss\nband 15: 4.6 4.7 GHz at 3.30 ps\n"
+                               "ring table failed: ring table incomplete; band 10: transient op failed\n")
             record["exit"] = "1"
 
     out = tmp_path / "crossings.md"
     assert run_main(make_runs(tmp_path, change), out) == 1
     text = out.read_text()
-    assert table_line(text, "band 0 at 0.200 V")[4:9] == ["run failed", "2.674", "2.674", "2.674", "ff_hot_low"]
-    assert "| tuning_ss_cold | 1 | ring table failed: ring table: ring_b10_0 aborted at 1.65 ps |" in text
-    assert "crossing_run_failed tuning_ss_cold" in capsys.readouterr().out
+    assert table_line(section(text, "Ring table"), COLD)[1] == "run failed"
+    assert (f"| tuning_{COLD} | 1 | ring table failed: ring table incomplete; band 10: transient op failed |"
+            in text)
+    assert f"crossing_run_failed tuning_{COLD}" in capsys.readouterr().out
 
 
 def test_failed_run_needs_a_reason(tmp_path):
-    print("a ring run that exited 1 with no figure and no reason")
+    print("a pump run that exited 1 with no figure and no reason")
 
-    def change(bench, crossing, record, figures):
-        if bench == "ring" and crossing == "ss_passives_low":
-            figures.write_text("ring bench at ss\n")
+    def change(bench, point, record, figures):
+        if bench == "pump" and point == LOWRC:
+            figures.write_text("pump charge with aligned detector inputs at ss\n")
             record["exit"] = "1"
 
     failing(tmp_path, change, "with no figure and no reason")
+
+
+def test_divider_failure_counts(tmp_path):
+    print("the divider check fails a ratio slow and cold")
+
+    def change(bench, point, record, figures):
+        if bench == "div" and point == COLD:
+            figures.write_text((CASES / "div_failed.log").read_text())
+            record["exit"] = "1"
+
+    out = tmp_path / "crossings.md"
+    assert run_main(make_runs(tmp_path, change), out) == 1
+    text = out.read_text()
+    divider = section(text, "Divider check")
+    assert table_line(divider, COLD)[1] == "1 (missed)"
+    assert table_line(divider, LOWRC)[1] == "0"
+    assert f"- {COLD}: div79 at tap 6.4 GHz" in text
+
+
+# Bench and point choice
+
+def test_ring_bench_is_optional(tmp_path):
+    print("the ring bench, when asked for, is needed at every point")
+    runs = make_runs(tmp_path / "a", benches=("tuning", "pump", "div", "ring"))
+    out = tmp_path / "a" / "crossings.md"
+    assert run_main(runs, out, extra=["--benches", "tuning", "pump", "div", "ring"]) == 0
+    assert table_line(section(out.read_text(), "Ring bench"), COLD)[-1] == f"ring_{COLD}"
+
+    runs = make_runs(tmp_path / "b")
+    with pytest.raises(cx.CrossingError, match=f"no run of ring at {cx.point_name('ss', -20, 0.665, 0.85)}"):
+        run_main(runs, tmp_path / "b" / "crossings.md", extra=["--benches", "tuning", "pump", "div", "ring"])
+
+
+def test_some_points_and_benches_alone(tmp_path):
+    print("the pump bench and the divider check at one point")
+    runs = make_runs(tmp_path, benches=("pump", "div"), points=[HOT_LOW])
+    out = tmp_path / "crossings.md"
+    assert run_main(runs, out, extra=["--benches", "pump", "div", "--points", HOT_LOW]) == 0
+    text = out.read_text()
+    assert "The 2 runs took 21 s of CPU in all." in text and "Ring table" not in text
+    with pytest.raises(cx.CrossingError, match="must be one or more of"):
+        run_main(runs, out, extra=["--points", "ss_cold"])
+    with pytest.raises(cx.CrossingError, match="must be one or more of"):
+        run_main(runs, out, extra=["--benches", "loop"])
 
 
 def test_inputs_are_taken_by_bench():
@@ -173,20 +261,7 @@ def test_inputs_are_taken_by_bench():
         cx.parse_inputs(["loop: spice"])
 
 
-def test_divider_failure_counts(tmp_path):
-    print("the divider check fails a ratio slow and cold")
-
-    def change(bench, crossing, record, figures):
-        if bench == "div" and crossing == "ss_cold":
-            figures.write_text((CASES / "div_failed.log").read_text())
-            record["exit"] = "1"
-
-    out = tmp_path / "crossings.md"
-    assert run_main(make_runs(tmp_path, change), out) == 1
-    text = out.read_text()
-    assert table_line(text, "ratio, entry and hold failures of the divider check")[4:8] == ["1 (missed)", "0", "0", "0"]
-    assert "- ss_cold: div79 at tap 6.4 GHz" in text
-
+# Refusals
 
 def failing(tmp_path, change, match, same=True):
     with pytest.raises(cx.CrossingError, match=match):
@@ -194,21 +269,41 @@ def failing(tmp_path, change, match, same=True):
     assert not (tmp_path / "crossings.md").exists()
 
 
-def test_crossing_that_did_not_take_effect_fails(tmp_path):
+def test_point_that_did_not_take_effect_fails(tmp_path):
     print("a slow and cold run whose header still says 105 C")
 
-    def change(bench, crossing, record, figures):
-        if bench == "ring" and crossing == "ss_cold":
+    def change(bench, point, record, figures):
+        if bench == "pump" and point == COLD:
             pathlib.Path(record["header"]).write_text(header_text("ss", "vdd=0.665"))
 
-    failing(tmp_path, change, "sets temp = 105, the crossing needs -20")
+    failing(tmp_path, change, "sets temp = 105, the point needs -20")
+
+
+def test_changes_that_miss_the_point_fail(tmp_path):
+    print("a record whose corner and changes give another point than its name")
+
+    def change(bench, point, record, figures):
+        if bench == "div" and point == COLD:
+            record["at"] = record["at"].replace("rscale=1.15 cscale=1.15", "rscale=0.85 cscale=0.85")
+
+    failing(tmp_path, change, "sets rscale = 0.85, the point needs 1.15")
+
+
+def test_unknown_point_fails(tmp_path):
+    print("a record of a point outside the box")
+
+    def change(bench, point, record, figures):
+        if bench == "div" and point == COLD:
+            record["point"] = "ss_m40_0p665_r1p15"
+
+    failing(tmp_path, change, "is no point of the box")
 
 
 def test_wrong_models_fail(tmp_path):
-    print("a fast crossing run on the slow models")
+    print("a fast point run on the slow models")
 
-    def change(bench, crossing, record, figures):
-        if bench == "div" and crossing == "ff_passives_high":
+    def change(bench, point, record, figures):
+        if bench == "div" and point == HOT_LOW:
             header = pathlib.Path(record["header"])
             header.write_text(header.read_text().replace("7nm_FF", "7nm_SS"))
 
@@ -218,19 +313,19 @@ def test_wrong_models_fail(tmp_path):
 def test_missing_figure_fails(tmp_path):
     print("a pump run that printed no pulse_min_ps")
 
-    def change(bench, crossing, record, figures):
-        if bench == "pump" and crossing == "ss_passives_low":
+    def change(bench, point, record, figures):
+        if bench == "pump" and point == LOWRC:
             figures.write_text(figures.read_text().replace("pulse_min_ps = 54.00\n", ""))
 
     failing(tmp_path, change, "printed no pulse_min_ps")
 
 
 def test_garbled_figure_fails(tmp_path):
-    print("a ring run with a garbled figure")
+    print("a ring table with a garbled figure")
 
-    def change(bench, crossing, record, figures):
-        if bench == "ring" and crossing == "ff_hot_low":
-            set_figure(figures, "buffer_delay_ps", "1.2.3")
+    def change(bench, point, record, figures):
+        if bench == "tuning" and point == HOT_LOW:
+            set_figure(figures, "overlap_min_pct", "1.2.3")
 
     failing(tmp_path, change, "is not a number")
 
@@ -238,35 +333,35 @@ def test_garbled_figure_fails(tmp_path):
 def test_missing_files_and_keys_fail(tmp_path):
     print("missing figures file, missing record key, missing run")
 
-    def no_figures(bench, crossing, record, figures):
-        if bench == "ring" and crossing == "ss_cold":
+    def no_figures(bench, point, record, figures):
+        if bench == "tuning" and point == COLD:
             figures.unlink()
 
     failing(tmp_path / "a", no_figures, "are missing")
 
-    def no_key(bench, crossing, record, figures):
-        if bench == "div" and crossing == "ss_cold":
+    def no_key(bench, point, record, figures):
+        if bench == "div" and point == COLD:
             del record["cpu_s"]
 
     failing(tmp_path / "b", no_key, "no cpu_s")
 
     runs = make_runs(tmp_path / "c")
-    (runs / "records" / "div_ff_hot_low.txt").unlink()
-    with pytest.raises(cx.CrossingError, match="no run of div at ff_hot_low"):
+    (runs / "records" / f"div_{HOT_LOW}.txt").unlink()
+    with pytest.raises(cx.CrossingError, match=f"no run of div at {HOT_LOW}"):
         run_main(runs, tmp_path / "c" / "crossings.md")
 
 
 def test_exit_that_disagrees_fails(tmp_path):
     print("a pump run that exited 1 with its row met, and a divider check that passed with exit 1")
 
-    def pump_exit(bench, crossing, record, figures):
-        if bench == "pump" and crossing == "ss_cold":
+    def pump_exit(bench, point, record, figures):
+        if bench == "pump" and point == COLD:
             record["exit"] = "1"
 
     failing(tmp_path / "a", pump_exit, "the run exited 1, the figures say 0")
 
-    def div_exit(bench, crossing, record, figures):
-        if bench == "div" and crossing == "ss_cold":
+    def div_exit(bench, point, record, figures):
+        if bench == "div" and point == COLD:
             record["exit"] = "1"
 
     failing(tmp_path / "b", div_exit, "exit 1 with 0 failures")
@@ -275,8 +370,8 @@ def test_exit_that_disagrees_fails(tmp_path):
 def test_dirty_or_stale_runs_fail(tmp_path):
     print("a run with uncommitted inputs, and runs on a commit whose inputs differ")
 
-    def dirty(bench, crossing, record, figures):
-        if bench == "ring" and crossing == "ss_cold":
+    def dirty(bench, point, record, figures):
+        if bench == "tuning" and point == COLD:
             record["dirty_inputs"] = "2"
 
     failing(tmp_path / "a", dirty, "uncommitted bench inputs")

@@ -48,6 +48,10 @@ def test_abort_is_read_from_the_log(tmp_path):
     assert pb.aborted(log)
     log.write_text("period0 = 6.9e-10\nTotal analysis time (seconds) = 40\n")
     assert not pb.aborted(log)
+    log.write_text("Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+                   "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"en\"\n"
+                   "run simulation(s) aborted\n")
+    assert not pb.aborted(log)
     assert not pb.aborted(tmp_path / "missing.log")
 
 
