@@ -70,9 +70,22 @@ def test_design_header_takes_the_environment(monkeypatch):
     assert ".temp 105" in lines and ".param rscale=1.15" in lines
 
 
+def test_design_table_holds_the_five_corners():
+    print("design table against the locked limits")
+    import tomllib
+    with open(pathlib.Path(__file__).resolve().parent.parent / "signoff" / "roavel.limits.toml", "rb") as stream:
+        limits = tomllib.load(stream)
+    for corner in limits["corner"]:
+        values = ng.CORNERS[corner["name"]]
+        assert values["model"] == corner["process"].upper()
+        assert values["temp"] == corner["temp"] and values["vdd"] == corner["vdd"]
+        for name, value in corner["params"].items():
+            assert values[name] == value, f"{corner['name']} {name}"
+
+
 def test_garbled_environment_value_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_hot")
     monkeypatch.setenv("SIGNOFF_TEMP", "hot")
     with pytest.raises(ValueError):
         ng.header_lines()

@@ -138,10 +138,10 @@ def test_same_normals_at_every_corner(monkeypatch):
     print("a seed gives each device the same normal whatever the corner, sigma or device order")
     devices = devices_with_fins([1, 3, 16, 318])
     draws = {}
-    for corner in ("tt", "ss", "ff"):
+    for corner in ("tt", "ss_cold", "ff_hot"):
         monkeypatch.setenv("SIGNOFF_CORNER", corner)
         draws[corner] = sp.vt_offsets(devices, 7, 0.02)
-    assert draws["tt"] == draws["ss"] == draws["ff"]
+    assert draws["tt"] == draws["ss_cold"] == draws["ff_hot"]
     reordered = sp.vt_offsets(list(reversed(devices)) + devices_with_fins([2], "extra"), 7, 0.02)
     assert all(reordered[name] == draws["tt"][name] for name in draws["tt"])
     doubled = sp.vt_offsets(devices, 7, 0.04)

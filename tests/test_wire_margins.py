@@ -132,9 +132,10 @@ def test_locked_rows_of_model_and_inlock():
     assert [row.name for row in rows] == [
         "range_low", "range_high", "band_overlap", "bandwidth_low", "bandwidth_high", "peaking",
         "lock_time", "ref_spur", "ref_spur_stretch", "random_jitter", "random_jitter_stretch", "power",
-        "lock_count", "lock_correction", "model_agreement"]
+        "lock_count", "lock_correction", "drift_margin", "drift_phase_error", "model_agreement"]
     assert [row.corners for row in rows if row.name == "random_jitter"] == [["tt"]]
-    assert all(row.corners == ["tt", "ss", "ff"] for row in rows[:7])
+    assert all(row.corners == ["tt", "ss", "ss_cold", "ss_lowrc", "ff_hot"] for row in rows[:7])
+    assert next(row for row in rows if row.name == "drift_margin").corners == ["tt", "ss", "ss_lowrc", "ff_hot"]
     spur = next(row for row in rows if row.name == "ref_spur")
     assert spur.places == [("divide=14",), ("divide=16",), ("divide=18",)]
     assert next(row for row in rows if row.name == "peaking").places == [()]
