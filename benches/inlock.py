@@ -32,6 +32,10 @@ AFTER_CYCLES = pb.SHORT_AFTER_CYCLES
 # It places the first band to measure and sets how far the target may lie from a band before
 # its neighbour is tried.
 ANCHOR_BAND = 4
+# The anchor band can lie far below the target. Band 4 runs 3.13 GHz at 0.325 V at ss_cold,
+# where a run sized for 4.5 GHz ended before its nine tap periods, so the anchor run is
+# sized for 2.5 GHz and the other coarse runs for the anchor's frequency or the target.
+ANCHOR_LOWEST_HZ = 2.5e9
 BAND_STEP = 0.036
 BAND_MOVES = 4
 KVCO_OFFSET = 0.025
@@ -142,14 +146,17 @@ def find_rate_preset(bench, divide, initial):
     stop = max(4.5e-9, 2e-9 + 10 / target)
     coarse, fine = {}, {}
 
-    def coarse_at(band, vctrl):
+    def coarse_at(band, vctrl, lowest=None):
+        if lowest is None:
+            lowest = min(target, anchor)
         key = (band, round(vctrl, 5))
         if key not in coarse:
-            coarse[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=COARSE_STEP, stop=stop)
+            length = max(stop, 2e-9 + 10 / lowest)
+            coarse[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=COARSE_STEP, stop=length)
         return coarse[key]
 
     # first band from the anchor and the band step
-    anchor = coarse_at(ANCHOR_BAND, pb.CENTRE)
+    anchor = coarse_at(ANCHOR_BAND, pb.CENTRE, min(target, ANCHOR_LOWEST_HZ))
     step = BAND_STEP * anchor
     band = int(np.clip(np.floor(ANCHOR_BAND + (target - anchor) / step + 0.5), 0, 15))
 

@@ -101,6 +101,7 @@ class Runs:
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
+        self.long_levels_below = 0
 
     def measure(self, name, template, values, blocks, names, expect=()):
         text = deck_text(self.folder, template, values, blocks)
@@ -221,15 +222,21 @@ def ring_points(folder, band, levels=RING_LEVELS, max_step=None):
             print(f"band {band}: {max(out) / 1e9:.3f} GHz takes {fitting * 1e12:.2f} ps steps", flush=True)
             steps = [s for s in steps if s <= fitting]
         raise ng.SimError(f"band {band}: no step to run")
+    # A band slower than one that needed longer levels starts with them
+    long_level = max(RING_STEP, RING_LONG_STEP)
     out = []
     for first in range(0, len(levels), LEVELS_A_RUN):
         chunk = list(levels[first:first + LEVELS_A_RUN])
         name = f"ring_b{band:02d}_{first // LEVELS_A_RUN}"
+        level = long_level if band < runs.long_levels_below else RING_STEP
         try:
-            out += staircase(runs, name, band, chunk, max_step, RING_STEP)
+            out += staircase(runs, name, band, chunk, max_step, level)
         except LevelTooShort as exc:
-            print(f"band {band}: {exc}, again with {RING_LONG_STEP * 1e9:g} ns levels", flush=True)
-            out += staircase(runs, name, band, chunk, max_step, max(RING_STEP, RING_LONG_STEP))
+            if level == long_level:
+                raise
+            print(f"band {band}: {exc}, again with {long_level * 1e9:g} ns levels", flush=True)
+            out += staircase(runs, name, band, chunk, max_step, long_level)
+            runs.long_levels_below = max(runs.long_levels_below, band)
     return out
 
 

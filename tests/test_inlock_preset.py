@@ -14,6 +14,10 @@ import pll_bench as pb  # noqa: E402
 TT_BANDS = {1: 3.3442e9, 2: 3.5264e9, 4: 3.9233e9, 5: 4.0774e9, 8: 4.5512e9, 12: 5.0800e9}
 SS_BANDS = {4: 3.5003e9, 8: 4.0202e9, 12: 4.4494e9, 13: 4.5367e9}
 FF_BANDS = {0: 3.5404e9, 1: 3.7601e9, 2: 3.9676e9, 4: 4.4185e9, 5: 4.5937e9, 12: 5.7306e9}
+# Centre frequencies of the model bench's ring table at ss_cold (3.3 ps steps)
+SS_COLD_BANDS = {0: 2.4601e9, 1: 2.6258e9, 2: 2.7843e9, 3: 2.9352e9, 4: 3.1307e9, 5: 3.2668e9, 6: 3.3980e9,
+                 7: 3.5243e9, 8: 3.6893e9, 9: 3.8048e9, 10: 3.9175e9, 11: 4.0258e9, 12: 4.1689e9,
+                 13: 4.2700e9, 14: 4.3685e9, 15: 4.4638e9}
 
 
 def band_table(known):
@@ -31,6 +35,9 @@ class Ring:
     def __call__(self, bench, band, vctrl, initial, max_step=pb.MAX_STEP, stop=None, settle=None, periods=None):
         self.runs.append((band, round(vctrl, 5), max_step))
         freq = self.centres[band] + self.kvco * (vctrl - pb.CENTRE)
+        # loop_osc's span needs nine tap periods after its 2 ns of start-up
+        if stop is None or stop < 2e-9 + 9 / freq:
+            raise pb.BenchError(f"band {band} at {freq / 1e9:.3f} GHz: no tap period measured by {stop}")
         return freq / (1 - self.low) if max_step == pb.MAX_STEP else freq
 
 
@@ -67,6 +74,12 @@ def test_bands_of_the_ci_run_at_ss_and_ff(monkeypatch):
     for table, expected in [(SS_BANDS, {14: 4, 16: 8, 18: 12}), (FF_BANDS, {14: 0, 16: 2, 18: 4})]:
         for divide, band in expected.items():
             assert search(monkeypatch, Ring(band_table(table), kvco=1.2e9), divide)[0] == band
+
+
+def test_a_slow_anchor_band_is_run_long_enough(monkeypatch):
+    print("ss_cold: band 4 runs 3.13 GHz against targets up to 4.5 GHz; bands 7, 11 and 15")
+    for divide, band in {14: 7, 16: 11, 18: 15}.items():
+        assert search(monkeypatch, Ring(band_table(SS_COLD_BANDS), kvco=1.0e9), divide)[0] == band
 
 
 def test_band_is_nearest_or_within_half_a_step(monkeypatch):

@@ -170,6 +170,14 @@ def test_a_slow_band_runs_again_with_longer_levels(tmp_path, monkeypatch, capsys
     assert freqs[0] == pytest.approx(2.1e9, rel=2e-4) and freqs[6] == pytest.approx(2.7e9, rel=2e-4)
     assert "again with 2.6 ns levels" in capsys.readouterr().out
 
+    # a slower band of the same table starts with the longer levels
+    levels.clear()
+    runs = pb.Runs(tmp_path)
+    pb.ring_points(runs, 3, max_step=3.3e-12)
+    assert levels == [pb.RING_STEP, pb.RING_LONG_STEP]
+    pb.ring_points(runs, 2, max_step=3.3e-12)
+    assert levels == [pb.RING_STEP, pb.RING_LONG_STEP, pb.RING_LONG_STEP]
+
 
 def test_a_dead_ring_fails_with_longer_levels_too(tmp_path, monkeypatch):
     print("no period at all")
