@@ -348,7 +348,15 @@ def preset_point(table, levels, target=TARGET_HZ, centre=CENTRE):
     freqs = table[band]
     if any(b <= a for a, b in zip(freqs, freqs[1:])):
         raise ng.SimError(f"band {band} does not tune upwards")
-    level = interpolate(freqs, levels, target)
+
+    # Take a target beyond the band's reach at the window's end, where the loop would
+    # rail, so that the bench still gives its other figures and the model its cal_fail
+    if not freqs[0] <= target <= freqs[-1]:
+        level = levels[0] if target < freqs[0] else levels[-1]
+        print(f"band {band} runs {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz and does not reach "
+              f"{target / 1e9:.4f} GHz; its point is taken at {level:.3f} V", flush=True)
+    else:
+        level = interpolate(freqs, levels, target)
     return band, min(max(level, 0.225), 0.425)
 
 

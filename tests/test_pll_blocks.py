@@ -189,6 +189,16 @@ def test_preset_point_picks_the_nearest_band_in_either_order():
         pb.preset_point({4: [4.1e9, 4.05e9, 4.2e9]}, levels)
 
 
+def test_preset_point_beyond_reach_takes_the_window_end(capsys):
+    print("ff_hot: band 0 runs 3.81 to 4.21 GHz, above 3.5 GHz; a slow ring below 4.5 GHz")
+    levels = [0.200, 0.225, 0.325, 0.425, 0.450]
+    fast = {0: [3.81e9, 3.84e9, 4.0e9, 4.15e9, 4.21e9], 1: [4.0e9, 4.05e9, 4.2e9, 4.35e9, 4.4e9]}
+    assert pb.preset_point(fast, levels, 3.5e9) == (0, pytest.approx(0.225))
+    assert "does not reach 3.5000 GHz; its point is taken at 0.200 V" in capsys.readouterr().out
+    assert pb.preset_point(fast, levels, 4.5e9) == (1, pytest.approx(0.425))
+    assert pb.rate_lock_point(fast, levels, 14)[:2] == (0, pytest.approx(0.225))
+
+
 # Parameter file
 
 def test_parameter_file_round_trip(tmp_path):
