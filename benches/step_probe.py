@@ -22,8 +22,9 @@ RING_PLL_LOADS = ROOT / "benches" / "loads" / "ring_pll_loads.sp"
 # The ring cases are the preset search's loop_osc deck, less its first divider or
 # with the counter added, so that they start as the loop runs do.
 CASES = ["ring", "ring_div2", "ring_dividers", "detector"]
-# The band nearest 4 GHz at 0.325 V at each corner
-BANDS = {"tt": 5, "ss": 8, "ff": 2}
+# The band nearest 4 GHz at 0.325 V at each corner, from the model bench's ring table
+BANDS = {"tt": 5, "ss": 8, "ss_cold": 11, "ss_lowrc": 1, "ff_hot": 0, "ff": 2}
+SIGN_OFF_CORNERS = ["tt", "ss", "ss_cold", "ss_lowrc", "ff_hot"]
 VCTRL = 0.325
 RING_STOP = 6e-9
 # The counter may take 3 ns to enter its cycle, and a cycle is 4 ns
@@ -184,7 +185,7 @@ def line_of(case, corner, step, result):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Largest time step that each part of the loop holds.")
     parser.add_argument("--cases", nargs="+", default=CASES, choices=CASES)
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"], choices=["tt", "ss", "ff"])
+    parser.add_argument("--corners", nargs="+", default=SIGN_OFF_CORNERS, choices=list(BANDS))
     parser.add_argument("--steps", nargs="+", type=float, default=[s * 1e12 for s in STEPS],
                         help="largest steps in ps")
     parser.add_argument("--div79", help="counter netlist to use in place of spice/div79.sp")

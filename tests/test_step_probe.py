@@ -91,3 +91,12 @@ def test_equations_are_read():
     assert result["equations"] == 1263
     assert "1263 equations" in sp.line_of("ring_dividers", "tt", 1.5e-12, result)
     assert sp.read_log(HELD, 6e-9)["equations"] is None
+
+
+def test_every_locked_corner_has_a_band():
+    print("a band for each corner of the locked limits")
+    import tomllib
+    with open(ROOT / "signoff" / "roavel.limits.toml", "rb") as stream:
+        names = [corner["name"] for corner in tomllib.load(stream)["corner"]]
+    assert sp.SIGN_OFF_CORNERS == names
+    assert all(0 <= sp.BANDS[name] <= 15 for name in names)
