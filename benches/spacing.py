@@ -44,6 +44,9 @@ SETTLED_PS = 0.1
 # Band search probes from unequal pairs, at the coarser step of the preset searches
 PROBE_STOP = 2.0e-9
 PROBE_START = 1.0e-9
+# A band too slow for two periods after PROBE_START is probed again over a longer run.
+# Band 0 runs 2.46 GHz at the window centre at ss_cold and gave two rising edges.
+PROBE_LONG_STOP = 3.0e-9
 PROBE_STEP = 2.0e-12
 
 # Start-up from equal pairs, timed as in the ring bench
@@ -431,10 +434,17 @@ def clock_frequency(time, clock, level, start):
 def probe(chain, bias, band, cache):
     """Frequency of one band at the window centre, from a short run at the search step."""
     if band not in cache:
-        name = f"probe_b{band:02d}"
-        values = {"vtune": CENTRE, "tstop": PROBE_STOP, "tmax": PROBE_STEP, **bits(band)}
-        _, time, waves = chain.run("spacing_nominal.sp", name, None, values, start_lines(bias, chain.vdd), 10)
-        cache[band] = clock_frequency(time, waves[0], chain.lane / 2, PROBE_START)
+        for stop, suffix in ((PROBE_STOP, ""), (PROBE_LONG_STOP, "_long")):
+            name = f"probe_b{band:02d}{suffix}"
+            values = {"vtune": CENTRE, "tstop": stop, "tmax": PROBE_STEP, **bits(band)}
+            _, time, waves = chain.run("spacing_nominal.sp", name, None, values, start_lines(bias, chain.vdd), 10)
+            try:
+                cache[band] = clock_frequency(time, waves[0], chain.lane / 2, PROBE_START)
+                break
+            except MeasureError as exc:
+                if stop == PROBE_LONG_STOP:
+                    raise
+                print(f"band {band:2d}: {exc}, again up to {PROBE_LONG_STOP * 1e9:g} ns", flush=True)
         print(f"band {band:2d} at {CENTRE} V: {cache[band] / 1e9:.4f} GHz", flush=True)
     return cache[band]
 

@@ -287,3 +287,29 @@ def test_saved_state_reads_every_net():
         sp.saved_state(log, ["p0", "p4"])
     with pytest.raises(sp.SpacingError):
         sp.saved_state("v(p0)[last] = garbled\n", ["p0"])
+
+
+class ProbeChain:
+    """A chain whose ck0 runs at a fixed frequency up to the run's stop."""
+
+    def __init__(self, frequency):
+        self.frequency, self.lane, self.vdd, self.stops = frequency, 0.7, 0.7, []
+
+    def run(self, template, name, seed, values, initial, columns, state=False):
+        self.stops.append((name, values["tstop"]))
+        time = np.arange(0.0, values["tstop"], 0.5e-12)
+        clock = 0.35 + 0.35 * np.sin(2 * np.pi * self.frequency * time - 2.0)
+        return "", time, [clock] + [0 * time] * (columns - 1)
+
+
+def test_a_slow_band_is_probed_again_over_a_longer_run(monkeypatch):
+    print("ss_cold: band 0 at 2.46 GHz gives two rising edges in the short probe")
+    monkeypatch.setattr(sp, "start_lines", lambda bias, vdd: [])
+    chain = ProbeChain(2.46e9)
+    assert sp.probe(chain, None, 0, {}) == pytest.approx(2.46e9, rel=1e-3)
+    assert chain.stops == [("probe_b00", sp.PROBE_STOP), ("probe_b00_long", sp.PROBE_LONG_STOP)]
+    chain = ProbeChain(4.0e9)
+    assert sp.probe(chain, None, 8, {}) == pytest.approx(4.0e9, rel=1e-3)
+    assert chain.stops == [("probe_b08", sp.PROBE_STOP)]
+    with pytest.raises(MeasureError, match="rising edges"):
+        sp.probe(ProbeChain(0.9e9), None, 0, {})
