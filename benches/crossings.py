@@ -20,8 +20,8 @@ CROSSING_TITLES = {
 }
 TITLES = {"ring": "Ring bench", "tuning": "Ring table", "pump": "Pump bench", "div": "Divider check"}
 BLOCKS = {
-    "ring": "bias, ring, phase_buffer, sampler",
-    "tuning": "bias, ring, div2, phase_buffer",
+    "ring": "bias, ring, track, phase_buffer, sampler",
+    "tuning": "bias, ring, track, div2, phase_buffer",
     "pump": "bias, pfd, cp, lpf",
     "div": "div2, div79",
 }

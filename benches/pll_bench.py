@@ -70,7 +70,7 @@ R_NOMINAL = 7e3
 PUMP_LSB = 4.5e-6
 C1_OVER_C2 = 40.0
 
-BLOCKS = ["bias", "pfd", "cp", "lpf", "ring", "div2", "div79", "phase_buffer"]
+BLOCKS = ["bias", "pfd", "cp", "lpf", "ring", "track", "div2", "div79", "phase_buffer"]
 KIT_CELL_BLOCKS = ["pfd", "div79"]
 
 REPORT_FIGURES = ["bandwidth_min_mhz", "bandwidth_max_mhz", "peaking_db", "lock_time_us",
@@ -189,17 +189,18 @@ def operating_point(bench, vctrl, band):
 
     The ring's leg bias runs through a filter of a few kilohertz while hold is
     low, so every run that starts the ring must start that filter here, or the
-    ring current drifts for microseconds.
+    ring current drifts for microseconds. The tracking gate and its capacitor
+    start at their preset for the same reason.
     """
     values = {"vstart": vctrl, **bits("band", band, 4)}
     log = bench.run("loop_op", bench.deck("loop_op.sp", values))
     state = {}
     for name, value in re.findall(r"^\s*([A-Za-z0-9_.]+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
         name = name.lower()
-        if name in ("nbias", "pbias", "vpre") or name.startswith("xbias.") \
+        if name in ("nbias", "pbias", "vpre", "vtrk") or name.startswith(("xbias.", "xtrack.")) \
                 or re.match(r"xring\.x[^.]+\.", name):
             state[name] = float(value)
-    for needed in ("nbias", "pbias", "vpre"):
+    for needed in ("nbias", "pbias", "vpre", "vtrk", "xtrack.ct"):
         if needed not in state:
             raise BenchError(f"operating point gave no {needed}")
     if not any(name.startswith("xring.") for name in state):
@@ -228,13 +229,14 @@ def oscillator_initial_lines(state):
     """The operating point as .ic lines of a deck that holds the ring with its PLL loads as xosc.
 
     The bias outputs are ports of ring_pll_loads and keep their top-level names, while the
-    nodes inside the bias block and the ring's legs sit under the instance.
+    nodes inside the bias block, the ring's legs and the tracking block, and vtrk between
+    the last two, sit under the instance.
     """
     lines = []
     for name in sorted(state):
         if name in OSCILLATOR_PORTS:
             node = name
-        elif name.startswith(("xbias.", "xring.")):
+        elif name == "vtrk" or name.startswith(("xbias.", "xring.", "xtrack.")):
             node = OSCILLATOR + name
         else:
             raise BenchError(f"operating point node {name} is neither a port nor inside the ring with its loads")

@@ -31,6 +31,7 @@ BLOCK_FILES = {
     "cp": "spice/cp.sp",
     "lpf": "spice/lpf.sp",
     "ring": "spice/ring.sp",
+    "track": "spice/track.sp",
     "div2": "spice/div2.sp",
     "div79": "spice/div79.sp",
     "phase_buffer": "spice/phase_buffer.sp",
@@ -141,7 +142,7 @@ def bits(value, count):
 
 # Ring table
 
-RING_BLOCKS = ["bias", "ring", "div2", "phase_buffer"]
+RING_BLOCKS = ["bias", "ring", "track", "div2", "phase_buffer"]
 # After a level step the frequency follows the virtual ground's pole, and still moved
 # by 0.03 to 0.05 % between 0.9 and 1.3 ns at ss; two tap periods take at most
 # 0.85 ns in band 0 at ss
@@ -349,7 +350,7 @@ def pump_tables(folder, codes=range(1, 32), levels=PUMP_LEVELS):
 
 # Bias start and preset
 
-HOLD_BLOCKS = ["bias", "cp", "lpf", "ring"]
+HOLD_BLOCKS = ["bias", "cp", "lpf", "ring", "track"]
 CALIBRATION_CODE = 3
 PRESET_BAND_V = 5e-3
 # The ring legs settle within 1 % in at most 120 ns (ss) and C1 in 44 ns (ss); each run
@@ -444,7 +445,7 @@ def pfd_reset(folder, up_current, code=PFD_CODE, vhold=CENTRE):
 
 # Divider
 
-DIVIDER_BLOCKS = ["bias", "ring", "div2", "div79", "pfd", "phase_buffer"]
+DIVIDER_BLOCKS = ["bias", "ring", "track", "div2", "div79", "pfd", "phase_buffer"]
 DIVIDE = 16
 SELECT = {"sel0": 1, "sel1": 0}
 # The delay after 1.5 ns of settling is within 0.01 ps of that after 3 ns (tt)

@@ -18,7 +18,7 @@ import pll_bench as pb  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOOL = ROOT / "build" / "isf" / "roavel_isf"
-FILES = ["spice/bias.sp", "spice/ring.sp", "spice/div2.sp", "spice/phase_buffer.sp"]
+FILES = ["spice/bias.sp", "spice/ring.sp", "spice/track.sp", "spice/div2.sp", "spice/phase_buffer.sp"]
 
 RATES = {14: 3.5e9, 16: 4.0e9, 18: 4.5e9}
 RIPPLE = 10e-3

@@ -10,7 +10,7 @@ import ngspice_run as ng  # noqa: E402
 from measure import MeasureError, crossings, load_wrdata  # noqa: E402
 import ring_figures as rf  # noqa: E402
 
-BLOCKS = ["spice/bias.sp", "spice/ring.sp", "spice/phase_buffer.sp", "spice/sampler.sp"]
+BLOCKS = ["spice/bias.sp", "spice/ring.sp", "spice/track.sp", "spice/phase_buffer.sp", "spice/sampler.sp"]
 HERE = pathlib.Path(__file__).resolve().parent
 CLOCK_LOAD = HERE / "loads" / "sampler_clock_load.sp"
 SAMPLER_LOADS = HERE / "loads" / "sampler_loads.sp"
@@ -81,7 +81,8 @@ def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu
 
     # ring and divider input load
     lines += [
-        "xring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring",
+        "xring vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk p0 p1 p2 p3 p4 p5 p6 p7 tap ring",
+        "xtrack vddq vss vctrl vpre hold nbias vtrk track",
         "Ndivp div tap vddq vddq pmos_lvt l=20n nfin=4",
         "Ndivn div tap vss vss nmos_lvt l=20n nfin=4",
         "cwdiv div vss {cwire*cscale}",
@@ -157,13 +158,15 @@ def bias_point(folder):
     """Operating point of the bias block and the legs' bias nodes, the transients' initial conditions."""
     log = legs_point(folder, "legs_op")
     names = {"nbias": "nbias", "xlegs.pcopy": "xring.xlegs.pcopy", "xlegs.nloc": "xring.xlegs.nloc",
-             "xlegs.nf": "xring.xlegs.nf"}
+             "xlegs.nf": "xring.xlegs.nf", "vtrk": "vtrk"}
     initial = {}
     for node, target in names.items():
         m = re.search(rf"^v\({re.escape(node)}\) = ([-+0-9.eE]+)", log, re.M)
         if not m:
             raise MeasureError(f"the legs' operating point gives no v({node})")
         initial[target] = float(m.group(1))
+    # the tracking capacitor starts at its preset, tied to vtrk while hold is high
+    initial["xtrack.ct"] = initial["vtrk"]
     for node, value in re.findall(r"^(xbias\.[A-Za-z0-9_.]+|pbias|vpre) = ([-+0-9.eE]+)$", log, re.M):
         initial[node] = float(value)
     if not any(node.startswith("xbias.") for node in initial) or "vpre" not in initial:

@@ -18,7 +18,7 @@ from measure import MeasureError, crossings, load_wrdata  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 LOADS = ROOT / "benches" / "loads"
-CELLS = ["bias", "ring", "div2", "phase_buffer", "sampler"]
+CELLS = ["bias", "ring", "track", "div2", "phase_buffer", "sampler"]
 LOAD_FILES = ["ring_pll_loads.sp", "sampler_loads.sp", "sampler_clock_load.sp"]
 TOP = "ring_pll_loads"
 

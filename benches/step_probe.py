@@ -14,7 +14,7 @@ import ngspice_run as ng  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
-BLOCKS = ["bias", "ring", "div2", "div79", "phase_buffer", "pfd"]
+BLOCKS = ["bias", "ring", "track", "div2", "div79", "phase_buffer", "pfd"]
 LOADS = ["benches/loads/sampler_clock_load.sp", "benches/loads/sampler_loads.sp",
          "benches/loads/ring_pll_loads.sp", "benches/loads/reference_driver.sp"]
 RING_PLL_LOADS = ROOT / "benches" / "loads" / "ring_pll_loads.sp"

@@ -39,7 +39,7 @@ isf-test: $(ISF_TESTS:%=$(ISF_BUILD)/tests/%) $(ISF_BUILD)/roavel_isf
 
 # Design run of the ring at tt (band 4 near 4.0 GHz) with the zero-charge check, and its plot
 ISF_RUN := build/isf/design/tt
-ISF_NETLISTS := spice/bias.sp spice/ring.sp spice/div2.sp spice/phase_buffer.sp \
+ISF_NETLISTS := spice/bias.sp spice/ring.sp spice/track.sp spice/div2.sp spice/phase_buffer.sp \
   benches/loads/sampler_clock_load.sp benches/loads/sampler_loads.sp benches/loads/ring_pll_loads.sp
 ISF_BAND ?= 4
 ISF_VCTRL ?= 0.367

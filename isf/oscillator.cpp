@@ -69,12 +69,16 @@ std::map<std::string, double> operating_point(const std::filesystem::path& folde
     std::ostringstream out;
     out << "* Bias and ring legs operating point\n";
     for (const auto& line : includes) out << line << "\n";
-    out << "vddq vddq 0 {vdd}\nven en_src 0 {vdd}\nren en_src en 1k\nvhold hold_src 0 0\nrhold hold_src hold 1k\n";
+    out << "vddq vddq 0 {vdd}\nven en_src 0 {vdd}\nren en_src en 1k\nvhold hold_src 0 {vdd}\nrhold hold_src hold 1k\n";
     band_sources(out, band);
     out << "vvctrl vctrl 0 " << number(vctrl) << "\n";
     out << "xbias vddq 0 en nbias pbias vpre bias\n";
-    out << "xring vddq 0 vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring\n";
-    out << ".option reltol=1e-4\n.control\nop\nrusage all\nprint all\nquit\n.endc\n.end\n";
+    out << "xring vddq 0 vctrl b0 b1 b2 b3 nbias hold vtrk p0 p1 p2 p3 p4 p5 p6 p7 tap ring\n";
+    // Take the tracking preset from the copy's diode with hold high, then hold vtrk there with hold low
+    out << "vtrack_set vtrk_set 0 0\nrtrack_set vtrk_set vtrk 1e15\n";
+    out << "xtrack vddq 0 vctrl vpre hold nbias vtrk track\n";
+    out << ".option reltol=1e-4\n.control\nop\nlet preset = v(xring.xlegs.pcopy)\nalter vtrack_set dc = preset\n"
+        << "alter rtrack_set = 1e-3\nalter vhold dc = 0\nop\nrusage all\nprint all\nquit\n.endc\n.end\n";
     auto result = run_deck(folder, "ring_op", out.str());
     if (cpu_s) *cpu_s += result.cpu_s;
 
@@ -84,11 +88,11 @@ std::map<std::string, double> operating_point(const std::filesystem::path& folde
     for (auto it = std::sregex_iterator(result.log.begin(), result.log.end(), line); it != std::sregex_iterator(); ++it) {
         std::string name = (*it)[2];
         for (auto& c : name) c = std::tolower(static_cast<unsigned char>(c));
-        if (name == "nbias" || name == "pbias" || name == "vpre" || name.rfind("xbias.", 0) == 0 ||
-            std::regex_match(name, legs))
+        if (name == "nbias" || name == "pbias" || name == "vpre" || name == "vtrk" || name.rfind("xbias.", 0) == 0 ||
+            name.rfind("xtrack.", 0) == 0 || std::regex_match(name, legs))
             state[name] = std::stod((*it)[3]);
     }
-    for (const char* needed : {"nbias", "pbias", "vpre"})
+    for (const char* needed : {"nbias", "pbias", "vpre", "vtrk", "xtrack.ct"})
         if (!state.count(needed)) throw SimError(std::string("operating point gave no ") + needed + "\n" + tail(result.log));
     bool legs_found = false;
     for (const auto& [name, value] : state) legs_found |= name.rfind("xring.", 0) == 0;
@@ -103,7 +107,8 @@ std::vector<std::string> start_lines(const std::map<std::string, double>& state,
         std::string node;
         if (name == "nbias" || name == "pbias" || name == "vpre")
             node = name;
-        else if (name.rfind("xbias.", 0) == 0 || name.rfind("xring.", 0) == 0)
+        else if (name == "vtrk" || name.rfind("xbias.", 0) == 0 || name.rfind("xring.", 0) == 0 ||
+                 name.rfind("xtrack.", 0) == 0)
             node = oscillator_instance + "." + name;
         else
             throw SimError("operating point node " + name + " is neither a port nor inside the ring with its loads");

@@ -365,6 +365,14 @@ std::string noise_controls(const std::vector<std::string>& includes, int band, d
     return out.str();
 }
 
+// Tracking block at its preset with its noise. The inductor holds vtrk at the copy's diode
+// at DC alone, as the outer loop does, because with hold low the tracking capacitor has
+// no DC path of its own.
+std::string tracking_lines(const std::string& copy_node) {
+    return "xtrack vddq 0 vctrl vpre hold nbias vtrk track\netrack track_dc 0 " + copy_node +
+           " 0 1\nltrack track_dc vtrk 1e9\n";
+}
+
 // One noise analysis for each probe and phase point. Each analysis makes two plots,
 // the spectrum first, so the k-th analysis's spectrum is plot noise(2k - 1).
 std::string noise_sweep(const std::vector<std::string>& probes, int points,
@@ -400,7 +408,8 @@ NoiseSets noise_run(const fs::path& work, const std::vector<std::string>& includ
     ring << "* Ring noise currents into p0 and p4 at the cycle's bias points\n" << noise_controls(includes, band, vctrl);
     ring << "\n* ring with its nodes and virtual ground held, p0 and p4 through ammeters\n";
     ring << "xbias vddq 0 en nbias pbias vpre bias\n";
-    ring << "xring vddq 0 vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring\n";
+    ring << "xring vddq 0 vctrl b0 b1 b2 b3 nbias hold vtrk p0 p1 p2 p3 p4 p5 p6 p7 tap ring\n";
+    ring << tracking_lines("xring.xlegs.pcopy");
     for (int j = 0; j < 8; ++j) {
         if (j == 0 || j == 4) {
             ring << "vf" << j << " f" << j << " 0 0.35\nvm" << j << " f" << j << " p" << j << " 0\n";
@@ -426,7 +435,8 @@ NoiseSets noise_run(const fs::path& work, const std::vector<std::string>& includ
     legs << "* Leg and bias noise current into vgnd at the cycle's bias points\n" << noise_controls(includes, band, vctrl);
     legs << "\n* legs and bias, vgnd held through an ammeter\n";
     legs << "xbias vddq 0 en nbias pbias vpre bias\n";
-    legs << "xlegs vddq 0 vctrl b0 b1 b2 b3 nbias hold vgnd ring_legs\n";
+    legs << "xlegs vddq 0 vctrl b0 b1 b2 b3 nbias hold vtrk vgnd ring_legs\n";
+    legs << tracking_lines("xlegs.pcopy");
     legs << "vfg fg 0 0.33\nvmg fg vgnd 0\nhsg sg 0 vmg 1\nrsg sg 0 1k\n";
     std::vector<std::string> expect_legs;
     legs << noise_sweep({"g"}, points, [&](int m) {

@@ -11,7 +11,10 @@ xcp vddq vss up upb dn dnb fup fdn hold vctrl vc1 vpre icp0 icp1 icp2 icp3 icp4 
 xlpf vctrl vc1 vss lpf
 
 * oscillator
-xring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring
+xring vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk p0 p1 p2 p3 p4 p5 p6 p7 tap ring
+
+* tracking of the ring's centre
+xtrack vddq vss vctrl vpre hold nbias vtrk track
 
 * feedback divider
 xdiv2 vddq vss tap ckdiv2 ckdiv2b div2
@@ -28,7 +31,8 @@ xbuf6 vddq vddl vss p6 ck6 phase_buffer
 xbuf7 vddq vddl vss p7 ck7 phase_buffer
 
 * wire load on the nets between blocks
-* The bias block loads nbias, pbias and vpre itself, and the ring loads its phases and tap.
+* The bias block loads nbias, pbias and vpre itself, the ring its phases and tap, and the
+* tracking block vtrk.
 cw_up up vss {cwire*cscale}
 cw_upb upb vss {cwire*cscale}
 cw_dn dn vss {cwire*cscale}

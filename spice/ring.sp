@@ -1,5 +1,5 @@
 * Four-stage pseudo-differential ring
-.subckt ring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap
+.subckt ring vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk p0 p1 p2 p3 p4 p5 p6 p7 tap
 
 * Each stage output lags its input by 225 degrees, so pk lags p0 by k x 45 degrees and
 * the crossed feedback of stage 4 closes the ring. Every device is a stack of two 20 nm
@@ -137,7 +137,7 @@ Ndp7 d7 t7 vddq vddq pmos_lvt l=20n nfin=4
 Ndn7 d7 t7 vss vss nmos_lvt l=20n nfin=4
 
 * legs
-xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vgnd ring_legs
+xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk vgnd ring_legs
 
 * wire load
 Cwp0 p0 vss {cwire*cscale}
@@ -208,7 +208,7 @@ Cwtn7m tn7m vss {cwire*cscale}
 .ends ring
 
 * Ring current legs
-.subckt ring_legs vddq vss vctrl b0 b1 b2 b3 nbias hold vgnd
+.subckt ring_legs vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk vgnd
 
 * bias copy at 20 times the current
 * The filter below needs a large capacitor, which the bias block's 4.5 uA could not
@@ -218,10 +218,17 @@ Ncopya pcopy nbias copym vss nmos_lvt l=20n nfin=40 $ 20 times the bias diode, 2
 Ncopyb copym nbias vss vss nmos_lvt l=20n nfin=40
 Npcopya pcopy pcopy pcopym vddq pmos_lvt l=20n nfin=40 $ diode of the copy
 Npcopyb pcopym pcopy vddq vddq pmos_lvt l=20n nfin=40
-Npdrva nloc pcopy pdrvm vddq pmos_lvt l=20n nfin=40 $ 1:1 into the local diode
-Npdrvb pdrvm pcopy vddq vddq pmos_lvt l=20n nfin=40
+Npdrva nloc pcopy pdrvm vddq pmos_lvt l=20n nfin=20 $ fixed half of the 1:1 copy into the local diode
+Npdrvb pdrvm pcopy vddq vddq pmos_lvt l=20n nfin=20
+Ntrka nloc vtrk trkm vddq pmos_lvt l=20n nfin=20 $ tracking half, the same stack, so equal at the preset
+Ntrkb trkm vtrk vddq vddq pmos_lvt l=20n nfin=20
 Nloca nloc nloc locm vss nmos_lvt l=20n nfin=40 $ same density as the bias diode
 Nlocb locm nloc vss vss nmos_lvt l=20n nfin=40
+
+* tracking preset
+* While hold is high the tracking gate is tied to the copy's diode, so the band search
+* and calibration see the ring of two equal halves.
+Npreset vtrk hold pcopy vss nmos_lvt l=20n nfin=8 $ 1.5 kOhm at tt, 2.8 kOhm slow and cold; off, it leaks under 10 pA
 
 * gate filter
 Rf nloc nf {4meg*rscale} $ corner near 2.7 kHz with Cf; the legs' gate leakage drops under 1 mV across it
@@ -297,6 +304,7 @@ Cwfs3 fs3 vss {cwire*cscale}
 Cwcopym copym vss {cwire*cscale}
 Cwpcopym pcopym vss {cwire*cscale}
 Cwpdrvm pdrvm vss {cwire*cscale}
+Cwtrkm trkm vss {cwire*cscale}
 Cwlocm locm vss {cwire*cscale}
 Cwbasem basem vss {cwire*cscale}
 Cwband0m band0m vss {cwire*cscale}

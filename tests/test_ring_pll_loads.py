@@ -93,11 +93,15 @@ def test_ring_bench_clock_loads_are_sampler_loads():
 # Subcircuits
 
 def test_chain_holds_the_pll_loads():
-    print("ring_pll_loads: bias, ring, div2 on the tap, a buffer from each pk to ckk, 32 clock loads")
+    print("ring_pll_loads: bias, ring and its tracking, div2 on the tap, a buffer from each pk to ckk, 32 clock loads")
     subckts = loads_subckts()
     chain = subckts["ring_pll_loads"]
     targets = [words[-1] for words in chain if words[0][0].lower() == "x"]
-    assert sorted(targets) == sorted(["bias", "ring", "div2", "sampler_loads"] + ["phase_buffer"] * 8)
+    assert sorted(targets) == sorted(["bias", "ring", "track", "div2", "sampler_loads"] + ["phase_buffer"] * 8)
+    ring_line = next(words for words in chain if words[-1] == "ring")
+    track_line = next(words for words in chain if words[-1] == "track")
+    assert ring_line[10] == track_line[7] == "vtrk"
+    assert track_line[1:7] == ["vddq", "vss", "vctrl", "vpre", "hold", "nbias"]
     buffers = {words[4]: words[5] for words in chain if words[-1] == "phase_buffer"}
     assert buffers == {f"p{k}": f"ck{k}" for k in range(8)}
     assert {tuple(words[1:4]) for words in chain if words[-1] == "phase_buffer"} == {("vddq", "vddl", "vss")}
@@ -118,13 +122,14 @@ def test_sampler_loads_put_four_on_each_clock():
 
 def test_chain_device_count():
     print("the chain's transistors are those of its blocks, with 32 clock loads of five devices")
-    text = "\n".join((ROOT / f"spice/{b}.sp").read_text() for b in ("bias", "ring", "div2", "phase_buffer"))
+    text = "\n".join((ROOT / f"spice/{b}.sp").read_text() for b in ("bias", "ring", "track", "div2", "phase_buffer"))
     text += "\n" + "\n".join((LOADS / f).read_text() for f in ("sampler_clock_load.sp", "sampler_loads.sp",
                                                                 "ring_pll_loads.sp"))
     subckts = netlist_stats.parse_subckts(text)
-    blocks = {b: netlist_stats.count_devices(subckts, b) for b in ("bias", "ring", "div2", "phase_buffer")}
+    blocks = {b: netlist_stats.count_devices(subckts, b) for b in ("bias", "ring", "track", "div2", "phase_buffer")}
     assert netlist_stats.count_devices(subckts, "sampler_loads") == 32 * 5
-    expected = blocks["bias"] + blocks["ring"] + blocks["div2"] + 8 * blocks["phase_buffer"] + 160
+    expected = (blocks["bias"] + blocks["ring"] + blocks["track"] + blocks["div2"] + 8 * blocks["phase_buffer"]
+                + 160)
     assert netlist_stats.count_devices(subckts, "ring_pll_loads") == expected
 
 

@@ -101,9 +101,9 @@ def test_project_chain_expands():
     assert "nxring.nmpp1a" in names and names["nxring.nmpp1a"]["nfin"] == 318
     assert "nxring.xlegs.nbasea" in names
     assert names["nxloads.xload7_3.ntail"]["nodes"] == ["xloads.xload7_3.x", "ck7", "0", "0"]
-    assert {"ck0", "ck7", "p0", "xring.vgnd", "xring.xlegs.nf", "xbias.ng"} <= set(sp.nets(devices))
-    # 128 in the ring and legs, 48 in the bias, 15 in div2, 40 in the buffers, 160 in the loads
-    assert len(transistors) == 400
+    assert {"ck0", "ck7", "p0", "xring.vgnd", "xring.xlegs.nf", "xbias.ng", "vtrk", "xtrack.ct"} <= set(sp.nets(devices))
+    # 131 in the ring and legs, 30 in the tracking block, 48 in the bias, 15 in div2, 40 in the buffers, 160 in the loads
+    assert len(transistors) == 433
 
 
 # Mismatch draw

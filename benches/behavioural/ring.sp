@@ -1,7 +1,7 @@
 * Behavioural ring oscillator
 * Quadrature oscillator with amplitude control. The band and vctrl set the
 * angular frequency; pk lags p0 by k x 45 degrees.
-.subckt ring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap
+.subckt ring vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk p0 p1 p2 p3 p4 p5 p6 p7 tap
 + fbase=2.95e9 fstep=0.09e9 kvco=1.6e9 vmid=0.325
 
 * band code and angular frequency

@@ -33,7 +33,8 @@ cwspm spm 0 {cwire*cscale}
 
 * the ring's current legs on nbias, their virtual ground held near its running level
 * and vctrl at the preset
-xlegs vddq vss vpa vss vss vss vddq nba ena vgnd ring_legs
+xlegs vddq vss vpa vss vss vss vddq nba ena vtrk vgnd ring_legs
+xtrack vddq vss vpa vprea ena nba vtrk track
 vgnd vgnd 0 0.3
 vpa vpa 0 {vprefinal}
 
@@ -42,8 +43,8 @@ bdevn devn 0 v={abs(-i(vsn)/nfinal-1)}
 bdevp devp 0 v={abs(i(vsp)/pfinal-1)}
 bdevl devl 0 v={abs(-i(vgnd)/legsfinal-1)}
 
-* filters discharged, as after reset
-.ic v(vc1a)=0 v(vca)=0
+* filters discharged, as after reset, and the tracking capacitor at vddq, as it powers up
+.ic v(vc1a)=0 v(vca)=0 v(xtrack.ct)={vdd} v(vtrk)={vdd}
 
 * Gear integration, because trap rings on the copies' currents at their held drains.
 * Every node is shunted by 1 nS, because the operating point with the bias off does

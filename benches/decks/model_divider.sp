@@ -44,7 +44,8 @@ cwvc vctrl vss {cwire*cscale}
 
 * bias, ring and feedback divider
 xbias vddq vss en nbias pbias vpre bias
-xring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring
+xring vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk p0 p1 p2 p3 p4 p5 p6 p7 tap ring
+xtrack vddq vss vctrl vpre hold nbias vtrk track
 xdiv2 vddd vss tap ckdiv2 ckdiv2b div2
 xdiv79 vddd vss ckdiv2 s0 s1 fb div79
 cwdiv ckdiv2 vss {cwire*cscale}

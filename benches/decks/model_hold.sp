@@ -48,7 +48,8 @@ cwsnm snm 0 {cwire*cscale}
 cwspm spm 0 {cwire*cscale}
 
 * the ring's current legs on nbias, their virtual ground held near its running level
-xlegs vddq vss vc1 lo lo lo hi nbias hold vgnd ring_legs
+xlegs vddq vss vc1 lo lo lo hi nbias hold vtrk vgnd ring_legs
+xtrack vddq vss vc1 vpre hold nbias vtrk track
 vgnd vgnd 0 0.3
 
 * current forced into vc1

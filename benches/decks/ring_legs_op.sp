@@ -17,14 +17,14 @@ vbit0 b0 0 {band0*vdd}
 vbit1 b1 0 {band1*vdd}
 vbit2 b2 0 {band2*vdd}
 vbit3 b3 0 {band3*vdd}
-xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vgnd ring_legs
+xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk vgnd ring_legs
 
 * A 10 Gohm shunt lets the solver pass the stacks that are off, whose middle nodes
 * float at the cold corners.
 .option rshunt=1e10
 .control
 op
-print v(nbias) v(xlegs.pcopy) v(xlegs.nloc) v(xlegs.nf)
+print v(nbias) v(xlegs.pcopy) v(xlegs.nloc) v(xlegs.nf) v(vtrk)
 print i(vg)
 print all
 .endc

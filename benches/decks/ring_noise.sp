@@ -24,7 +24,14 @@ vbit2 b2 0 {band2*vdd}
 vbit3 b3 0 {band3*vdd}
 vg vsource 0 {vground}
 vm vsource vgnd 0
-xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vgnd ring_legs
+xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk vgnd ring_legs
+
+* tracking at its preset with its noise
+* With hold low the tracking capacitor has no DC path, so the inductor holds vtrk at the
+* copy's diode at DC alone, as the outer loop does.
+xtrack vddq vss vctrl vpre hold nbias vtrk track
+etrack track_dc 0 xlegs.pcopy 0 1
+ltrack track_dc vtrk 1e9
 hsense sense 0 vm 1
 rsense sense 0 1k
 

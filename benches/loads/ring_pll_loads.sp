@@ -1,9 +1,10 @@
 * Ring with its PLL loads
 .subckt ring_pll_loads vddq vddl vss en vctrl b0 b1 b2 b3 hold nbias pbias vpre p0 p1 p2 p3 p4 p5 p6 p7 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap ckdiv2 ckdiv2b
 
-* bias and ring
+* bias, ring and its tracking
 xbias vddq vss en nbias pbias vpre bias
-xring vddq vss vctrl b0 b1 b2 b3 nbias hold p0 p1 p2 p3 p4 p5 p6 p7 tap ring
+xring vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk p0 p1 p2 p3 p4 p5 p6 p7 tap ring
+xtrack vddq vss vctrl vpre hold nbias vtrk track
 
 * first divider on the tap
 xdiv2 vddq vss tap ckdiv2 ckdiv2b div2
