@@ -227,8 +227,13 @@ Nlocb locm nloc vss vss nmos_lvt l=20n nfin=40
 
 * tracking preset
 * While hold is high the tracking gate is tied to the copy's diode, so the band search
-* and calibration see the ring of two equal halves.
-Npreset vtrk hold pcopy vss nmos_lvt l=20n nfin=8 $ 1.5 kOhm at tt, 2.8 kOhm slow and cold; off, it leaks under 10 pA
+* and calibration see the ring of two equal halves. The switch is a transmission gate,
+* because the tracking capacitor sits near vddq after power-up, where an N switch alone
+* passed 18 uA and left the legs 22 % off after 250 ns.
+Nholdp holdb hold vddq vddq pmos_lvt l=20n nfin=1 $ logic only
+Nholdn holdb hold vss vss nmos_lvt l=20n nfin=1 $ logic only
+Npresetn vtrk hold pcopy vss nmos_lvt l=20n nfin=8 $ 1.5 kOhm at tt, 2.8 kOhm slow and cold; off, it leaks under 10 pA
+Npresetp vtrk holdb pcopy vddq pmos_lvt l=20n nfin=8 $ passes the high levels
 
 * gate filter
 Rf nloc nf {4meg*rscale} $ corner near 2.7 kHz with Cf; the legs' gate leakage drops under 1 mV across it
@@ -305,6 +310,7 @@ Cwcopym copym vss {cwire*cscale}
 Cwpcopym pcopym vss {cwire*cscale}
 Cwpdrvm pdrvm vss {cwire*cscale}
 Cwtrkm trkm vss {cwire*cscale}
+Cwholdb holdb vss {cwire*cscale}
 Cwlocm locm vss {cwire*cscale}
 Cwbasem basem vss {cwire*cscale}
 Cwband0m band0m vss {cwire*cscale}
