@@ -2,7 +2,7 @@
 .subckt track vddq vss vctrl vpre hold nbias vtrk
 
 * tail reference from nbias
-Nrefa pref nbias refm1 vss nmos_lvt l=20n nfin=1 $ a long stack of one fin takes a few hundred nA from nbias
+Nrefa pref nbias refm1 vss nmos_lvt l=20n nfin=1 $ a stack of eight fingers of one fin takes 0.55 uA from nbias at tt
 Nrefb refm1 nbias refm2 vss nmos_lvt l=20n nfin=1
 Nrefc refm2 nbias refm3 vss nmos_lvt l=20n nfin=1
 Nrefd refm3 nbias refm4 vss nmos_lvt l=20n nfin=1
@@ -14,9 +14,9 @@ Nprefa pref pref prefm vddq pmos_lvt l=20n nfin=6 $ diode of the tail mirror, 6:
 Nprefb prefm pref vddq vddq pmos_lvt l=20n nfin=6
 
 * tail
-* The integrator stays on while hold is high, because its few nA into the preset switch
+* The integrator stays on while hold is high, because its nanoampere into the preset switch
 * move vtrk by microvolts.
-Ntaila tail pref tailm vddq pmos_lvt l=20n nfin=1 $ a sixth of the reference
+Ntaila tail pref tailm vddq pmos_lvt l=20n nfin=1 $ a sixth of the reference, 96 nA at tt
 Ntailb tailm pref vddq vddq pmos_lvt l=20n nfin=1
 
 * input pair, P for the low common mode
