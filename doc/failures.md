@@ -154,3 +154,32 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **First supply ISF read 60 % high.** It predicted 0.051 ps/mV against 0.0315 ps/mV from the direct ripple run. Linear crossings erred by tens of femtoseconds with the pulses' breakpoints, an artefact of about 40 fs stayed whatever the pulse height, and a pulse that overlapped an edge was credited to the next one. The tool now refines crossings with a cubic, takes half the difference of + and - pulse pairs, and credits each pulse to the first and second edges after its start (0.0317 against 0.0315 ps/mV).
 - **Sign-off runs of the psij bench timed out.** With the 10 MHz tone at every rate the bench took about 3100 s of CPU at ss on a loaded machine, over its 45 minutes. The 10 MHz tone, half a period of 50 ns, now runs at the rate that the ISF finds worst, and `make psij-rates` runs it at every rate.
 - **The lane supply pulled the ring.** With the buffers' input stage on vddl, the ring's own edges moved 4.81 ps pp open loop for 10 mV at 10 MHz at ss (0.98 ps at 100 MHz), through the gate charge of the input PMOS, whose source sat on vddl. The input stage now sits on vddq with the ring. The same run gives 0.071 ps pp at 10 MHz, and the buffer's own jitter falls from 0.647 to 0.326 ps pp at 4.0 GHz, because the input threshold no longer moves on the ring's slow edge (`make psij-motion CORNER=ss`).
+
+## Preset over the operating box
+
+- **One diode for the preset.** The preset came from a regular-Vt diode fed by a copy of the PTAT core current, balanced so that its voltage hardly moved over the three old corners. Over the box it read 288.2 to 359.4 mV, because at a fixed current a fin the diode's Vgs differs by about 45 mV between ss and ff at one temperature, and the single-stage amplifier added -9.2 to +1.6 mV. The preset now takes the gap between an sram and an slvt threshold, carried on one current, which the kit moves alike over process and temperature.
+- **Two stacked gap cells.** Two gap cells with a divider and an NMOS-input amplifier read 321.5 to 334.7 mV, because the upper diode's current came out of the lower follower's sink and its PMOS source had only 0.13 to 0.18 V of headroom at 0.665 V. One cell with both devices in series on one current replaced them.
+- **Preset amplifier too slow for C1.** The first PMOS-input two-stage amplifier (4.5 uA tail and second stage, 1.5 pF Miller capacitor) left C1 5.9 to 8.7 mV from the preset at 100 ns, because the Miller slew and the 4.5 uA pull-up on the follower's gate limited it. At 18 uA and 0.8 pF C1 overshot by 14 to 16 mV. A 9 uA tail with 0.5 pF and a 34 kOhm zero resistor settles C1 within 5 mV in 24 to 70 ns over the box.
+- **Power deck with one sweep point.** `make preset-box` first failed at every point, because the power deck's one-point sweep left `find at=0` outside its interval. The deck sweeps two points.
+
+## Pump over the operating box
+
+- **Replica input working into the gate node.** The vctrl-side input device of the replica amplifier's NMOS half drained into `ngate`, whose level left it in deep triode at 0.45 V fast and hot at low supply with passives at 1.15, so the replica node sat -16.1 mV from vctrl. At ss with passives at 0.85 the mismatch of the output mirror's drain and its diode put it at +4.6 mV. The pump delivered 0.376 and -0.374 fC a cycle there. Both pair sides now drain into diodes, the PMOS half folds into the NMOS half's summing diodes, and the output mirror's errors cancel.
+- **Each amplifier half with its own output.** The PMOS half's NMOS copy and PMOS push erred the same way, so the replica sat -2.3 mV fast and hot and +4.1 mV at 0.2 V at ss with passives at 0.85 (0.139 and -0.136 fC).
+- **Dummy buffer folded the same way.** Its offset rose to +8 to +10.7 mV at 0.2 V (DC runs), because its output swings across the window, far from the diode levels. The old dummy buffer stays.
+- **Pull diode of one or two fingers.** Two fingers put the replica at +3.1 mV at 0.2 V at ss with passives at 0.85, with the diode 59 mV under `ngate`, and one fin at -2.3 mV fast and hot. A three-finger copy of a sink unit holds it within 1.43 mV.
+- **Extra sinks on the summing diodes.** Added 2.25 uA sinks took the NMOS pair out of its headroom, and the replica sat -24 mV at 0.45 V at ss with passives at 0.85. They were dropped.
+
+## Benches at five corners
+
+- **Preset search's anchor too short slow and cold.** The anchor run of band 4 (3.15 GHz) stopped at 4.5 ns before nine tap periods, so its span measure fell outside the run. The anchor is sized for 2.5 GHz.
+- **Model bench stopped where no band reaches a rate.** At ff_hot and ss_lowrc band 0 does not come down to 3.5 GHz, and the bench crashed in its pump-charge tables before it printed the range figures. A rate beyond its band's reach is now taken at the window's end, and the model reports `cal_fail` for it.
+- **Spacing probe too short.** Slow and cold, band 0 at 2.46 GHz gave two rising edges in the 1 ns probe window. A band too slow for it is probed again over 3 ns.
+- **Ring table's operating point read as a step abort.** Band 10 at 0.200 V slow and cold failed its operating point with a 10 GOhm node shunt, and its log's "timestep too small" made the whole table restart at a smaller step. The table tells the two apart, and the ring deck's shunt is 1 GOhm, which moved frequency by +0.019 to +0.043 % where both converged.
+
+## Tracking path
+
+- **Integrator tail switched off by `hold`.** Its inner nodes floated while `hold` was high, and the loop's operating point failed. The tail stays on, and its nanoamperes into the closed preset switch move `vtrk` by microvolts.
+- **Preset through NMOS switches with 15 pF.** After power-up the tracking capacitor sits near `vddq`, and NMOS switches passed only about 18 uA, so the legs were still 22 % off at 250 ns. Transmission gates left 1.3 %. A 5 pF capacitor with a 12 MOhm zero resistor lets the legs settle in 123.6 ns at tt.
+- **Two-finger integrator outputs.** The outputs' offset reached +29 mV fast and hot with low-Vt devices and +9 to +12 mV with regular-Vt ones. Four-finger regular-Vt stacks hold it within -6.5 to +6.2 mV.
+- **Leg-gate leak, attempt 1.** A bypass from a replica node with the same leakage drop, fed from the local diode through a proportionally larger resistor, would charge the filter capacitor through that resistor, and start-up would take that many times 60 us. A 400 kOhm filter resistor raised the legs' noise at 1 MHz from 1.38e-21 to 3.10e-21 A^2/Hz. Neither was kept, and the leak stays open.
