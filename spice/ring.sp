@@ -80,17 +80,26 @@ Nlnp4a p4 p0 lnp4m vss nmos_slvt l=20n nfin=101
 Nlnp4b lnp4m p0 vgnd vss nmos_slvt l=20n nfin=101
 
 * node load
-* The capacitors set the charge of a cycle, so that 4 GHz takes about 1.9 mA at tt.
-* Larger devices would do it too, but they would lift the virtual ground and shrink
-* the swing at ff.
-Cl0 p0 vss {24f*cscale}
-Cl1 p1 vss {24f*cscale}
-Cl2 p2 vss {24f*cscale}
-Cl3 p3 vss {24f*cscale}
-Cl4 p4 vss {24f*cscale}
-Cl5 p5 vss {24f*cscale}
-Cl6 p6 vss {24f*cscale}
-Cl7 p7 vss {24f*cscale}
+* Gate capacitance sets the charge of a cycle, so that 4 GHz takes about 1.9 mA at tt.
+* Capacitors here would follow the passives' 15 % spread, which the legs' current already
+* carries through the bias resistors. An N gate to ground and a P gate to vddq on each node
+* keep the load even over the swing, because one is inverted where the other is not.
+Ncn0 vss p0 vss vss nmos_lvt l=20n nfin=250 $ N and P together near 24 fF over the swing at tt
+Ncp0 vddq p0 vddq vddq pmos_lvt l=20n nfin=250
+Ncn1 vss p1 vss vss nmos_lvt l=20n nfin=250
+Ncp1 vddq p1 vddq vddq pmos_lvt l=20n nfin=250
+Ncn2 vss p2 vss vss nmos_lvt l=20n nfin=250
+Ncp2 vddq p2 vddq vddq pmos_lvt l=20n nfin=250
+Ncn3 vss p3 vss vss nmos_lvt l=20n nfin=250
+Ncp3 vddq p3 vddq vddq pmos_lvt l=20n nfin=250
+Ncn4 vss p4 vss vss nmos_lvt l=20n nfin=250
+Ncp4 vddq p4 vddq vddq pmos_lvt l=20n nfin=250
+Ncn5 vss p5 vss vss nmos_lvt l=20n nfin=250
+Ncp5 vddq p5 vddq vddq pmos_lvt l=20n nfin=250
+Ncn6 vss p6 vss vss nmos_lvt l=20n nfin=250
+Ncp6 vddq p6 vddq vddq pmos_lvt l=20n nfin=250
+Ncn7 vss p7 vss vss nmos_lvt l=20n nfin=250
+Ncp7 vddq p7 vddq vddq pmos_lvt l=20n nfin=250
 
 * tap inverters, p0 to the divider
 * A super-low-Vt P against a stack of regular-Vt N puts the threshold near 0.46 V,
@@ -220,8 +229,23 @@ Npcopya pcopy pcopy pcopym vddq pmos_lvt l=20n nfin=40 $ diode of the copy
 Npcopyb pcopym pcopy vddq vddq pmos_lvt l=20n nfin=40
 Npdrva nloc pcopy pdrvm vddq pmos_lvt l=20n nfin=40 $ 1:1 into the local diode
 Npdrvb pdrvm pcopy vddq vddq pmos_lvt l=20n nfin=40
-Nloca nloc nloc locm vss nmos_lvt l=20n nfin=40 $ same density as the bias diode
-Nlocb locm nloc vss vss nmos_lvt l=20n nfin=40
+Nloca nloc nloc locm vss nmos_lvt l=20n nfin=66 $ copy and threshold branch together at the bias diode's density
+Nlocb locm nloc vss vss nmos_lvt l=20n nfin=66
+
+* threshold current into the local diode
+* The copy above is PTAT, so alone it made the ring about 0.09 %/C faster hot. This branch
+* puts a P device's source-gate voltage across Rct and adds Vsg/Rct to nloc, which falls
+* as the die warms, so that their sum holds the ring's frequency at a fixed band and vctrl.
+* Nct1 senses Vsg at a fixed current and drives the gate of the follower Nct2, which
+* passes the resistor's whole current into nloc whatever its drain voltage.
+Nctsa ctg nbias ctsm vss nmos_lvt l=20n nfin=4 $ twice the bias diode, 9 uA for Nct1
+Nctsb ctsm nbias vss vss nmos_lvt l=20n nfin=4
+Nct1a ctg ctx ct1m vddq pmos_slvt l=20n nfin=48 $ deep weak inversion: Vsg 0.17 V at tt falling 0.5 mV/C, 6 mV from ss to ff
+Nct1b ct1m ctx vddq vddq pmos_slvt l=20n nfin=48
+Rct vddq ctx {2.8k*rscale} $ 59 uA at tt against the copy's 90 uA, for a flat ring over -20 to 105 C
+Nct2a ct2m ctg ctx vddq pmos_slvt l=20n nfin=40 $ low Vsd for the headroom above nloc at 0.665 V
+Nct2b nloc ctg ct2m vddq pmos_slvt l=20n nfin=40
+Cctg ctg vss {20f*cscale} $ dominant pole of the Vsg loop
 
 * gate filter
 Rf nloc nf {4meg*rscale} $ corner near 2.7 kHz with Cf; the legs' gate leakage drops under 1 mV across it
@@ -229,25 +253,25 @@ Cf nf vss {15p*cscale} $ with the bypass, settles within 1 % inside the 64-cycle
 Nbypass nloc hold nf vss nmos_slvt l=20n nfin=64 $ bypasses the filter while hold is high; its on-resistance was half the charging time at 16 fins
 
 * base leg
-Nbasea vgnd nf basem vss nmos_lvt l=20n nfin=380 $ band 0 at 3.43 GHz and 0.225 V at ff, 1 % under the reach
-Nbaseb basem nf vss vss nmos_lvt l=20n nfin=380
+Nbasea vgnd nf basem vss nmos_lvt l=20n nfin=357 $ band 0 at 3.43 GHz and 0.225 V at ff, 1 % under the reach
+Nbaseb basem nf vss vss nmos_lvt l=20n nfin=357
 
 * band legs, binary
 * A switch in each leg's source turns it on. Switching the gates instead put the
 * switches' channel noise on the gates after the filter, where it outgrew the legs'
 * own noise.
-Nband0a vgnd nf band0m vss nmos_lvt l=20n nfin=58 $ 132 uA steps, 2 to 6 % of frequency against 9 % of fine range
-Nband0b band0m nf s0 vss nmos_lvt l=20n nfin=58
-Nsw0 s0 b0 vss vss nmos_slvt l=20n nfin=58 $ as wide as its leg, so it drops 15 mV at tt
-Nband1a vgnd nf band1m vss nmos_lvt l=20n nfin=116
-Nband1b band1m nf s1 vss nmos_lvt l=20n nfin=116
-Nsw1 s1 b1 vss vss nmos_slvt l=20n nfin=116
-Nband2a vgnd nf band2m vss nmos_lvt l=20n nfin=232
-Nband2b band2m nf s2 vss nmos_lvt l=20n nfin=232
-Nsw2 s2 b2 vss vss nmos_slvt l=20n nfin=232
-Nband3a vgnd nf band3m vss nmos_lvt l=20n nfin=464
-Nband3b band3m nf s3 vss nmos_lvt l=20n nfin=464
-Nsw3 s3 b3 vss vss nmos_slvt l=20n nfin=464
+Nband0a vgnd nf band0m vss nmos_lvt l=20n nfin=47 $ 132 uA steps, 2 to 6 % of frequency against 9 % of fine range
+Nband0b band0m nf s0 vss nmos_lvt l=20n nfin=47
+Nsw0 s0 b0 vss vss nmos_slvt l=20n nfin=47 $ as wide as its leg, so it drops 15 mV at tt
+Nband1a vgnd nf band1m vss nmos_lvt l=20n nfin=94
+Nband1b band1m nf s1 vss nmos_lvt l=20n nfin=94
+Nsw1 s1 b1 vss vss nmos_slvt l=20n nfin=94
+Nband2a vgnd nf band2m vss nmos_lvt l=20n nfin=188
+Nband2b band2m nf s2 vss nmos_lvt l=20n nfin=188
+Nsw2 s2 b2 vss vss nmos_slvt l=20n nfin=188
+Nband3a vgnd nf band3m vss nmos_lvt l=20n nfin=376
+Nband3b band3m nf s3 vss nmos_lvt l=20n nfin=376
+Nsw3 s3 b3 vss vss nmos_slvt l=20n nfin=376
 
 * fine leg
 * The source x follows vctrl one constant gate voltage down, because the loop of M1
@@ -269,12 +293,18 @@ Nfineb finem nfd vss vss nmos_lvt l=20n nfin=72
 * fine legs of the upper bands
 * The ring's frequency rises more slowly with current in the upper bands, so b2 and b3
 * add fine legs to hold Kvco up there.
-Nfine2a vgnd nfd fine2m vss nmos_lvt l=20n nfin=18 $ Kvco of bands 4 to 15 within 20 % of band 0
-Nfine2b fine2m nfd fs2 vss nmos_lvt l=20n nfin=18
-Nfsw2 fs2 b2 vss vss nmos_slvt l=20n nfin=18
-Nfine3a vgnd nfd fine3m vss nmos_lvt l=20n nfin=36
-Nfine3b fine3m nfd fs3 vss nmos_lvt l=20n nfin=36
-Nfsw3 fs3 b3 vss vss nmos_slvt l=20n nfin=36
+Nfine0a vgnd nfd fine0m vss nmos_lvt l=20n nfin=9
+Nfine0b fine0m nfd fs0 vss nmos_lvt l=20n nfin=9
+Nfsw0 fs0 b0 vss vss nmos_slvt l=20n nfin=9
+Nfine1a vgnd nfd fine1m vss nmos_lvt l=20n nfin=18
+Nfine1b fine1m nfd fs1 vss nmos_lvt l=20n nfin=18
+Nfsw1 fs1 b1 vss vss nmos_slvt l=20n nfin=18
+Nfine2a vgnd nfd fine2m vss nmos_lvt l=20n nfin=36 $ Kvco of bands 4 to 15 within 20 % of band 0
+Nfine2b fine2m nfd fs2 vss nmos_lvt l=20n nfin=36
+Nfsw2 fs2 b2 vss vss nmos_slvt l=20n nfin=36
+Nfine3a vgnd nfd fine3m vss nmos_lvt l=20n nfin=71
+Nfine3b fine3m nfd fs3 vss nmos_lvt l=20n nfin=71
+Nfsw3 fs3 b3 vss vss nmos_slvt l=20n nfin=71
 
 * virtual ground decoupling
 Cvgnd vgnd vss {2p*cscale} $ pole near 450 MHz at tt and 350 MHz at ss
@@ -283,6 +313,8 @@ Cvgnd vgnd vss {2p*cscale} $ pole near 450 MHz at tt and 350 MHz at ss
 Cwpcopy pcopy vss {cwire*cscale}
 Cwnloc nloc vss {cwire*cscale}
 Cwnf nf vss {cwire*cscale}
+Cwctg ctg vss {cwire*cscale}
+Cwctx ctx vss {cwire*cscale}
 Cwfd fd vss {cwire*cscale}
 Cwx x vss {cwire*cscale}
 Cwnfd nfd vss {cwire*cscale}
@@ -291,6 +323,8 @@ Cws0 s0 vss {cwire*cscale}
 Cws1 s1 vss {cwire*cscale}
 Cws2 s2 vss {cwire*cscale}
 Cws3 s3 vss {cwire*cscale}
+Cwfs0 fs0 vss {cwire*cscale}
+Cwfs1 fs1 vss {cwire*cscale}
 Cwfs2 fs2 vss {cwire*cscale}
 Cwfs3 fs3 vss {cwire*cscale}
 * stack middle nodes
@@ -298,6 +332,9 @@ Cwcopym copym vss {cwire*cscale}
 Cwpcopym pcopym vss {cwire*cscale}
 Cwpdrvm pdrvm vss {cwire*cscale}
 Cwlocm locm vss {cwire*cscale}
+Cwctsm ctsm vss {cwire*cscale}
+Cwct1m ct1m vss {cwire*cscale}
+Cwct2m ct2m vss {cwire*cscale}
 Cwbasem basem vss {cwire*cscale}
 Cwband0m band0m vss {cwire*cscale}
 Cwband1m band1m vss {cwire*cscale}
@@ -307,6 +344,8 @@ Cwm3m m3m vss {cwire*cscale}
 Cwm4m m4m vss {cwire*cscale}
 Cwfdm fdm vss {cwire*cscale}
 Cwfinem finem vss {cwire*cscale}
+Cwfine0m fine0m vss {cwire*cscale}
+Cwfine1m fine1m vss {cwire*cscale}
 Cwfine2m fine2m vss {cwire*cscale}
 Cwfine3m fine3m vss {cwire*cscale}
 .ends ring_legs
