@@ -253,14 +253,14 @@ Cf nf vss {15p*cscale} $ with the bypass, settles within 1 % inside the 64-cycle
 Nbypass nloc hold nf vss nmos_slvt l=20n nfin=64 $ bypasses the filter while hold is high; its on-resistance was half the charging time at 16 fins
 
 * base leg
-Nbasea vgnd nf basem vss nmos_lvt l=20n nfin=357 $ band 0 at 3.43 GHz and 0.225 V at ff, 1 % under the reach
+Nbasea vgnd nf basem vss nmos_lvt l=20n nfin=357 $ band 0 at 0.225 V 3 % under the reach at the fastest point of the box
 Nbaseb basem nf vss vss nmos_lvt l=20n nfin=357
 
 * band legs, binary
 * A switch in each leg's source turns it on. Switching the gates instead put the
 * switches' channel noise on the gates after the filter, where it outgrew the legs'
 * own noise.
-Nband0a vgnd nf band0m vss nmos_lvt l=20n nfin=47 $ 132 uA steps, 2 to 6 % of frequency against 9 % of fine range
+Nband0a vgnd nf band0m vss nmos_lvt l=20n nfin=47 $ 106 uA steps at tt, so band 0 to 1 overlaps 3.5 % at ss, 105 C, 0.735 V, passives 0.85
 Nband0b band0m nf s0 vss nmos_lvt l=20n nfin=47
 Nsw0 s0 b0 vss vss nmos_slvt l=20n nfin=47 $ as wide as its leg, so it drops 15 mV at tt
 Nband1a vgnd nf band1m vss nmos_lvt l=20n nfin=94
@@ -290,16 +290,16 @@ Nfdb fdm nfd vss vss nmos_lvt l=20n nfin=20
 Nfinea vgnd nfd finem vss nmos_lvt l=20n nfin=72 $ 72:20 keeps the fine share of band 0 under 30 % at 0.45 V
 Nfineb finem nfd vss vss nmos_lvt l=20n nfin=72
 
-* fine legs of the upper bands
-* The ring's frequency rises more slowly with current in the upper bands, so b2 and b3
-* add fine legs to hold Kvco up there.
-Nfine0a vgnd nfd fine0m vss nmos_lvt l=20n nfin=9
+* fine legs of the bands
+* Each band bit adds a fine leg in its band leg's ratio to the base, so that the fine
+* share, and with it each band's reach, stays near that of band 0 in every band.
+Nfine0a vgnd nfd fine0m vss nmos_lvt l=20n nfin=9 $ 9:47 against the base's 72:357
 Nfine0b fine0m nfd fs0 vss nmos_lvt l=20n nfin=9
 Nfsw0 fs0 b0 vss vss nmos_slvt l=20n nfin=9
 Nfine1a vgnd nfd fine1m vss nmos_lvt l=20n nfin=18
 Nfine1b fine1m nfd fs1 vss nmos_lvt l=20n nfin=18
 Nfsw1 fs1 b1 vss vss nmos_slvt l=20n nfin=18
-Nfine2a vgnd nfd fine2m vss nmos_lvt l=20n nfin=36 $ Kvco of bands 4 to 15 within 20 % of band 0
+Nfine2a vgnd nfd fine2m vss nmos_lvt l=20n nfin=36
 Nfine2b fine2m nfd fs2 vss nmos_lvt l=20n nfin=36
 Nfsw2 fs2 b2 vss vss nmos_slvt l=20n nfin=36
 Nfine3a vgnd nfd fine3m vss nmos_lvt l=20n nfin=71
