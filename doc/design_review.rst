@@ -204,3 +204,92 @@ The landing with the controller, the loop model, the ISF tool and the supply and
      - Range and overlap judged on a ring biased unlike the PLL
      - The bias block feeds the ring in every bench, and the tuning rows come from the ``model`` bench, whose ring runs have the bias block.
      - ``range_low``, ``range_high`` and ``band_overlap`` from the ``model`` bench at every corner.
+
+
+Review of the flow, spacing, faults and crossings landing
+---------------------------------------------------------
+
+The release signed off at three corners was reviewed by reading its netlists, benches, fault patches and pending list, with short ngspice runs of the ring at three temperatures and at the band ends over the 16 combinations of process, temperature, supply and passives, and of the pump bench at the same 16. Five corners replaced three in the locked limits, and two rows for lock through temperature drift were added. No limit of the specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - At tt the first ring ran about 0.09 %/C faster at a fixed band and control voltage, so a loop calibrated at -20 C for 4.0 GHz would need a control voltage below 0 V at 105 C, and one calibrated at 25 C would need 0.454 V at -20 C. ``relock_enable`` reset to 0, so the link stayed down.
+     - Blocks tape-out
+     - The ring's leg bias adds a threshold current that falls as the die warms to the PTAT copy of the bias, which makes the low bands nearly flat over temperature (band 4 at tt +0.4 % from -20 to 105 C). A tracking path (``spice/track.sp``) integrates vctrl against ``vpre`` into the gate of half the legs' bias copy and re-centres vctrl in the background, about 4 kHz of unity gain at tt, with a range of about -25 to +50 % of ring frequency. Relock at reset is a change of the controller still to come.
+     - The tracking path's range, loop and noise are design runs recorded in the README (Design). The rows ``drift_margin`` and ``drift_phase_error`` are not built yet and stand in ``signoff/pending``, as does ``relock_enable`` at reset.
+   * - 25
+     - The signed-off corners were the worst case for none of the rows, because they paired heat with slow devices as in planar processes. Inside the ranges band 0 at 0.200 V reached 3.808 GHz, the bands overlapped by 1.99 %, and the pump delivered +0.376 and -0.374 fC a cycle.
+     - Fails ``range_low``, ``band_overlap`` and ``pump_charge`` inside the ranges
+     - Five corners in the locked limits. The ring's node loads are gate capacitance, which has no passives spread, the leg bias's temperature slope is cancelled, and the band legs were replanned with a fine leg on every band bit. The replica amplifier no longer works into the pump's gate node.
+     - Every row at the five corners in CI, and ``make crossings`` over the 16 combinations, recorded in ``doc/crossings.md``.
+   * - 26
+     - Slow and cold, the ring table of band 10 at 0.200 V failed its transient operating point.
+     - Leaves the tuning rows unjudged at the slowest ring
+     - The ring deck's node shunt is 1 GOhm, and a failed operating point is no longer taken for a step abort. Where both converge the shunt moves frequency by +0.019 to +0.043 % (``benches/shunt_check.py`` at ss_cold, tt and ff_hot).
+     - The ``model`` bench at ss_cold in CI, and ``tests/test_shunt_check.py``.
+   * - 27
+     - At 0.3 % frequency error ``locked`` rose for a few windows before the accumulated difference cleared it with ``lol``.
+     - Lanes may see ``locked`` high while the clock slips
+     - None yet. ``locked`` is to be withheld until the sum has stayed within one count over enough gapless windows to exclude 0.1 %.
+     - Not covered yet, and listed in ``signoff/pending`` (``lock_detector_small_error``).
+   * - 28
+     - The reference domain's flip-flops take ``rst_n`` directly, and the flow cuts it.
+     - Start-up may take a wrong first step
+     - None yet. A release synchroniser on ``clk_ref``, timed by the flow.
+     - Not covered yet, and listed in ``signoff/pending`` (``ctrl_ref_reset_release``).
+   * - 29
+     - Five corners at the three-corner cost would take about 300 core-minutes, because the ring's divider clock replicas drive only their wire load and hold the whole loop and the ring table at small steps.
+     - Risks every landing on a two-core machine
+     - The ring table takes the largest step that runs without an abort and gives its fastest band 60 steps a cycle. Loading the replicas is still to come.
+     - The CPU of every bench at every corner in the README, from the closing CI run. The excess stands in ``signoff/pending``.
+
+
+Review of the revised plan
+--------------------------
+
+The revised plan, with five corners, the drift budget and the lock detector, was reviewed by hand against the specification and the findings above. No limit of the specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The untracked drift budget was about half of what the plan said. The worst lock point lies half the overlap from the end of the reach, and after the count, ``vpre``'s offset, the leg-bias leak and a 15 mV supply move about 1 % was left before any temperature move.
+     - A flat ring alone cannot meet ``drift_margin``
+     - Tracking is continuous. ``vpre`` holds 0.325 V within 1.8 mV over the box. The budget is written with each term measured in the README (Design).
+     - The budget in the README with its runs; ``drift_margin`` when it is built.
+   * - 31
+     - The drift row sampled only the corners' own lock points, while within a few hundredths of passives the lock point takes every position in its band.
+     - Sign-off green while dies in the box lose lock
+     - ``drift_margin_pct`` is to be the least over every lock position that the grid and the count allow, at tt, ss, ss_lowrc and ff_hot.
+     - Not covered yet: the drift rows stand in ``signoff/pending``.
+   * - 32
+     - The five corners missed the measured worst of the band overlap, which lay at 0.735 V.
+     - A binding row can fail inside the ranges with CI green
+     - ss_lowrc is at 0.735 V. The box is rerun after every change to the ring, bias or pump.
+     - ``make crossings``, recorded in ``doc/crossings.md`` for the circuits of this release.
+   * - 33
+     - Withholding ``locked`` over enough windows to exclude 0.1 % would push it to 3.3 to 4.2 us, while ``lock_time`` measured phase settling alone.
+     - The lanes' lock signal misses the 3 us row unseen
+     - Lock time is to be the later of phase settling and ``locked``, with the accumulation started when the loop closes.
+     - Not covered yet, and listed in ``signoff/pending`` with finding 27.
+   * - 34
+     - The 200 core-minute budget was out of reach with the one lever named.
+     - Risks every landing on a two-core machine
+     - More savings: a ring table of five levels, drift points only for the bands that the rates use, faults on short benches.
+     - Not covered yet: the CPU table in the README, and the excess in ``signoff/pending``.
+
+Rulings: the phase buffer's input stage on ``vddq`` stands as the ring's isolation from the lane supply, with its current in the quiet supply's budget. The loss-of-lock rule by accumulated difference stands in place of a rule of one window.
