@@ -72,8 +72,10 @@ cwck7 ck7 vss {cwire*cscale}
 * A 1 Gohm shunt on every node lets the operating point converge in every band at every
 * corner. At 10 Gohm band 10 found none at ss, -20 C, 0.665 V and passives at 1.15, and
 * without a shunt bands failed at ff. The shunt draws under 1 nA a node and moves the
-* frequency by far less than the table may move.
-.option method=trap rshunt=1e9 klu
+* frequency by far less than the table may move. The default solver is kept, because with
+* KLU the ring's gate-capacitance loads left a singular matrix in the operating point of
+* bands 12 to 15 slow and cold, which the default solver solves.
+.option method=trap rshunt=1e9
 .tran 1p {tstop} 0 {maxstep}
 
 * supply and tap record
