@@ -379,8 +379,10 @@ std::string noise_sweep(const std::vector<std::string>& probes, int points,
                         const std::function<std::string(int)>& alter_lines, std::vector<std::string>& expect) {
     std::ostringstream out;
     // Newton from zero fails on these decks, and source stepping finds the point in a
-    // third of the iterations that gmin stepping takes
-    out << "\n.option rshunt=1e10 noopiter gminsteps=0\n.control\nset wr_singlescale\nset wr_vecnames\n";
+    // third of the iterations that gmin stepping takes. The tracking hold's source and
+    // inductor left the default 10 source steps a singular matrix at some bias points
+    // (band 5 at tt), which 100 steps pass.
+    out << "\n.option rshunt=1e10 noopiter gminsteps=0 srcsteps=100\n.control\nset wr_singlescale\nset wr_vecnames\n";
     int analysis = 0;
     for (int m = 0; m < points; ++m) {
         out << alter_lines(m);
