@@ -727,11 +727,7 @@ def ring_phase_noise(bench, divide, band, vctrl):
     # Place the kicks from the tool's own free run. The free ring runs about 0.6 % off the
     # rate at tt, so kicks placed from the rate's frequency slid 3 ps between a full kick and
     # its half, which put 8.5 % of the largest Gamma into the halving check.
-    # Kick with 1.5 times the tool's charge (0.9 fC, 2.6 % of q_max). With the ring's
-    # gate-capacitance loads the halving check at 0.6 fC read 10.1 % on p4 at tt, and
-    # 13.7 % at 0.42 fC against 7.2 % at 0.9 fC, so it was set by the fit's noise and not by
-    # the ring; Gamma_rms moved 0.1 % between the two.
-    command += ["--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}", "--charge-scale", "1.5"]
+    command += ["--work", str(work), "--band", str(band), "--vctrl", f"{vctrl:.6f}"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

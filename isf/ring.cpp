@@ -511,13 +511,14 @@ int ring_main(const Options& options) {
         std::cerr << "ring_free: period " << fmt(w.period * 1e12) << " ps" << std::endl;
     }
 
-    // Kicks on p0, p4 and vgnd, about 2 % of each node's q_max
-    // Half of this left the half-charge kicks within 2 fs of the edge fit's noise, 12 %
-    // of the largest Gamma at tt.
+    // Kicks on p0, p4 and vgnd, about 2.6 % of the ring nodes' q_max and 2.5 % of vgnd's
+    // The halving check is set by the edge fit's noise, not by the ring. On the ring with
+    // gate-capacitance loads it read 13.7, 10.1 and 7.2 % on p4 at tt with ring-node kicks
+    // of 0.42, 0.6 and 0.9 fC, while Gamma_rms moved 0.1 %.
     int ground_kicks = std::max(3, static_cast<int>(std::lround(kicks / 9.0)));
     int node_kicks = (kicks - ground_kicks) / 2;
-    std::vector<NodeSpec> nodes{{"p0", "p0", "v(p0)", 0.6e-15, 1.75, kicks - ground_kicks - node_kicks, 2},
-                                {"p4", "p4", "v(p4)", 0.6e-15, 1.75, node_kicks, 2},
+    std::vector<NodeSpec> nodes{{"p0", "p0", "v(p0)", 0.9e-15, 1.75, kicks - ground_kicks - node_kicks, 2},
+                                {"p4", "p4", "v(p4)", 0.9e-15, 1.75, node_kicks, 2},
                                 {"vgnd", ring_ground, ground_column(), 20e-15, 2.25, ground_kicks, 1}};
     auto plan = plan_kicks(nodes, w, scale);
     auto run = kick_run(work, "ring_kicks", includes, base, nodes, plan, w, cpu);

@@ -68,7 +68,7 @@ The deck is the ring with its loads as in the PLL: the bias block, the ring, the
 
 ### Kicks
 
-A kick is a current pulse into the node (0.5 ps rise, 1 ps flat, 0.5 ps fall), so its charge is 1.5 ps times its peak. The kicks are 0.6 fC on `p0` and `p4` and 20 fC on `vgnd` (`xosc.xring.vgnd`, the ring's internal virtual ground), about 2 % of each node's q_max. At half of that, the half-charge kicks differed from their full ones by up to 12 % of the largest Gamma at tt, which is the edge fit's noise at that charge, not the ring's nonlinearity. The target phases of each node are spread evenly over the cycle, and the kicks are placed greedily: the next kick is the pending one that can come first after the spacing of the one before (1.75 cycles after a ring-node kick and 2.25 cycles after a `vgnd` kick). Every node gets half-charge kicks (two on `p0`, two on `p4`, one on `vgnd`), each placed right after its full-charge kick at the same phase. Each node's kicks alternate in sign, and the `vgnd` kicks come after all others, because each of them moves the ring's phase by about 0.17 rad, which would carry later kicks away from their target phases and bunch them.
+A kick is a current pulse into the node (0.5 ps rise, 1 ps flat, 0.5 ps fall), so its charge is 1.5 ps times its peak. The kicks are 0.9 fC on `p0` and `p4` and 20 fC on `vgnd` (`xosc.xring.vgnd`, the ring's internal virtual ground), about 2.6 % and 2.5 % of each node's q_max. The half-charge kicks differ from their full ones by the edge fit's noise, not by the ring's nonlinearity: on the ring with gate-capacitance loads the halving check read 13.7, 10.1 and 7.2 % on `p4` at tt with ring-node kicks of 0.42, 0.6 and 0.9 fC, while Gamma_rms moved by 0.1 % (design runs of `roavel_isf ring` at band 5 and 0.3551 V on 449e4e4 with `--charge-scale` 0.7, 1.0 and 1.5). The target phases of each node are spread evenly over the cycle, and the kicks are placed greedily: the next kick is the pending one that can come first after the spacing of the one before (1.75 cycles after a ring-node kick and 2.25 cycles after a `vgnd` kick). Every node gets half-charge kicks (two on `p0`, two on `p4`, one on `vgnd`), each placed right after its full-charge kick at the same phase. Each node's kicks alternate in sign, and the `vgnd` kicks come after all others, because each of them moves the ring's phase by about 0.17 rad, which would carry later kicks away from their target phases and bunch them.
 
 With `--f0-guess` the kicks are placed from that frequency at an unknown phase, and no free run is made. The phases are measured afterwards in either case. A half kick then lands on the waveform where its full one did only if the ring runs at the guessed frequency. At the loop's lock point for 4.0 GHz the free ring runs about 0.6 % fast at tt (4.0257 GHz at band 5 and 0.2941 V), so a half kick two cycles after its full one came about 3 ps later in the cycle, and on the steep part of Gamma that difference read as 8.5 % on `p0` in the halving check. With the free run the same call reads 3.9 % (runs of `roavel_isf ring` at tt on the circuits of 6f7bb5a). The model bench therefore makes the free run, which costs about 17 s of CPU more.
 
