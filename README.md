@@ -3,23 +3,25 @@
 Roavel is receive-clock IP for an ASAP7 serial-link macro. An integer-N charge-pump PLL makes eight evenly spaced phases at 3.5, 4.0 or 4.5 GHz from a 250 MHz reference, and the phases clock the data and edge samplers of four quarter-rate receive lanes at 14, 16 or 18 Gb/s. The design is pre-layout, on the ASAP7 predictive FinFET models, for a supply of 0.665 to 0.735 V and -20 to 105 °C. The ring, pump and filter and the phase buffers' input stages sit on the quiet supply `vddq`, and the buffers' output stages on the lane supply `vddl`.
 
 ```
-              ┌───────┐ up, dn ┌───────┐ vctrl  ┌──────────────┐ p0..p7 ┌──────────────┐ ck0..ck7
-  ref ───────►│  pfd  ├───────►│  cp   ├───┬───►│     ring     ├───────►│ phase_buffer ├───► 4 samplers each
-         ┌───►│       │        │       │  lpf   │   4 stages   │        │  x8, vddl    │
-         │    └───────┘        └───▲───┘        └──▲────────┬──┘        └──────────────┘
-         │                         │ nbias, pbias, │        │ tap of p0
-         │                     ┌───┴───┐ vpre      │        ▼
-         │                     │ bias  ├── nbias ──┘     ┌───────┐ ckdiv2 ┌───────┐
-         │                     └───▲───┘                 │ div2  ├───┬───►│ div79 ├──┐
-         │                         │ en                  └───────┘   │    └───▲───┘  │
-         │ fb                  ┌───┴──────────────────────────────┐  │        │      │
-         │                     │ ctrl: en, hold, fup, fdn, icp,   │◄─┘ ckdiv2 │      │
-         │                     │ band, div_sel, locked, lol       ├───────────┘      │
-         │                     └──────────────────────────────────┘ div_sel          │
-         └───────────────────────────────────────────────────────────────────────────┘
+              ┌───────┐ up, dn ┌───────┐ vctrl               ┌──────────────┐ p0..p7 ┌──────────────┐ ck0..ck7
+  ref ───────►│  pfd  ├───────►│  cp   ├───┬─────┬──────────►│     ring     ├───────►│ phase_buffer ├───► 4 samplers each
+         ┌───►│       │        │       │  lpf    │           │   4 stages   │        │  x8, vddl    │
+         │    └───────┘        └───▲───┘     ┌───▼───┐       │              │        └──────────────┘
+         │                         │ hold ──►│ track ├─vtrk─►│              │
+         │                         │         └───▲───┘       └──▲────────┬──┘
+         │      nbias, pbias, vpre │             │ vpre, nbias  │        │ tap of p0
+         │                     ┌───┴───┐         │              │        ▼
+         │                     │ bias  ├─────────┴───── nbias ──┘     ┌───────┐ ckdiv2 ┌───────┐
+         │                     └───▲───┘                              │ div2  ├───┬───►│ div79 ├──┐
+         │                         │ en                               └───────┘   │    └───▲───┘  │
+         │ fb                  ┌───┴───────────────────────────────────────────┐  │        │      │
+         │                     │ ctrl: en, hold, fup, fdn, icp,                │◄─┘ ckdiv2 │      │
+         │                     │ band, div_sel, locked, lol                    ├───────────┘      │
+         │                     └───────────────────────────────────────────────┘ div_sel          │
+         └────────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
-The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide select (`div_sel`, pins `s1 s0` of `div79`), `hold`, `fup` and `fdn`. `hold` also bypasses the ring's leg-bias filter. The divide ratio is 2 x 7, 2 x 8 or 2 x 9.
+The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide select (`div_sel`, pins `s1 s0` of `div79`), `hold`, `fup` and `fdn`. `hold` also bypasses the ring's leg-bias filter and presets the tracking path, which ties `vtrk` to the legs' bias copy so that band search and calibration see the ring at its preset. The divide ratio is 2 x 7, 2 x 8 or 2 x 9.
 
 ## Results
 
