@@ -375,21 +375,71 @@ In each in-lock run the step run takes 194 to 243 s at four at once and 285 to 3
 
 ## Design
 
-The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners, and the rise and fall at the ring nodes match within 0.43 ps at tt and 0.07 ps at ss at every rate's band, and within 1.04 ps at ff, where the 4.5 GHz band is just over the plan's 1 ps (ring bench, design runs). The measured ISF shows that this was not enough to make Gamma_dc small (-0.146 against a Gamma_rms of 0.259 at tt), because the fall ends in a slow approach to the virtual ground; see Random jitter and the ISF tool.
+The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners. At tt the rise and fall at the ring nodes match within 0.836 ps at every rate's band (schematic, `make ring CORNER=tt` on be322d1). Separate design runs of the asymmetry on the same ring read 0.86 ps at ff_hot (band 6), 0.34 ps at ss (band 13) and 0.47 ps with fast devices at -20 °C, all within the plan's 1 ps. ss_cold and ss_lowrc were not run. The ISF measured on the previous ring showed that symmetry did not make Gamma_dc small (-0.146 against a Gamma_rms of 0.259 at tt), because the fall ends in a slow approach to the virtual ground (see Random jitter and the ISF tool). The ISF has not been measured again on this ring.
 
 | Block | File | Design |
 |---|---|---|
-| bias | `spice/bias.sp` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a buffered 0.325 V preset `vpre` from a regular-Vt diode stack run where its voltage hardly moves over the corners (323.1 to 325.0 mV) |
+| bias | `spice/bias.sp` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a buffered 0.325 V preset `vpre`. The preset is the gap between an sram and an slvt threshold carried on one current. An slvt diode stacked on an sram device, whose gate is the top of the stack, carries 2.25 uA and gives about 210 mV. A 551 kOhm and 1 MOhm divider and a two-stage PMOS-input amplifier (9 uA tail, 0.5 pF Miller capacitor, 34 kOhm zero resistor) raise it 1.551 times into the 160-fin slvt follower with its 100 uA sink, and `rscale` cancels in the ratio. Over the 16 points of the box and the five corners `vpre` reads 323.24 to 326.80 mV (1.80 mV off at most, at ss, 105 °C, 0.735 V, passives 1.15), against 288.19 to 359.35 mV for the single diode it replaces. C1 settles within 5 mV of `vpre` in 24.4 to 70.1 ns (150 ns allowed), `nbias` and `pbias` are within 1 % 2.3 ns or less after `en`, the block draws at most 0.186 mW (0.3 allowed), and the buffer's resistance at ±13.5 uA is 0.5 to 23 Ohm (schematic, `make preset-box` on c884c41, 1067 s of CPU, page `doc/preset_box.md`) |
 | pfd | `spice/pfd.sp` | Two resettable flip-flops of own devices with keepers, reset through a NAND and a three-stage delay. Each pump signal and its complement come from matched stages (a pass gate for `up` and `dn`, an inverter for `upb` and `dnb`) into equal drivers, so they cross within 1.6 ps at every corner. With aligned inputs the up and dn pulses are 76, 112 and 54 ps wide at tt, ss and ff and agree within 0.4 ps (detector check, design runs). It costs 0.2 s of CPU a simulated ns and holds at 2.5 ps steps, against 3.6 s for the kit flip-flops it replaces |
-| cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps with a steering pair for each bit, hold switch to `vpre` and forced up or down. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges, and local inverters on `dn` and `dnb` make both pairs switch on rising edges. The dummy buffer's regular-Vt pairs keep the dummy node within 0.8 mV of vctrl over the window, because each millivolt there puts about 0.07 fC a cycle into vctrl through the switches' source nodes |
+| cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps with a steering pair for each bit, hold switch to `vpre` and forced up or down. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges, and local inverters on `dn` and `dnb` make both pairs switch on rising edges. The replica amplifier has a complementary input, and both sides of both input pairs drain into diodes. The PMOS half folds its currents into the NMOS half's summing diodes, so no input device drains into the sinks' gate node `ngate`. The output mirror's push and copy devices see matched drain errors, and its pull diode is a three-finger copy of a sink unit with a copy of the code switch. The replica node stays within ±1.43 mV of vctrl at the four worst points of the box, where it sat -16.1 mV off (ff, 105 °C, 0.665 V, passives 1.15) and +4.6 mV off (ss, passives 0.85) before (design runs on 87df661). The dummy buffer keeps the dummy node within 2.34 mV of vctrl over the window at the five corners (the most at ss_lowrc and 0.2 V), because each millivolt there puts 0.07 to 0.1 fC a cycle into vctrl through the switches' source nodes. The block check (`benches/blocks/cp_check.py` at the five corners on 87df661) reads a match of 0.014 to 0.158 %, linearity of 0.05 to 1.64 %, a replica-loop phase margin of 68.4 to 85.5°, a hold path of 42.7 to 84.1 Ohm, a code step of 3.23 uA (ss_cold) to 7.59 uA (ss_lowrc) and code 31 at 100.0 to 234.8 uA. The pump bench on a7b1772 reads a net charge of 0.0626, 0.0728, 0.0530, 0.1014 and 0.0955 fC a cycle at tt, ss, ss_cold, ss_lowrc and ff_hot, and at most 0.1312 fC over the 16 points of the box (ff, 105 °C, 0.665 V, passives 0.85, code 20 at 0.450 V), where the previous pump gave +0.376 and -0.374 fC (schematic) |
 | lpf | `spice/lpf.sp` | R 7 kOhm, C1 30 pF, C2 0.75 pF, scaled by `rscale` and `cscale` |
-| ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground, 1.4 mW at 4 GHz. The legs (`ring_legs`) copy `nbias` 20 times into a local diode and filter it (4 MOhm, 15 pF, a corner near 2.7 kHz), bypassed by a 64-fin switch while `hold` is high, so the legs settle within 1 % inside the 64-cycle Bias step (67, 95 and 120 ns at ff, tt and ss in the model bench's bias run). A linear voltage-to-current fine leg on vctrl, a base leg and four binary band legs switched in their sources |
+| ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground. Each ring node is loaded by gate capacitance, an N device of 250 fins with its gate on the node and its other terminals on `vss` and a P device of 250 fins with its other terminals on `vddq`, in place of ideal 24 fF capacitors, so the node load carries no passives spread. The legs (`ring_legs`) copy `nbias` 20 times into a local diode and filter it (4 MOhm, 15 pF, a corner near 2.7 kHz), bypassed by a 64-fin switch while `hold` is high. The copy is PTAT, so a threshold current that falls as the die warms is added into the local diode. Nct1 (slvt P, 48 fins, 9 uA from `nbias`, deep weak inversion) has a source-gate voltage of 0.187, 0.165 and 0.125 V at -20, 25 and 105 °C, within 6 mV from ss to ff, and drives the follower Nct2, which passes Vsg/Rct (Rct 2.8 kOhm, about 59 uA at tt) into the diode. With the copy's 90 uA the local diode carries about 149 uA at tt, and the sum flattens the low bands over temperature. The copy is split into a fixed half and a tracking half on `vtrk` (see Temperature drift and the tracking path). The band plan is a base leg of 357 fins, binary band legs of 47, 94, 188 and 376 fins switched in their sources, a linear voltage-to-current fine leg on vctrl, and a fine leg on every band bit in its band leg's ratio to the base (9, 18, 36 and 71 fins), so the fine share and each band's reach stay near those of band 0. At tt the ring bench reads 1.406 mW at 4.0 GHz (1.176 and 1.71 mW at 3.5 and 4.5 GHz), bands 2, 5 and 9 for the three rates, a worst rise/fall asymmetry of 0.836 ps, a virtual-ground pole of 499 MHz, start-up in 1.417 ns, a fine share of 29.54 %, a buffer delay of 9.15 ps, and the legs' noise at 1 MHz of 1.864e-21 A^2/Hz with the bias against 1.861e-21 A^2/Hz of their own (schematic, `make ring CORNER=tt` on be322d1, whose legs have no tracking half yet, 624 s of CPU). The fine share is 26.4 to 30.4 % at the five corners and reaches 34.26 % at ff, 105 °C, 0.665 V, passives 1.15 (legs' operating point with the virtual ground at 0.3 V), over the plan's 33 % |
+| track | `spice/track.sp` | Integrator that re-centres vctrl on `vpre` after the loop closes by moving the legs' current through `vtrk`. A P input pair (slvt, 4 fins) compares vctrl with `vpre` on a tail of about 96 nA at tt, a sixth of a 0.55 uA reference that a long one-fin stack takes from `nbias`. Each side is divided by about 80 through regular-Vt mirrors with four-finger output stacks into `vtrk`, which carries Rz (12 MOhm) in series with Ct (5 pF) to `vddq`. Rz Ct equals Rf Cf of the legs' filter, so the zero cancels that filter's pole. While `hold` is high, a transmission gate in the legs ties `vtrk` to the copy's diode `pcopy` and one in the block shorts Rz, so Ct is preset at once |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 |
 | div79 | `spice/div79.sp` | Five true single-phase clocked stages of the project's own devices in an inverting shift register with an own AOI332 feedback gate, dividing by 7, 8 or 9, entering its cycle from any state within 6 clocks. Ring tap to `fb` 51, 70 and 39 ps at tt, ss and ff. With the ring and div2 it has 1,263 equations against 3,519 with the kit flip-flops, and the ring, div2 and div79 cost 4.9 s of CPU a simulated ns at tt at 1.5 ps against 8.9 |
 | phase_buffer | `spice/phase_buffer.sp` | Non-inverting buffer, its input stage on `vddq` with a raised threshold above the ring's low level, its output stage on `vddl` |
 | sampler | `spice/sampler.sp` | StrongARM sampler, the buffers' load in the benches |
 
 Every device is at the kit's 20 nm gate length, and a long device is a series stack of 20 nm fingers. `tests/test_gate_length.py` refuses any other length in `spice/` and in the benches' decks. Every local net carries `{cwire*cscale}` of wire load. `doc/design_review.rst` holds the reviews with the test or run that covers each finding, and `doc/failures.md` the versions that did not work.
+
+### Temperature drift and the tracking path
+
+The band is found once, at the temperature and supply that the die has then, and the loop must hold lock while the die moves anywhere in -20 to 105 °C. Two measures share that move. The threshold current in the legs flattens the ring over temperature, and the tracking path re-centres vctrl on `vpre` in the background while the loop stays closed.
+
+At a fixed band and vctrl the ring now moves as follows from -20 to 105 °C (schematic, design runs on the ring of be322d1, whose legs have no tracking half yet, with reduced staircases at 0.225, 0.325 and 0.425 V). The low bands are nearly flat, and the upper bands still slow down hot, which is left to the tracking path.
+
+| Change from -20 to 105 °C at a fixed control | Over the box | tt |
+|---|---|---|
+| band 0 at 0.225 V | -3.6 to +6.6 % | +2.9 % |
+| band 8 at 0.325 V | -8.2 to -0.3 % | -2.8 % |
+| band 15 at 0.425 V | -11.9 to -3.6 % | -6.0 % |
+
+At tt band 4 at 0.225 V reads 3.547, 3.556 and 3.562 GHz at -20, 25 and 105 °C (+0.4 %), where the first ring read 3.518, 3.743 and 4.022 GHz.
+
+In `ring_legs` the P mirror from the copy's diode `pcopy` into the local diode is split into a fixed half (`Npdrv`, 20 fins) and a tracking half (`Ntrk`, 20 fins) whose gate is `vtrk`. The `track` block integrates vctrl against `vpre` onto `vtrk`. When vctrl sits above `vpre`, `vtrk` falls and the tracking half raises the legs' current, so the ring speeds up and the main loop brings vctrl back towards `vpre`. While `hold` is high, `vtrk` is tied to `pcopy` and Rz is shorted, so band search and calibration see the ring at its preset with both halves equal, and the outer loop starts from there when the loop closes. With the threshold branch merged, the tracking half carries about 45 of the 149 uA into the local diode at tt (about 30 %).
+
+The figures below are schematic design runs on 40eb79f, where the tracking half still carried half of the local diode's current, before the ring's threshold branch was merged. The loop gain and margin are partly analytic, from the integrator's measured gm, with the sign checked on the full circuit.
+
+| Tracking path (schematic, design runs on 40eb79f) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| integrator gm (nS) | 22.1 | 17.1 | 30.5 |
+| outer loop unity gain (kHz), with about 90° of margin | 4.0 | 2.6 | 6.7 |
+| integrator offset, vctrl against `vpre` (mV) | -2.2 | -6.5 | +6.2 |
+
+From the lock point at tt and N = 16, 42.8 mV above `vpre`, the outer loop settles to within 1 mV in about 150 us. Over a 0.5 ms temperature ramp vctrl lags `vpre` by about 18 mV at tt, 38 mV at ss and 15 mV or less with fast devices. At tt in band 8 the ring moves about 11.4 GHz/V with `vtrk`. `vtrk` can reach 0.02 to 0.035 V at its low end and 0.635 to 0.71 V at its high end.
+
+| Range from the preset at tt (schematic, 40eb79f) | band 0 | band 8 | band 15 |
+|---|---|---|---|
+| `vtrk` at 0.10 V | +64 % | +50 % | +38 % |
+| `vtrk` at 0.62 V | -27 % | -25 % | -24 % |
+
+The tracking half now carries about 30 % of the local diode's current in place of 50 %, so the range is smaller by roughly that ratio, about three fifths of the table. It has not been measured again on the merged ring.
+
+The path adds little noise. At tt in band 4 the legs' current noise at 1 MHz is 1.390e-21 A^2/Hz without the tracking path and 1.501e-21 A^2/Hz with it active (+8 %), and at 100 MHz it is unchanged at 1.080e-21 A^2/Hz. The `model` bench at tt on 40eb79f gave a random jitter of 1.630 ps (estimate) against 1.664 ps in the CI run of 5428480. The `model`, `loop` and `inlock` benches at tt on 40eb79f and 08568ad gave the range and overlap within 0.02 % of the release, a bandwidth of 9.692 to 10.059 MHz, 0.726 dB of peaking, a lock time of 2.262 us, `lock_typical` 2.116 ps, in-lock spurs of -82.72, -78.386 and -84.45 dBc, power of 1.427, 1.685 and 1.924 mW, and model errors of 6.49, 5.35 and 3.67 % at N = 14, 16 and 18.
+
+The path does not mend the leak of the legs' filtered gate. With `hold` low, `nf` sits 0.167, 0.244 and 0.138 mV under its level with `hold` high at tt, ff_hot and ss_cold, and the legs' current falls 0.21, 0.24 and 0.20 % (design runs between 8602d01 and 08568ad).
+
+The plan's drift budget asks that at loop close O/2 - (one count of the final band comparison) - (the offset of `vpre`) - (the leg-bias drift after release) >= 0, where O is the band overlap. Each term is measured below.
+
+| Term at loop close | Value | Source |
+|---|---|---|
+| O/2 | +1.78 % | O = 3.56 %, the least overlap over the reach (ss_lowrc, bands 0 and 1, reduced staircases, schematic, design runs on the ring of be322d1) |
+| one count of the final band comparison | -0.89 % | the controller's 16-cycle final comparison at N = 14 (the plan's 64-cycle comparison, 0.22 % a count, is not built yet) |
+| offset of `vpre` | -0.08 % | 1.8 mV at most over the box (schematic, `make preset-box` on c884c41) times 1.6 GHz/V, the nominal Kvco at tt, over 3.5 GHz |
+| leg-bias drift after release | -0.24 % | the legs' current at ff_hot through the leg-gate leak, taken in full as frequency |
+| margin | +0.57 % | |
+
+The Kvco of the `vpre` term is the tt figure, and the term grows in proportion where Kvco is larger. After the loop closes the tracking path re-centres vctrl on `vpre`, so the moves of temperature and supply are spent from the tracking range and from the half window, not from O/2. What is left of vctrl's excursion is the integrator's offset (up to 6.5 mV) plus its lag behind the ramp (up to 38 mV at ss over a 0.5 ms ramp), about 45 mV against a half window of 100 mV. The supply term was not measured again on this ring. The first ring moved 0.07 %/mV with `vddq`, so `vddq` must be held steady after calibration. The rows `drift_margin` and `drift_phase_error` are not built yet and stand in `signoff/pending`.
 
 ## Simulation
 
