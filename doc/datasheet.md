@@ -1,6 +1,6 @@
 # Roavel datasheet
 
-Roavel is a receive-clock PLL for a serial-link macro in ASAP7. An integer-N charge-pump loop locks a four-stage ring oscillator to a 250 MHz reference at 3.5, 4.0 or 4.5 GHz, and eight phase buffers deliver the ring's eight phases, 45 degrees apart, to the data and edge samplers of four quarter-rate lanes at 14, 16 or 18 Gb/s. A controller on the reference clock starts the bias, finds the ring's band by frequency count, calibrates the loop gain, closes the loop and reports lock.
+Roavel is a receive-clock PLL for a serial-link macro in ASAP7. An integer-N charge-pump loop locks a four-stage ring oscillator to a 250 MHz reference at 3.5, 4.0 or 4.5 GHz, and eight phase buffers deliver the ring's eight phases, 45 degrees apart, to the data and edge samplers of four quarter-rate lanes at 14, 16 or 18 Gb/s. A controller on the reference clock starts the bias, finds the ring's band by frequency count, calibrates the loop gain, closes the loop and reports lock. Once the loop is closed, a slow tracking path moves the ring's current so that the control voltage stays near its preset while the die's temperature moves.
 
 The design is pre-layout. The analog blocks are schematics on the ASAP7 predictive models with estimated wire loads, and nothing is extracted. Only the controller has been placed and routed.
 
@@ -12,11 +12,12 @@ The design is pre-layout. The analog blocks are schematics on the ASAP7 predicti
 
 | Block | Cell | Design |
 |---|---|---|
-| Bias | `bias` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a buffered 0.325 V preset `vpre` |
+| Bias | `bias` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a buffered 0.325 V preset `vpre`, the gap between an sram and an slvt threshold on one current amplified 1.551 times by a two-stage amplifier |
 | Detector | `pfd` | Tri-state phase-frequency detector of two resettable flip-flops with a three-stage reset delay, with complements `upb` and `dnb` from matched stages |
-| Charge pump | `cp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps, a hold switch from `vc1` to `vpre`, and forced up and down |
+| Charge pump | `cp` | Current-steering pump with a replica amplifier whose input pairs all drain into diodes, 5-bit code in 4.5 uA steps, a hold switch from `vc1` to `vpre`, and forced up and down |
 | Loop filter | `lpf` | R 7 kOhm from `vctrl` to `vc1`, C1 30 pF on `vc1`, C2 0.75 pF on `vctrl` |
-| Ring | `ring` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground. A fine leg on `vctrl`, a base leg and four binary band legs set its current, the legs from a filtered copy of `nbias` that `hold` bypasses |
+| Ring | `ring` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground, each node loaded by gate capacitance. A fine leg on `vctrl`, a base leg and four binary band legs, each band leg with a fine leg of its own, set its current. The legs take a filtered copy of `nbias`, which `hold` bypasses, with a threshold current added that flattens the low bands over temperature, and half of the copy is steered by `vtrk` |
+| Tracking | `track` | Integrator of `vctrl` against `vpre` onto `vtrk`, which re-centres `vctrl` on `vpre` slowly while the loop stays closed, so the loop holds lock as the die's temperature moves |
 | Divide-by-2 | `div2` | TSPC divide-by-2 on the ring tap of `p0`, giving `ckdiv2` |
 | Divide-by-7, 8 or 9 | `div79` | Five TSPC stages in an inverting shift register with an AOI332 feedback gate, giving `fb` and entering its cycle from any state within 6 clocks |
 | Phase buffers | `phase_buffer`, eight | Non-inverting buffers, input stage on `vddq`, output stage on `vddl`, each driving four sampler clock inputs |
@@ -34,15 +35,17 @@ The loop is set for Icp R Kvco of 64 uA x 7 kOhm x 1.6 GHz/V at N = 16. The gain
 
 The temperature range is -20 to 105 °C. The reference is 250 MHz. The benches drive `ref` through a 200 Ohm source resistance and two inverters, which gives the detector a real edge.
 
-Sign-off judges every row at three corners. The corner's `vdd` sets `vddq` and its `vdd_lane` sets `vddl`. `rscale` and `cscale` scale every resistor and capacitor of the blocks, `cwire` is the wire load on every local net (scaled by `cscale`), and `vt_sigma_fin` is the one-sigma threshold offset of a single fin, divided by the square root of the fin count in the mismatch runs.
+Sign-off judges every row at five corners. The corner's `vdd` sets `vddq` and its `vdd_lane` sets `vddl`. `rscale` and `cscale` scale every resistor and capacitor of the blocks, `cwire` is the wire load on every local net (scaled by `cscale`), and `vt_sigma_fin` is the one-sigma threshold offset of a single fin, divided by the square root of the fin count in the mismatch runs.
 
-| Corner | Process | vdd (`vddq`) | vdd_lane (`vddl`) | Temperature | rscale | cscale | cwire | vt_sigma_fin |
-|---|---|---|---|---|---|---|---|---|
-| tt | tt | 0.70 V | 0.70 V | 25 °C | 1.0 | 1.0 | 0.15 fF | 20 mV |
-| ss | ss | 0.665 V | 0.665 V | 105 °C | 1.15 | 1.15 | 0.15 fF | 20 mV |
-| ff | ff | 0.735 V | 0.735 V | -20 °C | 0.85 | 0.85 | 0.15 fF | 20 mV |
+| Corner | Process | vdd (`vddq`) | vdd_lane (`vddl`) | Temperature | rscale | cscale | cwire | vt_sigma_fin | Chosen for |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 0.70 V | 0.70 V | 25 °C | 1.0 | 1.0 | 0.15 fF | 20 mV | typical rows, random jitter, power |
+| ss | ss | 0.665 V | 0.665 V | 105 °C | 1.15 | 1.15 | 0.15 fF | 20 mV | slowest buffers, supply-induced jitter |
+| ss_cold | ss | 0.665 V | 0.665 V | -20 °C | 1.15 | 1.15 | 0.15 fF | 20 mV | slowest ring |
+| ss_lowrc | ss | 0.735 V | 0.735 V | 105 °C | 0.85 | 0.85 | 0.15 fF | 20 mV | least band overlap |
+| ff_hot | ff | 0.735 V | 0.735 V | 105 °C | 0.85 | 0.85 | 0.15 fF | 20 mV | fastest ring |
 
-The corners pair slow devices with the low supply, heat and passives at 1.15, and fast devices with the high supply, cold and passives at 0.85. The other pairings that the ranges allow were run as crossings (see Wire loads and crossings).
+The operating box is every combination of slow or fast devices, -20 or 105 °C, 0.665 or 0.735 V and passives at 0.85 or 1.15, with tt inside it. At 0.7 V these FinFETs run faster hot than cold, so the corners were chosen by measuring the ring's band ends, the band overlap and the pump's net charge at all 16 points of the box, not by pairing heat with slow devices. The other eleven points are run outside CI by `make crossings` (the ring table, the pump bench and the divider check at each point, named like `ss_m20_0p665_r1p15`).
 
 ## Analog ports
 
@@ -58,7 +61,7 @@ The top cell is the subcircuit `pll`. It holds every analog block but not the co
 | `b0` to `b3` | in | `vddq` | Ring band bits, from the controller's `band[3:0]` |
 | `s0`, `s1` | in | `vddq` | Divide select of `div79` (00 for 7, 01 for 8, 10 for 9), from the controller's `div_sel` |
 | `icp0` to `icp4` | in | `vddq` | Pump code, 4.5 uA a step, from the controller's `icp[4:0]` |
-| `hold` | in | `vddq` | Ties `vc1` to `vpre`, makes the pump ignore the detector and bypasses the ring's leg-bias filter |
+| `hold` | in | `vddq` | Ties `vc1` to `vpre`, makes the pump ignore the detector, bypasses the ring's leg-bias filter and presets the tracking path |
 | `fup`, `fdn` | in | `vddq` | Force the pump up or down while `hold` is high |
 | `ck0` to `ck7` | out | `vddl` | Sampler clocks, `ck`k lagging `ck0` by k x 45 degrees, each driving four sampler clock inputs |
 | `fb` | out | `vddq` | Divided clock at the detector, 250 MHz in lock |
@@ -67,7 +70,22 @@ The top cell is the subcircuit `pll`. It holds every analog block but not the co
 | `vc1` | analog | `vddq` | C1 node of the filter |
 | `up`, `dn` | out | `vddq` | Detector pulses into the pump |
 
-The nets between the blocks (`up`, `upb`, `dn`, `dnb`, `fb`, `ckdiv2`, `ckdiv2b`) each carry `cwire` of wire load inside the cell. Note that the ring nodes `p0` to `p7` and the tap are internal, and you reach the phases only through the buffers.
+The nets between the blocks (`up`, `upb`, `dn`, `dnb`, `fb`, `ckdiv2`, `ckdiv2b`) each carry `cwire` of wire load inside the cell, and the tracking block loads `vtrk` itself. Note that the ring nodes `p0` to `p7` and the tap are internal, and you reach the phases only through the buffers.
+
+Inside `pll` the ring has a port `vtrk` after `hold` (`ring vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk p0 ... p7 tap`, and `vtrk` before `vgnd` on `ring_legs`). It is the gate of the tracking half of the P mirror that copies the bias into the legs' local diode, and the tracking block drives it.
+
+| Pin | Block | Direction | Function |
+|---|---|---|---|
+| `vtrk` | `ring` | in | Gate of the legs' tracking half. A lower `vtrk` raises the legs' current and the ring's frequency |
+| `vddq` | `track` | supply | Quiet supply, which also holds the far end of the tracking capacitor |
+| `vss` | `track` | supply | Ground |
+| `vctrl` | `track` | in | Control voltage, compared with `vpre` |
+| `vpre` | `track` | in | Preset from the bias block, where the tracking path holds `vctrl` |
+| `hold` | `track` | in | Shorts the zero resistor while high |
+| `nbias` | `track` | in | Bias reference, from which the integrator takes its tail current |
+| `vtrk` | `track` | out | Integrated difference of `vctrl` and `vpre`, to the ring |
+
+While `hold` is high the ring's legs tie `vtrk` to the diode of their bias copy and the tracking block shorts its zero resistor, so the tracking capacitor is preset at once and the band search and calibration see the ring with both halves of the copy equal. When `hold` falls, the integrator moves `vtrk` until `vctrl` sits at `vpre`, with an outer-loop bandwidth of a few kilohertz (4.0 kHz at tt, schematic design runs on 40eb79f), far below the loop's.
 
 ## Controller
 
@@ -83,7 +101,7 @@ The controller `roavel_ctrl` runs on the 250 MHz `clk_ref`. Every pin but `ckdiv
 | `reg_write` | in | 1 | | Write strobe, one `clk_ref` cycle |
 | `reg_rdata` | out | 8 | | Read data of `reg_addr`, combinational from the registers |
 | `en` | out | 1 | `en` | Bias enable |
-| `hold` | out | 1 | `hold` | Preset hold, pump pulses ignored, leg-bias filter bypassed |
+| `hold` | out | 1 | `hold` | Preset hold, pump pulses ignored, leg-bias filter bypassed, tracking path preset |
 | `fup`, `fdn` | out | 1 each | `fup`, `fdn` | Pump forced up or down, only while `hold` is high |
 | `band` | out | 4 | `b3` to `b0` | Ring band |
 | `icp` | out | 5 | `icp4` to `icp0` | Pump code |
@@ -269,10 +287,16 @@ Routed controller, M2 to M7 with their vias, drawn by `make flow-image` from the
 
 The controller's reset release must come synchronised to `clk_ref`, because it is not timed. At a frequency error of 0.3 %, `locked` rises for a few windows before the accumulated difference clears it with `lol`, and holding it back would take about eight windows more. The flow meets setup at the slow Liberty corner by 0.39 ps on the `ckdiv2` snapshot register, and a 20 ps setup repair margin did not widen it.
 
-The ring-node rise and fall differ by 1.035 ps at ff in the band nearest 4.5 GHz, over the plan's 1 ps (0.43 ps at tt and 0.07 ps at ss). The ring's Gamma_dc of -0.146 against a Gamma_rms of 0.259 at tt leaves the flicker of the legs and bias at about half of the ring's noise at 1 MHz. When the ring starts with `hold` low, its virtual ground kicks the filtered leg bias by about 1 mV and the ring runs about 0.3 % fast at tt until the filter settles. With `hold` low the filtered leg gate also sits 0.12 to 0.34 mV under its bypassed level through gate leakage, so the ring current falls 0.2 to 0.35 % over about 60 us after release. The loop absorbs both, but calibration and lock see slightly different rings.
+The ring-node rise and fall match within 0.836 ps at tt (schematic, `make ring CORNER=tt` on be322d1), and within 0.86, 0.34 and 0.47 ps at ff_hot, ss and ff at -20 °C (schematic design runs), but ss_cold and ss_lowrc were not run. The ring's Gamma_dc of -0.146 against a Gamma_rms of 0.259 at tt left the flicker of the legs and bias at about half of the ring's noise at 1 MHz in the previous ring, and the ISF has not been measured again on this ring. When the ring starts with `hold` low, its virtual ground kicks the filtered leg bias by about 1 mV and the ring runs about 0.3 % fast at tt until the filter settles. With `hold` low the filtered leg gate also sits 0.167, 0.244 and 0.138 mV under its bypassed level at tt, ff_hot and ss_cold through gate leakage, so the legs' current falls 0.21, 0.24 and 0.20 % over about 60 us after release (schematic design runs of this release). The loop absorbs both, but calibration and lock see slightly different rings, and the leak is not mended.
 
-The model's ring row at the preset lies -0.61, -0.26 and -1.07 % from the loop's own ring runs at tt, ss and ff, for a cause not yet traced. The model's lock voltage and band choice carry that error. On 66bbe95 the whole transistor loop differed from the model by 9.19 % over 24 edges at ff against 7.35 % at tt, and part of the earlier offset at ff is not traced. The ring's divider clock-input replicas switch within about one time step, which makes the top bands abort at 3.3 ps at tt and holds the ring table and the loop runs to smaller steps. The ring bench still writes some of its decks in its script, and the in-lock bench keeps its short start run because it places the reference edges.
+The model's ring row at the preset lies -0.61, -0.26 and -1.07 % from the loop's own ring runs at tt, ss and ff, for a cause not yet traced. The model's lock voltage and band choice carry that error. On 66bbe95 the whole transistor loop differed from the model by 9.19 % over 24 edges at ff against 7.35 % at tt, and part of the earlier offset at ff is not traced. The ring's divider clock-input replicas switch within about one time step, which makes the top bands abort at large steps (at ff band 15 at 2.5 and 3.3 ps, bands 11 and 12 at 2.0 ps) and holds the ring table and the loop runs to smaller steps. The ring bench still writes some of its decks in its script, and the in-lock bench keeps its short start run because it places the reference edges.
 
 The random jitter uses one ISF call at N = 16, because the call at N = 14 failed the tool's sign check with the kicks placed from the rate's frequency, and its halving check (10.8 % against the tool's 10 %) with the kicks placed from the tool's own free run. Its ring-device share is an upper estimate, because the tool counts a low node's short-circuit current alone, although the on NMOS's channel noise mostly cancels through the virtual ground. For the supply-induced jitter, CI runs the 10 MHz tone only at the worst rate, the supply ISF's halving check ran on an earlier form of the pulses, and the estimate at 4.5 GHz moved from 0.281 to 0.455 ps with a preset 0.3 to 1 mV away at 2 ps steps, so the bench keeps its ring runs at 1.5 ps.
 
-Sign-off runs the spacing seeds and start-ups at 3.5 GHz alone. There `startup_ns` can read about 0.05 ns short of the worst rate, since 4.0 GHz started slowest at tt (1.548 against 1.495 ns). The crossings leave the misses of the previous section, which are not yet mended.
+Sign-off runs the spacing seeds and start-ups at 3.5 GHz alone. There `startup_ns` can read about 0.05 ns short of the worst rate, since 4.0 GHz started slowest at tt (1.548 against 1.495 ns).
+
+The Kvco spread across the window reaches 13.99 % at ss, 105 °C, 0.665 V and passives at 0.85, and 10.05 % at the ss corner (bands 1 to 15), over the plan's 10 %. The fine leg's share of the ring current reaches 34.26 % at ff, 105 °C, 0.665 V and passives at 1.15, over the plan's 33 %. Both are schematic design runs on the ring of be322d1, the spread from staircases at 0.225, 0.325 and 0.425 V and the share from the legs' operating point.
+
+At a fixed band and control voltage the upper bands move by -4 to -12 % from -20 to 105 °C (band 15 at 0.425 V, -3.6 to -11.9 % over the box), and that move is left to the tracking path. The tracking path's range was measured on 40eb79f, before the ring's threshold current was merged, when the tracking half carried half of the local diode's current. It now carries about 30 %, so the range is smaller by roughly that ratio, and it has not been measured again. The rows `drift_margin` and `drift_phase_error` are not built, and neither is the controller's side of drift: relock at reset, the 64-cycle final band comparison (the controller counts 16 cycles, one count 0.89 % at N = 14) and a lock detector that withholds `locked` at small errors.
+
+The supply term of the drift budget has not been measured on this ring. The first ring moved 0.07 %/mV with `vddq` at tt, which the tracking path must absorb as well, so you must hold `vddq` steady after calibration.
