@@ -379,7 +379,7 @@ The ring and the phase buffers are sized for rise/fall symmetry from the impulse
 
 | Block | File | Design |
 |---|---|---|
-| bias | `spice/bias.sp` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a buffered 0.325 V preset `vpre`. The preset is the gap between an sram and an slvt threshold carried on one current. An slvt diode stacked on an sram device, whose gate is the top of the stack, carries 2.25 uA and gives about 210 mV. A 551 kOhm and 1 MOhm divider and a two-stage PMOS-input amplifier (9 uA tail, 0.5 pF Miller capacitor, 34 kOhm zero resistor) raise it 1.551 times into the 160-fin slvt follower with its 100 uA sink, and `rscale` cancels in the ratio. Over the 16 points of the box and the five corners `vpre` reads 323.24 to 326.80 mV (1.80 mV off at most, at ss, 105 °C, 0.735 V, passives 1.15), against 288.19 to 359.35 mV for the single diode it replaces. C1 settles within 5 mV of `vpre` in 24.4 to 70.1 ns (150 ns allowed), `nbias` and `pbias` are within 1 % 2.3 ns or less after `en`, the block draws at most 0.186 mW (0.3 allowed), and the buffer's resistance at ±13.5 uA is 0.5 to 23 Ohm (schematic, `make preset-box` on c884c41, 1067 s of CPU, page `doc/preset_box.md`) |
+| bias | `spice/bias.sp` | Constant-gm bias with start-up, 4.5 uA references on `nbias` and `pbias`, and a buffered 0.325 V preset `vpre`. The preset is the gap between an sram and an slvt threshold carried on one current. An slvt diode stacked on an sram device, whose gate is the top of the stack, carries 2.25 uA and gives about 210 mV. A 551 kOhm and 1 MOhm divider and a two-stage PMOS-input amplifier (9 uA tail, 0.5 pF Miller capacitor, 34 kOhm zero resistor) raise it 1.551 times into the 160-fin slvt follower with its 100 uA sink, and `rscale` cancels in the ratio. Over the 16 points of the box and the five corners `vpre` reads 323.24 to 326.80 mV (1.80 mV off at most, at ss, 105 °C, 0.735 V, passives 1.15), against 288.19 to 359.35 mV for the single diode it replaces. C1 settles within 5 mV of `vpre` in 24.4 to 70.1 ns (150 ns allowed), `nbias` and `pbias` are within 1 % 2.3 ns or less after `en`, the block draws at most 0.186 mW (0.3 allowed), and the buffer's resistance at ±13.5 uA is 0.5 to 23 Ohm (schematic, `make preset-box` on c884c41, 1067 s of CPU, see the Preset over the box page) |
 | pfd | `spice/pfd.sp` | Two resettable flip-flops of own devices with keepers, reset through a NAND and a three-stage delay. Each pump signal and its complement come from matched stages (a pass gate for `up` and `dn`, an inverter for `upb` and `dnb`) into equal drivers, so they cross within 1.6 ps at every corner. With aligned inputs the up and dn pulses are 76, 112 and 54 ps wide at tt, ss and ff and agree within 0.4 ps (detector check, design runs). It costs 0.2 s of CPU a simulated ns and holds at 2.5 ps steps, against 3.6 s for the kit flip-flops it replaces |
 | cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps with a steering pair for each bit, hold switch to `vpre` and forced up or down. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges, and local inverters on `dn` and `dnb` make both pairs switch on rising edges. The replica amplifier has a complementary input, and both sides of both input pairs drain into diodes. The PMOS half folds its currents into the NMOS half's summing diodes, so no input device drains into the sinks' gate node `ngate`. The output mirror's push and copy devices see matched drain errors, and its pull diode is a three-finger copy of a sink unit with a copy of the code switch. The replica node stays within ±1.43 mV of vctrl at the four worst points of the box, where it sat -16.1 mV off (ff, 105 °C, 0.665 V, passives 1.15) and +4.6 mV off (ss, passives 0.85) before (design runs on 87df661). The dummy buffer keeps the dummy node within 2.34 mV of vctrl over the window at the five corners (the most at ss_lowrc and 0.2 V), because each millivolt there puts 0.07 to 0.1 fC a cycle into vctrl through the switches' source nodes. The block check (`benches/blocks/cp_check.py` at the five corners on 87df661) reads a match of 0.014 to 0.158 %, linearity of 0.05 to 1.64 %, a replica-loop phase margin of 68.4 to 85.5°, a hold path of 42.7 to 84.1 Ohm, a code step of 3.23 uA (ss_cold) to 7.59 uA (ss_lowrc) and code 31 at 100.0 to 234.8 uA. The pump bench on a7b1772 reads a net charge of 0.0626, 0.0728, 0.0530, 0.1014 and 0.0955 fC a cycle at tt, ss, ss_cold, ss_lowrc and ff_hot, and at most 0.1312 fC over the 16 points of the box (ff, 105 °C, 0.665 V, passives 0.85, code 20 at 0.450 V), where the previous pump gave +0.376 and -0.374 fC (schematic) |
 | lpf | `spice/lpf.sp` | R 7 kOhm, C1 30 pF, C2 0.75 pF, scaled by `rscale` and `cscale` |
@@ -408,7 +408,7 @@ At tt band 4 at 0.225 V reads 3.547, 3.556 and 3.562 GHz at -20, 25 and 105 °C 
 
 In `ring_legs` the P mirror from the copy's diode `pcopy` into the local diode is split into a fixed half (`Npdrv`, 20 fins) and a tracking half (`Ntrk`, 20 fins) whose gate is `vtrk`. The `track` block integrates vctrl against `vpre` onto `vtrk`. When vctrl sits above `vpre`, `vtrk` falls and the tracking half raises the legs' current, so the ring speeds up and the main loop brings vctrl back towards `vpre`. While `hold` is high, `vtrk` is tied to `pcopy` and Rz is shorted, so band search and calibration see the ring at its preset with both halves equal, and the outer loop starts from there when the loop closes. With the threshold branch merged, the tracking half carries about 45 of the 149 uA into the local diode at tt (about 30 %).
 
-The figures below are schematic design runs on 40eb79f, where the tracking half still carried half of the local diode's current, before the ring's threshold branch was merged. The loop gain and margin are partly analytic, from the integrator's measured gm, with the sign checked on the full circuit.
+The figures below are schematic design runs on 40eb79f, where the tracking half still carried half of the local diode's current, before the ring's threshold branch was merged. The outer loop's gain and margin are partly analytic, with the sign checked on the full circuit.
 
 | Tracking path (schematic, design runs on 40eb79f) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -416,7 +416,7 @@ The figures below are schematic design runs on 40eb79f, where the tracking half 
 | outer loop unity gain (kHz), with about 90° of margin | 4.0 | 2.6 | 6.7 |
 | integrator offset, vctrl against `vpre` (mV) | -2.2 | -6.5 | +6.2 |
 
-From the lock point at tt and N = 16, 42.8 mV above `vpre`, the outer loop settles to within 1 mV in about 150 us. Over a 0.5 ms temperature ramp vctrl lags `vpre` by about 18 mV at tt, 38 mV at ss and 15 mV or less with fast devices. At tt in band 8 the ring moves about 11.4 GHz/V with `vtrk`. `vtrk` can reach 0.02 to 0.035 V at its low end and 0.635 to 0.71 V at its high end.
+From the lock point at tt and N = 16, 42.8 mV above `vpre`, the outer loop settles to within 1 mV in about 150 us. Over a 0.5 ms temperature ramp vctrl lags by about 18 mV at tt, 38 mV at ss and 15 mV or less with fast devices. At tt in band 8 the ring moves about 11.4 GHz/V with `vtrk`. `vtrk` can reach 0.02 to 0.035 V at its low end and 0.635 to 0.71 V at its high end.
 
 | Range from the preset at tt (schematic, 40eb79f) | band 0 | band 8 | band 15 |
 |---|---|---|---|
@@ -429,17 +429,17 @@ The path adds little noise. At tt in band 4 the legs' current noise at 1 MHz is 
 
 The path does not mend the leak of the legs' filtered gate. With `hold` low, `nf` sits 0.167, 0.244 and 0.138 mV under its level with `hold` high at tt, ff_hot and ss_cold, and the legs' current falls 0.21, 0.24 and 0.20 % (design runs between 8602d01 and 08568ad).
 
-The plan's drift budget asks that at loop close O/2 - (one count of the final band comparison) - (the offset of `vpre`) - (the leg-bias drift after release) >= 0, where O is the band overlap. Each term is measured below.
+The plan writes the drift margin as O/2 - (one count of the final band comparison) - (the offset of `vpre`) - (the leg-bias drift after release) - (the supply move after calibration) - (the ring's move over temperature) >= 0, where O is the least band overlap. At loop close the first four terms apply, each measured below.
 
 | Term at loop close | Value | Source |
 |---|---|---|
 | O/2 | +1.78 % | O = 3.56 %, the least overlap over the reach (ss_lowrc, bands 0 and 1, reduced staircases, schematic, design runs on the ring of be322d1) |
 | one count of the final band comparison | -0.89 % | the controller's 16-cycle final comparison at N = 14 (the plan's 64-cycle comparison, 0.22 % a count, is not built yet) |
-| offset of `vpre` | -0.08 % | 1.8 mV at most over the box (schematic, `make preset-box` on c884c41) times 1.6 GHz/V, the nominal Kvco at tt, over 3.5 GHz |
+| offset of `vpre` | -0.08 % | 1.8 mV at most over the box (schematic, `make preset-box` on c884c41) times 1.6 GHz/V, the loop's nominal Kvco at tt, over 3.5 GHz |
 | leg-bias drift after release | -0.24 % | the legs' current at ff_hot through the leg-gate leak, taken in full as frequency |
 | margin | +0.57 % | |
 
-The Kvco of the `vpre` term is the tt figure, and the term grows in proportion where Kvco is larger. After the loop closes the tracking path re-centres vctrl on `vpre`, so the moves of temperature and supply are spent from the tracking range and from the half window, not from O/2. What is left of vctrl's excursion is the integrator's offset (up to 6.5 mV) plus its lag behind the ramp (up to 38 mV at ss over a 0.5 ms ramp), about 45 mV against a half window of 100 mV. The supply term was not measured again on this ring. The first ring moved 0.07 %/mV with `vddq`, so `vddq` must be held steady after calibration. The rows `drift_margin` and `drift_phase_error` are not built yet and stand in `signoff/pending`.
+The Kvco of the `vpre` term is the tt figure, and the term grows in proportion where Kvco is larger. After the loop closes the tracking path re-centres vctrl on `vpre`, so the last two terms, the moves of supply and temperature, are spent from the tracking range and from the half window, not from O/2. What is left of vctrl's excursion is the integrator's offset (up to 6.5 mV) plus its lag behind the ramp (up to 38 mV at ss over a 0.5 ms ramp), about 45 mV against a half window of 100 mV. The supply term was not measured again on this ring. The first ring moved 0.07 %/mV with `vddq`, so `vddq` must be held steady after calibration. The rows `drift_margin` and `drift_phase_error` are not built yet and stand in `signoff/pending`.
 
 ## Simulation
 
