@@ -115,7 +115,7 @@ make test    # tests of the measurements, the model and the controller
 
 `make lock` builds the model, runs `signoff sim signoff/roavel.toml loop --corner tt`, shows the bench's progress as it runs, and plots the phase error of the settling run with the model's beside it and the filter voltage. The bench took 358 s of CPU at tt in the CI run of 5428480. It exits 0 when the bench ran to its end and names any row that the run did not meet. `make ring CORNER=ss` runs the ring bench at one corner (outside CI, since no row reads it now), and `make signoff` runs the whole sign-off, as CI does.
 
-The project needs the `signoff` command on `PATH`, together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys and g++, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. `signoff run signoff/roavel.toml` judges every row of the specification at every corner, and only a last line of `SIGNOFF PASS` is signed off. A sign-off item that fails but stands in `signoff/pending` gives `SIGNOFF OPEN`, which CI accepts. CI fails at `SIGNOFF FAIL` or `SIGNOFF ERROR`. Today every item passes, and `signoff/pending` holds only the project's own findings and the misses at the crossings of the ranges, which no sign-off item judges.
+The project needs the `signoff` command on `PATH`, together with ngspice 45 with OSDI, Verilator, Icarus Verilog, Yosys and g++, and the ASAP7 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. `signoff run signoff/roavel.toml` judges every row of the specification at every corner, and only a last line of `SIGNOFF PASS` is signed off. A sign-off item that fails but stands in `signoff/pending` gives `SIGNOFF OPEN`, which CI accepts. CI fails at `SIGNOFF FAIL` or `SIGNOFF ERROR`. Today the two drift rows are not built and stand in `signoff/pending`, with the project's own findings and the misses in the operating box. The closing CI run's verdict is given under Results.
 
 ## Controller
 
@@ -386,7 +386,7 @@ The ring and the phase buffers are sized for rise/fall symmetry from the impulse
 | ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground. Each ring node is loaded by gate capacitance, an N device of 250 fins with its gate on the node and its other terminals on `vss` and a P device of 250 fins with its other terminals on `vddq`, in place of ideal 24 fF capacitors, so the node load carries no passives spread. The legs (`ring_legs`) copy `nbias` 20 times into a local diode and filter it (4 MOhm, 15 pF, a corner near 2.7 kHz), bypassed by a 64-fin switch while `hold` is high. The copy is PTAT, so a threshold current that falls as the die warms is added into the local diode. Nct1 (slvt P, 48 fins, 9 uA from `nbias`, deep weak inversion) has a source-gate voltage of 0.187, 0.165 and 0.125 V at -20, 25 and 105 °C, within 6 mV from ss to ff, and drives the follower Nct2, which passes Vsg/Rct (Rct 2.8 kOhm, about 59 uA at tt) into the diode. With the copy's 90 uA the local diode carries about 149 uA at tt, and the sum flattens the low bands over temperature. The copy is split into a fixed half and a tracking half on `vtrk` (see Temperature drift and the tracking path). The band plan is a base leg of 357 fins, binary band legs of 47, 94, 188 and 376 fins switched in their sources, a linear voltage-to-current fine leg on vctrl, and a fine leg on every band bit in its band leg's ratio to the base (9, 18, 36 and 71 fins), so the fine share and each band's reach stay near those of band 0. At tt the ring bench reads 1.406 mW at 4.0 GHz (1.176 and 1.71 mW at 3.5 and 4.5 GHz), bands 2, 5 and 9 for the three rates, a worst rise/fall asymmetry of 0.836 ps, a virtual-ground pole of 499 MHz, start-up in 1.417 ns, a fine share of 29.54 %, a buffer delay of 9.15 ps, and the legs' noise at 1 MHz of 1.864e-21 A^2/Hz with the bias against 1.861e-21 A^2/Hz of their own (schematic, `make ring CORNER=tt` on be322d1, whose legs have no tracking half yet, 624 s of CPU). The fine share is 26.4 to 30.4 % at the five corners and reaches 34.26 % at ff, 105 °C, 0.665 V, passives 1.15 (legs' operating point with the virtual ground at 0.3 V), over the plan's 33 % |
 | track | `spice/track.sp` | Integrator that re-centres vctrl on `vpre` after the loop closes by moving the legs' current through `vtrk`. A P input pair (slvt, 4 fins) compares vctrl with `vpre` on a tail of about 96 nA at tt, a sixth of a 0.55 uA reference that a long one-fin stack takes from `nbias`. Each side is divided by about 80 through regular-Vt mirrors with four-finger output stacks into `vtrk`, which carries Rz (12 MOhm) in series with Ct (5 pF) to `vddq`. Rz Ct equals Rf Cf of the legs' filter, so the zero cancels that filter's pole. While `hold` is high, a transmission gate in the legs ties `vtrk` to the copy's diode `pcopy` and one in the block shorts Rz, so Ct is preset at once |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 |
-| div79 | `spice/div79.sp` | Five true single-phase clocked stages of the project's own devices in an inverting shift register with an own AOI332 feedback gate, dividing by 7, 8 or 9, entering its cycle from any state within 6 clocks. Ring tap to `fb` 51, 70 and 39 ps at tt, ss and ff. With the ring and div2 it has 1,263 equations against 3,519 with the kit flip-flops, and the ring, div2 and div79 cost 4.9 s of CPU a simulated ns at tt at 1.5 ps against 8.9 |
+| div79 | `spice/div79.sp` | Five true single-phase clocked stages of the project's own devices in an inverting shift register with an own AOI332 feedback gate, dividing by 7, 8 or 9, entering its cycle from any state within 6 clocks. Ring tap to `fb` 51, 70 and 39 ps at tt, ss and the old ff corner, and 43.4 ps at ff_hot and 61.6 ps at ss_cold, where the divider check passes with div2 clocked from 2.6 to 6.4 GHz (`benches/blocks/div_check.py` on c884c41, design runs). With the ring and div2 it has 1,263 equations against 3,519 with the kit flip-flops, and the ring, div2 and div79 cost 4.9 s of CPU a simulated ns at tt at 1.5 ps against 8.9 |
 | phase_buffer | `spice/phase_buffer.sp` | Non-inverting buffer, its input stage on `vddq` with a raised threshold above the ring's low level, its output stage on `vddl` |
 | sampler | `spice/sampler.sp` | StrongARM sampler, the buffers' load in the benches |
 
@@ -483,4 +483,4 @@ To repeat a fault by hand, copy the project, apply the patch with `patch -p1` in
 
 ## Open items
 
-Every row, planted fault and part of the specification is built. The crossings have run, and the blocks that miss a row or a budget there are not yet mended (see Crossings). `signoff/pending` lists those misses and every finding that is still open, each with its figure and the run that gave it.
+The two drift rows of the locked limits, `drift_margin` and `drift_phase_error`, are not built: the model does not yet take the ring at both temperature ends, the tracking path or the temperature ramp. The controller's side of drift (relock at reset, the 64-cycle final band comparison, the lock detector that excludes 0.1 %) and the reset release synchroniser are not built either. The analog side of drift is built: the threshold current that flattens the ring's low bands over temperature and the tracking path. `signoff/pending` lists every open row and finding, each with its figure and the run that gave it.
