@@ -64,7 +64,12 @@ phase-noise:
 	$(PYTHON) benches/plot_phase_noise.py $(MODEL_RUN)/phase_noise_tt.csv doc/phase_noise_tt.png \
 	  --title "Closed-loop phase noise by source at tt, N = 16 (signoff sim $(CONFIG) model --corner tt on $$(git rev-parse --short HEAD)): estimate, schematic block benches and model"
 
-# Tuning curves from the ring table of the last model bench run at tt, made on the commit checked out
+# Tuning curves from the ring tables of the model bench at the five corners, from a sign-off
+# run whose spec folder is SPEC_RUN (build/signoff/roavel/spec after signoff run)
+SPEC_RUN ?= build/signoff/roavel/spec
+SPEC_COMMIT ?= $(shell git rev-parse --short HEAD)
+TUNING_CORNERS := tt ss ss_cold ss_lowrc ff_hot
 tuning-plot:
-	$(PYTHON) benches/plot_tuning.py $(MODEL_RUN) doc/tuning_tt.png \
-	  "Tuning curves at tt (signoff sim $(CONFIG) model --corner tt on $$(git rev-parse --short HEAD)): ring table of the model bench, schematic ring with bias, div2, buffers and sampler clock loads"
+	$(PYTHON) benches/plot_tuning.py doc/tuning_corners.png \
+	  "Tuning curves at the five corners (signoff run on $(SPEC_COMMIT)): ring table of the model bench, schematic ring with bias, tracking path at its preset, div2, buffers and sampler clock loads" \
+	  $(foreach corner,$(TUNING_CORNERS),$(corner)=$(SPEC_RUN)/model/$(corner))
