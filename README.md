@@ -25,82 +25,50 @@ The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide
 
 ## Results
 
-Every row of the specification at every corner, with its figure, its status and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason.
+Every row of the specification at every corner, with its figure and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason. The Roavel datasheet in `doc/` gathers these rows with the operating conditions, the ports and registers of the IP, its power, jitter and plots, and its known limitations.
 
-The Roavel datasheet in `doc/` gathers these rows with the operating conditions, the ports and registers of the IP, its power, jitter and plots, and its known limitations.
+The figures come from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once), read from each bench's own output as the run went. That run had not ended when this page was written, and a row marked "not run" had no figure from it yet. For those rows the design runs named below the table stand in, on the same circuits. Every figure shown meets its row. The drift rows `drift_margin` and `drift_phase_error` are not built and stand in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Status | Source and run |
-|---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.889 | 2.674 | 3.199 | met | schematic, `model` bench's ring table (band 0 at 0.200 V) |
-| range_high | at least 4.5 GHz | 5.574 | 4.802 | 6.310 | met | schematic, as above (band 15 at 0.450 V) |
-| band_overlap | at least 3 % | 5.174 | 3.087 | 6.298 | met | schematic, as above |
-| bandwidth_low | at least 5 MHz | 9.10 | 9.47 | 9.23 | met | model, `model` bench (block benches at the corner, then `roavel_model report`) |
-| bandwidth_high | at most 15 MHz | 10.08 | 9.85 | 9.57 | met | model, as above |
-| peaking | at most 1.5 dB | 0.758 | 0.611 | 0.945 | met | model, as above |
-| lock_time | at most 3 us | 2.242 | 2.482 | 1.962 | met | model, lock from reset with band search and calibration, worst of the three rates |
-| lock_typical | at most 10 ps, tt | 1.99 | | | met | `loop` bench settling run (transistor bias, detector, pump and filter, fitted oscillator and divider), 48 cycles from the preset |
-| lock_corners | at most 10 ps | 1.99 | 1.48 | 2.42 | met | as above |
-| ref_spur | at most -32 dBc | -78.26 | -74.37 | -70.44 | met | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
-| ref_spur_stretch | -35 dBc, stretch | -78.26 | -74.37 | -70.44 | met | as above |
-| power | at most 20 mW, tt | 1.959 | | | met | `inlock` bench, worst of the three rates (N = 18) |
-| lock_count | 0 | 0 | 0 | 0 | met | `inlock` bench, every rate |
-| lock_correction | 1 | 1 | 1 | 1 | met | `inlock` bench, every rate |
-| model_agreement | at most 20 % | 8.55 | 11.05 | 11.36 | met | `inlock` bench: the model's step command against the six reference edges after the 100 ps step, worst of the three rates |
-| logic_bench | 0 failures, tt | 0 | | | met | `logic` bench, 33 cases around the model at the three parameter sets |
-| logic_reset | 0 unknown outputs, tt | 0 | | | met | `logic` bench, Icarus reset test |
-| random_jitter | at most 4 ps rms, tt | 1.664 | | | met | estimate, `model` bench: device noise from `.noise` and the ring's ISF, shaped by the model's linear loop, worst of the three rates (see Random jitter and the ISF tool) |
-| random_jitter_stretch | 3 ps rms, tt, stretch | 1.664 | | | met | as above |
-| phase_spacing | at most 2.5 ps | 1.468 | 1.328 | 1.763 | met | schematic, `spacing` bench: 10 mismatch seeds at 3.5 GHz, no trim (see Phase spacing) |
-| supply_jitter | at most 2 ps pp, ss | | 0.344 | | met | estimate from the ISF, `psij` bench: ring node to sampler pin, worst rate over 10 MHz to 1 GHz, for 10 mV peak on `vddl` (schematic) |
-| supply_jitter_agreement | at most 20 %, ss | | 11.46 | | met | `psij` bench: the ISF against the direct ripple transients (schematic), worst of the tones and rates that CI runs |
-| flow_setup_slack | at least 0 ns | 0.00039 | | | met | routed layout, `flow` bench, worse of the slow and fast Liberty corners |
-| flow_hold_slack | at least 0 ns | 0.02036 | | | met | as above |
-| flow_violations | 0 | 0 | | | met | as above, detailed router's count |
-| pump_charge (the project's own row) | at most 0.2 fC | 0.072 | 0.121 | 0.078 | met | `pump` bench: net pump charge a cycle with aligned detector inputs, worst of three codes and three vctrl levels (schematic) |
+| Row | Limit | tt | ss | ss_cold | ss_lowrc | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 3.5 GHz | 2.81 | 2.558 | 2.523 | 3.258 | 3.191 | schematic, `model` bench ring table (band 0 at 0.200 V) |
+| range_high | at least 4.5 GHz | 5.513 | 4.792 | 5.219 | 5.659 | 5.737 | schematic, as above (band 15 at 0.450 V) |
+| band_overlap | at least 3 % | 9.843 | 7.895 | 11.84 | 5.859 | 6.854 | schematic, as above |
+| bandwidth_low | at least 5 MHz | 9.255 | 9.17 | 10.07 | 9.474 | 9.075 | model, `model` bench (block benches at the corner, then `roavel_model report`) |
+| bandwidth_high | at most 15 MHz | 9.967 | 10.53 | 10.47 | 9.824 | 9.817 | model, as above |
+| peaking | at most 1.5 dB | 0.7493 | 0.6246 | 0.5864 | 0.9296 | 0.9573 | model, as above |
+| lock_time | at most 3 us | 2.07 | 1.99 | 2.606 | 1.926 | 1.974 | model, lock from reset with band search and calibration, worst of the three rates |
+| lock_typical | at most 10 ps, tt | 2.132 |  |  |  |  | `loop` bench settling run, 48 cycles from the preset |
+| lock_corners | at most 10 ps | 2.132 | 1.621 | 0.2093 | 2.624 | not run | as above |
+| ref_spur | at most -32 dBc | -75.7 | -74.49 | -70.95 | -59.03 | -56.9 | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
+| ref_spur_stretch | -35 dBc, stretch | -75.7 | -74.49 | -70.95 | -59.03 | -56.9 | as above |
+| power | at most 20 mW, tt | 1.99 |  |  |  |  | `inlock` bench, worst of the three rates |
+| lock_count | 0 | 0 | 0 | 0 | 0 | 0 | `inlock` bench, every rate |
+| lock_correction | 1 | 1 | 1 | 1 | 1 | 1 | `inlock` bench, every rate |
+| model_agreement | at most 20 % | 5.438 | 8.183 | 4.97 | 11.79 | 10.1 | `inlock` bench, the model against the six edges after the 100 ps step, worst rate |
+| random_jitter | at most 4 ps rms, tt | 1.814 |  |  |  |  | estimate, `model` bench: `.noise` and the ring ISF shaped by the linear loop, worst rate |
+| random_jitter_stretch | 3 ps rms, tt, stretch | 1.814 |  |  |  |  | as above |
+| phase_spacing | at most 2.5 ps | 1.513 | 1.357 | 1.736 | 1.327 | 1.767 | schematic, `spacing` bench, 10 mismatch seeds at 3.5 GHz, no trim |
+| supply_jitter | at most 2 ps pp, ss |  | not run |  |  |  | estimate from the ISF, `psij` bench (schematic) |
+| supply_jitter_agreement | at most 20 %, ss |  | not run |  |  |  | `psij` bench, ISF against direct ripple transients |
+| logic_bench | 0 failures, tt | 0 |  |  |  |  | `logic` bench around the model |
+| logic_reset | 0, tt | 0 |  |  |  |  | `logic` bench, Icarus reset test |
+| flow_setup_slack | at least 0 ns | not run |  |  |  |  | routed layout, `flow` bench |
+| flow_hold_slack | at least 0 ns | not run |  |  |  |  | as above |
+| flow_violations | 0 | not run |  |  |  |  | as above |
+| pump_charge (own row) | at most 0.2 fC | 0.0627 | not run | not run | not run | not run | schematic, `pump` bench, worst of three codes and three levels |
 
-Every figure comes from the CI run of 5428480 (`.ci/run` on a clean clone with an empty HOME, on the eight-core machine). Its verdict was `SIGNOFF PASS`: the lock check passed, 24 of 24 specification items passed, and the four planted faults were each caught. `make test` passed 359 tests. The figures equal those of the CI run of 84204f0 except `random_jitter`, which read 1.556 ps there, before the ISF tool placed its kicks from its own free run, and the spacing and flow rows, which that run did not have. The in-lock figures at each rate are below.
+Design runs that stand in where the closing run gave no figure yet, each `signoff sim signoff/roavel.toml BENCH --corner C` on 70873f4, whose circuits are those of e7c7f89 (only the ring table's solver, the ISF tool's noise decks and kick charge and the leg-gate fault patch changed between them, and none of the benches below uses them): `loop` at tt 2.13 ps, `spacing` at ss_cold 1.736 ps, `pump` at ff_hot 0.0956 fC, `psij` at ss 0.342 ps pp and 2.73 % agreement. The pump bench at all five corners and the 16 box points read at most 0.1312 fC on a7b1772, whose pump, detector and bias are those of this release but for the preset, which the bench does not use.
 
-| In-lock run (schematic, CI run of 5428480) | N = 14 | N = 16 | N = 18 |
+| In-lock run (schematic) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| tt: spur (dBc), power (mW), model error (%) | -82.16, 1.462, 8.55 | -78.26, 1.720, 7.19 | -84.79, 1.959, 5.69 |
-| ss: spur (dBc), model error (%) | -74.58, 11.05 | -79.20, 6.81 | -74.37, 3.65 |
-| ff: spur (dBc), model error (%) | -71.90, 11.36 | -70.44, 8.98 | -70.62, 7.99 |
+| tt: spur (dBc), power (mW), model error (%) | -77.4001, 1.5009, 5.4376 | -76.5818, 1.7305, 4.5109 | -75.6956, 1.9903, 3.0743 |
+| ss: spur (dBc), power (mW), model error (%) | -74.4894, 1.4863, 8.1827 | -77.1192, 1.7644, 4.6319 | -76.0478, 2.0866, 3.7677 |
+| ss_cold: spur (dBc), power (mW), model error (%) | -71.4319, 1.1688, 4.9695 | -70.9458, 1.3641, 0.0344 | -74.3990, 1.6166, 1.0976 |
+| ss_lowrc: spur (dBc), power (mW), model error (%) | -63.7546, 1.9893, 11.7898 | -60.0326, 2.2670, 9.7032 | -59.0328, 2.6358, 7.7486 |
+| ff_hot: spur (dBc), power (mW), model error (%) | -56.8983, 2.2204, 10.1006 | -57.8600, 2.4791, 8.0127 | -58.0818, 2.8194, 6.6603 |
 
-The spur lies 1.3 to 16.3 dB below the CI run of 9bed51a, whose kit detector's pulses were 101, 143 and 74 ps wide at tt, ss and ff against 76, 112 and 54 ps for the detector of own devices.
-
-The `ring` bench has no row of the specification now, so sign-off does not run it, and `make ring CORNER=c` runs it outside CI. It probes bands 0 and 15 and their neighbours at 0.325 V for the band nearest each rate, and runs each of those bands with its buffers and full samplers. The bias block feeds `nbias` in it, as in every bench.
-
-| Ring bench figure (schematic, design runs of this release) | tt | ss | ff |
-| --- | --- | --- | --- |
-| band nearest 3.5, 4.0 and 4.5 GHz at 0.325 V | 2, 4, 8 | 4, 8, 12 | 0, 2, 5 |
-| virtual-ground pole, least of those bands (MHz, at least 300) | 550 | 428 | 640 |
-| ring-node rise/fall asymmetry, worst rate (ps, at most 1) | 0.43 | 0.07 | 1.04 |
-| buffer delay, worst rate (ps, at most 30 at ss) | 9.3 | 15.9 | 4.4 |
-| start-up from equal node pairs, worst rate (ns) | 1.25 | 1.59 | 1.22 |
-| ring power with taps and leg bias at 4.0 GHz (mW, 1 to 1.5 at tt) | 1.350 | 1.620 | 1.336 |
-| eight buffers with their sampler loads at 4.0 GHz (mW) | 0.124 | 0.094 | 0.214 |
-| fine leg's share of the ring current (%, at most 33) | 28.2 | 26.3 | 29.3 |
-| CPU time of the bench (s) | 445 | 413 | 391 |
-
-The tt column comes from `signoff sim signoff/roavel.toml ring --corner tt` on 8b48202, the ss and ff columns from the same command on 90e1f8f. The ring, bias and buffers are the same in 5428480. The asymmetry at ff is over the plan's 1 ps at the 4.5 GHz band, and stands in `signoff/pending`.
-
-| Model figure at the calibrated code (model, CI run of 5428480) | tt | ss | ff |
-|---|---|---|---|
-| band at N = 14, 16, 18 | 2, 5, 8 | 4, 8, 13 | 0, 2, 5 |
-| pump code at N = 14, 16, 18 | 11, 13, 15 | 13, 16, 20 | 9, 12, 13 |
-| worst gain error after calibration (%) | -5.0 | -4.1 | -1.9 |
-| lock time at N = 14, 16, 18 (us from reset) | 2.130, 2.242, 2.190 | 2.062, 2.406, 2.482 | 1.962, 1.794, 1.902 |
-| static phase offset at N = 14, 16, 18 (ps) | +0.70, +1.11, +0.91 | +0.13, +0.28, +0.37 | +1.26, +0.38, +2.42 |
-| reach at 0.225 V in band 0, at 0.425 V in band 15 (GHz) | 2.936, 5.535 | 2.706, 4.781 | 3.258, 6.261 |
-| Kvco over every band at 0.225, 0.325 and 0.425 V (GHz/V) | 1.52 to 1.90 | 0.83 to 1.33 | 1.96 to 2.41 |
-| Kvco spread across the window, worst band (%, at most 10) | 2.45 | 7.26 | 1.04 |
-
-The model takes its ring table from the model bench's own staircases over 16 bands and seven levels, and its pump-charge tables from `benches/pump_charge.py` at each rate's lock point. The loop bench's settling run beside the model's figure for the same start:
-
-| Settling run, largest phase error over the last 8 of 48 cycles (CI run of 5428480) | tt | ss | ff |
-|---|---|---|---|
-| transistor bias, detector, pump and filter with fitted oscillator (ps) | 1.99 | 1.48 | 2.42 |
-| model from the same start (ps) | 5.01 | 3.86 | 5.54 |
+The spur is largest with fast devices and passives at 0.85 (-56.9 dBc at ff_hot), 24.9 dB inside the row. The ring bench has no row, so sign-off does not run it. `make ring CORNER=tt` on be322d1, the ring of this release without its tracking half, gave 1.406 mW for the ring at 4 GHz, 0.836 ps of worst rise/fall asymmetry, a virtual-ground pole of 499 MHz, start-up in 1.417 ns, a fine-leg share of 29.54 % and bands 2, 5 and 9 for the three rates. It was not run at the other corners.
 
 ![Tuning curves at the five corners](doc/tuning_corners.png)
 
@@ -315,45 +283,22 @@ The table was generated by `make crossings` on 6168917, from 36 runs made on 941
 
 ## CPU cost
 
-The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs, of the ISF tool's calls and of the flow's tools. Two CI runs of 5428480 were measured, each `.ci/run` on a clean clone with an empty HOME. The first ran on all eight cores, where sign-off starts up to eight bench runs at once. The second ran under `taskset -c 0-3`, so sign-off saw four cores and ran four at once. Both gave the same figures for every row and caught every fault. The benches of the spec stage read 20 % more CPU at eight at once than at four (180.6 against 150.1 core-minutes), from 3 % for the flow to 33 % for the in-lock bench, because the runs then share the machine's caches and memory, so the four-core run is the nearer estimate for the two-core machine that CI is sized for.
+The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs and of the ISF tool's calls, read from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, four runs at once). The make-crossings runs shared the machine's other four cores for the first hour of that run. The run had not ended when this page was written: the benches below had finished, and the rest of the benches and the four planted faults had not.
 
-| Bench, CPU at tt, ss and ff | Eight at once | Sum | Four at once | Sum |
-|---|---|---|---|---|
-| `inlock`, N = 14, 16, 18 | 483, 464, 445 s; 405, 440, 424 s; 413, 442, 432 s | 65.8 core-min | 352, 338, 314 s; 278, 299, 330 s; 347, 360, 348 s | 49.4 core-min |
-| `model` (random jitter at tt only) | 1114, 858, 1330 s | 55.0 core-min | 956, 653, 1108 s | 45.3 core-min |
-| `loop` | 358, 347, 376 s | 18.0 core-min | 343, 329, 343 s | 16.9 core-min |
-| `spacing` | 397, 320, 343 s | 17.6 core-min | 328, 299, 310 s | 15.6 core-min |
-| `psij` (ss only) | 829 s | 13.8 core-min | 777 s | 13.0 core-min |
-| `flow` (two threads, no corner) | 446 s | 7.4 core-min | 432 s | 7.2 core-min |
-| `pump` | 60, 55, 59 s | 2.9 core-min | 54, 50, 55 s | 2.6 core-min |
-| `logic` | a few seconds, not counted by the bench | | | |
-| fault `leg_gate_unfiltered` (`model` at tt) | 927 s | 15.5 core-min | 978 s | 16.3 core-min |
-| fault `flow_router_cut_short` (`flow`) | 405 s | 6.8 core-min | 392 s | 6.5 core-min |
-| fault `upb_from_up` (`pump` at tt, ss, ff) | 55, 50, 58 s | 2.7 core-min | 57, 52, 55 s | 2.7 core-min |
-| fault `lock_window_long` (`logic`) | a few seconds | | a few seconds | |
-| Total | | 205.6 core-min | | 175.6 core-min |
+| Bench, CPU in s (in-lock: N = 14, 16, 18) | tt | ss | ss_cold | ss_lowrc | ff_hot | Sum (core-min) |
+|---|---|---|---|---|---|---|
+| `inlock` | 467, 472, 461 | 495, 509, 569 | 449, 500, 506 | 461, 472, 470 | 486, 475, 443 | 120.6 |
+| `loop` | 495 | 464 | 459 | 438 |  | 30.9 |
+| `model` | 1301 | 937 | 1138 | 1162 | 1259 | 96.6 |
+| `psij` |  | 151 |  |  |  | 2.5 |
+| `pump` | 89 |  |  |  |  | 1.5 |
+| `spacing` | 439 | 409 | 437 | 474 | 467 | 37.1 |
 
-At four at once the benches and faults summed to 175.6 core-minutes, within the 200 that a two-core machine and CI's two hours allow, and the run took 57 minutes from the start of `.ci/run` to its end. At eight at once they read 205.6 core-minutes, over the 200, in 45 minutes, and the closing run below read 210.6. That excess stands in `signoff/pending` until a run at eight at once also stays within 200. The CI run of 84204f0, without the spacing and flow benches and without faults, read 119.5 core-minutes at eight at once.
-
-The closing CI run, on 7eeff0b (`.ci/run` on a clean clone with an empty HOME, eight at once, 46 minutes), ended `SIGNOFF PASS` with the same figures for every row and every fault, and read 210.6 core-minutes, over the 200:
-
-| Bench, CPU at tt, ss and ff (CI run of 7eeff0b, eight at once) | CPU | Sum |
-|---|---|---|
-| `inlock`, N = 14, 16, 18 | 487, 470, 464 s; 419, 436, 376 s; 383, 407, 397 s | 64.0 core-min |
-| `model` | 1149, 806, 1331 s | 54.8 core-min |
-| `loop` | 399, 390, 412 s | 20.0 core-min |
-| `spacing` | 369, 352, 375 s | 18.3 core-min |
-| `psij` (ss only) | 906 s | 15.1 core-min |
-| `flow` | 479 s | 8.0 core-min |
-| `pump` | 66, 60, 66 s | 3.2 core-min |
-| faults: `leg_gate_unfiltered`, `flow_router_cut_short`, `upb_from_up` (tt, ss, ff) | 985 s; 461 s; 64, 65, 64 s | 27.3 core-min |
-| Total | | 210.6 core-min |
-
-In each in-lock run the step run takes 194 to 243 s at four at once and 285 to 336 s at eight at once (39 ns of the whole loop at 2 ps steps), and the preset search's ring runs 46 to 83 s and 61 to 107 s. In the model bench the ring table takes most of the time (807 s at tt at eight at once, 16 bands and seven levels at 2.5, 3.3 and 1.65 ps at tt, ss and ff), and the ISF tool's call at tt 115 s. The benches' `minutes` are time-outs with a margin for a shared machine. The ring bench, which sign-off no longer runs, took 391 to 445 s a corner in design runs.
+The finished benches alone read 289.2 core-minutes, against 200 for the benches and faults together. At five corners the in-lock bench costs about 24 core-minutes a corner and the model bench about 19, so CI is over its budget until the steps of the in-lock runs and the ring table are raised and the ring table is cut to five levels. The excess stands in `signoff/pending`. In the three-corner release the benches and faults read 175.6 core-minutes at four runs at once and 205.6 and 210.6 at eight (CI runs of 5428480 and 7eeff0b).
 
 ## Design
 
-The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners. At tt the rise and fall at the ring nodes match within 0.836 ps at every rate's band (schematic, `make ring CORNER=tt` on be322d1). Separate design runs of the asymmetry on the same ring read 0.86 ps at ff_hot (band 6), 0.34 ps at ss (band 13) and 0.47 ps with fast devices at -20 °C, all within the plan's 1 ps. ss_cold and ss_lowrc were not run. The ISF measured on the previous ring showed that symmetry did not make Gamma_dc small (-0.146 against a Gamma_rms of 0.259 at tt), because the fall ends in a slow approach to the virtual ground (see Random jitter and the ISF tool). The ISF has not been measured again on this ring.
+The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners. At tt the rise and fall at the ring nodes match within 0.836 ps at every rate's band (schematic, `make ring CORNER=tt` on be322d1). Separate design runs of the asymmetry on the same ring read 0.86 ps at ff_hot (band 6), 0.34 ps at ss (band 13) and 0.47 ps with fast devices at -20 °C, all within the plan's 1 ps. ss_cold and ss_lowrc were not run. The ISF shows that symmetry did not make Gamma_dc small, because the fall ends in a slow approach to the virtual ground (see Random jitter and the ISF tool): -0.146 against a Gamma_rms of 0.259 on the previous ring, and -0.141 against 0.261 on `p0` on this one (`roavel_isf ring` at band 5 and 0.3551 V at tt on 449e4e4, estimate).
 
 | Block | File | Design |
 |---|---|---|
@@ -437,6 +382,8 @@ Four slips that a designer could make are planted by the `faults` check of `sign
 | `leg_gate_unfiltered` | The lower device of the ring's base leg in `spice/ring.sp` takes its gate from `nloc`, the unfiltered side of the leg-bias filter, in place of `nf`. Both sit at the same DC level, so the ring's frequency and the loop barely move, but the local diode's noise reaches half of the base leg without the filter's 2.7 kHz corner | `model` bench at tt, row `random_jitter` (`rj_rms_ps`, at most 4 ps) | 5.300 ps, with the ring's legs and bias at -74.4 dBc/Hz at 1 MHz free-running | 1.664 ps, legs and bias at -87.8 dBc/Hz | 1003 s, of which 139 s for the ISF call |
 | `lock_window_long` | The lock window's end in `rtl/roavel_sequencer.sv` is `LOCK_COUNT_CYCLES` in place of `LOCK_COUNT_CYCLES - 1`, so each window spans 17 reference cycles and never reads the exact count | `logic` bench, row `logic_bench` (`failures`, 0) | 21 of the 33 cases fail | 0 | 13 s for `make model`, 1.3 s for the bench |
 | `flow_router_cut_short` | The detailed router of the controller's flow stops after its second iteration (`DETAILED_ROUTE_END_ITERATION` in `benches/flow/config.mk`) | `flow` bench, row `flow_violations` (0) | 13 violations, setup slack -0.22 ps at the slow corner | 0, and 0.39 ps | 387 s on one thread |
+
+With the redesigned ring the `leg_gate_unfiltered` slip no longer gives a figure: the ISF tool stops on its own sign check (correlation 0.46 on `p0` against 0.50) in the model bench at tt, so the row reads no value and sign-off counts no catch (`signoff sim signoff/roavel.toml model --corner tt` on a copy of 7d6649b with the patch). The clean ring passes the same checks. The fault stands in `signoff/pending` until a leg-bias slip that the tool measures replaces it. The figures in the table are those of the previous ring.
 
 The pump and logic figures with a fault come from design runs on 6b49f8e, each on a copy of the project with the patch applied by `patch -p1`. The pump figures (schematic) come from `signoff sim signoff/roavel.toml pump --corner C` at tt, ss and ff, and the logic figures from both `bash benches/logic.sh` and `signoff sim signoff/roavel.toml logic`. The figures without a fault come from the same commands on a clean copy of 6b49f8e. The random-jitter figures (estimates from the model and the schematic) come from `signoff sim signoff/roavel.toml model --corner tt` on a patched copy of 6f7bb5a, and without the fault from the wire-load run of the same bench at 0.15 fF on 6f7bb5a, which is the tt corner itself. The flow figures come from `signoff sim signoff/roavel.toml flow --corner tt` on a patched copy of c125c67.
 

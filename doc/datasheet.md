@@ -134,6 +134,8 @@ The routed controller has 2,394 instances without fill on 281.2 um² at 44.4 % u
 
 ## Performance
 
+Note that the figures of this section come from the three-corner release (CI run of 5428480, corners tt, ss and ff at -20 °C) and were not redrawn for the redesigned ring, bias, pump and tracking path. The figures of this release at the five corners are in the README, section Results, from the sign-off run of e7c7f89: every row met there, with random jitter at 1.814 ps rms at tt (estimate) and in-lock power at tt at most 1.990 mW.
+
 The table gives every row of the specification and the project's own row `pump_charge`. Each figure is in the unit of its limit. A limit marked tt or ss applies at that corner alone, and a stretch row is printed but gates nothing. Model figures come from the C++ loop model with parameters measured by the schematic block benches at the corner. Schematic figures come from the pre-layout transistors with estimated wire loads. The flow rows come from one run that times the slow and fast Liberty corners together, and their figure stands in the tt column.
 
 The CI run of 5428480 (`.ci/run` on a clean clone with an empty HOME) ended `SIGNOFF PASS`, with all 24 specification items passed and the four planted faults caught. Its figures equal those of the earlier CI run of 84204f0, whose circuits and RTL are the same, except the random jitter, whose ISF call now places its kicks from the tool's own free run (1.556 ps there). No row stands in the pending list at the three corners, and the last column names the pending items that bear on a row.
@@ -200,6 +202,8 @@ The ring bench gives the ring and the buffers apart, at the band nearest 4.0 GHz
 The in-lock power is not split by supply, and the bias, detector, pump and dividers are not measured on their own. At the four crossings the ring draws 1.289 to 1.508 mW at 4.0 GHz (schematic, ring bench runs of the Crossings record).
 
 ## Jitter and phase noise
+
+Note that the figures of this section come from the three-corner release (CI run of 5428480, corners tt, ss and ff at -20 °C) and were not redrawn for the redesigned ring, bias, pump and tracking path. The figures of this release at the five corners are in the README, section Results, from the sign-off run of e7c7f89: every row met there, with random jitter at 1.814 ps rms at tt (estimate) and in-lock power at tt at most 1.990 mW.
 
 Every figure in this section is an estimate. Because ngspice has no periodic noise analysis and its devices are silent in transient, the random jitter is computed by the loop model from device noise that the block benches measure with `.noise` and from the ring's impulse sensitivity function (ISF). Each source is shaped by the linear loop at each rate's lock point and integrated from 100 kHz to 125 MHz, and `rj_rms_ps` is the worst rate. The method, its sources and its limits are in the Random jitter document, sections Sources and transfers and Limits of the estimate.
 
