@@ -27,7 +27,7 @@ The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide
 
 Every row of the specification at every corner, with its figure and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason. The Roavel datasheet in `doc/` gathers these rows with the operating conditions, the ports and registers of the IP, its power, jitter and plots, and its known limitations.
 
-The figures come from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once), read from each bench's own output as the run went. That run had not ended when this page was written, and a row marked "not run" had no figure from it yet. For those rows the design runs named below the table stand in, on the same circuits. Every figure shown meets its row. The drift rows `drift_margin` and `drift_phase_error` are not built and stand in `signoff/pending`.
+The figures come from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once). Its spec stage ended `OPEN` with 24 of 26 items passed: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. The run's faults stage had not ended when this page was written (see Planted faults). The lock check passed.
 
 | Row | Limit | tt | ss | ss_cold | ss_lowrc | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures come from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash 
 | peaking | at most 1.5 dB | 0.7493 | 0.6246 | 0.5864 | 0.9296 | 0.9573 | model, as above |
 | lock_time | at most 3 us | 2.07 | 1.99 | 2.606 | 1.926 | 1.974 | model, lock from reset with band search and calibration, worst of the three rates |
 | lock_typical | at most 10 ps, tt | 2.132 |  |  |  |  | `loop` bench settling run, 48 cycles from the preset |
-| lock_corners | at most 10 ps | 2.132 | 1.621 | 0.2093 | 2.624 | not run | as above |
+| lock_corners | at most 10 ps | 2.132 | 1.621 | 0.2093 | 2.624 | 3.439 | as above |
 | ref_spur | at most -32 dBc | -75.7 | -74.49 | -70.95 | -59.03 | -56.9 | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
 | ref_spur_stretch | -35 dBc, stretch | -75.7 | -74.49 | -70.95 | -59.03 | -56.9 | as above |
 | power | at most 20 mW, tt | 1.99 |  |  |  |  | `inlock` bench, worst of the three rates |
@@ -49,16 +49,16 @@ The figures come from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash 
 | random_jitter | at most 4 ps rms, tt | 1.814 |  |  |  |  | estimate, `model` bench: `.noise` and the ring ISF shaped by the linear loop, worst rate |
 | random_jitter_stretch | 3 ps rms, tt, stretch | 1.814 |  |  |  |  | as above |
 | phase_spacing | at most 2.5 ps | 1.513 | 1.357 | 1.736 | 1.327 | 1.767 | schematic, `spacing` bench, 10 mismatch seeds at 3.5 GHz, no trim |
-| supply_jitter | at most 2 ps pp, ss |  | not run |  |  |  | estimate from the ISF, `psij` bench (schematic) |
-| supply_jitter_agreement | at most 20 %, ss |  | not run |  |  |  | `psij` bench, ISF against direct ripple transients |
+| supply_jitter | at most 2 ps pp, ss |  | 0.3415 |  |  |  | estimate from the ISF, `psij` bench (schematic) |
+| supply_jitter_agreement | at most 20 %, ss |  | 2.733 |  |  |  | `psij` bench, ISF against direct ripple transients |
 | logic_bench | 0 failures, tt | 0 |  |  |  |  | `logic` bench around the model |
 | logic_reset | 0, tt | 0 |  |  |  |  | `logic` bench, Icarus reset test |
-| flow_setup_slack | at least 0 ns | not run |  |  |  |  | routed layout, `flow` bench |
-| flow_hold_slack | at least 0 ns | not run |  |  |  |  | as above |
-| flow_violations | 0 | not run |  |  |  |  | as above |
-| pump_charge (own row) | at most 0.2 fC | 0.0627 | not run | not run | not run | not run | schematic, `pump` bench, worst of three codes and three levels |
+| flow_setup_slack | at least 0 ns | 0.00039 |  |  |  |  | routed layout, `flow` bench |
+| flow_hold_slack | at least 0 ns | 0.02036 |  |  |  |  | as above |
+| flow_violations | 0 | 0 |  |  |  |  | as above |
+| pump_charge (own row) | at most 0.2 fC | 0.0627 | 0.073 | 0.0532 | 0.1017 | 0.0956 | schematic, `pump` bench, worst of three codes and three levels |
 
-Design runs that stand in where the closing run gave no figure yet, each `signoff sim signoff/roavel.toml BENCH --corner C` on 70873f4, whose circuits are those of e7c7f89 (only the ring table's solver, the ISF tool's noise decks and kick charge and the leg-gate fault patch changed between them, and none of the benches below uses them): `loop` at tt 2.13 ps, `spacing` at ss_cold 1.736 ps, `pump` at ff_hot 0.0956 fC, `psij` at ss 0.342 ps pp and 2.73 % agreement. The pump bench at all five corners and the 16 box points read at most 0.1312 fC on a7b1772, whose pump, detector and bias are those of this release but for the preset, which the bench does not use.
+The pump bench at all 16 box points read at most 0.1312 fC on a7b1772 (see Crossings).
 
 | In-lock run (schematic) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
@@ -283,18 +283,19 @@ The table was generated by `make crossings` on 6168917, from 36 runs made on 941
 
 ## CPU cost
 
-The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs and of the ISF tool's calls, read from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, four runs at once). The make-crossings runs shared the machine's other four cores for the first hour of that run. The run had not ended when this page was written: the benches below had finished, and the rest of the benches and the four planted faults had not.
+The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs and of the ISF tool's calls, read from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, four runs at once). The make-crossings runs shared the machine's other four cores for the first hour of that run. Its spec stage had ended when this page was written, and its faults stage had not, so the four planted faults are not in the table.
 
 | Bench, CPU in s (in-lock: N = 14, 16, 18) | tt | ss | ss_cold | ss_lowrc | ff_hot | Sum (core-min) |
 |---|---|---|---|---|---|---|
+| `flow` | 554 |  |  |  |  | 9.2 |
 | `inlock` | 467, 472, 461 | 495, 509, 569 | 449, 500, 506 | 461, 472, 470 | 486, 475, 443 | 120.6 |
-| `loop` | 495 | 464 | 459 | 438 |  | 30.9 |
+| `loop` | 495 | 464 | 459 | 438 | 466 | 38.7 |
 | `model` | 1301 | 937 | 1138 | 1162 | 1259 | 96.6 |
-| `psij` |  | 151 |  |  |  | 2.5 |
-| `pump` | 89 |  |  |  |  | 1.5 |
+| `psij` |  | 1224 |  |  |  | 20.4 |
+| `pump` | 89 | 68 | 73 | 72 | 74 | 6.3 |
 | `spacing` | 439 | 409 | 437 | 474 | 467 | 37.1 |
 
-The finished benches alone read 289.2 core-minutes, against 200 for the benches and faults together. At five corners the in-lock bench costs about 24 core-minutes a corner and the model bench about 19, so CI is over its budget until the steps of the in-lock runs and the ring table are raised and the ring table is cut to five levels. The excess stands in `signoff/pending`. In the three-corner release the benches and faults read 175.6 core-minutes at four runs at once and 205.6 and 210.6 at eight (CI runs of 5428480 and 7eeff0b).
+The benches alone read 328.9 core-minutes, against 200 for the benches and faults together. At five corners the in-lock bench costs about 24 core-minutes a corner and the model bench about 19, so CI is over its budget until the steps of the in-lock runs and the ring table are raised and the ring table is cut to five levels. The excess stands in `signoff/pending`. In the three-corner release the benches and faults read 175.6 core-minutes at four runs at once and 205.6 and 210.6 at eight (CI runs of 5428480 and 7eeff0b).
 
 ## Design
 
