@@ -223,7 +223,7 @@ The release signed off at three corners was reviewed by reading its netlists, be
    * - 24
      - At tt the first ring ran about 0.09 %/C faster at a fixed band and control voltage, so a loop calibrated at -20 C for 4.0 GHz would need a control voltage below 0 V at 105 C, and one calibrated at 25 C would need 0.454 V at -20 C. ``relock_enable`` reset to 0, so the link stayed down.
      - Blocks tape-out
-     - The ring's leg bias adds a threshold current that falls as the die warms to the PTAT copy of the bias, which makes the low bands nearly flat over temperature (band 4 at tt +0.4 % from -20 to 105 C). A tracking path (``spice/track.sp``) integrates vctrl against ``vpre`` into the gate of half the legs' bias copy and re-centres vctrl in the background, about 4 kHz of unity gain at tt, with a range of about -25 to +50 % of ring frequency. Relock at reset is a change of the controller still to come.
+     - The ring's leg bias adds a threshold current that falls as the die warms to the PTAT copy of the bias, which makes the low bands nearly flat over temperature (band 4 at tt +0.4 % from -20 to 105 C). A tracking path (``spice/track.sp``) integrates vctrl against ``vpre`` into the gate of half the legs' bias copy and re-centres vctrl in the background. Before the threshold current was merged it measured about 4 kHz of unity gain at tt and a range of about -25 to +50 % of ring frequency at band 8; with the merged legs the tracking half carries about 30 % of the local diode's current in place of 50 %, and the range was not measured again. Relock at reset is a change of the controller still to come.
      - The tracking path's range, loop and noise are design runs recorded in the README (Design). The rows ``drift_margin`` and ``drift_phase_error`` are not built yet and stand in ``signoff/pending``, as does ``relock_enable`` at reset.
    * - 25
      - The signed-off corners were the worst case for none of the rows, because they paired heat with slow devices as in planar processes. Inside the ranges band 0 at 0.200 V reached 3.808 GHz, the bands overlapped by 1.99 %, and the pump delivered +0.376 and -0.374 fC a cycle.
