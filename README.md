@@ -384,7 +384,7 @@ Four slips that a designer could make are planted by the `faults` check of `sign
 | `lock_window_long` | The lock window's end in `rtl/roavel_sequencer.sv` is `LOCK_COUNT_CYCLES` in place of `LOCK_COUNT_CYCLES - 1`, so each window spans 17 reference cycles and never reads the exact count | `logic` bench, row `logic_bench` (`failures`, 0) | 21 of the 33 cases fail | 0 | 13 s for `make model`, 1.3 s for the bench |
 | `flow_router_cut_short` | The detailed router of the controller's flow stops after its second iteration (`DETAILED_ROUTE_END_ITERATION` in `benches/flow/config.mk`) | `flow` bench, row `flow_violations` (0) | 13 violations, setup slack -0.22 ps at the slow corner | 0, and 0.39 ps | 387 s on one thread |
 
-With the redesigned ring the `leg_gate_unfiltered` slip no longer gives a figure: the ISF tool stops on its own sign check (correlation 0.46 on `p0` against 0.50) in the model bench at tt, so the row reads no value and sign-off counts no catch (`signoff sim signoff/roavel.toml model --corner tt` on a copy of 7d6649b with the patch). The clean ring passes the same checks. The fault stands in `signoff/pending` until a leg-bias slip that the tool measures replaces it. The figures in the table are those of the previous ring.
+With the redesigned ring the `leg_gate_unfiltered` slip no longer gives a figure: the ISF tool stops on its own sign check (correlation 0.46 on `p0` against 0.50) in the model bench at tt, so the row reads no value and sign-off counts no catch (`signoff sim signoff/roavel.toml model --corner tt` on a copy of 7d6649b with the patch). Two further slips of the legs' bias were tried with the tool alone (`roavel_isf ring` at tt, band 5, 0.3551 V, on patched copies of 0b1ebe7, about 390 s of CPU each). With `Rf` written 4 Ohm the ring ran at a period of 257.5 ps against 248.7 ps, with an edge-fit residual of 410 fs against 3.0 fs, and the tool stopped on its sign check (0.42). With `Cf` written 15 fF the filtered gate took the start-up kick of the virtual ground, the ring ran at 156.0 ps, and the tool stopped on its sign check (0.11). The clean ring passed the same call with a linearity of 6.0 % on `p0` and the legs and bias at -86.1 dBc/Hz at 1 MHz (estimate). A slip behind the filter, the tracking capacitor `Ct` written 5 fF, read -87.1 dBc/Hz, because the filter removes the tracking path's noise as it removes the bias's. The fault stands in `signoff/pending` until a bench that reads the legs' bias noise directly catches the slip. The figures in the table are those of the previous ring.
 
 The pump and logic figures with a fault come from design runs on 6b49f8e, each on a copy of the project with the patch applied by `patch -p1`. The pump figures (schematic) come from `signoff sim signoff/roavel.toml pump --corner C` at tt, ss and ff, and the logic figures from both `bash benches/logic.sh` and `signoff sim signoff/roavel.toml logic`. The figures without a fault come from the same commands on a clean copy of 6b49f8e. The random-jitter figures (estimates from the model and the schematic) come from `signoff sim signoff/roavel.toml model --corner tt` on a patched copy of 6f7bb5a, and without the fault from the wire-load run of the same bench at 0.15 fF on 6f7bb5a, which is the tt corner itself. The flow figures come from `signoff sim signoff/roavel.toml flow --corner tt` on a patched copy of c125c67.
 
