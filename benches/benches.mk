@@ -1,6 +1,6 @@
 # Loop benches
 
-.PHONY: lock loop-transistor model-params psij-motion psij-rates phase-noise tuning-plot preset-box
+.PHONY: lock loop-transistor model-params psij-motion psij-rates phase-noise tuning-plot preset-box track-range
 
 LOCK_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.loop/spec/loop/tt
 LOOP_PARAMS := tt ss ff
@@ -58,6 +58,12 @@ psij-rates: build
 	mkdir -p build/record/psij_$(CORNER)_rates
 	SIGNOFF_DIR=build/record/psij_$(CORNER)_rates SIGNOFF_CORNER=$(CORNER) \
 	  $(PYTHON) benches/psij.py --all-tones
+
+# Tracking range, its gain and the main loop's Kvco at one corner, outside sign-off, kept in build/record
+track-range: build
+	mkdir -p build/record/track_range_$(CORNER)
+	SIGNOFF_DIR=build/record/track_range_$(CORNER) SIGNOFF_CORNER=$(CORNER) \
+	  $(PYTHON) benches/track_range.py
 
 # Phase noise by source from the last model bench run at tt, made on the commit checked out
 phase-noise:
