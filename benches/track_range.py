@@ -34,8 +34,8 @@ def operating_point(runs):
     runs.measure("track_op", "track_range_op.sp", {}, pb.RING_BLOCKS, [])
     log = (runs.folder / "track_op.log").read_text(errors="replace")
     vpre = printed_values(log, "v(vpre)")
-    pcopy = printed_values(log, "v(xosc.xring.xlegs.pcopy)")
-    vtrk = printed_values(log, "v(xosc.vtrk)")
+    pcopy = printed_values(log, "v(xlegs.pcopy)")
+    vtrk = printed_values(log, "v(vtrk)")
     if len(vpre) != 1 or len(pcopy) != 1 or len(vtrk) != 3:
         raise ng.SimError("track_op: expected vpre and pcopy once and vtrk three times")
     return {"vpre": vpre[0], "pcopy": pcopy[0], "vtrk_preset": vtrk[0],

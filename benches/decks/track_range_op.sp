@@ -5,7 +5,6 @@
 
 * supplies
 vq vddq 0 {vdd}
-vl vddl 0 {vdd_lane}
 vz vss 0 0
 
 * bias enabled, band 8
@@ -17,27 +16,29 @@ vb2 b2 0 0
 vb3 b3 0 {vdd}
 vc vctrl 0 {level}
 
-* bias, ring with its tracking block, divide-by-2 and the loaded phase buffers
-xosc vddq vddl vss en vctrl b0 b1 b2 b3 hold nbias pbias vpre p0 p1 p2 p3 p4 p5 p6 p7
-+ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap ckdiv2 ckdiv2b ring_pll_loads
+* bias, the ring's legs with the virtual ground held, and the track block
+* The ring itself is left out, because its operating point failed at ss_cold without
+* the 1 GOhm node shunt, and vtrk drives only the tracking half's gate.
+xbias vddq vss en nbias pbias vpre bias
+xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk vgnd ring_legs
+vg vgnd 0 0.3
+xtrack vddq vss vctrl vpre hold nbias vtrk track
 
-* A shunt of 1 GOhm, as in the transient, would hold vtrk's ends far in (0.114 and
-* 0.428 V at ff_hot), because the integrator's outputs carry about a nanoampere.
-.option rshunt=1e14
-
-* preset with hold high, then each end of vtrk with hold low and vctrl far off vpre
+* preset with hold high, then each end of vtrk with hold low
 * The low end is read with vctrl at 0.45 V, above vpre, where the integrator pulls vtrk
-* down, and the high end at 0.2 V, the window's ends.
+* down, and the high end at 0.2 V, the window's ends. No node shunt is set, because
+* one of 1 GOhm held vtrk's ends far in (0.114 and 0.428 V at ff_hot): the
+* integrator's outputs carry about a nanoampere.
 .control
 op
-print v(vpre) v(xosc.xring.xlegs.pcopy) v(xosc.vtrk)
+print v(vpre) v(xlegs.pcopy) v(vtrk)
 alter vhold dc=0
 alter vc dc=0.45
 op
-print v(xosc.vtrk)
+print v(vtrk)
 alter vc dc=0.2
 op
-print v(xosc.vtrk)
+print v(vtrk)
 quit
 .endc
 .end
