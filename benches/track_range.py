@@ -21,12 +21,33 @@ START, STEP, LONG_STEP = pb.RING_START, 2.6e-9, 4.0e-9
 SETTLE, PERIODS = pb.RING_SETTLE, pb.RING_PERIODS
 MAX_STEP = 1.65e-12
 TAP_FILE = pb.RING_TAP_FILE
+NODESET_FILE = "track_nodeset.sp"
+# Nodes of the legs' deck and their names in the ring's deck
+NODE_NAMES = {"xlegs.": "xosc.xring.xlegs.", "xbias.": "xosc.xbias.", "xtrack.": "xosc.xtrack."}
+TOP_NODES = {"nbias": "nbias", "pbias": "pbias", "vpre": "vpre", "vtrk": "xosc.vtrk"}
 
 
 def printed_values(log, name):
     """Every value that ngspice's print gave for one vector, in order."""
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
     return [float(v) for v in pattern.findall(log)]
+
+
+def nodesets(log):
+    """.nodeset lines for the ring's deck from the legs' deck's printed node voltages."""
+    lines = []
+    for name, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)$", log, re.M):
+        if "#" in name:
+            continue
+        target = TOP_NODES.get(name)
+        for prefix, outer in NODE_NAMES.items():
+            if name.startswith(prefix):
+                target = outer + name[len(prefix):]
+        if target:
+            lines.append(f".nodeset v({target})={float(value):.9g}")
+    if not any("xosc.xring.xlegs.nf" in line for line in lines):
+        raise ng.SimError("the legs' operating point gives no filtered gate")
+    return "\n".join(lines) + "\n"
 
 
 def operating_point(runs):
@@ -48,6 +69,13 @@ def frequencies(runs, name, band, levels, relative, vtrk):
     values = {f"bit{k}": b for k, b in enumerate(pb.bits(band, 4))}
     values.update({f"level{k}": float(v) for k, v in enumerate(padded)})
     values.update(count=len(levels), relative=relative, vtrk=float(vtrk), start=START, maxstep=MAX_STEP)
+
+    # start from the legs' operating point at the same levels
+    legs = {k: values[k] for k in ("bit0", "bit1", "bit2", "bit3", "level0", "relative", "vtrk")}
+    runs.measure(f"{name}_legs", "track_range_legs.sp", legs, pb.RING_BLOCKS, [])
+    log = (runs.folder / f"{name}_legs.log").read_text(errors="replace")
+    (runs.folder / NODESET_FILE).write_text(nodesets(log))
+
     for step in (STEP, LONG_STEP):
         values["step"] = step
         got = runs.measure(name, "track_range.sp", values, pb.RING_BLOCKS, ["supply"], [TAP_FILE])

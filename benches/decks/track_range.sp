@@ -63,6 +63,12 @@ cwck7 ck7 vss {cwire*cscale}
 * split one pair for the operating point, so the ring starts at once
 .ic v(p0)=0.5 v(p1)=0.55 v(p2)=0.55 v(p3)=0.55 v(p4)=0.6 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
 
+* start of the operating point
+* With hold low the full deck's operating point failed at ss_cold (band 0), so it
+* starts from that of the bias, the legs and the track block at the same levels,
+* which the script writes here.
+.include track_nodeset.sp
+
 * node shunt and solver as in the ring table
 .option method=trap rshunt=1e9
 .tran 1p {tstop} 0 {maxstep}
