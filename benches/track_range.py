@@ -21,33 +21,12 @@ START, STEP, LONG_STEP = pb.RING_START, 2.6e-9, 4.0e-9
 SETTLE, PERIODS = pb.RING_SETTLE, pb.RING_PERIODS
 MAX_STEP = 1.65e-12
 TAP_FILE = pb.RING_TAP_FILE
-NODESET_FILE = "track_nodeset.sp"
-# Nodes of the legs' deck and their names in the ring's deck
-NODE_NAMES = {"xlegs.": "xosc.xring.xlegs.", "xbias.": "xosc.xbias.", "xtrack.": "xosc.xtrack."}
-TOP_NODES = {"nbias": "nbias", "pbias": "pbias", "vpre": "vpre", "vtrk": "xosc.vtrk"}
 
 
 def printed_values(log, name):
     """Every value that ngspice's print gave for one vector, in order."""
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
     return [float(v) for v in pattern.findall(log)]
-
-
-def nodesets(log):
-    """.nodeset lines for the ring's deck from the legs' deck's printed node voltages."""
-    lines = []
-    for name, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)$", log, re.M):
-        if "#" in name:
-            continue
-        target = TOP_NODES.get(name)
-        for prefix, outer in NODE_NAMES.items():
-            if name.startswith(prefix):
-                target = outer + name[len(prefix):]
-        if target:
-            lines.append(f".nodeset v({target})={float(value):.9g}")
-    if not any("xosc.xring.xlegs.nf" in line for line in lines):
-        raise ng.SimError("the legs' operating point gives no filtered gate")
-    return "\n".join(lines) + "\n"
 
 
 def operating_point(runs):
@@ -63,18 +42,12 @@ def operating_point(runs):
             "vtrk_low_end": vtrk[1], "vtrk_high_end": vtrk[2]}
 
 
-def frequencies(runs, name, band, levels, relative, vtrk):
-    """Tap frequency at each control level with the tracking gate forced."""
+def frequencies(runs, name, band, levels, vtrk, pcopy):
+    """Tap frequency at each control level with the tracking gate and the copy's diode forced."""
     padded = list(levels) + [levels[-1]] * (3 - len(levels))
     values = {f"bit{k}": b for k, b in enumerate(pb.bits(band, 4))}
     values.update({f"level{k}": float(v) for k, v in enumerate(padded)})
-    values.update(count=len(levels), relative=relative, vtrk=float(vtrk), start=START, maxstep=MAX_STEP)
-
-    # start from the legs' operating point at the same levels
-    legs = {k: values[k] for k in ("bit0", "bit1", "bit2", "bit3", "level0", "relative", "vtrk")}
-    runs.measure(f"{name}_legs", "track_range_legs.sp", legs, pb.RING_BLOCKS, [])
-    log = (runs.folder / f"{name}_legs.log").read_text(errors="replace")
-    (runs.folder / NODESET_FILE).write_text(nodesets(log))
+    values.update(count=len(levels), vtrk=float(vtrk), pcopy=float(pcopy), start=START, maxstep=MAX_STEP)
 
     for step in (STEP, LONG_STEP):
         values["step"] = step
@@ -107,7 +80,7 @@ def main(argv=None):
 
     # preset and reach
     point = operating_point(runs)
-    vpre = point["vpre"]
+    vpre, pcopy = point["vpre"], point["pcopy"]
     figures.update(point)
     print(f"vpre {vpre:.4f} V, pcopy {point['pcopy']:.4f} V, vtrk reaches "
           f"{point['vtrk_low_end']:.4f} to {point['vtrk_high_end']:.4f} V", flush=True)
@@ -123,15 +96,15 @@ def main(argv=None):
     for band in args.bands:
         if band == GAIN_BAND and args.ends != "reach":
             levels = [vpre, vpre - CONTROL_STEP, vpre + CONTROL_STEP]
-            preset, low, high = frequencies(runs, f"b{band:02d}_preset", band, levels, 1, 0.0)
+            preset, low, high = frequencies(runs, f"b{band:02d}_preset", band, levels, pcopy, pcopy)
             kvco = (high - low) / (2 * CONTROL_STEP)
             figures[f"kvco_b{band:02d}_ghz_v"] = kvco / 1e9
         else:
-            (preset,) = frequencies(runs, f"b{band:02d}_preset", band, [vpre], 1, 0.0)
+            (preset,) = frequencies(runs, f"b{band:02d}_preset", band, [vpre], pcopy, pcopy)
         figures[f"f_b{band:02d}_preset_ghz"] = preset / 1e9
         print(f"band {band}: {preset / 1e9:.4f} GHz at the preset", flush=True)
         for tag, end in ends:
-            (frequency,) = frequencies(runs, f"b{band:02d}_{tag}", band, [vpre], 0, end)
+            (frequency,) = frequencies(runs, f"b{band:02d}_{tag}", band, [vpre], end, pcopy)
             figures[f"f_b{band:02d}_{tag}_ghz"] = frequency / 1e9
             figures[f"change_b{band:02d}_{tag}_pct"] = percent(frequency, preset)
             print(f"band {band}: {frequency / 1e9:.4f} GHz at vtrk {end:.4f} V, "
@@ -139,8 +112,8 @@ def main(argv=None):
 
         # gain on vtrk around the preset
         if band == GAIN_BAND and args.ends != "reach":
-            (below,) = frequencies(runs, f"b{band:02d}_below", band, [vpre], 1, -TRACK_STEP)
-            (above,) = frequencies(runs, f"b{band:02d}_above", band, [vpre], 1, TRACK_STEP)
+            (below,) = frequencies(runs, f"b{band:02d}_below", band, [vpre], pcopy - TRACK_STEP, pcopy)
+            (above,) = frequencies(runs, f"b{band:02d}_above", band, [vpre], pcopy + TRACK_STEP, pcopy)
             gain = (above - below) / (2 * TRACK_STEP)
             figures[f"track_gain_b{band:02d}_ghz_v"] = gain / 1e9
             figures[f"track_over_kvco_b{band:02d}"] = abs(gain) / kvco

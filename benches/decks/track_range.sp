@@ -3,7 +3,7 @@
 * set by the script
 .param bit0=0 bit1=0 bit2=0 bit3=0
 .param level0=0.325 level1=0.325 level2=0.325 count=1
-.param relative=1 vtrk=0
+.param vtrk=0.34 pcopy=0.34
 .param start=1.5n step=2.6n maxstep=1.65p
 
 .param ramp=20p
@@ -15,13 +15,12 @@ vl vddl 0 {vdd_lane}
 vz vss 0 0
 
 * control inputs through 1 kOhm, bias enabled
-* Hold is low from the start, the operating point included. With hold high the preset
-* switch would tie the forced tracking gate to the copy's diode and pull it, and the
-* filtered gate would keep that error for its 60 us. With hold low the filter's DC
-* level is the local diode's, as the bypass would set it.
+* The operating point is solved with hold high, as in the ring table, because with hold
+* low it failed at ss_cold. Hold falls at once after it, and the filtered gate keeps
+* the level that the bypass gave it.
 ven ens 0 {vdd}
 ren ens en 1k
-vhold holds 0 0
+vhold holds 0 pwl(0 {vdd} 20p {vdd} 40p 0)
 rhold holds hold 1k
 vb0 b0s 0 {bit0*vdd}
 rb0 b0s b0 1k
@@ -43,11 +42,12 @@ cctrl vctrl vss {0.75p*cscale}
 xosc vddq vddl vss en vctrl b0 b1 b2 b3 hold nbias pbias vpre p0 p1 p2 p3 p4 p5 p6 p7
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap ckdiv2 ckdiv2b ring_pll_loads
 
-* tracking gate forced
-* With relative=1 the gate sits vtrk above the copy's diode, so vtrk=0 is the preset;
-* with relative=0 it sits at vtrk. The track block's nanoamperes do not move it.
-etrk xosc.vtrk trkofs xosc.xring.xlegs.pcopy 0 {relative}
-vtrkofs trkofs 0 {vtrk}
+* tracking gate and the copy's diode forced
+* The copy's diode is held at its own level, read from an operating point of the bias
+* and the legs, so that while hold is high the preset switch between it and the forced
+* tracking gate moves neither it nor the fixed half's current.
+vtrkforce xosc.vtrk 0 {vtrk}
+vcopyforce xosc.xring.xlegs.pcopy 0 {pcopy}
 
 * wire on vctrl and the clock lines
 cwvc vctrl vss {cwire*cscale}
@@ -62,12 +62,6 @@ cwck7 ck7 vss {cwire*cscale}
 
 * split one pair for the operating point, so the ring starts at once
 .ic v(p0)=0.5 v(p1)=0.55 v(p2)=0.55 v(p3)=0.55 v(p4)=0.6 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
-
-* start of the operating point
-* With hold low the full deck's operating point failed at ss_cold (band 0), so it
-* starts from that of the bias, the legs and the track block at the same levels,
-* which the script writes here.
-.include track_nodeset.sp
 
 * node shunt and solver as in the ring table
 .option method=trap rshunt=1e9
