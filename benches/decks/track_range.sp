@@ -15,9 +15,11 @@ vl vddl 0 {vdd_lane}
 vz vss 0 0
 
 * control inputs through 1 kOhm, bias enabled
-* The operating point is solved with hold high, as in the ring table, because with hold
-* low it failed at ss_cold. Hold falls at once after it, and the filtered gate keeps
-* the level that the bypass gave it.
+* The operating point is solved with hold high, as in the ring table, and hold falls at
+* once after it, so the filtered gate keeps the level that the bypass gave it. With hold
+* low in the operating point the node shunt drew the filtered gate about 1.4 mV under
+* the local diode through the filter's 4 MOhm, and band 8 read 1.7 % slow at tt; at
+* ss_cold that operating point failed.
 ven ens 0 {vdd}
 ren ens en 1k
 vhold holds 0 pwl(0 {vdd} 20p {vdd} 40p 0)
