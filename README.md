@@ -332,24 +332,36 @@ At tt band 4 at 0.225 V reads 3.547, 3.556 and 3.562 GHz at -20, 25 and 105 °C 
 
 In `ring_legs` the P mirror from the copy's diode `pcopy` into the local diode is split into a fixed half (`Npdrv`, 20 fins) and a tracking half (`Ntrk`, 20 fins) whose gate is `vtrk`. The `track` block integrates vctrl against `vpre` onto `vtrk`. When vctrl sits above `vpre`, `vtrk` falls and the tracking half raises the legs' current, so the ring speeds up and the main loop brings vctrl back towards `vpre`. While `hold` is high, `vtrk` is tied to `pcopy` and Rz is shorted, so band search and calibration see the ring at its preset with both halves equal, and the outer loop starts from there when the loop closes. With the threshold branch merged, the tracking half carries about 45 of the 149 uA into the local diode at tt (about 30 %).
 
-The figures below are schematic design runs on 40eb79f, where the tracking half still carried half of the local diode's current, before the ring's threshold branch was merged. The outer loop's gain and margin are partly analytic, with the sign checked on the full circuit.
+The range and gains below are schematic design runs of `make track-range CORNER=<corner>` on 07bb4f4 (on 71897e7 at tt, whose decks differ only in a comment), whose circuits are those of 0b1ebe7. Each run holds vctrl at the corner's `vpre`, forces `vtrk` with a source, and holds the copy's diode `pcopy` at its own level, so that the preset switch moves nothing while `hold` is high in the operating point. `hold` falls 40 ps after it. The runs share the ring table's deck, its 1.65 ps step, trap integration and 1 GOhm node shunt, and the script times two periods from the tap's crossings after 2.5 ns. At the preset band 8 reads 4.3704 GHz at tt, where the ring table's staircase reads 4.3689 GHz at 0.325 V (design run on the same commit). The ends of `vtrk` come from operating points of the bias, the legs and the track block with `hold` low and vctrl at 0.45 V (low end) and 0.2 V (high end).
 
-| Tracking path (schematic, design runs on 40eb79f) | tt | ss_cold | ff_hot |
+| Change from the preset (%) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| integrator gm (nS) | 22.1 | 17.1 | 30.5 |
-| outer loop unity gain (kHz), with about 90° of margin | 4.0 | 2.6 | 6.7 |
-| integrator offset, vctrl against `vpre` (mV) | -2.2 | -6.5 | +6.2 |
+| band 0, `vtrk` at 0.10 V | +45.8 | +43.2 | +40.1 |
+| band 0, `vtrk` at 0.62 V | -15.2 | -14.2 | -16.1 |
+| band 8, `vtrk` at 0.10 V | +37.5 | +35.8 | +32.6 |
+| band 8, `vtrk` at 0.62 V | -13.5 | -12.6 | -14.3 |
+| band 15, `vtrk` at 0.10 V | +32.1 | +30.5 | +27.7 |
+| band 15, `vtrk` at 0.62 V | -12.5 | -11.7 | -13.2 |
+| band 15, `vtrk` at its low end | +37.4 | +37.5 | +28.5 |
+| band 15, `vtrk` at its high end | -12.5 | -11.7 | -13.3 |
+| low and high end of `vtrk` (V) | 0.015, 0.683 | 0.002, 0.661 | 0.086, 0.644 |
+| CPU of the run (s) | 823 | 808 | 828 |
 
-From the lock point at tt and N = 16, 42.8 mV above `vpre`, the outer loop settles to within 1 mV in about 150 us. Over a 0.5 ms temperature ramp vctrl lags by about 18 mV at tt, 38 mV at ss and 15 mV or less with fast devices. At tt in band 8 the ring moves about 11.4 GHz/V with `vtrk`. `vtrk` can reach 0.02 to 0.035 V at its low end and 0.635 to 0.71 V at its high end.
+Above about 0.58 V the tracking half is off, so its high end and 0.62 V read nearly the same, and band 15 falls by at most 11.7 % (ss_cold) to 13.3 % (ff_hot). The range therefore does not cover the ring's move over -20 to 105 °C at band 15. Band 15 moves by up to -11.9 % from -20 to 105 °C at a fixed control, so after calibration hot the tracking path must lower the ring by about 13.5 % as the die cools, and by about 2 % more for the band grid. Raising the ring after calibration cold is covered, by +27.7 % or more at `vtrk` 0.10 V. The shortfall stands under Tracking path in the design failures.
 
-| Range from the preset at tt (schematic, 40eb79f) | band 0 | band 8 | band 15 |
-|---|---|---|---|
-| `vtrk` at 0.10 V | +64 % | +50 % | +38 % |
-| `vtrk` at 0.62 V | -27 % | -25 % | -24 % |
+| Tracking path in band 8 | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| ring's gain on `vtrk` at the preset (GHz/V) | -6.37 | -6.52 | -5.58 | measured, `make track-range` |
+| main loop's Kvco on vctrl at `vpre` (GHz/V) | 2.325 | 2.485 | 1.934 | measured, `make track-range` |
+| integrator gm (nS) | 22.1 | 17.1 | 30.5 | design runs on 40eb79f |
+| outer loop unity gain (kHz), with about 90° of margin | 1.93 | 1.24 | 3.30 | analytic from the rows above |
+| integrator offset, vctrl against `vpre` (mV) | -2.2 | -6.5 | +6.2 | design runs on 40eb79f |
 
-The tracking half now carries about 30 % of the local diode's current in place of 50 %, so the range is smaller by roughly that ratio, about three fifths of the table. It has not been measured again on the merged ring.
+The unity gain is gm |dF/dvtrk| / (2π Ct Kvco), with Ct at 5 pF times `cscale`, because the zero of Rz and Ct cancels the legs' filter pole, and the main loop, near 10 MHz, returns the ring's move to vctrl through Kvco. The integrator's gm and offset are the design runs of 40eb79f, which still hold because the track block and its load have not changed. The sign of the outer loop was checked on the full circuit on 40eb79f. The unity gain is about half of the 4.0, 2.6 and 6.7 kHz of 40eb79f, where the ring moved 11.4 GHz/V with `vtrk` at tt.
 
-The path adds little noise. At tt in band 4 the legs' current noise at 1 MHz is 1.390e-21 A^2/Hz without the tracking path and 1.501e-21 A^2/Hz with it active (+8 %), and at 100 MHz it is unchanged at 1.080e-21 A^2/Hz. The `model` bench at tt on 40eb79f gave a random jitter of 1.630 ps (estimate) against 1.664 ps in the CI run of 5428480. The `model`, `loop` and `inlock` benches at tt on 40eb79f and 08568ad gave the range and overlap within 0.02 % of the release, a bandwidth of 9.692 to 10.059 MHz, 0.726 dB of peaking, a lock time of 2.262 us, `lock_typical` 2.116 ps, in-lock spurs of -82.72, -78.386 and -84.45 dBc, power of 1.427, 1.685 and 1.924 mW, and model errors of 6.49, 5.35 and 3.67 % at N = 14, 16 and 18.
+On 40eb79f, from the lock point at tt and N = 16, 42.8 mV above `vpre`, the outer loop settled to within 1 mV in about 150 us, and over a 0.5 ms temperature ramp vctrl lagged by about 18 mV at tt, 38 mV at ss and 15 mV or less with fast devices. These were not run again. At half the unity gain the settling takes about twice as long and the lag is about twice as large (estimate).
+
+The path adds little noise. At tt in band 9, the ring bench's band for N = 16, the legs' current noise at 1 MHz is 2.900e-21 A^2/Hz with the tracking path active and 2.834e-21 A^2/Hz with the tracking half's gate tied to `pcopy` as a part of the fixed mirror (+2.3 %), and at 100 MHz it is 2.322e-21 A^2/Hz in both (schematic, the noise deck of `make ring CORNER=tt` on 0b1ebe7, and a copy of it with the gate tied, design run). On 40eb79f, with half of the local diode's current in the tracking half, band 4 read +8 %. The `model` bench at tt on 40eb79f gave a random jitter of 1.630 ps (estimate) against 1.664 ps in the CI run of 5428480. The `model`, `loop` and `inlock` benches at tt on 40eb79f and 08568ad gave the range and overlap within 0.02 % of the release, a bandwidth of 9.692 to 10.059 MHz, 0.726 dB of peaking, a lock time of 2.262 us, `lock_typical` 2.116 ps, in-lock spurs of -82.72, -78.386 and -84.45 dBc, power of 1.427, 1.685 and 1.924 mW, and model errors of 6.49, 5.35 and 3.67 % at N = 14, 16 and 18.
 
 The path does not mend the leak of the legs' filtered gate. With `hold` low, `nf` sits 0.167, 0.244 and 0.138 mV under its level with `hold` high at tt, ff_hot and ss_cold, and the legs' current falls 0.21, 0.24 and 0.20 % (design runs between 8602d01 and 08568ad).
 
@@ -363,7 +375,7 @@ The plan writes the drift margin as O/2 - (one count of the final band compariso
 | leg-bias drift after release | -0.24 % | the legs' current at ff_hot through the leg-gate leak, taken in full as frequency |
 | margin | +0.57 % | |
 
-The Kvco of the `vpre` term is the tt figure, and the term grows in proportion where Kvco is larger. After the loop closes the tracking path re-centres vctrl on `vpre`, so the last two terms, the moves of supply and temperature, are spent from the tracking range and from the half window, not from O/2. What is left of vctrl's excursion is the integrator's offset (up to 6.5 mV) plus its lag behind the ramp (up to 38 mV at ss over a 0.5 ms ramp), about 45 mV against a half window of 100 mV. The supply term was not measured again on this ring. The first ring moved 0.07 %/mV with `vddq`, so `vddq` must be held steady after calibration. The rows `drift_margin` and `drift_phase_error` are not built yet and stand in `signoff/pending`.
+The Kvco of the `vpre` term is the tt figure, and the term grows in proportion where Kvco is larger. After the loop closes the tracking path re-centres vctrl on `vpre`, so the last two terms, the moves of supply and temperature, are spent from the tracking range and from the half window, not from O/2. What is left of vctrl's excursion is the integrator's offset (up to 6.5 mV) plus its lag behind the ramp (up to 38 mV at ss over a 0.5 ms ramp), about 45 mV against a half window of 100 mV. These are figures of 40eb79f. At the present outer-loop gain the lag is about twice as large, about 76 mV at ss, so the excursion reaches about 83 mV against the half window of 100 mV (estimate). The supply term was not measured again on this ring. The first ring moved 0.07 %/mV with `vddq`, so `vddq` must be held steady after calibration. The rows `drift_margin` and `drift_phase_error` are not built yet and stand in `signoff/pending`.
 
 ## Simulation
 
