@@ -332,22 +332,22 @@ At tt band 4 at 0.225 V reads 3.547, 3.556 and 3.562 GHz at -20, 25 and 105 °C 
 
 In `ring_legs` the P mirror from the copy's diode `pcopy` into the local diode is split into a fixed half (`Npdrv`, 20 fins) and a tracking half (`Ntrk`, 20 fins) whose gate is `vtrk`. The `track` block integrates vctrl against `vpre` onto `vtrk`. When vctrl sits above `vpre`, `vtrk` falls and the tracking half raises the legs' current, so the ring speeds up and the main loop brings vctrl back towards `vpre`. While `hold` is high, `vtrk` is tied to `pcopy` and Rz is shorted, so band search and calibration see the ring at its preset with both halves equal, and the outer loop starts from there when the loop closes. With the threshold branch merged, the tracking half carries about 45 of the 149 uA into the local diode at tt (about 30 %).
 
-The range and gains below are schematic design runs of `make track-range CORNER=<corner>` on 07bb4f4 (on 71897e7 at tt, whose decks differ only in a comment), whose circuits are those of 0b1ebe7. Each run holds vctrl at the corner's `vpre`, forces `vtrk` with a source, and holds the copy's diode `pcopy` at its own level, so that the preset switch moves nothing while `hold` is high in the operating point. `hold` falls 40 ps after it. The runs share the ring table's deck, its 1.65 ps step, trap integration and 1 GOhm node shunt, and the script times two periods from the tap's crossings after 2.5 ns. At the preset band 8 reads 4.3704 GHz at tt, where the ring table's staircase reads 4.3689 GHz at 0.325 V (design run on the same commit). The ends of `vtrk` come from operating points of the bias, the legs and the track block with `hold` low and vctrl at 0.45 V (low end) and 0.2 V (high end).
+The range and gains below are schematic design runs of `make track-range CORNER=<corner>` on 07bb4f4 at ss_cold and ff_hot and on 71897e7 at the other corners (the two differ only in a comment of the deck), whose circuits are those of 0b1ebe7. Each run holds vctrl at the corner's `vpre`, forces `vtrk` with a source, and holds the copy's diode `pcopy` at its own level, so that the preset switch moves nothing while `hold` is high in the operating point. `hold` falls 40 ps after it. The runs share the ring table's deck, its 1.65 ps step, trap integration and 1 GOhm node shunt, and the script times two periods from the tap's crossings after 2.5 ns. At the preset band 8 reads 4.3704 GHz at tt, where the ring table's staircase reads 4.3689 GHz at 0.325 V (design run on the same commit). The ends of `vtrk` come from operating points of the bias, the legs and the track block with `hold` low and vctrl at 0.45 V (low end) and 0.2 V (high end).
 
-| Change from the preset (%) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| band 0, `vtrk` at 0.10 V | +45.8 | +43.2 | +40.1 |
-| band 0, `vtrk` at 0.62 V | -15.2 | -14.2 | -16.1 |
-| band 8, `vtrk` at 0.10 V | +37.5 | +35.8 | +32.6 |
-| band 8, `vtrk` at 0.62 V | -13.5 | -12.6 | -14.3 |
-| band 15, `vtrk` at 0.10 V | +32.1 | +30.5 | +27.7 |
-| band 15, `vtrk` at 0.62 V | -12.5 | -11.7 | -13.2 |
-| band 15, `vtrk` at its low end | +37.4 | +37.5 | +28.5 |
-| band 15, `vtrk` at its high end | -12.5 | -11.7 | -13.3 |
-| low and high end of `vtrk` (V) | 0.015, 0.683 | 0.002, 0.661 | 0.086, 0.644 |
-| CPU of the run (s) | 823 | 808 | 828 |
+| Change from the preset (%) | tt | ss_cold | ff_hot | ss | ss_lowrc |
+|---|---|---|---|---|---|
+| band 0, `vtrk` at 0.10 V | +45.8 | +43.2 | +40.1 | +26.7 | +19.4 |
+| band 0, `vtrk` at 0.62 V | -15.2 | -14.2 | -16.1 | -16.6 | -16.2 |
+| band 8, `vtrk` at 0.10 V | +37.5 | +35.8 | +32.6 | +21.9 | +15.3 |
+| band 8, `vtrk` at 0.62 V | -13.5 | -12.6 | -14.3 | -14.8 | -14.1 |
+| band 15, `vtrk` at 0.10 V | +32.1 | +30.5 | +27.7 | +17.8 | +11.2 |
+| band 15, `vtrk` at 0.62 V | -12.5 | -11.7 | -13.2 | -13.6 | -12.7 |
+| band 15, `vtrk` at its low end | +37.4 | +37.5 | +28.5 | +19.4 | +12.4 |
+| band 15, `vtrk` at its high end | -12.5 | -11.7 | -13.3 | -13.6 | -12.7 |
+| low and high end of `vtrk` (V) | 0.015, 0.683 | 0.002, 0.661 | 0.086, 0.644 | 0.071, 0.576 | 0.056, 0.658 |
+| CPU of the run (s) | 823 | 808 | 828 | 780 | 840 |
 
-Above about 0.58 V the tracking half is off, so its high end and 0.62 V read nearly the same, and band 15 falls by at most 11.7 % (ss_cold) to 13.3 % (ff_hot). The range therefore does not cover the ring's move over -20 to 105 °C at band 15. Band 15 moves by up to -11.9 % from -20 to 105 °C at a fixed control, so after calibration hot the tracking path must lower the ring by about 13.5 % as the die cools, and by about 2 % more for the band grid. Raising the ring after calibration cold is covered, by +27.7 % or more at `vtrk` 0.10 V. The shortfall stands under Tracking path in the design failures.
+Above about 0.58 V the tracking half is off, so its high end and 0.62 V read nearly the same, and band 15 falls by at most 11.7 % (ss_cold) to 13.6 % (ss). Band 15 moves by up to -11.9 % from -20 to 105 °C at a fixed control, so after calibration hot the tracking path must lower the ring by about 13.5 % as the die cools, and after calibration cold raise it by about as much as the die warms, each with about 2 % more for the band grid. The range therefore does not cover the ring's move over -20 to 105 °C at band 15. Lowering falls short at every corner. Raising is covered at tt, ss_cold and ff_hot (+28.5 % or more at the low end of `vtrk`) and at ss (+19.4 %), but not at ss_lowrc, where band 15 rises only 12.4 % with `vtrk` at its low end of 0.056 V. The shortfall stands under Tracking path in the design failures.
 
 | Tracking path in band 8 | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
@@ -357,7 +357,7 @@ Above about 0.58 V the tracking half is off, so its high end and 0.62 V read nea
 | outer loop unity gain (kHz), with about 90° of margin | 1.93 | 1.24 | 3.30 | analytic from the rows above |
 | integrator offset, vctrl against `vpre` (mV) | -2.2 | -6.5 | +6.2 | design runs on 40eb79f |
 
-The unity gain is gm |dF/dvtrk| / (2π Ct Kvco), with Ct at 5 pF times `cscale`, because the zero of Rz and Ct cancels the legs' filter pole, and the main loop, near 10 MHz, returns the ring's move to vctrl through Kvco. The integrator's gm and offset are the design runs of 40eb79f, which still hold because the track block and its load have not changed. The sign of the outer loop was checked on the full circuit on 40eb79f. The unity gain is about half of the 4.0, 2.6 and 6.7 kHz of 40eb79f, where the ring moved 11.4 GHz/V with `vtrk` at tt.
+The unity gain is gm |dF/dvtrk| / (2π Ct Kvco), with Ct at 5 pF times `cscale`, because the zero of Rz and Ct cancels the legs' filter pole, and the main loop, near 10 MHz, returns the ring's move to vctrl through Kvco. The integrator's gm and offset are the design runs of 40eb79f, which still hold because the track block and its load have not changed. The sign of the outer loop was checked on the full circuit on 40eb79f. The unity gain is about half of the 4.0, 2.6 and 6.7 kHz of 40eb79f, where the ring moved 11.4 GHz/V with `vtrk` at tt. At ss and ss_lowrc the ring moves -4.40 and -3.94 GHz/V with `vtrk` against a Kvco of 1.758 and 1.743 GHz/V (the same runs), and no unity gain is given there because the integrator's gm was not measured at those corners.
 
 On 40eb79f, from the lock point at tt and N = 16, 42.8 mV above `vpre`, the outer loop settled to within 1 mV in about 150 us, and over a 0.5 ms temperature ramp vctrl lagged by about 18 mV at tt, 38 mV at ss and 15 mV or less with fast devices. These were not run again. At half the unity gain the settling takes about twice as long and the lag is about twice as large (estimate).
 

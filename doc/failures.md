@@ -183,4 +183,4 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Preset through NMOS switches with 15 pF.** After power-up the tracking capacitor sits near `vddq`, and NMOS switches passed only about 18 uA, so the legs were still 22 % off at 250 ns. Transmission gates left 1.3 %. A 5 pF capacitor with a 12 MOhm zero resistor lets the legs settle in 123.6 ns at tt.
 - **Two-finger integrator outputs.** The outputs' offset reached +29 mV fast and hot with low-Vt devices and +9 to +12 mV with regular-Vt ones. Four-finger regular-Vt stacks hold it within -6.5 to +6.2 mV.
 - **Leg-gate leak, attempt 1.** A bypass from a replica node with the same leakage drop, fed from the local diode through a proportionally larger resistor, would charge the filter capacitor through that resistor, and start-up would take that many times 60 us. A 400 kOhm filter resistor raised the legs' noise at 1 MHz from 1.38e-21 to 3.10e-21 A^2/Hz. Neither was kept, and the leak stays open.
-- **Tracking range after the threshold branch was merged.** With the threshold branch in the local diode, the tracking half carries about 30 % of the diode's current in place of half. With it off, band 15 falls only 11.7 to 13.3 % from the preset (`make track-range` at tt, ss_cold and ff_hot on 07bb4f4), under the about 15.5 % that the ring's cooling after calibration hot and the band grid need. Not yet mended. The tracking half needs a larger share of the local diode's current.
+- **Tracking range after the threshold branch was merged.** With the threshold branch in the local diode, the tracking half carries about 30 % of the diode's current in place of half. With it off, band 15 falls only 11.7 to 13.6 % from the preset at the five corners, under the about 15.5 % that the ring's cooling after calibration hot and the band grid need, and at ss_lowrc band 15 rises only 12.4 % with `vtrk` at its low end (`make track-range` on 07bb4f4 and 71897e7). Not yet mended. Lowering needs a larger share of the local diode's current in the tracking half, and the cause of the short raise at ss_lowrc is not traced.
