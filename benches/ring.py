@@ -48,6 +48,12 @@ def staircase(levels, start, step):
     return f"pwl({text})"
 
 
+def supply_levels():
+    """Supply and logic nodes at their sources' levels, for the transients' initial conditions."""
+    vdd, lane = ng.param("vdd"), ng.param("vdd_lane")
+    return {"vddq": vdd, "vddb": vdd, "vddi": vdd, "en": vdd, "hold": vdd, "vddl": lane, "vdds": lane}
+
+
 def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu=True, step=MAX_STEP):
     """Ring with taps, eight buffers and their 32 loads at one band, hold high."""
     lines = [f"* {title}", *ng.header_lines(), *ng.netlist_lines(BLOCKS)]
@@ -107,8 +113,12 @@ def deck(title, band, vctrl_source, load, stop, saves, initial, enable=None, klu
     # The transient starts from the bias nodes' operating point instead of solving the
     # whole ring, whose operating point fails at the cold corners. The 100 Gohm shunt
     # on every node gives the stacks that are off a DC path.
+    # The supplies and logic levels start at their sources' levels too. With uic an
+    # unlisted node starts at 0 V, so the tracking capacitor on vddq took the supply's
+    # step, held vtrk and pcopy near 0.9 V and starved the legs for tens of nanoseconds.
+    start = {**supply_levels(), **initial}
     lines += [
-        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in initial.items()),
+        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()),
         ".option method=trap rshunt=1e11 klu" if klu else ".option method=trap rshunt=1e11",
         f".tran {step:.3e} {stop:.4e} 0 {step:.3e} uic",
         ".control",
