@@ -39,6 +39,9 @@ std::string oscillator_deck(const std::string& title, const std::vector<std::str
     out << "vddq vddq 0 {vdd}\nvddl vddl 0 {vdd_lane}\nven en_src 0 {vdd}\nren en_src en 1k\n";
     band_sources(out, deck.band);
     out << "vhold hold_src 0 0\nrhold hold_src hold 1k\n";
+    // Start the supplies at their level, because under uic the tracking capacitor on vddq
+    // would keep the charge of a 0 V supply and lift vtrk near 1 V as the supply steps up.
+    out << ".ic v(vddq)={vdd} v(" << deck.lane_supply << ")=" << deck.lane_level << " v(en)={vdd}\n";
 
     out << "\n* control voltage through the filter resistor\n";
     out << "vtune tune 0 " << number(deck.vctrl) << "\nrtune tune vctrl {7e3*rscale}\n";

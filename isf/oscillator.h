@@ -24,6 +24,7 @@ struct OscillatorDeck {
     // Supply node of the phase buffers and their loads; a caller that pulses it names its
     // own node here and adds its source in `extra`.
     std::string lane_supply = "vddl";
+    std::string lane_level = "{vdd_lane}";  // its level at the start
     std::vector<std::string> extra;    // lines after the blocks (sources, probes)
     std::vector<std::string> initial;  // .ic lines
     std::vector<std::string> control;  // lines of the .control block, before `quit`

@@ -242,6 +242,9 @@ int supply_run(const Options& options) {
     deck.band = band;
     deck.vctrl = vctrl;
     deck.lane_supply = "vddlp";
+    char level_text[40];
+    std::snprintf(level_text, sizeof level_text, "%.9g", level);
+    deck.lane_level = level_text;
     deck.extra = {pulse_source("vvddlp", "vddlp", level, pulses, ramp)};
     deck.initial = start_lines(operating_point(work, includes, band, vctrl, &cpu), vctrl);
     deck.control = {"wrdata supply.txt v(p0) v(ck0)"};

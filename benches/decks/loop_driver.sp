@@ -3,6 +3,11 @@
 
 * supplies and a detector with its feedback input low
 vddq vddq 0 {vdd}
+
+* supplies at their level from the start
+* Under uic a node without an initial condition starts at 0 V, and the devices'
+* charge on a supply would step with it.
+.ic v(vddq)={vdd}
 vfb fb 0 0
 
 * reference: PWL source with 20 ps edges into the reference driver (two inverters of kit devices)

@@ -10,6 +10,11 @@ vddq vddq 0 {vdd}
 * These pins are tied straight to their levels, because through 1 kOhm the solver
 * stalled on the en node with "timestep too small" at tt and ff.
 ven en 0 {vdd}
+
+* supplies at their level from the start
+* Under uic a node without an initial condition starts at 0 V, and the devices'
+* charge on a supply would step with it.
+.ic v(vddq)={vdd} v(en)={vdd}
 vhold hold 0 0
 vfup fup 0 0
 vfdn fdn 0 0

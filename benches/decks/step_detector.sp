@@ -5,6 +5,11 @@
 * supplies
 vddq vddq 0 {vdd}
 
+* supplies at their level from the start
+* Under uic a node without an initial condition starts at 0 V, and the devices'
+* charge on a supply would step with it.
+.ic v(vddq)={vdd}
+
 * reference and feedback at 250 MHz, aligned, then the reference 100 ps ahead, then behind
 vrefs refs 0 pwl(0 0
 + 0.5n 0 {0.5n+edge} {vdd} {0.5n+high} {vdd} {0.5n+high+edge} 0
