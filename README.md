@@ -68,7 +68,7 @@ The pump bench at all 16 box points read at most 0.1312 fC on a7b1772 (see Cross
 | ss_lowrc: spur (dBc), power (mW), model error (%) | -63.7546, 1.9893, 11.7898 | -60.0326, 2.2670, 9.7032 | -59.0328, 2.6358, 7.7486 |
 | ff_hot: spur (dBc), power (mW), model error (%) | -56.8983, 2.2204, 10.1006 | -57.8600, 2.4791, 8.0127 | -58.0818, 2.8194, 6.6603 |
 
-The spur is largest with fast devices and passives at 0.85 (-56.9 dBc at ff_hot), 24.9 dB inside the row. The ring bench has no row, so sign-off does not run it. `make ring CORNER=tt` on be322d1, the ring of this release without its tracking half, gave 1.406 mW for the ring at 4 GHz, 0.836 ps of worst rise/fall asymmetry, a virtual-ground pole of 499 MHz, start-up in 1.417 ns, a fine-leg share of 29.54 % and bands 2, 5 and 9 for the three rates. It was not run at the other corners.
+The spur is largest with fast devices and passives at 0.85 (-56.9 dBc at ff_hot), 24.9 dB inside the row. The ring bench has no row, so sign-off does not run it. `make ring CORNER=tt` on bd66a2a gave 1.400 mW for the ring at 4 GHz, 0.825 ps of worst rise/fall asymmetry, a virtual-ground pole of 491 MHz, start-up in 1.453 ns, a fine-leg share of 29.54 % and bands 2, 5 and 9 for the three rates (see the ring's row under Design for ss_cold and ff_hot).
 
 ![Tuning curves at the five corners](doc/tuning_corners.png)
 
@@ -299,7 +299,7 @@ The benches alone read 328.9 core-minutes, against 200 for the benches and fault
 
 ## Design
 
-The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners. At tt the rise and fall at the ring nodes match within 0.836 ps at every rate's band (schematic, `make ring CORNER=tt` on be322d1). Separate design runs of the asymmetry on the same ring read 0.86 ps at ff_hot (band 6), 0.34 ps at ss (band 13) and 0.47 ps with fast devices at -20 °C, all within the plan's 1 ps. ss_cold and ss_lowrc were not run. The ISF shows that symmetry did not make Gamma_dc small, because the fall ends in a slow approach to the virtual ground (see Random jitter and the ISF tool): -0.146 against a Gamma_rms of 0.259 on the previous ring, and -0.141 against 0.261 on `p0` on this one (`roavel_isf ring` at band 5 and 0.3551 V at tt on 449e4e4, estimate).
+The ring and the phase buffers are sized for rise/fall symmetry from the impulse sensitivity function (Yuen, "Effect of VDD Noise on Phase Jitter", section "Minimizing Low Frequency Noise Contribution"). The ring's P and N devices are both super-low Vt, so their ratio tracks over the corners. At tt the rise and fall at the ring nodes match within 0.825 ps at every rate's band, but the ring bench reads 1.013 ps at ss_cold (N = 18) and 1.221 ps at ff_hot (band 0, N = 14), over the plan's 1 ps (schematic, `make ring CORNER=<corner>` on bd66a2a). ss and ss_lowrc were not run, and the misses stand in `signoff/pending`. The ISF shows that symmetry did not make Gamma_dc small, because the fall ends in a slow approach to the virtual ground (see Random jitter and the ISF tool): -0.146 against a Gamma_rms of 0.259 on the previous ring, and -0.141 against 0.261 on `p0` on this one (`roavel_isf ring` at band 5 and 0.3551 V at tt on 449e4e4, estimate).
 
 | Block | File | Design |
 |---|---|---|
@@ -307,12 +307,25 @@ The ring and the phase buffers are sized for rise/fall symmetry from the impulse
 | pfd | `spice/pfd.sp` | Two resettable flip-flops of own devices with keepers, reset through a NAND and a three-stage delay. Each pump signal and its complement come from matched stages (a pass gate for `up` and `dn`, an inverter for `upb` and `dnb`) into equal drivers, so they cross within 1.6 ps at every corner. With aligned inputs the up and dn pulses are 76, 112 and 54 ps wide at tt, ss and ff and agree within 0.4 ps (detector check, design runs). It costs 0.2 s of CPU a simulated ns and holds at 2.5 ps steps, against 3.6 s for the kit flip-flops it replaces |
 | cp | `spice/cp.sp` | Current-steering pump with a replica amplifier, 5-bit code in 4.5 uA steps with a steering pair for each bit, hold switch to `vpre` and forced up or down. Both gates of each steering pair are one interlocked gate, so both pairs switch make-before-break on both edges, and local inverters on `dn` and `dnb` make both pairs switch on rising edges. The replica amplifier has a complementary input, and both sides of both input pairs drain into diodes. The PMOS half folds its currents into the NMOS half's summing diodes, so no input device drains into the sinks' gate node `ngate`. The output mirror's push and copy devices see matched drain errors, and its pull diode is a three-finger copy of a sink unit with a copy of the code switch. The replica node stays within ±1.43 mV of vctrl at the four worst points of the box, where it sat -16.1 mV off (ff, 105 °C, 0.665 V, passives 1.15) and +4.6 mV off (ss, passives 0.85) before (design runs on 87df661). The dummy buffer keeps the dummy node within 2.34 mV of vctrl over the window at the five corners (the most at ss_lowrc and 0.2 V), because each millivolt there puts 0.07 to 0.1 fC a cycle into vctrl through the switches' source nodes. The block check (`benches/blocks/cp_check.py` at the five corners on 87df661) reads a match of 0.014 to 0.158 %, linearity of 0.05 to 1.64 %, a replica-loop phase margin of 68.4 to 85.5°, a hold path of 42.7 to 84.1 Ohm, a code step of 3.23 uA (ss_cold) to 7.59 uA (ss_lowrc) and code 31 at 100.0 to 234.8 uA. The pump bench on a7b1772 reads a net charge of 0.0626, 0.0728, 0.0530, 0.1014 and 0.0955 fC a cycle at tt, ss, ss_cold, ss_lowrc and ff_hot, and at most 0.1312 fC over the 16 points of the box (ff, 105 °C, 0.665 V, passives 0.85, code 20 at 0.450 V), where the previous pump gave +0.376 and -0.374 fC (schematic) |
 | lpf | `spice/lpf.sp` | R 7 kOhm, C1 30 pF, C2 0.75 pF, scaled by `rscale` and `cscale` |
-| ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground. Each ring node is loaded by gate capacitance, an N device of 250 fins with its gate on the node and its other terminals on `vss` and a P device of 250 fins with its other terminals on `vddq`, in place of ideal 24 fF capacitors, so the node load carries no passives spread. The legs (`ring_legs`) copy `nbias` 20 times into a local diode and filter it (4 MOhm, 15 pF, a corner near 2.7 kHz), bypassed by a 64-fin switch while `hold` is high. The copy is PTAT, so a threshold current that falls as the die warms is added into the local diode. Nct1 (slvt P, 48 fins, 9 uA from `nbias`, deep weak inversion) has a source-gate voltage of 0.187, 0.165 and 0.125 V at -20, 25 and 105 °C, within 6 mV from ss to ff, and drives the follower Nct2, which passes Vsg/Rct (Rct 2.8 kOhm, about 59 uA at tt) into the diode. With the copy's 90 uA the local diode carries about 149 uA at tt, and the sum flattens the low bands over temperature. The copy is split into a fixed half and a tracking half on `vtrk` (see Temperature drift and the tracking path). The band plan is a base leg of 357 fins, binary band legs of 47, 94, 188 and 376 fins switched in their sources, a linear voltage-to-current fine leg on vctrl, and a fine leg on every band bit in its band leg's ratio to the base (9, 18, 36 and 71 fins), so the fine share and each band's reach stay near those of band 0. At tt the ring bench reads 1.406 mW at 4.0 GHz (1.176 and 1.71 mW at 3.5 and 4.5 GHz), bands 2, 5 and 9 for the three rates, a worst rise/fall asymmetry of 0.836 ps, a virtual-ground pole of 499 MHz, start-up in 1.417 ns, a fine share of 29.54 %, a buffer delay of 9.15 ps, and the legs' noise at 1 MHz of 1.864e-21 A^2/Hz with the bias against 1.861e-21 A^2/Hz of their own (schematic, `make ring CORNER=tt` on be322d1, whose legs have no tracking half yet, 624 s of CPU). The fine share is 26.4 to 30.4 % at the five corners and reaches 34.26 % at ff, 105 °C, 0.665 V, passives 1.15 (legs' operating point with the virtual ground at 0.3 V), over the plan's 33 % |
+| ring | `spice/ring.sp` | Four pseudo-differential stages with cross-coupled latches on a decoupled virtual ground. Each ring node is loaded by gate capacitance, an N device of 250 fins with its gate on the node and its other terminals on `vss` and a P device of 250 fins with its other terminals on `vddq`, in place of ideal 24 fF capacitors, so the node load carries no passives spread. The legs (`ring_legs`) copy `nbias` 20 times into a local diode and filter it (4 MOhm, 15 pF, a corner near 2.7 kHz), bypassed by a 64-fin switch while `hold` is high. The copy is PTAT, so a threshold current that falls as the die warms is added into the local diode. Nct1 (slvt P, 48 fins, 9 uA from `nbias`, deep weak inversion) has a source-gate voltage of 0.187, 0.165 and 0.125 V at -20, 25 and 105 °C, within 6 mV from ss to ff, and drives the follower Nct2, which passes Vsg/Rct (Rct 2.8 kOhm, about 59 uA at tt) into the diode. With the copy's 90 uA the local diode carries about 149 uA at tt, and the sum flattens the low bands over temperature. The copy is split into a fixed part of 8 fins and a tracking part of 32 fins on `vtrk` (see Temperature drift and the tracking path). The band plan is a base leg of 357 fins, binary band legs of 47, 94, 188 and 376 fins switched in their sources, a linear voltage-to-current fine leg on vctrl, and a fine leg on every band bit in its band leg's ratio to the base (9, 18, 36 and 71 fins), so the fine share and each band's reach stay near those of band 0. The ring bench reads the figures in the table below (schematic, `make ring CORNER=<corner>` on bd66a2a, whose tracking part had 20 of the 40 fins, the same circuit at the preset). ss and ss_lowrc were not run with the bench's supplies started at their level. Before that was mended, every transient of the bench started with the tracking capacitor charged from a 0 V supply, the ring slowed about 0.8 %/ns through each run, and those runs' figures were discarded (see the design failures). The fine share is 26.4 to 30.4 % at the five corners and reaches 34.26 % at ff, 105 °C, 0.665 V, passives 1.15 (legs' operating point with the virtual ground at 0.3 V), over the plan's 33 % |
 | track | `spice/track.sp` | Integrator that re-centres vctrl on `vpre` after the loop closes by moving the legs' current through `vtrk`. A P input pair (slvt, 4 fins) compares vctrl with `vpre` on a tail of about 96 nA at tt, a sixth of a 0.55 uA reference that a long one-fin stack takes from `nbias`. Each side is divided by about 80 through regular-Vt mirrors with four-finger output stacks into `vtrk`, which carries Rz (12 MOhm) in series with Ct (5 pF) to `vddq`. Rz Ct equals Rf Cf of the legs' filter, so the zero cancels that filter's pole. While `hold` is high, a transmission gate in the legs ties `vtrk` to the copy's diode `pcopy` and one in the block shorts Rz, so Ct is preset at once |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 |
 | div79 | `spice/div79.sp` | Five true single-phase clocked stages of the project's own devices in an inverting shift register with an own AOI332 feedback gate, dividing by 7, 8 or 9, entering its cycle from any state within 6 clocks. Ring tap to `fb` 51, 70 and 39 ps at tt, ss and the old ff corner, and 43.4 ps at ff_hot and 61.6 ps at ss_cold, where the divider check passes with div2 clocked from 2.6 to 6.4 GHz (`benches/blocks/div_check.py` on c884c41, design runs). With the ring and div2 it has 1,263 equations against 3,519 with the kit flip-flops, and the ring, div2 and div79 cost 4.9 s of CPU a simulated ns at tt at 1.5 ps against 8.9 |
 | phase_buffer | `spice/phase_buffer.sp` | Non-inverting buffer, its input stage on `vddq` with a raised threshold above the ring's low level, its output stage on `vddl` |
 | sampler | `spice/sampler.sp` | StrongARM sampler, the buffers' load in the benches |
+
+| Ring bench (schematic, `make ring` on bd66a2a) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ring power at 3.5, 4.0 and 4.5 GHz (mW) | 1.171, 1.400, 1.701 | 0.975, 1.206, 1.435 | 1.552, 1.872, 2.296 |
+| bands for N = 14, 16 and 18 | 2, 5, 9 | 4, 8, 12 | 0, 3, 7 |
+| worst rise/fall asymmetry (ps) | 0.825 | 1.013 | 1.221 |
+| virtual-ground pole (MHz) | 490.6 | 453.7 | 567.6 |
+| start-up (ns) | 1.453 | 1.473 | 1.463 |
+| fine-leg share (%) | 29.54 | 28.02 | 30.40 |
+| buffer delay, worst (ps) | 9.12 | 12.93 | 7.08 |
+| legs' noise at 1 MHz, with the bias and their own (A^2/Hz) | 1.905e-21, 1.904e-21 | 1.687e-21, 1.687e-21 | 2.705e-21, 2.704e-21 |
+| legs' noise at 100 MHz (A^2/Hz) | 1.531e-21 | 1.371e-21 | 2.117e-21 |
+| CPU of the run (s) | 1191 | 1231 | 1148 |
 
 Every device is at the kit's 20 nm gate length, and a long device is a series stack of 20 nm fingers. `tests/test_gate_length.py` refuses any other length in `spice/` and in the benches' decks. Every local net carries `{cwire*cscale}` of wire load. `doc/design_review.rst` holds the reviews with the test or run that covers each finding, and `doc/failures.md` the versions that did not work.
 
@@ -320,7 +333,7 @@ Every device is at the kit's 20 nm gate length, and a long device is a series st
 
 The band is found once, at the temperature and supply that the die has then, and the loop must hold lock while the die moves anywhere in -20 to 105 °C. Two measures share that move. The threshold current in the legs flattens the ring over temperature, and the tracking path re-centres vctrl on `vpre` in the background while the loop stays closed.
 
-At a fixed band and vctrl the ring now moves as follows from -20 to 105 °C (schematic, design runs on the ring of be322d1, whose legs have no tracking half yet, with reduced staircases at 0.225, 0.325 and 0.425 V). The low bands are nearly flat, and the upper bands still slow down hot, which is left to the tracking path.
+At a fixed band and vctrl the ring now moves as follows from -20 to 105 °C (schematic, design runs on the ring of be322d1, whose legs had no tracking part yet and the same current at the preset, with reduced staircases at 0.225, 0.325 and 0.425 V). The low bands are nearly flat, and the upper bands still slow down hot, which is left to the tracking path.
 
 | Change from -20 to 105 °C at a fixed control | Over the box | tt |
 |---|---|---|
@@ -330,38 +343,38 @@ At a fixed band and vctrl the ring now moves as follows from -20 to 105 °C (sch
 
 At tt band 4 at 0.225 V reads 3.547, 3.556 and 3.562 GHz at -20, 25 and 105 °C (+0.4 %), where the first ring read 3.518, 3.743 and 4.022 GHz.
 
-In `ring_legs` the P mirror from the copy's diode `pcopy` into the local diode is split into a fixed half (`Npdrv`, 20 fins) and a tracking half (`Ntrk`, 20 fins) whose gate is `vtrk`. The `track` block integrates vctrl against `vpre` onto `vtrk`. When vctrl sits above `vpre`, `vtrk` falls and the tracking half raises the legs' current, so the ring speeds up and the main loop brings vctrl back towards `vpre`. While `hold` is high, `vtrk` is tied to `pcopy` and Rz is shorted, so band search and calibration see the ring at its preset with both halves equal, and the outer loop starts from there when the loop closes. With the threshold branch merged, the tracking half carries about 45 of the 149 uA into the local diode at tt (about 30 %).
+In `ring_legs` the P mirror from the copy's diode `pcopy` into the local diode is split into a fixed part (`Npdrv`, 8 fins) and a tracking part (`Ntrk`, 32 fins) whose gate is `vtrk`. The `track` block integrates vctrl against `vpre` onto `vtrk`. When vctrl sits above `vpre`, `vtrk` falls and the tracking part raises the legs' current, so the ring speeds up and the main loop brings vctrl back towards `vpre`. While `hold` is high, `vtrk` is tied to `pcopy` and Rz is shorted, so both parts see the same gate and together carry exactly the current of the 40-fin mirror. Band search and calibration therefore see the ring at its preset, whatever the split, and the outer loop starts from there when the loop closes. With the threshold branch merged, the tracking part carries about 72 of the 149 uA into the local diode at tt (about 48 %).
 
-The range and gains below are schematic design runs of `make track-range CORNER=<corner>` on 07bb4f4 at ss_cold and ff_hot and on 71897e7 at the other corners (the two differ only in a comment of the deck), whose circuits are those of 0b1ebe7. Each run holds vctrl at the corner's `vpre`, forces `vtrk` with a source, and holds the copy's diode `pcopy` at its own level, so that the preset switch moves nothing while `hold` is high in the operating point. `hold` falls 40 ps after it. The runs share the ring table's deck, its 1.65 ps step, trap integration and 1 GOhm node shunt, and the script times two periods from the tap's crossings after 2.5 ns. At the preset band 8 reads 4.3704 GHz at tt, where the ring table's staircase reads 4.3689 GHz at 0.325 V (design run on the same commit). The ends of `vtrk` come from operating points of the bias, the legs and the track block with `hold` low and vctrl at 0.45 V (low end) and 0.2 V (high end).
+The range and gains below are schematic design runs of `make track-range CORNER=<corner>` on cccd726. Each run holds vctrl at the corner's `vpre`, forces `vtrk` with a source, and holds the copy's diode `pcopy` at its own level, so that the preset switch moves nothing while `hold` is high in the operating point. `hold` falls 40 ps after it. The runs share the ring table's deck, its 1.65 ps step, trap integration and 1 GOhm node shunt, and the script times two periods from the tap's crossings after 2.5 ns. At the preset band 8 reads 4.3704 GHz at tt, where the ring table's staircase reads 4.3689 GHz at 0.325 V (design run on 0b1ebe7). The ends of `vtrk` come from operating points of the bias, the legs and the track block with `hold` low and vctrl at 0.45 V (low end) and 0.2 V (high end).
 
 | Change from the preset (%) | tt | ss_cold | ff_hot | ss | ss_lowrc |
 |---|---|---|---|---|---|
-| band 0, `vtrk` at 0.10 V | +45.8 | +43.2 | +40.1 | +26.7 | +19.4 |
-| band 0, `vtrk` at 0.62 V | -15.2 | -14.2 | -16.1 | -16.6 | -16.2 |
-| band 8, `vtrk` at 0.10 V | +37.5 | +35.8 | +32.6 | +21.9 | +15.3 |
-| band 8, `vtrk` at 0.62 V | -13.5 | -12.6 | -14.3 | -14.8 | -14.1 |
-| band 15, `vtrk` at 0.10 V | +32.1 | +30.5 | +27.7 | +17.8 | +11.2 |
-| band 15, `vtrk` at 0.62 V | -12.5 | -11.7 | -13.2 | -13.6 | -12.7 |
-| band 15, `vtrk` at its low end | +37.4 | +37.5 | +28.5 | +19.4 | +12.4 |
-| band 15, `vtrk` at its high end | -12.5 | -11.7 | -13.3 | -13.6 | -12.7 |
+| band 0, `vtrk` at 0.10 V | +63.7 | +61.2 | +55.0 | +38.1 | +27.7 |
+| band 0, `vtrk` at 0.62 V | -25.8 | -23.8 | -27.8 | -28.5 | -28.2 |
+| band 8, `vtrk` at 0.10 V | +50.1 | +48.7 | +42.9 | +30.0 | +20.7 |
+| band 8, `vtrk` at 0.62 V | -23.1 | -21.3 | -25.1 | -25.8 | -25.0 |
+| band 15, `vtrk` at 0.10 V | +39.9 | +38.5 | +34.0 | +22.9 | +14.3 |
+| band 15, `vtrk` at 0.62 V | -21.6 | -20.0 | -23.5 | -24.1 | -22.9 |
+| band 15, `vtrk` at its low end | +43.4 | +43.3 | +34.6 | +24.3 | +15.3 |
+| band 15, `vtrk` at its high end | -21.6 | -20.0 | -23.7 | -24.0 | -23.1 |
 | low and high end of `vtrk` (V) | 0.015, 0.683 | 0.002, 0.661 | 0.086, 0.644 | 0.071, 0.576 | 0.056, 0.658 |
-| CPU of the run (s) | 823 | 808 | 828 | 780 | 840 |
+| CPU of the run (s) | 870 | 877 | 895 | 819 | 873 |
 
-Above about 0.58 V the tracking half is off, so its high end and 0.62 V read nearly the same, and band 15 falls by at most 11.7 % (ss_cold) to 13.6 % (ss). Band 15 moves by up to -11.9 % from -20 to 105 °C at a fixed control, so after calibration hot the tracking path must lower the ring by about 13.5 % as the die cools, and after calibration cold raise it by about as much as the die warms, each with about 2 % more for the band grid. The range therefore does not cover the ring's move over -20 to 105 °C at band 15. Lowering falls short at every corner. Raising is covered at tt, ss_cold and ff_hot (+28.5 % or more at the low end of `vtrk`) and at ss (+19.4 %), but not at ss_lowrc, where band 15 rises only 12.4 % with `vtrk` at its low end of 0.056 V. The shortfall stands under Tracking path in the design failures.
+Band 15 moves by up to -11.9 % from -20 to 105 °C at a fixed control, so after calibration hot the tracking path must lower the ring by about 13.5 % as the die cools, and after calibration cold raise it by about as much as the die warms, each with about 2 % more for the band grid, about 15.5 % in all. Lowering now reaches -20.0 % (ss_cold) or more at every corner. Raising reaches +24.3 % or more at tt, ss_cold, ff_hot and ss, and +15.3 % at ss_lowrc, where the tracking devices run out of drain headroom at the low end of `vtrk` (0.056 V). The ring's own move at the process, supply and passives of ss_lowrc is given with the crossings below the drift budget. With 20 of the 40 fins in the tracking part, band 15 fell only 11.7 to 13.6 % and rose only 12.4 % at ss_lowrc (`make track-range` on 07bb4f4 and 71897e7, see the design failures).
 
-| Tracking path in band 8 | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| ring's gain on `vtrk` at the preset (GHz/V) | -6.37 | -6.52 | -5.58 | measured, `make track-range` |
-| main loop's Kvco on vctrl at `vpre` (GHz/V) | 2.325 | 2.485 | 1.934 | measured, `make track-range` |
-| integrator gm (nS) | 22.1 | 17.1 | 30.5 | design runs on 40eb79f |
-| outer loop unity gain (kHz), with about 90° of margin | 1.93 | 1.24 | 3.30 | analytic from the rows above |
-| integrator offset, vctrl against `vpre` (mV) | -2.2 | -6.5 | +6.2 | design runs on 40eb79f |
+| Tracking path in band 8 | tt | ss_cold | ff_hot | ss | ss_lowrc | Source |
+|---|---|---|---|---|---|---|
+| ring's gain on `vtrk` at the preset (GHz/V) | -10.19 | -10.42 | -8.90 | -7.04 | -6.29 | measured, `make track-range` on cccd726 |
+| main loop's Kvco on vctrl at `vpre` (GHz/V) | 2.325 | 2.485 | 1.934 | 1.758 | 1.743 | measured, the same runs |
+| integrator gm (nS) | 22.1 | 17.1 | 30.5 | | | design runs on 40eb79f |
+| outer loop unity gain (kHz), with about 90° of margin | 3.08 | 1.99 | 5.26 | | | analytic from the rows above |
+| integrator offset, vctrl against `vpre` (mV) | -2.2 | -6.5 | +6.2 | | | design runs on 40eb79f |
 
-The unity gain is gm |dF/dvtrk| / (2π Ct Kvco), with Ct at 5 pF times `cscale`, because the zero of Rz and Ct cancels the legs' filter pole, and the main loop, near 10 MHz, returns the ring's move to vctrl through Kvco. The integrator's gm and offset are the design runs of 40eb79f, which still hold because the track block and its load have not changed. The sign of the outer loop was checked on the full circuit on 40eb79f. The unity gain is about half of the 4.0, 2.6 and 6.7 kHz of 40eb79f, where the ring moved 11.4 GHz/V with `vtrk` at tt. At ss and ss_lowrc the ring moves -4.40 and -3.94 GHz/V with `vtrk` against a Kvco of 1.758 and 1.743 GHz/V (the same runs), and no unity gain is given there because the integrator's gm was not measured at those corners.
+The unity gain is gm |dF/dvtrk| / (2π Ct Kvco), with Ct at 5 pF times `cscale`, because the zero of Rz and Ct cancels the legs' filter pole, and the main loop, near 10 MHz, returns the ring's move to vctrl through Kvco. The integrator's gm and offset are the design runs of 40eb79f, which still hold because the track block and its load have not changed. The sign of the outer loop was checked on the full circuit on 40eb79f. At ss and ss_lowrc no unity gain is given, because the integrator's gm was not measured at those corners.
 
-On 40eb79f, from the lock point at tt and N = 16, 42.8 mV above `vpre`, the outer loop settled to within 1 mV in about 150 us, and over a 0.5 ms temperature ramp vctrl lagged by about 18 mV at tt, 38 mV at ss and 15 mV or less with fast devices. These were not run again. At half the unity gain the settling takes about twice as long and the lag is about twice as large (estimate).
+On 40eb79f, where the ring moved 11.4 GHz/V with `vtrk` at tt, the outer loop settled to within 1 mV in about 150 us from the lock point at tt and N = 16, 42.8 mV above `vpre`, and over a 0.5 ms temperature ramp vctrl lagged by about 18 mV at tt, 38 mV at ss and 15 mV or less with fast devices. These were not run again. The present unity gains are 0.77 and 0.77 of those at tt and ss_cold, and 0.79 at ff_hot, so the settling and the lag are about 1.3 times as large (estimate).
 
-The path adds little noise. At tt in band 9, the ring bench's band for N = 16, the legs' current noise at 1 MHz is 2.900e-21 A^2/Hz with the tracking path active and 2.834e-21 A^2/Hz with the tracking half's gate tied to `pcopy` as a part of the fixed mirror (+2.3 %), and at 100 MHz it is 2.322e-21 A^2/Hz in both (schematic, the noise deck of `make ring CORNER=tt` on 0b1ebe7, and a copy of it with the gate tied, design run). On 40eb79f, with half of the local diode's current in the tracking half, band 4 read +8 %. The `model` bench at tt on 40eb79f gave a random jitter of 1.630 ps (estimate) against 1.664 ps in the CI run of 5428480. The `model`, `loop` and `inlock` benches at tt on 40eb79f and 08568ad gave the range and overlap within 0.02 % of the release, a bandwidth of 9.692 to 10.059 MHz, 0.726 dB of peaking, a lock time of 2.262 us, `lock_typical` 2.116 ps, in-lock spurs of -82.72, -78.386 and -84.45 dBc, power of 1.427, 1.685 and 1.924 mW, and model errors of 6.49, 5.35 and 3.67 % at N = 14, 16 and 18.
+The path adds little noise. At tt in band 9, the ring bench's band for N = 16, the legs' current noise at 1 MHz is 2.900e-21 A^2/Hz with the tracking path active and 2.834e-21 A^2/Hz with the tracking part's gate tied to `pcopy` as a part of the fixed mirror (+2.3 %), and at 100 MHz it is 2.322e-21 A^2/Hz in both (schematic, the noise deck of `make ring CORNER=tt` on 0b1ebe7, with 20 of the 40 fins in the tracking part, and a copy of it with the gate tied, design run). The larger tracking part of cccd726 was not run in the noise deck, and the random jitter of the model bench in the closing sign-off run includes it. On 40eb79f, with half of the local diode's current in the tracking part, band 4 read +8 %. The `model` bench at tt on 40eb79f gave a random jitter of 1.630 ps (estimate) against 1.664 ps in the CI run of 5428480. The `model`, `loop` and `inlock` benches at tt on 40eb79f and 08568ad gave the range and overlap within 0.02 % of the release, a bandwidth of 9.692 to 10.059 MHz, 0.726 dB of peaking, a lock time of 2.262 us, `lock_typical` 2.116 ps, in-lock spurs of -82.72, -78.386 and -84.45 dBc, power of 1.427, 1.685 and 1.924 mW, and model errors of 6.49, 5.35 and 3.67 % at N = 14, 16 and 18.
 
 The path does not mend the leak of the legs' filtered gate. With `hold` low, `nf` sits 0.167, 0.244 and 0.138 mV under its level with `hold` high at tt, ff_hot and ss_cold, and the legs' current falls 0.21, 0.24 and 0.20 % (design runs between 8602d01 and 08568ad).
 
@@ -375,7 +388,7 @@ The plan writes the drift margin as O/2 - (one count of the final band compariso
 | leg-bias drift after release | -0.24 % | the legs' current at ff_hot through the leg-gate leak, taken in full as frequency |
 | margin | +0.57 % | |
 
-The Kvco of the `vpre` term is the tt figure, and the term grows in proportion where Kvco is larger. After the loop closes the tracking path re-centres vctrl on `vpre`, so the last two terms, the moves of supply and temperature, are spent from the tracking range and from the half window, not from O/2. What is left of vctrl's excursion is the integrator's offset (up to 6.5 mV) plus its lag behind the ramp (up to 38 mV at ss over a 0.5 ms ramp), about 45 mV against a half window of 100 mV. These are figures of 40eb79f. At the present outer-loop gain the lag is about twice as large, about 76 mV at ss, so the excursion reaches about 83 mV against the half window of 100 mV (estimate). The supply term was not measured again on this ring. The first ring moved 0.07 %/mV with `vddq`, so `vddq` must be held steady after calibration. The rows `drift_margin` and `drift_phase_error` are not built yet and stand in `signoff/pending`.
+The Kvco of the `vpre` term is the tt figure, and the term grows in proportion where Kvco is larger. After the loop closes the tracking path re-centres vctrl on `vpre`, so the last two terms, the moves of supply and temperature, are spent from the tracking range and from the half window, not from O/2. What is left of vctrl's excursion is the integrator's offset (up to 6.5 mV) plus its lag behind the ramp (up to 38 mV at ss over a 0.5 ms ramp), about 45 mV against a half window of 100 mV. These are figures of 40eb79f. At the present outer-loop gain the lag is about 1.3 times as large, about 49 mV at ss, so the excursion reaches about 56 mV against the half window of 100 mV (estimate). The supply term was not measured again on this ring. The first ring moved 0.07 %/mV with `vddq`, so `vddq` must be held steady after calibration. The rows `drift_margin` and `drift_phase_error` are not built yet and stand in `signoff/pending`.
 
 ## Simulation
 

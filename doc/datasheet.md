@@ -72,11 +72,11 @@ The top cell is the subcircuit `pll`. It holds every analog block but not the co
 
 The nets between the blocks (`up`, `upb`, `dn`, `dnb`, `fb`, `ckdiv2`, `ckdiv2b`) each carry `cwire` of wire load inside the cell, and the tracking block loads `vtrk` itself. Note that the ring nodes `p0` to `p7` and the tap are internal, and you reach the phases only through the buffers.
 
-Inside `pll` the ring has a port `vtrk` after `hold` (`ring vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk p0 ... p7 tap`, and `vtrk` before `vgnd` on `ring_legs`). It is the gate of the tracking half of the P mirror that copies the bias into the legs' local diode, and the tracking block drives it.
+Inside `pll` the ring has a port `vtrk` after `hold` (`ring vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk p0 ... p7 tap`, and `vtrk` before `vgnd` on `ring_legs`). It is the gate of the tracking part (32 of 40 fins) of the P mirror that copies the bias into the legs' local diode, and the tracking block drives it.
 
 | Pin | Block | Direction | Function |
 |---|---|---|---|
-| `vtrk` | `ring` | in | Gate of the legs' tracking half. A lower `vtrk` raises the legs' current and the ring's frequency |
+| `vtrk` | `ring` | in | Gate of the legs' tracking part. A lower `vtrk` raises the legs' current and the ring's frequency |
 | `vddq` | `track` | supply | Quiet supply, which also holds the far end of the tracking capacitor |
 | `vss` | `track` | supply | Ground |
 | `vctrl` | `track` | in | Control voltage, compared with `vpre` |
@@ -290,6 +290,6 @@ Sign-off runs the spacing seeds and start-ups at 3.5 GHz alone. There `startup_n
 
 The Kvco spread across the window reaches 13.99 % at ss, 105 °C, 0.665 V and passives at 0.85, and 10.05 % at the ss corner (bands 1 to 15), over the plan's 10 %. The fine leg's share of the ring current reaches 34.26 % at ff, 105 °C, 0.665 V and passives at 1.15, over the plan's 33 %. Both are schematic design runs on the ring of be322d1, the spread from staircases at 0.225, 0.325 and 0.425 V and the share from the legs' operating point.
 
-At a fixed band and control voltage the upper bands move by -4 to -12 % from -20 to 105 °C (band 15 at 0.425 V, -3.6 to -11.9 % over the box), and that move is left to the tracking path. The tracking path's range was measured on 40eb79f, before the ring's threshold current was merged, when the tracking half carried half of the local diode's current. It now carries about 30 %, so the range is smaller by roughly that ratio, and it has not been measured again. The rows `drift_margin` and `drift_phase_error` are not built, and neither is the controller's side of drift: relock at reset, the 64-cycle final band comparison (the controller counts 16 cycles, one count 0.89 % at N = 14) and a lock detector that withholds `locked` at small errors.
+At a fixed band and control voltage the upper bands move by -4 to -12 % from -20 to 105 °C (band 15 at 0.425 V, -3.6 to -11.9 % over the box), and that move is left to the tracking path. The tracking part carries about 48 % of the local diode's current at tt. From the preset it moves band 15 by -20.0 to -24.0 % and by +24.3 to +43.4 % at the ends of `vtrk` at tt, ss, ss_cold and ff_hot, and by -23.1 % and +15.3 % at ss_lowrc, against the about 15.5 % that the ring's move over temperature and the band grid need (schematic, `make track-range` on cccd726). The rows `drift_margin` and `drift_phase_error` are not built, and neither is the controller's side of drift: relock at reset, the 64-cycle final band comparison (the controller counts 16 cycles, one count 0.89 % at N = 14) and a lock detector that withholds `locked` at small errors.
 
 The supply term of the drift budget has not been measured on this ring. The first ring moved 0.07 %/mV with `vddq` at tt, which the tracking path must absorb as well, so you must hold `vddq` steady after calibration.

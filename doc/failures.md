@@ -177,10 +177,12 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Spacing probe too short.** Slow and cold, band 0 at 2.46 GHz gave two rising edges in the 1 ns probe window. A band too slow for it is probed again over 3 ns.
 - **Ring table's operating point read as a step abort.** Band 10 at 0.200 V slow and cold failed its operating point with a 10 GOhm node shunt, and its log's "timestep too small" made the whole table restart at a smaller step. The table tells the two apart, and the ring deck's shunt is 1 GOhm, which moved frequency by +0.019 to +0.043 % where both converged.
 
+- **Supplies at 0 V under uic.** With `uic` a node without an initial condition starts at 0 V, including a supply, and a capacitor on that supply keeps the charge it has at the start. The tracking capacitor, 5 pF from `vtrk`'s zero resistor to `vddq`, was started at its preset against a 0 V `vddq`, so its far end rose to about 1.04 V with the supply and lifted `vtrk` near 1 V, which turned the tracking part of the legs' copy off for every transient of the loop, in-lock, psij, spacing and ring benches and the ISF tool. The ring bench read the ring slowing about 0.8 %/ns and a virtual-ground pole of 82 to 92 MHz in place of about 490 MHz (`make ring` on 0b1ebe7). A deck of the bias, the legs and the track block alone held `vtrk` at 0.98 V at 1 ns and 0.90 V at 100 ns against its preset of 0.339 V, and 0.333 V at 100 ns with `vddq` started at its level (design run on 77a4d05). Every deck that runs with `uic` now starts its supplies and `en` at their level. The figures of sign-off runs before 6d620d3 come from loops whose tracking part was off.
+
 ## Tracking path
 
 - **Integrator tail switched off by `hold`.** Its inner nodes floated while `hold` was high, and the loop's operating point failed. The tail stays on, and its nanoamperes into the closed preset switch move `vtrk` by microvolts.
 - **Preset through NMOS switches with 15 pF.** After power-up the tracking capacitor sits near `vddq`, and NMOS switches passed only about 18 uA, so the legs were still 22 % off at 250 ns. Transmission gates left 1.3 %. A 5 pF capacitor with a 12 MOhm zero resistor lets the legs settle in 123.6 ns at tt.
 - **Two-finger integrator outputs.** The outputs' offset reached +29 mV fast and hot with low-Vt devices and +9 to +12 mV with regular-Vt ones. Four-finger regular-Vt stacks hold it within -6.5 to +6.2 mV.
 - **Leg-gate leak, attempt 1.** A bypass from a replica node with the same leakage drop, fed from the local diode through a proportionally larger resistor, would charge the filter capacitor through that resistor, and start-up would take that many times 60 us. A 400 kOhm filter resistor raised the legs' noise at 1 MHz from 1.38e-21 to 3.10e-21 A^2/Hz. Neither was kept, and the leak stays open.
-- **Tracking range after the threshold branch was merged.** With the threshold branch in the local diode, the tracking half carries about 30 % of the diode's current in place of half. With it off, band 15 falls only 11.7 to 13.6 % from the preset at the five corners, under the about 15.5 % that the ring's cooling after calibration hot and the band grid need, and at ss_lowrc band 15 rises only 12.4 % with `vtrk` at its low end (`make track-range` on 07bb4f4 and 71897e7). Not yet mended. Lowering needs a larger share of the local diode's current in the tracking half, and the cause of the short raise at ss_lowrc is not traced.
+- **Tracking range after the threshold branch was merged.** With the threshold branch in the local diode, a tracking part of 20 of the copy's 40 fins carried about 30 % of the diode's current in place of half. With it off, band 15 fell only 11.7 to 13.6 % from the preset at the five corners, under the about 15.5 % that the ring's cooling after calibration hot and the band grid need, and at ss_lowrc band 15 rose only 12.4 % with `vtrk` at its low end (`make track-range` on 07bb4f4 and 71897e7). The tracking part now has 32 of the 40 fins, which leaves the preset unchanged, and band 15 falls 20.0 to 24.0 % and rises 15.3 % at ss_lowrc and 24.3 % or more elsewhere (`make track-range` on cccd726). At ss_lowrc the tracking devices run out of drain headroom at the low end of `vtrk`.
