@@ -27,30 +27,30 @@ The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide
 
 Every row of the specification at every corner, with its figure and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason. The Roavel datasheet in `doc/` gathers these rows with the operating conditions, the ports and registers of the IP, its power, jitter and plots, and its known limitations.
 
-The figures come from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once). Its spec stage ended `OPEN` with 24 of 26 items passed: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. The run's faults stage had not ended when this page was written (see Planted faults). The lock check passed.
+The figures come from the closing sign-off run of 378af88 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once). It is the first run whose transient decks start their supplies at their level, so the loop's tracking part sits at its preset, where in earlier runs it was off (see the design failures). Its spec stage ended `OPEN` with 24 of 26 items passed after 9134 s: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. Its faults stage and the unit tests were still running when this page was written (see Planted faults). The lock check passed.
 
 | Row | Limit | tt | ss | ss_cold | ss_lowrc | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | range_low | at most 3.5 GHz | 2.81 | 2.558 | 2.523 | 3.258 | 3.191 | schematic, `model` bench ring table (band 0 at 0.200 V) |
 | range_high | at least 4.5 GHz | 5.513 | 4.792 | 5.219 | 5.659 | 5.737 | schematic, as above (band 15 at 0.450 V) |
-| band_overlap | at least 3 % | 9.843 | 7.895 | 11.84 | 5.859 | 6.854 | schematic, as above |
-| bandwidth_low | at least 5 MHz | 9.255 | 9.17 | 10.07 | 9.474 | 9.075 | model, `model` bench (block benches at the corner, then `roavel_model report`) |
-| bandwidth_high | at most 15 MHz | 9.967 | 10.53 | 10.47 | 9.824 | 9.817 | model, as above |
-| peaking | at most 1.5 dB | 0.7493 | 0.6246 | 0.5864 | 0.9296 | 0.9573 | model, as above |
-| lock_time | at most 3 us | 2.07 | 1.99 | 2.606 | 1.926 | 1.974 | model, lock from reset with band search and calibration, worst of the three rates |
-| lock_typical | at most 10 ps, tt | 2.132 |  |  |  |  | `loop` bench settling run, 48 cycles from the preset |
-| lock_corners | at most 10 ps | 2.132 | 1.621 | 0.2093 | 2.624 | 3.439 | as above |
-| ref_spur | at most -32 dBc | -75.7 | -74.49 | -70.95 | -59.03 | -56.9 | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
-| ref_spur_stretch | -35 dBc, stretch | -75.7 | -74.49 | -70.95 | -59.03 | -56.9 | as above |
-| power | at most 20 mW, tt | 1.99 |  |  |  |  | `inlock` bench, worst of the three rates |
+| band_overlap | at least 3 % | 9.843 | 7.895 | 11.84 | 5.859 | 6.853 | schematic, as above |
+| bandwidth_low | at least 5 MHz | 9.255 | 9.295 | 9.296 | 9.474 | 9.074 | model, `model` bench (block benches at the corner, then `roavel_model report`) |
+| bandwidth_high | at most 15 MHz | 9.968 | 10.53 | 10.07 | 9.824 | 9.817 | model, as above |
+| peaking | at most 1.5 dB | 0.7493 | 0.619 | 0.6184 | 0.9296 | 0.9574 | model, as above |
+| lock_time | at most 3 us | 2.222 | 2.274 | 2.534 | 1.878 | 1.962 | model, lock from reset with band search and calibration, worst of the three rates |
+| lock_typical | at most 10 ps, tt | 2.131 |  |  |  |  | `loop` bench settling run, 48 cycles from the preset |
+| lock_corners | at most 10 ps | 2.131 | 1.604 | 0.1828 | 2.648 | 3.451 | as above |
+| ref_spur | at most -32 dBc | -73.94 | -75.06 | -71.12 | -57.81 | -56.32 | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
+| ref_spur_stretch | -35 dBc, stretch | -73.94 | -75.06 | -71.12 | -57.81 | -56.32 | as above |
+| power | at most 20 mW, tt | 1.975 |  |  |  |  | `inlock` bench, worst of the three rates |
 | lock_count | 0 | 0 | 0 | 0 | 0 | 0 | `inlock` bench, every rate |
 | lock_correction | 1 | 1 | 1 | 1 | 1 | 1 | `inlock` bench, every rate |
-| model_agreement | at most 20 % | 5.438 | 8.183 | 4.97 | 11.79 | 10.1 | `inlock` bench, the model against the six edges after the 100 ps step, worst rate |
-| random_jitter | at most 4 ps rms, tt | 1.814 |  |  |  |  | estimate, `model` bench: `.noise` and the ring ISF shaped by the linear loop, worst rate |
-| random_jitter_stretch | 3 ps rms, tt, stretch | 1.814 |  |  |  |  | as above |
-| phase_spacing | at most 2.5 ps | 1.513 | 1.357 | 1.736 | 1.327 | 1.767 | schematic, `spacing` bench, 10 mismatch seeds at 3.5 GHz, no trim |
-| supply_jitter | at most 2 ps pp, ss |  | 0.3415 |  |  |  | estimate from the ISF, `psij` bench (schematic) |
-| supply_jitter_agreement | at most 20 %, ss |  | 2.733 |  |  |  | `psij` bench, ISF against direct ripple transients |
+| model_agreement | at most 20 % | 5.001 | 7.756 | 4.563 | 11.4 | 9.848 | `inlock` bench, the model against the six edges after the 100 ps step, worst rate |
+| random_jitter | at most 4 ps rms, tt | 1.818 |  |  |  |  | estimate, `model` bench: `.noise` and the ring ISF shaped by the linear loop, worst rate |
+| random_jitter_stretch | 3 ps rms, tt, stretch | 1.818 |  |  |  |  | as above |
+| phase_spacing | at most 2.5 ps | 1.513 | 1.358 | 1.736 | 1.327 | 1.767 | schematic, `spacing` bench, 10 mismatch seeds at 3.5 GHz, no trim |
+| supply_jitter | at most 2 ps pp, ss |  | 0.3469 |  |  |  | estimate from the ISF, `psij` bench (schematic) |
+| supply_jitter_agreement | at most 20 %, ss |  | 3.597 |  |  |  | `psij` bench, ISF against direct ripple transients |
 | logic_bench | 0 failures, tt | 0 |  |  |  |  | `logic` bench around the model |
 | logic_reset | 0, tt | 0 |  |  |  |  | `logic` bench, Icarus reset test |
 | flow_setup_slack | at least 0 ns | 0.00039 |  |  |  |  | routed layout, `flow` bench |
@@ -58,15 +58,15 @@ The figures come from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash 
 | flow_violations | 0 | 0 |  |  |  |  | as above |
 | pump_charge (own row) | at most 0.2 fC | 0.0627 | 0.073 | 0.0532 | 0.1017 | 0.0956 | schematic, `pump` bench, worst of three codes and three levels |
 
-The pump bench at all 16 box points read at most 0.1312 fC on a7b1772 (see Crossings).
+The pump bench at all 16 box points read at most 0.1311 fC on a7b1772 (see Crossings).
 
 | In-lock run (schematic) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| tt: spur (dBc), power (mW), model error (%) | -77.4001, 1.5009, 5.4376 | -76.5818, 1.7305, 4.5109 | -75.6956, 1.9903, 3.0743 |
-| ss: spur (dBc), power (mW), model error (%) | -74.4894, 1.4863, 8.1827 | -77.1192, 1.7644, 4.6319 | -76.0478, 2.0866, 3.7677 |
-| ss_cold: spur (dBc), power (mW), model error (%) | -71.4319, 1.1688, 4.9695 | -70.9458, 1.3641, 0.0344 | -74.3990, 1.6166, 1.0976 |
-| ss_lowrc: spur (dBc), power (mW), model error (%) | -63.7546, 1.9893, 11.7898 | -60.0326, 2.2670, 9.7032 | -59.0328, 2.6358, 7.7486 |
-| ff_hot: spur (dBc), power (mW), model error (%) | -56.8983, 2.2204, 10.1006 | -57.8600, 2.4791, 8.0127 | -58.0818, 2.8194, 6.6603 |
+| tt: spur (dBc), power (mW), model error (%) | -75.298, 1.4854, 5.0006 | -74.8961, 1.715, 4.1111 | -73.9381, 1.9747, 2.5293 |
+| ss: spur (dBc), power (mW), model error (%) | -75.0565, 1.4711, 7.7564 | -76.7043, 1.7492, 4.1908 | -75.274, 2.0713, 3.4525 |
+| ss_cold: spur (dBc), power (mW), model error (%) | -71.6293, 1.1569, 4.5627 | -71.1171, 1.352, 0.905 | -74.2821, 1.6046, 0.7382 |
+| ss_lowrc: spur (dBc), power (mW), model error (%) | -61.4934, 1.9642, 11.4019 | -58.4854, 2.2415, 9.2103 | -57.8118, 2.6104, 7.367 |
+| ff_hot: spur (dBc), power (mW), model error (%) | -56.3215, 2.1997, 9.8482 | -57.0456, 2.4583, 7.6991 | -57.3589, 2.7986, 6.3703 |
 
 The spur is largest with fast devices and passives at 0.85 (-56.9 dBc at ff_hot), 24.9 dB inside the row. The ring bench has no row, so sign-off does not run it. `make ring CORNER=tt` on bd66a2a gave 1.400 mW for the ring at 4 GHz, 0.825 ps of worst rise/fall asymmetry, a virtual-ground pole of 491 MHz, start-up in 1.453 ns, a fine-leg share of 29.54 % and bands 2, 5 and 9 for the three rates (see the ring's row under Design for ss_cold and ff_hot).
 
@@ -283,19 +283,20 @@ The table was generated by `make crossings` on 6168917, from 36 runs made on 941
 
 ## CPU cost
 
-The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs and of the ISF tool's calls, read from the closing sign-off run of e7c7f89 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, four runs at once). The make-crossings runs shared the machine's other four cores for the first hour of that run. Its spec stage had ended when this page was written, and its faults stage had not, so the four planted faults are not in the table.
+The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs and of the ISF tool's calls, read from the closing sign-off run of 378af88 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, four runs at once). For its first 53 minutes, while the model bench ran at the five corners and the first in-lock runs started, `make crossings` ran on the machine's other four cores and was then stopped, so those runs carry a shared machine. The model bench at tt read 3078 s here, 2436 s in a run of that bench alone at tt on the same circuits with six other runs on the machine, and 1301 s in the closing run of e7c7f89.
 
 | Bench, CPU in s (in-lock: N = 14, 16, 18) | tt | ss | ss_cold | ss_lowrc | ff_hot | Sum (core-min) |
 |---|---|---|---|---|---|---|
-| `flow` | 554 |  |  |  |  | 9.2 |
-| `inlock` | 467, 472, 461 | 495, 509, 569 | 449, 500, 506 | 461, 472, 470 | 486, 475, 443 | 120.6 |
-| `loop` | 495 | 464 | 459 | 438 | 466 | 38.7 |
-| `model` | 1301 | 937 | 1138 | 1162 | 1259 | 96.6 |
-| `psij` |  | 1224 |  |  |  | 20.4 |
-| `pump` | 89 | 68 | 73 | 72 | 74 | 6.3 |
-| `spacing` | 439 | 409 | 437 | 474 | 467 | 37.1 |
+| `flow` | 1015 |  |  |  |  | 16.9 |
+| `inlock` | 792.7, 808, 774.1 | 697.2, 806.9, 894.4 | 762.3, 833.4, 857 | 830.5, 807, 759.5 | 813.4, 714.1, 711.2 | 197.7 |
+| `logic` | not printed |  |  |  |  | |
+| `loop` | 909 | 855 | 965 | 836 | 877 | 74.0 |
+| `model` | 3078 | 1947 | 2442 | 2385 | 2238 | 201.5 |
+| `psij` |  | 2275 |  |  |  | 37.9 |
+| `pump` | 134 | 116 | 135 | 123 | 115 | 10.4 |
+| `spacing` | 703 | 655 | 698 | 723 | 769 | 59.1 |
 
-The benches alone read 328.9 core-minutes, against 200 for the benches and faults together. At five corners the in-lock bench costs about 24 core-minutes a corner and the model bench about 19, so CI is over its budget until the steps of the in-lock runs and the ring table are raised and the ring table is cut to five levels. The excess stands in `signoff/pending`. In the three-corner release the benches and faults read 175.6 core-minutes at four runs at once and 205.6 and 210.6 at eight (CI runs of 5428480 and 7eeff0b).
+The benches read 597.6 core-minutes, before the four faults, whose stage was still running when this page was written, against 200 for the benches and faults together and 328.9 for the benches of e7c7f89. Besides the shared machine, the in-lock runs cost more: 697 to 894 s a run after the crossings had stopped, against 443 to 569 s in e7c7f89, where the loop's tracking part was off. The cause was not traced. The excess stands in `signoff/pending`, and the steps of the in-lock runs and the ring table, the five-level ring table and shorter fault benches are the levers still to take.
 
 ## Design
 
@@ -424,7 +425,7 @@ Four slips that a designer could make are planted by the `faults` check of `sign
 
 With the redesigned ring the `leg_gate_unfiltered` slip no longer gives a figure: the ISF tool stops on its own sign check (correlation 0.46 on `p0` against 0.50) in the model bench at tt, so the row reads no value and sign-off counts no catch (`signoff sim signoff/roavel.toml model --corner tt` on a copy of 7d6649b with the patch). Two further slips of the legs' bias were tried with the tool alone (`roavel_isf ring` at tt, band 5, 0.3551 V, on patched copies of 0b1ebe7, about 390 s of CPU each). With `Rf` written 4 Ohm the ring ran at a period of 257.5 ps against 248.7 ps, with an edge-fit residual of 410 fs against 3.0 fs, and the tool stopped on its sign check (0.42). With `Cf` written 15 fF the filtered gate took the start-up kick of the virtual ground, the ring ran at 156.0 ps, and the tool stopped on its sign check (0.11). The clean ring passed the same call with a linearity of 6.0 % on `p0` and the legs and bias at -86.1 dBc/Hz at 1 MHz (estimate). A slip behind the filter, the tracking capacitor `Ct` written 5 fF, read -87.1 dBc/Hz, because the filter removes the tracking path's noise as it removes the bias's. The fault stands in `signoff/pending` until a bench that reads the legs' bias noise directly catches the slip. The figures in the table are those of the previous ring.
 
-The pump and logic figures with a fault come from design runs on 6b49f8e, each on a copy of the project with the patch applied by `patch -p1`. The pump figures (schematic) come from `signoff sim signoff/roavel.toml pump --corner C` at tt, ss and ff, and the logic figures from both `bash benches/logic.sh` and `signoff sim signoff/roavel.toml logic`. The figures without a fault come from the same commands on a clean copy of 6b49f8e. The random-jitter figures (estimates from the model and the schematic) come from `signoff sim signoff/roavel.toml model --corner tt` on a patched copy of 6f7bb5a, and without the fault from the wire-load run of the same bench at 0.15 fF on 6f7bb5a, which is the tt corner itself. The flow figures come from `signoff sim signoff/roavel.toml flow --corner tt` on a patched copy of c125c67.
+On 0b1ebe7, the circuits of this release but for the tracking part's split and the decks' supply start, `upb_from_up` read 0.5299 fC at tt against 0.0627 fC without it, and `lock_window_long` failed 21 cases (`signoff sim signoff/roavel.toml pump --corner tt` and `signoff sim signoff/roavel.toml logic` on patched copies, design runs). The pump and logic figures with a fault come from design runs on 6b49f8e, each on a copy of the project with the patch applied by `patch -p1`. The pump figures (schematic) come from `signoff sim signoff/roavel.toml pump --corner C` at tt, ss and ff, and the logic figures from both `bash benches/logic.sh` and `signoff sim signoff/roavel.toml logic`. The figures without a fault come from the same commands on a clean copy of 6b49f8e. The random-jitter figures (estimates from the model and the schematic) come from `signoff sim signoff/roavel.toml model --corner tt` on a patched copy of 6f7bb5a, and without the fault from the wire-load run of the same bench at 0.15 fF on 6f7bb5a, which is the tt corner itself. The flow figures come from `signoff sim signoff/roavel.toml flow --corner tt` on a patched copy of c125c67.
 
 With `upb_from_up` the detector's up and dn pulses still agree within 0.6 ps at every corner. The charge comes from the pump's up steering pair, whose vctrl switch turns off only after its dummy switch has turned on again, which now waits for the late rise of `upb`. Every code and level of the pump bench gives a net up charge, from 0.21 fC at code 9 to 0.49 fC at code 20 at tt. With `lock_window_long` every case that needs `locked` fails: the nine locks from reset, the two reachable targets at the reach, the 0.7 % off-frequency case, relock, the overrides and the seven resets. The unreachable targets, the bias wait, the registers and the calibration codes still pass, and the Icarus reset test reads no unknown output.
 
