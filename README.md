@@ -27,7 +27,7 @@ The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide
 
 Every row of the specification at every corner, with its figure and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason. The Roavel datasheet in `doc/` gathers these rows with the operating conditions, the ports and registers of the IP, its power, jitter and plots, and its known limitations.
 
-The figures come from the closing sign-off run of 378af88 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once). It is the first run whose transient decks start their supplies at their level, so the loop's tracking part sits at its preset, where in earlier runs it was off (see the design failures). Its spec stage ended `OPEN` with 24 of 26 items passed after 9134 s: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. Its faults stage and the unit tests were still running when this page was written (see Planted faults). The lock check passed.
+The figures come from the closing sign-off run of 378af88 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once). It is the first run whose transient decks start their supplies at their level, so the loop's tracking part sits at its preset, where in earlier runs it was off (see the design failures). Its spec stage ended `OPEN` with 24 of 26 items passed after 9134 s: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. In its faults stage `upb_from_up`, `lock_window_long` and `flow_router_cut_short` were caught, and `leg_gate_unfiltered`, which stands in `signoff/pending`, and the unit tests were still running when this page was written (see Planted faults). The lock check passed.
 
 | Row | Limit | tt | ss | ss_cold | ss_lowrc | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -296,7 +296,7 @@ The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspi
 | `pump` | 134 | 116 | 135 | 123 | 115 | 10.4 |
 | `spacing` | 703 | 655 | 698 | 723 | 769 | 59.1 |
 
-The benches read 597.6 core-minutes, before the four faults, whose stage was still running when this page was written, against 200 for the benches and faults together and 328.9 for the benches of e7c7f89. Besides the shared machine, the in-lock runs cost more: 697 to 894 s a run after the crossings had stopped, against 443 to 569 s in e7c7f89, where the loop's tracking part was off. The cause was not traced. The excess stands in `signoff/pending`, and the steps of the in-lock runs and the ring table, the five-level ring table and shorter fault benches are the levers still to take.
+The benches read 597.6 core-minutes, before the four faults, whose CPU was not read because their stage was still running when this page was written, against 200 for the benches and faults together and 328.9 for the benches of e7c7f89. Besides the shared machine, the in-lock runs cost more: 697 to 894 s a run after the crossings had stopped, against 443 to 569 s in e7c7f89, where the loop's tracking part was off. The cause was not traced. The excess stands in `signoff/pending`, and the steps of the in-lock runs and the ring table, the five-level ring table and shorter fault benches are the levers still to take.
 
 ## Design
 

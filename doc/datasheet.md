@@ -138,7 +138,7 @@ The table gives the five corners from the closing sign-off run of 378af88. The l
 
 The table gives every row of the specification and the project's own row `pump_charge`. Each figure is in the unit of its limit. A limit marked tt or ss applies at that corner alone, and a stretch row is printed but gates nothing. Model figures come from the C++ loop model with parameters measured by the schematic block benches at the corner. Schematic figures come from the pre-layout transistors with estimated wire loads. The flow rows come from one run that times the slow and fast Liberty corners together, and their figure stands in the tt column.
 
-The closing sign-off run of 378af88 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME) judged every row at the five corners. Its spec stage ended `OPEN` with 24 of 26 items passed, every row of the table met, and its faults stage was still running when this page was written. The two drift rows are not built and stand in the pending list, and the last column names the pending items that bear on a row.
+The closing sign-off run of 378af88 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME) judged every row at the five corners. Its spec stage ended `OPEN` with 24 of 26 items passed, every row of the table met, and in its faults stage three of the four planted faults were caught while the fourth, which stands in the pending list, was still running when this page was written. The two drift rows are not built and stand in the pending list, and the last column names the pending items that bear on a row.
 
 <!-- figures begin -->
 | Row | Limit | tt | ss | ss_cold | ss_lowrc | ff_hot | Source | Run | Pending item |
