@@ -229,7 +229,7 @@ Npcopya pcopy pcopy pcopym vddq pmos_lvt l=20n nfin=40 $ diode of the copy
 Npcopyb pcopym pcopy vddq vddq pmos_lvt l=20n nfin=40
 Npdrva nloc pcopy pdrvm vddq pmos_lvt l=20n nfin=8 $ fixed fifth of the 1:1 copy into the local diode
 Npdrvb pdrvm pcopy vddq vddq pmos_lvt l=20n nfin=8
-Ntrka nloc vtrk trkm vddq pmos_lvt l=20n nfin=32 $ tracking part: at 20 of 40 fins it moved band 15 by -11.7 % and +12.4 % at worst, under the ring's 13.5 % over temperature
+Ntrka nloc vtrk trkm vddq pmos_lvt l=20n nfin=32 $ tracking part: band 15 moves -20 % and +15.3 % at worst over the corners, past its 11.7 % move over temperature and the grid
 Ntrkb trkm vtrk vddq vddq pmos_lvt l=20n nfin=32
 Nloca nloc nloc locm vss nmos_lvt l=20n nfin=66 $ copy and threshold branch together at the bias diode's density
 Nlocb locm nloc vss vss nmos_lvt l=20n nfin=66

@@ -11,7 +11,7 @@ ren en_src en 1k
 * supplies at their level from the start
 * Under uic a node without an initial condition starts at 0 V, and a capacitor on a
 * supply keeps that charge as the supply steps up. The tracking capacitor on vddq
-* then lifted vtrk near 1 V and turned the tracking half of the legs' copy off.
+* then lifted vtrk near 1 V and turned the tracking part of the legs' copy off.
 .ic v(vddq)={vdd} v(vddl)={vdd_lane} v(en)={vdd}
 vb0 b0_src 0 {band0*vdd}
 rb0 b0_src b0 1k
