@@ -184,23 +184,32 @@ def bias_point(folder):
     return initial
 
 
-def noise(folder, band, vground, quiet_level=None):
-    """Leg current noise at 1 MHz and 100 MHz with the filter active, in A^2/Hz."""
-    title = "noise_own" if quiet_level is not None else "noise_bias"
+def noise(folder, band, vground, quiet_level=None, input_level=None):
+    """Leg current noise at 1 MHz and 100 MHz with the filter active, in A^2/Hz.
+
+    quiet_level puts a noiseless source at nbias in place of the bias block, and input_level
+    one at the filter's input. The result holds nbias, the filter input and both densities.
+    """
+    title = "noise_own" if quiet_level is not None else "noise_input" if input_level is not None else "noise_bias"
     lines = NOISE.read_text().splitlines()
-    index = lines.index("* chooses the gate bias: the bias block, or a noiseless source at its level.")
+    index = lines.index("* source at the filter's input.")
     lines[index + 1:index + 1] = [*ng.header_lines(), *ng.netlist_lines(BLOCKS), f".include {BIAS}"]
     values = " ".join(f"band{k}={b}" for k, b in enumerate(bits(band)))
     quiet = 0 if quiet_level is None else 1
     level = 0.33 if quiet_level is None else quiet_level
-    lines = [f".param {values} level={CENTRE} vground={vground:.4f} quiet={quiet} quiet_level={level:.6f}"
+    held = 0 if input_level is None else 1
+    input_value = 0.3 if input_level is None else input_level
+    lines = [f".param {values} level={CENTRE} vground={vground:.4f} quiet={quiet} quiet_level={level:.6f} "
+             f"quiet_input={held} input_level={input_value:.7f}"
              if line.startswith(".param band0=") else line for line in lines]
     log = ng.run(folder, title, "\n".join(lines) + "\n")
     spectra = [float(v) for v in re.findall(r"^onoise_spectrum = ([-+0-9.eE]+)", log, re.M)]
-    m = re.search(r"^v\(nbias\) = ([-+0-9.eE]+)", log, re.M)
-    if len(spectra) != 2 or not m:
-        raise MeasureError(f"{title}: expected two noise points and the bias level")
-    return float(m.group(1)), spectra[0] ** 2, spectra[1] ** 2
+    levels = {node: re.search(rf"^v\({re.escape(node)}\) = ([-+0-9.eE]+)", log, re.M)
+              for node in ("nbias", "xlegs.nloc")}
+    if len(spectra) != 2 or not all(levels.values()):
+        raise MeasureError(f"{title}: expected two noise points and the bias levels")
+    return {"nbias": float(levels["nbias"].group(1)), "input": float(levels["xlegs.nloc"].group(1)),
+            "1mhz": spectra[0] ** 2, "100mhz": spectra[1] ** 2}
 
 
 def simulate(folder, title, build, columns, step=MAX_STEP):
@@ -398,12 +407,12 @@ def main():
     figures["buffers_power_mw"] = full["buffer_power"] * 1e3
 
     # leg current noise at 4.0 GHz, filter active, with the bias block and with a quiet gate bias
-    level, bias_1m, bias_100m = noise(folder, centre, full["vgnd"])
-    _, own_1m, own_100m = noise(folder, centre, full["vgnd"], quiet_level=level)
-    figures["leg_noise_bias_1mhz_a2hz"] = bias_1m
-    figures["leg_noise_bias_100mhz_a2hz"] = bias_100m
-    figures["leg_noise_own_1mhz_a2hz"] = own_1m
-    figures["leg_noise_own_100mhz_a2hz"] = own_100m
+    bias = noise(folder, centre, full["vgnd"])
+    own = noise(folder, centre, full["vgnd"], quiet_level=bias["nbias"])
+    figures["leg_noise_bias_1mhz_a2hz"] = bias["1mhz"]
+    figures["leg_noise_bias_100mhz_a2hz"] = bias["100mhz"]
+    figures["leg_noise_own_1mhz_a2hz"] = own["1mhz"]
+    figures["leg_noise_own_100mhz_a2hz"] = own["100mhz"]
     figures["fine_share_pct"] = fine_share_pct(folder)
     figures["cpu_s"] = cpu
 

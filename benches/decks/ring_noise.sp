@@ -1,7 +1,8 @@
 * Ring leg current noise
 * The script puts the corner header, the ring netlist and the bias block here, and
-* chooses the gate bias: the bias block, or a noiseless source at its level.
-.param band0=0 band1=0 band2=0 band3=0 level=0.325 vground=0.3 quiet=0 quiet_level=0.33
+* chooses the gate bias: the bias block, a noiseless source at its level, or a noiseless
+* source at the filter's input.
+.param band0=0 band1=0 band2=0 band3=0 level=0.325 vground=0.3 quiet=0 quiet_level=0.33 quiet_input=0 input_level=0.3
 
 * supplies
 vq vddq 0 {vdd} ac 0
@@ -14,6 +15,12 @@ cwnb nbias_block vss {cwire*cscale}
 rsel nbias_block nbias {1+1e12*quiet}
 vquiet quiet_source 0 {quiet_level}
 rquiet quiet_source nbias {1+1e12*(1-quiet)}
+
+* filter input held by a quiet source
+* This silences the whole gate bias ahead of the filter, the local diode and its copies too,
+* so that only the legs' own noise and the filter's remain.
+vinput input_source 0 {input_level}
+rinput input_source xlegs.nloc {1+1e12*(1-quiet_input)}
 
 * legs with the filter active, vgnd held through an ammeter
 vh hold 0 0
@@ -38,7 +45,7 @@ rsense sense 0 1k
 .option rshunt=1e10
 .control
 op
-print v(nbias) i(vm)
+print v(nbias) v(xlegs.nloc) i(vm)
 noise v(sense) vq lin 1 1e6 1e6
 print onoise_spectrum
 noise v(sense) vq lin 1 1e8 1e8
