@@ -27,7 +27,7 @@ The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide
 
 Every row of the specification at every corner, with its figure and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason. The Roavel datasheet in `doc/` gathers these rows with the operating conditions, the ports and registers of the IP, its power, jitter and plots, and its known limitations.
 
-The figures come from the closing sign-off run of e3eed94 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once), which ended `SIGNOFF OPEN` with exit 0 after 13759 s, and its unit tests passed (402). Its transient decks start their supplies at their level, so the loop's tracking part sits at its preset, where in runs before 6d620d3 it was off (see the design failures). Its spec stage ended `OPEN` with 24 of 26 items passed after 10684 s: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. Its faults stage caught `upb_from_up`, `lock_window_long` and `flow_router_cut_short`, and `leg_gate_unfiltered`, which stands in `signoff/pending`, was not caught (see Planted faults). The lock check passed. Every figure of the table equals that of the spec stage of 378af88, whose netlists are the same.
+The figures come from the closing sign-off run of e3eed94 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once), which ended `SIGNOFF OPEN` with exit 0 after 13759 s, and its unit tests passed (402). Its transient decks start their supplies at their level, so the loop's tracking part sits at its preset, where in runs before 6d620d3 it was off (see the design failures). Its spec stage ended `OPEN` with 24 of 26 items passed after 10684 s: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. Its faults stage caught `upb_from_up`, `lock_window_long` and `flow_router_cut_short`, and `leg_gate_unfiltered`, then aimed at `random_jitter`, was not caught (see Planted faults). The lock check passed. Every figure of the table equals that of the spec stage of 378af88, whose netlists are the same.
 
 | Row | Limit | tt | ss | ss_cold | ss_lowrc | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -57,6 +57,7 @@ The figures come from the closing sign-off run of e3eed94 (`taskset -c 0-3 bash 
 | flow_hold_slack | at least 0 ns | 0.02036 |  |  |  |  | as above |
 | flow_violations | 0 | 0 |  |  |  |  | as above |
 | pump_charge (own row) | at most 0.2 fC | 0.0627 | 0.073 | 0.0532 | 0.1017 | 0.0956 | schematic, `pump` bench, worst of three codes and three levels |
+| leg_bias_noise (own row) | at most 2 | 1.064 | 1.029 | 1.036 | 1.084 | 1.124 | schematic, `legs` bench, larger of bands 0 and 15 (`signoff sim signoff/roavel.toml legs --corner C` on 8093b9b, not the closing run) |
 
 The pump bench at all 16 box points read at most 0.1311 fC on a7b1772 (see Crossings).
 
@@ -173,6 +174,10 @@ The model's `step` command starts from the transistors' state half a period befo
 The `pump` bench drives the transistor bias, detector, pump and filter through the reference driver with aligned reference and feedback edges, and prints `net_charge_fc`, the largest magnitude of the pump's net charge a reference cycle over vctrl 0.20, 0.325 and 0.45 V and pump codes 9, 14 and 20 (the codes that the controller chooses across the rates and corners). The project's own row `pump_charge` in `signoff/roavel.toml` holds it to 0.2 fC at every corner, about 3 ps of static phase offset at 64 uA. The charge is read from the pump's output current, integrated over each cycle less the idle current, by `benches/pump_charge.py`, whose `net_charge` also gives the model bench its charge tables against skew at each rate's lock point. Each run starts the detector from its idle levels as initial conditions, because from node sets alone it came up with both outputs at mid-rail and its first pulses kicked vctrl by about 2 fC.
 
 Before the mend, each complement trailed its signal by 15.5, 22.6 and 11.1 ps at tt, ss and ff, and the pump delivered 0.82, 1.70 and 0.54 fC a cycle (design runs of the pump bench on the circuits of 394e5b5). After it the complements cross within 1.1, 1.4 and 1.0 ps, and the shortest and longest pulses are 101, 143 and 74 ps. The kit flip-flops of that detector then gave way to flip-flops of own devices, which cost a tenth of their CPU. With them the pump's own error showed: the dummy buffer held the dummy node 2.5 mV below vctrl at 0.45 V and ss, and the replica sat 7.5 mV below vctrl at 0.2 V and ss. With both mended, the pump bench reads 0.072, 0.121 and 0.078 fC at tt, ss and ff (design runs of the pump bench on 73b1a88), against 0.074, 0.194 and 0.075 fC with the kit detector.
+
+## Legs bench
+
+The `legs` bench reads the ring legs' current noise at 1 MHz and 100 MHz with `hold` low, so that the leg-bias filter is active, in bands 0 and 15 at vctrl 0.325 V with the virtual ground held at 0.3 V. It runs the ring bench's noise deck (`benches/decks/ring_noise.sp`) twice a band: once with the bias block, and once with the filter's input `nloc` held by a noiseless source at its own level, which silences the bias block, the local diode and its copies and leaves the legs' own noise and the filter's. It prints both densities for each band and `leg_bias_noise_ratio`, the larger of the two bands' ratios at 1 MHz. The project's own row `leg_bias_noise` in `signoff/roavel.toml` holds that ratio to 2 at every corner, the point where the bias adds as much noise as the legs themselves. Note that the ring bench's `leg_noise_own` figures hold `nbias` quiet instead, so the local diode's noise stays in their reference, and with the base leg's lower gate on `nloc` that reference rose with the slip and the ratio read 1.002 at tt. A virtual ground of 0.25 or 0.35 V in place of 0.3 V moved the ratio by under 0.1 % at tt (design runs on 8093b9b).
 
 ## Supply-induced jitter
 
@@ -426,11 +431,11 @@ Four slips that a designer could make are planted by the `faults` check of `sign
 | Fault | Slip | Caught by | Figure with the fault | Figure without | CPU of the rerun |
 |---|---|---|---|---|---|
 | `upb_from_up` | The detector's `upb` driver in `spice/pfd.sp` takes `up` as its input in place of `iup`, so `upb` trails `up` by one inverter (8.6, 11.4 and 6.7 ps at tt, ss and ff) while `dnb` still crosses `dn` | `pump` bench, row `pump_charge` (`net_charge_fc`, at most 0.2 fC, every corner) | 0.494, 0.655 and 0.436 fC at tt, ss and ff | 0.072, 0.121 and 0.078 fC | 162 s (55, 51 and 56 s) |
-| `leg_gate_unfiltered` | The lower device of the ring's base leg in `spice/ring.sp` takes its gate from `nloc`, the unfiltered side of the leg-bias filter, in place of `nf`. Both sit at the same DC level, so the ring's frequency and the loop barely move, but the local diode's noise reaches half of the base leg without the filter's 2.7 kHz corner | `model` bench at tt, row `random_jitter` (`rj_rms_ps`, at most 4 ps) | 5.300 ps, with the ring's legs and bias at -74.4 dBc/Hz at 1 MHz free-running | 1.664 ps, legs and bias at -87.8 dBc/Hz | 1003 s, of which 139 s for the ISF call |
+| `leg_gate_unfiltered` | The lower device of the ring's base leg in `spice/ring.sp` takes its gate from `nloc`, the unfiltered side of the leg-bias filter, in place of `nf`. Both sit at the same DC level, so the legs' current moves 0.2 %, but the noise of the bias block, the local diode and its copies reaches half of the base leg without the filter's 2.7 kHz corner | `legs` bench, row `leg_bias_noise` (`leg_bias_noise_ratio`, at most 2, every corner) | 1046, 808.5, 968.3, 631.6 and 1101 at tt, ss, ss_cold, ss_lowrc and ff_hot (band 0 at tt: 8.983e-19 A^2/Hz at 1 MHz against 8.59e-22 with the filter's input quiet) | 1.064, 1.029, 1.036, 1.084 and 1.124 | 7.0 to 10.7 s a corner |
 | `lock_window_long` | The lock window's end in `rtl/roavel_sequencer.sv` is `LOCK_COUNT_CYCLES` in place of `LOCK_COUNT_CYCLES - 1`, so each window spans 17 reference cycles and never reads the exact count | `logic` bench, row `logic_bench` (`failures`, 0) | 21 of the 33 cases fail | 0 | 13 s for `make model`, 1.3 s for the bench |
 | `flow_router_cut_short` | The detailed router of the controller's flow stops after its second iteration (`DETAILED_ROUTE_END_ITERATION` in `benches/flow/config.mk`) | `flow` bench, row `flow_violations` (0) | 13 violations, setup slack -0.22 ps at the slow corner | 0, and 0.39 ps | 387 s on one thread |
 
-With the redesigned ring the `leg_gate_unfiltered` slip no longer gives a figure: the ISF tool stops on its own sign check (correlation 0.46 on `p0` against 0.50) in the model bench at tt, so the row reads no value and sign-off counts no catch (`signoff sim signoff/roavel.toml model --corner tt` on a copy of 7d6649b with the patch). Two further slips of the legs' bias were tried with the tool alone (`roavel_isf ring` at tt, band 5, 0.3551 V, on patched copies of 0b1ebe7, about 390 s of CPU each). With `Rf` written 4 Ohm the ring ran at a period of 257.5 ps against 248.7 ps, with an edge-fit residual of 410 fs against 3.0 fs, and the tool stopped on its sign check (0.42). With `Cf` written 15 fF the filtered gate took the start-up kick of the virtual ground, the ring ran at 156.0 ps, and the tool stopped on its sign check (0.11). The clean ring passed the same call with a linearity of 6.0 % on `p0` and the legs and bias at -86.1 dBc/Hz at 1 MHz (estimate). A slip behind the filter, the tracking capacitor `Ct` written 5 fF, read -87.1 dBc/Hz, because the filter removes the tracking path's noise as it removes the bias's. The fault stands in `signoff/pending` until a bench that reads the legs' bias noise directly catches the slip. The figures in the table are those of the previous ring.
+Aimed at `random_jitter`, the `leg_gate_unfiltered` slip gave no figure with the redesigned ring: the ISF tool stops on its own sign check (correlation 0.46 on `p0` against 0.50) in the model bench at tt, so the row reads no value and sign-off counts no catch (`signoff sim signoff/roavel.toml model --corner tt` on a copy of 7d6649b with the patch). Two further slips of the legs' bias were tried with the tool alone (`roavel_isf ring` at tt, band 5, 0.3551 V, on patched copies of 0b1ebe7, about 390 s of CPU each). With `Rf` written 4 Ohm the ring ran at a period of 257.5 ps against 248.7 ps, with an edge-fit residual of 410 fs against 3.0 fs, and the tool stopped on its sign check (0.42). With `Cf` written 15 fF the filtered gate took the start-up kick of the virtual ground, the ring ran at 156.0 ps, and the tool stopped on its sign check (0.11). The clean ring passed the same call with a linearity of 6.0 % on `p0` and the legs and bias at -86.1 dBc/Hz at 1 MHz (estimate). A slip behind the filter, the tracking capacitor `Ct` written 5 fF, read -87.1 dBc/Hz, because the filter removes the tracking path's noise as it removes the bias's. The `legs` bench now reads the slip directly. Its figures in the table come from `signoff sim signoff/roavel.toml legs --corner C` at the five corners on a copy of 8093b9b with the patch, and without the fault on 8093b9b itself (schematic). The fault's rerun has not yet run in a sign-off run.
 
 In the closing sign-off run of e3eed94 the faults stage took 2928 s of wall time on four cores. `upb_from_up` read 0.5299, 0.6872, 0.5494, 0.9329 and 0.6708 fC at tt, ss, ss_cold, ss_lowrc and ff_hot against 0.0627 to 0.1017 fC without it, `lock_window_long` failed 21 of the 33 cases, and `flow_router_cut_short` left 13 routing violations with a setup slack of -0.22 ps. With `leg_gate_unfiltered` the model bench at tt chose band 6 at 0.3077 V for N = 16, and the ISF tool stopped on its sign check on `p4`, so the row gave no value and the fault was not caught (schematic, the fault's run in that stage).
 
@@ -451,9 +456,9 @@ Three slips in the ring's leg bias were tried first, with the ISF tool placing i
 
 The clean ring read 8.5 % because a half kick came 3 ps later in the cycle than its full one, since the free ring runs about 0.6 % faster than the rate from which the kicks were placed (see the ISF tool's page). The model bench now lets the tool place its kicks from its own free run. There the clean ring reads 3.9 % and the `Nbaseb` slip 4.7 %, while both gates on `nloc` read 17.6 % and still stop the tool (`roavel_isf ring` at band 5 and 0.2941 V on 6f7bb5a). With `Rf` shorted, the 15 pF capacitor hangs on the local diode, a time constant of the order of 10 ns by hand, and the edge-fit residual rose to 61 fs against 2.5 fs for the clean ring. That cause was not traced further.
 
-Sign-off judges the faults in its whole run. In both CI runs of 5428480 the `faults` check caught all four, with the figures of the table. `signoff run signoff/roavel.toml --only faults` compares each fault with a clean run of its check, and without the spec stage in the same run it makes that clean run itself, every bench at every corner.
+Sign-off judges the faults in its whole run. In both CI runs of 5428480 the `faults` check caught all four, `leg_gate_unfiltered` on the previous ring through `random_jitter`. `signoff run signoff/roavel.toml --only faults` compares each fault with a clean run of its check, and without the spec stage in the same run it makes that clean run itself, every bench at every corner.
 
-To repeat a fault by hand, copy the project, apply the patch with `patch -p1` in the copy, run `make model isf` for the logic and model faults, and run the bench with `--out` pointing outside the project.
+To repeat a fault by hand, copy the project, apply the patch with `patch -p1` in the copy, run `make model` for the logic fault, and run the bench with `--out` pointing outside the project.
 
 ## Open items
 

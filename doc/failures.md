@@ -71,6 +71,7 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Divider tap stopped at ff.** The 4:3 low-Vt tap's threshold, about 0.35 V, sat below the ring's low level of 0.40 to 0.42 V, and the bench did not look at the tap. The taps are super-low-Vt 12 fins against a regular-Vt 5+5 stack, and the bench fails below 80 % tap swing.
 - **Buffer pin edges 1.0 to 2.0 ps apart.** A regular-Vt 8+8 input with a 13:10 output did not match at tt and ss. A 12+12 input and a 20:10 output match within 0.6 ps.
 - **Slow leg-bias start.** Through a 16-fin bypass switch the local copy charged the 30 pF filter within 1 % in 164, 241 and 335 ns after `en` at ff, tt and ss (the model bench's bias run), past the 64-cycle (256 ns) Bias step at ss. The switch's on-resistance and the local diode's 1/gm were about equal parts of the charging resistance. The switch is now 64 fins and the capacitor 15 pF, which keeps the corner at 2.7 kHz against the 100 kHz asked, and the legs settle in 67, 95 and 120 ns with no added current. Tried at ss with the 30 pF capacitor: a 64-fin switch alone gave 240 ns, twice the copy's current alone 236 ns, and both 136 ns for another 0.13 mW.
+- **Leg bias noise against a quiet `nbias`.** The first legs bench compared the legs' current noise with the bias block against that with a noiseless source on `nbias`, as the ring bench does. The local diode and its copies stayed noisy in that reference, so with the base leg's lower gate on `nloc` both runs read about 9.0e-19 A^2/Hz at 1 MHz in band 0 at tt, and the ratio was 1.002. The reference now holds the filter's input `nloc` quiet, and the slip reads 1046 against 1.050 without it.
 
 ## Charge pump and bias
 
