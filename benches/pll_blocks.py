@@ -153,14 +153,13 @@ RING_START, RING_STEP, RING_SETTLE, RING_PERIODS = 1.5e-9, 1.95e-9, 1.0e-9, 2
 # reading does not move, since it is taken at the same time after each level step.
 RING_LONG_STEP = 2.6e-9
 # The staircase reads 0.02 to 0.08 % low at 2.5 ps (tt, 72 steps a cycle of band 15)
-# and 0.03 to 0.13 % low at 3.3 ps (ss, 63 steps) against 1.65 ps, within the 0.15 %
-# that the table may move. The table therefore takes the largest step that gives its
-# fastest band 60 steps a cycle and runs without an abort. Larger steps abort in the
-# top bands, where the unloaded outputs of the ring's divider clock replicas switch
-# within one step (at ff, band 15 at 2.5 and 3.3 ps, bands 11 and 12 at 2.0 ps).
+# and 0.03 to 0.13 % low at 3.3 ps (ss, 63 steps) against 1.65 ps. In band 15 at tt
+# and ff_hot, 3.3 ps read 0.04 to 0.13 % below 2.5 ps, within the 0.15 % that the
+# table may move, so 50 steps a cycle suffice and 3.3 ps serves up to 6 GHz. Smaller
+# steps remain for a band that aborts or runs faster.
 RING_STEP_CHOICES = (3.3e-12, 2.5e-12, 2.0e-12, 1.65e-12)
 RING_MAX_STEP = RING_STEP_CHOICES[-1]
-RING_STEPS_A_CYCLE = 60
+RING_STEPS_A_CYCLE = 50
 RING_TAP_FILE = "ring_tap.txt"
 
 

@@ -29,13 +29,13 @@ def test_steps_run_from_the_largest_down_to_the_smallest():
     assert steps[0] == 3.3e-12 and steps[-1] == pb.RING_MAX_STEP == 1.65e-12
 
 
-def test_step_gives_the_fastest_band_sixty_steps_a_cycle():
+def test_step_gives_the_fastest_band_fifty_steps_a_cycle():
     print("step for a frequency")
     steps = (3.3e-12, 2.5e-12, 2.0e-12, 1.65e-12)
     assert pb.step_for(4.80e9, steps) == 3.3e-12
-    assert pb.step_for(5.57e9, steps) == 2.5e-12
+    assert pb.step_for(5.74e9, steps) == 3.3e-12
     assert pb.step_for(6.31e9, steps) == 2.5e-12
-    assert pb.step_for(7.0e9, steps) == 2.0e-12
+    assert pb.step_for(8.5e9, steps) == 2.0e-12
     assert pb.step_for(12e9, steps) == 1.65e-12
     assert pb.step_for(4.80e9, (2.5e-12, 1.65e-12)) == 2.5e-12
 
@@ -87,14 +87,14 @@ def test_a_fast_top_band_takes_the_step_that_fits(tmp_path, monkeypatch, capsys)
 
     def points(folder, band, levels=pb.RING_LEVELS, max_step=None):
         calls.append((band, max_step))
-        return [4e9 + 0.5e9 * band + 1e9 * v for v in levels]
+        return [4e9 + 0.6e9 * band + 1e9 * v for v in levels]
 
     monkeypatch.setattr(pb, "ring_points", points)
     pb.ring_table(tmp_path, bands=range(4), steps=(3.3e-12, 2.5e-12, 2.0e-12, 1.65e-12))
-    # band 3 tops out at 5.95 GHz, which takes 2.5 ps for 60 steps a cycle
+    # band 3 tops out at 6.25 GHz, which takes 2.5 ps for 50 steps a cycle
     assert calls == [(3, 3.3e-12)] + [(b, 2.5e-12) for b in (3, 2, 1, 0)]
     out = capsys.readouterr().out
-    assert "band 3 at 5.950 GHz takes 2.50 ps steps" in out
+    assert "band 3 at 6.250 GHz takes 2.50 ps steps" in out
     assert "ring table: every band at 2.50 ps" in out
 
 
