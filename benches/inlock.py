@@ -24,9 +24,7 @@ BEFORE_CYCLES = pb.BEFORE_CYCLES
 AFTER_CYCLES = pb.SHORT_AFTER_CYCLES
 
 # Preset search: band and Kvco from ring runs at a coarse step, vctrl from runs at the loop's step.
-# The coarse step is now the loop's own, so no step correction applies. At a coarse step
-# below the loop's, 2 ps read the ring 0.02 % below 1.5 ps at ff, and the ring run aborted
-# at ff at 2.25 ps and 3 ps and at tt at 4 ps.
+# The coarse step is the loop's own, so no step correction applies.
 # The band step is 3.6 % of the anchor band's frequency, the mean over the corners of the line
 # from band 4 to band 12 in the CI run of 9bed51a (3.39 % at ss, 3.69 % at tt, 3.71 % at ff).
 # It places the first band to measure and sets how far the target may lie from a band before
@@ -40,7 +38,7 @@ BAND_STEP = 0.036
 BAND_MOVES = 4
 KVCO_OFFSET = 0.025
 WINDOW = (0.2, 0.45)
-COARSE_STEP = 2e-12
+COARSE_STEP = 2.5e-12
 FINE_RUNS = 3
 # With a 2 ps coarse step and the loop at 1.5 ps, the CI run of 9bed51a read the ring 0.010 to
 # 0.021 % higher at the loop's step at every corner and rate, so the first run at a finer loop

@@ -32,11 +32,10 @@ CENTRE = 0.325
 # The preset search stops within 0.005 % of the target, 0.2 ps of drift a reference cycle
 PRESET_TOLERANCE = 5e-5
 
-# The ring sets the step of the runs that hold it. At ff the preset search's ring runs
-# aborted at 2.25 and 2.5 ps, and 2 ps held in every band that a rate takes at every corner.
-# Against 1.5 ps the in-lock run at tt and N = 16 moved by 0.25 ps and 0.005 points of
-# model error, at a fifth less CPU.
-MAX_STEP = 2.0e-12
+# The ring sets the step of the runs that hold it. With the divider clock replicas
+# loaded, 2.5 ps holds the phase figures within 0.31 ps of 2 ps, and 3.3 ps moved the
+# settling run's end error by 0.71 ps.
+MAX_STEP = 2.5e-12
 REF_EDGE = 20e-12
 
 # Instance of the ring with its PLL loads in the oscillator decks, and its ports that the
@@ -55,7 +54,7 @@ SETTLE_CYCLES = 48
 SETTLE_END_CYCLES = 8
 SETTLE_START_ERROR = 50e-12
 SETTLE_FIRST_EDGE = 1e-9
-SETTLE_MAX_STEP = 2e-12
+SETTLE_MAX_STEP = 2.5e-12
 OSCDIV = ROOT / "benches" / "behavioural" / "oscdiv.sp"
 STEP = 100e-12
 STEP_TOLERANCE = 1e-12

@@ -26,8 +26,9 @@ RATES = {14: 3.5e9, 16: 4.0e9, 18: 4.5e9}
 SEEDS = list(range(1, 11))
 CENTRE = 0.325
 
-# Steps of 1.5 ps, about 190 a cycle at 3.5 GHz, as for the jitter runs
-MAX_STEP = 1.5e-12
+# Steps of 2 ps, about 140 a cycle at 3.5 GHz. At 2.5 ps the first seed's two windows
+# differed by 0.13 ps, over the settling bound.
+MAX_STEP = 2.0e-12
 
 # Nominal run from unequal pairs: start-up, then the state is saved at its end
 NOMINAL_STOP = 3.5e-9
@@ -41,13 +42,13 @@ CYCLES = 4
 CHECK_CYCLES = 2 * CYCLES
 SETTLED_PS = 0.1
 
-# Band search probes from unequal pairs, at the coarser step of the preset searches
+# Band search probes from unequal pairs, at the ring table's step
 PROBE_STOP = 2.0e-9
 PROBE_START = 1.0e-9
 # A band too slow for two periods after PROBE_START is probed again over a longer run.
 # Band 0 runs 2.46 GHz at the window centre at ss_cold and gave two rising edges.
 PROBE_LONG_STOP = 3.0e-9
-PROBE_STEP = 2.0e-12
+PROBE_STEP = 3.3e-12
 
 # Start-up from equal pairs, timed as in the ring bench
 ENABLE = 0.5e-9

@@ -132,34 +132,29 @@ Ntn7b tn7m p7 vss vss nmos_rvt l=20n nfin=5
 * divider clock-input replicas on the other taps
 * Each replica output carries the gate load of the node that the divider's clock
 * devices drive. Bare outputs switched within one 3.3 ps step and aborted the runs.
+* The load is a capacitor, because gate loads as devices, drain and source on the
+* rail, left the operating point singular at ss_cold.
 Ndp1 d1 t1 vddq vddq pmos_lvt l=20n nfin=4 $ 4 P and 4 N lvt fins, the divide-by-2 clock pin
 Ndn1 d1 t1 vss vss nmos_lvt l=20n nfin=4
-Ngn1 vss d1 vss vss nmos_lvt l=20n nfin=4 $ 8 fins of gate on each replica output, as node s of the divide-by-2 carries
-Ngp1 vddq d1 vddq vddq pmos_lvt l=20n nfin=4
+Cdl1 d1 vss 0.4f $ 8 fins of gate as on node s of the divide-by-2, near 0.05 fF a fin; not a passive, so unscaled
 Ndp2 d2 t2 vddq vddq pmos_lvt l=20n nfin=4
 Ndn2 d2 t2 vss vss nmos_lvt l=20n nfin=4
-Ngn2 vss d2 vss vss nmos_lvt l=20n nfin=4
-Ngp2 vddq d2 vddq vddq pmos_lvt l=20n nfin=4
+Cdl2 d2 vss 0.4f
 Ndp3 d3 t3 vddq vddq pmos_lvt l=20n nfin=4
 Ndn3 d3 t3 vss vss nmos_lvt l=20n nfin=4
-Ngn3 vss d3 vss vss nmos_lvt l=20n nfin=4
-Ngp3 vddq d3 vddq vddq pmos_lvt l=20n nfin=4
+Cdl3 d3 vss 0.4f
 Ndp4 d4 t4 vddq vddq pmos_lvt l=20n nfin=4
 Ndn4 d4 t4 vss vss nmos_lvt l=20n nfin=4
-Ngn4 vss d4 vss vss nmos_lvt l=20n nfin=4
-Ngp4 vddq d4 vddq vddq pmos_lvt l=20n nfin=4
+Cdl4 d4 vss 0.4f
 Ndp5 d5 t5 vddq vddq pmos_lvt l=20n nfin=4
 Ndn5 d5 t5 vss vss nmos_lvt l=20n nfin=4
-Ngn5 vss d5 vss vss nmos_lvt l=20n nfin=4
-Ngp5 vddq d5 vddq vddq pmos_lvt l=20n nfin=4
+Cdl5 d5 vss 0.4f
 Ndp6 d6 t6 vddq vddq pmos_lvt l=20n nfin=4
 Ndn6 d6 t6 vss vss nmos_lvt l=20n nfin=4
-Ngn6 vss d6 vss vss nmos_lvt l=20n nfin=4
-Ngp6 vddq d6 vddq vddq pmos_lvt l=20n nfin=4
+Cdl6 d6 vss 0.4f
 Ndp7 d7 t7 vddq vddq pmos_lvt l=20n nfin=4
 Ndn7 d7 t7 vss vss nmos_lvt l=20n nfin=4
-Ngn7 vss d7 vss vss nmos_lvt l=20n nfin=4
-Ngp7 vddq d7 vddq vddq pmos_lvt l=20n nfin=4
+Cdl7 d7 vss 0.4f
 
 * legs
 xlegs vddq vss vctrl b0 b1 b2 b3 nbias hold vtrk vgnd ring_legs

@@ -102,8 +102,8 @@ def test_project_chain_expands():
     assert "nxring.xlegs.nbasea" in names
     assert names["nxloads.xload7_3.ntail"]["nodes"] == ["xloads.xload7_3.x", "ck7", "0", "0"]
     assert {"ck0", "ck7", "p0", "xring.vgnd", "xring.xlegs.nf", "xbias.ng", "vtrk", "xtrack.ct"} <= set(sp.nets(devices))
-    # 188 in the ring and legs, 40 in the tracking block, 50 in the bias, 17 in div2, 40 in the buffers, 160 in the loads
-    assert len(transistors) == 495
+    # 174 in the ring and legs, 40 in the tracking block, 50 in the bias, 17 in div2, 40 in the buffers, 160 in the loads
+    assert len(transistors) == 481
 
 
 # Mismatch draw
