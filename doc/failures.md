@@ -187,3 +187,11 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Two-finger integrator outputs.** The outputs' offset reached +29 mV fast and hot with low-Vt devices and +9 to +12 mV with regular-Vt ones. Four-finger regular-Vt stacks hold it within -6.5 to +6.2 mV.
 - **Leg-gate leak, attempt 1.** A bypass from a replica node with the same leakage drop, fed from the local diode through a proportionally larger resistor, would charge the filter capacitor through that resistor, and start-up would take that many times 60 us. A 400 kOhm filter resistor raised the legs' noise at 1 MHz from 1.38e-21 to 3.10e-21 A^2/Hz. Neither was kept, and the leak stays open.
 - **Tracking range after the threshold branch was merged.** With the threshold branch in the local diode, a tracking part of 20 of the copy's 40 fins carried about 30 % of the diode's current in place of half. With it off, band 15 fell only 11.7 to 13.6 % from the preset at the five corners, under the about 15.5 % that the ring's cooling after calibration hot and the band grid need, and at ss_lowrc band 15 rose only 12.4 % with `vtrk` at its low end (`make track-range` on 07bb4f4 and 71897e7). The tracking part now has 32 of the 40 fins, which leaves the preset unchanged, and band 15 falls 20.0 to 24.0 % and rises 15.3 % at ss_lowrc and 24.3 % or more elsewhere (`make track-range` on cccd726). At ss_lowrc the tracking devices run out of drain headroom at the low end of `vtrk`.
+
+## Simulation steps
+
+- **Bare divider clock replicas.** The ring's replicas of the divide-by-2 clock pin drove only their wire load, so their outputs switched within one step and band 15 aborted at 3.3 ps at tt and ff_hot. Each output now carries 0.4 fF, the gate load of the divider's node s.
+- **Replica loads as gate devices.** Four N and four P fins with drain and source on the rail carried the same load and held 3.3 ps, but the loop's operating point failed at ss_cold with a singular drain node in them, so the load is a capacitor.
+- **Bare sampler tail in the clock load.** With the replicas loaded, band 15 at ff_hot still aborted at 3.3 ps in the full deck, and ran in a deck without the phase buffers' loads. The tail node of the sampler clock load carried only its wire load, and it now carries 0.4 fF for the sampler's input pair sources.
+- **Loop at 3.3 ps.** With both loads in place the settling run's end error moved by 0.71 ps against 2.5 ps at tt (N = 16), over the 0.5 ps that a phase figure may move, so the loop runs at 2.5 ps.
+- **Spacing seeds at 2.5 ps.** The first seed's two windows of four cycles differed by 0.132 ps at tt, over the bench's 0.1 ps settling bound. The seeds run at 2 ps.
