@@ -282,7 +282,7 @@ The controller's reset release must come synchronised to `clk_ref`, because it i
 
 The ring-node rise and fall match within 0.836 ps at tt (schematic, `make ring CORNER=tt` on be322d1), and within 0.86, 0.34 and 0.47 ps at ff_hot, ss and ff at -20 °C (schematic design runs), but ss_cold and ss_lowrc were not run. The ring's Gamma_dc of -0.146 against a Gamma_rms of 0.259 at tt left the flicker of the legs and bias at about half of the ring's noise at 1 MHz in the previous ring, and the ISF has not been measured again on this ring. When the ring starts with `hold` low, its virtual ground kicks the filtered leg bias by about 1 mV and the ring runs about 0.3 % fast at tt until the filter settles. With `hold` low the filtered leg gate also sits 0.167, 0.244 and 0.138 mV under its bypassed level at tt, ff_hot and ss_cold through gate leakage, so the legs' current falls 0.21, 0.24 and 0.20 % over about 60 us after release (schematic design runs of this release). The loop absorbs both, but calibration and lock see slightly different rings, and the leak is not mended.
 
-The model's ring row at the preset lies -0.61, -0.26 and -1.07 % from the loop's own ring runs at tt, ss and ff, for a cause not yet traced. The model's lock voltage and band choice carry that error. On 66bbe95 the whole transistor loop differed from the model by 9.19 % over 24 edges at ff against 7.35 % at tt, and part of the earlier offset at ff is not traced. The ring's divider clock-input replicas switch within about one time step, which makes the top bands abort at large steps (at ff band 15 at 2.5 and 3.3 ps, bands 11 and 12 at 2.0 ps) and holds the ring table and the loop runs to smaller steps. The ring bench still writes some of its decks in its script, and the in-lock bench keeps its short start run because it places the reference edges.
+The model's ring row at the preset lies -0.61, -0.26 and -1.07 % from the loop's own ring runs at tt, ss and ff, for a cause not yet traced. The model's lock voltage and band choice carry that error. On 66bbe95 the whole transistor loop differed from the model by 9.19 % over 24 edges at ff against 7.35 % at tt, and part of the earlier offset at ff is not traced. The ring's divider clock-input replicas carry 0.4 fF on their outputs, the gate load of the divider node they stand for, so the ring table runs at 3.3 ps at every corner. The sampler clock loads of the benches carry the same on their tail. The ring bench still writes some of its decks in its script, and the in-lock bench keeps its short start run because it places the reference edges.
 
 The random jitter uses one ISF call at N = 16, because the call at N = 14 failed the tool's sign check with the kicks placed from the rate's frequency, and its halving check (10.8 % against the tool's 10 %) with the kicks placed from the tool's own free run. Its ring-device share is an upper estimate, because the tool counts a low node's short-circuit current alone, although the on NMOS's channel noise mostly cancels through the virtual ground. For the supply-induced jitter, CI runs the 10 MHz tone only at the worst rate, the supply ISF's halving check ran on an earlier form of the pulses, and the estimate at 4.5 GHz moved from 0.281 to 0.455 ps with a preset 0.3 to 1 mV away at 2 ps steps, so the bench keeps its ring runs at 1.5 ps.
 
