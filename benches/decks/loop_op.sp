@@ -32,7 +32,9 @@ vtrack_set vtrk_set 0 0
 rtrack_set vtrk_set vtrk 1e15
 xtrack vddq 0 vctrl vpre hold nbias vtrk track
 
-.option reltol=1e-4
+* Every node is shunted by 1 GOhm for the solution alone, because at ss_cold the
+* ring's gate-capacitance loads left the matrix singular without it.
+.option reltol=1e-4 rshunt=1e9
 .control
 op
 let preset = v(xring.xlegs.pcopy)
