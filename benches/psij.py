@@ -29,8 +29,11 @@ STEPS_PER_CYCLE = 200
 # The ISF tool places its pulses by the nominal period, and its figures move by several
 # percent at 3.5 and 4 GHz and by about 60 % at 4.5 GHz when vctrl moves by 0.3 to 1 mV,
 # as a 2 ps step moves the preset. So the ring runs keep the 1.5 ps step at which the
-# bench's figures were set, below the loop's 2 ps, eight tap periods after 2 ns.
+# bench's figures were set, below the loop's 2.5 ps, eight tap periods after 2 ns.
 PRESET_STEP = 1.5e-12
+# Band 4 runs 3.38 GHz at 0.325 V at ss, where nine tap edges after the 2 ns start could
+# end past a 4.5 ns run, so every preset run is sized for 2.5 GHz
+PRESET_STOP = 2e-9 + 10 / 2.5e9
 ANCHOR_BANDS = [4, 13]
 KVCO_OFFSET = 0.05
 WINDOW = (0.225, 0.425)
@@ -245,7 +248,8 @@ def find_band(bench, initial, targets):
     def at(band, vctrl):
         key = (band, round(vctrl, 5))
         if key not in measured:
-            measured[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=PRESET_STEP)
+            measured[key] = pb.ring_frequency(bench, band, vctrl, initial, max_step=PRESET_STEP,
+                                              stop=PRESET_STOP)
         return measured[key]
 
     anchors = [at(b, pb.CENTRE) for b in ANCHOR_BANDS]
