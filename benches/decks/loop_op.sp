@@ -32,9 +32,10 @@ vtrack_set vtrk_set 0 0
 rtrack_set vtrk_set vtrk 1e15
 xtrack vddq 0 vctrl vpre hold nbias vtrk track
 
-* Every node is shunted by 1 GOhm for the solution alone, because at ss_cold the
-* ring's gate-capacitance loads left the matrix singular without it.
-.option reltol=1e-4 rshunt=1e9
+* Every node is shunted by 1 TOhm, because at ss_cold the ring's gate-capacitance
+* loads left the matrix singular without it. 1 GOhm pulled the filtered leg gate 2.6 mV
+* down through the filter resistor and ran the ring 1.6 % slow at ss.
+.option reltol=1e-4 rshunt=1e12
 .control
 op
 let preset = v(xring.xlegs.pcopy)
