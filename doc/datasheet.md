@@ -136,7 +136,7 @@ The routed controller has 2,394 instances without fill on 281.2 um² at 44.4 % u
 
 The table gives the five corners from the closing sign-off run of e3eed94. The lock-point, power and jitter tables further down still come from the three-corner release (CI run of 5428480, corners tt, ss and ff at -20 °C) and say so.
 
-The table gives every row of the specification and the project's own row `pump_charge`. Each figure is in the unit of its limit. A limit marked tt or ss applies at that corner alone, and a stretch row is printed but gates nothing. Model figures come from the C++ loop model with parameters measured by the schematic block benches at the corner. Schematic figures come from the pre-layout transistors with estimated wire loads. The flow rows come from one run that times the slow and fast Liberty corners together, and their figure stands in the tt column.
+The table gives every row of the specification and the project's own rows `pump_charge` and `leg_bias_noise`. Each figure is in the unit of its limit. A limit marked tt or ss applies at that corner alone, and a stretch row is printed but gates nothing. Model figures come from the C++ loop model with parameters measured by the schematic block benches at the corner. Schematic figures come from the pre-layout transistors with estimated wire loads. The flow rows come from one run that times the slow and fast Liberty corners together, and their figure stands in the tt column.
 
 The closing sign-off run of e3eed94 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME) judged every row at the five corners. Its spec stage ended `OPEN` with 24 of 26 items passed, every row of the table met, and in its faults stage three of the four planted faults were caught, while the fourth, which stands in the pending list, was not. The run ended `SIGNOFF OPEN` with exit 0, and every figure of the table equals that of the spec stage of 378af88, whose netlists are the same. The two drift rows are not built and stand in the pending list, and the last column names the pending items that bear on a row.
 
@@ -169,6 +169,7 @@ The closing sign-off run of e3eed94 (`taskset -c 0-3 bash .ci/run` on a clean cl
 | flow_hold_slack | at least 0 ns | 0.02036 |  |  |  |  | routed layout, worse of the slow and fast Liberty corners | as flow_setup_slack |  |
 | flow_violations | 0 | 0 |  |  |  |  | routed layout, detailed router's count | as flow_setup_slack |  |
 | pump_charge (project row) | at most 0.2 fC | 0.0627 | 0.073 | 0.0532 | 0.1017 | 0.0956 | schematic, net pump charge a cycle with aligned inputs, worst of codes 9, 14 and 20 at 0.20, 0.325 and 0.45 V | closing sign-off run of e3eed94, `pump` bench |  |
+| leg_bias_noise (project row) | at most 2 | 1.064 | 1.029 | 1.036 | 1.084 | 1.124 | schematic, leg-current noise at 1 MHz with the bias block over that with the filter input held quiet, larger of bands 0 and 15 | `signoff sim signoff/roavel.toml legs --corner C` on 8093b9b; the eight-core sign-off run of bbeab2a read the same |  |
 <!-- figures end -->
 
 The model's lock points behind the loop rows are below (model, CI run of 5428480). The band and code are the controller's choice at each rate, and Kvco is measured over every band.
