@@ -430,7 +430,7 @@ The Kvco of the `vpre` term is the tt figure, and the term grows in proportion w
 
 ## Simulation
 
-The benches are Python scripts that run plain ngspice decks from `benches/decks/` (and, for the ring bench, decks that `benches/ring.py` still writes itself) around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in batch mode with one thread. They fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`) taken from operating-point runs of the bias, the pump and the ring's legs, because the operating point of a deck with the dynamic dividers does not converge, and because the ring's leg-bias filter would otherwise drift for microseconds. The ring itself sets the step. Its divider clock-input replicas and the sampler clock loads' tail nodes carry the gate load of the nodes they stand for, so the ring runs at 3.3 ps in every band. The whole-loop runs, the preset search and the settling run take 2.5 ps, the in-lock runs with `reltol=1e-3`, because at 3.3 ps the settling run's end error moved by 0.71 ps against 2.5 ps at tt, while 2.5 ps held every phase figure within 0.31 ps of 2 ps (in-lock and loop benches at tt, N = 16, design runs on 698031d, whose replica loads were gate devices of the same size). The ring table chooses its step by measurement at each corner, one step for every band. It runs the bands from the top down and takes the largest of 3.3, 2.5, 2.0 and 1.65 ps that runs without an abort and gives its fastest band 50 steps a cycle, and an abort or a band too fast for the step starts the whole table again at the next step that fits. A failed operating point is told apart from a step abort in the log, because no smaller step cures it, and it fails the band. A band too slow for its 1.95 ns levels, as band 0 is slow and cold, is run again with 2.6 ns levels, and the slower bands below it start with them. The ring table's deck shunts every node with 1 GOhm, which lets the operating point converge in every band at every corner. Against no shunt it moves the frequency by +0.0189 % (ss_cold, band 9), +0.0276 % (tt, band 15) and +0.0428 % (ff_hot, band 15) (schematic, design runs of `benches/shunt_check.py` between 8900292 and e970c03). That deck uses ngspice's default solver, because KLU left a singular matrix in the operating point of the top bands with the gate-capacitance loads at ss_cold, and of band 9 at tt. In band 15 at tt and ff_hot the staircase at 3.3 ps reads 0.04 to 0.13 % below 2.5 ps. The ring bench and the psij bench's ring runs take 1.65 and 1.5 ps, and the spacing bench's seeds 2 ps, because at 2.5 ps the first seed's two windows differed by more than the bench's 0.1 ps settling bound. The ring frequencies of the table are timed from the tap's waveform by the script, because ngspice's `meas` misplaced a crossing that falls between the first two samples after its start time.
+The benches are Python scripts that run plain ngspice decks from `benches/decks/` (and, for the ring bench, decks that `benches/ring.py` still writes itself) around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, in batch mode with one thread. They fail on any abort, also one with exit code 0, and on any measure that found nothing. Transient runs start from initial conditions (`uic`) taken from operating-point runs of the bias, the pump and the ring's legs, because the operating point of a deck with the dynamic dividers does not converge, and because the ring's leg-bias filter would otherwise drift for microseconds. The ring itself sets the step. Its divider clock-input replicas and the sampler clock loads' tail nodes carry the gate load of the nodes they stand for, so the ring table runs at 3.3 ps at every corner but ff_hot, where band 15 still aborts at 3.3 ps and the table takes 2.5 ps. The whole-loop runs, the preset search and the settling run take 2.5 ps, the in-lock runs with `reltol=1e-3`, because at 3.3 ps the settling run's end error moved by 0.71 ps against 2.5 ps at tt, while 2.5 ps held every phase figure within 0.31 ps of 2 ps (in-lock and loop benches at tt, N = 16, design runs on 698031d, whose replica loads were gate devices of the same size). The ring table chooses its step by measurement at each corner, one step for every band. It runs the bands from the top down and takes the largest of 3.3, 2.5, 2.0 and 1.65 ps that runs without an abort and gives its fastest band 50 steps a cycle, and an abort or a band too fast for the step starts the whole table again at the next step that fits. A failed operating point is told apart from a step abort in the log, because no smaller step cures it, and it fails the band. A band too slow for its 1.95 ns levels, as band 0 is slow and cold, is run again with 2.6 ns levels, and the slower bands below it start with them. The ring table's deck shunts every node with 1 GOhm, which lets the operating point converge in every band at every corner. Against no shunt it moves the frequency by +0.0189 % (ss_cold, band 9), +0.0276 % (tt, band 15) and +0.0428 % (ff_hot, band 15) (schematic, design runs of `benches/shunt_check.py` between 8900292 and e970c03). That deck uses ngspice's default solver, because KLU left a singular matrix in the operating point of the top bands with the gate-capacitance loads at ss_cold, and of band 9 at tt. In band 15 at tt and ff_hot the staircase at 3.3 ps reads 0.04 to 0.13 % below 2.5 ps. The ring bench and the psij bench's ring runs take 1.65 and 1.5 ps, and the spacing bench's seeds 2 ps, because at 2.5 ps the first seed's two windows differed by more than the bench's 0.1 ps settling bound. The ring frequencies of the table are timed from the tap's waveform by the script, because ngspice's `meas` misplaced a crossing that falls between the first two samples after its start time.
 
 The ring with its PLL loads is described once, as the subcircuit `ring_pll_loads` in `benches/loads/ring_pll_loads.sp`, and its 32 sampler clock inputs as `sampler_loads`. The preset search, the psij bench, the model bench's ring table and the ISF tool place it as the instance `xosc`, so a node inside it is named from there (`xosc.xring.vgnd`), while the closed loop, the divider run and the ring bench place `sampler_loads` around their own blocks. The tracking block `track` sits beside the ring in `ring_pll_loads` and in `spice/pll.sp`, with `vtrk` joining the two, so every bench that places either runs the ring with its tracking path. The decks of the bias start-up, the hold path and the divider place it beside the ring or its legs as well, and the legs' operating-point deck holds `hold` high, where the legs preset `vtrk` themselves. With `hold` low the tracking capacitor has no DC path, so the loop's operating-point deck solves first with `hold` high, which presets `vtrk`, and then holds `vtrk` at that level with `hold` low, as the runs start. The noise decks, `benches/decks/ring_noise.sp` and the ISF tool's noise runs, place the tracking block with its noise and hold `vtrk` at the copy's diode at DC alone through a large inductor, as the outer loop does.
 
