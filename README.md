@@ -27,7 +27,7 @@ The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide
 
 Every row of the specification at every corner, with its figure and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason. The Roavel datasheet in `doc/` gathers these rows with the operating conditions, the ports and registers of the IP, its power, jitter and plots, and its known limitations.
 
-The figures come from the closing sign-off run of e3eed94 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once), which ended `SIGNOFF OPEN` with exit 0 after 13759 s, and its unit tests passed (402). Its transient decks start their supplies at their level, so the loop's tracking part sits at its preset, where in runs before 6d620d3 it was off (see the design failures). Its spec stage ended `OPEN` with 24 of 26 items passed after 10684 s: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. Its faults stage caught `upb_from_up`, `lock_window_long` and `flow_router_cut_short`, and `leg_gate_unfiltered`, then aimed at `random_jitter`, was not caught (see Planted faults). The lock check passed. Every figure of the table equals that of the spec stage of 378af88, whose netlists are the same. This release differs from e3eed94 in the load on the ring's divider clock replicas, the sampler clock loads' tail nodes, the benches' steps and the operating-point shunts, and no sign-off run of this release ran to its end. The eight-core run of bbeab2a (see CPU cost) met every row that it judged at every corner, while its psij bench stopped in a ring run that was too short, and its loop operating point ran the ring up to 1.6 % slow, so its figures are not taken here. Against e3eed94 it moved `lock_corners` at ss_cold from 0.18 to 1.55 ps and the bandwidth at ss_cold, N = 14, by 6 %, where the pump code rounded from 10 to 11.
+The figures come from the closing sign-off run of e3eed94 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once), which ended `SIGNOFF OPEN` with exit 0 after 13759 s, and its unit tests passed (402). Its transient decks start their supplies at their level, so the loop's tracking part sits at its preset, where in runs before 6d620d3 it was off (see the design failures). Its spec stage ended `OPEN` with 24 of 26 items passed after 10684 s: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. Its faults stage caught `upb_from_up`, `lock_window_long` and `flow_router_cut_short`, and `leg_gate_unfiltered`, then aimed at `random_jitter`, was not caught (see Planted faults). The lock check passed. Every figure of the table equals that of the spec stage of 378af88, whose netlists are the same. This release differs from e3eed94 in the load on the ring's divider clock replicas, the sampler clock loads' tail nodes, the benches' steps and the operating-point shunts, and no sign-off run of this release ran to its end. The eight-core run of bbeab2a (see CPU cost) met every row that it judged at every corner, while its psij bench stopped in a ring run that was too short, and its loop operating point ran the ring up to 1.6 % slow, so its figures are not taken here. Against e3eed94 it moved `lock_corners` at ss_cold from 0.18 to 1.55 ps and the bandwidth at ss_cold, N = 14, by 6 %, where the pump code rounded from 10 to 11. With this release's 1 TOhm shunt, design runs at ss_cold (the loop bench, and the in-lock bench at N = 14) read `lock_corners` 0.2446 ps, spur -71.48 dBc, power 1.1825 mW and model error 4.474 % against 0.1828 ps, -71.63 dBc, 1.1569 mW and 4.563 % on e3eed94, the power higher by the replica and sampler tail loads, and the spacing bench at ff_hot read 1.764 against 1.767 ps (schematic).
 
 | Row | Limit | tt | ss | ss_cold | ss_lowrc | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
