@@ -136,7 +136,7 @@ Ntn7b tn7m p7 vss vss nmos_rvt l=20n nfin=5
 * rail, left the operating point singular at ss_cold.
 Ndp1 d1 t1 vddq vddq pmos_lvt l=20n nfin=4 $ 4 P and 4 N lvt fins, the divide-by-2 clock pin
 Ndn1 d1 t1 vss vss nmos_lvt l=20n nfin=4
-Cdl1 d1 vss 0.4f $ 8 fins of gate as on node s of the divide-by-2, near 0.05 fF a fin; not a passive, so unscaled
+Cdl1 d1 vss 0.4f $ 8 fins of gate as on node s of the divide-by-2, about 0.05 fF a fin from the kit's oxide and overlap, not simulated; not a passive, so unscaled
 Ndp2 d2 t2 vddq vddq pmos_lvt l=20n nfin=4
 Ndn2 d2 t2 vss vss nmos_lvt l=20n nfin=4
 Cdl2 d2 vss 0.4f

@@ -89,6 +89,8 @@ cwck7 ck7 vss {cwire*cscale}
 * kicked the legs' filter node, and the frequency drifted by 0.3 % over 20 ns.
 .ic v(p0)=0.5 v(p1)=0.55 v(p2)=0.55 v(p3)=0.55 v(p4)=0.6 v(p5)=0.55 v(p6)=0.55 v(p7)=0.55
 
+* Every node is shunted by 100 GOhm, the weakest that converged at ss_cold, where the
+* ring's gate-capacitance loads leave internal nodes singular; 1 TOhm did not converge.
 .option method=trap rshunt=1e11 klu
 .tran 1p {tstop} 0 {maxstep}
 

@@ -15,6 +15,6 @@ Nprechxp x clk vddl vddl pmos_lvt l=20n nfin=1
 
 * wire load
 Cwx x vss {2*cwire*cscale}
-Csx x vss 0.4f $ the sampler's input pair sources on its tail, 8 fins near 0.05 fF each; a bare tail aborted 3.3 ps steps
+Csx x vss 0.4f $ the sampler's input pair sources on its tail, 8 fins at about 0.05 fF each from the kit's oxide and overlap, not simulated; a bare tail aborted 3.3 ps steps
 Cwo o vss {2*cwire*cscale}
 .ends sampler_clock_load
