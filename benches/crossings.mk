@@ -20,7 +20,10 @@ CROSS_COMMON := spice benches/decks benches/loads benches/ngspice_run.py benches
   benches/kit_cells.py signoff/roavel.toml signoff/roavel.limits.toml
 CROSS_INPUTS_ring := $(CROSS_COMMON) benches/ring.py benches/ring_figures.py
 CROSS_INPUTS_pump := $(CROSS_COMMON) benches/pump.py benches/pump_charge.py benches/pll_blocks.py
-CROSS_INPUTS_div := $(CROSS_COMMON) benches/blocks/div_check.py
+# The divider check builds its decks from these files alone, so its runs stand while
+# the other blocks change
+CROSS_INPUTS_div := benches/blocks/div_check.py benches/ngspice_run.py benches/measure.py \
+  benches/kit_cells.py spice/div2.sp spice/div79.sp benches/loads/reference_driver.sp
 CROSS_INPUTS_tuning := $(CROSS_COMMON) benches/crossing_tuning.py benches/pll_bench.py \
   benches/pll_blocks.py benches/ring_figures.py benches/netlist_stats.py
 
