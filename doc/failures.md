@@ -198,3 +198,4 @@ Each entry is a version that did not work, with its cause and the fix. Entries a
 - **Ring table at five levels.** Dropping 0.275 and 0.375 V cut the table's simulated time to 74 % and kept range, overlap and reach within 0.03 % at tt and ff_hot (model bench, design runs on e3eed94's circuits). The Kvco spread, which then sees only two 100 mV slopes inside the reach, read 36 % lower at tt and 46 % lower at ff_hot, and at ff_hot, N = 14, bands 0 and 1 lie within 0.012 % of each other from 3.5 GHz, so a 0.42 MHz move in band 1's reading flipped the model's band and its lock voltage moved by 30 %. A smooth interpolation through the five levels brought the other lock voltages within 0.023 %, but not the spread. The table keeps seven levels.
 - **Operating point at ss_cold after the replica loads.** The first sign-off run with the loaded replicas failed the loop's operating point (in-lock, N = 14) and the divider deck's at ss_cold, after every homotopy, on singular internal nodes of the ring's gate-capacitance loads. The capacitors change no DC solution, but they changed the matrix's order, and the solution had converged on that order by luck. A 1 GOhm shunt made both converge, but in the loop's operating point it pulled the filtered leg gate 2.6 mV down through the 4 MOhm filter resistor, and the ring then ran 1.6 % slow at ss in every run started from it (eight-core sign-off run of bbeab2a). The loop's deck now shunts by 1 TOhm and the divider deck by 100 GOhm, the weakest that converged at ss_cold.
 - **psij preset run too short at ss.** The bench's first ring run, band 4 at 0.325 V (3.38 GHz at ss), had 4.5 ns for nine tap edges after 2 ns, and in the sign-off run with the loaded replicas the ninth edge fell past its end. Every preset run of the bench is now sized for 2.5 GHz, as the in-lock bench's anchor run already was.
+- **Kvco from the 3.3 ps ring table.** The 3.3 ps staircases hold each frequency within 0.09 % of 2.5 ps, but the local Kvco is a difference over 25 mV, so the same error moves it by several percent. Band 8 at ss, 105 °C, 0.665 V, passives 0.85 read a Kvco spread of 14.21 % at 3.3 ps against 11.43 % at 2.5 ps and 11.49 % at 2 ps (design runs on 3f030f8), and at ss_cold the model's pump code at N = 14 rounded to 11 against 10. The table keeps 3.3 ps for its cost, and the slope error stays open.
