@@ -27,30 +27,30 @@ The controller sets the band bits `b[3:0]`, the pump code `icp[4:0]`, the divide
 
 Every row of the specification at every corner, with its figure and the run that gave it. Schematic figures come from pre-layout transistors with estimated wire loads, model figures from the C++ loop model with parameters measured by the schematic block benches at the corner. `signoff/pending` lists every row that is not met or not built, with its reason. The Roavel datasheet in `doc/` gathers these rows with the operating conditions, the ports and registers of the IP, its power, jitter and plots, and its known limitations.
 
-The figures come from the closing sign-off run of e3eed94 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once), which ended `SIGNOFF OPEN` with exit 0 after 13759 s, and its unit tests passed (402). Its transient decks start their supplies at their level, so the loop's tracking part sits at its preset, where in runs before 6d620d3 it was off (see the design failures). Its spec stage ended `OPEN` with 24 of 26 items passed after 10684 s: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. Its faults stage caught `upb_from_up`, `lock_window_long` and `flow_router_cut_short`, and `leg_gate_unfiltered`, then aimed at `random_jitter`, was not caught (see Planted faults). The lock check passed. Every figure of the table equals that of the spec stage of 378af88, whose netlists are the same. This release differs from e3eed94 in the load on the ring's divider clock replicas, the sampler clock loads' tail nodes, the benches' steps and the operating-point shunts, and no sign-off run of this release ran to its end. The eight-core run of bbeab2a (see CPU cost) met every row that it judged at every corner, while its psij bench stopped in a ring run that was too short, and its loop operating point ran the ring up to 1.6 % slow, so its figures are not taken here. Against e3eed94 it moved `lock_corners` at ss_cold from 0.18 to 1.55 ps and the bandwidth at ss_cold, N = 14, by 6 %, where the pump code rounded from 10 to 11. With this release's 1 TOhm shunt, design runs at ss_cold (the loop bench, and the in-lock bench at N = 14) read `lock_corners` 0.2446 ps, spur -71.48 dBc, power 1.1825 mW and model error 4.474 % against 0.1828 ps, -71.63 dBc, 1.1569 mW and 4.563 % on e3eed94, the power higher by the replica and sampler tail loads, and the spacing bench at ff_hot read 1.764 against 1.767 ps (schematic).
+The figures come from the closing sign-off run of 5347f68 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once), which ended `SIGNOFF OPEN` with exit 0 after 4630 s, and its unit tests passed (414). Its spec stage ended `OPEN` with 25 of 27 items passed after 4196 s: every row below is met, and the two drift rows, `drift_margin` and `drift_phase_error`, are not built and stand in `signoff/pending`. Its faults stage caught all four faults, `upb_from_up`, `lock_window_long`, `leg_gate_unfiltered` and `flow_router_cut_short` (see Planted faults). The lock check passed. Against the closing run of e3eed94, whose benches ran at the smaller steps and without the loads on the divider clock replicas and sampler tails, every frequency of the table moved by 0.12 % or less and every phase figure by 0.34 ps or less (`lock_corners` at ss, 1.604 to 1.945 ps), within the 0.15 % and 0.5 ps that the steps of this release were held to. The in-lock power rose by 1.4 to 2.2 % through those loads (the power row at tt, 1.975 to 2.012 mW). At ss_cold the pump code at N = 14 rounded from 10 to 11 on the Kvco of the 3.3 ps ring table, so the least bandwidth there, now at N = 18, reads 9.863 against 9.296 MHz (see `ring_table_step_kvco` in `signoff/pending`).
 
 | Row | Limit | tt | ss | ss_cold | ss_lowrc | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.81 | 2.558 | 2.523 | 3.258 | 3.191 | schematic, `model` bench ring table (band 0 at 0.200 V) |
-| range_high | at least 4.5 GHz | 5.513 | 4.792 | 5.219 | 5.659 | 5.737 | schematic, as above (band 15 at 0.450 V) |
-| band_overlap | at least 3 % | 9.843 | 7.895 | 11.84 | 5.859 | 6.853 | schematic, as above |
-| bandwidth_low | at least 5 MHz | 9.255 | 9.295 | 9.296 | 9.474 | 9.074 | model, `model` bench (block benches at the corner, then `roavel_model report`) |
-| bandwidth_high | at most 15 MHz | 9.968 | 10.53 | 10.07 | 9.824 | 9.817 | model, as above |
-| peaking | at most 1.5 dB | 0.7493 | 0.619 | 0.6184 | 0.9296 | 0.9574 | model, as above |
-| lock_time | at most 3 us | 2.222 | 2.274 | 2.534 | 1.878 | 1.962 | model, lock from reset with band search and calibration, worst of the three rates |
-| lock_typical | at most 10 ps, tt | 2.131 |  |  |  |  | `loop` bench settling run, 48 cycles from the preset |
-| lock_corners | at most 10 ps | 2.131 | 1.604 | 0.1828 | 2.648 | 3.451 | as above |
-| ref_spur | at most -32 dBc | -73.94 | -75.06 | -71.12 | -57.81 | -56.32 | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
-| ref_spur_stretch | -35 dBc, stretch | -73.94 | -75.06 | -71.12 | -57.81 | -56.32 | as above |
-| power | at most 20 mW, tt | 1.975 |  |  |  |  | `inlock` bench, worst of the three rates |
+| range_low | at most 3.5 GHz | 2.81 | 2.558 | 2.522 | 3.257 | 3.191 | schematic, `model` bench ring table (band 0 at 0.200 V) |
+| range_high | at least 4.5 GHz | 5.508 | 4.792 | 5.213 | 5.654 | 5.737 | schematic, as above (band 15 at 0.450 V) |
+| band_overlap | at least 3 % | 9.836 | 7.895 | 11.83 | 5.845 | 6.853 | schematic, as above |
+| bandwidth_low | at least 5 MHz | 9.227 | 9.295 | 9.863 | 9.456 | 9.075 | model, `model` bench (block benches at the corner, then `roavel_model report`) |
+| bandwidth_high | at most 15 MHz | 9.947 | 10.52 | 10.3 | 9.81 | 9.819 | model, as above |
+| peaking | at most 1.5 dB | 0.7509 | 0.619 | 0.5946 | 0.9309 | 0.9574 | model, as above |
+| lock_time | at most 3 us | 2.138 | 2.274 | 2.526 | 1.942 | 1.962 | model, lock from reset with band search and calibration, worst of the three rates |
+| lock_typical | at most 10 ps, tt | 2.289 |  |  |  |  | `loop` bench settling run, 48 cycles from the preset |
+| lock_corners | at most 10 ps | 2.289 | 1.945 | 0.2446 | 2.59 | 3.47 | as above |
+| ref_spur | at most -32 dBc | -74.01 | -74.47 | -71.24 | -58.1 | -56.4 | `inlock` bench (whole transistor loop in lock), worst of N = 14, 16 and 18 |
+| ref_spur_stretch | -35 dBc, stretch | -74.01 | -74.47 | -71.24 | -58.1 | -56.4 | as above |
+| power | at most 20 mW, tt | 2.012 |  |  |  |  | `inlock` bench, worst of the three rates |
 | lock_count | 0 | 0 | 0 | 0 | 0 | 0 | `inlock` bench, every rate |
 | lock_correction | 1 | 1 | 1 | 1 | 1 | 1 | `inlock` bench, every rate |
-| model_agreement | at most 20 % | 5.001 | 7.756 | 4.563 | 11.4 | 9.848 | `inlock` bench, the model against the six edges after the 100 ps step, worst rate |
-| random_jitter | at most 4 ps rms, tt | 1.818 |  |  |  |  | estimate, `model` bench: `.noise` and the ring ISF shaped by the linear loop, worst rate |
-| random_jitter_stretch | 3 ps rms, tt, stretch | 1.818 |  |  |  |  | as above |
-| phase_spacing | at most 2.5 ps | 1.513 | 1.358 | 1.736 | 1.327 | 1.767 | schematic, `spacing` bench, 10 mismatch seeds at 3.5 GHz, no trim |
-| supply_jitter | at most 2 ps pp, ss |  | 0.3469 |  |  |  | estimate from the ISF, `psij` bench (schematic) |
-| supply_jitter_agreement | at most 20 %, ss |  | 3.597 |  |  |  | `psij` bench, ISF against direct ripple transients |
+| model_agreement | at most 20 % | 4.942 | 8.204 | 4.473 | 11.63 | 9.855 | `inlock` bench, the model against the six edges after the 100 ps step, worst rate |
+| random_jitter | at most 4 ps rms, tt | 1.819 |  |  |  |  | estimate, `model` bench: `.noise` and the ring ISF shaped by the linear loop, worst rate |
+| random_jitter_stretch | 3 ps rms, tt, stretch | 1.819 |  |  |  |  | as above |
+| phase_spacing | at most 2.5 ps | 1.525 | 1.357 | 1.735 | 1.348 | 1.764 | schematic, `spacing` bench, 10 mismatch seeds at 3.5 GHz, no trim |
+| supply_jitter | at most 2 ps pp, ss |  | 0.3397 |  |  |  | estimate from the ISF, `psij` bench (schematic) |
+| supply_jitter_agreement | at most 20 %, ss |  | 2.354 |  |  |  | `psij` bench, ISF against direct ripple transients |
 | logic_bench | 0 failures, tt | 0 |  |  |  |  | `logic` bench around the model |
 | logic_reset | 0, tt | 0 |  |  |  |  | `logic` bench, Icarus reset test |
 | flow_setup_slack | at least 0 ns | 0.00039 |  |  |  |  | routed layout, `flow` bench |
@@ -63,13 +63,13 @@ The pump bench at all 16 box points read at most 0.1311 fC on a7b1772 (see Cross
 
 | In-lock run (schematic) | N = 14 | N = 16 | N = 18 |
 |---|---|---|---|
-| tt: spur (dBc), power (mW), model error (%) | -75.298, 1.4854, 5.0006 | -74.8961, 1.715, 4.1111 | -73.9381, 1.9747, 2.5293 |
-| ss: spur (dBc), power (mW), model error (%) | -75.0565, 1.4711, 7.7564 | -76.7043, 1.7492, 4.1908 | -75.274, 2.0713, 3.4525 |
-| ss_cold: spur (dBc), power (mW), model error (%) | -71.6293, 1.1569, 4.5627 | -71.1171, 1.352, 0.905 | -74.2821, 1.6046, 0.7382 |
-| ss_lowrc: spur (dBc), power (mW), model error (%) | -61.4934, 1.9642, 11.4019 | -58.4854, 2.2415, 9.2103 | -57.8118, 2.6104, 7.367 |
-| ff_hot: spur (dBc), power (mW), model error (%) | -56.3215, 2.1997, 9.8482 | -57.0456, 2.4583, 7.6991 | -57.3589, 2.7986, 6.3703 |
+| tt: spur (dBc), power (mW), model error (%) | -75.577, 1.5136, 4.9423 | -75.691, 1.7476, 4.0215 | -74.008, 2.0118, 2.6664 |
+| ss: spur (dBc), power (mW), model error (%) | -74.473, 1.4964, 8.2039 | -76.652, 1.7785, 5.0895 | -74.637, 2.1046, 0.9105 |
+| ss_cold: spur (dBc), power (mW), model error (%) | -71.481, 1.1825, 4.4735 | -71.24, 1.3815, 3.9035 | -73.98, 1.6381, 1.0154 |
+| ss_lowrc: spur (dBc), power (mW), model error (%) | -61.976, 1.9947, 11.626 | -58.642, 2.277, 9.0979 | -58.099, 2.651, 7.3207 |
+| ff_hot: spur (dBc), power (mW), model error (%) | -56.401, 2.2294, 9.8549 | -57.274, 2.4931, 7.6666 | -57.177, 2.8385, 5.8689 |
 
-The spur is largest with fast devices and passives at 0.85 (-56.9 dBc at ff_hot), 24.9 dB inside the row. The ring bench has no row, so sign-off does not run it. `make ring CORNER=tt` on bd66a2a gave 1.400 mW for the ring at 4 GHz, 0.825 ps of worst rise/fall asymmetry, a virtual-ground pole of 491 MHz, start-up in 1.453 ns, a fine-leg share of 29.54 % and bands 2, 5 and 9 for the three rates (see the ring's row under Design for ss_cold and ff_hot).
+The spur is largest with fast devices and passives at 0.85 (-56.4 dBc at ff_hot, N = 14), 24.4 dB inside the row. The ring bench has no row, so sign-off does not run it. `make ring CORNER=tt` on bd66a2a gave 1.400 mW for the ring at 4 GHz, 0.825 ps of worst rise/fall asymmetry, a virtual-ground pole of 491 MHz, start-up in 1.453 ns, a fine-leg share of 29.54 % and bands 2, 5 and 9 for the three rates (see the ring's row under Design for ss_cold and ff_hot).
 
 ![Tuning curves at the five corners](doc/tuning_corners.png)
 
@@ -288,30 +288,32 @@ The table was generated by `make crossings` on 3f030f8. The ring tables and the 
 
 ## CPU cost
 
-The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs and of the ISF tool's calls, read from the sign-off run of bbeab2a (`bash .ci/run` on a clean clone with an empty HOME, on all eight cores, so sign-off ran eight benches at once, 5128 s of wall time). Eight runs at once share the machine's cores in pairs, so each figure reads higher than it would at four runs at once, and a design run of the psij bench shared the machine for the run's last 25 minutes. That run is not this release's: its loop operating point carried a 1 GOhm shunt that ran the ring slow (see the design notes in `doc/failures.md`), and its psij bench stopped in its first ring run, which was too short, so the psij row below is empty. The psij bench cost 2531 s at ss in the closing run of e3eed94.
+The CPU times below are the `cpu_s` that each bench prints, the CPU of its ngspice runs and of the ISF tool's calls, read from the closing sign-off run of 5347f68 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME, so sign-off ran four benches at once, 4630 s of wall time for the whole of `.ci/run`, 4196 s for the spec stage and 332 s for the faults). Design work on the other four cores was held to editing, compiles, unit tests and short model runs. An eight-core run of the same commit (`bash .ci/run` on a clean clone with an empty HOME, eight benches at once) took 2998 s of wall time for the whole of `.ci/run`, 2663 s for the spec stage and 270 s for the faults, and printed the same figure for every row at every corner. Its benches and faults read 267.4 core-minutes (benches 255.2, faults 12.2), 5 % under the four-core run, so eight runs at once shared this host's cores without loss.
 
 | Bench, CPU in s (in-lock: N = 14, 16, 18) | tt | ss | ss_cold | ss_lowrc | ff_hot | Sum (core-min) |
 |---|---|---|---|---|---|---|
-| `flow` | 1022 |  |  |  |  | 17.0 |
-| `inlock` | 913.9, 873.8, 925.5 | 770.5, 797.8, 815.1 | 688, 845.4, 845 | 792.3, 845.8, 872.7 | 914.5, 851.1, 877.7 | 210.5 |
-| `legs` | 8 | 7 | 13 | 26 | 9 | 1.1 |
+| `flow` | 502 |  |  |  |  | 8.4 |
+| `inlock` | 388, 396, 393 | 365, 389, 412 | 383, 449, 428 | 338, 347, 310 | 374, 356, 348 | 94.6 |
+| `legs` | 5 | 4 | 7 | 12 | 3 | 0.5 |
 | `logic` | not printed |  |  |  |  | |
-| `loop` | 750 | 768 | 819 | 743 | 746 | 63.8 |
-| `model` | 2572 | 2084 | 2273 | 2200 | 2496 | 193.8 |
-| `psij` |  | stopped |  |  |  | |
-| `pump` | 136 | 149 | 160 | 136 | 142 | 12.0 |
-| `spacing` | 727 | 741 | 735 | 671 | 660 | 58.9 |
+| `loop` | 350 | 338 | 352 | 320 | 326 | 28.1 |
+| `model` | 1175 | 937 | 1006 | 988 | 1114 | 87.0 |
+| `psij` |  | 1103 |  |  |  | 18.4 |
+| `pump` | 65 | 60 | 72 | 62 | 58 | 5.3 |
+| `spacing` | 320 | 281 | 295 | 288 | 306 | 24.8 |
 
 | Fault, CPU of its rerun in s | tt | ss | ss_cold | ss_lowrc | ff_hot | Sum (core-min) |
 |---|---|---|---|---|---|---|
-| `upb_from_up` (pump bench) | 122 | 107 | 119 | 101 | 124 | 9.6 |
+| `upb_from_up` (pump bench) | 78 | 63 | 65 | 60 | 62 | 5.5 |
 | `lock_window_long` (logic bench) | not printed |  |  |  |  | |
-| `flow_router_cut_short` (flow bench) | 867 |  |  |  |  | 14.4 |
-| `leg_gate_unfiltered` (legs bench) | 7 | 8 | 8 | 5 | 7 | 0.6 |
+| `flow_router_cut_short` (flow bench) | 460 |  |  |  |  | 7.7 |
+| `leg_gate_unfiltered` (legs bench) | 4 | 4 | 5 | 4 | 4 | 0.4 |
 
-The logic bench prints no CPU. The benches read 557.1 core-minutes without the psij bench and the faults 24.6, 581.7 together at eight runs at once, and about 624 with the psij bench's 42.2 core-minutes of e3eed94, against 200. The excess stands in `signoff/pending`.
+The logic bench prints no CPU, and its run and its fault's each took about a second of wall time after the model's build. The benches sum to 267.1 core-minutes and the faults to 13.5, 280.6 together against 200, so the excess stands in `signoff/pending` with each bench's share. The in-lock bench (34 %) and the model bench (31 %) carry two thirds of it.
 
-A four-core run (`taskset -c 0-3 bash .ci/run` on a clean clone of 8d307fc, whose benches differ from this release only in the operating-point shunts of the loop's and the divider's decks and the length of the psij bench's preset runs) was stopped after 62 minutes, once its in-lock run at ss_cold, N = 14, and its model bench at ss_cold had failed their operating points, which those shunts mend. The runs it finished read as follows, against the closing run of e3eed94, which shared its machine with `make crossings`: the model bench 2037, 1615 and 1626 s at tt, ss and ss_lowrc (3085, 2033 and 2506 s), the in-lock runs 646, 666 and 631 s at tt and 646, 683 and 815 s at ss (881 to 1118 s), and the ring table 1317, 1230, 1323 and 1260 s at tt, ss, ss_cold and ss_lowrc at 3.3 ps and 1790 s at ff_hot at 2.5 ps (1565 to 2337 s). The four-core sum of every bench and fault was not measured on this release.
+The same benches cost more on this machine before it was restarted between two runs: a four-core run of 3f030f8, whose benches equal those of 5347f68, read 2087, 1613, 1773 and 1635 s for the model bench at tt, ss, ss_cold and ss_lowrc before the restart ended it, 1.65 to 1.78 times the figures above, and its log was lost with the restart. The CPU of a sign-off run therefore depends on the host as much as on the benches, and the figures above hold for the host of the closing run.
+
+The eight-core run of bbeab2a, whose loop operating point carried a 1 GOhm shunt and whose psij bench stopped in its first ring run, read 557.1 core-minutes for the benches without the psij bench and 24.6 for the faults, in 5128 s of wall time.
 
 Each lever's saving, from design runs on an otherwise idle machine:
 
@@ -442,14 +444,14 @@ Four slips that a designer could make are planted by the `faults` check of `sign
 
 | Fault | Slip | Caught by | Figure with the fault | Figure without | CPU of the rerun |
 |---|---|---|---|---|---|
-| `upb_from_up` | The detector's `upb` driver in `spice/pfd.sp` takes `up` as its input in place of `iup`, so `upb` trails `up` by one inverter (8.6, 11.4 and 6.7 ps at tt, ss and ff) while `dnb` still crosses `dn` | `pump` bench, row `pump_charge` (`net_charge_fc`, at most 0.2 fC, every corner) | 0.494, 0.655 and 0.436 fC at tt, ss and ff | 0.072, 0.121 and 0.078 fC | 162 s (55, 51 and 56 s) |
-| `leg_gate_unfiltered` | The lower device of the ring's base leg in `spice/ring.sp` takes its gate from `nloc`, the unfiltered side of the leg-bias filter, in place of `nf`. Both sit at the same DC level, so the legs' current moves 0.2 %, but the noise of the bias block, the local diode and its copies reaches half of the base leg without the filter's 2.7 kHz corner | `legs` bench, row `leg_bias_noise` (`leg_bias_noise_ratio`, at most 2, every corner) | 1046, 808.5, 968.3, 631.6 and 1101 at tt, ss, ss_cold, ss_lowrc and ff_hot (band 0 at tt: 8.983e-19 A^2/Hz at 1 MHz against 8.59e-22 with the filter's input quiet) | 1.064, 1.029, 1.036, 1.084 and 1.124 | 7.0 to 10.7 s a corner |
+| `upb_from_up` | The detector's `upb` driver in `spice/pfd.sp` takes `up` as its input in place of `iup`, so `upb` trails `up` by one inverter (8.6, 11.4 and 6.7 ps at tt, ss and ff) while `dnb` still crosses `dn` | `pump` bench, row `pump_charge` (`net_charge_fc`, at most 0.2 fC, every corner) | 0.494, 0.655 and 0.436 fC at tt, ss and ff | 0.072, 0.121 and 0.078 fC | 60 to 78 s a corner (closing run of 5347f68) |
+| `leg_gate_unfiltered` | The lower device of the ring's base leg in `spice/ring.sp` takes its gate from `nloc`, the unfiltered side of the leg-bias filter, in place of `nf`. Both sit at the same DC level, so the legs' current moves 0.2 %, but the noise of the bias block, the local diode and its copies reaches half of the base leg without the filter's 2.7 kHz corner | `legs` bench, row `leg_bias_noise` (`leg_bias_noise_ratio`, at most 2, every corner) | 1046, 808.5, 968.3, 631.6 and 1101 at tt, ss, ss_cold, ss_lowrc and ff_hot (band 0 at tt: 8.983e-19 A^2/Hz at 1 MHz against 8.59e-22 with the filter's input quiet) | 1.064, 1.029, 1.036, 1.084 and 1.124 | 4 to 5 s a corner (closing run of 5347f68) |
 | `lock_window_long` | The lock window's end in `rtl/roavel_sequencer.sv` is `LOCK_COUNT_CYCLES` in place of `LOCK_COUNT_CYCLES - 1`, so each window spans 17 reference cycles and never reads the exact count | `logic` bench, row `logic_bench` (`failures`, 0) | 21 of the 33 cases fail | 0 | 13 s for `make model`, 1.3 s for the bench |
-| `flow_router_cut_short` | The detailed router of the controller's flow stops after its second iteration (`DETAILED_ROUTE_END_ITERATION` in `benches/flow/config.mk`) | `flow` bench, row `flow_violations` (0) | 13 violations, setup slack -0.22 ps at the slow corner | 0, and 0.39 ps | 387 s on one thread |
+| `flow_router_cut_short` | The detailed router of the controller's flow stops after its second iteration (`DETAILED_ROUTE_END_ITERATION` in `benches/flow/config.mk`) | `flow` bench, row `flow_violations` (0) | 13 violations, setup slack -0.22 ps at the slow corner | 0, and 0.39 ps | 460 s (closing run of 5347f68) |
 
-Aimed at `random_jitter`, the `leg_gate_unfiltered` slip gave no figure with the redesigned ring: the ISF tool stops on its own sign check (correlation 0.46 on `p0` against 0.50) in the model bench at tt, so the row reads no value and sign-off counts no catch (`signoff sim signoff/roavel.toml model --corner tt` on a copy of 7d6649b with the patch). Two further slips of the legs' bias were tried with the tool alone (`roavel_isf ring` at tt, band 5, 0.3551 V, on patched copies of 0b1ebe7, about 390 s of CPU each). With `Rf` written 4 Ohm the ring ran at a period of 257.5 ps against 248.7 ps, with an edge-fit residual of 410 fs against 3.0 fs, and the tool stopped on its sign check (0.42). With `Cf` written 15 fF the filtered gate took the start-up kick of the virtual ground, the ring ran at 156.0 ps, and the tool stopped on its sign check (0.11). The clean ring passed the same call with a linearity of 6.0 % on `p0` and the legs and bias at -86.1 dBc/Hz at 1 MHz (estimate). A slip behind the filter, the tracking capacitor `Ct` written 5 fF, read -87.1 dBc/Hz, because the filter removes the tracking path's noise as it removes the bias's. The `legs` bench now reads the slip directly. Its figures in the table come from `signoff sim signoff/roavel.toml legs --corner C` at the five corners on a copy of 8093b9b with the patch, and without the fault on 8093b9b itself (schematic). The fault's rerun has not yet run in a sign-off run.
+Aimed at `random_jitter`, the `leg_gate_unfiltered` slip gave no figure with the redesigned ring: the ISF tool stops on its own sign check (correlation 0.46 on `p0` against 0.50) in the model bench at tt, so the row reads no value and sign-off counts no catch (`signoff sim signoff/roavel.toml model --corner tt` on a copy of 7d6649b with the patch). Two further slips of the legs' bias were tried with the tool alone (`roavel_isf ring` at tt, band 5, 0.3551 V, on patched copies of 0b1ebe7, about 390 s of CPU each). With `Rf` written 4 Ohm the ring ran at a period of 257.5 ps against 248.7 ps, with an edge-fit residual of 410 fs against 3.0 fs, and the tool stopped on its sign check (0.42). With `Cf` written 15 fF the filtered gate took the start-up kick of the virtual ground, the ring ran at 156.0 ps, and the tool stopped on its sign check (0.11). The clean ring passed the same call with a linearity of 6.0 % on `p0` and the legs and bias at -86.1 dBc/Hz at 1 MHz (estimate). A slip behind the filter, the tracking capacitor `Ct` written 5 fF, read -87.1 dBc/Hz, because the filter removes the tracking path's noise as it removes the bias's. The `legs` bench now reads the slip directly. Its figures in the table come from `signoff sim signoff/roavel.toml legs --corner C` at the five corners on a copy of 8093b9b with the patch, and without the fault on 8093b9b itself (schematic). The closing sign-off run of 5347f68 read the same figures with the fault.
 
-In the closing sign-off run of e3eed94 the faults stage took 2928 s of wall time on four cores. `upb_from_up` read 0.5299, 0.6872, 0.5494, 0.9329 and 0.6708 fC at tt, ss, ss_cold, ss_lowrc and ff_hot against 0.0627 to 0.1017 fC without it, `lock_window_long` failed 21 of the 33 cases, and `flow_router_cut_short` left 13 routing violations with a setup slack of -0.22 ps. With `leg_gate_unfiltered` the model bench at tt chose band 6 at 0.3077 V for N = 16, and the ISF tool stopped on its sign check on `p4`, so the row gave no value and the fault was not caught (schematic, the fault's run in that stage).
+In the closing sign-off run of 5347f68 the faults stage took 332 s of wall time on four cores and caught all four. `upb_from_up` read 0.5299, 0.6872, 0.5494, 0.9329 and 0.6708 fC at tt, ss, ss_cold, ss_lowrc and ff_hot against 0.0627 to 0.1017 fC without it, `leg_gate_unfiltered` read 1046, 808.5, 968.3, 631.6 and 1101 against 1.029 to 1.124, `lock_window_long` failed 21 of the 33 cases, and `flow_router_cut_short` left 13 routing violations with a setup slack of -0.22 ps (schematic and routed layout, the faults' runs in that stage). In the closing run of e3eed94 `leg_gate_unfiltered` was still aimed at `random_jitter` and was not caught, because the ISF tool stopped on its sign check on `p4`.
 
 On 0b1ebe7, the circuits of this release but for the tracking part's split and the decks' supply start, `upb_from_up` read 0.5299 fC at tt against 0.0627 fC without it, and `lock_window_long` failed 21 cases (`signoff sim signoff/roavel.toml pump --corner tt` and `signoff sim signoff/roavel.toml logic` on patched copies, design runs). The pump and logic figures with a fault come from design runs on 6b49f8e, each on a copy of the project with the patch applied by `patch -p1`. The pump figures (schematic) come from `signoff sim signoff/roavel.toml pump --corner C` at tt, ss and ff, and the logic figures from both `bash benches/logic.sh` and `signoff sim signoff/roavel.toml logic`. The figures without a fault come from the same commands on a clean copy of 6b49f8e. The random-jitter figures (estimates from the model and the schematic) come from `signoff sim signoff/roavel.toml model --corner tt` on a patched copy of 6f7bb5a, and without the fault from the wire-load run of the same bench at 0.15 fF on 6f7bb5a, which is the tt corner itself. The flow figures come from `signoff sim signoff/roavel.toml flow --corner tt` on a patched copy of c125c67.
 

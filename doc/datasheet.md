@@ -134,42 +134,42 @@ The routed controller has 2,394 instances without fill on 281.2 um² at 44.4 % u
 
 ## Performance
 
-The table gives the five corners from the closing sign-off run of e3eed94. The lock-point, power and jitter tables further down still come from the three-corner release (CI run of 5428480, corners tt, ss and ff at -20 °C) and say so.
+The table gives the five corners from the closing sign-off run of 5347f68. The lock-point, power and jitter tables further down still come from the three-corner release (CI run of 5428480, corners tt, ss and ff at -20 °C) and say so.
 
 The table gives every row of the specification and the project's own rows `pump_charge` and `leg_bias_noise`. Each figure is in the unit of its limit. A limit marked tt or ss applies at that corner alone, and a stretch row is printed but gates nothing. Model figures come from the C++ loop model with parameters measured by the schematic block benches at the corner. Schematic figures come from the pre-layout transistors with estimated wire loads. The flow rows come from one run that times the slow and fast Liberty corners together, and their figure stands in the tt column.
 
-The closing sign-off run of e3eed94 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME) judged every row at the five corners. Its spec stage ended `OPEN` with 24 of 26 items passed, every row of the table met, and in its faults stage three of the four planted faults were caught, while the fourth, which stands in the pending list, was not. The run ended `SIGNOFF OPEN` with exit 0, and every figure of the table equals that of the spec stage of 378af88, whose netlists are the same. The two drift rows are not built and stand in the pending list, and the last column names the pending items that bear on a row.
+The closing sign-off run of 5347f68 (`taskset -c 0-3 bash .ci/run` on a clean clone with an empty HOME) judged every row at the five corners. Its spec stage ended `OPEN` with 25 of 27 items passed, every row of the table met, and its faults stage caught all four planted faults. The run ended `SIGNOFF OPEN` with exit 0. The two drift rows are not built and stand in the pending list, and the last column names the pending items that bear on a row.
 
 <!-- figures begin -->
 | Row | Limit | tt | ss | ss_cold | ss_lowrc | ff_hot | Source | Run | Pending item |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 2.81 | 2.558 | 2.523 | 3.258 | 3.191 | schematic, band 0 at 0.200 V in the ring table | closing sign-off run of e3eed94, `model` bench |  |
-| range_high | at least 4.5 GHz | 5.513 | 4.792 | 5.219 | 5.659 | 5.737 | schematic, band 15 at 0.450 V in the ring table | closing sign-off run of e3eed94, `model` bench |  |
-| band_overlap | at least 3 % | 9.843 | 7.895 | 11.84 | 5.859 | 6.853 | schematic, ring table | closing sign-off run of e3eed94, `model` bench |  |
-| bandwidth_low | at least 5 MHz | 9.255 | 9.295 | 9.296 | 9.474 | 9.074 | model | closing sign-off run of e3eed94, `model` bench |  |
-| bandwidth_high | at most 15 MHz | 9.968 | 10.53 | 10.07 | 9.824 | 9.817 | model | closing sign-off run of e3eed94, `model` bench |  |
-| peaking | at most 1.5 dB | 0.7493 | 0.619 | 0.6184 | 0.9296 | 0.9574 | model | closing sign-off run of e3eed94, `model` bench |  |
-| lock_time | at most 3 us | 2.222 | 2.274 | 2.534 | 1.878 | 1.962 | model, lock from reset with band search and calibration, worst rate | closing sign-off run of e3eed94, `model` bench | `ring_table_offset`: model's ring row 0.26 to 1.07 % off the loop's ring runs |
-| lock_typical | at most 10 ps, tt | 2.131 |  |  |  |  | schematic bias, detector, pump and filter with fitted oscillator and divider, N = 16 | closing sign-off run of e3eed94, `loop` bench |  |
-| lock_corners | at most 10 ps | 2.131 | 1.604 | 0.1828 | 2.648 | 3.451 | as lock_typical | closing sign-off run of e3eed94, `loop` bench |  |
-| ref_spur | at most -32 dBc | -73.94 | -75.06 | -71.12 | -57.81 | -56.32 | schematic, whole loop in lock, worst rate | closing sign-off run of e3eed94, `inlock` bench |  |
-| ref_spur_stretch | at most -35 dBc, stretch | -73.94 | -75.06 | -71.12 | -57.81 | -56.32 | schematic, as ref_spur | closing sign-off run of e3eed94, `inlock` bench |  |
-| power | at most 20 mW, tt | 1.975 |  |  |  |  | schematic, whole loop in lock with buffers and sampler clock loads, worst rate (N = 18) | closing sign-off run of e3eed94, `inlock` bench |  |
-| lock_count | 0 | 0 | 0 | 0 | 0 | 0 | schematic, every rate | closing sign-off run of e3eed94, `inlock` bench |  |
-| lock_correction | 1 | 1 | 1 | 1 | 1 | 1 | schematic, every rate | closing sign-off run of e3eed94, `inlock` bench |  |
-| model_agreement | at most 20 % | 5.001 | 7.756 | 4.563 | 11.4 | 9.848 | model against schematic on a 100 ps step, worst rate | closing sign-off run of e3eed94, `inlock` bench | `lock_offset_ff_trace`: part of the model's offset at ff not traced |
-| logic_bench | 0 failures, tt | 0 |  |  |  |  | RTL around the model, 33 cases at the three parameter sets | closing sign-off run of e3eed94, `logic` bench | `lock_detector_small_error`: `locked` rises for a few windows at 0.3 % error |
-| logic_reset | 0 unknown outputs, tt | 0 |  |  |  |  | RTL, Icarus reset test | closing sign-off run of e3eed94, `logic` bench |  |
-| random_jitter | at most 4 ps rms, tt | 1.818 |  |  |  |  | estimate, model with schematic device noise and ISF, worst rate | closing sign-off run of e3eed94, `model` bench | `rj_single_isf_call`, `isf_ring_device_noise`: one ISF call, upper estimate of the ring devices |
-| random_jitter_stretch | at most 3 ps rms, tt, stretch | 1.818 |  |  |  |  | estimate, as random_jitter | closing sign-off run of e3eed94, `model` bench | as random_jitter |
-| phase_spacing | at most 2.5 ps | 1.513 | 1.358 | 1.736 | 1.327 | 1.767 | schematic, 10 mismatch seeds at 3.5 GHz, no trim | closing sign-off run of e3eed94, `spacing` bench | `spacing_ci_rate`: seeds at 3.5 GHz alone |
-| supply_jitter | at most 2 ps pp, ss |  | 0.3469 |  |  |  | estimate from the schematic ISF, ring node to sampler pin, 10 mV peak on `vddl`, 10 MHz to 1 GHz, worst rate | closing sign-off run of e3eed94, `psij` bench | `psij_isf_pulse_phase`: estimate moves with the ring's phase |
-| supply_jitter_agreement | at most 20 %, ss |  | 3.597 |  |  |  | schematic, ISF against direct ripple transients, worst tone and rate | closing sign-off run of e3eed94, `psij` bench | `psij_slow_tone_rates`, `psij_pulse_linearity`: 10 MHz at one rate in CI, halving check on earlier pulses |
-| flow_setup_slack | at least 0 ns | 0.00039 |  |  |  |  | routed layout, worse of the slow and fast Liberty corners | closing sign-off run of e3eed94, `flow` bench | `flow_setup_margin`: 0.39 ps at the slow corner |
+| range_low | at most 3.5 GHz | 2.81 | 2.558 | 2.522 | 3.257 | 3.191 | schematic, band 0 at 0.200 V in the ring table | closing sign-off run of 5347f68, `model` bench |  |
+| range_high | at least 4.5 GHz | 5.508 | 4.792 | 5.213 | 5.654 | 5.737 | schematic, band 15 at 0.450 V in the ring table | closing sign-off run of 5347f68, `model` bench |  |
+| band_overlap | at least 3 % | 9.836 | 7.895 | 11.83 | 5.845 | 6.853 | schematic, ring table | closing sign-off run of 5347f68, `model` bench |  |
+| bandwidth_low | at least 5 MHz | 9.227 | 9.295 | 9.863 | 9.456 | 9.075 | model | closing sign-off run of 5347f68, `model` bench |  |
+| bandwidth_high | at most 15 MHz | 9.947 | 10.52 | 10.3 | 9.81 | 9.819 | model | closing sign-off run of 5347f68, `model` bench |  |
+| peaking | at most 1.5 dB | 0.7509 | 0.619 | 0.5946 | 0.9309 | 0.9574 | model | closing sign-off run of 5347f68, `model` bench |  |
+| lock_time | at most 3 us | 2.138 | 2.274 | 2.526 | 1.942 | 1.962 | model, lock from reset with band search and calibration, worst rate | closing sign-off run of 5347f68, `model` bench | `ring_table_offset`: model's ring row 0.26 to 1.07 % off the loop's ring runs |
+| lock_typical | at most 10 ps, tt | 2.289 |  |  |  |  | schematic bias, detector, pump and filter with fitted oscillator and divider, N = 16 | closing sign-off run of 5347f68, `loop` bench |  |
+| lock_corners | at most 10 ps | 2.289 | 1.945 | 0.2446 | 2.59 | 3.47 | as lock_typical | closing sign-off run of 5347f68, `loop` bench |  |
+| ref_spur | at most -32 dBc | -74.01 | -74.47 | -71.24 | -58.1 | -56.4 | schematic, whole loop in lock, worst rate | closing sign-off run of 5347f68, `inlock` bench |  |
+| ref_spur_stretch | at most -35 dBc, stretch | -74.01 | -74.47 | -71.24 | -58.1 | -56.4 | schematic, as ref_spur | closing sign-off run of 5347f68, `inlock` bench |  |
+| power | at most 20 mW, tt | 2.012 |  |  |  |  | schematic, whole loop in lock with buffers and sampler clock loads, worst rate (N = 18) | closing sign-off run of 5347f68, `inlock` bench |  |
+| lock_count | 0 | 0 | 0 | 0 | 0 | 0 | schematic, every rate | closing sign-off run of 5347f68, `inlock` bench |  |
+| lock_correction | 1 | 1 | 1 | 1 | 1 | 1 | schematic, every rate | closing sign-off run of 5347f68, `inlock` bench |  |
+| model_agreement | at most 20 % | 4.942 | 8.204 | 4.473 | 11.63 | 9.855 | model against schematic on a 100 ps step, worst rate | closing sign-off run of 5347f68, `inlock` bench | `lock_offset_ff_trace`: part of the model's offset at ff not traced |
+| logic_bench | 0 failures, tt | 0 |  |  |  |  | RTL around the model, 33 cases at the three parameter sets | closing sign-off run of 5347f68, `logic` bench | `lock_detector_small_error`: `locked` rises for a few windows at 0.3 % error |
+| logic_reset | 0 unknown outputs, tt | 0 |  |  |  |  | RTL, Icarus reset test | closing sign-off run of 5347f68, `logic` bench |  |
+| random_jitter | at most 4 ps rms, tt | 1.819 |  |  |  |  | estimate, model with schematic device noise and ISF, worst rate | closing sign-off run of 5347f68, `model` bench | `rj_single_isf_call`, `isf_ring_device_noise`: one ISF call, upper estimate of the ring devices |
+| random_jitter_stretch | at most 3 ps rms, tt, stretch | 1.819 |  |  |  |  | estimate, as random_jitter | closing sign-off run of 5347f68, `model` bench | as random_jitter |
+| phase_spacing | at most 2.5 ps | 1.525 | 1.357 | 1.735 | 1.348 | 1.764 | schematic, 10 mismatch seeds at 3.5 GHz, no trim | closing sign-off run of 5347f68, `spacing` bench | `spacing_ci_rate`: seeds at 3.5 GHz alone |
+| supply_jitter | at most 2 ps pp, ss |  | 0.3397 |  |  |  | estimate from the schematic ISF, ring node to sampler pin, 10 mV peak on `vddl`, 10 MHz to 1 GHz, worst rate | closing sign-off run of 5347f68, `psij` bench | `psij_isf_pulse_phase`: estimate moves with the ring's phase |
+| supply_jitter_agreement | at most 20 %, ss |  | 2.354 |  |  |  | schematic, ISF against direct ripple transients, worst tone and rate | closing sign-off run of 5347f68, `psij` bench | `psij_slow_tone_rates`, `psij_pulse_linearity`: 10 MHz at one rate in CI, halving check on earlier pulses |
+| flow_setup_slack | at least 0 ns | 0.00039 |  |  |  |  | routed layout, worse of the slow and fast Liberty corners | closing sign-off run of 5347f68, `flow` bench | `flow_setup_margin`: 0.39 ps at the slow corner |
 | flow_hold_slack | at least 0 ns | 0.02036 |  |  |  |  | routed layout, worse of the slow and fast Liberty corners | as flow_setup_slack |  |
 | flow_violations | 0 | 0 |  |  |  |  | routed layout, detailed router's count | as flow_setup_slack |  |
-| pump_charge (project row) | at most 0.2 fC | 0.0627 | 0.073 | 0.0532 | 0.1017 | 0.0956 | schematic, net pump charge a cycle with aligned inputs, worst of codes 9, 14 and 20 at 0.20, 0.325 and 0.45 V | closing sign-off run of e3eed94, `pump` bench |  |
-| leg_bias_noise (project row) | at most 2 | 1.064 | 1.029 | 1.036 | 1.084 | 1.124 | schematic, leg-current noise at 1 MHz with the bias block over that with the filter input held quiet, larger of bands 0 and 15 | `signoff sim signoff/roavel.toml legs --corner C` on 8093b9b; the eight-core sign-off run of bbeab2a read the same |  |
+| pump_charge (project row) | at most 0.2 fC | 0.0627 | 0.073 | 0.0532 | 0.1017 | 0.0956 | schematic, net pump charge a cycle with aligned inputs, worst of codes 9, 14 and 20 at 0.20, 0.325 and 0.45 V | closing sign-off run of 5347f68, `pump` bench |  |
+| leg_bias_noise (project row) | at most 2 | 1.064 | 1.029 | 1.036 | 1.084 | 1.124 | schematic, leg-current noise at 1 MHz with the bias block over that with the filter input held quiet, larger of bands 0 and 15 | closing sign-off run of 5347f68, `legs` bench |  |
 <!-- figures end -->
 
 The model's lock points behind the loop rows are below (model, CI run of 5428480). The band and code are the controller's choice at each rate, and Kvco is measured over every band.
