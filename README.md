@@ -130,9 +130,9 @@ The `logic` bench closes the controller around the model with the parameter sets
 
 ## Loop bench
 
-The `loop` bench runs at every corner at N = 16 and gives the lock rows. The whole transistor loop cannot settle from a preset within a bench's minutes, so the bench makes the settling run that the specification allows in that case. The bias, detector, pump and filter are transistors, and the oscillator and divider are a behavioural quadrature oscillator at VCO/16 (`benches/behavioural/oscdiv.sp`), fitted at the corner to the transistor ring's frequency, slope and curvature around the preset and to the ring-tap to feedback delay of the transistor dividers. The loop starts at the preset with the reference 50 ps late at the detector and takes no step. `phase_error_end_ps` is the largest phase error at the detector over the last 8 of 48 reference cycles, where an ideal loop's start tail is under 3 ps. The run takes 2 ps steps.
+The `loop` bench runs at every corner at N = 16 and gives the lock rows. The whole transistor loop cannot settle from a preset within a bench's minutes, so the bench makes the settling run that the specification allows in that case. The bias, detector, pump and filter are transistors, and the oscillator and divider are a behavioural quadrature oscillator at VCO/16 (`benches/behavioural/oscdiv.sp`), fitted at the corner to the transistor ring's frequency, slope and curvature around the preset and to the ring-tap to feedback delay of the transistor dividers. The loop starts at the preset with the reference 50 ps late at the detector and takes no step. `phase_error_end_ps` is the largest phase error at the detector over the last 8 of 48 reference cycles, where an ideal loop's start tail is under 3 ps. The run takes 2.5 ps steps.
 
-The bench finds its own preset first, with the in-lock bench's search: a ring run in band 4 at 0.325 V places the first band to try from a band step of 3.6 %, neighbours are tried while they lie nearer the target, a second run 25 mV toward the target gives Kvco in the band that is kept, and secant steps follow until the ring is within 5e-5 of 4.0 GHz, every run at the loop's 2 ps. These runs hold `hold` low, with the ring's leg-bias filter started at its operating point, as in the closed loop. The pump code holds Icp R Kvco at its nominal 64 uA x 7 kOhm x 1.6 GHz/V.
+The bench finds its own preset first, with the in-lock bench's search: a ring run in band 4 at 0.325 V places the first band to try from a band step of 3.6 %, neighbours are tried while they lie nearer the target, a second run 25 mV toward the target gives Kvco in the band that is kept, and secant steps follow until the ring is within 5e-5 of 4.0 GHz, every run at the loop's 2.5 ps. These runs hold `hold` low, with the ring's leg-bias filter started at its operating point, as in the closed loop. The pump code holds Icp R Kvco at its nominal 64 uA x 7 kOhm x 1.6 GHz/V.
 
 `model_phase_error_end_ps` is the model's figure for the same sequence. The model's `step` command starts from the run's own first reference and feedback edges and its preset filter state, with the pump, detector and pump-charge tables of the bench's own runs and a ring row fitted to the preset search's runs, and runs the same 48 cycles. The plot below draws both.
 
@@ -157,7 +157,7 @@ Both end on the step's overshoot tail, which decays with the slow pole of about 
 
 ## In-lock bench
 
-The `inlock` bench runs the whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) in lock at each divide and corner, nine runs in all. At its divide it finds its own band, vctrl and Kvco (the search above, with the target at 250 MHz times N) and the pump code for the nominal loop gain. It starts the loop with the filter at the lock voltage, the bias, pump and the ring's leg bias at their operating points, and div79 inside its cycle with fb low (`divider_start_lines` in `benches/pll_bench.py`). A start run with no reference edge gives the first feedback edge and the tap-to-feedback delay, and the reference source is then placed so that its edge reaches the detector with that feedback edge, through the measured delay of the reference driver. The step run holds 4 cycles in lock, steps the reference 100 ps late at the detector and runs 6 cycles more, at 2 ps steps and `reltol=1e-3`. Against 1.5 ps steps and `reltol=1e-4` each moved every phase error by under 0.3 ps.
+The `inlock` bench runs the whole transistor loop (`spice/pll.sp` with 32 sampler clock loads) in lock at each divide and corner, nine runs in all. At its divide it finds its own band, vctrl and Kvco (the search above, with the target at 250 MHz times N) and the pump code for the nominal loop gain. It starts the loop with the filter at the lock voltage, the bias, pump and the ring's leg bias at their operating points, and div79 inside its cycle with fb low (`divider_start_lines` in `benches/pll_bench.py`). A start run with no reference edge gives the first feedback edge and the tap-to-feedback delay, and the reference source is then placed so that its edge reaches the detector with that feedback edge, through the measured delay of the reference driver. The step run holds 4 cycles in lock, steps the reference 100 ps late at the detector and runs 6 cycles more, at 2.5 ps steps and `reltol=1e-3`. Against 1.5 ps steps and `reltol=1e-4` each moved every phase error by under 0.3 ps.
 
 | Figure | From the step run |
 |---|---|
@@ -199,7 +199,7 @@ The first buffer had its input stage on `vddl`. Its gate charge then moved with 
 
 The `spacing` bench measures how evenly the eight phases arrive at the sampler clock pins when every transistor carries its own threshold offset and nothing is trimmed. Its circuit is the ring with its PLL loads as one description (`benches/loads/ring_pll_loads.sp`: bias, ring, div2 on the tap, eight phase buffers and 32 sampler clock loads), with vctrl fed at 0.325 V through the 7 kOhm filter resistor and `hold` low, as in the loop's ring runs. ASAP7 has no mismatch models, so the bench writes a flat copy of that chain with `delvtrand` on each of its 400 transistors. The offset is `vt_sigma_fin` (20 mV at every corner) over the square root of the device's fin count, times a standard normal drawn from the seed and the device's own hierarchical name. A seed is therefore the same die at every corner and rate. Seeds 1 to 10 are used. The expansion takes the cells from the netlist that sign-off supplies, so the flat copy is the netlist that is judged.
 
-At each rate the bench probes bands at 0.325 V and takes the band nearest the rate. The nominal chain (no mismatch) then runs from an unequal pair to its running state, and the last voltage of every net is saved. Each seed starts from that state. The seed runs do not use `uic`, because the devices' internal drain and thermal nodes cannot take an initial condition, and the operating point with every net held solves them. With `uic` they started at 0 V and kicked the ring for about 0.6 ns. After 0.5 ns of settling, four cycles are measured at 1.5 ps steps.
+At each rate the bench probes bands at 0.325 V and takes the band nearest the rate. The nominal chain (no mismatch) then runs from an unequal pair to its running state, and the last voltage of every net is saved. Each seed starts from that state. The seed runs do not use `uic`, because the devices' internal drain and thermal nodes cannot take an initial condition, and the operating point with every net held solves them. With `uic` they started at 0 V and kicked the ring for about 0.6 ns. After 0.5 ns of settling, four cycles are measured at 2 ps steps.
 
 | Figure | Meaning |
 |---|---|
