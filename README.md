@@ -57,7 +57,7 @@ The figures come from the closing sign-off run of 5347f68 (`taskset -c 0-3 bash 
 | flow_hold_slack | at least 0 ns | 0.02036 |  |  |  |  | as above |
 | flow_violations | 0 | 0 |  |  |  |  | as above |
 | pump_charge (own row) | at most 0.2 fC | 0.0627 | 0.073 | 0.0532 | 0.1017 | 0.0956 | schematic, `pump` bench, worst of three codes and three levels |
-| leg_bias_noise (own row) | at most 2 | 1.064 | 1.029 | 1.036 | 1.084 | 1.124 | schematic, `legs` bench, larger of bands 0 and 15 (`signoff sim signoff/roavel.toml legs --corner C` on 8093b9b, not the closing run) |
+| leg_bias_noise (own row) | at most 2 | 1.064 | 1.029 | 1.036 | 1.084 | 1.124 | schematic, `legs` bench, larger of bands 0 and 15 (the closing run; `signoff sim signoff/roavel.toml legs --corner C` on 8093b9b read the same) |
 
 The pump bench at all 16 box points read at most 0.1311 fC on a7b1772 (see Crossings).
 
